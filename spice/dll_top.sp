@@ -1,0 +1,119 @@
+* Receive DLL top level
+
+* Loop, phase buffers and interpolator input stages
+.subckt dll_core ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
++ ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
++ l0e0_p l0e0_n l0e1_p l0e1_n l0o0_p l0o0_n l0o1_p l0o1_n
++ l1e0_p l1e0_n l1e1_p l1e1_n l1o0_p l1o0_n l1o1_p l1o1_n
++ l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n
++ l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n
++ clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss
+
+* receiver and line
+xrx ck_p ck_n tap0_p tap0_n nbias vcml vdd vss clk_rx
+xline tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail vcml vdd vss delay_line
+
+* phase buffers
+xb0 tap0_p tap0_n ph0_p ph0_n nbias vcml vdd vss phase_buf
+xb1 tap1_p tap1_n ph1_p ph1_n nbias vcml vdd vss phase_buf
+xb2 tap2_p tap2_n ph2_p ph2_n nbias vcml vdd vss phase_buf
+xb3 tap3_p tap3_n ph3_p ph3_n nbias vcml vdd vss phase_buf
+xb4 tap4_p tap4_n ph4_p ph4_n nbias vcml vdd vss phase_buf
+xbd tap0_p tap0_n div_p div_n nbias vcml vdd vss phase_buf
+
+* Balance bd on tap0 with one buffer input on every other tap.
+xdb1 tap1_p tap1_n db1_p db1_n nbias vcml vdd vss phase_buf
+xdb2 tap2_p tap2_n db2_p db2_n nbias vcml vdd vss phase_buf
+xdb3 tap3_p tap3_n db3_p db3_n nbias vcml vdd vss phase_buf
+xdb4 tap4_p tap4_n db4_p db4_n nbias vcml vdd vss phase_buf
+
+* tap wiring
+ct0p tap0_p vss 10f
+ct0n tap0_n vss 10f
+ct1p tap1_p vss 10f
+ct1n tap1_n vss 10f
+ct2p tap2_p vss 10f
+ct2n tap2_n vss 10f
+ct3p tap3_p vss 10f
+ct3n tap3_n vss 10f
+ct4p tap4_p vss 10f
+ct4n tap4_n vss 10f
+
+* phase wiring to the four lanes
+cp0p ph0_p vss 20f
+cp0n ph0_n vss 20f
+cp1p ph1_p vss 20f
+cp1n ph1_n vss 20f
+cp2p ph2_p vss 20f
+cp2n ph2_n vss 20f
+cp3p ph3_p vss 20f
+cp3n ph3_n vss 20f
+cp4p ph4_p vss 20f
+cp4n ph4_n vss 20f
+
+* lane input stages, lane 0 to 3
+xi00 ph0_p ph0_n l0e0_p l0e0_n nbias vcml vdd vss pi_input
+xi01 ph2_p ph2_n l0e1_p l0e1_n nbias vcml vdd vss pi_input
+xi02 ph1_p ph1_n l0o0_p l0o0_n nbias vcml vdd vss pi_input
+xi03 ph3_p ph3_n l0o1_p l0o1_n nbias vcml vdd vss pi_input
+xi10 ph0_p ph0_n l1e0_p l1e0_n nbias vcml vdd vss pi_input
+xi11 ph2_p ph2_n l1e1_p l1e1_n nbias vcml vdd vss pi_input
+xi12 ph1_p ph1_n l1o0_p l1o0_n nbias vcml vdd vss pi_input
+xi13 ph3_p ph3_n l1o1_p l1o1_n nbias vcml vdd vss pi_input
+xi20 ph0_p ph0_n l2e0_p l2e0_n nbias vcml vdd vss pi_input
+xi21 ph2_p ph2_n l2e1_p l2e1_n nbias vcml vdd vss pi_input
+xi22 ph1_p ph1_n l2o0_p l2o0_n nbias vcml vdd vss pi_input
+xi23 ph3_p ph3_n l2o1_p l2o1_n nbias vcml vdd vss pi_input
+xi30 ph0_p ph0_n l3e0_p l3e0_n nbias vcml vdd vss pi_input
+xi31 ph2_p ph2_n l3e1_p l3e1_n nbias vcml vdd vss pi_input
+xi32 ph1_p ph1_n l3o0_p l3o0_n nbias vcml vdd vss pi_input
+xi33 ph3_p ph3_n l3o1_p l3o1_n nbias vcml vdd vss pi_input
+
+* lane dummies on b4
+xi40 ph4_p ph4_n d40_p d40_n nbias vcml vdd vss pi_input
+xi41 ph4_p ph4_n d41_p d41_n nbias vcml vdd vss pi_input
+xi42 ph4_p ph4_n d42_p d42_n nbias vcml vdd vss pi_input
+xi43 ph4_p ph4_n d43_p d43_n nbias vcml vdd vss pi_input
+
+* detector: b0 reference, b4 inverted feedback, b2 order sample
+xpd ph0_p ph0_n ph4_n ph4_p ph2_p ph2_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd vss pd
+
+* detector input loads on b1 and b3
+xpl1 ph1_p ph1_n dl1_p dl1_n nbias vcml vdd vss pi_input
+xpl3 ph3_p ph3_n dl3_p dl3_n nbias vcml vdd vss pi_input
+
+* pump, window and bias
+xcp late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd vss charge_pump
+xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd vss vc_window
+xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd vss tail_bias
+
+* divider chain and clock monitor
+xd1 div_p div_n q1_p q1_n nbias vcml vdd vss div2_cml
+xd2 q1_p q1_n q2_p q2_n nbias vcml vdd vss div2_cml
+xd3 q2_p q2_n q3_p q3_n nbias vcml vdd vss div2_cml
+xc2c q3_p q3_n ck_cmos nbias vcml vdd vss cml2cmos
+xdiv ck_cmos rst_n clk_ctrl vdd vss div2_cmos
+xmon ck_cmos div_p div_n clock_lost nbias vcml vdd vss clk_monitor
+cdp div_p vss 10f
+cdn div_n vss 10f
+.ends dll_core
+
+* Whole IP with the four lane interpolators
+.subckt dll_top ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
++ ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
++ c00 c01 c02 c03 c04 c05 c06 c10 c11 c12 c13 c14 c15 c16
++ c20 c21 c22 c23 c24 c25 c26 c30 c31 c32 c33 c34 c35 c36
++ lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n
++ clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss
+xcore ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
++ ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
++ l0e0_p l0e0_n l0e1_p l0e1_n l0o0_p l0o0_n l0o1_p l0o1_n
++ l1e0_p l1e0_n l1e1_p l1e1_n l1o0_p l1o0_n l1o1_p l1o1_n
++ l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n
++ l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n
++ clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss dll_core
+xpi0 l0e0_p l0e0_n l0e1_p l0e1_n l0o0_p l0o0_n l0o1_p l0o1_n c00 c01 c02 c03 c04 c05 c06 lane0_p lane0_n nbias vcml vdd vss pi
+xpi1 l1e0_p l1e0_n l1e1_p l1e1_n l1o0_p l1o0_n l1o1_p l1o1_n c10 c11 c12 c13 c14 c15 c16 lane1_p lane1_n nbias vcml vdd vss pi
+xpi2 l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n c20 c21 c22 c23 c24 c25 c26 lane2_p lane2_n nbias vcml vdd vss pi
+xpi3 l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n c30 c31 c32 c33 c34 c35 c36 lane3_p lane3_n nbias vcml vdd vss pi
+.ends dll_top

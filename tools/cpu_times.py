@@ -1,0 +1,30 @@
+#!/usr/bin/env python3
+"""CPU time of every simulation in a sign-off run, longest first."""
+
+import re
+import sys
+from pathlib import Path
+
+LINE = re.compile(r"^(\S+): cpu time ([0-9.]+) s, wall time ([0-9.]+) s")
+
+
+def main():
+    folder = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff")
+    rows = []
+    for log in sorted(folder.rglob("command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = LINE.match(line)
+            if match:
+                rows.append((float(match[2]), float(match[3]), match[1], log.parent.relative_to(folder)))
+    if not rows:
+        print(f"cpu times: no simulation log found under {folder}")
+        return
+    rows.sort(reverse=True)
+    print("cpu times of the bench simulations, longest first (s):")
+    for cpu, wall, name, where in rows:
+        print(f"  {cpu:8.1f} cpu {wall:8.1f} wall  {name:14s} {where}")
+    print(f"longest bench simulation: {rows[0][0]:.0f} s cpu ({rows[0][0] / 60:.1f} min)")
+
+
+if __name__ == "__main__":
+    main()
