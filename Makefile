@@ -44,7 +44,7 @@ signoff:
 	$(PYTHON) tools/cpu_times.py build/signoff; \
 	exit $$status
 
-check: test signoff
+check: tables test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

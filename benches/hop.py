@@ -64,8 +64,7 @@ def one_hop(corner, sweep, folder, args, direction):
                       initial={"vctrl": decks.window(corner.vdd, x_start)})
     deck.extra += strobes(corner, before, after, hop_at)
     deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)"] + [f"v({name})" for name in STROBES]
-    sim.run(deck.text(f"band hop {direction}", f"hop_{direction}.txt"), f"hop_{direction}", folder)
-    waves = line.load(folder / f"hop_{direction}.txt")
+    waves = deck.run(f"band hop {direction}", f"hop_{direction}", folder)
     return judge(waves, period, hop_at)
 
 
@@ -83,9 +82,12 @@ def judge(waves, period, hop_at):
             offsets = np.array([(edge_time - clock[clock <= edge_time][-1]) for edge_time in edges
                                 if np.any(clock <= edge_time)])
             stamps = np.array([edge_time for edge_time in edges if np.any(clock <= edge_time)])
-            reference = np.angle(np.mean(np.exp(2j * np.pi * offsets[(stamps > hop_at - 6e-9) & (stamps < hop_at)]
-                                                / period))) * period / (2 * np.pi)
-            shifted = (offsets[stamps >= hop_at] - reference + period / 2) % period - period / 2
+            before = offsets[(stamps > hop_at - 6e-9) & (stamps < hop_at)]
+            shifted = offsets[stamps >= hop_at]
+            if len(before) == 0 or len(shifted) == 0:
+                raise sim.SimulationError(f"{name} has no {edge} edge before or after the hop")
+            reference = np.angle(np.mean(np.exp(2j * np.pi * before / period))) * period / (2 * np.pi)
+            shifted = (shifted - reference + period / 2) % period - period / 2
             worst = max(worst, float(np.max(np.abs(shifted))))
         window = time > hop_at - 2 * period
         count += measure.glitches(time[window], plus[window], minus[window], period, min_swing=0.2)
@@ -101,7 +103,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
     print(f"hop: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        sweep, _ = line.sweep(corner, folder, args.blocks)
+        sweep = line.sweep(corner, folder, args.blocks)
         results = {direction: one_hop(corner, sweep, folder, args, direction) for direction in ("up", "down")}
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))

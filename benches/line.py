@@ -27,11 +27,10 @@ def lag(corner, sweep, folder, blocks):
     period = 1.0 / fclk
     step_at = 6e-9
     low, high = decks.window(corner.vdd, 0.3), decks.window(corner.vdd, 0.7)
-    deck = decks.Deck(corner, fclk, step_at + 8e-9, blocks=blocks, step=2e-12,
+    deck = decks.Deck(corner, fclk, step_at + 8e-9, blocks=blocks, step=5e-12,
                       sources={"band0": corner.vdd * (LAG_BAND & 1), "band1": corner.vdd * (LAG_BAND >> 1)})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
-    sim.run(deck.text("line lag", "line_lag.txt"), "line_lag", folder)
-    waves = line.load(folder / "line_lag.txt")
+    waves = deck.run("line lag", "line_lag", folder)
     time = waves["time"]
     ref = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
     feedback = measure.diff_edges(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], "rise")
@@ -55,7 +54,7 @@ def main():
         folder.mkdir(parents=True, exist_ok=True)
     print(f"line: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        sweep, _ = line.sweep(corner, folder, args.blocks)
+        sweep = line.refined(corner, folder, args.blocks)
         f_min, f_max, overlap, low, high = sweep.edges()
         for band in range(line.BANDS):
             print(f"line: band {band} locks {low[band] / 1e9:.3f} to {high[band] / 1e9:.3f} GHz", flush=True)

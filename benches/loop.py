@@ -37,16 +37,16 @@ def settle(corner, fclk, sweep, folder, args):
     """Start from a preset band and vctrl with a phase error, and run until the loop has settled and held."""
     period = 1.0 / fclk
     band, x_lock = sweep.lock_point(fclk)
-    x_start = float(np.clip(sweep.x_for_delay(band, period / 2 + args.error_ps * 1e-12), 0.02, 0.98))
+    # The pump and V-to-I stay linear 50 mV beyond the window, so a start a quarter of it outside is allowed
+    x_start = float(np.clip(sweep.x_for_delay(band, period / 2 + args.error_ps * 1e-12), -0.25, 1.25))
     print(f"loop: band {band}, lock expected at x {x_lock:.3f}, start at x {x_start:.3f}", flush=True)
     stop = args.settle_ns * 1e-9 + (HELD_TARGET + 12) * period
     bits = {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
     enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
     deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits | {"pd_en": enable},
                       initial={"vctrl": decks.window(corner.vdd, x_start)})
-    _, cpu = sim.run(deck.text("loop settling run", "loop_settle.txt"), "loop_settle", folder)
-    waves = line.load(folder / "loop_settle.txt")
-    return band, waves, cpu
+    waves = deck.run("loop settling run", "loop_settle", folder)
+    return band, waves
 
 
 def judge(waves, fclk):
@@ -56,7 +56,8 @@ def judge(waves, fclk):
     ref = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
     # b4 inverted: its falling edge meets the next reference edge in lock
     feedback = measure.diff_edges(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], "fall")
-    ref = ref[ref > 2e-9]
+    # Drop reference edges whose feedback edge may fall after the end of the run
+    ref = ref[(ref > 2e-9) & (ref < time[-1] - period / 2)]
     loop_error = measure.cycle_errors(ref, feedback, period)
     phase_error = measure.phase_errors(eight_phases(waves), period)
     cycles = min(len(loop_error), len(phase_error))
@@ -80,14 +81,13 @@ def in_lock(corner, fclk, band, vctrl, folder, args):
             bits[f"c{lane}{bit}"] = corner.vdd * ((code >> bit) & 1)
     deck = decks.Deck(corner, fclk, stop, top="top", blocks=args.blocks, sources=bits, initial={"vctrl": vctrl})
     deck.saves = ["i(vcml)", "i(vdd)"] + [f"v(lane{lane}_{side})" for lane in range(4) for side in "pn"]
-    _, cpu = sim.run(deck.text("loop in-lock run", "loop_lock.txt"), "loop_lock", folder)
-    waves = line.load(folder / "loop_lock.txt")
+    waves = deck.run("loop in-lock run", "loop_lock", folder)
     time = waves["time"]
     late = time > stop - 10 * period
     power = -(np.mean(waves["i(vcml)"][late]) * corner.vcml + np.mean(waves["i(vdd)"][late]) * corner.vdd)
     toggling = [len(measure.diff_edges(time, waves[f"v(lane{lane}_p)"], waves[f"v(lane{lane}_n)"], "rise"))
                 for lane in range(4)]
-    return power, toggling, cpu
+    return power, toggling
 
 
 def main():
@@ -101,21 +101,19 @@ def main():
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
         print("loop: measuring the line in every band", flush=True)
-        sweep, cpu_sweep = line.sweep(corner, folder, args.blocks)
+        sweep = line.sweep(corner, folder, args.blocks, fclk=fclk)
         for band in range(line.BANDS):
             print(f"loop: band {band} delay {sweep.delay[band, 0] * 1e12:.1f} to {sweep.delay[band, 1] * 1e12:.1f} ps",
                   flush=True)
-        band, waves, cpu_settle = settle(corner, fclk, sweep, folder, args)
+        band, waves = settle(corner, fclk, sweep, folder, args)
         held, static, gaps, spacing, loop_error = judge(waves, fclk)
         print(f"loop: phase error first cycle {loop_error[0] * 1e12:.1f} ps, last {loop_error[-1] * 1e12:.2f} ps",
               flush=True)
         vctrl = float(waves["v(vctrl)"][-1])
-        power, toggling, cpu_lock = in_lock(corner, fclk, band, vctrl, folder, args)
+        power, toggling = in_lock(corner, fclk, band, vctrl, folder, args)
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
     print(f"loop: lane clock edges {toggling}", flush=True)
-    print(f"loop: cpu time {cpu_sweep + cpu_settle + cpu_lock:.0f} s in all, longest run {max(cpu_sweep, cpu_settle, cpu_lock):.0f} s",
-          flush=True)
     if min(toggling) < 10:
         sim.fail(f"a lane clock is not toggling: {toggling} edges")
     sim.figure("held_cycles", held)

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from . import sim
+from . import measure, sim
 
 # Ladder fractions of vdd
 X_LO, X_HI = 0.50 / 1.2, 0.70 / 1.2
@@ -44,22 +44,38 @@ class Deck:
     extra: list = field(default_factory=list)
     control: list = field(default_factory=list)
     blocks: str = None
+    segments: list = None
 
-    def text(self, title, wave_file):
+    def clock(self, corner, period, edge):
+        """The forwarded clock sources: a pulse, or a PWL whose period changes from one segment to the next."""
+        high, low = corner.vcml, corner.vcml - 0.6
+        if not self.segments:
+            return [f"vckp ckp_s 0 pulse({high} {low} {period / 2} {edge} {edge} {period / 2 - edge} {period})",
+                    f"vckn ckn_s 0 pulse({low} {high} {period / 2} {edge} {edge} {period / 2 - edge} {period})"]
+        points, time = [(0.0, high)], 0.0
+        for duration, segment_period in self.segments:
+            end, level = time + duration, high
+            while time + segment_period <= end + 1e-15:
+                for half in (0.5, 1.0):
+                    level = low if level == high else high
+                    edge_at = time + half * segment_period
+                    points += [(edge_at - edge, points[-1][1]), (edge_at, level)]
+                time += segment_period
+            time = end
+        plus = pwl(points)
+        minus = pwl([(at, high + low - value) for at, value in points])
+        return [f"vckp ckp_s 0 {plus}", f"vckn ckn_s 0 {minus}"]
+
+    def body(self, title, top_file):
+        """Title, models, cells, sources and the instance: everything but the analysis."""
         corner = self.corner
         period = 1.0 / self.fclk
-        step = self.step or period / 100
         edge = 30e-12 / 0.8
         lines = [f"* {title}", *sim.header_lines(corner), ".option warn=1", ".param SWSOA=1",
-                 *sim.netlist_lines(self.blocks), f'.include "{sim.ROOT / "spice" / "dll_top.sp"}"',
-                 f'.include "{sim.STDCELLS.replace("$PDK_ROOT", sim.os.environ.get("PDK_ROOT", "/opt/pdk"))}"',
+                 *sim.netlist_lines(self.blocks), f'.include "{top_file}"', f'.include "{stdcells()}"',
                  "", "* supplies and bias reference",
                  f"vcml vcml 0 {corner.vcml}", f"vdd vdd 0 {corner.vdd}", "iiref vdd iref 50u",
-                 "", "* forwarded clock, 50 ohm each side, 30 ps edges",
-                 f"vckp ckp_s 0 pulse({corner.vcml} {corner.vcml - 0.6} {period / 2} {edge} {edge} "
-                 f"{period / 2 - edge} {period})",
-                 f"vckn ckn_s 0 pulse({corner.vcml - 0.6} {corner.vcml} {period / 2} {edge} {edge} "
-                 f"{period / 2 - edge} {period})",
+                 "", "* forwarded clock, 50 ohm each side, 30 ps edges", *self.clock(corner, period, edge),
                  "rckp ckp_s ck_p 50", "rckn ckn_s ck_n 50", "", "* controller outputs"]
         levels = {"band0": 0, "band1": 0, "pd_en": 0, "pd_hold": 0, "preset_up": 0, "preset_dn": 0,
                   "rst_n": corner.vdd} | self.sources
@@ -67,14 +83,102 @@ class Deck:
         lines += [f"v{name} {name} 0 {value}" for name, value in levels.items() if value is not None]
         ports = (PORTS_CORE if self.top == "core" else PORTS_TOP).rsplit(" ", 1)[0] + " 0"
         lines += ["", f"xdll {ports} dll_core" if self.top == "core" else f"xdll {ports} dll_top"]
-        lines += self.extra
+        return lines + self.extra + [OPTIONS]
+
+    def text(self, title, wave_file, nodesets=None):
+        period = 1.0 / self.fclk
+        step = self.step or period / 100
+        lines = self.body(title, TOP)
+        if nodesets:
+            lines.append(f'.include "{nodesets}"')
         if self.initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.initial.items()))
-        lines += ["", ".options method=trap reltol=1e-3 abstol=1e-10 vntol=1e-5",
-                  ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+        lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
                   f"tran {step:.4g} {self.stop:.6g} 0 {step:.4g}",
                   f"wrdata {wave_file} {' '.join(self.saves)}", *self.control, "quit", ".endc", ".end", ""]
         return "\n".join(lines)
+
+    def run(self, title, name, folder):
+        """Find the operating point by parts, then run the transient. Returns the waveforms by name."""
+        nodesets = operating_point(self, name, folder)
+        sim.run(self.text(title, f"{name}.txt", nodesets), name, folder)
+        _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
+        return dict(waves, time=time)
+
+
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 gmin=1e-10"
+TOP = sim.ROOT / "spice" / "dll_top.sp"
+# Blocks whose latches and servos keep ngspice from an operating point of the whole core
+SEPARATE = ("xpd", "xcp")
+
+
+def stdcells():
+    return sim.STDCELLS.replace("$PDK_ROOT", sim.os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+
+def read_op(path):
+    """Node voltages of an operating point written by 'wrdata FILE all'."""
+    lines = path.read_text().split("\n")
+    names, values = lines[0].split(), lines[1].split()
+    if len(names) != len(values) or len(names) < 4:
+        raise sim.SimulationError(f"{path}: unreadable operating point")
+    return {name: float(value) for name, value in zip(names[1::2], values[1::2]) if "#" not in name}
+
+
+def op_control(out):
+    return [".control", "op", "set wr_vecnames", f"wrdata {out} all", "quit", ".endc", ".end", ""]
+
+
+def operating_point(deck, name, folder):
+    """Nodesets for the whole deck from three smaller operating points.
+
+    The core without detector and pump comes first, with vctrl held at its start value. The detector then
+    gets the buffer levels that it found, and the pump the detector's outputs. ngspice finds none of these
+    with the latches and servos of all three in one matrix.
+    """
+    parts = folder / f"{name}_parts"
+    parts.mkdir(exist_ok=True)
+    prefix = "xdll." if deck.top == "core" else "xdll.xcore."
+    vctrl = deck.initial.get("vctrl", window(deck.corner.vdd, 0.5))
+    held = any(line.startswith("vforce vctrl") for line in deck.extra)
+    top = parts / "dll_top_core.sp"
+    top.write_text("\n".join(line for line in TOP.read_text().split("\n") if not line.startswith(SEPARATE)))
+    lines = deck.body(f"{name} operating point without detector and pump", top)
+    if not held:
+        lines.append(f"vforce vctrl 0 {vctrl}")
+    sim.run("\n".join(lines + op_control("core.txt")), "core_op", parts, analysis="op")
+    core = read_op(parts / "core.txt")
+
+    head = [*sim.header_lines(deck.corner), *sim.netlist_lines(deck.blocks), f'.include "{stdcells()}"',
+            f"vcml vcml 0 {deck.corner.vcml}", f"vdd vdd 0 {deck.corner.vdd}", f"vnbias nbias 0 {core['nbias']}",
+            OPTIONS]
+    inputs = {"ref_p": "ph0_p", "ref_n": "ph0_n", "fb_p": f"{prefix}ph4_n", "fb_n": f"{prefix}ph4_p",
+              "smp_p": "ph2_p", "smp_n": "ph2_n"}
+    detector = ["* detector operating point", *head, *(f"v{port} {port} 0 {core[node]}" for port, node in inputs.items()),
+                "vpd_en pd_en 0 0",
+                "xpd ref_p ref_n fb_p fb_n smp_p smp_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd 0 pd"]
+    sim.run("\n".join(detector + op_control("detector.txt")), "detector_op", parts, analysis="op")
+    found = read_op(parts / "detector.txt")
+
+    levels = {port: found[port] for port in ("late_p", "late_n", "early_p", "early_n")}
+    pump = ["* pump operating point", *head, *(f"v{port} {port} 0 {value}" for port, value in levels.items()),
+            "vpd_hold pd_hold 0 0", f"vctrl vctrl 0 {vctrl}",
+            "xcp late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump"]
+    sim.run("\n".join(pump + op_control("pump.txt")), "pump_op", parts, analysis="op")
+    pumped = read_op(parts / "pump.txt")
+
+    guesses = dict(core)
+    guesses |= {prefix + node: value for node, value in found.items() if node.startswith("xpd.")}
+    guesses |= {prefix + node: value for node, value in pumped.items() if node.startswith("xcp.")}
+    guesses |= {prefix + port: value for port, value in levels.items()}
+    guesses["order_ok"] = found["order_ok"]
+    guesses.pop("vforce", None)
+    items = [(node, value) for node, value in guesses.items() if not node.startswith(("ckp_s", "ckn_s"))]
+    text = "\n".join(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
+                     for index in range(0, len(items), 8))
+    out = parts / "nodeset.inc"
+    out.write_text(text + "\n")
+    return out
 
 
 def pwl(points):

@@ -27,30 +27,6 @@ xdb2 tap2_p tap2_n db2_p db2_n nbias vcml vdd vss phase_buf
 xdb3 tap3_p tap3_n db3_p db3_n nbias vcml vdd vss phase_buf
 xdb4 tap4_p tap4_n db4_p db4_n nbias vcml vdd vss phase_buf
 
-* tap wiring
-ct0p tap0_p vss 10f
-ct0n tap0_n vss 10f
-ct1p tap1_p vss 10f
-ct1n tap1_n vss 10f
-ct2p tap2_p vss 10f
-ct2n tap2_n vss 10f
-ct3p tap3_p vss 10f
-ct3n tap3_n vss 10f
-ct4p tap4_p vss 10f
-ct4n tap4_n vss 10f
-
-* phase wiring to the four lanes
-cp0p ph0_p vss 20f
-cp0n ph0_n vss 20f
-cp1p ph1_p vss 20f
-cp1n ph1_n vss 20f
-cp2p ph2_p vss 20f
-cp2n ph2_n vss 20f
-cp3p ph3_p vss 20f
-cp3n ph3_n vss 20f
-cp4p ph4_p vss 20f
-cp4n ph4_n vss 20f
-
 * lane input stages, lane 0 to 3
 xi00 ph0_p ph0_n l0e0_p l0e0_n nbias vcml vdd vss pi_input
 xi01 ph2_p ph2_n l0e1_p l0e1_n nbias vcml vdd vss pi_input

@@ -1,0 +1,48 @@
+* Charge pump DC sweep
+.lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.param vdd=1.2 vcml=2.5 sink=0
+.include ../spice/charge_pump.sp
+
+* supplies and bias
+vcml vcml 0 {vcml}
+vdd vdd 0 {vdd}
+iref vdd nbias 50u
+xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
+
+* inputs, early asserted unless sink=1
+vlate_p late_p 0 {vcml-0.3+0.3*sink}
+vlate_n late_n 0 {vcml-0.3*sink}
+vearly_p early_p 0 {vcml-0.3*sink}
+vearly_n early_n 0 {vcml-0.3+0.3*sink}
+vhold pd_hold 0 0
+vctrl vctrl 0 0.6
+xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump
+
+.control
+set num_threads=1
+echo "tb_pump_dc: source sweep"
+dc vctrl 0.45 0.75 0.01
+let i_src = i(vctrl)
+echo "tb_pump_dc: sink sweep"
+alterparam sink=1
+reset
+dc vctrl 0.45 0.75 0.01
+let i_snk = -i(vctrl)
+let i_src2 = dc1.i_src
+let mean = (i_src2 + i_snk) / 2
+let mismatch = 100 * abs(i_src2 - i_snk) / mean
+let i_src_min_ua = 1e6 * vecmin(i_src2)
+let i_src_max_ua = 1e6 * vecmax(i_src2)
+let i_snk_min_ua = 1e6 * vecmin(i_snk)
+let i_snk_max_ua = 1e6 * vecmax(i_snk)
+let mismatch_max_pct = vecmax(mismatch)
+if length(i_snk) <> 31
+  echo "tb_pump_dc: sweep incomplete"
+  quit 1
+end
+print i_src_min_ua i_src_max_ua i_snk_min_ua i_snk_max_ua mismatch_max_pct
+.endc
+.end

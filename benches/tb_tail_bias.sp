@@ -1,0 +1,106 @@
+* tail_bias testbench
+
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/vc_window.sp
+.include ../spice/tail_bias.sp
+.param vdd=1.2
+.temp 27
+.options method=trap
+.option warn=1
+.param SWSOA=1
+.param vlo={0.5*vdd/1.2} vhi={0.7*vdd/1.2}
+
+* supplies and bias
+Vvdd vdd 0 {vdd}
+Vvcml vcml 0 2.5
+Iiref vdd iref 50u
+
+* ladder taps from the real window block
+Xwindow vctrl 0 0 0 cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window
+
+* control voltage and band sequence, 150 ns per state
+Vctrl vctrl 0 pwl(0 {vlo} 150n {vlo} 151n {vhi} 450n {vhi} 451n {vlo} 750n {vlo} 751n {vhi} 1050n {vhi} 1051n {vlo}) ac 1
+Vb0 band0 0 pwl(0 0 300n 0 300.03n {vdd} 600n {vdd} 600.03n 0 900n 0 900.03n {vdd})
+Vb1 band1 0 pwl(0 0 600n 0 600.03n {vdd})
+
+* delay line input stand-in
+Xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias
+Vitail itail itail_load 0
+Xload itail_load itail_load 0 0 sg13_lv_nmos w=40u l=1u
+
+.control
+set num_threads=1
+let fail = 0
+let vs = @Vvdd[dc]
+
+* static power at band 0, x = 0
+echo "tb_tail_bias: operating point"
+op
+let supply_mw = -1e3*vs*i(Vvdd)
+let itail_op = i(Vitail)
+let power_vdd_mw = supply_mw - 1e3*vs*itail_op
+print power_vdd_mw
+print itail_op
+
+* band sequence
+echo "tb_tail_bias: band sequence"
+tran 0.05n 1200n
+meas tran itail_band0_x0 find i(Vitail) at=149n
+meas tran itail_band0_x1 find i(Vitail) at=299n
+meas tran itail_band1_x1 find i(Vitail) at=449n
+meas tran itail_band1_x0 find i(Vitail) at=599n
+meas tran itail_band2_x0 find i(Vitail) at=749n
+meas tran itail_band2_x1 find i(Vitail) at=899n
+meas tran itail_band3_x1 find i(Vitail) at=1049n
+meas tran itail_band3_x0 find i(Vitail) at=1199n
+let beta_band0 = 1 - itail_band0_x1/itail_band0_x0
+let beta_band1 = 1 - itail_band1_x1/itail_band1_x0
+let beta_band2 = 1 - itail_band2_x1/itail_band2_x0
+let beta_band3 = 1 - itail_band3_x1/itail_band3_x0
+let r_01 = itail_band1_x0/itail_band0_x0
+let r_12 = itail_band2_x0/itail_band1_x0
+let r_23 = itail_band3_x0/itail_band2_x0
+let r_mean = (itail_band3_x0/itail_band0_x0)^(1/3)
+print beta_band0
+print beta_band1
+print beta_band2
+print beta_band3
+print r_01
+print r_12
+print r_23
+print r_mean
+
+* band step shaping, band 0 to 1 at x = 1
+let i_from = itail_band0_x1
+let i_to = itail_band1_x1
+let i_63 = i_from + 0.632*(i_to - i_from)
+meas tran t63_band when i(Vitail)=$&i_63 fall=1 from=300n to=440n
+let band_step_tau_ns = 1e9*(t63_band - 300n)
+print band_step_tau_ns
+
+* step response on vctrl, x = 0 to 1 in band 0
+meas tran i_min_step min i(Vitail) from=150n to=200n
+let undershoot_pct = 100*(itail_band0_x1 - i_min_step)/(itail_band0_x0 - itail_band0_x1)
+print undershoot_pct
+
+* small-signal bandwidth, band 0 at mid window
+echo "tb_tail_bias: bandwidth"
+alter Vctrl dc = 0.6*vs/1.2
+ac dec 40 1e5 1e10
+let gain = abs(i(Vitail))
+let gain_db = db(gain/gain[0])
+meas ac bandwidth_hz when gain_db=-3 fall=1
+meas ac peaking_db max gain_db
+print bandwidth_hz
+print peaking_db
+
+if beta_band0 < 0.2 or beta_band0 > 0.3 or bandwidth_hz < 2e8
+  echo "tb_tail_bias: FAIL"
+else
+  echo "tb_tail_bias: done"
+end
+.endc
+.end

@@ -1,0 +1,1 @@
+"""Delay-locked loop bench support."""

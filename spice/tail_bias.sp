@@ -1,0 +1,122 @@
+* Tail current bias
+
+.subckt tail_bias iref band0 band1 vctrl v_lo v_ref itail_out nbias vcml vdd vss
+
+* bias diode, 10 uA/um at L=1u like every nbias unit
+XMiref iref iref vss vss sg13_lv_nmos w=5u l=1u
+
+* filter nbias before it leaves
+XRnb iref nbias vss rppd w=2u l=30.68u
+XCnb nbias vss cap_cmim w=30u l=30u
+
+* cascode bias, PMOS side
+XMvcp_sink vcasp nbias vss vss sg13_lv_nmos w=2u l=1u
+XMvcp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=0.3u
+XCvcp vcasp vdd cap_cmim w=26u l=26u
+
+* cascode bias, NMOS side
+XMvcn_src vcasn k1 vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=3
+XMvcn vcasn vcasn vss vss sg13_lv_nmos w=1u l=1u
+XCvcn vcasn vss cap_cmim w=15u l=15u
+
+* reference amplifier on v_ref
+XMa1_tail a1_tail nbias vss vss sg13_lv_nmos w=2u l=1u
+XMa1_in1 a1_dio s_ref a1_tail vss sg13_lv_nmos w=10u l=1u
+XMa1_in2 k1 v_ref a1_tail vss sg13_lv_nmos w=10u l=1u
+XMa1_ld1 a1_dio a1_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+XMa1_ld2 k1 a1_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+XCa1 k1 vdd cap_cmim w=12u l=12u
+
+* unit branch, 8 units into 2 R
+XMk1 k1_src k1 vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
+XMk1_cas s_ref vcasp k1_src vdd sg13_lv_pmos w=20u l=0.3u ng=8
+XRu1 s_ref ru_mid vss rppd w=2u l=30.68u
+XRu2 ru_mid vss vss rppd w=2u l=30.68u
+
+* reference amplifier on v_lo
+XMa2_tail a2_tail nbias vss vss sg13_lv_nmos w=2u l=1u
+XMa2_in1 a2_dio s_lo a2_tail vss sg13_lv_nmos w=10u l=1u
+XMa2_in2 k2 v_lo a2_tail vss sg13_lv_nmos w=10u l=1u
+XMa2_ld1 a2_dio a2_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+XMa2_ld2 k2 a2_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+XCa2 k2 vdd cap_cmim w=12u l=12u
+
+* offset branch, 5 units into 4 R
+XMk2 k2_src k2 vdd vdd sg13_lv_pmos w=12.5u l=0.3u ng=5
+XMk2_cas s_lo vcasp k2_src vdd sg13_lv_pmos w=12.5u l=0.3u ng=5
+XRg1 s_lo rg_mid1 vss rppd w=2u l=30.68u
+XRg2 rg_mid1 rg_mid2 vss rppd w=2u l=30.68u
+XRg3 rg_mid2 rg_mid3 vss rppd w=2u l=30.68u
+XRg4 rg_mid3 vss vss rppd w=2u l=30.68u
+
+* both branches times 4 into p
+XMk1_copy p_src k1 vdd vdd sg13_lv_pmos w=80u l=0.3u ng=32
+XMk2_copy p_src k2 vdd vdd sg13_lv_pmos w=50u l=0.3u ng=20
+XMk_ccas p vcasp p_src vdd sg13_lv_pmos w=130u l=0.3u ng=52
+XRg p vss vss rppd w=2u l=31.3u
+
+* level shift both amplifier inputs
+XMf_p vdd p pf vss sg13_lv_nmos w=20u l=0.3u ng=2
+XMf_p_sink pf nbias vss vss sg13_lv_nmos w=2u l=1u
+XMf_v vdd vctrl vf vss sg13_lv_nmos w=20u l=0.3u ng=2
+XMf_v_sink vf nbias vss vss sg13_lv_nmos w=2u l=1u
+
+* control amplifier, PMOS input
+XMb_tail b_tail k1 vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
+XMb_in1 b_dio pf b_tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMb_in2 b_out vf b_tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
+XMb_ld1 b_dio b_dio vss vss sg13_lv_nmos w=4u l=0.5u
+XMb_ld2 b_out b_dio vss vss sg13_lv_nmos w=4u l=0.5u
+XCc b_out cz cap_cmim w=18u l=18u
+XRz cz p vss rppd w=2u l=8u
+
+* signal sink on p and its copy
+XMsig q b_out vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+XMsig_cas p vcasn q vss sg13_lv_nmos w=40u l=0.5u ng=8
+XMcopy zq b_out vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+XMcopy_cas z vcasn zq vss sg13_lv_nmos w=40u l=0.5u ng=8
+
+* output mirror diode, 32 units
+XMo_dio z_src z vdd vdd sg13_lv_pmos w=80u l=0.3u ng=32
+XMo_dcas z vcasp z_src vdd sg13_lv_pmos w=80u l=0.13u ng=32
+XCz z vdd cap_cmim w=10u l=10u
+
+* band groups, 30 + 9 + 11 + 14 units
+XMg30 g30_src z vdd vdd sg13_lv_pmos w=75u l=0.3u ng=30
+XMg30_cas itail_out vcasp g30_src vdd sg13_lv_pmos w=75u l=0.13u ng=30
+XMg9 g9_src z vdd vdd sg13_lv_pmos w=22.5u l=0.3u ng=9
+XMg9_cas itail_out cg9 g9_src vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
+XMg11 g11_src z vdd vdd sg13_lv_pmos w=27.5u l=0.3u ng=11
+XMg11_cas itail_out cg11 g11_src vdd sg13_lv_pmos w=27.5u l=0.13u ng=11
+XMg14 g14_src z vdd vdd sg13_lv_pmos w=35u l=0.3u ng=14
+XMg14_cas itail_out cg14 g14_src vdd sg13_lv_pmos w=35u l=0.13u ng=14
+
+* band decode
+Xen9 en9 band1 band0 vdd vss sg13g2_nand2_1
+Xen11 en11 band1 vdd vss sg13g2_inv_1
+Xen14 en14 band1 band0 vdd vss sg13g2_nor2_1
+
+* cascode gate drivers, low rail at vcasp
+XMd9p sw9 en9 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd9n sw9 en9 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XMd11p sw11 en11 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd11n sw11 en11 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XMd14p sw14 en14 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd14n sw14 en14 vcasp vss sg13_lv_nmos w=1u l=0.13u
+
+* shape band steps, about 1 ns
+XRs9 sw9 cg9 vss rppd w=2u l=30.68u
+XCs9 cg9 vdd cap_cmim w=12u l=12u
+XRs11 sw11 cg11 vss rppd w=2u l=30.68u
+XCs11 cg11 vdd cap_cmim w=12u l=12u
+XRs14 sw14 cg14 vss rppd w=2u l=30.68u
+XCs14 cg14 vdd cap_cmim w=12u l=12u
+
+* wire
+Cw_itail itail_out vss 20f
+Cw_nbias nbias vss 100f
+Cw_vctrl vctrl vss 5f
+Cw_band0 band0 vss 5f
+Cw_band1 band1 vss 5f
+
+.ends tail_bias

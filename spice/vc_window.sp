@@ -1,0 +1,91 @@
+* Control window and preset
+
+.subckt vc_window vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd vss
+
+* ladder, 4 kohm units, taps at 0.4 0.5 0.53 0.6766 0.7 of 1.2
+XRl1 vss l1 vss rppd w=2u l=30.684u
+XRl2 l1 l2 vss rppd w=2u l=30.684u
+XRl3 l2 l3 vss rppd w=2u l=30.684u
+XRl4 l3 v_ref vss rppd w=2u l=30.684u
+XRl5 v_ref v_lo vss rppd w=2u l=30.684u
+XRl6 v_lo v_up vss rppd w=2u l=9.016u
+XRl7 v_up v_dn vss rppd w=2u l=45.11u
+XRl8 v_dn v_hi vss rppd w=2u l=6.973u
+XRl9 v_hi h1 vss rppd w=2u l=30.684u
+XRl10 h1 h2 vss rppd w=2u l=30.684u
+XRl11 h2 h3 vss rppd w=2u l=30.684u
+XRl12 h3 h4 vss rppd w=2u l=30.684u
+XRl13 h4 vdd vss rppd w=2u l=30.684u
+
+* tap decoupling
+XCref v_ref vss cap_cmim w=10u l=10u
+XClo v_lo vss cap_cmim w=10u l=10u
+XCup v_up vss cap_cmim w=10u l=10u
+XCdn v_dn vss cap_cmim w=10u l=10u
+XChi v_hi vss cap_cmim w=10u l=10u
+
+* high comparator, first stage
+XMh_tail h_tail nbias vss vss sg13_lv_nmos w=1u l=1u
+XMh_in1 h_dio v_hi h_tail vss sg13_lv_nmos w=2u l=0.5u
+XMh_in2 h_o1 vctrl h_tail vss sg13_lv_nmos w=2u l=0.5u
+XMh_ld1 h_dio h_dio vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMh_ld2 h_o1 h_dio vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* high comparator, gain stage and sampler
+XMh_cs h_o2 h_o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMh_sink h_o2 nbias vss vss sg13_lv_nmos w=1u l=1u
+Xh_inv1 h_o3 h_o2 vdd vss sg13g2_inv_1
+Xh_inv2 h_d h_o3 vdd vss sg13g2_inv_1
+Xh_ff cmp_hi clk_ctrl h_d vdd vdd vss sg13g2_dfrbpq_1
+
+* low comparator, first stage
+XMl_tail l_tail nbias vss vss sg13_lv_nmos w=1u l=1u
+XMl_in1 l_dio vctrl l_tail vss sg13_lv_nmos w=2u l=0.5u
+XMl_in2 l_o1 v_lo l_tail vss sg13_lv_nmos w=2u l=0.5u
+XMl_ld1 l_dio l_dio vdd vdd sg13_lv_pmos w=2u l=0.5u
+XMl_ld2 l_o1 l_dio vdd vdd sg13_lv_pmos w=2u l=0.5u
+
+* low comparator, gain stage and sampler
+XMl_cs l_o2 l_o1 vdd vdd sg13_lv_pmos w=4u l=0.5u
+XMl_sink l_o2 nbias vss vss sg13_lv_nmos w=1u l=1u
+Xl_inv1 l_o3 l_o2 vdd vss sg13g2_inv_1
+Xl_inv2 l_d l_o3 vdd vss sg13g2_inv_1
+Xl_ff cmp_lo clk_ctrl l_d vdd vdd vss sg13g2_dfrbpq_1
+
+* preset strobes
+Xdn_inv preset_dn_b preset_dn vdd vss sg13g2_inv_1
+Xen_nor preset_off preset_up preset_dn vdd vss sg13g2_nor2_1
+Xen_inv preset_on preset_off vdd vss sg13g2_inv_1
+
+* select the preset tap
+XMs_upn buf_in preset_dn_b v_up vss sg13_lv_nmos w=1u l=0.13u
+XMs_upp buf_in preset_dn v_up vdd sg13_lv_pmos w=1u l=0.13u
+XMs_dnn buf_in preset_dn v_dn vss sg13_lv_nmos w=1u l=0.13u
+XMs_dnp buf_in preset_dn_b v_dn vdd sg13_lv_pmos w=1u l=0.13u
+
+* preset buffer, input stage
+XMp_tail p_tail nbias vss vss sg13_lv_nmos w=2u l=1u
+XMp_in1 p_dio buf_out p_tail vss sg13_lv_nmos w=8u l=0.5u
+XMp_in2 p_o1 buf_in p_tail vss sg13_lv_nmos w=8u l=0.5u
+XMp_ld1 p_dio p_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+XMp_ld2 p_o1 p_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+
+* preset buffer, output stage
+XMp_cs buf_out p_o1 vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
+XMp_sink buf_out nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+XCp_c p_o1 p_cz cap_cmim w=12u l=12u
+XRp_z p_cz buf_out vss rppd w=2u l=7.5u
+
+* preset switch, series resistor sets about 1 ns with 1 pF
+XRp_out buf_out sw_in vss rppd w=2u l=3.6u
+XMsw_n vctrl preset_on sw_in vss sg13_lv_nmos w=8u l=0.13u
+XMsw_p vctrl preset_off sw_in vdd sg13_lv_pmos w=16u l=0.13u
+
+* wire
+Cw_vctrl vctrl vss 5f
+Cw_v_lo v_lo vss 10f
+Cw_v_ref v_ref vss 10f
+Cw_cmp_hi cmp_hi vss 5f
+Cw_cmp_lo cmp_lo vss 5f
+
+.ends vc_window

@@ -1,0 +1,230 @@
+"""Line sweep and line delay tests."""
+
+import numpy as np
+import pytest
+
+from dll import line, sim
+
+PS = 1e-12
+GHZ = 1e9
+PERIOD = 500 * PS
+START = 100 * PS
+RAMP = 10 * PS
+STEP = 2 * PS
+SWING = 0.3
+MIDDLE = 2.35
+TAPS = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
+
+
+def pair(time, rises, falls):
+    """Differential CML pair with zero crossings exactly at the given edges."""
+    edges = sorted([(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
+    if not edges:
+        shape = -np.ones_like(time)
+    else:
+        points = [(t + side * RAMP, side * level) for t, level in edges for side in (-1.0, 1.0)]
+        x, y = zip(*points)
+        shape = np.interp(time, x, y)
+    return MIDDLE + SWING / 2 * shape, MIDDLE - SWING / 2 * shape
+
+
+def line_waves(stages_by_segment, hold, stop, duty_skew=7 * PS):
+    """Taps of a line whose four stage delays change at every segment start.
+
+    Each tap's falling edge lands duty_skew * tap later than half a period, so a
+    measure taken on falling edges would read 28 ps too long.
+    """
+    time = np.arange(0.0, stop, STEP)
+    origins = START + PERIOD * np.arange(-2, int(stop / PERIOD) + 2)
+    segment = np.clip(np.floor(origins / hold).astype(int), 0, len(stages_by_segment) - 1)
+    cumulative = np.array([np.concatenate([[0.0], np.cumsum(stages)]) for stages in stages_by_segment])
+    waves = {"time": time}
+    for tap, name in enumerate(TAPS):
+        rises = origins + cumulative[segment, tap]
+        falls = rises + PERIOD / 2 + tap * duty_skew
+        waves[f"v({name}_p)"], waves[f"v({name}_n)"] = pair(time, rises, falls)
+    return waves
+
+
+def band_delays(bands):
+    """Delay array of a sweep from each band's (low, high) lock frequency in GHz."""
+    return np.array([[1 / (2 * high * GHZ), 1 / (2 * low * GHZ)] for low, high in bands])
+
+
+# Narrowest overlap last
+BANDS_LAST = [(2.0, 2.5), (1.6, 2.1), (1.3, 1.7), (1.0, 1.35)]
+# Narrowest overlap first
+BANDS_FIRST = [(2.0, 2.5), (1.6, 2.05), (1.3, 1.7), (1.0, 1.4)]
+
+
+def sweep(bands=BANDS_LAST):
+    return line.Sweep(corner=None, delay=band_delays(bands))
+
+
+# line_delays
+
+SHORT = [30 * PS, 40 * PS, 50 * PS, 60 * PS]
+LONG = [150 * PS, 160 * PS, 170 * PS, 180 * PS]
+
+
+def test_delay_of_a_short_line():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+    np.testing.assert_allclose(found / PS, [180.0], atol=0.05)
+
+
+def test_delay_of_a_line_longer_than_a_period():
+    # 660 ps: pairing ph0 with the next ph4 edge directly would read 160 ps
+    waves = line_waves([LONG], hold=5e-9, stop=5.5e-9)
+    found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+    np.testing.assert_allclose(found / PS, [660.0], atol=0.05)
+
+
+@pytest.mark.parametrize("first, second", [(SHORT, LONG), (LONG, SHORT)])
+def test_delay_in_each_segment(first, second):
+    waves = line_waves([first, second], hold=5e-9, stop=10.5e-9)
+    found = line.line_delays(waves, PERIOD, [0.0, 5e-9], hold=5e-9, settle=2e-9)
+    np.testing.assert_allclose(found / PS, [sum(first) / PS, sum(second) / PS], atol=0.05)
+
+
+def test_missing_tap_fails():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    del waves["v(xdll.ph4_n)"]
+    with pytest.raises(KeyError):
+        line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+
+
+def test_segment_too_short_fails():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    with pytest.raises(sim.SimulationError, match="too few edges"):
+        line.line_delays(waves, PERIOD, [0.0], hold=3e-9, settle=2e-9)
+
+
+def test_dead_tap_fails():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    waves["v(ph2_p)"], waves["v(ph2_n)"] = pair(waves["time"], [], [])
+    with pytest.raises(sim.SimulationError):
+        line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+
+
+def test_tap_that_stops_fails():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    time = waves["time"]
+    rises = START + PERIOD * np.arange(6) + 180 * PS
+    waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"] = pair(time, rises, rises + PERIOD / 2)
+    with pytest.raises(sim.SimulationError, match="no tap edge"):
+        line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+
+
+def test_garbled_trace_fails():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
+    waves["v(ph1_p)"] = waves["v(ph1_p)"][:-10]
+    with pytest.raises(ValueError):
+        line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+
+
+# Sweep
+
+def test_frequency_is_half_the_inverse_delay():
+    found = sweep()
+    assert found.frequency(0, 0.0) / GHZ == pytest.approx(2.5)
+    assert found.frequency(0, 1.0) / GHZ == pytest.approx(2.0)
+    assert found.frequency(3, 0.5) / GHZ == pytest.approx(1.175)
+    assert found.frequency(1, 0.25) / GHZ == pytest.approx(1.975)
+
+
+def test_x_for_delay_is_linear_in_inverse_delay():
+    found = sweep()
+
+    # band middle and inside
+    assert found.x_for_delay(0, 1 / (2 * 2.25 * GHZ)) == pytest.approx(0.5)
+    assert found.x_for_delay(3, 1 / (2 * 1.2 * GHZ)) == pytest.approx(0.15 / 0.35)
+    # Halfway in delay (225 ps) is not halfway in x
+    assert found.x_for_delay(0, 225 * PS) == pytest.approx((5.0 - 1 / 0.225) / 1.0)
+
+    # round trip
+    for band in range(4):
+        x = 0.3
+        assert found.x_for_delay(band, 1 / (2 * found.frequency(band, x))) == pytest.approx(x)
+
+
+def test_edges_with_narrowest_overlap_last():
+    f_min, f_max, overlap, low, high = sweep(BANDS_LAST).edges()
+
+    # range and overlap
+    assert f_min / GHZ == pytest.approx(1.0)
+    assert f_max / GHZ == pytest.approx(2.5)
+    # Overlaps 0.1/0.5, 0.1/0.4 and 0.05/0.35 of the narrower band
+    assert overlap == pytest.approx(100 * 0.05 / 0.35)
+
+    # every band
+    np.testing.assert_allclose(low / GHZ, [2.0, 1.6, 1.3, 1.0])
+    np.testing.assert_allclose(high / GHZ, [2.5, 2.1, 1.7, 1.35])
+
+
+def test_edges_with_narrowest_overlap_first():
+    f_min, f_max, overlap, _, _ = sweep(BANDS_FIRST).edges()
+    assert f_min / GHZ == pytest.approx(1.0)
+    assert f_max / GHZ == pytest.approx(2.5)
+    # Overlaps 0.05/0.45, 0.1/0.4 and 0.1/0.4
+    assert overlap == pytest.approx(100 * 0.05 / 0.45)
+
+
+def test_beta_from_delay_ratio():
+    found = sweep().beta()
+    np.testing.assert_allclose(found, [1 - 2.0 / 2.5, 1 - 1.6 / 2.1, 1 - 1.3 / 1.7, 1 - 1.0 / 1.35])
+
+
+@pytest.mark.parametrize("fclk, band, x", [
+    pytest.param(2.08, 0, 0.84, id="band0_at_0.84_over_band1_at_0.04"),
+    pytest.param(2.04, 1, 0.12, id="band1_at_0.12_over_band0_at_0.92"),
+    pytest.param(1.34, 2, 0.9, id="band2_at_0.90_over_band3_at_0.03"),
+    pytest.param(1.32, 3, 0.03 / 0.35, id="band3_at_0.09_over_band2_at_0.95"),
+])
+def test_lock_point_deepest_inside(fclk, band, x):
+    found_band, found_x = sweep().lock_point(fclk * GHZ)
+    assert found_band == band
+    assert found_x == pytest.approx(x)
+
+
+@pytest.mark.parametrize("fclk", [2.6, 0.9])
+def test_lock_point_outside_every_band_fails(fclk):
+    with pytest.raises(sim.SimulationError, match="no band locks"):
+        sweep().lock_point(fclk * GHZ)
+
+
+def test_lock_point_in_a_gap_between_bands_fails():
+    gapped = sweep([(2.0, 2.5), (1.8, 2.1), (1.3, 1.7), (1.0, 1.35)])
+    with pytest.raises(sim.SimulationError, match="no band locks"):
+        gapped.lock_point(1.75 * GHZ)
+
+
+@pytest.mark.parametrize("band", [0, 3])
+def test_lock_point_with_unmeasured_band_fails(band):
+    delay = band_delays(BANDS_LAST)
+    delay[band] = np.nan
+    with pytest.raises((sim.SimulationError, ValueError)):
+        line.Sweep(corner=None, delay=delay).lock_point(1.5 * GHZ)
+
+
+def test_sweep_with_too_few_bands_fails():
+    with pytest.raises(sim.SimulationError):
+        line.Sweep(corner=None, delay=band_delays(BANDS_LAST[:3]))
+
+
+# staircase
+
+def test_staircase_steps_at_each_start():
+    found = line.staircase([0.0, 1.2, 0.6], [0.0, 5e-9, 9e-9])
+    expected = [(0.0, 0.0), (5e-9, 0.0), (5.1e-9, 1.2), (9e-9, 1.2), (9.1e-9, 0.6)]
+    np.testing.assert_allclose(np.array(found), np.array(expected), rtol=1e-12, atol=0)
+
+
+def test_staircase_with_missing_start_fails():
+    with pytest.raises(ValueError):
+        line.staircase([0.0, 1.2, 0.6], [0.0, 5e-9])
+
+
+def test_staircase_with_missing_level_fails():
+    with pytest.raises((ValueError, IndexError)):
+        line.staircase([0.0, 1.2], [0.0, 5e-9, 9e-9])

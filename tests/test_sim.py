@@ -1,0 +1,60 @@
+"""Simulation runner: rating check, failures and figures."""
+
+import os
+
+import pytest
+
+from dll import sim
+
+HBT = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_typ"
+
+
+def deck(vce_end):
+    return "\n".join(["* rating check", f".lib {HBT}", ".option warn=1", ".param SWSOA=1",
+                      f"vc c 0 pwl(0 1.0 1n 1.0 1.1n {vce_end})", "vb b 0 0.85", "xq c b 0 0 npn13G2",
+                      ".control", "tran 10p 3n", "print v(c)[100]", ".endc", ".end", ""])
+
+
+def test_rating_inside_passes(tmp_path):
+    text, cpu = sim.run(deck(1.5), "inside", tmp_path)
+    assert "Initial Transient Solution" in text
+    assert cpu >= 0
+
+
+def test_rating_exceeded_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="rating exceeded.*Vce"):
+        sim.run(deck(2.0), "over", tmp_path)
+
+
+def test_syntax_error_fails(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.run(deck(1.5).replace("xq c b 0 0 npn13G2", "xq c b 0 0 nokit_npn"), "broken", tmp_path)
+
+
+def test_measured_value_and_missing(tmp_path):
+    text = "delay_ps = 12.5\nother = -3e-12\n"
+    assert sim.measured(text, "delay_ps") == 12.5
+    assert sim.measured(text, "other") == -3e-12
+    with pytest.raises(sim.SimulationError):
+        sim.measured(text, "absent")
+
+
+def test_corners_follow_limits():
+    corners = sim.corners()
+    assert set(corners) == {"tt", "slow", "fast"}
+    assert corners["slow"].vdd < corners["tt"].vdd < corners["fast"].vdd
+    assert corners["slow"].vcml == pytest.approx(2.375)
+    assert corners["fast"].temp == -40
+
+
+def test_soa_check_reads_transient_only(tmp_path):
+    from tools import soa_check
+    log = tmp_path / "run.log"
+    log.write_text("Vgs=1400 has exceeded Vgs_max=1.6\nInitial Transient Solution\nnode 1.2\n")
+    soa_check.check(log)
+    log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n")
+    with pytest.raises(SystemExit, match="rating excesses"):
+        soa_check.check(log)
+    log.write_text("no analysis here\n")
+    with pytest.raises(SystemExit, match="no transient"):
+        soa_check.check(log)

@@ -1,0 +1,93 @@
+# wanderproof-lane-dll
+
+wanderproof-lane-dll is the eight-phase receive clock of a four-lane quarter-rate receiver on IHP SG13G2. It takes a
+forwarded clock of 1.5 to 2.0 GHz (6 to 8 Gb/s) and sets four differential npn13G2 CML delay stages to half a clock
+period, which gives eight phases 45 degrees apart (62.5 ps at 2.0 GHz). Each lane has a 4-bit phase interpolator that
+steers tail current between two adjacent phases. The line's tail current comes in four geometric bands, and a band
+hop presets the control voltage so that the tail current, and every phase, stays where it was.
+
+```
+ ck_p/n -> clk_rx -> tap0 -> [stage1] -> tap1 -> [stage2] -> tap2 -> [stage3] -> tap3 -> [stage4] -> tap4
+                      |        delay_line, tail current I_band(band) * (1 - beta * x(vctrl))           |
+   phase_buf b0..b3 on tap0..tap3 -> ph0..ph3 -> pi_input x4 -> pi x4 -> lane_ck[3:0]   phase_buf b4 on tap4
+   b0 (ref) ------------------------> pd <------------------------------------------ b4 (fb, inverted)
+                                       | late/early           order_ok (b2 sampled on b0 falling)
+                                  charge_pump -> vctrl (1 pF) <- vc_window (ladder, comparators, preset)
+                                                   |                    | cmp_hi, cmp_lo
+                                               tail_bias <- band[1:0] -- controller <- clk_ctrl
+   tap0 -> bd -> div2_cml x3 -> cml2cmos -> div2_cmos -> clk_ctrl (f/16) ; clk_monitor -> clock_lost
+```
+
+## Results
+
+Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
+models, junction areas and estimated wire loads. The run that made each one is named beside it.
+
+RESULTS_TABLE
+
+Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
+prints at the end of every run.
+
+## Set-up
+
+The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with the kit's OSDI models under
+`$PDK_ROOT` (default `/opt/pdk`), Python 3.11, and `signoff`, the sign-off command. Python packages are pinned in
+`requirements.txt`.
+
+| command | what it does |
+|---|---|
+| `make` | closes the loop on transistors at the typical corner, at 1.5 and 2.0 GHz, and prints the results table |
+| `make check` | regenerates the sizing tables, runs the unit tests, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
+| `make line`, `make hop` | the line and hop benches at one corner (`CORNER=slow`, say) |
+| `make bringup` | the loop closed on the behavioural blocks of `spice/behavioural/` |
+| `make tables` | the gm/ID, fT and CML delay tables in `tables/` |
+
+`signoff` is the project's sign-off tool. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means
+that everything that failed stands in `signoff/pending`, which is not a release.
+
+## Blocks
+
+Each block is one subcircuit in `spice/`, with the reason for each size beside the device. `spice/dll_top.sp` only
+connects them and is included by the benches.
+
+| block | supply | function |
+|---|---|---|
+| clk_rx | vcml | 100 ohm terminated CML receiver |
+| delay_line | vcml | four CML stages with replica-biased PMOS loads, tails mirrored from `itail_in` |
+| phase_buf | vcml | CML buffer, on every tap (b0 to b4), one for the divider (bd) and four balancing dummies |
+| pd | vcml, vdd | tri-state CML phase detector with start-up mask and phase-order sampler |
+| charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifters, 1 pF integrator |
+| vc_window | vdd | ladder, clocked window comparators, vctrl preset driver |
+| tail_bias | vdd | band DAC and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
+| div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
+| clk_monitor | vdd, vcml | missing-edge timer and amplitude squelch, `clock_lost` |
+| pi_input, pi | vcml, vdd | always-on interpolator input stage and the lane interpolator |
+
+| port | direction | description |
+|---|---|---|
+| ck_p, ck_n | in | forwarded clock, CML, 100 ohm differential |
+| ph_p/n[3:0] | out | eight phases, CML |
+| lane_ck_p/n[3:0] | out | lane clocks, CML |
+| iref | in | 50 uA bias current |
+| band[1:0], pd_en, pd_hold, preset_up, preset_dn | in | from the controller, 1.2 V CMOS |
+| cmp_hi, cmp_lo, order_ok, clock_lost, clk_ctrl | out | to the controller, 1.2 V CMOS |
+| vcml, vdd, vss | supply | 2.5 V CML, 1.2 V core, ground |
+
+## Benches
+
+The whole-core benches are Python scripts that write ngspice decks around `dll_core` (every block but the four
+interpolator cores) or `dll_top`. ngspice finds no operating point of the whole core in one step, so each bench first
+solves the core without detector and pump, then the detector and the pump on their own, and gives the three results
+to the full deck as nodesets.
+
+| bench | prints |
+|---|---|
+| line | `f_min_ghz`, `f_max_ghz`, `overlap_min_pct`, `beta` of every band, `lag_ps` |
+| loop | `held_cycles`, `static_phase_error_ps`, `power_mw`, the eight gaps |
+| hop | `phase_error_ps` and `glitches`, for a hop up and a hop down |
+| start | `first_move_mv`, the first pump step after a cold start from band 0 |
+| pump | source and sink current over the window and their mismatch |
+| pi | `dnl_lsb` at 1.5 and 2.0 GHz |
+
+Every bench fails on a failed simulation, an unreadable waveform or a rating excess of the kit models in the
+transient (`.option warn=1`, `.param SWSOA=1`), and prints the CPU time of every simulation.
