@@ -13,12 +13,14 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: loop
 
-# closed loop at one corner, both ends of the clock range
+# closed loop at one corner, both ends of the clock range side by side
 loop:
 	mkdir -p build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 1.5e9 | tee build/loop_$(CORNER)_1.5.txt
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 2.0e9 | tee build/loop_$(CORNER)_2.0.txt
-	$(PYTHON) tools/results.py build/loop_$(CORNER)_1.5.txt build/loop_$(CORNER)_2.0.txt
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 1.5e9 > build/loop_$(CORNER)_1.5GHz.txt 2>&1 & first=$$!; \
+	second=0; $(PYTHON) benches/loop.py --corner $(CORNER) --fclk 2.0e9 > build/loop_$(CORNER)_2.0GHz.txt 2>&1 || second=$$?; \
+	status=0; wait $$first || status=$$?; cat build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt; \
+	test $$status -eq 0 -a $$second -eq 0
+	$(PYTHON) tools/results.py build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER)

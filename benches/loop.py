@@ -21,7 +21,7 @@ def options():
     parser.add_argument("--fclk", type=float, default=2.0e9)
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
     parser.add_argument("--error-ps", type=float, default=-25.0, help="phase error at the start; negative (line fast) as at a cold start, which the start-up mask pairs right")
-    parser.add_argument("--settle-ns", type=float, default=40.0)
+    parser.add_argument("--settle-ns", type=float, default=30.0)
     return parser.parse_args()
 
 
@@ -43,7 +43,8 @@ def settle(corner, fclk, sweep, folder, args):
     stop = args.settle_ns * 1e-9 + (HELD_TARGET + 12) * period
     bits = {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
     enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
-    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits | {"pd_en": enable},
+    # 60 steps a cycle at most, above the 50 that frequency needs
+    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits | {"pd_en": enable}, step=period / 60,
                       initial={"vctrl": decks.window(corner.vdd, x_start)})
     waves = deck.run("loop settling run", "loop_settle", folder)
     return band, waves

@@ -8,7 +8,6 @@
 .include ../spice/pi_input.sp
 .include ../spice/pi.sp
 
-.param vdd=1.2 vcml=2.5
 .param SWSOA=1
 .param period=500p stage_current=400u
 .option warn=1
@@ -120,39 +119,52 @@ let frequencies = vector(2)
 let frequencies[0] = 1.5e9
 let frequencies[1] = 2.0e9
 let guesses = vector(2)
-let guesses[0] = 125e-6
-let guesses[1] = 170e-6
+let guesses[0] = 110e-6
+let guesses[1] = 144e-6
 let delays = vector(128)
 let unwrapped = vector(128)
 let steps = vector(128)
 let index = vector(128)
+let settle_cycles = 5
+let failures = 0
 let f = 0
 
 while f < 2
   let period_now = 1/frequencies[f]
   let current_now = guesses[f]
-  let stop_time = 4.4*period_now
   let max_step = period_now/50
-  let window_start = 2*period_now
+  let window_start = (settle_cycles - 2)*period_now
+  let reference_after = (settle_cycles - 1)*period_now
+  let tune_stop = settle_cycles*period_now
   set period_text = "$&period_now"
   let frequency_now = frequencies[f]
   echo "pi bench: clock $&frequency_now Hz"
 
   * Tune the chain to half a period over four stages
+  * Both the tuning and the sweep measure on the reference edge after
+  * settle_cycles - 1 periods. Earlier edges still carry the start from the
+  * balanced operating point: the chain is about 1.3 ps short on the fourth
+  * edge and a 315 degree lane about 7 ps late.
   let iteration = 0
   let previous_current = 0
   let previous_error = 0
-  while iteration < 8
+  while iteration < 6
     set current_text = "$&current_now"
     alterparam period = $period_text
     alterparam stage_current = $current_text
     reset
     save v(tap0_p) v(tap0_n) v(tap4_p) v(tap4_n) v(vdd) v(vcml)
-    tran 1p $&stop_time 0 $&max_step
+    tran 1p $&tune_stop 0 $&max_step
     let ref = v(tap0_p) - v(tap0_n)
     let far = v(tap4_p) - v(tap4_n)
-    meas tran chain_start when ref=0 rise=4
+    let chain_start = 0
+    let chain_end = 0
+    meas tran chain_start when ref=0 rise=1 td=$&reference_after
     meas tran chain_end when far=0 rise=1 td=$&chain_start
+    if chain_end <= chain_start
+      echo "pi bench: chain measurement failed"
+      let failures = failures + 1
+    end
     let supply = v(vdd)[0]
     let cml_supply = v(vcml)[0]
     set supply_text = "$&supply"
@@ -179,12 +191,23 @@ while f < 2
     let previous_error = $error_text
     let current_now = $next_text
     let iteration = iteration + 1
-    if abs($error_text) < 50e-15
-      let iteration = 8
+    if abs($error_text) < 100e-15
+      let iteration = 6
     end
   end
+  * Keep the last simulated current, not the next guess
+  set current_text = "$&previous_current"
+  alterparam stage_current = $current_text
+  reset
 
   * Sweep the 128 codes, four lanes a run
+  * Every lane edge is taken in the period that starts half an LSB before the
+  * code 0 edge, so every code is made from the same cycle of the phases and
+  * the wrap falls between codes 127 and 0. A crossing within one time step
+  * after td is missed by meas, so each edge is searched from an eighth of a
+  * period earlier and the second crossing taken where the first is early.
+  let stop_time = (settle_cycles + 0.75)*period_now
+  let window_offset = period_now/16
   let m = 0
   while m < 32
     let level = $supply_text*(floor(m/1) - 2*floor(m/2))
@@ -204,11 +227,51 @@ while f < 2
     let out1 = v(lane1_p) - v(lane1_n)
     let out2 = v(lane2_p) - v(lane2_n)
     let out3 = v(lane3_p) - v(lane3_n)
-    meas tran edge_ref when ref=0 rise=4
-    meas tran edge0 when out0=0 rise=1 td=$&edge_ref
-    meas tran edge1 when out1=0 rise=1 td=$&edge_ref
-    meas tran edge2 when out2=0 rise=1 td=$&edge_ref
-    meas tran edge3 when out3=0 rise=1 td=$&edge_ref
+    let edge_ref = 0
+    meas tran edge_ref when ref=0 rise=1 td=$&reference_after
+    if edge_ref <= 0
+      let failures = failures + 1
+    end
+    if m = 0
+      let early = edge_ref + period_now/16
+      let edge0 = 0
+      meas tran edge0 when out0=0 rise=1 td=$&early
+      let window_offset = edge0 - edge_ref - period_now/256
+    end
+    let window = edge_ref + window_offset
+    let early = window - period_now/8
+    let edge0 = 0
+    let edge1 = 0
+    let edge2 = 0
+    let edge3 = 0
+    meas tran edge0 when out0=0 rise=1 td=$&early
+    meas tran edge1 when out1=0 rise=1 td=$&early
+    meas tran edge2 when out2=0 rise=1 td=$&early
+    meas tran edge3 when out3=0 rise=1 td=$&early
+    if edge0 < window
+      meas tran edge0 when out0=0 rise=2 td=$&early
+    end
+    if edge1 < window
+      meas tran edge1 when out1=0 rise=2 td=$&early
+    end
+    if edge2 < window
+      meas tran edge2 when out2=0 rise=2 td=$&early
+    end
+    if edge3 < window
+      meas tran edge3 when out3=0 rise=2 td=$&early
+    end
+    if edge0 < window
+      let failures = failures + 1
+    end
+    if edge1 < window
+      let failures = failures + 1
+    end
+    if edge2 < window
+      let failures = failures + 1
+    end
+    if edge3 < window
+      let failures = failures + 1
+    end
     let delay0 = edge0 - edge_ref
     let delay1 = edge1 - edge_ref
     let delay2 = edge2 - edge_ref
@@ -217,16 +280,17 @@ while f < 2
     set d1 = "$&delay1"
     set d2 = "$&delay2"
     set d3 = "$&delay3"
+    set offset_text = "$&window_offset"
     if m = 0
       meas tran lane_vcml_current avg i(v_vcml_lanes) from=$&window_start to=$&stop_time
       meas tran lane_vdd_current avg i(v_vdd_lanes) from=$&window_start to=$&stop_time
       let vcml_power = -1e3*lane_vcml_current*$cml_text/4
       let vdd_power = -1e3*lane_vdd_current*$supply_text/4
-      echo "lane_vcml_power_mw = $&vcml_power"
-      echo "lane_vdd_power_mw = $&vdd_power"
+      echo "  lane power $&vcml_power mW from vcml, $&vdd_power mW from vdd"
     end
     destroy all
     setplot const
+    let window_offset = $offset_text
     let code = 4*m
     let delays[code] = $d0
     let delays[code+1] = $d1
@@ -236,21 +300,20 @@ while f < 2
     let m = m + 1
   end
 
-  * Wrap, unwrap and difference
+  * Unwrap and difference
   let lsb = period_now/128
-  let wrapped = delays - period_now*floor(delays/period_now)
-  let unwrapped[0] = wrapped[0]
+  let unwrapped[0] = delays[0]
   let offset = 0
   let c = 1
   while c < 128
-    let jump = wrapped[c] + offset - unwrapped[c-1]
+    let jump = delays[c] + offset - unwrapped[c-1]
     if jump < -period_now/2
       let offset = offset + period_now
     end
     if jump > period_now/2
       let offset = offset - period_now
     end
-    let unwrapped[c] = wrapped[c] + offset
+    let unwrapped[c] = delays[c] + offset
     let c = c + 1
   end
   let c = 0
@@ -266,9 +329,12 @@ while f < 2
   let inl_worst = vecmax(abs(inl))
   let step_min = vecmin(steps)/lsb
   let step_max = vecmax(steps)/lsb
-  echo "  step range $&step_min to $&step_max LSB"
-  echo "dnl_lsb = $&dnl_worst"
-  echo "inl_lsb = $&inl_worst"
+  echo "  step range $&step_min to $&step_max LSB, inl $&inl_worst LSB"
+  if failures > 0
+    echo "pi bench: $&failures measurements failed, no figure"
+  else
+    echo "dnl_lsb = $&dnl_worst"
+  end
   let f = f + 1
 end
 .endc

@@ -18,18 +18,21 @@ vlate_n late_n 0 {vcml-0.3*sink}
 vearly_p early_p 0 {vcml-0.3*sink}
 vearly_n early_n 0 {vcml-0.3+0.3*sink}
 vhold pd_hold 0 0
-vctrl vctrl 0 0.6
+* vctrl follows vdd, 50 mV beyond the window at both ends (x from -0.25 to 1.25)
+vx x 0 0.5
+bctrl vset 0 v = v(vdd) * (0.5 + 0.2 * v(x)) / 1.2
+vctrl vctrl vset 0
 xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump
 
 .control
 set num_threads=1
 echo "tb_pump_dc: source sweep"
-dc vctrl 0.45 0.75 0.01
+dc vx -0.25 1.25 0.05
 let i_src = i(vctrl)
 echo "tb_pump_dc: sink sweep"
 alterparam sink=1
 reset
-dc vctrl 0.45 0.75 0.01
+dc vx -0.25 1.25 0.05
 let i_snk = -i(vctrl)
 let i_src2 = dc1.i_src
 let mean = (i_src2 + i_snk) / 2

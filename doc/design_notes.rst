@@ -59,3 +59,47 @@ Source switch leaked in sink mode
    saturation and the gate swing fell to 0.07 V. The off switch then passed part of the source current into
    vctrl, and the sink current fell from 170 to 158 uA across the window. Wider source switches (64 um) raised
    the gates, and the currents became flat within 0.5 % across the window.
+
+Replica amplifier of the pump lost its dump node
+   In the pump sweep at the slow corner the source current fell from 161 to 130 uA as vctrl went down to
+   V_lo - 50 mV. The replica amplifier's NMOS input pair had no tail headroom at a 0.43 V input, so the dump
+   node fell to the sink pair's common node, the sink dump switch lost its drain voltage, and the sink current
+   was drawn from vctrl through the off switch. The idle currents now dump into the rails. Both switches of a
+   pair stay saturated, so the common nodes do not move when the current is steered, and the dump node and its
+   amplifier were removed.
+
+Pump source current followed temperature
+   The source mirror copies an NMOS reference whose drain sits at its gate voltage, while the sink source sits at
+   0.3 V, so the two drift apart with temperature (161 against 171 uA at the slow corner, 185 against 178 uA at
+   the fast corner). Channel length 2 um on the source mirror and a servo target of 0.78 vdd halved the spread,
+   and the mismatch at the slow corner still exceeds 5 %. A current-matching loop is the next step.
+
+Operating point of the whole core
+-----------------------------------
+
+No operating point for the whole core
+   ngspice found no operating point of the whole core, with gmin stepping, source stepping and its transient
+   fallback all failing after 5 to 6 minutes. The core without detector and pump converged, and so did the
+   detector and the pump alone, but not together. Raising gmin to 1e-10 S let the core without detector and pump
+   converge in 10 s. The benches now solve that core first, then the detector with the buffer levels it found,
+   then the pump with the detector's outputs, and give all three results to the full deck as nodesets, which
+   converges in about 3 minutes. A power-up transient from zero was tried first and dropped, because the filtered
+   ``nbias`` net and the ladder took over 30 ns to settle and the pump's shift sinks exceeded their rating on the
+   way.
+
+Pump shift sinks above their rating at power-up
+   Before its servo settled, a shift sink of the pump carried no current, its drain rose to the follower's
+   emitter, and the sink saw 1.9 V across drain and source. A fixed share of the shift current now comes from
+   ``nbias`` and the servo trims the rest, which keeps every shift node below 1.2 V in any state of the servo.
+
+Line
+----
+
+Delay depends on the clock period
+   A line sweep clocked at a fixed 2 GHz read the slowest band 16 % short, because the taps do not settle within a
+   short period. The line bench runs the sweep twice, the second time with every segment clocked at twice the
+   delay that the first run found, so each delay is measured at its own lock condition.
+
+Line delay longer than a period
+   At 2 GHz the slowest band's line is longer than a period, so pairing ph0 with the next ph4 edge read it one
+   period short. The delay is now the sum of the four stage delays, each far below a period.

@@ -28,29 +28,32 @@ xm_early_fixed_n early_gate_n nbias vss vss sg13_lv_nmos w=8u l=1u ng=4
 xm_early_shift_p early_gate_p early_servo vss vss sg13_lv_nmos w=1.5u l=1u ; servo trim inside its output range, tables/mos_lv_nmos.csv
 xm_early_shift_n early_gate_n early_servo vss vss sg13_lv_nmos w=1.5u l=1u
 
+* Dump the idle currents into the rails. Both switches of a pair stay saturated, so the common node
+* does not move when the current is steered, and no dummy node or replica amplifier is needed.
+
 * sink side, steered by late
 xm_sink_switch vctrl late_gate_p sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; Vgs near Vth, so the common node sits 0.3 V under the gates
-xm_sink_dump dummy late_gate_n sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4
-xm_sink_hold dummy pd_hold sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; a full 1.2 V gate takes the whole current
+xm_sink_dump vdd late_gate_n sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm_sink_hold vdd pd_hold sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; a full 1.2 V gate takes the whole current
 xm_sink_source sink_common nbias vss vss sg13_lv_nmos w=21.6u l=1u ng=12 ; 175 uA at Vds 0.3 V
 
 * source side, steered by early
 xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
-xm_source_dump dummy early_gate_p source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
-xm_source_hold dummy hold_n source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
-xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=74u l=1u ng=16 ; 175 uA at Vds 0.3 V
+xm_source_dump vss early_gate_p source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
+xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
+xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=148u l=2u ng=16 ; 175 uA at Vds 0.3 V
 
 * source mirror reference
 xm_reference_sink source_gate nbias vss vss sg13_lv_nmos w=19u l=1u ng=10
-xm_reference_diode source_gate source_gate vdd vdd sg13_lv_pmos w=70u l=1u ng=14
+xm_reference_diode source_gate source_gate vdd vdd sg13_lv_pmos w=140u l=2u ng=14
 
 * hold inverter
 xm_hold_n hold_n pd_hold vss vss sg13_lv_nmos w=1u l=0.13u
 xm_hold_p hold_n pd_hold vdd vdd sg13_lv_pmos w=2u l=0.13u
 
-* servo targets, 0.25 and 0.75 of vdd
-xr_target_1 vdd target_p vss rppd w=1u l=60u
-xr_target_2 target_p target_n vss rppd w=1u l=120u
+* servo targets, 0.25 and 0.78 of vdd
+xr_target_1 vdd target_p vss rppd w=1u l=52.8u
+xr_target_2 target_p target_n vss rppd w=1u l=127.2u
 xr_target_3 target_n vss vss rppd w=1u l=60u
 
 * servo bias
@@ -73,14 +76,6 @@ xm_early_servo_b early_servo target_p early_servo_bottom vss sg13_lv_nmos w=20u 
 xm_early_servo_mirror early_servo_mirror early_servo_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xm_early_servo_load early_servo early_servo_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xc_early_servo early_servo vss cap_cmim w=25u l=25u
-
-* replica amplifier
-xm_replica_in_p replica_mirror vctrl replica_common vss sg13_lv_nmos w=40u l=0.5u ng=8
-xm_replica_in_n dummy dummy replica_common vss sg13_lv_nmos w=40u l=0.5u ng=8
-xm_replica_tail replica_common nbias vss vss sg13_lv_nmos w=50u l=1u ng=10 ; must carry the whole pump current either way
-xm_replica_mirror replica_mirror replica_mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
-xm_replica_load dummy replica_mirror vdd vdd sg13_lv_pmos w=30u l=0.5u ng=6
-xc_dummy dummy vss cap_cmim w=14u l=14u
 
 * integrator
 xc_integrator vctrl vss cap_cmim w=25.8u l=25.8u

@@ -47,22 +47,26 @@ xi_w2 code2_b code2 vdd vss sg13g2_inv_1
 xi_w3 code3_b code3 vdd vss sg13g2_inv_1
 
 * Phase pairs, 0 to 315 degrees
-xq_0p sum_n ev0_p tail0 vss npn13G2 Nx=1 ; fT above 350 GHz at 1 mA, tables/npn13g2.csv
-xq_0n sum_p ev0_n tail0 vss npn13G2 Nx=1
-xq_1p sum_n od0_p tail1 vss npn13G2 Nx=1
-xq_1n sum_p od0_n tail1 vss npn13G2 Nx=1
-xq_2p sum_n ev1_p tail2 vss npn13G2 Nx=1
-xq_2n sum_p ev1_n tail2 vss npn13G2 Nx=1
-xq_3p sum_n od1_p tail3 vss npn13G2 Nx=1
-xq_3n sum_p od1_n tail3 vss npn13G2 Nx=1
-xq_4p sum_p ev0_p tail4 vss npn13G2 Nx=1
-xq_4n sum_n ev0_n tail4 vss npn13G2 Nx=1
-xq_5p sum_p od0_p tail5 vss npn13G2 Nx=1
-xq_5n sum_n od0_n tail5 vss npn13G2 Nx=1
-xq_6p sum_p ev1_p tail6 vss npn13G2 Nx=1
-xq_6n sum_n ev1_n tail6 vss npn13G2 Nx=1
-xq_7p sum_p od1_p tail7 vss npn13G2 Nx=1
-xq_7n sum_n od1_n tail7 vss npn13G2 Nx=1
+* A pair carries anything from one unit to the whole bus. Nx=2 halves the
+* emitter resistance and current density of the heavy pair, whose softer
+* transfer otherwise lets the lone unit at each octant end count for more
+* than its share.
+xq_0p sum_n ev0_p tail0 vss npn13G2 Nx=2 ; half the current density of Nx=1 at 1 mA, tables/npn13g2.csv
+xq_0n sum_p ev0_n tail0 vss npn13G2 Nx=2
+xq_1p sum_n od0_p tail1 vss npn13G2 Nx=2
+xq_1n sum_p od0_n tail1 vss npn13G2 Nx=2
+xq_2p sum_n ev1_p tail2 vss npn13G2 Nx=2
+xq_2n sum_p ev1_n tail2 vss npn13G2 Nx=2
+xq_3p sum_n od1_p tail3 vss npn13G2 Nx=2
+xq_3n sum_p od1_n tail3 vss npn13G2 Nx=2
+xq_4p sum_p ev0_p tail4 vss npn13G2 Nx=2
+xq_4n sum_n ev0_n tail4 vss npn13G2 Nx=2
+xq_5p sum_p od0_p tail5 vss npn13G2 Nx=2
+xq_5n sum_n od0_n tail5 vss npn13G2 Nx=2
+xq_6p sum_p ev1_p tail6 vss npn13G2 Nx=2
+xq_6n sum_n ev1_n tail6 vss npn13G2 Nx=2
+xq_7p sum_p od1_p tail7 vss npn13G2 Nx=2
+xq_7n sum_n od1_n tail7 vss npn13G2 Nx=2
 
 * Keep-alive bleed on every pair
 * Each pair carries about 23 uA at all times. An idle pair would otherwise let

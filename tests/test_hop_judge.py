@@ -1,10 +1,9 @@
 """Band hop judge tests."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
+
+import waves
 
 PS = 1e-12
 PERIOD = 500 * PS
@@ -20,19 +19,11 @@ HOP_AT = START + 16 * PERIOD + 30 * PS
 INSERTION = 60.5 * PS
 PHASES = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "hop.py"
-spec = importlib.util.spec_from_file_location("hop_bench", SCRIPT)
-hop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(hop)
+hop = waves.bench("hop")
 
 
 def pair(time, rises, falls):
-    """Differential CML pair with zero crossings exactly at the given edges."""
-    edges = sorted([(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
-    points = [(t + side * RAMP, side * level) for t, level in edges for side in (-1.0, 1.0)]
-    x, y = zip(*points)
-    shape = np.interp(time, x, y)
-    return MIDDLE + SWING / 2 * shape, MIDDLE - SWING / 2 * shape
+    return waves.pair(time, rises, falls, RAMP)
 
 
 def hop_waves(shifts, common_shift=0.0, missing=None, fall_shifts=None):

@@ -3,6 +3,8 @@
 import numpy as np
 import pytest
 
+import waves
+
 from dll import line, sim
 
 PS = 1e-12
@@ -17,15 +19,7 @@ TAPS = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
 
 
 def pair(time, rises, falls):
-    """Differential CML pair with zero crossings exactly at the given edges."""
-    edges = sorted([(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
-    if not edges:
-        shape = -np.ones_like(time)
-    else:
-        points = [(t + side * RAMP, side * level) for t, level in edges for side in (-1.0, 1.0)]
-        x, y = zip(*points)
-        shape = np.interp(time, x, y)
-    return MIDDLE + SWING / 2 * shape, MIDDLE - SWING / 2 * shape
+    return waves.pair(time, rises, falls, RAMP)
 
 
 def line_waves(stages_by_segment, hold, stop, duty_skew=7 * PS):

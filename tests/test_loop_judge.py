@@ -1,10 +1,9 @@
 """Loop bench judge tests."""
 
-import importlib.util
-from pathlib import Path
-
 import numpy as np
 import pytest
+
+import waves
 
 PS = 1e-12
 FCLK = 2e9
@@ -18,22 +17,11 @@ CYCLES = 140
 # First ph0 edge after 2 ns, the first cycle the judge counts
 FIRST_JUDGED = 4
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "loop.py"
-spec = importlib.util.spec_from_file_location("loop_bench", SCRIPT)
-loop = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(loop)
+loop = waves.bench("loop")
 
 
 def pair(time, rises, falls):
-    """Differential CML pair with zero crossings exactly at the given edges."""
-    edges = sorted([(t, 1.0) for t in rises] + [(t, -1.0) for t in falls])
-    if not edges:
-        shape = -np.ones_like(time)
-    else:
-        points = [(t + side * RAMP, side * level) for t, level in edges for side in (-1.0, 1.0)]
-        x, y = zip(*points)
-        shape = np.interp(time, x, y)
-    return MIDDLE + SWING / 2 * shape, MIDDLE - SWING / 2 * shape
+    return waves.pair(time, rises, falls, RAMP)
 
 
 def loop_waves(feedback_error, cycles=CYCLES, shifts=None):
@@ -183,10 +171,7 @@ def test_stopped_phase_fails():
 # cold start metric
 
 def load_start():
-    spec = importlib.util.spec_from_file_location("start_bench", SCRIPT.parent / "start.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return waves.bench("start")
 
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
