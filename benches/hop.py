@@ -18,8 +18,8 @@ def options():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
-    parser.add_argument("--hop-ns", type=float, default=12.0, help="time at which the strobes change")
-    parser.add_argument("--after-ns", type=float, default=45.0)
+    parser.add_argument("--hop-ns", type=float, default=8.0, help="time at which the strobes change")
+    parser.add_argument("--after-ns", type=float, default=35.0)
     return parser.parse_args()
 
 

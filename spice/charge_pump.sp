@@ -7,6 +7,17 @@ xq_late_follower_n vcml late_n late_emitter_n vss npn13G2 Nx=1
 xq_early_follower_p vcml early_p early_emitter_p vss npn13G2 Nx=1
 xq_early_follower_n vcml early_n early_emitter_n vss npn13G2 Nx=1
 
+* Pull the follower emitters down hard. The shift current alone slews the bypass capacitors too slowly for
+* the 70 ps pulses of lock. The cascodes keep the sources under their rating.
+xq_late_pull_p late_emitter_p vdd late_pull_p vss npn13G2 Nx=1
+xm_late_pull_p late_pull_p nbias vss vss sg13_lv_nmos w=50u l=1u ng=25 ; 500 uA at 10 uA/um
+xq_late_pull_n late_emitter_n vdd late_pull_n vss npn13G2 Nx=1
+xm_late_pull_n late_pull_n nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
+xq_early_pull_p early_emitter_p vdd early_pull_p vss npn13G2 Nx=1
+xm_early_pull_p early_pull_p nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
+xq_early_pull_n early_emitter_n vdd early_pull_n vss npn13G2 Nx=1
+xm_early_pull_n early_pull_n nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
+
 * Shift the late pair down to the sink switches. The resistor drop is set by the servo current and the
 * bypass capacitor carries the edges, so the full 300 mV swing reaches the gates.
 xr_late_shift_p late_emitter_p late_gate_p vss rppd w=1u l=18u ; about 5.5 kohm, 0.85 V at 150 uA
@@ -21,8 +32,8 @@ xm_late_shift_n late_gate_n late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2
 * Shift the early pair further, to the source switches
 xr_early_shift_p early_emitter_p early_gate_p vss rppd w=1u l=27u ; about 8.2 kohm, 1.25 V at 150 uA
 xr_early_shift_n early_emitter_n early_gate_n vss rppd w=1u l=27u
-xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=12u l=12u
-xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=12u l=12u
+xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=18u l=18u ; six times the source switch gate
+xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=18u l=18u
 xm_early_fixed_p early_gate_p nbias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 80 uA floor keeps the gate below 0.9 V before the servo settles
 xm_early_fixed_n early_gate_n nbias vss vss sg13_lv_nmos w=8u l=1u ng=4
 xm_early_shift_p early_gate_p early_servo vss vss sg13_lv_nmos w=1.5u l=1u ; servo trim inside its output range, tables/mos_lv_nmos.csv
@@ -38,9 +49,9 @@ xm_sink_hold vdd pd_hold sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; a ful
 xm_sink_source sink_common nbias vss vss sg13_lv_nmos w=21.6u l=1u ng=12 ; 175 uA at Vds 0.3 V
 
 * source side, steered by early
-xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
-xm_source_dump vss early_gate_p source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
-xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=64u l=0.13u ng=16
+xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xm_source_dump vss early_gate_p source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
 xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=148u l=2u ng=16 ; 175 uA at Vds 0.3 V
 
 * source mirror reference

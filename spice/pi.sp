@@ -3,7 +3,7 @@
 .subckt pi ev0_p ev0_n ev1_p ev1_n od0_p od0_n od1_p od1_n code0 code1 code2 code3 code4 code5 code6 lane_p lane_n nbias vcml vdd vss
 
 * Octant literals
-xi_k0b octant0_b code4 vdd vss sg13g2_inv_2 ; drives four select lines of 60 kohm
+xi_k0b octant0_b code4 vdd vss sg13g2_inv_2 ; drives four select lines of 20 kohm
 xi_k1b octant1_b code5 vdd vss sg13g2_inv_2
 xi_k2b octant2_b code6 vdd vss sg13g2_inv_2
 xi_k0 octant0 octant0_b vdd vss sg13g2_inv_2
@@ -15,30 +15,45 @@ xi_k2 octant2 octant2_b vdd vss sg13g2_inv_2
 * line sits at vdd and every other line at 0.8 V or below. The switch with the
 * highest base takes the whole bus current, which makes a one-hot decoder
 * unnecessary.
-xr_select0_0 octant0_b select0 vss rhigh w=0.5u l=20u ; 60 kohm, selected line at 1.15 V
-xr_select0_1 octant1_b select0 vss rhigh w=0.5u l=20u
-xr_select0_2 octant2_b select0 vss rhigh w=0.5u l=20u
-xr_select1_0 octant0 select1 vss rhigh w=0.5u l=20u
-xr_select1_1 octant1_b select1 vss rhigh w=0.5u l=20u
-xr_select1_2 octant2_b select1 vss rhigh w=0.5u l=20u
-xr_select2_0 octant0_b select2 vss rhigh w=0.5u l=20u
-xr_select2_1 octant1 select2 vss rhigh w=0.5u l=20u
-xr_select2_2 octant2_b select2 vss rhigh w=0.5u l=20u
-xr_select3_0 octant0 select3 vss rhigh w=0.5u l=20u
-xr_select3_1 octant1 select3 vss rhigh w=0.5u l=20u
-xr_select3_2 octant2_b select3 vss rhigh w=0.5u l=20u
-xr_select4_0 octant0_b select4 vss rhigh w=0.5u l=20u
-xr_select4_1 octant1_b select4 vss rhigh w=0.5u l=20u
-xr_select4_2 octant2 select4 vss rhigh w=0.5u l=20u
-xr_select5_0 octant0 select5 vss rhigh w=0.5u l=20u
-xr_select5_1 octant1_b select5 vss rhigh w=0.5u l=20u
-xr_select5_2 octant2 select5 vss rhigh w=0.5u l=20u
-xr_select6_0 octant0_b select6 vss rhigh w=0.5u l=20u
-xr_select6_1 octant1 select6 vss rhigh w=0.5u l=20u
-xr_select6_2 octant2 select6 vss rhigh w=0.5u l=20u
-xr_select7_0 octant0 select7 vss rhigh w=0.5u l=20u
-xr_select7_1 octant1 select7 vss rhigh w=0.5u l=20u
-xr_select7_2 octant2 select7 vss rhigh w=0.5u l=20u
+xr_select0_0 octant0_b select0 vss rhigh w=0.5u l=6.67u ; 20 kohm, 0.25 mW for all lines, selected line near vdd
+xr_select0_1 octant1_b select0 vss rhigh w=0.5u l=6.67u
+xr_select0_2 octant2_b select0 vss rhigh w=0.5u l=6.67u
+xr_select1_0 octant0 select1 vss rhigh w=0.5u l=6.67u
+xr_select1_1 octant1_b select1 vss rhigh w=0.5u l=6.67u
+xr_select1_2 octant2_b select1 vss rhigh w=0.5u l=6.67u
+xr_select2_0 octant0_b select2 vss rhigh w=0.5u l=6.67u
+xr_select2_1 octant1 select2 vss rhigh w=0.5u l=6.67u
+xr_select2_2 octant2_b select2 vss rhigh w=0.5u l=6.67u
+xr_select3_0 octant0 select3 vss rhigh w=0.5u l=6.67u
+xr_select3_1 octant1 select3 vss rhigh w=0.5u l=6.67u
+xr_select3_2 octant2_b select3 vss rhigh w=0.5u l=6.67u
+xr_select4_0 octant0_b select4 vss rhigh w=0.5u l=6.67u
+xr_select4_1 octant1_b select4 vss rhigh w=0.5u l=6.67u
+xr_select4_2 octant2 select4 vss rhigh w=0.5u l=6.67u
+xr_select5_0 octant0 select5 vss rhigh w=0.5u l=6.67u
+xr_select5_1 octant1_b select5 vss rhigh w=0.5u l=6.67u
+xr_select5_2 octant2 select5 vss rhigh w=0.5u l=6.67u
+xr_select6_0 octant0_b select6 vss rhigh w=0.5u l=6.67u
+xr_select6_1 octant1 select6 vss rhigh w=0.5u l=6.67u
+xr_select6_2 octant2 select6 vss rhigh w=0.5u l=6.67u
+xr_select7_0 octant0 select7 vss rhigh w=0.5u l=6.67u
+xr_select7_1 octant1 select7 vss rhigh w=0.5u l=6.67u
+xr_select7_2 octant2 select7 vss rhigh w=0.5u l=6.67u
+
+* Select line bypass
+* A switch carrying a single unit has a low fT, and a resistive base then lets
+* the tail swing of its pair reach the bus through the switch. Without the
+* bypass the lone unit at each octant end counted about 1.4 units and every
+* octant boundary step was 1.2 to 1.5 LSB. The line settles in about 10 ns
+* after a code change.
+xc_select0 select0 vss cap_cmim w=14.1u l=14.1u ; 0.3 pF, about 200 ohm at 2.5 GHz
+xc_select1 select1 vss cap_cmim w=14.1u l=14.1u
+xc_select2 select2 vss cap_cmim w=14.1u l=14.1u
+xc_select3 select3 vss cap_cmim w=14.1u l=14.1u
+xc_select4 select4 vss cap_cmim w=14.1u l=14.1u
+xc_select5 select5 vss cap_cmim w=14.1u l=14.1u
+xc_select6 select6 vss cap_cmim w=14.1u l=14.1u
+xc_select7 select7 vss cap_cmim w=14.1u l=14.1u
 
 * Weight bit complements
 xi_w0 code0_b code0 vdd vss sg13g2_inv_1
@@ -49,8 +64,8 @@ xi_w3 code3_b code3 vdd vss sg13g2_inv_1
 * Phase pairs, 0 to 315 degrees
 * A pair carries anything from one unit to the whole bus. Nx=2 halves the
 * emitter resistance and current density of the heavy pair, whose softer
-* transfer otherwise lets the lone unit at each octant end count for more
-* than its share.
+* transfer lets the lone unit at each octant end count for a little more
+* than its share (0.07 LSB at 2.0 GHz).
 xq_0p sum_n ev0_p tail0 vss npn13G2 Nx=2 ; half the current density of Nx=1 at 1 mA, tables/npn13g2.csv
 xq_0n sum_p ev0_n tail0 vss npn13G2 Nx=2
 xq_1p sum_n od0_p tail1 vss npn13G2 Nx=2
