@@ -125,7 +125,7 @@ let delays = vector(128)
 let unwrapped = vector(128)
 let steps = vector(128)
 let index = vector(128)
-let settle_cycles = 5
+let settle_cycles = 4
 let failures = 0
 let f = 0
 
@@ -135,16 +135,18 @@ while f < 2
   let max_step = period_now/50
   let window_start = (settle_cycles - 2)*period_now
   let reference_after = (settle_cycles - 1)*period_now
-  let tune_stop = settle_cycles*period_now
+  let tune_stop = (settle_cycles - 0.1)*period_now
   set period_text = "$&period_now"
   let frequency_now = frequencies[f]
   echo "pi bench: clock $&frequency_now Hz"
 
   * Tune the chain to half a period over four stages
-  * Both the tuning and the sweep measure on the reference edge after
-  * settle_cycles - 1 periods. Earlier edges still carry the start from the
-  * balanced operating point: the chain is about 1.3 ps short on the fourth
-  * edge and a 315 degree lane about 7 ps late.
+  * Both the tuning and the sweep measure on the first reference edge after
+  * settle_cycles - 1 periods. The reference crosses zero once or twice near
+  * t = 0, so edges are found by time, never by count. Earlier edges still
+  * carry the start from the balanced operating point: on the second edge the
+  * chain is 1.3 ps short and a lane at code 112 is 7 ps late, and both are
+  * within 0.1 ps of their settled values by the fourth.
   let iteration = 0
   let previous_current = 0
   let previous_error = 0
@@ -237,6 +239,8 @@ while f < 2
       let edge0 = 0
       meas tran edge0 when out0=0 rise=1 td=$&early
       let window_offset = edge0 - edge_ref - period_now/256
+      let stop_next = edge_ref + window_offset + 1.1*period_now
+      set stop_text = "$&stop_next"
     end
     let window = edge_ref + window_offset
     let early = window - period_now/8
@@ -291,6 +295,7 @@ while f < 2
     destroy all
     setplot const
     let window_offset = $offset_text
+    let stop_time = $stop_text
     let code = 4*m
     let delays[code] = $d0
     let delays[code+1] = $d1

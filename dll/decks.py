@@ -85,12 +85,12 @@ class Deck:
         lines += ["", f"xdll {ports} dll_core" if self.top == "core" else f"xdll {ports} dll_top"]
         return lines + self.extra + [OPTIONS]
 
-    def text(self, title, wave_file, nodesets=None):
+    def text(self, title, wave_file, initial=None):
         period = 1.0 / self.fclk
         step = self.step or period / 100
         lines = self.body(title, TOP)
-        if nodesets:
-            lines.append(f'.include "{nodesets}"')
+        if initial:
+            lines.append(f'.include "{initial}"')
         if self.initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.initial.items()))
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -100,8 +100,8 @@ class Deck:
 
     def run(self, title, name, folder):
         """Find the operating point by parts, then run the transient. Returns the waveforms by name."""
-        nodesets = operating_point(self, name, folder)
-        sim.run(self.text(title, f"{name}.txt", nodesets), name, folder)
+        initial = operating_point(self, name, folder)
+        sim.run(self.text(title, f"{name}.txt", initial), name, folder)
         _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
         return dict(waves, time=time)
 
@@ -130,11 +130,11 @@ def op_control(out):
 
 
 def operating_point(deck, name, folder):
-    """Nodesets for the whole deck from three smaller operating points.
+    """Initial conditions for the whole deck from three smaller operating points.
 
     The core without detector and pump comes first, with vctrl held at its start value. The detector then
-    gets the buffer levels that it found, and the pump the detector's outputs. ngspice finds none of these
-    with the latches and servos of all three in one matrix.
+    gets the buffer levels that it found, and the pump the detector's outputs. ngspice finds no operating
+    point with the latches and servos of all three in one matrix.
     """
     parts = folder / f"{name}_parts"
     parts.mkdir(exist_ok=True)
@@ -174,9 +174,10 @@ def operating_point(deck, name, folder):
     guesses["order_ok"] = found["order_ok"]
     guesses.pop("vforce", None)
     items = [(node, value) for node, value in guesses.items() if not node.startswith(("ckp_s", "ckn_s"))]
-    text = "\n".join(".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
-                     for index in range(0, len(items), 8))
-    out = parts / "nodeset.inc"
+    # Clamp every node at its part's value for the operating point: as nodesets these still failed now and then
+    text = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
+                      for index in range(0, len(items), 8))
+    out = parts / "initial.inc"
     out.write_text(text + "\n")
     return out
 

@@ -104,7 +104,7 @@ def sweep(corner, folder, blocks=None, fclk=1.75e9, hold=4.5e-9, settle=2.5e-9, 
     band1 = [corner.vdd * (band >> 1) for band, _ in points]
     periods = list(periods) if periods is not None else [1.0 / fclk] * len(points)
     # Whole clock cycles in every segment, so that no segment starts on a runt pulse
-    holds = [np.ceil(hold / period) * period for period in periods]
+    holds = [np.ceil(max(hold, settle + 3 * period) / period) * period for period in periods]
     starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
     deck = decks.Deck(corner, fclk, float(np.sum(holds)), blocks=blocks, step=5e-12,
                       segments=list(zip(holds, periods)),

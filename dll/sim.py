@@ -10,6 +10,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from tools import soa_check
+
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -134,12 +136,12 @@ def run(deck_text, name, folder, minutes=60, analysis="tran"):
         raise SimulationError(f"{name}: {bad[0]}; see {log}")
     if analysis == "op":
         return text, cpu
-    if "Initial Transient Solution" not in text:
+    parts = soa_check.transients(text)
+    if not parts:
         raise SimulationError(f"{name}: no transient solution in the log; see {log}")
-    transient = text.split("Initial Transient Solution", 1)[1]
-    if SOA.search(transient):
-        line = next(line for line in transient.splitlines() if SOA.search(line))
-        raise SimulationError(f"{name}: device rating exceeded ({line.strip()}); see {log}")
+    excess = [line.strip() for part in parts for line in part.splitlines() if SOA.search(line)]
+    if excess:
+        raise SimulationError(f"{name}: device rating exceeded ({excess[0]}); see {log}")
     return text, cpu
 
 

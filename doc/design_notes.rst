@@ -70,9 +70,19 @@ Replica amplifier of the pump lost its dump node
 
 Pump source current followed temperature
    The source mirror copies an NMOS reference whose drain sits at its gate voltage, while the sink source sits at
-   0.3 V, so the two drift apart with temperature (161 against 171 uA at the slow corner, 185 against 178 uA at
-   the fast corner). Channel length 2 um on the source mirror and a servo target of 0.78 vdd halved the spread,
-   and the mismatch at the slow corner still exceeds 5 %. A current-matching loop is the next step.
+   0.3 V, so the two drift apart with temperature. Channel length 2 um on the source mirror and a servo target
+   of 0.78 vdd narrowed the spread, but with the 32 um source switches of the next note the source current is
+   148 to 159 uA at the slow corner against 169 to 173 uA for the sink, a mismatch of 15 %. At the typical
+   corner they agree within 3.6 %. A current-matching loop that forces the source to copy the sink is the next
+   step.
+
+Pump source pulses weaker than sink pulses
+   The first closed loop at the typical corner ran vctrl down to 0.35 V and stopped with the feedback 30 ps
+   early. A detector and pump bench found the pump sinking 2.5 to 6.5 fC a cycle more than it sourced at zero
+   phase error, worth 16 to 37 ps, although the detector's late and early pulses were equal within 2 ps. The
+   followers' falling edges were slewed by the shift current alone, and the 64 um source switches loaded their
+   level shifters with four times the gate of the sink switches. A 500 uA pull-down on every follower emitter
+   and 32 um source switches brought the net charge to 0.03 fC a cycle (0.2 ps).
 
 Operating point of the whole core
 -----------------------------------
@@ -82,8 +92,9 @@ No operating point for the whole core
    fallback all failing after 5 to 6 minutes. The core without detector and pump converged, and so did the
    detector and the pump alone, but not together. Raising gmin to 1e-10 S let the core without detector and pump
    converge in 10 s. The benches now solve that core first, then the detector with the buffer levels it found,
-   then the pump with the detector's outputs, and give all three results to the full deck as nodesets, which
-   converges in about 3 minutes. A power-up transient from zero was tried first and dropped, because the filtered
+   then the pump with the detector's outputs, and give all three results to the full deck. As nodesets they
+   converged in about 3 minutes on some decks and failed on others, so they are now given as initial
+   conditions, which clamp every node for the operating point and release it at the start of the transient. A power-up transient from zero was tried first and dropped, because the filtered
    ``nbias`` net and the ladder took over 30 ns to settle and the pump's shift sinks exceeded their rating on the
    way.
 
@@ -103,3 +114,27 @@ Delay depends on the clock period
 Line delay longer than a period
    At 2 GHz the slowest band's line is longer than a period, so pairing ph0 with the next ph4 edge read it one
    period short. The delay is now the sum of the four stage delays, each far below a period.
+
+Detector hold stack over its rating at pd_en
+   The first loop run at 1.5 GHz stopped 1.08 ns into the transient, as ``pd_en`` rose: the detector's hold
+   cascode saw 1.603 V across collector and emitter. With ``pd_en`` low its stack carried no current, so the
+   middle node floated up towards vcml, and the switch pulled the emitter down before the middle node followed.
+   A 100 kohm keep-alive from the cascode emitter to ground now holds the stack biased while the detector is
+   disabled.
+
+Clock monitor stalled the time step at the fast corner
+   The loop run at the fast corner and 1.5 GHz stopped 0.11 ns into the transient with 'timestep too small' at
+   the squelch reference transistor, whose emitter had no capacitance of its own. A 37 fF cap_cmim on that
+   emitter fixed it, as it had for the other followers of the clock path.
+
+Bands apart at the slow corner
+   At the slow corner the line's delay follows the tail current only half as strongly as at the typical corner.
+   Clocked at 2 GHz, band 0 spanned 213 to 245 ps and band 1 spanned 252 to 283 ps, so 250 ps fell into a gap
+   and no band locked. The slow corner's high level sags below vcml (base current through the off-side load at
+   125 C), so the swing, and with it the delay, stops scaling with the current. This is open, and the range,
+   overlap and corner lock rows stand in the open items until the line holds its swing at 125 C.
+
+Line segment too short at the slow corner
+   The refined line sweep stopped at the slow corner with too few edges in one segment, because a segment of
+   4.5 ns held only two cycles of a 0.8 ns clock after the 2.5 ns settling time. Every segment now lasts at
+   least the settling time plus three cycles.

@@ -110,19 +110,19 @@ A second reading of the plan raised five more cases. Each was worked through the
      - serious
      - Only ``rst_n`` resets configuration registers and the request receiver. ``clock_lost`` resets the
        start-up and tracking state alone.
-     - Waits for the controller (clock gap after odd and even numbers of writes).
+     - Waits for the controller. The rule and the bench case are on the controller page.
    * - R2.3
      - Writes close together, or written before the forwarded clock starts, are lost by a single holding
        register.
      - serious
      - Every configuration register is held in the ``reg_clk`` domain and passed on with a request and
        acknowledge, resent while a value is pending.
-     - Waits for the controller (back-to-back writes, writes with no forwarded clock).
+     - Waits for the controller. The rule and the bench cases are on the controller page.
    * - R2.4
      - A loss shorter than a ``reg_clk`` period can be missed by ``lol``.
      - serious
      - Every loss event sets a sticky flag asynchronously, held until the ``reg_clk`` domain has taken it.
-     - Waits for the controller (pulses shorter than a ``reg_clk`` period).
+     - Waits for the controller. The rule and the bench case are on the controller page.
    * - R2.5
      - A selected interpolator pair conducts and an unselected one is off, so the phase buffers' loads
        depend on the lane codes.

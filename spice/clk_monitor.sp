@@ -27,6 +27,7 @@ xc_peak_emitter peak vss cap_cmim w=3.6u l=3.6u
 
 * reference for a full-swing high level
 xq_reference vcml vcml reference vss npn13G2 Nx=1 ; matches the peak follower drop
+xc_reference_emitter reference vss cap_cmim w=5u l=5u ; a bare emitter stalls the time step
 xr_reference_upper reference reference_low vss rhigh w=0.5u l=16.5u
 xr_reference_lower reference_low vss vss rhigh w=0.5u l=9.7u ; ratio sets the squelch threshold
 xc_reference reference_low vss cap_cmim w=18u l=18u

@@ -123,6 +123,7 @@ xq_hold_fb_upper hold_fb vcml hold_fb_middle vss npn13G2 Nx=1
 xq_hold_fb_cascode hold_fb_middle vdd hold_fb_switch vss npn13G2 Nx=1
 xm_hold_fb_switch hold_fb_switch pd_en hold_fb_source vss sg13_lv_nmos w=2u l=0.13u
 xm_hold_fb hold_fb_source nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
+xr_hold_fb_keep hold_fb_switch vss vss rhigh w=0.5u l=40u ; keeps the stack biased while pd_en is low, so no node floats up to the npn rating
 
 * hold reference side until the mask sets
 xr_hold_ref vcml hold_ref vss rppd w=1u l=22u ; 0.6 V at 100 uA

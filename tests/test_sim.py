@@ -55,6 +55,13 @@ def test_soa_check_reads_transient_only(tmp_path):
     log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n")
     with pytest.raises(SystemExit, match="rating excesses"):
         soa_check.check(log)
+    log.write_text("Initial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\nVgd=1.99 has exceeded Vgd_max=1.6\n"
+                   "Initial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\n")
+    soa_check.check(log)
+    log.write_text("Initial Transient Solution\nNo. of Data Rows : 10\nop 1 has exceeded\nInitial Transient Solution\n"
+                   "Time: 2e-9 |Vce|=1.7 has exceeded Vce_max=1.6\nNo. of Data Rows : 10\n")
+    with pytest.raises(SystemExit, match="1 rating excesses"):
+        soa_check.check(log)
     log.write_text("no analysis here\n")
     with pytest.raises(SystemExit, match="no transient"):
         soa_check.check(log)

@@ -9,18 +9,24 @@ from pathlib import Path
 EXCEEDED = re.compile(r"has exceeded", re.I)
 
 
+def transients(text):
+    """The parts of a log written during transients: from each initial transient solution to its data rows.
+
+    Operating-point searches, the first and those of later runs, pass through absurd bias points and are left out.
+    """
+    return re.findall(r"Initial Transient Solution(.*?)(?=No\. of Data Rows|\Z)", text, re.S)
+
+
 def check(log_path):
-    """Fail on a rating excess in the transient. Lines before the initial transient solution are operating-point
-    iterations, which pass through absurd bias points, and are not judged."""
+    """Fail on a rating excess in any transient of the log."""
     text = Path(log_path).read_text(errors="replace")
-    if "Initial Transient Solution" not in text:
+    parts = transients(text)
+    if not parts:
         raise SystemExit(f"soa: no transient solution in {log_path}")
-    transient = text.split("Initial Transient Solution", 1)[1]
-    excess = [line.strip() for line in transient.splitlines() if EXCEEDED.search(line)]
+    excess = [line.strip() for part in parts for line in part.splitlines() if EXCEEDED.search(line)]
     if excess:
         raise SystemExit(f"soa: {len(excess)} rating excesses in the transient, first: {excess[0]}")
-    print(f"soa: no rating excess in the transient of {log_path}")
-
+    print(f"soa: no rating excess in the {len(parts)} transients of {log_path}")
 
 if __name__ == "__main__":
     check(sys.argv[1] if len(sys.argv) > 1 else Path(os.environ.get("SIGNOFF_DIR", ".")) / "run.log")

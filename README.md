@@ -78,7 +78,7 @@ connects them and is included by the benches.
 The whole-core benches are Python scripts that write ngspice decks around `dll_core` (every block but the four
 interpolator cores) or `dll_top`. ngspice finds no operating point of the whole core in one step, so each bench first
 solves the core without detector and pump, then the detector and the pump on their own, and gives the three results
-to the full deck as nodesets.
+to the full deck as initial conditions.
 
 | bench | prints |
 |---|---|
