@@ -70,7 +70,9 @@ Review of the plan
      - serious
      - The settling deck keeps only the interpolator input stages, and a short in-lock deck adds the
        interpolators.
-     - Every bench prints the CPU time of each simulation, and CI prints them all, longest first.
+     - Every bench prints the CPU time of each simulation, and CI prints the longest simulations and every
+       bench run's total. In the first full run the longest simulation took 18 min and the longest loop bench
+       run about 42 min of CPU, over the 30-minute aim, so that aim is open.
    * - DR9
      - A slow replica loop between tail current and delay broke the model agreement.
      - moderate

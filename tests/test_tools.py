@@ -26,6 +26,18 @@ def run(module, monkeypatch, capsys, *arguments):
     return capsys.readouterr().out.splitlines()
 
 
+def simulations(lines):
+    """The rows of the per-simulation list, before the per-run totals."""
+    end = next(index for index, line in enumerate(lines) if line.startswith("longest bench simulation"))
+    return [line.split() for line in lines[:end] if " cpu " in line and "wall" in line]
+
+
+def runs(lines):
+    """The rows of the per-run totals."""
+    start = next(index for index, line in enumerate(lines) if line.startswith("longest bench simulation"))
+    return [line.split() for line in lines[start:] if " cpu " in line and "wall" in line]
+
+
 # cpu_times
 
 LOOP_LOG = """loop: corner tt, 2.000 GHz, runs in build/signoff/loop
@@ -52,7 +64,7 @@ def test_cpu_times_longest_first(tmp_path, monkeypatch, capsys, settle, hop):
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
 
     # order
-    rows = [line.split() for line in lines if " cpu " in line and "wall" in line]
+    rows = simulations(lines)
     assert [float(row[0]) for row in rows] == sorted([settle, hop, 120.5, 42.0], reverse=True)
     assert [row[0] for row in rows] == ["900.2", "300.0", "120.5", "42.0"]
 
@@ -61,7 +73,7 @@ def test_cpu_times_longest_first(tmp_path, monkeypatch, capsys, settle, hop):
     assert rows[0][4] == longest
     assert rows[0][5] == ("loop" if settle > hop else "hop")
     assert rows[0][2] == ("905.0" if settle > hop else "310.0")
-    assert lines[-1] == "longest bench simulation: 900 s cpu (15.0 min)"
+    assert "longest bench simulation: 900 s cpu (15.0 min)" in lines
 
 
 def test_cpu_times_without_logs(tmp_path, monkeypatch, capsys):
@@ -74,7 +86,7 @@ def test_cpu_times_skips_other_lines(tmp_path, monkeypatch, capsys):
                                           "loop_settle: cpu time soon\n"
                                           "line_sweep: cpu time 7.5 s, wall time 8.0 s\n")
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
-    rows = [line.split() for line in lines if " cpu " in line and "wall" in line]
+    rows = simulations(lines)
     assert [(row[0], row[4]) for row in rows] == [("7.5", "line_sweep")]
 
 
@@ -129,3 +141,13 @@ def test_results_garbled_figure_fails(tmp_path):
 def test_results_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.figures(tmp_path / "absent.txt")
+
+
+def test_cpu_times_sums_each_run(tmp_path, monkeypatch, capsys):
+    for where, text in (("loop/tt", "line_sweep: cpu time 100.0 s, wall time 110.0 s\nloop_settle: cpu time 50.5 s, wall time 60.0 s\n"),
+                        ("hop/tt", "hop_up: cpu time 120.0 s, wall time 121.0 s\n")):
+        (tmp_path / where).mkdir(parents=True)
+        (tmp_path / where / "command.log").write_text(text)
+    lines = run(cpu_times, monkeypatch, capsys, tmp_path)
+    assert [(row[0], row[4]) for row in runs(lines)] == [("150.5", "loop/tt"), ("120.0", "hop/tt")]
+    assert lines[-1].startswith("longest bench run: 150 s cpu")

@@ -23,7 +23,37 @@ hop presets the control voltage so that the tail current, and every phase, stays
 Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
 models, junction areas and estimated wire loads. The run that made each one is named beside it.
 
-RESULTS_TABLE
+The first table is from `make check` on commit bbf4526 (the sign-off run, `build/signoff/dll/report.json`),
+the second from single bench runs on commit cf69e45, after the fixes that the first run called for
+(`python3 benches/NAME.py --corner tt`). All are schematic figures.
+
+| figure | tt | slow | fast | limit |
+|---|---|---|---|---|
+| lowest locking frequency (line) | 1.246 GHz | see below | 1.456 GHz | at most 1.5 GHz |
+| highest locking frequency (line) | 3.077 GHz | see below | 3.993 GHz | at least 2.0 GHz |
+| smallest band overlap (line) | 23.7 % | see below | 37 % | at least 10 % |
+| beta of bands 0 to 3 (line, delay ratio) | 0.231 to 0.248 | | 0.307 | 0.225 to 0.275 (own row) |
+| delay lag behind a vctrl step (line) | 1.66 ns | | 1.09 ns | at most 1.06 ns (own row) |
+| held cycles at 2.0 GHz (loop) | 168 | no band locks | 162 | at least 100 |
+| static phase error at 2.0 GHz (loop) | 0.84 ps | | 2.35 ps | at most 15 ps |
+| spacing error of the eight phases at 2.0 GHz (loop, no mismatch) | 2.43 ps | | 1.65 ps | |
+| power at 2.0 GHz, both supplies (loop, in lock) | 143.1 mW | | 156.6 mW | at most 160 mW at tt |
+| first pump step after a cold start (start) | +86.3 mV | | +25.1 mV | above 0.5 mV (own row) |
+| pump source current over the window (pump) | 170.2 to 174.9 uA | 148.4 to 159.0 uA | 183.6 to 185.0 uA | 157.5 to 192.5 uA (own row) |
+| pump sink current over the window (pump) | 174.8 to 176.4 uA | 169.4 to 172.9 uA | 177.7 to 178.6 uA | 157.5 to 192.5 uA (own row) |
+| pump mismatch (pump) | 3.6 % | 15.2 % | 4.0 % | at most 5 % (own row) |
+| interpolator DNL at 1.5 / 2.0 GHz (pi) | 0.133 / 0.106 LSB | 0.123 / 0.233 LSB | 0.218 LSB / not finished | at most 0.5 LSB |
+
+| figure, typical corner, commit cf69e45 | value | limit |
+|---|---|---|
+| held cycles at 1.5 GHz (loop) | 147 | at least 100 |
+| static phase error at 1.5 GHz (loop) | 6.83 ps | at most 15 ps |
+| spacing error at 1.5 GHz (loop, no mismatch) | 4.60 ps | |
+| power at 1.5 GHz (loop) | 142.3 mW | |
+
+In the first run the loop at 1.5 GHz and the hop bench stopped on a rating excess of the detector's hold stack
+at `pd_en`, the slow line sweep ended on a segment too short for its clock, and the slow loop at 2.0 GHz found no
+band, because the slow corner's bands barely meet. The design notes keep each of these with its fix.
 
 Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
 prints at the end of every run.
