@@ -101,7 +101,15 @@ class Deck:
     def run(self, title, name, folder):
         """Find the operating point by parts, then run the transient. Returns the waveforms by name."""
         initial = operating_point(self, name, folder)
-        sim.run(self.text(title, f"{name}.txt", initial), name, folder)
+        try:
+            sim.run(self.text(title, f"{name}.txt", initial), name, folder)
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error):
+                raise
+            # The npn13G2 model can stall the time step at one edge at 125 C; a finer step passes it
+            print(f"{name}: time step stalled, run again with a 30 % finer maximum step", flush=True)
+            self.step = 0.7 * (self.step or 1.0 / self.fclk / 100)
+            sim.run(self.text(title, f"{name}.txt", initial), name, folder)
         _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
         return dict(waves, time=time)
 

@@ -138,3 +138,15 @@ Line segment too short at the slow corner
    The refined line sweep stopped at the slow corner with too few edges in one segment, because a segment of
    4.5 ns held only two cycles of a 0.8 ns clock after the 2.5 ns settling time. Every segment now lasts at
    least the settling time plus three cycles.
+
+Time step stalled in the slow line sweep
+   The refined line sweep at the slow corner stopped 21.5 ns into its transient with 'timestep too small' at the
+   receiver's input transistor, on an ordinary clock edge. The first full run had passed the same point, so the
+   stall depends on the path of the time step. A bench whose transient stalls now runs it once more with a 30 %
+   finer maximum step, and says so in its log.
+
+Hop at the slow corner
+   Through a band hop the phases moved 22.0 ps (up) and 24.8 ps (down) at the typical corner, and 32.4 and
+   34.0 ps at the slow corner, over the 30 ps row. The vctrl preset settles in 2.4 to 4.7 ns at the slow corner
+   instead of about 1 ns, and the slow corner's tail current no longer maps to the same delay in both bands, so
+   the preset lands off the lock point. Both are open.

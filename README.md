@@ -50,6 +50,12 @@ the second from single bench runs on commit cf69e45, after the fixes that the fi
 | static phase error at 1.5 GHz (loop) | 6.83 ps | at most 15 ps |
 | spacing error at 1.5 GHz (loop, no mismatch) | 4.60 ps | |
 | power at 1.5 GHz (loop) | 142.3 mW | |
+| phase shift through a hop up / down (hop, 1.900 / 1.972 GHz) | 22.0 / 24.8 ps | at most 30 ps |
+| glitches through a hop up / down (hop) | 0 / 0 | none |
+
+At the slow corner the hop bench gave 32.4 and 34.0 ps, at the fast corner 25.5 and 22.7 ps, with no glitch at
+either, and the cold start's first pump step at the slow corner was
++82.4 mV, both on commit cf69e45.
 
 In the first run the loop at 1.5 GHz and the hop bench stopped on a rating excess of the detector's hold stack
 at `pd_en`, the slow line sweep ended on a segment too short for its clock, and the slow loop at 2.0 GHz found no
