@@ -2,7 +2,6 @@
 """Band hop up and down on transistors."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -97,10 +96,7 @@ def judge(waves, period, hop_at):
 def main():
     args = options()
     corner = sim.from_environment(args.corner)
-    folder = sim.run_folder()
-    if "SIGNOFF_DIR" not in os.environ:
-        folder = folder / f"hop_{corner.name}"
-        folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.bench_folder("hop", corner)
     print(f"hop: corner {corner.name}, runs in {folder}", flush=True)
     try:
         sweep = line.sweep(corner, folder, args.blocks)

@@ -2,7 +2,6 @@
 """Line range, band overlap and lag on transistors."""
 
 import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -48,10 +47,7 @@ def lag(corner, sweep, folder, blocks):
 def main():
     args = options()
     corner = sim.from_environment(args.corner)
-    folder = sim.run_folder()
-    if "SIGNOFF_DIR" not in os.environ:
-        folder = folder / f"line_{corner.name}"
-        folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.bench_folder("line", corner)
     print(f"line: corner {corner.name}, runs in {folder}", flush=True)
     try:
         sweep = line.refined(corner, folder, args.blocks)

@@ -95,10 +95,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
-    folder = sim.run_folder()
-    if "SIGNOFF_DIR" not in os.environ:
-        folder = folder / f"loop_{corner.name}_{fclk / 1e9:.2f}GHz"
-        folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.bench_folder("loop", corner, fclk)
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
         print("loop: measuring the line in every band", flush=True)

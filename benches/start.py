@@ -40,10 +40,7 @@ def main():
     corner = sim.from_environment(args.corner)
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     period = 1.0 / fclk
-    folder = sim.run_folder()
-    if "SIGNOFF_DIR" not in os.environ:
-        folder = folder / f"start_{corner.name}_{fclk / 1e9:.2f}GHz"
-        folder.mkdir(parents=True, exist_ok=True)
+    folder = sim.bench_folder("start", corner, fclk)
     print(f"start: corner {corner.name}, {fclk / 1e9:.3f} GHz, band 0 at minimum delay", flush=True)
     enable_at = 2e-9
     enable = decks.pwl([(0, 0), (enable_at, 0), (enable_at + 100e-12, corner.vdd)])

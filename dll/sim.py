@@ -97,6 +97,16 @@ def run_folder():
     return folder
 
 
+def bench_folder(bench, corner, fclk=None):
+    """The run folder of a bench: signoff's own, or one under build/benches named after the bench and corner."""
+    folder = run_folder()
+    if "SIGNOFF_DIR" not in os.environ:
+        suffix = f"_{fclk / 1e9:.2f}GHz" if fclk else ""
+        folder = folder / f"{bench}_{corner.name}{suffix}"
+        folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
 def spiceinit(folder):
     """A start-up file beside the deck, when signoff has not set one up."""
     if "SPICE_USERINIT_DIR" in os.environ:

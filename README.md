@@ -55,7 +55,7 @@ the second from single bench runs on commit cf69e45, after the fixes that the fi
 
 At the slow corner the hop bench gave 32.4 and 34.0 ps, at the fast corner 25.5 and 22.7 ps, with no glitch at
 either, and the cold start's first pump step at the slow corner was
-+82.4 mV, both on commit cf69e45.
++82.4 mV, all on commit cf69e45.
 
 In the first run the loop at 1.5 GHz and the hop bench stopped on a rating excess of the detector's hold stack
 at `pd_en`, the slow line sweep ended on a segment too short for its clock, and the slow loop at 2.0 GHz found no
