@@ -29,10 +29,10 @@ the second from single bench runs on commit cf69e45, after the fixes that the fi
 
 | figure | tt | slow | fast | limit |
 |---|---|---|---|---|
-| lowest locking frequency (line) | 1.246 GHz | see below | 1.456 GHz | at most 1.5 GHz |
-| highest locking frequency (line) | 3.077 GHz | see below | 3.993 GHz | at least 2.0 GHz |
-| smallest band overlap (line) | 23.7 % | see below | 37 % | at least 10 % |
-| beta of bands 0 to 3 (line, delay ratio) | 0.231 to 0.248 | | 0.307 | 0.225 to 0.275 (own row) |
+| lowest locking frequency (line) | 1.246 GHz | 1.145 GHz (note 1) | 1.456 GHz | at most 1.5 GHz |
+| highest locking frequency (line) | 3.077 GHz | 2.419 GHz (note 1) | 3.993 GHz | at least 2.0 GHz |
+| smallest band overlap (line) | 23.7 % | gaps between all bands (note 1) | 37 % | at least 10 % |
+| beta of bands 0 to 3 (line, delay ratio) | 0.231 to 0.248 | about 0.16 (note 1) | up to 0.307 | 0.225 to 0.275 (own row) |
 | delay lag behind a vctrl step (line) | 1.66 ns | | 1.09 ns | at most 1.06 ns (own row) |
 | held cycles at 2.0 GHz (loop) | 168 | no band locks | 162 | at least 100 |
 | static phase error at 2.0 GHz (loop) | 0.84 ps | | 2.35 ps | at most 15 ps |
@@ -56,6 +56,11 @@ the second from single bench runs on commit cf69e45, after the fixes that the fi
 At the slow corner the hop bench gave 32.4 and 34.0 ps, at the fast corner 25.5 and 22.7 ps, with no glitch at
 either, and the cold start's first pump step at the slow corner was
 +82.4 mV, all on commit cf69e45.
+
+Note 1: from `python3 benches/line.py --corner slow` on commit 92b54ac, after the first run's slow line sweep
+had stopped on a segment too short for its clock. Band 0 spans 2.036 to 2.419 GHz, band 1 1.658 to 1.958 GHz,
+band 2 1.382 to 1.616 GHz and band 3 1.145 to 1.335 GHz, so the slow corner leaves a gap between every pair of
+bands.
 
 In the first run the loop at 1.5 GHz and the hop bench stopped on a rating excess of the detector's hold stack
 at `pd_en`, the slow line sweep ended on a segment too short for its clock, and the slow loop at 2.0 GHz found no
