@@ -193,12 +193,3 @@ def operating_point(deck, name, folder):
 def pwl(points):
     """A PWL source text from (time, value) pairs."""
     return "pwl(" + " ".join(f"{time:.6g} {value:.6g}" for time, value in points) + ")"
-
-
-def steps(levels, hold, edge=100e-12):
-    """Points of a staircase that holds each level for hold seconds, with edges of the given time."""
-    points = [(0.0, levels[0])]
-    for index in range(1, len(levels)):
-        start = index * hold
-        points += [(start, levels[index - 1]), (start + edge, levels[index])]
-    return points

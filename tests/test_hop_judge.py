@@ -10,8 +10,8 @@ PERIOD = 500 * PS
 START = 100 * PS
 RAMP = 10 * PS
 STEP = 2 * PS
-SWING = 0.3
-MIDDLE = 2.35
+SWING = waves.SWING
+MIDDLE = waves.MIDDLE
 STOP = 20e-9
 # Away from every phase edge by 30 ps or more
 HOP_AT = START + 16 * PERIOD + 30 * PS

@@ -13,8 +13,8 @@ PERIOD = 500 * PS
 START = 100 * PS
 RAMP = 10 * PS
 STEP = 2 * PS
-SWING = 0.3
-MIDDLE = 2.35
+SWING = waves.SWING
+MIDDLE = waves.MIDDLE
 TAPS = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
 
 

@@ -11,8 +11,8 @@ PERIOD = 1 / FCLK
 START = 100 * PS
 RAMP = 10 * PS
 STEP = 2 * PS
-SWING = 0.3
-MIDDLE = 2.35
+SWING = waves.SWING
+MIDDLE = waves.MIDDLE
 CYCLES = 140
 # First ph0 edge after 2 ns, the first cycle the judge counts
 FIRST_JUDGED = 4
