@@ -8,40 +8,60 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dll import decks, line, measure, sim  # noqa: E402
+from dll import decks, line, sim  # noqa: E402
 
 LAG_BAND = 1
+LAG_STEP = (0.3, 0.7)
+# Longest lag the run can resolve, in multiples of the 1061 ps limit
+LAG_REACH = 2.5
 
 
 def options():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
+    parser.add_argument("--check-order", action="store_true",
+                        help="run the sweep again as one staircase, forward and reversed, and compare")
     return parser.parse_args()
 
 
 def lag(corner, sweep, folder, blocks):
-    """Time constant with which the line delay follows a step of vctrl (through the V-to-I and replica loops)."""
+    """Time constant with which the line delay follows a step of vctrl (through the V-to-I and replica loops).
+
+    The delay before the step is read in the same run, settled from its operating point, and the delay after it
+    from a run of its own at the new vctrl.
+    """
     fclk = sweep.frequency(LAG_BAND, 0.5)
     period = 1.0 / fclk
-    step_at = 6e-9
-    low, high = decks.window(corner.vdd, 0.3), decks.window(corner.vdd, 0.7)
-    deck = decks.Deck(corner, fclk, step_at + 8e-9, blocks=blocks, step=5e-12,
-                      sources={"band0": corner.vdd * (LAG_BAND & 1), "band1": corner.vdd * (LAG_BAND >> 1)})
+    after = line.fixed_point(corner, folder, LAG_BAND, LAG_STEP[1], period, blocks, "line_lag_after")
+    step_at = np.ceil(line.FIRST_SETTLE / period + line.CYCLES + 2) * period
+    stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
+    low, high = (decks.window(corner.vdd, x) for x in LAG_STEP)
+    deck = decks.Deck(corner, fclk, stop, blocks=blocks, step=5e-12, sources=line.band_sources(corner, LAG_BAND),
+                      initial={"vctrl": low})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
     waves = deck.run("line lag", "line_lag", folder)
-    time = waves["time"]
-    ref = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
-    feedback = measure.diff_edges(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], "rise")
-    ref = ref[(ref > 2e-9) & (ref < time[-1] - period)]
-    delays = np.array([feedback[feedback > edge][0] - edge for edge in ref])
-    before = delays[ref < step_at - period].mean()
-    after = delays[ref > time[-1] - 3e-9].mean()
-    share = (delays - before) / (after - before)
-    crossing = ref[(ref > step_at) & (share >= 1 - np.exp(-1))]
-    if len(crossing) == 0 or abs(after - before) < 2e-12:
-        raise sim.SimulationError("the line delay did not follow the vctrl step")
-    return crossing[0] - step_at, period
+    before = line.settled_delay(waves, period, line.FIRST_SETTLE, step_at - 2 * period)
+    end = waves["time"][-1] - 2 * period
+    times = line.cycle_times(waves, line.FIRST_SETTLE, end)
+    delays = line.cycle_delays(waves, period, line.FIRST_SETTLE, end)
+    print(f"line: lag run {before * 1e12:.2f} ps before the step, {after * 1e12:.2f} ps settled after it, "
+          f"{delays[-1] * 1e12:.2f} ps at the end", flush=True)
+    return line.lag(times, delays, step_at, before, after), period
+
+
+def check_order(corner, sweep, folder, blocks, settle):
+    """The sweep as one staircase in both orders, each segment held settle after its step."""
+    periods = 2 * sweep.delay.ravel()
+    for reverse in (False, True):
+        found = line.staircase_sweep(corner, folder, periods, settle, blocks, reverse,
+                                     "line_staircase_reverse" if reverse else "line_staircase")
+        worst = np.max(np.abs(found - sweep.delay))
+        order = "reverse" if reverse else "forward"
+        print(f"line: staircase in {order} order differs from the point sweep by {worst * 1e12:.2f} ps at most",
+              flush=True)
+        if worst > 1e-12:
+            raise sim.SimulationError(f"the {order} staircase differs by {worst * 1e12:.2f} ps, over 1 ps")
 
 
 def main():
@@ -50,14 +70,16 @@ def main():
     folder = sim.bench_folder("line", corner)
     print(f"line: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        sweep = line.refined(corner, folder, args.blocks)
+        sweep = line.sweep(corner, folder, args.blocks)
         f_min, f_max, overlap, low, high = sweep.edges()
         for band in range(line.BANDS):
             print(f"line: band {band} locks {low[band] / 1e9:.3f} to {high[band] / 1e9:.3f} GHz", flush=True)
         delay_lag, period = lag(corner, sweep, folder, args.blocks)
+        print(f"line: lag {delay_lag * 1e12:.0f} ps, measured with a {period * 1e12:.0f} ps clock", flush=True)
+        if args.check_order:
+            check_order(corner, sweep, folder, args.blocks, max(5 * delay_lag, 2e-9))
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
-    print(f"line: lag measured with a {period * 1e12:.0f} ps clock, so it resolves one cycle", flush=True)
     sim.figure("f_min_ghz", f_min / 1e9)
     sim.figure("f_max_ghz", f_max / 1e9)
     sim.figure("overlap_min_pct", overlap)

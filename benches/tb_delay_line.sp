@@ -3,140 +3,137 @@
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.temp 27
 .param SWSOA=1
 .option warn=1
 .options method=trap
 
-.param vdd_value=1.2 vcml_value=2.5
-.param itail_value=400u period=500p
+.param itail_value=440u period=333p
 
+.include ../spice/clk_rx.sp
 .include ../spice/delay_line.sp
-
-* input stage copy with resistor loads
-.subckt driver_stage in_p in_n out_p out_n bias vcml vdd vss
-xq_a out_n in_p emitter vss npn13G2 Nx=1
-xq_b out_p in_n emitter vss npn13G2 Nx=1
-xq_cascode emitter vdd source vss npn13G2 Nx=1
-xn_tail source bias vss vss sg13_lv_nmos w=40u l=1u ng=4
-xr_a vcml out_n vss rppd w=2u l=5.2u
-xr_b vcml out_p vss rppd w=2u l=5.2u
-.ends driver_stage
-
-* phase buffer input stand-in
-.subckt buffer_input in_p in_n vcml vss
-xq_a out_n in_p emitter vss npn13G2 Nx=1
-xq_b out_p in_n emitter vss npn13G2 Nx=1
-xr_a vcml out_n vss rppd w=4u l=2u
-xr_b vcml out_p vss rppd w=4u l=2u
-xr_tail emitter vss vss rppd w=4u l=11u
-.ends buffer_input
+.include ../spice/phase_buf.sp
+.include ../spice/pi_input.sp
 
 * supplies
-vcml_line vcml_line 0 'vcml_value'
-vdd_line vdd_line 0 'vdd_value'
-vcml_load vcml 0 'vcml_value'
-vdd_load vdd 0 'vdd_value'
+vcml_line vcml_line 0 {vcml}
+vdd_line vdd_line 0 {vdd}
+vcml_load vcml 0 {vcml}
+vdd_load vdd 0 {vdd}
 
 * bias
-iref vdd bias 50u
-xn_bias bias bias 0 0 sg13_lv_nmos w=5u l=1u
-iitail vdd itail_in 'itail_value'
-* Seed both diode nodes. Without it the operating point fails at the fast corner.
-.nodeset v(itail_in)=0.45 v(bias)=0.45
+iref vdd nbias 50u
+xn_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
+iitail vdd itail_in {itail_value}
+.nodeset v(itail_in)=0.6 v(nbias)=0.48 v(xline.load_gate)=1.7 v(xline.mirror_gate)=1.7
 
-* clock source and termination
-vclock_p clock_p_open 0 pulse('vcml_value' 'vcml_value-0.6' 0 30p 30p 'period/2-30p' 'period')
-vclock_n clock_n_open 0 pulse('vcml_value-0.6' 'vcml_value' 0 30p 30p 'period/2-30p' 'period')
-rsource_p clock_p_open clock_p 50
-rsource_n clock_n_open clock_n 50
-xr_termination_p vcml clock_p 0 rppd w=4u l=0.5u
-xr_termination_n vcml clock_n 0 rppd w=4u l=0.5u
+* clock from its crossing, 50 ohm each side, 30 ps edges
+vclock_p source_p start_p pulse({vcml-0.6} {vcml} 0 37.5p 37.5p {period/2-37.5p} {period})
+vclock_n source_n start_n pulse({vcml} {vcml-0.6} 0 37.5p 37.5p {period/2-37.5p} {period})
+vstart_p start_p 0 pwl(0 0.3 37.5p 0)
+vstart_n start_n 0 pwl(0 -0.3 37.5p 0)
+rsource_p source_p clock_p 50
+rsource_n source_n clock_n 50
 
-* line under test
-xdriver clock_p clock_n tap0_p tap0_n bias vcml vdd 0 driver_stage
-xline tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in vcml_line vdd_line 0 delay_line
+* receiver and line under test
+xrx clock_p clock_n rx_p rx_n nbias vcml vdd 0 clk_rx
+xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in vcml_line vdd_line 0
++ delay_line
 
-* tap loads
-xdummy_stage tap4_p tap4_n dummy_p dummy_n bias vcml vdd 0 driver_stage
-xbuffer0_a tap0_p tap0_n vcml 0 buffer_input
-xbuffer0_b tap0_p tap0_n vcml 0 buffer_input
-xbuffer1_a tap1_p tap1_n vcml 0 buffer_input
-xbuffer1_b tap1_p tap1_n vcml 0 buffer_input
-xbuffer2_a tap2_p tap2_n vcml 0 buffer_input
-xbuffer2_b tap2_p tap2_n vcml 0 buffer_input
-xbuffer3_a tap3_p tap3_n vcml 0 buffer_input
-xbuffer3_b tap3_p tap3_n vcml 0 buffer_input
-xbuffer4_a tap4_p tap4_n vcml 0 buffer_input
-xbuffer4_b tap4_p tap4_n vcml 0 buffer_input
+* phase buffers, each with four lane inputs and one detector input
+xb0 tap0_p tap0_n b0_p b0_n nbias vcml vdd 0 phase_buf
+xb1 tap1_p tap1_n b1_p b1_n nbias vcml vdd 0 phase_buf
+xb2 tap2_p tap2_n b2_p b2_n nbias vcml vdd 0 phase_buf
+xb3 tap3_p tap3_n b3_p b3_n nbias vcml vdd 0 phase_buf
+xb4 tap4_p tap4_n b4_p b4_n nbias vcml vdd 0 phase_buf
+xl00 b0_p b0_n l00_p l00_n nbias vcml vdd 0 pi_input
+xl01 b0_p b0_n l01_p l01_n nbias vcml vdd 0 pi_input
+xl02 b0_p b0_n l02_p l02_n nbias vcml vdd 0 pi_input
+xl03 b0_p b0_n l03_p l03_n nbias vcml vdd 0 pi_input
+xl04 b0_p b0_n l04_p l04_n nbias vcml vdd 0 pi_input
+xl10 b1_p b1_n l10_p l10_n nbias vcml vdd 0 pi_input
+xl11 b1_p b1_n l11_p l11_n nbias vcml vdd 0 pi_input
+xl12 b1_p b1_n l12_p l12_n nbias vcml vdd 0 pi_input
+xl13 b1_p b1_n l13_p l13_n nbias vcml vdd 0 pi_input
+xl14 b1_p b1_n l14_p l14_n nbias vcml vdd 0 pi_input
+xl20 b2_p b2_n l20_p l20_n nbias vcml vdd 0 pi_input
+xl21 b2_p b2_n l21_p l21_n nbias vcml vdd 0 pi_input
+xl22 b2_p b2_n l22_p l22_n nbias vcml vdd 0 pi_input
+xl23 b2_p b2_n l23_p l23_n nbias vcml vdd 0 pi_input
+xl24 b2_p b2_n l24_p l24_n nbias vcml vdd 0 pi_input
+xl30 b3_p b3_n l30_p l30_n nbias vcml vdd 0 pi_input
+xl31 b3_p b3_n l31_p l31_n nbias vcml vdd 0 pi_input
+xl32 b3_p b3_n l32_p l32_n nbias vcml vdd 0 pi_input
+xl33 b3_p b3_n l33_p l33_n nbias vcml vdd 0 pi_input
+xl34 b3_p b3_n l34_p l34_n nbias vcml vdd 0 pi_input
+xl40 b4_p b4_n l40_p l40_n nbias vcml vdd 0 pi_input
+xl41 b4_p b4_n l41_p l41_n nbias vcml vdd 0 pi_input
+xl42 b4_p b4_n l42_p l42_n nbias vcml vdd 0 pi_input
+xl43 b4_p b4_n l43_p l43_n nbias vcml vdd 0 pi_input
+xl44 b4_p b4_n l44_p l44_n nbias vcml vdd 0 pi_input
 
 .control
 set num_threads=1
+let currents = vector(2)
+let currents[0] = 440u
+let currents[1] = 150u
+let periods = vector(2)
+let periods[0] = 333p
+let periods[1] = 1n
+let failures = 0
+let index = 0
+let tail = 0
+let period_now = 0
+let stop = 0
+let from = 0
 
-* Judge device ratings from the transient lines that begin with 'Instance:'. The OSDI(debug)
-* lines printed while the operating point converges are not rating checks.
+* the most and the least tail current of the typical bands
+while index < 2
+  let tail = currents[$&index]
+  let period_now = periods[$&index]
+  let stop = 3n + 6*period_now
+  let from = 3n
+  let tail_ua = 1e6*tail
+  echo "tb_delay_line: itail $&tail_ua uA, period $&period_now"
+  alterparam itail_value = $&tail
+  alterparam period = $&period_now
+  reset
+  tran 2p $&stop 0 5p
+  let tap0 = v(tap0_p) - v(tap0_n)
+  let tap4 = v(tap4_p) - v(tap4_n)
+  let supply_power = -(v(vcml_line)*i(vcml_line) + v(vdd_line)*i(vdd_line))
 
-* run 400 uA at 2 GHz
-echo "running itail 400 uA, clock 2.0 GHz"
-tran 2p 20n 0 2p
-let tap0 = v(tap0_p)-v(tap0_n)
-let tap4 = v(tap4_p)-v(tap4_n)
-let supply_power = -(v(vcml_line)*i(vcml_line) + v(vdd_line)*i(vdd_line))
-meas tran high_rise_in when tap0=0 rise=30
-meas tran high_rise_out when tap4=0 rise=30
-meas tran high_fall_in when tap0=0 fall=30
-meas tran high_fall_out when tap4=0 fall=30
-meas tran high_top max v(tap4_p) from=16n to=20n
-meas tran high_bottom min v(tap4_p) from=16n to=20n
-meas tran high_power avg supply_power from=16n to=20n
-meas tran high_itail avg v(itail_in) from=16n to=20n
-let delay_ps = 0.5e12*(high_rise_out - high_rise_in + high_fall_out - high_fall_in)
-let swing_mv = 1e3*(high_top - high_bottom)
-let power_mw = 1e3*high_power
-let itail_v = high_itail
-
-* check the measurements
-if (delay_ps < 50) | (swing_mv < 50) | (power_mw < 0.5)
-  echo "error: a measurement failed"
+  * delay tap0 to tap4 over one rising and one falling edge, swing and power
+  let rise_in = -1
+  let rise_out = -1
+  let fall_in = -1
+  let fall_out = -1
+  meas tran rise_in when tap0=0 rise=1 td=$&from
+  meas tran rise_out when tap4=0 rise=1 td=$&rise_in
+  meas tran fall_in when tap0=0 fall=1 td=$&from
+  meas tran fall_out when tap4=0 fall=1 td=$&fall_in
+  let top = -1
+  let bottom = -1
+  let power = -1
+  let itail_level = -1
+  meas tran top max v(tap4_p) from=$&from to=$&stop
+  meas tran bottom min v(tap4_p) from=$&from to=$&stop
+  meas tran power avg supply_power from=$&from to=$&stop
+  meas tran itail_level avg v(itail_in) from=$&from to=$&stop
+  if (rise_in < 0) | (rise_out < 0) | (fall_in < 0) | (fall_out < 0) | (top < 0) | (bottom < 0) | (power < 0) | (itail_level < 0)
+    echo "tb_delay_line: FAIL, a measurement failed at $&tail_ua uA"
+    quit 1
+  end
+  let delay_ps = 0.5e12*(rise_out - rise_in + fall_out - fall_in)
+  let swing_mv = 1e3*(top - bottom)
+  let power_mw = 1e3*power
+  echo "itail_ua = $&tail_ua"
+  echo "delay_ps = $&delay_ps"
+  echo "swing_mv = $&swing_mv"
+  echo "power_mw = $&power_mw"
+  echo "itail_in_v = $&itail_level"
+  let index = index + 1
 end
-echo "itail_ua = 400"
-echo "delay_ps = $&delay_ps"
-echo "swing_mv = $&swing_mv"
-echo "power_mw = $&power_mw"
-echo "itail_in_v = $&itail_v"
-
-* run 142 uA at 1.0 GHz
-* Clock the low current at 1.0 GHz, whose half period is close to the line delay, so the taps
-* settle as far as they do in lock.
-echo "running itail 142 uA, clock 1.0 GHz"
-alterparam itail_value=142u
-alterparam period=1n
-reset
-tran 2p 40n 0 2p
-let tap0 = v(tap0_p)-v(tap0_n)
-let tap4 = v(tap4_p)-v(tap4_n)
-let supply_power = -(v(vcml_line)*i(vcml_line) + v(vdd_line)*i(vdd_line))
-meas tran low_rise_in when tap0=0 rise=30
-meas tran low_rise_out when tap4=0 rise=30
-meas tran low_fall_in when tap0=0 fall=30
-meas tran low_fall_out when tap4=0 fall=30
-meas tran low_top max v(tap4_p) from=32n to=40n
-meas tran low_bottom min v(tap4_p) from=32n to=40n
-meas tran low_power avg supply_power from=32n to=40n
-meas tran low_itail avg v(itail_in) from=32n to=40n
-let delay_ps = 0.5e12*(low_rise_out - low_rise_in + low_fall_out - low_fall_in)
-let swing_mv = 1e3*(low_top - low_bottom)
-let power_mw = 1e3*low_power
-let itail_v = low_itail
-
-* check the measurements
-if (delay_ps < 50) | (swing_mv < 50) | (power_mw < 0.5)
-  echo "error: a measurement failed"
-end
-echo "itail_ua = 142"
-echo "delay_ps = $&delay_ps"
-echo "swing_mv = $&swing_mv"
-echo "power_mw = $&power_mw"
-echo "itail_in_v = $&itail_v"
+echo "tb_delay_line: done"
+quit 0
 .endc
 .end

@@ -1,13 +1,13 @@
 * tail_bias testbench
 
 .lib cornerMOSlv.lib mos_tt
+.lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../spice/vc_window.sp
 .include ../spice/tail_bias.sp
-.param vdd=1.2
-.temp 27
+.include ../spice/delay_line.sp
 .options method=trap
 .option warn=1
 .param SWSOA=1
@@ -15,7 +15,7 @@
 
 * supplies and bias
 Vvdd vdd 0 {vdd}
-Vvcml vcml 0 2.5
+Vvcml vcml 0 {vcml}
 Iiref vdd iref 50u
 
 * ladder taps from the real window block
@@ -26,19 +26,49 @@ Vctrl vctrl 0 pwl(0 {vlo} 150n {vlo} 151n {vhi} 450n {vhi} 451n {vlo} 750n {vlo}
 Vb0 band0 0 pwl(0 0 300n 0 300.03n {vdd} 600n {vdd} 600.03n 0 900n 0 900.03n {vdd})
 Vb1 band1 0 pwl(0 0 600n 0 600.03n {vdd})
 
-* delay line input stand-in
+* bias and the delay line it feeds, clock held at its crossing
 Xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias
 Vitail itail itail_load 0
-Xload itail_load itail_load 0 0 sg13_lv_nmos w=40u l=1u
+Vline_p line_p 0 {vcml-0.15}
+Vline_n line_n 0 {vcml-0.15}
+Xline line_p line_n t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n itail_load vcml vdd 0 delay_line
+* The control part retries from other replica gate levels when the operating point fails.
+.param gate_seed=1.7
+.nodeset v(itail_load)=0.6 v(xline.diode_source)=0.4 v(xline.load_gate)={gate_seed} v(xline.mirror_gate)={gate_seed}
 
 .control
 set num_threads=1
-let fail = 0
 let vs = @Vvdd[dc]
+let failures = 0
+let beta_band0 = 0
 
-* static power at band 0, x = 0
+let seeds = vector(4)
+let seeds[0] = 1.7
+let seeds[1] = 1.45
+let seeds[2] = 1.95
+let seeds[3] = 1.2
+let seed = 0
+let gate_level = -1
+let attempt = 0
+
+* static power at band 0, x = 0, from another replica gate seed if the operating point fails
 echo "tb_tail_bias: operating point"
-op
+while attempt < 4
+  let seed = seeds[$&attempt]
+  alterparam gate_seed = $&seed
+  reset
+  op
+  let gate_level = -1
+  let gate_level = v(xline.load_gate)
+  if gate_level > 0
+    break
+  end
+  let attempt = attempt + 1
+end
+if attempt > 3
+  echo "tb_tail_bias: FAIL, no operating point"
+  quit 1
+end
 let supply_mw = -1e3*vs*i(Vvdd)
 let itail_op = i(Vitail)
 let power_vdd_mw = supply_mw - 1e3*vs*itail_op
@@ -48,6 +78,14 @@ print itail_op
 * band sequence
 echo "tb_tail_bias: band sequence"
 tran 0.05n 1200n
+let itail_band0_x0 = -1
+let itail_band0_x1 = -1
+let itail_band1_x1 = -1
+let itail_band1_x0 = -1
+let itail_band2_x0 = -1
+let itail_band2_x1 = -1
+let itail_band3_x1 = -1
+let itail_band3_x0 = -1
 meas tran itail_band0_x0 find i(Vitail) at=149n
 meas tran itail_band0_x1 find i(Vitail) at=299n
 meas tran itail_band1_x1 find i(Vitail) at=449n
@@ -56,6 +94,12 @@ meas tran itail_band2_x0 find i(Vitail) at=749n
 meas tran itail_band2_x1 find i(Vitail) at=899n
 meas tran itail_band3_x1 find i(Vitail) at=1049n
 meas tran itail_band3_x0 find i(Vitail) at=1199n
+if (itail_band0_x0 <= 0) | (itail_band0_x1 <= 0) | (itail_band1_x1 <= 0) | (itail_band1_x0 <= 0)
+  let failures = failures + 1
+end
+if (itail_band2_x0 <= 0) | (itail_band2_x1 <= 0) | (itail_band3_x1 <= 0) | (itail_band3_x0 <= 0)
+  let failures = failures + 1
+end
 let beta_band0 = 1 - itail_band0_x1/itail_band0_x0
 let beta_band1 = 1 - itail_band1_x1/itail_band1_x0
 let beta_band2 = 1 - itail_band2_x1/itail_band2_x0
@@ -73,16 +117,32 @@ print r_12
 print r_23
 print r_mean
 
+* hop continuity, I(k+1)(1 - beta x_up) against I(k)(1 - beta), x_up = 0.15
+let hop_01_pct = 100*(itail_band1_x0*(1 - 0.15*beta_band1)/itail_band0_x1 - 1)
+let hop_12_pct = 100*(itail_band2_x0*(1 - 0.15*beta_band2)/itail_band1_x1 - 1)
+let hop_23_pct = 100*(itail_band3_x0*(1 - 0.15*beta_band3)/itail_band2_x1 - 1)
+print hop_01_pct
+print hop_12_pct
+print hop_23_pct
+
 * band step shaping, band 0 to 1 at x = 1
 let i_from = itail_band0_x1
 let i_to = itail_band1_x1
 let i_63 = i_from + 0.632*(i_to - i_from)
+let t63_band = -1
 meas tran t63_band when i(Vitail)=$&i_63 fall=1 from=300n to=440n
+if t63_band < 0
+  let failures = failures + 1
+end
 let band_step_tau_ns = 1e9*(t63_band - 300n)
 print band_step_tau_ns
 
 * step response on vctrl, x = 0 to 1 in band 0
+let i_min_step = -1
 meas tran i_min_step min i(Vitail) from=150n to=200n
+if i_min_step <= 0
+  let failures = failures + 1
+end
 let undershoot_pct = 100*(itail_band0_x1 - i_min_step)/(itail_band0_x0 - itail_band0_x1)
 print undershoot_pct
 
@@ -92,15 +152,25 @@ alter Vctrl dc = 0.6*vs/1.2
 ac dec 40 1e5 1e10
 let gain = abs(i(Vitail))
 let gain_db = db(gain/gain[0])
+let bandwidth_hz = -1
+let peaking_db = -1
 meas ac bandwidth_hz when gain_db=-3 fall=1
 meas ac peaking_db max gain_db
+if (bandwidth_hz < 0) | (peaking_db < 0)
+  let failures = failures + 1
+end
 print bandwidth_hz
 print peaking_db
 
-if beta_band0 < 0.2 or beta_band0 > 0.3 or bandwidth_hz < 2e8
-  echo "tb_tail_bias: FAIL"
-else
-  echo "tb_tail_bias: done"
+if failures > 0
+  echo "tb_tail_bias: FAIL, $&failures failed measurements"
+  quit 1
 end
+if (beta_band0 < 0.2) | (beta_band0 > 0.3) | (bandwidth_hz < 2e8)
+  echo "tb_tail_bias: FAIL"
+  quit 1
+end
+echo "tb_tail_bias: done"
+quit 0
 .endc
 .end

@@ -1,6 +1,7 @@
 """Decks around the DLL core, shared by the line, loop and hop benches."""
 
 from dataclasses import dataclass, field
+from pathlib import Path
 
 from . import measure, sim
 
@@ -47,14 +48,18 @@ class Deck:
     segments: list = None
 
     def clock(self, corner, period, edge):
-        """The forwarded clock sources: a pulse, or a PWL whose period changes from one segment to the next."""
+        """The forwarded clock sources, a PWL whose period may change from one segment to the next.
+
+        Both sides start at the crossing, so every CML pair is balanced in the operating point. A pair that
+        starts with one side on heats that transistor, and npn13G2 self-heating then settles over far more
+        cycles than a run holds.
+        """
         high, low = corner.vcml, corner.vcml - 0.6
-        if not self.segments:
-            return [f"vckp ckp_s 0 pulse({high} {low} {period / 2} {edge} {edge} {period / 2 - edge} {period})",
-                    f"vckn ckn_s 0 pulse({low} {high} {period / 2} {edge} {edge} {period / 2 - edge} {period})"]
-        points, time = [(0.0, high)], 0.0
-        for duration, segment_period in self.segments:
-            end, level = time + duration, high
+        middle = (high + low) / 2
+        segments = self.segments or [(self.stop, period)]
+        points, time, level = [(0.0, middle), (edge / 2, high)], 0.0, high
+        for duration, segment_period in segments:
+            end = time + duration
             while time + segment_period <= end + 1e-15:
                 for half in (0.5, 1.0):
                     level = low if level == high else high
@@ -88,9 +93,11 @@ class Deck:
     def text(self, title, wave_file, initial=None):
         period = 1.0 / self.fclk
         step = self.step or period / 100
-        lines = self.body(title, TOP)
+        lines = self.body(title, top_netlist(self.blocks))
         if initial:
-            lines.append(f'.include "{initial}"')
+            # The interpolators' idle switches sit with their base-emitter junction reversed, and an npn13G2 in that
+            # state does not converge from ngspice's first Newton start, so the whole IP goes straight to gmin stepping
+            lines += [CLAMPED + (" noopiter" if self.top == "top" else ""), f'.include "{initial}"']
         if self.initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.initial.items()))
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
@@ -115,9 +122,26 @@ class Deck:
 
 
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 gmin=1e-10"
+# Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin
+# stepping that follows takes about 60 iterations with KLU against 250 with the default solver. KLU accepts an .ic
+# only on a node with a diagonal element, which a node between two kit resistors lacks, so a 1 fS shunt gives
+# every node one.
+CLAMPED = ".options klu rshunt=1e15"
 TOP = sim.ROOT / "spice" / "dll_top.sp"
+
+
+def top_netlist(blocks=None):
+    """The top netlist: a block folder's own copy where it has one, else the project's."""
+    own = sim.Path(blocks).resolve() / "dll_top.sp" if blocks else None
+    return own if own and own.exists() else TOP
 # Blocks whose latches and servos keep ngspice from an operating point of the whole core
 SEPARATE = ("xpd", "xcp")
+# Detector power-up: supply ramp, and the time after which its state is read, several time constants of its
+# hold nodes and its transistors' heating
+POWER_UP = 5e-9
+POWERED = 50e-9
+# Thermal and substrate nodes of the kit's npn13G2 and thermal nodes of its resistors
+KIT_NODES = (".t", ".s1", ".dt")
 
 
 def stdcells():
@@ -150,23 +174,21 @@ def operating_point(deck, name, folder):
     vctrl = deck.initial.get("vctrl", window(deck.corner.vdd, 0.5))
     held = any(line.startswith("vforce vctrl") for line in deck.extra)
     top = parts / "dll_top_core.sp"
-    top.write_text("\n".join(line for line in TOP.read_text().split("\n") if not line.startswith(SEPARATE)))
+    full = top_netlist(deck.blocks).read_text().split("\n")
+    top.write_text("\n".join(line for line in full if not line.startswith(SEPARATE)))
     lines = deck.body(f"{name} operating point without detector and pump", top)
     if not held:
         lines.append(f"vforce vctrl 0 {vctrl}")
     sim.run("\n".join(lines + op_control("core.txt")), "core_op", parts, analysis="op")
     core = read_op(parts / "core.txt")
 
-    head = [*sim.header_lines(deck.corner), *sim.netlist_lines(deck.blocks), f'.include "{stdcells()}"',
-            f"vcml vcml 0 {deck.corner.vcml}", f"vdd vdd 0 {deck.corner.vdd}", f"vnbias nbias 0 {core['nbias']}",
-            OPTIONS]
+    models = [*sim.header_lines(deck.corner), *sim.netlist_lines(deck.blocks), f'.include "{stdcells()}"']
+    head = [*models, f"vcml vcml 0 {deck.corner.vcml}", f"vdd vdd 0 {deck.corner.vdd}",
+            f"vnbias nbias 0 {core['nbias']}", OPTIONS]
     inputs = {"ref_p": "ph0_p", "ref_n": "ph0_n", "fb_p": f"{prefix}ph4_n", "fb_n": f"{prefix}ph4_p",
               "smp_p": "ph2_p", "smp_n": "ph2_n"}
-    detector = ["* detector operating point", *head, *(f"v{port} {port} 0 {core[node]}" for port, node in inputs.items()),
-                "vpd_en pd_en 0 0",
-                "xpd ref_p ref_n fb_p fb_n smp_p smp_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd 0 pd"]
-    sim.run("\n".join(detector + op_control("detector.txt")), "detector_op", parts, analysis="op")
-    found = read_op(parts / "detector.txt")
+    found = detector_state(deck.corner, models, {port: core[node] for port, node in inputs.items()} | {
+        "nbias": core["nbias"]}, parts)
 
     levels = {port: found[port] for port in ("late_p", "late_n", "early_p", "early_n")}
     pump = ["* pump operating point", *head, *(f"v{port} {port} 0 {value}" for port, value in levels.items()),
@@ -181,13 +203,63 @@ def operating_point(deck, name, folder):
     guesses |= {prefix + port: value for port, value in levels.items()}
     guesses["order_ok"] = found["order_ok"]
     guesses.pop("vforce", None)
-    items = [(node, value) for node, value in guesses.items() if not node.startswith(("ckp_s", "ckn_s"))]
-    # Clamp every node at its part's value for the operating point: as nodesets these still failed now and then
+    items = clamps(guesses)
     text = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
                       for index in range(0, len(items), 8))
     out = parts / "initial.inc"
     out.write_text(text + "\n")
     return out
+
+
+def detector_state(corner, models, levels, folder):
+    """Node voltages of the detector, disabled, with its inputs and nbias at the given levels.
+
+    ngspice finds no operating point of the detector at every corner, so the detector is powered up instead:
+    supplies, inputs and nbias rise from zero, vdd ahead of vcml, and its state is read once it has settled.
+    With uic there is no operating-point search, so every rating line in the log comes from the power-up. A
+    power-up whose time step stalls is run once more with a ramp twice as slow and half the step.
+    """
+    for ramp, step in ((POWER_UP, 100e-12), (2 * POWER_UP, 50e-12)):
+        ramps = {"vcml": (corner.vcml, ramp), "vdd": (corner.vdd, 0.8 * ramp)}
+        ramps |= {node: (level, ramp) for node, level in levels.items()}
+        detector = ["* detector power-up", *models,
+                    *(f"v{node} {node} 0 pwl(0 0 {time:.4g} {level:.9g})" for node, (level, time) in ramps.items()),
+                    "vpd_en pd_en 0 0",
+                    "xpd ref_p ref_n fb_p fb_n smp_p smp_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd 0 pd",
+                    OPTIONS, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                    f"tran {step:.4g} {POWERED:.4g} {POWERED - 1e-9:.4g} {step:.4g} uic", "wrdata detector.txt all",
+                    "quit", ".endc", ".end", ""]
+        try:
+            text, _ = sim.run("\n".join(detector), "detector_up", folder, analysis="op")
+            break
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or ramp != POWER_UP:
+                raise
+            print("detector_up: time step stalled, power up again with a slower ramp", flush=True)
+    excess = [line.strip() for line in text.splitlines() if sim.SOA.search(line)]
+    if excess:
+        raise sim.SimulationError(f"detector_up: device rating exceeded at power-up ({excess[0]})")
+    return final_state(folder / "detector.txt")
+
+
+def final_state(path):
+    """Node voltages in the last row of a transient written by 'wrdata FILE all' with one time column."""
+    lines = Path(path).read_text().strip().split("\n")
+    names, values = lines[0].split(), lines[-1].split()
+    if len(lines) < 3 or len(names) != len(values) or names[0] != "time":
+        raise sim.SimulationError(f"{path}: unreadable power-up state")
+    return {name: float(value) for name, value in zip(names[1:], values[1:]) if "#" not in name and name != "time"}
+
+
+def clamps(guesses):
+    """The nodes that the whole deck's operating point holds at their parts' values, with those values.
+
+    As nodesets these still failed now and then. The kit's own nodes follow from their terminals and are left free.
+    A clamped npn13G2 thermal node sends the model to gmin stepping, and every clamp adds to the cost of each
+    iteration of the operating point.
+    """
+    return [(node, value) for node, value in guesses.items()
+            if not node.startswith(("ckp_s", "ckn_s")) and not node.endswith(KIT_NODES)]
 
 
 def pwl(points):

@@ -1,4 +1,4 @@
-"""Delay of the line against band and control voltage, on the whole core."""
+"""Line delay against band and control voltage, on the whole core."""
 
 from dataclasses import dataclass
 
@@ -7,11 +7,32 @@ import numpy as np
 from . import decks, measure, sim
 
 BANDS = 4
+TAPS = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
+
+# Design band plan, for first guesses only
+BETA = 0.25
+X_UP = 0.15
+RATIO = (1 - BETA) / (1 - BETA * X_UP)
+
+# Drift allowed between the two halves of a measuring window, as a share of the delay and at least
+SETTLED_SHARE = 0.002
+SETTLED_PS = 0.4
+# Start-up and period change before each measuring window, and the cycles measured
+FIRST_SETTLE = 0.6e-9
+NEXT_SETTLE = 0.6e-9
+CYCLES = 4
+# Largest distance of a point's lock period from its clock before it is run again
+PERIOD_TOLERANCE = 0.03
+RUNS = 3
+
+
+class Unsettled(sim.SimulationError):
+    pass
 
 
 @dataclass
 class Sweep:
-    """Line delay (b0 to b4, seconds) at the window ends of every band."""
+    """Line delay (b0 to b4 as the detector sees it, seconds) at the window ends of every band."""
 
     corner: sim.Corner
     delay: np.ndarray  # bands x 2, at x = 0 and x = 1
@@ -65,63 +86,188 @@ def load(path):
     return dict(waves, time=time)
 
 
-def line_delays(waves, period, starts, hold, settle):
-    """Mean delay from ph0 to ph4 in each held segment, as the sum of the four stage delays.
-
-    Each stage delay is far below a period, so pairing every edge with the next edge of the following tap
-    never skips a cycle, even where the whole line is longer than a period.
-    """
+def tap_edges(waves, edge):
     time = waves["time"]
-    names = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
-    edges = [measure.diff_edges(time, waves[f"v({name}_p)"], waves[f"v({name}_n)"], "rise") for name in names]
-    found = []
-    for start in starts:
-        total = 0.0
-        for first, second in zip(edges, edges[1:]):
-            chosen = first[(first > start + settle) & (first < start + hold - period)]
-            if len(chosen) < 2:
-                raise sim.SimulationError(f"too few edges in the segment at {start * 1e9:.1f} ns")
-            delays = []
-            for edge in chosen:
-                later = second[second > edge]
-                if len(later) == 0:
-                    raise sim.SimulationError(f"no tap edge after {edge * 1e9:.3f} ns")
-                delays.append(later[0] - edge)
-            total += np.mean(delays)
-        found.append(total)
+    return [measure.diff_edges(time, waves[f"v({name}_p)"], waves[f"v({name}_n)"], edge) for name in TAPS]
+
+
+def cycle_delays(waves, period, begin, end):
+    """Line delay of every cycle whose b0 rising edge lies in [begin, end), as the detector sees it.
+
+    The detector pairs b0 rising with b4 falling, so the delay is the falling-edge delay of the line plus b0's
+    high time less half a period. The falling edge is followed tap by tap: each stage is far below a period, so
+    pairing an edge with the next edge of the following tap never skips a cycle, even where the whole line is
+    longer than a period.
+    """
+    rises = tap_edges(waves, "rise")[0]
+    falls = tap_edges(waves, "fall")
+    chosen = rises[(rises >= begin) & (rises < end)]
+    if len(chosen) < 4:
+        raise sim.SimulationError(f"too few edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    delays = []
+    for rise in chosen:
+        edge = rise
+        for tap, edges in enumerate(falls):
+            later = edges[edges > edge]
+            if len(later) == 0:
+                raise sim.SimulationError(f"no tap edge after {edge * 1e9:.3f} ns")
+            if tap == 0 and later[0] - rise > period:
+                raise sim.SimulationError(f"b0 stays high {(later[0] - rise) * 1e12:.0f} ps at {rise * 1e9:.2f} ns")
+            edge = later[0]
+        delays.append(edge - rise - period / 2)
+    return np.array(delays)
+
+
+def cycle_times(waves, begin, end):
+    """The b0 rising edges that cycle_delays measures in [begin, end)."""
+    rises = tap_edges(waves, "rise")[0]
+    return rises[(rises >= begin) & (rises < end)]
+
+
+def lag(times, delays, step_at, before, after):
+    """Time after step_at at which the delay has made 1 - 1/e of its way from before to after.
+
+    Each delay is stamped half way along its edge's path through the line, and the crossing is interpolated
+    between cycles.
+    """
+    if abs(after - before) < 2e-12:
+        raise sim.SimulationError(f"the line delay moved only {(after - before) * 1e12:.2f} ps with vctrl")
+    stamps = np.asarray(times) + np.asarray(delays) / 2
+    share = (np.asarray(delays) - before) / (after - before)
+    later = stamps > step_at
+    stamps, share = stamps[later], share[later]
+    crossed = np.flatnonzero(share >= 1 - np.exp(-1))
+    if len(crossed) == 0:
+        raise sim.SimulationError("the line delay did not follow the vctrl step within the run")
+    index = crossed[0]
+    if index == 0:
+        return stamps[0] - step_at
+    fraction = (1 - np.exp(-1) - share[index - 1]) / (share[index] - share[index - 1])
+    return stamps[index - 1] + fraction * (stamps[index] - stamps[index - 1]) - step_at
+
+
+def settled_delay(waves, period, begin, end):
+    """Mean line delay over a window, which must not drift between its first and second half."""
+    delays = cycle_delays(waves, period, begin, end)
+    half = len(delays) // 2
+    drift = np.mean(delays[half:]) - np.mean(delays[:half])
+    if abs(drift) > max(SETTLED_SHARE * np.mean(delays), SETTLED_PS * 1e-12):
+        raise Unsettled(f"line delay still moving {drift * 1e12:+.2f} ps between the halves of "
+                        f"{begin * 1e9:.2f} to {end * 1e9:.2f} ns")
+    return float(np.mean(delays))
+
+
+def line_delays(waves, period, starts, hold, settle):
+    """Settled delay of each held segment of a staircase run, measured from settle after its start."""
+    periods = np.broadcast_to(period, len(starts))
+    holds = np.broadcast_to(hold, len(starts))
+    return np.array([settled_delay(waves, each, start + settle, start + held - 2 * each)
+                     for each, start, held in zip(periods, starts, holds)])
+
+
+def guess(known, band, x):
+    """Delay at (band, x) from the points measured so far.
+
+    The other end of a measured band scales by that band's measured span, else by the span of the band measured
+    last. A band's x = 0 follows the band below at x = 1, since the hop keeps the tail current across
+    I_band(k + 1) (1 - beta x_up) = I_band(k) (1 - beta). With nothing to scale from, the design currents serve.
+    """
+    spans = {k: known[(k, 1.0)] / known[(k, 0.0)] for k in range(BANDS) if (k, 0.0) in known and (k, 1.0) in known}
+    span = spans[max(spans)] if spans else 1 / (1 - BETA)
+    beta = 1 - 1 / span
+    if x == 1.0 and (band, 0.0) in known:
+        return known[(band, 0.0)] * span
+    if x == 0.0 and (band, 1.0) in known:
+        return known[(band, 1.0)] / span
+    if x == 0.0 and (band - 1, 1.0) in known:
+        return known[(band - 1, 1.0)] * (1 - beta * X_UP)
+    current = lambda k, at: RATIO ** k * (1 - BETA * at)  # noqa: E731
+    (near_band, near_x), delay = min(known.items(), key=lambda item: abs(np.log(
+        current(*item[0]) / current(band, x))))
+    return delay * current(near_band, near_x) / current(band, x)
+
+
+def band_sources(corner, band):
+    return {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
+
+
+def point_run(corner, folder, band, x, periods, blocks=None, name="line_point"):
+    """Delays at one (band, x), from its own operating point, clocked at each of the given periods in turn.
+
+    The clock starts at its crossing, so every pair is balanced in the operating point and no transistor starts
+    hot on one side. Each period gets its own settling time before its measuring window.
+    """
+    settles = [FIRST_SETTLE] + [NEXT_SETTLE] * (len(periods) - 1)
+    durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
+    vctrl = decks.window(corner.vdd, x)
+    deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), blocks=blocks, step=5e-12,
+                      segments=list(zip(durations, periods)), sources=band_sources(corner, band),
+                      initial={"vctrl": vctrl})
+    deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
+    waves = deck.run(f"line at band {band}, x {x:g}", name, folder)
+    found, start = [], 0.0
+    for settle, duration, period in zip(settles, durations, periods):
+        found.append(settled_delay(waves, period, start + settle, start + duration - 2 * period))
+        start += duration
     return np.array(found)
 
 
-def sweep(corner, folder, blocks=None, fclk=1.75e9, hold=4.5e-9, settle=2.5e-9, periods=None, name="line_sweep"):
-    """Hold every band at both window ends in one run and measure the line delay in each.
+def lock_delay(periods, delays):
+    """The delay at which the line sets itself to half the clock period, from delays at two periods.
 
-    The delay depends a little on the clock period, so a caller that needs the lock frequency of every band
-    runs it again with each segment clocked at twice the delay that the first run found.
+    Returns the delay, that period and the slope of the delay against the period.
     """
-    points = [(band, x) for band in range(BANDS) for x in (0.0, 1.0)]
-    vctrl = [decks.window(corner.vdd, x) for _, x in points]
-    band0 = [corner.vdd * (band & 1) for band, _ in points]
-    band1 = [corner.vdd * (band >> 1) for band, _ in points]
-    periods = list(periods) if periods is not None else [1.0 / fclk] * len(points)
-    # Whole clock cycles in every segment, so that no segment starts on a runt pulse
-    holds = [np.ceil(max(hold, settle + 3 * period) / period) * period for period in periods]
-    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
-    deck = decks.Deck(corner, fclk, float(np.sum(holds)), blocks=blocks, step=5e-12,
-                      segments=list(zip(holds, periods)),
-                      sources={"band0": decks.pwl(staircase(band0, starts)),
-                               "band1": decks.pwl(staircase(band1, starts))})
-    # Hold vctrl from the bench: this run measures the line alone, with the pump idle.
-    deck.extra.append(f"vforce vctrl 0 {decks.pwl(staircase(vctrl, starts))}")
-    waves = deck.run("line sweep", name, folder)
-    delays = [line_delays(waves, period, [start], held, settle)[0]
-              for period, start, held in zip(periods, starts, holds)]
-    return Sweep(corner, np.array(delays).reshape(BANDS, 2))
+    (first, second), (d_first, d_second) = periods, delays
+    slope = (d_second - d_first) / (second - first)
+    return extrapolate(first, d_first, slope) + (slope,)
 
 
-def refined(corner, folder, blocks=None):
-    """The sweep run twice, the second time with every segment clocked at its own lock frequency."""
-    first = sweep(corner, folder, blocks, name="line_sweep_first")
-    return sweep(corner, folder, blocks, periods=2.0 * first.delay.ravel(), name="line_sweep")
+def extrapolate(period, delay, slope):
+    """Lock delay and period from one delay at one period and the slope of delay against period."""
+    if not np.isfinite(slope) or 1 - 2 * slope <= 0:
+        raise sim.SimulationError(f"line delay follows the clock period with slope {slope:.2f}")
+    locked = (2 * delay - 2 * slope * period) / (1 - 2 * slope)
+    return locked / 2, locked
+
+
+def settled_point(corner, folder, band, x, estimate, blocks=None, name="line_point", slope=None):
+    """The line delay at (band, x) with the clock at twice that delay, as in lock, and the delay's slope.
+
+    Without a slope the point is clocked at two periods in one run, which gives the slope too. With the slope of
+    an earlier point one period serves. A point whose lock period lies too far from its clock is run again there.
+    """
+    for attempt in range(RUNS):
+        centre = 2 * estimate
+        if slope is None:
+            periods = [0.98 * centre, 1.02 * centre]
+            delays = point_run(corner, folder, band, x, periods, blocks, f"{name}_{attempt}")
+            delay, period, slope = lock_delay(periods, delays)
+        else:
+            periods = [centre]
+            delays = point_run(corner, folder, band, x, periods, blocks, f"{name}_{attempt}")
+            delay, period = extrapolate(centre, delays[0], slope)
+        print(f"line: band {band} x {x:g}: " + ", ".join(f"{each * 1e12:.2f} ps at {clock * 1e12:.1f} ps"
+                                                        for each, clock in zip(delays, periods))
+              + f", {delay * 1e12:.2f} ps in lock", flush=True)
+        if abs(period - centre) <= PERIOD_TOLERANCE * centre:
+            return delay, slope
+        estimate = delay
+    raise sim.SimulationError(f"band {band} x {x:g}: no period within {PERIOD_TOLERANCE:.0%} after {RUNS} runs")
+
+
+def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point"):
+    """The settled line delay at (band, x) with the clock at a given period."""
+    return point_run(corner, folder, band, x, [period], blocks, name)[0]
+
+
+def sweep(corner, folder, blocks=None, first_estimate=170e-12):
+    """Settled delays of every band at both window ends, each clocked at its own lock frequency."""
+    known, slope = {}, None
+    for band, x in [(band, x) for band in range(BANDS) for x in (0.0, 1.0)]:
+        estimate = guess(known, band, x) if known else first_estimate
+        known[(band, x)], slope = settled_point(corner, folder, band, x, estimate, blocks,
+                                                f"line_band{band}_x{x:g}", slope)
+    return Sweep(corner, np.array([[known[(band, x)] for x in (0.0, 1.0)] for band in range(BANDS)]))
 
 
 def staircase(levels, starts, edge=100e-12):
@@ -131,3 +277,30 @@ def staircase(levels, starts, edge=100e-12):
     for index in range(1, len(levels)):
         points += [(starts[index], levels[index - 1]), (starts[index] + edge, levels[index])]
     return points
+
+
+def staircase_sweep(corner, folder, periods, settle, blocks=None, reverse=False, name="line_staircase"):
+    """Every band at both window ends held in turn in one run, forward or in reverse order.
+
+    This is the order check of the point sweep: each segment is measured settle after its step, so with
+    settle at five lags or more the two orders and the point sweep agree.
+    """
+    points = [(band, x) for band in range(BANDS) for x in (0.0, 1.0)]
+    order = list(range(len(points)))[::-1] if reverse else list(range(len(points)))
+    chosen = [points[index] for index in order]
+    chosen_periods = [periods[index] for index in order]
+    holds = [np.ceil(settle / period + CYCLES + 2) * period for period in chosen_periods]
+    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
+    vctrl = [decks.window(corner.vdd, x) for _, x in chosen]
+    bits = [band_sources(corner, band) for band, _ in chosen]
+    deck = decks.Deck(corner, 1.0 / chosen_periods[0], float(np.sum(holds)), blocks=blocks, step=5e-12,
+                      segments=list(zip(holds, chosen_periods)),
+                      sources={key: decks.pwl(staircase([bit[key] for bit in bits], starts))
+                               for key in ("band0", "band1")},
+                      initial={"vctrl": vctrl[0]})
+    deck.extra.append(f"vforce vctrl 0 {decks.pwl(staircase(vctrl, starts))}")
+    waves = deck.run("line staircase", name, folder)
+    delays = line_delays(waves, np.array(chosen_periods), starts, np.array(holds), settle)
+    found = np.empty(len(points))
+    found[order] = delays
+    return found.reshape(BANDS, 2)

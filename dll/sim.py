@@ -54,9 +54,16 @@ def corners():
 
 
 def from_environment(default="tt"):
-    """The corner that signoff gives a command bench, or the named one when run by hand."""
+    """The corner that signoff gives a command bench, or the named one when run by hand.
+
+    A corner that the limits file doesn't name (a crossing) is taken from signoff's variables alone, whose
+    header then carries its model sections.
+    """
     name = os.environ.get("SIGNOFF_CORNER", default)
-    corner = corners()[name]
+    known = corners()
+    if name not in known and "SIGNOFF_VDD" not in os.environ:
+        raise SimulationError(f"corner {name} is not in {LIMITS.name}")
+    corner = known.get(name) or Corner(name, os.environ.get("SIGNOFF_PROCESS", "tt"), 0.0, 0.0, 0.0)
     if "SIGNOFF_VDD" in os.environ:
         corner.vdd = float(os.environ["SIGNOFF_VDD"])
         corner.temp = float(os.environ["SIGNOFF_TEMP"])
@@ -127,6 +134,7 @@ def run(deck_text, name, folder, minutes=60, analysis="tran"):
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
     environment = spiceinit(folder)
+    print(f"{name}: started", flush=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     start = time.monotonic()
     with open(log, "w") as stream:

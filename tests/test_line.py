@@ -25,8 +25,9 @@ def pair(time, rises, falls):
 def line_waves(stages_by_segment, hold, stop, duty_skew=7 * PS):
     """Taps of a line whose four stage delays change at every segment start.
 
-    Each tap's falling edge lands duty_skew * tap later than half a period, so a
-    measure taken on falling edges would read 28 ps too long.
+    Each tap's falling edge lands duty_skew * tap later than half a period, so
+    the detector, which pairs b0 rising with b4 falling, sees the line 28 ps
+    longer than its rising edges do.
     """
     time = np.arange(0.0, stop, STEP)
     origins = START + PERIOD * np.arange(-2, int(stop / PERIOD) + 2)
@@ -61,24 +62,129 @@ SHORT = [30 * PS, 40 * PS, 50 * PS, 60 * PS]
 LONG = [150 * PS, 160 * PS, 170 * PS, 180 * PS]
 
 
+SKEW = 28.0
+
+
 def test_delay_of_a_short_line():
     waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9)
     found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
-    np.testing.assert_allclose(found / PS, [180.0], atol=0.05)
+    np.testing.assert_allclose(found / PS, [180.0 + SKEW], atol=0.05)
 
 
 def test_delay_of_a_line_longer_than_a_period():
-    # 660 ps: pairing ph0 with the next ph4 edge directly would read 160 ps
+    # 688 ps: pairing ph0 with the nearest ph4 edge directly would read far less
     waves = line_waves([LONG], hold=5e-9, stop=5.5e-9)
     found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
-    np.testing.assert_allclose(found / PS, [660.0], atol=0.05)
+    np.testing.assert_allclose(found / PS, [660.0 + SKEW], atol=0.05)
+
+
+def test_delay_without_duty_skew_is_the_rising_delay():
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9, duty_skew=0.0)
+    found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+    np.testing.assert_allclose(found / PS, [180.0], atol=0.05)
 
 
 @pytest.mark.parametrize("first, second", [(SHORT, LONG), (LONG, SHORT)])
 def test_delay_in_each_segment(first, second):
     waves = line_waves([first, second], hold=5e-9, stop=10.5e-9)
     found = line.line_delays(waves, PERIOD, [0.0, 5e-9], hold=5e-9, settle=2e-9)
-    np.testing.assert_allclose(found / PS, [sum(first) / PS, sum(second) / PS], atol=0.05)
+    np.testing.assert_allclose(found / PS, [sum(first) / PS + SKEW, sum(second) / PS + SKEW], atol=0.05)
+
+
+def lagging_line(before, after, tau, stop, step_at=0.0):
+    """Taps of a line whose total delay moves from before to after with a time constant tau after step_at."""
+    time = np.arange(0.0, stop, STEP)
+    origins = START + PERIOD * np.arange(int(stop / PERIOD) + 2)
+    moved = np.where(origins < step_at, 0.0, 1 - np.exp(-(origins - step_at) / tau))
+    total = before + (after - before) * moved
+    waves = {"time": time}
+    for tap, name in enumerate(TAPS):
+        rises = origins + total * tap / 4
+        waves[f"v({name}_p)"], waves[f"v({name}_n)"] = pair(time, rises, rises + PERIOD / 2)
+    return waves
+
+
+def test_unsettled_line_is_caught():
+    # 2.5 ns lag measured 2.5 ns after the step, as the first sweep did
+    waves = lagging_line(200 * PS, 260 * PS, 2.5e-9, stop=8e-9)
+    with pytest.raises(line.Unsettled, match="still moving"):
+        line.line_delays(waves, PERIOD, [0.0], hold=8e-9, settle=2.5e-9)
+
+
+@pytest.mark.parametrize("before, after", [(200 * PS, 260 * PS), (260 * PS, 200 * PS)])
+def test_line_five_lags_after_its_step_is_settled(before, after):
+    waves = lagging_line(before, after, 2.5e-9, stop=17e-9)
+    found = line.line_delays(waves, PERIOD, [0.0], hold=17e-9, settle=12.5e-9)
+    np.testing.assert_allclose(found / PS, [after / PS], atol=0.5)
+
+
+def test_settled_line_from_its_operating_point():
+    waves = lagging_line(230 * PS, 230 * PS, 2.5e-9, stop=5e-9)
+    assert line.settled_delay(waves, PERIOD, 1e-9, 4e-9) / PS == pytest.approx(230.0, abs=0.05)
+
+
+@pytest.mark.parametrize("high_ps", [10.0, -10.0])
+def test_b0_duty_error_moves_the_detector_delay(high_ps):
+    # b0 high 10 ps longer than half a period: every later falling edge is 10 ps later too
+    waves = line_waves([SHORT], hold=5e-9, stop=5.5e-9, duty_skew=0.0)
+    time = waves["time"]
+    origins = START + PERIOD * np.arange(-2, 13)
+    for tap, name in enumerate(TAPS):
+        rises = origins + sum(SHORT[:tap])
+        waves[f"v({name}_p)"], waves[f"v({name}_n)"] = pair(time, rises, rises + PERIOD / 2 + high_ps * PS)
+    found = line.line_delays(waves, PERIOD, [0.0], hold=5e-9, settle=2e-9)
+    np.testing.assert_allclose(found / PS, [180.0 + high_ps], atol=0.05)
+
+
+# lock delay from two periods
+
+@pytest.mark.parametrize("slope", [0.0, 0.2, -0.1])
+def test_lock_delay_solves_half_the_period(slope):
+    # line of 250 ps in lock, with the delay following the period by slope
+    delay = lambda period: 250 * PS + slope * (period - 500 * PS)  # noqa: E731
+    periods = [480 * PS, 520 * PS]
+    found, period, found_slope = line.lock_delay(periods, [delay(each) for each in periods])
+    assert found / PS == pytest.approx(250.0)
+    assert period / PS == pytest.approx(500.0)
+    assert found_slope == pytest.approx(slope, abs=1e-9)
+
+
+def test_lock_delay_away_from_both_periods():
+    delay = lambda period: 300 * PS + 0.25 * (period - 600 * PS)  # noqa: E731
+    periods = [480 * PS, 520 * PS]
+    found, _, _ = line.lock_delay(periods, [delay(each) for each in periods])
+    assert found / PS == pytest.approx(300.0)
+    # one period and the slope give the same answer
+    assert line.extrapolate(480 * PS, delay(480 * PS), 0.25)[0] / PS == pytest.approx(300.0)
+
+
+def test_lock_delay_with_runaway_slope_fails():
+    with pytest.raises(sim.SimulationError, match="slope"):
+        line.lock_delay([480 * PS, 520 * PS], [240 * PS, 264 * PS])
+
+
+# first guesses
+
+def test_guess_follows_the_design_currents():
+    known = {(0, 0.0): 160 * PS}
+    assert line.guess(known, 0, 1.0) / PS == pytest.approx(160 / 0.75)
+    assert line.guess(known, 2, 0.0) / PS == pytest.approx(160 / line.RATIO ** 2)
+    # nearest point in current wins
+    known[(3, 1.0)] = 500 * PS
+    assert line.guess(known, 2, 1.0) / PS == pytest.approx(500 * line.RATIO)
+
+
+def test_guess_follows_measured_spans():
+    # band 0 spans 1.2 in delay, so beta is 1/6
+    known = {(0, 0.0): 160 * PS, (0, 1.0): 192 * PS}
+    assert line.guess(known, 1, 0.0) / PS == pytest.approx(192 * (1 - 0.15 / 6))
+    known[(1, 0.0)] = 190 * PS
+    assert line.guess(known, 1, 1.0) / PS == pytest.approx(190 * 1.2)
+    # the span of the band measured last
+    known[(1, 1.0)] = 190 * 1.3 * PS
+    assert line.guess(known, 2, 1.0) / PS == pytest.approx(190 * 1.3 / line.RATIO)
+    known[(2, 0.0)] = 240 * PS
+    assert line.guess(known, 2, 1.0) / PS == pytest.approx(240 * 1.3)
 
 
 def test_missing_tap_fails():
@@ -222,3 +328,30 @@ def test_staircase_with_missing_start_fails():
 def test_staircase_with_missing_level_fails():
     with pytest.raises((ValueError, IndexError)):
         line.staircase([0.0, 1.2], [0.0, 5e-9, 9e-9])
+
+
+# lag behind a vctrl step
+
+@pytest.mark.parametrize("before, after", [(220 * PS, 250 * PS), (250 * PS, 220 * PS)])
+@pytest.mark.parametrize("tau", [0.8e-9, 2.5e-9])
+def test_lag_of_a_first_order_line(before, after, tau):
+    step_at = 3e-9
+    waves = lagging_line(before, after, tau, stop=step_at + 4 * tau + 2e-9, step_at=step_at)
+    times = line.cycle_times(waves, 0.2e-9, waves["time"][-1] - 2 * PERIOD)
+    delays = line.cycle_delays(waves, PERIOD, 0.2e-9, waves["time"][-1] - 2 * PERIOD)
+    # the synthetic line takes each edge's delay from its launch, so stamp the step half a line later
+    found = line.lag(times, delays, step_at + (before + after) / 4, before, after)
+    assert found / tau == pytest.approx(1.0, abs=0.08)
+
+
+def test_lag_without_movement_fails():
+    times = np.arange(10) * PERIOD
+    with pytest.raises(sim.SimulationError, match="moved only"):
+        line.lag(times, np.full(10, 230 * PS), 1e-9, 230 * PS, 231 * PS)
+
+
+def test_lag_that_never_arrives_fails():
+    times = np.arange(10) * PERIOD
+    delays = np.full(10, 230 * PS)
+    with pytest.raises(sim.SimulationError, match="did not follow"):
+        line.lag(times, delays, 1e-9, 230 * PS, 260 * PS)

@@ -65,3 +65,20 @@ def test_soa_check_reads_transient_only(tmp_path):
     log.write_text("no analysis here\n")
     with pytest.raises(SystemExit, match="no transient"):
         soa_check.check(log)
+
+
+def test_crossing_corner_from_signoff_variables(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow_cold")
+    monkeypatch.setenv("SIGNOFF_PROCESS", "ss")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    monkeypatch.setenv("SIGNOFF_VCML", "2.375")
+    corner = sim.from_environment()
+    assert (corner.name, corner.process, corner.vdd, corner.temp, corner.vcml) == ("slow_cold", "ss", 1.14, -40.0, 2.375)
+
+
+def test_unknown_corner_by_hand_fails(monkeypatch):
+    for name in ("SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(sim.SimulationError, match="no_such_corner"):
+        sim.from_environment("no_such_corner")
