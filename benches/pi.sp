@@ -1,12 +1,6 @@
 * Phase interpolator DNL bench
 
-.lib cornerMOSlv.lib mos_tt
-.lib cornerHBT.lib hbt_typ
-.lib cornerRES.lib res_typ
-.lib cornerCAP.lib cap_typ
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/pi_input.sp
-.include ../spice/pi.sp
 
 .param SWSOA=1
 .param period=500p stage_current=400u
@@ -115,102 +109,166 @@ c_load3_n lane3_n 0 50f
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
+echo "" > pi_results.txt
+
+* Vectors that outlive the runs
+* A vector made while a run's plot is current goes with that plot at
+* destroy all, so everything kept from run to run is made here first.
 let frequencies = vector(2)
 let frequencies[0] = 1.5e9
 let frequencies[1] = 2.0e9
-let guesses = vector(2)
-let guesses[0] = 110e-6
-let guesses[1] = 144e-6
-let delays = vector(128)
-let unwrapped = vector(128)
-let steps = vector(128)
-let index = vector(128)
+let tuning_limit = 8
 let settle_cycles = 4
-let failures = 0
+let frequency_now = 0
+let period_now = 0
+let megahertz = 0
+let max_step = 0
+let window_start = 0
+let reference_after = 0
+let stop_time = 0
+let sweep_stop = 0
+let iteration = 0
+let previous_current = 0
+let previous_error = 0
+let chain_error = 0
+let current_next = 0
+let tuned = 0
+let tuning_failed = 0
+let supply = 0
+let cml_supply = 0
+let vcml_power = 0
+let vdd_power = 0
+let level = 0
+let code = 0
+let m = 0
+let cold = 0
+
+* Stage current for half a period at 1.5 GHz, typical corner
+let current_now = 110e-6
 let f = 0
 
 while f < 2
-  let period_now = 1/frequencies[f]
-  let current_now = guesses[f]
+  let frequency_now = frequencies[f]
+  let period_now = 1/frequency_now
+  let megahertz = frequency_now/1e6
   let max_step = period_now/50
   let window_start = (settle_cycles - 2)*period_now
   let reference_after = (settle_cycles - 1)*period_now
-  let tune_stop = (settle_cycles - 0.1)*period_now
+  let stop_time = (settle_cycles + 1.1)*period_now
   set period_text = "$&period_now"
-  let frequency_now = frequencies[f]
   echo "pi bench: clock $&frequency_now Hz"
+  echo "clock $&frequency_now reference_after $&reference_after" >> pi_results.txt
 
   * Tune the chain to half a period over four stages
-  * Both the tuning and the sweep measure on the first reference edge after
+  * Both the tuning and the sweep take the first reference edge after
   * settle_cycles - 1 periods. The reference crosses zero once or twice near
   * t = 0, so edges are found by time, never by count. Earlier edges still
   * carry the start from the balanced operating point: on the second edge the
   * chain is 1.3 ps short and a lane at code 112 is 7 ps late, and both are
   * within 0.1 ps of their settled values by the fourth.
+  * Every tuning run is at code 0 and writes the record of codes 0 to 3, so
+  * the last one, at the current that the sweep keeps, is the sweep's first.
+  set sweep_file = pi_{$&megahertz}mhz_0.txt
   let iteration = 0
   let previous_current = 0
   let previous_error = 0
-  while iteration < 6
+  let tuned = 0
+  let tuning_failed = 0
+  while iteration < tuning_limit
     set current_text = "$&current_now"
     alterparam period = $period_text
     alterparam stage_current = $current_text
     reset
-    save v(tap0_p) v(tap0_n) v(tap4_p) v(tap4_n) v(vdd) v(vcml)
-    tran 1p $&tune_stop 0 $&max_step
+
+    * Find the operating point by source stepping below 0 C
+    * There dynamic gmin stepping fails on the bench's MOS tails, and its
+    * fallback takes about 1900 iterations for every run against 330. At 27
+    * and 125 C source stepping fails, so the first run reads the temperature.
+    if cold
+      option gminsteps=0
+    end
+
+    save v(tap0_p) v(tap0_n) v(tap4_p) v(tap4_n) v(lane0_p) v(lane0_n) v(lane1_p) v(lane1_n) v(lane2_p) v(lane2_n) v(lane3_p) v(lane3_n) v(vdd) v(vcml) i(v_vcml_lanes) i(v_vdd_lanes)
+    tran 1p $&stop_time 0 $&max_step
     let ref = v(tap0_p) - v(tap0_n)
     let far = v(tap4_p) - v(tap4_n)
-    let chain_start = 0
-    let chain_end = 0
+    let lane0 = v(lane0_p) - v(lane0_n)
+    let lane1 = v(lane1_p) - v(lane1_n)
+    let lane2 = v(lane2_p) - v(lane2_n)
+    let lane3 = v(lane3_p) - v(lane3_n)
+    wrdata $sweep_file ref far lane0 lane1 lane2 lane3
+    let cold = @r_source_p[temp] lt 0
+    let chain_start = -1
+    let chain_end = -1
     meas tran chain_start when ref=0 rise=1 td=$&reference_after
     meas tran chain_end when far=0 rise=1 td=$&chain_start
-    if chain_end <= chain_start
-      echo "pi bench: chain measurement failed"
-      let failures = failures + 1
+    if chain_start < reference_after
+      let tuning_failed = 1
     end
+    if chain_end <= chain_start
+      let tuning_failed = 1
+    end
+    let early = chain_start + period_now/16
+    let first_edge = -1
+    meas tran first_edge when lane0=0 rise=1 td=$&early
+    if first_edge < early
+      let tuning_failed = 1
+    end
+    let sweep_stop = first_edge + 1.1*period_now
     let supply = v(vdd)[0]
     let cml_supply = v(vcml)[0]
-    set supply_text = "$&supply"
-    set cml_text = "$&cml_supply"
+    meas tran lane_vcml_current avg i(v_vcml_lanes) from=$&window_start to=$&stop_time
+    meas tran lane_vdd_current avg i(v_vdd_lanes) from=$&window_start to=$&stop_time
+    let vcml_power = -1e3*lane_vcml_current*cml_supply/4
+    let vdd_power = -1e3*lane_vdd_current*supply/4
+
+    * Step on a power law first, then by secant, within a factor of 2
     let chain_error = chain_end - chain_start - period_now/2
-    let ratio = (chain_end - chain_start)/(period_now/2)
-    if ratio > 2
-      let ratio = 2
-    end
-    if ratio < 0.5
-      let ratio = 0.5
-    end
+    let ratio = min(max((chain_end - chain_start)/(period_now/2), 0.5), 2)
     let current_next = current_now*exp(1.4*ln(ratio))
     if iteration > 0
       let slope = (chain_error - previous_error)/(current_now - previous_current)
-      let current_next = current_now - chain_error/slope
+      if slope < 0
+        let current_next = current_now - chain_error/slope
+      end
     end
-    set error_text = "$&chain_error"
-    set next_text = "$&current_next"
-    echo "  tuning step $&iteration: stage current $current_text A, chain error $error_text s"
+    let current_next = min(max(current_next, current_now/2), 2*current_now)
     destroy all
     setplot const
+    if tuning_failed
+      echo "pi bench: chain measurement failed, no sweep at this clock"
+      break
+    end
+    echo "  tuning step $&iteration: stage current $current_text A, chain error $&chain_error s"
     let previous_current = current_now
-    let previous_error = $error_text
-    let current_now = $next_text
+    let previous_error = chain_error
+    let current_now = current_next
     let iteration = iteration + 1
-    if abs($error_text) < 100e-15
-      let iteration = 6
+    if abs(previous_error) < 100e-15
+      let tuned = 1
+      break
     end
   end
-  * Keep the last simulated current, not the next guess
-  set current_text = "$&previous_current"
-  alterparam stage_current = $current_text
-  reset
+  if tuning_failed = 0
+    echo "tuned $&frequency_now chain_error $&previous_error" >> pi_results.txt
+    echo "sweep $&frequency_now 0 $sweep_file" >> pi_results.txt
+    echo "  lane power $&vcml_power mW from vcml, $&vdd_power mW from vdd"
+    if tuned = 0
+      echo "pi bench: chain $&previous_error s from half a period after $&iteration runs"
+    end
+  end
+  set supply_text = "$&supply"
 
-  * Sweep the 128 codes, four lanes a run
-  * Every lane edge is taken in the period that starts half an LSB before the
-  * code 0 edge, so every code is made from the same cycle of the phases and
-  * the wrap falls between codes 127 and 0. A crossing within one time step
-  * after td is missed by meas, so each edge is searched from an eighth of a
-  * period earlier and the second crossing taken where the first is early.
-  let stop_time = (settle_cycles + 0.75)*period_now
-  let window_offset = period_now/16
-  let m = 0
+  * Sweep codes 4 to 127, four lanes a run
+  * The circuit keeps the last simulated current, not the next guess. Every
+  * lane edge is taken in the period that starts half an LSB before the code 0
+  * edge, so each run stops a tenth of a period after that window.
+  let m = 1
+  if tuning_failed
+    let m = 32
+  end
   while m < 32
     let level = $supply_text*(floor(m/1) - 2*floor(m/2))
     alter v_code2 dc = $&level
@@ -222,123 +280,28 @@ while f < 2
     alter v_code5 dc = $&level
     let level = $supply_text*(floor(m/16) - 2*floor(m/32))
     alter v_code6 dc = $&level
-    save v(tap0_p) v(tap0_n) v(lane0_p) v(lane0_n) v(lane1_p) v(lane1_n) v(lane2_p) v(lane2_n) v(lane3_p) v(lane3_n) i(v_vcml_lanes) i(v_vdd_lanes)
-    tran 1p $&stop_time 0 $&max_step
+    save v(tap0_p) v(tap0_n) v(tap4_p) v(tap4_n) v(lane0_p) v(lane0_n) v(lane1_p) v(lane1_n) v(lane2_p) v(lane2_n) v(lane3_p) v(lane3_n)
+    tran 1p $&sweep_stop 0 $&max_step
     let ref = v(tap0_p) - v(tap0_n)
-    let out0 = v(lane0_p) - v(lane0_n)
-    let out1 = v(lane1_p) - v(lane1_n)
-    let out2 = v(lane2_p) - v(lane2_n)
-    let out3 = v(lane3_p) - v(lane3_n)
-    let edge_ref = 0
-    meas tran edge_ref when ref=0 rise=1 td=$&reference_after
-    if edge_ref <= 0
-      let failures = failures + 1
-    end
-    if m = 0
-      let early = edge_ref + period_now/16
-      let edge0 = 0
-      meas tran edge0 when out0=0 rise=1 td=$&early
-      let window_offset = edge0 - edge_ref - period_now/256
-      let stop_next = edge_ref + window_offset + 1.1*period_now
-      set stop_text = "$&stop_next"
-    end
-    let window = edge_ref + window_offset
-    let early = window - period_now/8
-    let edge0 = 0
-    let edge1 = 0
-    let edge2 = 0
-    let edge3 = 0
-    meas tran edge0 when out0=0 rise=1 td=$&early
-    meas tran edge1 when out1=0 rise=1 td=$&early
-    meas tran edge2 when out2=0 rise=1 td=$&early
-    meas tran edge3 when out3=0 rise=1 td=$&early
-    if edge0 < window
-      meas tran edge0 when out0=0 rise=2 td=$&early
-    end
-    if edge1 < window
-      meas tran edge1 when out1=0 rise=2 td=$&early
-    end
-    if edge2 < window
-      meas tran edge2 when out2=0 rise=2 td=$&early
-    end
-    if edge3 < window
-      meas tran edge3 when out3=0 rise=2 td=$&early
-    end
-    if edge0 < window
-      let failures = failures + 1
-    end
-    if edge1 < window
-      let failures = failures + 1
-    end
-    if edge2 < window
-      let failures = failures + 1
-    end
-    if edge3 < window
-      let failures = failures + 1
-    end
-    let delay0 = edge0 - edge_ref
-    let delay1 = edge1 - edge_ref
-    let delay2 = edge2 - edge_ref
-    let delay3 = edge3 - edge_ref
-    set d0 = "$&delay0"
-    set d1 = "$&delay1"
-    set d2 = "$&delay2"
-    set d3 = "$&delay3"
-    set offset_text = "$&window_offset"
-    if m = 0
-      meas tran lane_vcml_current avg i(v_vcml_lanes) from=$&window_start to=$&stop_time
-      meas tran lane_vdd_current avg i(v_vdd_lanes) from=$&window_start to=$&stop_time
-      let vcml_power = -1e3*lane_vcml_current*$cml_text/4
-      let vdd_power = -1e3*lane_vdd_current*$supply_text/4
-      echo "  lane power $&vcml_power mW from vcml, $&vdd_power mW from vdd"
-    end
+    let far = v(tap4_p) - v(tap4_n)
+    let lane0 = v(lane0_p) - v(lane0_n)
+    let lane1 = v(lane1_p) - v(lane1_n)
+    let lane2 = v(lane2_p) - v(lane2_n)
+    let lane3 = v(lane3_p) - v(lane3_n)
+    set sweep_file = pi_{$&megahertz}mhz_{$&m}.txt
+    wrdata $sweep_file ref far lane0 lane1 lane2 lane3
+    echo "sweep $&frequency_now $&m $sweep_file" >> pi_results.txt
+    let code = 4*m
+    echo "  codes from $&code in $sweep_file"
     destroy all
     setplot const
-    let window_offset = $offset_text
-    let stop_time = $stop_text
-    let code = 4*m
-    let delays[code] = $d0
-    let delays[code+1] = $d1
-    let delays[code+2] = $d2
-    let delays[code+3] = $d3
-    echo "  codes from $&code: $d0 $d1 $d2 $d3 s"
     let m = m + 1
   end
 
-  * Unwrap and difference
-  let lsb = period_now/128
-  let unwrapped[0] = delays[0]
-  let offset = 0
-  let c = 1
-  while c < 128
-    let jump = delays[c] + offset - unwrapped[c-1]
-    if jump < -period_now/2
-      let offset = offset + period_now
-    end
-    if jump > period_now/2
-      let offset = offset - period_now
-    end
-    let unwrapped[c] = delays[c] + offset
-    let c = c + 1
-  end
-  let c = 0
-  while c < 127
-    let steps[c] = unwrapped[c+1] - unwrapped[c]
-    let c = c + 1
-  end
-  let steps[127] = unwrapped[0] + period_now - unwrapped[127]
-  let dnl = steps/lsb - 1
-  let inl = (unwrapped - unwrapped[0])/lsb - index
-  let inl = inl - mean(inl)
-  let dnl_worst = vecmax(abs(dnl))
-  let inl_worst = vecmax(abs(inl))
-  let step_min = vecmin(steps)/lsb
-  let step_max = vecmax(steps)/lsb
-  echo "  step range $&step_min to $&step_max LSB, inl $&inl_worst LSB"
-  if failures > 0
-    echo "pi bench: $&failures measurements failed, no figure"
-  else
-    echo "dnl_lsb = $&dnl_worst"
+  * Start 2.0 GHz from the tuned 1.5 GHz current, scaled as at the typical corner
+  let current_now = 144e-6
+  if previous_current > 0
+    let current_now = previous_current*144/110
   end
   let f = f + 1
 end
