@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Cold start direction on transistors."""
+"""Cold start direction and first step on transistors."""
 
 import argparse
 import os
@@ -12,6 +12,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dll import decks, line, sim  # noqa: E402
 
 CYCLES = 12
+# Design pump current and integrator, against which the first step is judged
+PUMP_CURRENT = 175e-6
+INTEGRATOR = 1.0e-12
+# Share of the full pump rate at which a pulse counts as begun
+RATE_SHARE = 0.3
 
 
 def options():
@@ -22,17 +27,34 @@ def options():
     return parser.parse_args()
 
 
-def judge(waves, period, enable_at, threshold=2e-3):
-    """vctrl one cycle after it first moves by the threshold, and at the end, both against its value at pd_en."""
+def judge(waves, period, enable_at):
+    """The first vctrl step after pd_en, its rise at the end, and when the step began.
+
+    The step begins where vctrl first moves at a third of the rate that the design pump current gives, so a
+    slow drift before it is not taken for the pulse, and is read half a period later, after the first pulse
+    and before the second.
+    """
     time, vctrl = waves["time"], waves["v(vctrl)"]
-    before = np.interp(enable_at, time, vctrl)
-    moved = time[(time > enable_at) & (np.abs(vctrl - before) > threshold)]
-    if len(moved) == 0:
+    if len(time) < 3:
+        raise sim.SimulationError("too few points to read vctrl")
+    grid = np.arange(enable_at, time[-1], 5e-12)
+    level = np.interp(grid, time, vctrl)
+    rate = np.gradient(level, grid)
+    fast = grid[np.abs(rate) > RATE_SHARE * PUMP_CURRENT / INTEGRATOR]
+    if len(fast) == 0:
         raise sim.SimulationError("vctrl never moved after pd_en")
-    if moved[0] + period > time[-1]:
-        raise sim.SimulationError("the run ends less than a cycle after vctrl first moved")
-    first = np.interp(moved[0] + period, time, vctrl) - before
-    return first, vctrl[-1] - before, moved[0] - enable_at
+    began = fast[0]
+    if began + period / 2 > time[-1]:
+        raise sim.SimulationError("the run ends before the first pump pulse was over")
+    first = np.interp(began + period / 2, time, vctrl) - np.interp(began - 20e-12, time, vctrl)
+    return first, vctrl[-1] - np.interp(enable_at, time, vctrl), began - enable_at
+
+
+def expected_step(period, delay):
+    """One early pulse of T/2 - D_min at the design pump current into the design integrator."""
+    if delay >= period / 2:
+        raise sim.SimulationError(f"minimum delay {delay * 1e12:.1f} ps is not under half a period")
+    return PUMP_CURRENT * (period / 2 - delay) / INTEGRATOR
 
 
 def main():
@@ -42,22 +64,24 @@ def main():
     period = 1.0 / fclk
     folder = sim.bench_folder("start", corner, fclk)
     print(f"start: corner {corner.name}, {fclk / 1e9:.3f} GHz, band 0 at minimum delay", flush=True)
-    enable_at = 2e-9
+    # Leave four cycles of the idle line before pd_en to read its delay
+    enable_at = np.ceil((line.FIRST_SETTLE + (line.CYCLES + 2) * period) / period) * period
     enable = decks.pwl([(0, 0), (enable_at, 0), (enable_at + 100e-12, corner.vdd)])
-    start = decks.window(corner.vdd, 0.0)
     deck = decks.Deck(corner, fclk, enable_at + CYCLES * period, blocks=args.blocks, sources={"pd_en": enable},
-                      initial={"vctrl": start})
+                      initial={"vctrl": decks.window(corner.vdd, 0.0)})
     try:
         waves = deck.run("cold start", "start", folder)
+        delay = line.settled_delay(waves, period, line.FIRST_SETTLE, enable_at - 2 * period)
+        expected = expected_step(period, delay)
+        first, last, began = judge(waves, period, enable_at)
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
-    try:
-        first, last, delay = judge(waves, period, enable_at)
-    except sim.SimulationError as error:
-        sim.fail(str(error))
-    print(f"start: first pump pulse {delay * 1e9:.2f} ns after pd_en moved vctrl {first * 1e3:.2f} mV, "
+    print(f"start: minimum delay {delay * 1e12:.1f} ps, first pump pulse {began * 1e9:.2f} ns after pd_en, "
+          f"vctrl stepped {first * 1e3:.2f} mV against {expected * 1e3:.2f} mV for one pulse, "
           f"{last * 1e3:.2f} mV after {CYCLES} cycles", flush=True)
     sim.figure("first_move_mv", first * 1e3)
+    sim.figure("expected_move_mv", expected * 1e3)
+    sim.figure("first_move_ratio", first / expected)
     sim.figure("rise_mv", last * 1e3)
 
 

@@ -29,7 +29,7 @@ xq_ref_master_clock_track ref_master_track ref_shift_n ref_master_tail vss npn13
 xq_ref_master_clock_hold ref_master_hold ref_shift_p ref_master_tail vss npn13G2 Nx=1
 xq_ref_master_clear_cascode ref_master_p vcml ref_master_clear vss npn13G2 Nx=1 ; keeps the clear devices below 1.6 V
 xq_ref_master_clear_reset ref_master_clear reset_shift ref_master_tail vss npn13G2 Nx=1
-xq_ref_master_clear_hold_ref ref_master_clear hold_ref_shift ref_master_tail vss npn13G2 Nx=1
+xq_ref_master_clear_hold ref_master_clear hold_shift ref_master_tail vss npn13G2 Nx=1
 xm_ref_master ref_master_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 200 uA at 10 uA/um
 xr_ref_slave_p vcml ref_slave_p vss rppd w=1u l=5.4u
 xr_ref_slave_n vcml ref_slave_n vss rppd w=1u l=5.4u
@@ -41,7 +41,7 @@ xq_ref_slave_clock_track ref_slave_track ref_shift_p ref_slave_tail vss npn13G2 
 xq_ref_slave_clock_hold ref_slave_hold ref_shift_n ref_slave_tail vss npn13G2 Nx=1
 xq_ref_slave_clear_cascode ref_slave_p vcml ref_slave_clear vss npn13G2 Nx=1
 xq_ref_slave_clear_reset ref_slave_clear reset_shift ref_slave_tail vss npn13G2 Nx=1
-xq_ref_slave_clear_hold_ref ref_slave_clear hold_ref_shift ref_slave_tail vss npn13G2 Nx=1
+xq_ref_slave_clear_hold ref_slave_clear hold_shift ref_slave_tail vss npn13G2 Nx=1
 xm_ref_slave ref_slave_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
 
 * feedback flip-flop
@@ -54,7 +54,7 @@ xq_fb_master_clock_track fb_master_track fb_shift_n fb_master_tail vss npn13G2 N
 xq_fb_master_clock_hold fb_master_hold fb_shift_p fb_master_tail vss npn13G2 Nx=1
 xq_fb_master_clear_cascode fb_master_p vcml fb_master_clear vss npn13G2 Nx=1
 xq_fb_master_clear_reset fb_master_clear reset_shift fb_master_tail vss npn13G2 Nx=1
-xq_fb_master_clear_hold_fb fb_master_clear hold_fb_shift fb_master_tail vss npn13G2 Nx=1
+xq_fb_master_clear_hold fb_master_clear hold_shift fb_master_tail vss npn13G2 Nx=1
 xm_fb_master fb_master_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
 xr_fb_slave_p vcml fb_slave_p vss rppd w=1u l=5.4u
 xr_fb_slave_n vcml fb_slave_n vss rppd w=1u l=5.4u
@@ -66,19 +66,21 @@ xq_fb_slave_clock_track fb_slave_track fb_shift_p fb_slave_tail vss npn13G2 Nx=1
 xq_fb_slave_clock_hold fb_slave_hold fb_shift_n fb_slave_tail vss npn13G2 Nx=1
 xq_fb_slave_clear_cascode fb_slave_p vcml fb_slave_clear vss npn13G2 Nx=1
 xq_fb_slave_clear_reset fb_slave_clear reset_shift fb_slave_tail vss npn13G2 Nx=1
-xq_fb_slave_clear_hold_fb fb_slave_clear hold_fb_shift fb_slave_tail vss npn13G2 Nx=1
+xq_fb_slave_clear_hold fb_slave_clear hold_shift fb_slave_tail vss npn13G2 Nx=1
 xm_fb_slave fb_slave_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
 
-* mask flip-flop
+* mask flip-flop on the falling reference edge
+* It sets on the first falling edge after pd_en, so the rising edge before it is swallowed and both flip-flops
+* are released together, half a period ahead of the next reference edge.
 xr_mask_master_p vcml mask_master_p vss rppd w=1u l=5.4u
 xr_mask_master_n vcml mask_master_n vss rppd w=1u l=5.4u
 xq_mask_master_track mask_master_n vcml mask_master_track vss npn13G2 Nx=1
 xq_mask_master_hold_p mask_master_n mask_master_p mask_master_hold vss npn13G2 Nx=1
 xq_mask_master_hold_n mask_master_p mask_master_n mask_master_hold vss npn13G2 Nx=1
-xq_mask_master_clock_track mask_master_track fb_shift_n mask_master_tail vss npn13G2 Nx=1
-xq_mask_master_clock_hold mask_master_hold fb_shift_p mask_master_tail vss npn13G2 Nx=1
+xq_mask_master_clock_track mask_master_track ref_shift_p mask_master_tail vss npn13G2 Nx=1
+xq_mask_master_clock_hold mask_master_hold ref_shift_n mask_master_tail vss npn13G2 Nx=1
 xq_mask_master_clear_cascode mask_master_p vcml mask_master_clear vss npn13G2 Nx=1
-xq_mask_master_clear_hold_fb mask_master_clear hold_fb_shift mask_master_tail vss npn13G2 Nx=1
+xq_mask_master_clear_disable mask_master_clear disable_shift mask_master_tail vss npn13G2 Nx=1
 xm_mask_master mask_master_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
 xr_mask_slave_p vcml mask_slave_p vss rppd w=1u l=5.4u
 xr_mask_slave_n vcml mask_slave_n vss rppd w=1u l=5.4u
@@ -86,11 +88,53 @@ xq_mask_slave_track_p mask_slave_n mask_master_p mask_slave_track vss npn13G2 Nx
 xq_mask_slave_track_n mask_slave_p mask_master_n mask_slave_track vss npn13G2 Nx=1
 xq_mask_slave_hold_p mask_slave_n mask_slave_p mask_slave_hold vss npn13G2 Nx=1
 xq_mask_slave_hold_n mask_slave_p mask_slave_n mask_slave_hold vss npn13G2 Nx=1
-xq_mask_slave_clock_track mask_slave_track fb_shift_p mask_slave_tail vss npn13G2 Nx=1
-xq_mask_slave_clock_hold mask_slave_hold fb_shift_n mask_slave_tail vss npn13G2 Nx=1
+xq_mask_slave_clock_track mask_slave_track ref_shift_n mask_slave_tail vss npn13G2 Nx=1
+xq_mask_slave_clock_hold mask_slave_hold ref_shift_p mask_slave_tail vss npn13G2 Nx=1
 xq_mask_slave_clear_cascode mask_slave_p vcml mask_slave_clear vss npn13G2 Nx=1
-xq_mask_slave_clear_hold_fb mask_slave_clear hold_fb_shift mask_slave_tail vss npn13G2 Nx=1
+xq_mask_slave_clear_disable mask_slave_clear disable_shift mask_slave_tail vss npn13G2 Nx=1
 xm_mask_slave mask_slave_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+
+* feedback clock load
+* Copies of the order sampler and the mask hang on the feedback clock, so the feedback follower carries the
+* same latches as the reference follower and the two edges keep their timing. Their outputs are unused.
+xr_fb_sample_master_p vcml fb_sample_master_p vss rppd w=1u l=5.4u
+xr_fb_sample_master_n vcml fb_sample_master_n vss rppd w=1u l=5.4u
+xq_fb_sample_master_track fb_sample_master_n vcml fb_sample_master_track vss npn13G2 Nx=1 ; held at one, so smp sees no extra load
+xq_fb_sample_master_hold_p fb_sample_master_n fb_sample_master_p fb_sample_master_hold vss npn13G2 Nx=1
+xq_fb_sample_master_hold_n fb_sample_master_p fb_sample_master_n fb_sample_master_hold vss npn13G2 Nx=1
+xq_fb_sample_master_clock_track fb_sample_master_track fb_shift_p fb_sample_master_tail vss npn13G2 Nx=1
+xq_fb_sample_master_clock_hold fb_sample_master_hold fb_shift_n fb_sample_master_tail vss npn13G2 Nx=1
+xm_fb_sample_master fb_sample_master_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+xr_fb_sample_slave_p vcml fb_sample_slave_p vss rppd w=1u l=5.4u
+xr_fb_sample_slave_n vcml fb_sample_slave_n vss rppd w=1u l=5.4u
+xq_fb_sample_slave_track_p fb_sample_slave_n fb_sample_master_p fb_sample_slave_track vss npn13G2 Nx=1
+xq_fb_sample_slave_track_n fb_sample_slave_p fb_sample_master_n fb_sample_slave_track vss npn13G2 Nx=1
+xq_fb_sample_slave_hold_p fb_sample_slave_n fb_sample_slave_p fb_sample_slave_hold vss npn13G2 Nx=1
+xq_fb_sample_slave_hold_n fb_sample_slave_p fb_sample_slave_n fb_sample_slave_hold vss npn13G2 Nx=1
+xq_fb_sample_slave_clock_track fb_sample_slave_track fb_shift_n fb_sample_slave_tail vss npn13G2 Nx=1
+xq_fb_sample_slave_clock_hold fb_sample_slave_hold fb_shift_p fb_sample_slave_tail vss npn13G2 Nx=1
+xm_fb_sample_slave fb_sample_slave_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+xr_fb_mask_master_p vcml fb_mask_master_p vss rppd w=1u l=5.4u
+xr_fb_mask_master_n vcml fb_mask_master_n vss rppd w=1u l=5.4u
+xq_fb_mask_master_track fb_mask_master_n vcml fb_mask_master_track vss npn13G2 Nx=1
+xq_fb_mask_master_hold_p fb_mask_master_n fb_mask_master_p fb_mask_master_hold vss npn13G2 Nx=1
+xq_fb_mask_master_hold_n fb_mask_master_p fb_mask_master_n fb_mask_master_hold vss npn13G2 Nx=1
+xq_fb_mask_master_clock_track fb_mask_master_track fb_shift_p fb_mask_master_tail vss npn13G2 Nx=1
+xq_fb_mask_master_clock_hold fb_mask_master_hold fb_shift_n fb_mask_master_tail vss npn13G2 Nx=1
+xq_fb_mask_master_clear_cascode fb_mask_master_p vcml fb_mask_master_clear vss npn13G2 Nx=1
+xq_fb_mask_master_clear_disable fb_mask_master_clear disable_shift fb_mask_master_tail vss npn13G2 Nx=1
+xm_fb_mask_master fb_mask_master_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+xr_fb_mask_slave_p vcml fb_mask_slave_p vss rppd w=1u l=5.4u
+xr_fb_mask_slave_n vcml fb_mask_slave_n vss rppd w=1u l=5.4u
+xq_fb_mask_slave_track_p fb_mask_slave_n fb_mask_master_p fb_mask_slave_track vss npn13G2 Nx=1
+xq_fb_mask_slave_track_n fb_mask_slave_p fb_mask_master_n fb_mask_slave_track vss npn13G2 Nx=1
+xq_fb_mask_slave_hold_p fb_mask_slave_n fb_mask_slave_p fb_mask_slave_hold vss npn13G2 Nx=1
+xq_fb_mask_slave_hold_n fb_mask_slave_p fb_mask_slave_n fb_mask_slave_hold vss npn13G2 Nx=1
+xq_fb_mask_slave_clock_track fb_mask_slave_track fb_shift_n fb_mask_slave_tail vss npn13G2 Nx=1
+xq_fb_mask_slave_clock_hold fb_mask_slave_hold fb_shift_p fb_mask_slave_tail vss npn13G2 Nx=1
+xq_fb_mask_slave_clear_cascode fb_mask_slave_p vcml fb_mask_slave_clear vss npn13G2 Nx=1
+xq_fb_mask_slave_clear_disable fb_mask_slave_clear disable_shift fb_mask_slave_tail vss npn13G2 Nx=1
+xm_fb_mask_slave fb_mask_slave_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
 
 * reset gate
 * The node rises only when both slaves are set, so its slow rise through the load resistor sets the reset delay.
@@ -110,27 +154,27 @@ xm_reset_threshold reset_threshold_tail nbias vss vss sg13_lv_nmos w=2u l=1u ng=
 xq_reset_follower vcml reset reset_shift vss npn13G2 Nx=4 ; Nx=4 at 100 uA for a low Vbe
 xq_reset_follower_cascode reset_shift vdd reset_follower_tail vss npn13G2 Nx=1
 xm_reset_follower reset_follower_tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=2
-xq_hold_fb_follower vcml hold_fb hold_fb_shift vss npn13G2 Nx=4
-xq_hold_fb_follower_cascode hold_fb_shift vdd hold_fb_follower_tail vss npn13G2 Nx=1
-xm_hold_fb_follower hold_fb_follower_tail nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
-xq_hold_ref_follower vcml hold_ref hold_ref_shift vss npn13G2 Nx=4
-xq_hold_ref_follower_cascode hold_ref_shift vdd hold_ref_follower_tail vss npn13G2 Nx=1
-xm_hold_ref_follower hold_ref_follower_tail nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
+xq_hold_follower vcml hold hold_shift vss npn13G2 Nx=4
+xq_hold_follower_cascode hold_shift vdd hold_follower_tail vss npn13G2 Nx=1
+xm_hold_follower hold_follower_tail nbias vss vss sg13_lv_nmos w=30u l=1u ng=6 ; 300 uA pulls the four clear bases down fast enough to release ahead of a feedback edge 150 ps after the falling reference edge
+xq_disable_follower vcml disable disable_shift vss npn13G2 Nx=4
+xq_disable_follower_cascode disable_shift vdd disable_follower_tail vss npn13G2 Nx=1
+xm_disable_follower disable_follower_tail nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
 
-* hold feedback side while pd_en is low
-xr_hold_fb vcml hold_fb vss rppd w=1u l=45u ; 0.6 V at 50 uA
-xq_hold_fb_upper hold_fb vcml hold_fb_middle vss npn13G2 Nx=1
-xq_hold_fb_cascode hold_fb_middle vdd hold_fb_switch vss npn13G2 Nx=1
-xm_hold_fb_switch hold_fb_switch pd_en hold_fb_source vss sg13_lv_nmos w=2u l=0.13u
-xm_hold_fb hold_fb_source nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
-xr_hold_fb_keep hold_fb_switch vss vss rhigh w=0.5u l=40u ; keeps the stack biased while pd_en is low, so no node floats up to the npn rating
+* clear the mask while pd_en is low
+xr_disable vcml disable vss rppd w=1u l=45u ; 0.6 V at 50 uA
+xq_disable_upper disable vcml disable_middle vss npn13G2 Nx=1
+xq_disable_cascode disable_middle vdd disable_switch vss npn13G2 Nx=1
+xm_disable_switch disable_switch pd_en disable_source vss sg13_lv_nmos w=2u l=0.13u
+xm_disable disable_source nbias vss vss sg13_lv_nmos w=5u l=1u ng=1
+xr_disable_keep disable_switch vss vss rhigh w=0.5u l=40u ; keeps the stack biased while pd_en is low, so no node floats up to the npn rating
 
-* hold reference side until the mask sets
-xr_hold_ref vcml hold_ref vss rppd w=1u l=22u ; 0.6 V at 100 uA
-xq_hold_ref_p hold_ref mask_slave_p hold_ref_pair vss npn13G2 Nx=1
-xq_hold_ref_n vcml mask_slave_n hold_ref_pair vss npn13G2 Nx=1
-xq_hold_ref_cascode hold_ref_pair vdd hold_ref_tail vss npn13G2 Nx=1
-xm_hold_ref hold_ref_tail nbias vss vss sg13_lv_nmos w=10u l=1u ng=2
+* hold both flip-flops cleared until the mask sets
+xr_hold vcml hold vss rppd w=1u l=7u ; 0.6 V at 300 uA, as fast as the reset node
+xq_hold_p hold mask_slave_p hold_pair vss npn13G2 Nx=1
+xq_hold_n vcml mask_slave_n hold_pair vss npn13G2 Nx=1
+xq_hold_cascode hold_pair vdd hold_tail vss npn13G2 Nx=1
+xm_hold hold_tail nbias vss vss sg13_lv_nmos w=30u l=1u ng=6
 
 * order sampler on the falling reference edge
 xr_order_master_p vcml order_master_p vss rppd w=1u l=5.4u
@@ -173,6 +217,9 @@ xr_order_bottom_p order_level_p vss vss rhigh w=0.5u l=5u
 xq_order_follower_n vcml order_slave_n order_emitter_n vss npn13G2 Nx=1
 xr_order_top_n order_emitter_n order_level_n vss rhigh w=0.5u l=6u
 xr_order_bottom_n order_level_n vss vss rhigh w=0.5u l=5u
+* Load each follower emitter with a small capacitor. A bare emitter rings near fT and stalls the time step.
+xc_order_emitter_p order_emitter_p vss cap_cmim w=3.6u l=3.6u
+xc_order_emitter_n order_emitter_n vss cap_cmim w=3.6u l=3.6u
 xm_order_in_p order_mirror order_level_p order_common vss sg13_lv_nmos w=2u l=0.5u
 xm_order_in_n order_compare order_level_n order_common vss sg13_lv_nmos w=2u l=0.5u
 xm_order_tail order_common nbias vss vss sg13_lv_nmos w=2u l=1u
@@ -190,4 +237,5 @@ c_wire_early_p early_p vss 10f
 c_wire_early_n early_n vss 10f
 c_wire_order_ok order_ok vss 5f
 c_wire_reset reset_shift vss 10f
+c_wire_hold hold_shift vss 10f
 .ends pd
