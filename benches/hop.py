@@ -11,60 +11,80 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dll import decks, line, measure, sim  # noqa: E402
 
 STROBES = ("band0", "band1", "preset_up", "preset_dn", "pd_hold")
+# Lock points past the threshold that fires each hop, in x, with room for the loop's static error
+HOPS = {"up": (1, 2, 1.10), "down": (2, 1, -0.10)}
+# First guess of the line delay at each lock point, from the typical band plan
+GUESS = {"up": 250e-12, "down": 225e-12}
+# Time the loop gets to settle at the lock point before its vctrl is taken as the hop runs' start
+LOCK_TIME = 25e-9
 
 
 def options():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
-    parser.add_argument("--hop-ns", type=float, default=8.0, help="time at which the strobes change")
-    parser.add_argument("--after-ns", type=float, default=35.0)
+    parser.add_argument("--arm-ns", type=float, default=2.0, help="time at which the strobe logic leaves reset")
+    parser.add_argument("--after-ns", type=float, default=14.0, help="time simulated after the latest hop")
     return parser.parse_args()
 
 
-def strobes(corner, before, after, hop_at):
-    """Kit flip-flops on clk_ctrl drive the band bits and strobes, as the controller would.
+def strobe_logic(corner, direction, arm_at):
+    """Kit flip-flops on clk_ctrl that hop on the first clk_ctrl edge with the threshold crossed, as the controller.
 
-    Every flip-flop is reset at the start. A signal that starts high is taken from Q_N with its D inverted.
+    The hop flip-flop holds once set. The strobe (preset and pump hold) lasts exactly one clk_ctrl cycle. With
+    arm_at None the logic stays in reset: the null hop, the same run with no band change.
     """
-    lines = ["", "* strobes through kit flip-flops on clk_ctrl",
-             f"vff_rst ff_rst_n 0 {decks.pwl([(0, 0), (0.4e-9, 0), (0.5e-9, corner.vdd)])}"]
-    for name in STROBES:
-        invert = before[name]
-        start, end = (before[name] ^ invert) * corner.vdd, (after[name] ^ invert) * corner.vdd
-        points = [(0, start), (hop_at, start), (hop_at + 100e-12, end)]
-        if name in ("preset_up", "preset_dn", "pd_hold") and after[name]:
-            # One controller cycle only
-            points += [(hop_at + 16.5 / after["fclk"], end), (hop_at + 16.5 / after["fclk"] + 100e-12, start)]
-        outputs = f"{name}_spare {name}" if invert else f"{name} {name}_spare"
-        lines += [f"vd_{name} d_{name} 0 {decks.pwl(points)}",
-                  f"xff_{name} {outputs} clk_ctrl d_{name} ff_rst_n vdd 0 sg13g2_dfrbp_1"]
-    return lines
+    level = decks.pwl([(0, 0), (arm_at, 0), (arm_at + 100e-12, corner.vdd)]) if arm_at is not None else "0"
+    request = "cmp_hi" if direction == "up" else "cmp_lo"
+    low, high = ("hop_n", "hop") if direction == "up" else ("hop", "hop_n")
+    preset = "preset_up" if direction == "up" else "preset_dn"
+    idle = "preset_dn" if direction == "up" else "preset_up"
+    return ["", "* hop logic on clk_ctrl", f"varm arm 0 {level}",
+            f"xhold_or hop_d {request} hop vdd 0 sg13g2_or2_1",
+            "xhop hop hop_n clk_ctrl hop_d arm vdd 0 sg13g2_dfrbp_1",
+            "xdone done done_n clk_ctrl hop arm vdd 0 sg13g2_dfrbp_1",
+            "xstrobe strobe hop done_n vdd 0 sg13g2_and2_1",
+            f"xband0 band0 {low} vdd 0 sg13g2_buf_1",
+            f"xband1 band1 {high} vdd 0 sg13g2_buf_1",
+            f"x{preset} {preset} strobe vdd 0 sg13g2_buf_1",
+            "xpd_hold pd_hold strobe vdd 0 sg13g2_buf_1",
+            f"v{idle} {idle} 0 0"]
 
 
-def one_hop(corner, sweep, folder, args, direction):
-    """Lock near one end of a band, hop to the next band with the vctrl preset, and judge the phases."""
-    if direction == "up":
-        band, x_lock, error_ps, new_band = 1, 0.95, 3.0, 2
-    else:
-        band, x_lock, error_ps, new_band = 2, 0.05, -3.0, 1
-    fclk = sweep.frequency(band, x_lock)
+def hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at=None, name="hop"):
+    """A run from a preset vctrl, whose strobe logic leaves reset at arm_at, or never."""
     period = 1.0 / fclk
-    x_start = sweep.x_for_delay(band, period / 2 + error_ps * 1e-12)
-    hop_at = args.hop_ns * 1e-9
-    stop = hop_at + args.after_ns * 1e-9
-    before = {"band0": band & 1, "band1": band >> 1, "preset_up": 0, "preset_dn": 0, "pd_hold": 0}
-    after = {"band0": new_band & 1, "band1": new_band >> 1, "preset_up": int(direction == "up"),
-             "preset_dn": int(direction == "down"), "pd_hold": 1, "fclk": fclk}
-    print(f"hop {direction}: {fclk / 1e9:.3f} GHz, band {band} to {new_band}, start at x {x_start:.3f}", flush=True)
     enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
-    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks,
-                      sources={name: None for name in STROBES} | {"pd_en": enable},
-                      initial={"vctrl": decks.window(corner.vdd, x_start)})
-    deck.extra += strobes(corner, before, after, hop_at)
-    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)"] + [f"v({name})" for name in STROBES]
-    waves = deck.run(f"band hop {direction}", f"hop_{direction}", folder)
-    return judge(waves, period, hop_at)
+    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, step=period / 60,
+                      sources={name: None for name in STROBES} | {"pd_en": enable}, initial={"vctrl": vctrl})
+    deck.extra += strobe_logic(corner, direction, arm_at)
+    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)"] + [f"v({name})" for name in STROBES]
+    return deck.run(name.replace("_", " "), name, folder)
+
+
+def settled_vctrl(corner, fclk, direction, x_lock, folder, args):
+    """vctrl where the loop settles at fclk in the old band, which must lie past the hop's threshold."""
+    waves = hop_run(corner, fclk, direction, decks.window(corner.vdd, x_lock), LOCK_TIME, folder, args,
+                    name=f"hop_{direction}_lock")
+    time, vctrl = waves["time"], waves["v(vctrl)"]
+    settled = float(np.mean(vctrl[time > LOCK_TIME - 3e-9]))
+    x = (settled / corner.vdd - decks.X_LO) / (decks.X_HI - decks.X_LO)
+    print(f"hop {direction}: loop settles at vctrl {settled * 1e3:.1f} mV, x {x:.3f}", flush=True)
+    if (direction == "up" and x <= 1.0) or (direction == "down" and x >= 0.0):
+        raise sim.SimulationError(f"hop {direction}: the loop settles at x {x:.3f}, inside the window, so no "
+                                  "threshold would fire the hop")
+    return settled
+
+
+def strobe_time(waves, corner, direction):
+    """When the preset strobe rose, and that it lasted one clk_ctrl cycle."""
+    preset = waves["v(preset_up)" if direction == "up" else "v(preset_dn)"]
+    rises = measure.crossings(waves["time"], preset, corner.vdd / 2, "rise")
+    falls = measure.crossings(waves["time"], preset, corner.vdd / 2, "fall")
+    if len(rises) != 1 or len(falls) != 1:
+        raise sim.SimulationError(f"hop {direction}: {len(rises)} preset strobes rose and {len(falls)} fell, "
+                                  "one of each expected")
+    return rises[0], falls[0] - rises[0]
 
 
 def judge(waves, period, hop_at):
@@ -81,7 +101,7 @@ def judge(waves, period, hop_at):
             offsets = np.array([(edge_time - clock[clock <= edge_time][-1]) for edge_time in edges
                                 if np.any(clock <= edge_time)])
             stamps = np.array([edge_time for edge_time in edges if np.any(clock <= edge_time)])
-            before = offsets[(stamps > hop_at - 6e-9) & (stamps < hop_at)]
+            before = offsets[(stamps > hop_at - 3e-9) & (stamps < hop_at)]
             shifted = offsets[stamps >= hop_at]
             if len(before) == 0 or len(shifted) == 0:
                 raise sim.SimulationError(f"{name} has no {edge} edge before or after the hop")
@@ -93,21 +113,48 @@ def judge(waves, period, hop_at):
     return worst, count
 
 
+def one_hop(corner, folder, args, direction, null=True):
+    """Settle just past a threshold and hop with the vctrl preset, then, for the null hop, run the same with no
+    band change."""
+    band, new_band, x_lock = HOPS[direction]
+    delay, _ = line.settled_point(corner, folder, band, x_lock, GUESS[direction], args.blocks,
+                                  f"line_band{band}_x{x_lock:g}")
+    fclk = 1.0 / (2 * delay)
+    period = 1.0 / fclk
+    print(f"hop {direction}: {fclk / 1e9:.3f} GHz locks band {band} at x {x_lock:g}, hop to band {new_band}",
+          flush=True)
+    vctrl = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
+    arm_at = args.arm_ns * 1e-9
+    stop = arm_at + 24 * period + args.after_ns * 1e-9
+    waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}")
+    hop_at, width = strobe_time(waves, corner, direction)
+    print(f"hop {direction}: strobe at {hop_at * 1e9:.2f} ns for {width * 1e9:.2f} ns", flush=True)
+    if hop_at > stop - args.after_ns * 1e-9 + 1e-12:
+        raise sim.SimulationError(f"hop {direction} fired too late to be judged")
+    error, count = judge(waves, period, hop_at)
+    print(f"hop {direction}: largest phase shift {error * 1e12:.2f} ps, {count} glitches", flush=True)
+    if not null:
+        return error, count, None
+    quiet = hop_run(corner, fclk, direction, vctrl, stop, folder, args, name=f"hop_{direction}_null")
+    null_error, null_count = judge(quiet, period, hop_at)
+    print(f"hop {direction}: null hop {null_error * 1e12:.2f} ps, {null_count} glitches", flush=True)
+    return error, count, null_error
+
+
 def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("hop", corner)
     print(f"hop: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        sweep = line.sweep(corner, folder, args.blocks)
-        results = {direction: one_hop(corner, sweep, folder, args, direction) for direction in ("up", "down")}
+        # One null hop serves both directions: it shows what the bench reads with no hop at all
+        results = [one_hop(corner, folder, args, "up"), one_hop(corner, folder, args, "down", null=False)]
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
-    for direction, (error, count) in results.items():
-        print(f"hop {direction}: largest phase shift {error * 1e12:.2f} ps, {count} glitches", flush=True)
-    for error, count in results.values():
+    for error, count, _ in results:
         sim.figure("phase_error_ps", error * 1e12)
         sim.figure("glitches", count)
+    sim.figure("null_error_ps", results[0][2] * 1e12)
 
 
 if __name__ == "__main__":

@@ -13,6 +13,15 @@ from dll import decks, line, measure, sim  # noqa: E402
 
 HOLD_LIMIT = 15e-12
 HELD_TARGET = 100
+FIRST_ERROR = 40e-12
+# Aim a little beyond the first error the bench must see
+START_ERROR = 48e-12
+# vctrl preset range, in x; the pump and V-to-I stay linear well past the window on the side that moves
+START_RANGE = (-0.45, 1.45)
+# Band tried first at each frequency, from the typical band plan
+FIRST_BAND = {1.5e9: 2, 2.0e9: 1}
+# The whole IP with its interpolators runs at the power row's frequency only
+POWER_FCLK = 2.0e9
 
 
 def options():
@@ -20,8 +29,9 @@ def options():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--fclk", type=float, default=2.0e9)
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
-    parser.add_argument("--error-ps", type=float, default=-25.0, help="phase error at the start; negative (line fast) as at a cold start, which the start-up mask pairs right")
-    parser.add_argument("--settle-ns", type=float, default=30.0)
+    parser.add_argument("--sign", type=int, choices=(-1, 1),
+                        help="sign of the first phase error; by default late at 1.5 GHz and early at 2.0 GHz")
+    parser.add_argument("--settle-ns", type=float, default=20.0)
     return parser.parse_args()
 
 
@@ -33,21 +43,59 @@ def eight_phases(waves):
     return rising + falling
 
 
-def settle(corner, fclk, sweep, folder, args):
+def window_ends(corner, fclk, band, folder, blocks):
+    """Settled line delay at both window ends of one band, clocked at the loop's own frequency."""
+    period = 1.0 / fclk
+    return np.array([line.fixed_point(corner, folder, band, x, period, blocks, f"line_band{band}_x{x:g}")
+                     for x in (0.0, 1.0)])
+
+
+def x_for_delay(ends, delay):
+    """x at which the line has a given delay, taking 1/D as linear in x."""
+    inverse = 1.0 / ends
+    return float((1.0 / delay - inverse[0]) / (inverse[1] - inverse[0]))
+
+
+def start_point(corner, fclk, sign, folder, blocks):
+    """A band that locks at fclk, and a preset x in it for a first phase error of the given sign, or else of the
+    other sign.
+
+    Only the bands it needs are measured, at their window ends. A band whose lock point lies outside the window
+    hands over to its neighbour.
+    """
+    period = 1.0 / fclk
+    band = FIRST_BAND.get(fclk, 1)
+    seen = {}
+    for _ in range(line.BANDS):
+        seen[band] = window_ends(corner, fclk, band, folder, blocks)
+        x_lock = x_for_delay(seen[band], period / 2)
+        print(f"loop: band {band} {seen[band][0] * 1e12:.1f} to {seen[band][1] * 1e12:.1f} ps, "
+              f"lock at x {x_lock:.3f}", flush=True)
+        if 0.0 <= x_lock <= 1.0:
+            break
+        band += 1 if x_lock > 1.0 else -1
+        if band in seen or not 0 <= band < line.BANDS:
+            raise sim.SimulationError(f"no band locks at {fclk / 1e9:.3f} GHz")
+    else:
+        raise sim.SimulationError(f"no band locks at {fclk / 1e9:.3f} GHz")
+    for first_sign in (sign, -sign):
+        x_start = x_for_delay(seen[band], period / 2 + first_sign * START_ERROR)
+        if START_RANGE[0] <= x_start <= START_RANGE[1]:
+            return band, x_lock, x_start, first_sign
+        print(f"loop: a first error of {first_sign * START_ERROR * 1e12:+.0f} ps needs x {x_start:.2f} in band "
+              f"{band}, outside {START_RANGE}", flush=True)
+    raise sim.SimulationError(f"no preset in band {band} gives a first error of {START_ERROR * 1e12:.0f} ps")
+
+
+def settle(corner, fclk, band, x_start, folder, args):
     """Start from a preset band and vctrl with a phase error, and run until the loop has settled and held."""
     period = 1.0 / fclk
-    band, x_lock = sweep.lock_point(fclk)
-    # The pump and V-to-I stay linear 50 mV beyond the window, so a start a quarter of it outside is allowed
-    x_start = float(np.clip(sweep.x_for_delay(band, period / 2 + args.error_ps * 1e-12), -0.25, 1.25))
-    print(f"loop: band {band}, lock expected at x {x_lock:.3f}, start at x {x_start:.3f}", flush=True)
     stop = args.settle_ns * 1e-9 + (HELD_TARGET + 12) * period
-    bits = {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
     enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
     # 60 steps a cycle at most, above the 50 that frequency needs
-    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits | {"pd_en": enable}, step=period / 60,
-                      initial={"vctrl": decks.window(corner.vdd, x_start)})
-    waves = deck.run("loop settling run", "loop_settle", folder)
-    return band, waves
+    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=line.band_sources(corner, band) | {"pd_en": enable},
+                      step=period / 60, initial={"vctrl": decks.window(corner.vdd, x_start)})
+    return deck.run("loop settling run", "loop_settle", folder)
 
 
 def judge(waves, fclk):
@@ -70,11 +118,21 @@ def judge(waves, fclk):
     return held, static, gaps, spacing, loop_error
 
 
+def first_error(loop_error):
+    """The first cycle's phase error, which the start must put outside the hold limit by a wide margin."""
+    if len(loop_error) == 0 or not np.isfinite(loop_error[0]):
+        raise sim.SimulationError("the loop run has no first cycle error")
+    if abs(loop_error[0]) < FIRST_ERROR:
+        raise sim.SimulationError(f"first phase error {loop_error[0] * 1e12:+.1f} ps, under "
+                                  f"{FIRST_ERROR * 1e12:.0f} ps, so the run is no step response")
+    return float(loop_error[0])
+
+
 def in_lock(corner, fclk, band, vctrl, folder, args):
     """A short run of the whole IP with four interpolators, for power and the lane clocks."""
     period = 1.0 / fclk
     stop = 24 * period
-    bits = {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1), "pd_en": corner.vdd}
+    bits = line.band_sources(corner, band) | {"pd_en": corner.vdd}
     # Spread the lanes over the turn, with unequal weights
     codes = [5, 37, 70, 103]
     for lane, code in enumerate(codes):
@@ -95,28 +153,33 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
+    sign = args.sign or (1 if fclk < 1.75e9 else -1)
     folder = sim.bench_folder("loop", corner, fclk)
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
-        print("loop: measuring the line in every band", flush=True)
-        sweep = line.sweep(corner, folder, args.blocks, fclk=fclk)
-        for band in range(line.BANDS):
-            print(f"loop: band {band} delay {sweep.delay[band, 0] * 1e12:.1f} to {sweep.delay[band, 1] * 1e12:.1f} ps",
-                  flush=True)
-        band, waves = settle(corner, fclk, sweep, folder, args)
+        print("loop: measuring the line at the ends of the bands it needs", flush=True)
+        band, x_lock, x_start, sign = start_point(corner, fclk, sign, folder, args.blocks)
+        print(f"loop: band {band}, lock expected at x {x_lock:.3f}, start at x {x_start:.3f} "
+              f"for a first error near {sign * START_ERROR * 1e12:+.0f} ps", flush=True)
+        waves = settle(corner, fclk, band, x_start, folder, args)
         held, static, gaps, spacing, loop_error = judge(waves, fclk)
-        print(f"loop: phase error first cycle {loop_error[0] * 1e12:.1f} ps, last {loop_error[-1] * 1e12:.2f} ps",
-              flush=True)
-        vctrl = float(waves["v(vctrl)"][-1])
-        power, toggling = in_lock(corner, fclk, band, vctrl, folder, args)
+        first = first_error(loop_error)
+        print(f"loop: phase error first cycle {first * 1e12:+.1f} ps, last {loop_error[-1] * 1e12:+.2f} ps, "
+              f"held {held} cycles", flush=True)
+        np.savetxt(folder / "loop_error.txt", loop_error * 1e12, fmt="%.4f", header="phase error per cycle (ps)")
+        power = None
+        if abs(fclk - POWER_FCLK) < 1e6:
+            power, toggling = in_lock(corner, fclk, band, float(waves["v(vctrl)"][-1]), folder, args)
+            print(f"loop: lane clock edges {toggling}", flush=True)
+            if min(toggling) < 10:
+                raise sim.SimulationError(f"a lane clock is not toggling: {toggling} edges")
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
-    print(f"loop: lane clock edges {toggling}", flush=True)
-    if min(toggling) < 10:
-        sim.fail(f"a lane clock is not toggling: {toggling} edges")
+    sim.figure("first_error_ps", abs(first) * 1e12)
     sim.figure("held_cycles", held)
     sim.figure("static_phase_error_ps", abs(static) * 1e12)
-    sim.figure("power_mw", power * 1e3)
+    if power is not None:
+        sim.figure("power_mw", power * 1e3)
     for index, gap in enumerate(gaps):
         sim.figure(f"gap{index}_ps", gap * 1e12)
     sim.figure("spacing_error_ps", spacing * 1e12)

@@ -174,22 +174,57 @@ def load_start():
     return waves.bench("start")
 
 
+def start_waves(sign, pulses=(15e-3, 12e-3, 9e-3), drift=0.0):
+    """vctrl stepped by pulses of 100 ps every 0.5 ns from 2.5 ns on, over a slow drift (V/s) from pd_en."""
+    time = np.linspace(0.0, 6e-9, 6001)
+    vctrl = 0.5 + drift * np.clip(time - 2e-9, 0.0, None)
+    for index, step in enumerate(pulses):
+        begin = 2.5e-9 + index * 0.5e-9
+        vctrl += sign * step * np.clip((time - begin) / 100e-12, 0.0, 1.0)
+    return {"time": time, "v(vctrl)": vctrl}
+
+
 @pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_start_first_move_sign(sign):
+def test_start_first_step_alone(sign):
     start = load_start()
-    time = np.linspace(0.0, 10e-9, 10001)
-    # vctrl steps by 30 mV at 3 ns, then ramps 5 mV per ns
-    vctrl = 0.5 + sign * (0.03 * (time > 3e-9) + 5e6 * np.clip(time - 3e-9, 0.0, None))
-    first, last, delay = start.judge({"time": time, "v(vctrl)": vctrl}, 0.5e-9, 2e-9)
-    assert first * 1e3 == pytest.approx(sign * 32.5, abs=0.05)
-    assert last * 1e3 == pytest.approx(sign * 65.0, abs=0.05)
-    assert delay * 1e9 == pytest.approx(1.0, abs=0.01)
+    first, last, began = start.judge(start_waves(sign), 0.5e-9, 2e-9)
+    # the second pulse, 500 ps later, is not part of the first step
+    assert first * 1e3 == pytest.approx(sign * 15.0, abs=0.05)
+    assert last * 1e3 == pytest.approx(sign * 36.0, abs=0.05)
+    assert began * 1e9 == pytest.approx(0.5, abs=0.01)
+
+
+def test_start_first_step_of_unequal_pulses_in_either_order():
+    start = load_start()
+    small_first, _, _ = start.judge(start_waves(1.0, (6e-3, 20e-3)), 0.5e-9, 2e-9)
+    large_first, _, _ = start.judge(start_waves(1.0, (20e-3, 6e-3)), 0.5e-9, 2e-9)
+    assert small_first * 1e3 == pytest.approx(6.0, abs=0.05)
+    assert large_first * 1e3 == pytest.approx(20.0, abs=0.05)
+
+
+def test_start_drift_is_not_a_step():
+    # 2 mV/ns of leakage from pd_en on: 1 mV before the first pulse, 1 mV during the half period after it
+    start = load_start()
+    first, last, began = start.judge(start_waves(1.0, drift=2e6), 0.5e-9, 2e-9)
+    assert began * 1e9 == pytest.approx(0.5, abs=0.01)
+    assert first * 1e3 == pytest.approx(15.0 + 0.54, abs=0.05)
+
+
+def test_expected_step_of_one_early_pulse():
+    start = load_start()
+    # 175 uA for 90 ps into 1 pF
+    assert start.expected_step(0.5e-9, 160e-12) * 1e3 == pytest.approx(15.75)
+    assert start.expected_step(1 / 1.5e9, 160e-12) * 1e3 == pytest.approx(175e-6 * (1 / 3e9 - 160e-12) * 1e15)
+    with pytest.raises(RuntimeError):
+        start.expected_step(0.5e-9, 260e-12)
 
 
 def test_start_without_movement_fails():
     start = load_start()
-    time = np.linspace(0.0, 10e-9, 101)
+    flat = start_waves(1.0, ())
     with pytest.raises(RuntimeError):
-        start.judge({"time": time, "v(vctrl)": np.full_like(time, 0.5)}, 0.5e-9, 2e-9)
+        start.judge(flat, 0.5e-9, 2e-9)
+    moving = start_waves(1.0)
+    del moving["v(vctrl)"]
     with pytest.raises(KeyError):
-        start.judge({"time": time}, 0.5e-9, 2e-9)
+        start.judge(moving, 0.5e-9, 2e-9)
