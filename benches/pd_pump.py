@@ -1,0 +1,407 @@
+#!/usr/bin/env python3
+"""Detector and pump bench."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from dll import decks, measure, sim  # noqa: E402
+
+ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+# Control voltages as window fractions x (V_lo, mid-window, V_hi), one run each from its own operating point.
+# The pump's common-node servos settle over about 1 us, far longer than a run, so a run that stepped vctrl
+# would measure the later levels with the servos still at the first level's state.
+LEVELS = (0.0, 0.5, 1.0)
+GAIN_SPAN_PS = 20
+SETTLE_CYCLES = 2
+MEASURE_CYCLES = 2
+# The bypass capacitors of the pump's level shifts settle over 5 to 10 ns once pulses start, so the run
+# begins with 15 ns at zero error and returns to zero error before the late side. At the slow corner the
+# zero-error charge is still 0.1 fC short of its settled value after 15 ns.
+WARM_CYCLES = 30
+REWARM_CYCLES = 6
+VCTRL_TOLERANCE = 1e-3
+START = 200e-12
+ENABLE = 50e-12
+EDGE = 30e-12 / 0.8
+# Shortest line delay of a cold start, the hardest case for the start-up mask
+D_MIN = 150e-12
+ENABLE_PHASES = (0.1, 0.3, 0.45, 0.7)
+
+
+def options():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--fclk", type=float, default=2.0e9)
+    parser.add_argument("--startup", action="store_true",
+                        help="check the first pulse pair after pd_en instead of the charge per cycle")
+    return parser.parse_args()
+
+
+# measurements
+
+def charge_per_cycle(time, current, bounds):
+    """Mean charge per cycle in fC between consecutive boundary times, from the current into vctrl's source."""
+    time = np.asarray(time, dtype=float)
+    current = np.asarray(current, dtype=float)
+    bounds = np.asarray(bounds, dtype=float)
+    if time.shape != current.shape or time.size < 2:
+        raise ValueError("time and current differ in length or hold fewer than two points")
+    if not np.all(np.isfinite(current)):
+        raise ValueError("current holds a non-finite value")
+    if bounds.size < 2:
+        raise ValueError("fewer than two cycle boundaries")
+    if np.any(np.diff(bounds) <= 0):
+        raise ValueError("cycle boundaries do not increase")
+    if bounds[0] < time[0] or bounds[-1] > time[-1]:
+        raise ValueError("cycle boundaries lie outside the waveform")
+
+    # integrate with the boundaries inserted as points
+    inside = (time > bounds[0]) & (time < bounds[-1])
+    points = np.sort(np.concatenate([bounds, time[inside]]), kind="stable")
+    values = np.interp(points, time, current)
+    charge = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(points))
+    return 1e15 * charge / (bounds.size - 1)
+
+
+def checked(errors_ps, charges_fc):
+    """Errors and charges as arrays of one length, every charge a number."""
+    errors = np.asarray(errors_ps, dtype=float)
+    charges = np.asarray(charges_fc, dtype=float)
+    if errors.shape != charges.shape:
+        raise ValueError("errors and charges differ in length")
+    if not np.all(np.isfinite(charges)):
+        raise ValueError("a charge is not a number")
+    return errors, charges
+
+
+def gain_and_offset(errors_ps, charges_fc, span_ps=GAIN_SPAN_PS):
+    """Gain in uA (fC/ps x 1000, positive when the charge falls as the error rises) and offset in ps.
+
+    The gain is the least-squares slope over |e| <= span, the offset the charge at zero error over that
+    slope. The offset is None when the gain has the wrong sign.
+    """
+    errors, charges = checked(errors_ps, charges_fc)
+    near = np.abs(errors) <= span_ps
+    if not np.any(errors[near] > 0) or not np.any(errors[near] < 0):
+        raise ValueError(f"the fit needs errors of both signs within {span_ps} ps")
+    zero = np.flatnonzero(errors == 0)
+    if zero.size != 1:
+        raise ValueError("exactly one case must have zero error")
+    gain = -1e3 * np.polyfit(errors[near], charges[near], 1)[0]
+    if gain <= 0:
+        return gain, None
+    return gain, abs(charges[zero[0]]) / (gain / 1e3)
+
+
+def wrong_sign(errors_ps, charges_fc):
+    """Nonzero errors whose charge does not oppose them. A zero charge counts as wrong."""
+    errors, charges = checked(errors_ps, charges_fc)
+    nonzero = errors != 0
+    return int(np.count_nonzero(np.sign(charges[nonzero]) != -np.sign(errors[nonzero])))
+
+
+def schedule(errors_ps=ERRORS_PS):
+    """The error of every cycle of the run, and for each error the cycles whose charge is measured.
+
+    Zero comes first and lasts WARM_CYCLES, then the early errors in rising size, zero again, and the late
+    errors in rising size.
+    """
+    if list(errors_ps).count(0) != 1:
+        raise ValueError("exactly one error must be zero")
+    early = sorted((e for e in errors_ps if e < 0), reverse=True)
+    late = sorted(e for e in errors_ps if e > 0)
+    segments = [(0, WARM_CYCLES)] + [(e, SETTLE_CYCLES + MEASURE_CYCLES) for e in early]
+    segments += [(0, REWARM_CYCLES)] + [(e, SETTLE_CYCLES + MEASURE_CYCLES) for e in late]
+    cycles, measured = [], {}
+    for error, count in segments:
+        first = len(cycles)
+        cycles += [error] * count
+        measured.setdefault(error, list(range(first + count - MEASURE_CYCLES, first + count)))
+    return cycles, measured
+
+
+def feedback_pwl(period, cycle_errors_ps, swing=0.3):
+    """PWL points, relative to vcml, of the feedback source's two sides.
+
+    The feedback edge of reference edge k rises one period after it, late by that cycle's error.
+    """
+    plus, minus = [(0.0, -swing)], [(0.0, 0.0)]
+    for index, error in enumerate(cycle_errors_ps):
+        rise = START + (index + 1) * period + error * 1e-12
+        for at, level in ((rise, 0.0), (rise + period / 2, -swing)):
+            plus += [(at, plus[-1][1]), (at + EDGE, level)]
+            minus += [(at, minus[-1][1]), (at + EDGE, -swing - level)]
+    return plus, minus
+
+
+def cycle_windows(time, ref, period, count):
+    """Falling reference edges that bound cycles 0 to count - 1; cycle k holds reference edge k + 1."""
+    falls = measure.crossings(time, ref, 0.0, "fall")
+    if falls.size < count + 1:
+        raise ValueError(f"{falls.size} falling reference edges, {count + 1} needed")
+    falls = falls[:count + 1]
+    slip = falls - (falls[0] + period * np.arange(count + 1))
+    if np.max(np.abs(slip)) > period / 4:
+        raise ValueError("the reference edges do not follow the period")
+    return falls
+
+
+def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, errors_ps=ERRORS_PS):
+    """Applied error (ps), charge per cycle (fC) and pulse widths (ps) of each error, in the order given.
+
+    vctrl must sit within VCTRL_TOLERANCE of the target voltage through every measured cycle.
+    """
+    cycles, measured = schedule(errors_ps)
+    falls = cycle_windows(time, ref, period, len(cycles))
+    ref_edges = measure.crossings(time, ref, 0.0, "rise")
+    fb_edges = measure.crossings(time, fb, 0.0, "rise")
+    found = []
+    for error in errors_ps:
+        indices = measured[error]
+        start, stop = falls[indices[0]], falls[indices[-1] + 1]
+        inside = (time >= start) & (time <= stop)
+        if not np.any(inside) or np.max(np.abs(vctrl[inside] - target)) > VCTRL_TOLERANCE:
+            raise ValueError(f"error {error} ps: vctrl is not at {target:.4f} V in the measured cycles")
+        edges = ref_edges[(ref_edges > start) & (ref_edges < stop)]
+        applied = measure.cycle_errors(edges, fb_edges, period)
+        if edges.size != len(indices) or not np.all(np.isfinite(applied)):
+            raise ValueError(f"error {error} ps: reference and feedback edges do not pair in the measured cycles")
+        widths = []
+        for signal in (late, early):
+            found_pulses = [end - begin for begin, end in pulses(time, signal, start) if end < stop]
+            if len(found_pulses) != len(indices):
+                raise ValueError(f"error {error} ps: {len(found_pulses)} pulses in {len(indices)} cycles")
+            widths.append(1e12 * float(np.mean(found_pulses)))
+        charge = charge_per_cycle(time, current, falls[indices[0]:indices[-1] + 2])
+        found.append((1e12 * float(np.mean(applied)), charge, widths[0], widths[1]))
+    return found
+
+
+def pulses(time, signal, after):
+    """(start, end) of each positive pulse of a differential signal that starts after a time."""
+    rises = measure.crossings(time, signal, 0.0, "rise")
+    falls = measure.crossings(time, signal, 0.0, "fall")
+    found = []
+    for start in rises[rises > after]:
+        ends = falls[falls > start]
+        if ends.size:
+            found.append((start, ends[0]))
+    return found
+
+
+def first_pair(time, late, early, after):
+    """The first late and early pulses after a time: (late start, late width, early start, early width)."""
+    late_pulses = pulses(time, late, after)
+    early_pulses = pulses(time, early, after)
+    if not late_pulses or not early_pulses:
+        raise ValueError("no late or no early pulse after pd_en")
+    (late_start, late_end), (early_start, early_end) = late_pulses[0], early_pulses[0]
+    return late_start, late_end - late_start, early_start, early_end - early_start
+
+
+def pairing_error(error, pair, tolerance):
+    """Why a first pair does not match the error, or None. Width and start differences must both equal it."""
+    late_start, late_width, early_start, early_width = pair
+    if abs(error) > tolerance and (late_start < early_start) != (error > 0):
+        return "first pulse of the wrong sign"
+    if abs((late_width - early_width) - error) > tolerance:
+        return f"width difference {1e12 * (late_width - early_width):.1f} ps"
+    if abs((early_start - late_start) - error) > tolerance:
+        return f"start difference {1e12 * (early_start - late_start):.1f} ps"
+    return None
+
+
+# decks
+
+def pwl(points):
+    return "pwl(" + " ".join(f"{at:.6g} {level:.4g}" for at, level in points) + ")"
+
+
+def clock_lines(period, feedback=None):
+    """Reference, feedback and sampler clocks from 50 ohm sources with 30 ps edges, through phase buffers.
+
+    The feedback is a pulse late by the parameter error, or the given PWL pair.
+    """
+    def pulse(high, delay):
+        first, second = (-0.3, 0) if high else (0, -0.3)
+        return f"pulse({first} {second} {delay} {EDGE:.4g} {EDGE:.4g} {period / 2 - EDGE:.6g} {period:.6g})"
+
+    def clock(name, plus, minus):
+        return [f"v{name}_p {name}_source_p vcml {plus}", f"v{name}_n {name}_source_n vcml {minus}",
+                f"r{name}_p {name}_source_p {name}_in_p 50", f"r{name}_n {name}_source_n {name}_in_n 50",
+                f"xb_{name} {name}_in_p {name}_in_n {name}_p {name}_n nbias vcml vdd 0 phase_buf"]
+
+    fb_delay = f"{{{START + period:.6g}+error}}"
+    fb = (pwl(feedback[0]), pwl(feedback[1])) if feedback else (pulse(True, fb_delay), pulse(False, fb_delay))
+    return [".subckt clocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd params: error=0",
+            *clock("ref", pulse(True, f"{START:.6g}"), pulse(False, f"{START:.6g}")), *clock("fb", *fb),
+            *clock("smp", pulse(True, f"{START + period / 4:.6g}"), pulse(False, f"{START + period / 4:.6g}")),
+            ".ends clocks"]
+
+
+def head(corner, title):
+    """Models, cells, supplies and bias."""
+    return [f"* {title}", *sim.header_lines(corner), ".option warn=1", ".param SWSOA=1", *sim.netlist_lines(),
+            "", "* supplies and bias", f"vcml vcml 0 {corner.vcml}", f"vdd vdd 0 {corner.vdd}",
+            "iref vdd nbias 50u", "xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u", "vhold pd_hold 0 0"]
+
+
+CLOCKS = "xclocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd clocks"
+DETECTOR = "xpd ref_p ref_n fb_p fb_n smp_p smp_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd 0 pd"
+PUMP = "xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump"
+SAVES = [f"v({node})" for node in ("ref_p", "ref_n", "fb_p", "fb_n", "late_p", "late_n", "early_p", "early_n",
+                                   "pd_en", "vctrl")] + ["i(vctrl)"]
+
+
+def vctrl_source(level=0.5):
+    """The vctrl source at a point x of the window, as a fraction of vdd."""
+    return f"vctrl vctrl 0 {{{decks.window(1.0, level):.6g}*vdd}}"
+
+
+def detector_point(corner, period, folder):
+    """Node voltages at time zero of the clocks and the detector, found one after the other.
+
+    pd_en is low and the clocks have not started, so every case starts from the same point. ngspice finds
+    no operating point of the detector at every corner, so the detector is powered up instead, its inputs
+    rising with vcml, and its state is read once it has settled.
+    """
+    clocks = [*head(corner, "clock operating point"), *clock_lines(period), CLOCKS, decks.OPTIONS]
+    sim.run("\n".join(clocks + decks.op_control("clocks.txt")), "clocks_op", folder, analysis="op")
+    found = decks.read_op(folder / "clocks.txt")
+
+    inputs = ("ref_p", "ref_n", "fb_p", "fb_n", "smp_p", "smp_n", "nbias")
+    models = [*sim.header_lines(corner), *sim.netlist_lines()]
+    return found | decks.detector_state(corner, models, {node: found[node] for node in inputs}, folder)
+
+
+def pump_point(corner, found, folder, level=0.5):
+    """Node voltages at time zero of the pump, driven by the detector's outputs, with vctrl at a level."""
+    outputs = ("late_p", "late_n", "early_p", "early_n")
+    name = f"pump_op_{level * 100:03.0f}"
+    pump = [*head(corner, "pump operating point"), *(f"v{node} {node} 0 {found[node]:.9g}" for node in outputs),
+            PUMP, vctrl_source(level), decks.OPTIONS]
+    sim.run("\n".join(pump + decks.op_control(f"{name}.txt")), name, folder, analysis="op")
+    return found | decks.read_op(folder / f"{name}.txt")
+
+
+def initial_lines(part):
+    """.ic lines that clamp every node at the parts' values for the operating point."""
+    items = [(node, value) for node, value in part.items() if node not in ("vcml", "vdd", "pd_hold", "vctrl")]
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 8])
+            for start in range(0, len(items), 8)]
+
+
+def simulate(corner, period, part, stop, folder, name, error=0.0, enable=ENABLE, feedback=None, level=0.5,
+             saves=SAVES):
+    """Run the detector and pump from the parts' operating point and return the waveforms by name."""
+    step = min(3e-12, period / 200)
+    lines = [*head(corner, "detector and pump"), *clock_lines(period, feedback), f"{CLOCKS} error={error:.6g}",
+             f"ven pd_en 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})", DETECTOR, PUMP, vctrl_source(level),
+             decks.OPTIONS, *initial_lines(part),
+             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {' '.join(saves)}", "quit",
+             ".endc", ".end", ""]
+    sim.run("\n".join(lines), name, folder, minutes=20)
+    _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
+    return time, waves
+
+
+def differential(waves, node):
+    return waves[f"v({node}_p)"] - waves[f"v({node}_n)"]
+
+
+# runs
+
+def run_charge(corner, fclk, folder):
+    period = 1.0 / fclk
+    cycles, _ = schedule()
+    print(f"pd_pump: corner {corner.name}, {fclk / 1e9:.3f} GHz, x {', '.join(map(str, LEVELS))}, "
+          f"errors {', '.join(map(str, ERRORS_PS))} ps, {len(cycles)} cycles each", flush=True)
+    detector = detector_point(corner, period, folder)
+
+    found = {}
+    for level in LEVELS:
+        name = f"pd_pump_{level * 100:03.0f}"
+        part = pump_point(corner, detector, folder, level)
+        time, waves = simulate(corner, period, part, START + (len(cycles) + 1) * period, folder, name,
+                               feedback=feedback_pwl(period, cycles), level=level)
+        found[level] = segment_figures(time, differential(waves, "ref"), differential(waves, "fb"),
+                                       differential(waves, "late"), differential(waves, "early"),
+                                       waves["i(vctrl)"], waves["v(vctrl)"], period, decks.window(corner.vdd, level))
+        for (applied, charge, late_width, early_width), nominal in zip(found[level], ERRORS_PS):
+            print(f"pd_pump: x = {level:.1f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
+                  f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
+            if abs(applied - nominal) > 1.0:
+                raise ValueError(f"feedback {applied:.2f} ps late at the detector, {nominal} ps intended")
+
+    # figures, each level in turn
+    charges = {level: [charge for _, charge, _, _ in rows] for level, rows in found.items()}
+    fits = {level: gain_and_offset(ERRORS_PS, values) for level, values in charges.items()}
+    for rows in found.values():
+        for applied, *_ in rows:
+            sim.figure("error_ps", applied)
+    for values in charges.values():
+        for charge in values:
+            sim.figure("charge_fc", charge)
+    for gain, _ in fits.values():
+        sim.figure("gain_ua", gain)
+    for _, offset in fits.values():
+        if offset is not None:
+            sim.figure("offset_ps", offset)
+    sim.figure("wrong_sign", sum(wrong_sign(ERRORS_PS, values) for values in charges.values()))
+    for rows in found.values():
+        zero = rows[ERRORS_PS.index(0)]
+        sim.figure("reset_width_ps", (zero[2] + zero[3]) / 2)
+    reversed_levels = [f"x = {level:g} ({gain:.1f} uA)" for level, (gain, offset) in fits.items() if offset is None]
+    if reversed_levels:
+        raise ValueError(f"the gain has the wrong sign at {', '.join(reversed_levels)}, so no offset can be given")
+
+
+def run_startup(corner, fclk, folder):
+    period = 1.0 / fclk
+    errors = (D_MIN - period / 2, -40e-12, 2e-12, 40e-12)
+    print(f"pd_pump: start-up pairs, corner {corner.name}, {fclk / 1e9:.3f} GHz, "
+          f"{len(errors) * len(ENABLE_PHASES)} cases", flush=True)
+    part = pump_point(corner, detector_point(corner, period, folder), folder)
+
+    failures = 0
+    for error in errors:
+        for phase in ENABLE_PHASES:
+            name = f"startup_{'m' if error < 0 else 'p'}{abs(error) * 1e12:03.0f}_{phase * 100:02.0f}"
+            time, waves = simulate(corner, period, part, START + 9 * period, folder, name, error=error,
+                                   enable=START + (4 + phase) * period)
+            enabled = measure.crossings(time, waves["v(pd_en)"], corner.vdd / 2, "rise")
+            try:
+                pair = first_pair(time, differential(waves, "late"), differential(waves, "early"), enabled[0])
+                problem = pairing_error(error, pair, max(5e-12, 0.2 * abs(error)))
+            except (ValueError, IndexError) as fault:
+                pair, problem = None, str(fault)
+            failures += problem is not None
+            detail = "" if pair is None else (
+                f"first {'late' if pair[0] < pair[2] else 'early'} {1e12 * (min(pair[0], pair[2]) - enabled[0]):6.1f} ps "
+                f"after pd_en, late {1e12 * pair[1]:6.1f} ps, early {1e12 * pair[3]:6.1f} ps")
+            print(f"pd_pump: error {error * 1e12:+7.1f} ps, pd_en at {phase:.2f} T: {detail}"
+                  f"{'' if problem is None else ', FAIL ' + problem}", flush=True)
+    sim.figure("startup_failures", failures)
+    if failures:
+        sim.fail(f"{failures} start-up cases paired the wrong edges")
+
+
+def main():
+    args = options()
+    corner = sim.from_environment(args.corner)
+    fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
+    folder = sim.bench_folder("pd_startup" if args.startup else "pd_pump", corner, fclk)
+    try:
+        (run_startup if args.startup else run_charge)(corner, fclk, folder)
+    except (sim.SimulationError, ValueError) as error:
+        sim.fail(str(error))
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,307 @@
+"""Detector and pump bench tests."""
+
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import waves
+from dll import decks, sim
+
+PS = 1e-12
+PERIOD = 500 * PS
+STEP = 1 * PS
+RAMP = 10 * PS
+RESET = 70 * PS
+CURRENT = 175e-6
+VDD = 1.2
+# clock buffer delay, which the vctrl source does not see
+BUFFER = 40 * PS
+CASES = Path(__file__).resolve().parent / "cases"
+
+pd_pump = waves.bench("pd_pump")
+
+
+def differential(time, rises, falls):
+    plus, minus = waves.pair(time, rises, falls, RAMP)
+    return plus - minus
+
+
+def trapezoids(time, pulses, level):
+    """A current of the given level inside each (start, end) pulse, with RAMP edges centred on them."""
+    points = [(0.0, 0.0)]
+    for start, end in pulses:
+        points += [(start - RAMP / 2, 0.0), (start + RAMP / 2, level), (end - RAMP / 2, level), (end + RAMP / 2, 0.0)]
+    points.append((time[-1], 0.0))
+    at, value = zip(*points)
+    return np.interp(time, at, value)
+
+
+def detector_waves(cycle_errors_ps, swap=False, drop=None, extra=0.0, vctrl=0.6):
+    """Reference, feedback, late, early, vctrl current and vctrl of an ideal tri-state detector and pump.
+
+    Cycle k pairs reference edge k + 1 with the feedback edge late by its error, both BUFFER after their
+    sources. Both pulses end RESET after the later edge; early sources CURRENT, late sinks it. drop leaves out
+    one cycle's early pulse, and extra adds a charge in fC to every cycle, 100 ps after its reference edge.
+    """
+    count = len(cycle_errors_ps)
+    time = np.arange(0.0, pd_pump.START + (count + 1.5) * PERIOD, STEP)
+    ref_rises = pd_pump.START + BUFFER + PERIOD * np.arange(count + 2)
+    fb_rises = np.array([pd_pump.START + BUFFER + (k + 1) * PERIOD + e * PS for k, e in enumerate(cycle_errors_ps)])
+    ref = differential(time, ref_rises, ref_rises + PERIOD / 2)
+    fb = differential(time, fb_rises, fb_rises + PERIOD / 2)
+    late_pulses, early_pulses = [], []
+    for k, fb_edge in enumerate(fb_rises):
+        ref_edge = ref_rises[k + 1]
+        end = max(ref_edge, fb_edge) + RESET
+        late_pulses.append((ref_edge, end))
+        if k != drop:
+            early_pulses.append((fb_edge, end))
+    if swap:
+        late_pulses, early_pulses = early_pulses, late_pulses
+    late = differential(time, *zip(*late_pulses))
+    early = differential(time, *zip(*early_pulses))
+    current = trapezoids(time, early_pulses, CURRENT) - trapezoids(time, late_pulses, CURRENT)
+    kicks = [(edge + 100 * PS, edge + 120 * PS) for edge in ref_rises[1:count + 1]]
+    current += trapezoids(time, kicks, extra * 1e-15 / (20 * PS))
+    return time, ref, fb, late, early, current, np.full_like(time, vctrl)
+
+
+def figures(cycle_errors_ps, target=0.6, **options):
+    return pd_pump.segment_figures(*detector_waves(cycle_errors_ps, **options), PERIOD, target)
+
+
+# charge per cycle
+
+def test_charge_of_a_steady_current():
+    time = np.arange(0.0, 5e-9, STEP)
+    bounds = [0.25e-9, 0.75e-9, 1.25e-9, 1.75e-9]
+    assert pd_pump.charge_per_cycle(time, np.full_like(time, 2e-6), bounds) == pytest.approx(1.0, rel=1e-9)
+    assert pd_pump.charge_per_cycle(time, np.full_like(time, -2e-6), bounds) == pytest.approx(-1.0, rel=1e-9)
+
+
+def test_charge_of_pulses_counts_each_cycle_once():
+    time = np.arange(0.0, 3e-9, STEP)
+    current = trapezoids(time, [(0.5e-9, 0.52e-9), (1.0e-9, 1.02e-9), (1.5e-9, 1.52e-9)], CURRENT)
+    # 20 ps of 175 uA in each cycle, boundaries off the time grid
+    assert pd_pump.charge_per_cycle(time, current, [0.2505e-9, 0.7505e-9, 1.2505e-9, 1.7505e-9]) == \
+        pytest.approx(3.5, abs=1e-6)
+
+
+@pytest.mark.parametrize("bounds", [[1e-9], [1e-9, 0.5e-9], [1e-9, 9e-9], [-1e-9, 1e-9]])
+def test_charge_bad_bounds_fail(bounds):
+    time = np.arange(0.0, 3e-9, STEP)
+    with pytest.raises(ValueError):
+        pd_pump.charge_per_cycle(time, np.zeros_like(time), bounds)
+
+
+def test_charge_garbled_current_fails():
+    time = np.arange(0.0, 3e-9, STEP)
+    current = np.zeros_like(time)
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        pd_pump.charge_per_cycle(time, current, [0.5e-9, 1e-9])
+    with pytest.raises(ValueError):
+        pd_pump.charge_per_cycle(time, current[:-1], [0.5e-9, 1e-9])
+
+
+# gain, offset and sign
+
+def test_gain_and_offset_of_a_line():
+    errors = np.array(pd_pump.ERRORS_PS, dtype=float)
+    gain, offset = pd_pump.gain_and_offset(errors, 0.35 - 0.175 * errors)
+    assert gain == pytest.approx(175.0)
+    assert offset == pytest.approx(2.0)
+    gain, offset = pd_pump.gain_and_offset(errors, -0.35 - 0.35 * errors)
+    assert gain == pytest.approx(350.0)
+    assert offset == pytest.approx(1.0)
+
+
+def test_gain_fits_only_the_span():
+    errors = np.array(pd_pump.ERRORS_PS, dtype=float)
+    charges = -0.175 * errors
+    charges[np.abs(errors) > 20] *= 3
+    assert pd_pump.gain_and_offset(errors, charges)[0] == pytest.approx(175.0)
+
+
+def test_gain_of_the_wrong_sign_gives_no_offset():
+    errors = np.array(pd_pump.ERRORS_PS, dtype=float)
+    gain, offset = pd_pump.gain_and_offset(errors, 0.1 + 0.175 * errors)
+    assert gain == pytest.approx(-175.0)
+    assert offset is None
+
+
+@pytest.mark.parametrize("errors", [[-20, -10, 0], [0, 10, 20], [-20, -10, 10, 20], [-10, 0, 0, 10]])
+def test_gain_needs_both_signs_and_one_zero(errors):
+    with pytest.raises(ValueError):
+        pd_pump.gain_and_offset(errors, [-0.175 * e for e in errors])
+
+
+def test_gain_garbled_charge_fails():
+    with pytest.raises(ValueError):
+        pd_pump.gain_and_offset([-10, 0, 10], [1.75, np.nan, -1.75])
+    with pytest.raises(ValueError):
+        pd_pump.gain_and_offset([-10, 0, 10], [1.75, 0.0])
+
+
+def test_wrong_sign_counts_in_both_orders():
+    errors = [-40, -5, 0, 5, 40]
+    assert pd_pump.wrong_sign(errors, [7.0, 0.9, 0.1, -0.9, -7.0]) == 0
+    assert pd_pump.wrong_sign(errors, [7.0, 0.9, 0.1, 0.2, -7.0]) == 1
+    assert pd_pump.wrong_sign(errors[::-1], [-7.0, 0.2, 0.1, 0.9, 7.0]) == 1
+    assert pd_pump.wrong_sign(errors, [-7.0, -0.9, 0.1, 0.9, 7.0]) == 4
+    assert pd_pump.wrong_sign(errors, [7.0, 0.0, 0.1, -0.9, -7.0]) == 1
+
+
+def test_wrong_sign_garbled_fails():
+    with pytest.raises(ValueError):
+        pd_pump.wrong_sign([-5, 5], [1.0, np.nan])
+
+
+# schedule and sources
+
+def test_schedule_measures_each_error_in_its_own_cycles():
+    cycles, measured = pd_pump.schedule()
+    assert cycles[:pd_pump.WARM_CYCLES] == [0] * pd_pump.WARM_CYCLES
+    assert sorted(measured) == sorted(pd_pump.ERRORS_PS)
+    for error, indices in measured.items():
+        assert len(indices) == pd_pump.MEASURE_CYCLES
+        assert all(cycles[k] == error for k in range(indices[0] - pd_pump.SETTLE_CYCLES, indices[-1] + 1))
+    assert measured[0][-1] == pd_pump.WARM_CYCLES - 1
+    with pytest.raises(ValueError):
+        pd_pump.schedule([-5, 5])
+    with pytest.raises(ValueError):
+        pd_pump.schedule([-5, 0, 0, 5])
+
+
+def test_feedback_edges_follow_the_errors():
+    plus, minus = pd_pump.feedback_pwl(PERIOD, [0, -40, 40])
+    times = [at for at, _ in plus]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    rises = [at for (at, level), (_, before) in zip(plus[1:], plus) if level == 0.0 and before == -0.3]
+    assert np.allclose(rises, [pd_pump.START + PERIOD, pd_pump.START + 2 * PERIOD - 40 * PS,
+                               pd_pump.START + 3 * PERIOD + 40 * PS])
+    assert all(a + b == pytest.approx(-0.3) for (_, a), (_, b) in zip(plus, minus))
+
+
+def test_vctrl_source_at_each_level():
+    assert pd_pump.LEVELS == (0.0, 0.5, 1.0)
+    assert pd_pump.vctrl_source(0.0) == "vctrl vctrl 0 {0.416667*vdd}"
+    assert pd_pump.vctrl_source(0.5) == "vctrl vctrl 0 {0.5*vdd}"
+    assert pd_pump.vctrl_source(1.0) == "vctrl vctrl 0 {0.583333*vdd}"
+
+
+# whole run
+
+@pytest.mark.parametrize("level, extra", [(0.0, 0.35), (0.5, -0.175), (1.0, 0.7)])
+def test_segment_figures_of_an_ideal_detector_at_each_level(level, extra):
+    # a different zero-error charge at each level, with vctrl at that level
+    cycles, _ = pd_pump.schedule()
+    target = decks.window(VDD, level)
+    found = figures(cycles, target=target, extra=extra, vctrl=target)
+    for error, (applied, charge, late_width, early_width) in zip(pd_pump.ERRORS_PS, found):
+        assert applied == pytest.approx(error, abs=0.01)
+        assert charge == pytest.approx(extra - CURRENT * error * PS * 1e15, abs=0.002)
+        assert late_width - early_width == pytest.approx(error, abs=0.01)
+        assert min(late_width, early_width) == pytest.approx(RESET / PS, abs=0.01)
+    charges = [charge for _, charge, _, _ in found]
+    assert pd_pump.wrong_sign(pd_pump.ERRORS_PS, charges) == 0
+    gain, offset = pd_pump.gain_and_offset(pd_pump.ERRORS_PS, charges)
+    assert gain == pytest.approx(175.0, rel=1e-3)
+    assert offset == pytest.approx(abs(extra) / 0.175, rel=1e-3)
+
+
+def test_zero_error_charge_that_outweighs_a_small_error_is_counted():
+    # 1.2 fC a cycle outweighs the 0.875 fC of a 5 ps error
+    cycles, _ = pd_pump.schedule()
+    charges = [charge for _, charge, _, _ in figures(cycles, extra=-1.2)]
+    assert pd_pump.wrong_sign(pd_pump.ERRORS_PS, charges) == 1
+    charges = [charge for _, charge, _, _ in figures(cycles, extra=1.2)]
+    assert pd_pump.wrong_sign(pd_pump.ERRORS_PS, charges) == 1
+
+
+def test_segment_figures_catch_swapped_outputs():
+    cycles, _ = pd_pump.schedule()
+    charges = [charge for _, charge, _, _ in figures(cycles, swap=True)]
+    assert pd_pump.wrong_sign(pd_pump.ERRORS_PS, charges) == len(pd_pump.ERRORS_PS) - 1
+    assert pd_pump.gain_and_offset(pd_pump.ERRORS_PS, charges)[0] < 0
+
+
+def test_segment_figures_missing_pulse_fails():
+    cycles, measured = pd_pump.schedule()
+    with pytest.raises(ValueError, match="pulses"):
+        figures(cycles, drop=measured[10][1])
+
+
+def test_segment_figures_short_run_fails():
+    cycles, _ = pd_pump.schedule()
+    time, *signals = detector_waves(cycles)
+    keep = time < time[-1] - 2 * PERIOD
+    with pytest.raises(ValueError, match="falling reference edges"):
+        pd_pump.segment_figures(time[keep], *(signal[keep] for signal in signals), PERIOD, 0.6)
+
+
+@pytest.mark.parametrize("vctrl", [0.598, 0.602, 0.5, 0.7])
+def test_segment_figures_vctrl_off_its_level_fails(vctrl):
+    cycles, _ = pd_pump.schedule()
+    with pytest.raises(ValueError, match="vctrl"):
+        figures(cycles, target=0.6, vctrl=vctrl)
+
+
+def test_segment_figures_vctrl_moving_in_a_measured_cycle_fails():
+    cycles, measured = pd_pump.schedule()
+    time, ref, fb, late, early, current, vctrl = detector_waves(cycles)
+    first = measured[-40][0]
+    moved = (time > pd_pump.START + (first + 1) * PERIOD) & (time < pd_pump.START + (first + 2) * PERIOD)
+    vctrl[moved] += 0.005
+    with pytest.raises(ValueError, match="error -40 ps: vctrl"):
+        pd_pump.segment_figures(time, ref, fb, late, early, current, vctrl, PERIOD, 0.6)
+
+
+def test_windows_reject_a_missing_reference_cycle():
+    time = np.arange(0.0, 5e-9, STEP)
+    rises = pd_pump.START + PERIOD * np.array([0, 1, 2, 4, 5, 6, 7])
+    with pytest.raises(ValueError, match="period"):
+        pd_pump.cycle_windows(time, differential(time, rises, rises + PERIOD / 2), PERIOD, 5)
+
+
+# start-up pairs
+
+def test_first_pair_and_its_check():
+    time = np.arange(0.0, 3e-9, STEP)
+    late = differential(time, [1.0e-9], [1.11e-9])
+    early = differential(time, [1.04e-9], [1.11e-9])
+    pair = pd_pump.first_pair(time, late, early, 0.5e-9)
+    assert pair == pytest.approx((1.0e-9, 110 * PS, 1.04e-9, 70 * PS), abs=0.01 * PS)
+    assert pd_pump.pairing_error(40 * PS, pair, 8 * PS) is None
+    assert "wrong sign" in pd_pump.pairing_error(-40 * PS, pair, 8 * PS)
+    assert "width" in pd_pump.pairing_error(20 * PS, pair, 8 * PS)
+
+
+def test_pairing_with_the_wrong_reference_edge_fails():
+    # early pairs the feedback edge with the reference a period on, as the old mask did
+    time = np.arange(0.0, 3e-9, STEP)
+    late = differential(time, [1.5e-9], [1.57e-9])
+    early = differential(time, [1.1e-9], [1.57e-9])
+    pair = pd_pump.first_pair(time, late, early, 0.5e-9)
+    assert pd_pump.pairing_error(-100 * PS, pair, 20 * PS) is not None
+
+
+def test_first_pair_without_a_pulse_fails():
+    time = np.arange(0.0, 3e-9, STEP)
+    late = differential(time, [1.0e-9], [1.11e-9])
+    with pytest.raises(ValueError):
+        pd_pump.first_pair(time, late, -np.ones_like(time), 0.5e-9)
+
+
+# power-up state
+
+def test_final_state_reads_the_last_row():
+    state = decks.final_state(CASES / "pd_pump_state.txt")
+    assert state == {"xpump.source_gate": 0.612, "late_p": 2.205}
+
+
+@pytest.mark.parametrize("name", ["pd_pump_state_truncated.txt", "empty.txt", "absent.txt"])
+def test_final_state_garbled_or_missing_fails(name):
+    with pytest.raises((sim.SimulationError, FileNotFoundError, IndexError)):
+        decks.final_state(CASES / name)
