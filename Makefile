@@ -8,25 +8,34 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line hop tables test check signoff bringup clean
+.PHONY: all loop line hop start tables test check check-steps signoff bringup crossings clean
 
 all: loop
 
 # closed loop at one corner, both ends of the clock range side by side
 loop:
-	mkdir -p build
-	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 1.5e9 > build/loop_$(CORNER)_1.5GHz.txt 2>&1 & first=$$!; \
-	second=0; $(PYTHON) benches/loop.py --corner $(CORNER) --fclk 2.0e9 > build/loop_$(CORNER)_2.0GHz.txt 2>&1 || second=$$?; \
-	status=0; wait $$first || status=$$?; cat build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt; \
-	test $$status -eq 0 -a $$second -eq 0
-	$(PYTHON) tools/results.py build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
+	@mkdir -p build
+	@echo "make: closing the loop on transistors at corner $(CORNER), 1.5 and 2.0 GHz side by side;"
+	@echo "make: each run measures its band, settles for about 100 ns and runs the whole IP for power (about 20 minutes)"
+	@status=0; \
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 1.5e9 2>&1 | tee build/loop_$(CORNER)_1.5GHz.txt \
+	  | sed -u 's/^/[1.5 GHz] /' & first=$$!; \
+	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 2.0e9 2>&1 | tee build/loop_$(CORNER)_2.0GHz.txt \
+	  | sed -u 's/^/[2.0 GHz] /' || status=1; \
+	wait $$first || status=1; \
+	echo; $(PYTHON) tools/results.py $(LOOP_RUNS) || status=1; \
+	exit $$status
 
 line:
 	$(PYTHON) benches/line.py --corner $(CORNER)
 
 hop:
 	$(PYTHON) benches/hop.py --corner $(CORNER)
+
+start:
+	$(PYTHON) benches/start.py --corner $(CORNER) --fclk 2.0e9
 
 # loop closed on the behavioural blocks
 bringup:
@@ -46,7 +55,14 @@ signoff:
 	$(PYTHON) tools/cpu_times.py build/signoff; \
 	exit $$status
 
-check: tables test signoff
+# block benches at the crossings of the specification's ranges, outside CI
+crossings:
+	$(PYTHON) tools/crossings.py
+
+check:
+	@$(PYTHON) tools/usage.py $(MAKE) --no-print-directory check-steps
+
+check-steps: tables test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -104,20 +104,51 @@ def test_figures_parse(tmp_path):
                                      "power_mw": 12.5, "gap0_ps": -0.15}
 
 
+def loop_log(fclk_ghz, text, corner="tt"):
+    return f"loop: corner {corner}, {fclk_ghz:.3f} GHz, runs in build/benches\n" + text
+
+
 def test_results_table(tmp_path, monkeypatch, capsys):
-    (tmp_path / "tt.txt").write_text("held_cycles = 129\nstatic_phase_error_ps = 0.25\n")
-    (tmp_path / "ss.txt").write_text("held_cycles = 87\npower_mw = 14.5\n")
-    lines = run(results, monkeypatch, capsys, tmp_path / "tt.txt", tmp_path / "ss.txt")
-    assert lines == ["| figure | tt | ss |",
-                     "|---|---|---|",
-                     "| held_cycles | 129 | 87 |",
-                     "| static_phase_error_ps | 0.25 |  |",
-                     "| power_mw |  | 14.5 |"]
+    (tmp_path / "slow.txt").write_text(loop_log(1.5, "held_cycles = 129\nstatic_phase_error_ps = 0.25\n"))
+    (tmp_path / "fast.txt").write_text(loop_log(2.0, "held_cycles = 87\npower_mw = 161.5\n"))
+    lines = run(results, monkeypatch, capsys, tmp_path / "slow.txt", tmp_path / "fast.txt")
+
+    # figures side by side
+    assert lines[:5] == ["| figure | 1.5 GHz | 2.0 GHz |",
+                         "|---|---|---|",
+                         "| held_cycles | 129 | 87 |",
+                         "| static_phase_error_ps | 0.25 |  |",
+                         "| power_mw |  | 161.5 |"]
+
+    # rows judged, power at 2.0 GHz only
+    judged = {tuple(cell.strip() for cell in line.split("|")[1:3]): line.split("|")[5].strip()
+              for line in lines if line.startswith("| ") and "GHz |" in line and "loop tt" in line}
+    assert judged[("lock_typical", "loop tt 1.5 GHz")] == "met"
+    assert judged[("lock_typical", "loop tt 2.0 GHz")] == "not met"
+    assert judged[("static_phase_error", "loop tt 1.5 GHz")] == "met"
+    assert judged[("static_phase_error", "loop tt 2.0 GHz")] == "missing"
+    assert judged[("power", "loop tt 2.0 GHz")] == "not met"
+    assert ("power", "loop tt 1.5 GHz") not in judged
+    assert lines[-1].startswith("Schematic figures from")
+
+
+def test_results_rows_by_corner(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.txt").write_text(loop_log(2.0, "held_cycles = 120\npower_mw = 150\n", corner="slow"))
+    lines = run(results, monkeypatch, capsys, tmp_path / "run.txt")
+    names = [line.split("|")[1].strip() for line in lines if "loop slow" in line]
+    # lock_typical and power hold at the typical corner only
+    assert "lock_corners" in names and "lock_typical" not in names and "power" not in names
+
+
+def test_results_without_header_fails(tmp_path, monkeypatch, capsys):
+    (tmp_path / "run.txt").write_text("held_cycles = 120\n")
+    with pytest.raises(SystemExit, match="names no bench"):
+        run(results, monkeypatch, capsys, tmp_path / "run.txt")
 
 
 def test_results_without_figures_fails(tmp_path, monkeypatch, capsys):
     path = tmp_path / "failed.txt"
-    path.write_text("loop: corner tt\nfailed: no band locks at 2.000 GHz\n")
+    path.write_text("loop: corner tt, 2.000 GHz, runs in build\nfailed: no band locks at 2.000 GHz\n")
     with pytest.raises(SystemExit) as error:
         run(results, monkeypatch, capsys, path)
     assert error.value.code not in (None, 0)
@@ -151,3 +182,27 @@ def test_cpu_times_sums_each_run(tmp_path, monkeypatch, capsys):
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
     assert [(row[0], row[4]) for row in runs(lines)] == [("150.5", "loop/tt"), ("120.0", "hop/tt")]
     assert lines[-1].startswith("longest bench run: 150 s cpu")
+
+
+# usage
+
+usage = load("usage")
+
+
+def test_usage_counts_children_and_keeps_status(monkeypatch, capsys):
+    # a child that burns about 0.3 s of CPU and exits 3
+    burn = "import sys, time\nend = time.process_time() + 0.3\nwhile time.process_time() < end: pass\nsys.exit(3)"
+    monkeypatch.setattr(sys, "argv", ["usage.py", sys.executable, "-c", burn])
+    with pytest.raises(SystemExit) as error:
+        usage.main()
+    assert error.value.code == 3
+    line = capsys.readouterr().out.strip().splitlines()[-1]
+    seconds = float(line.split(" core-minutes (")[1].split()[0])
+    assert 0.25 <= seconds <= 1.0
+    assert line.endswith("exit status 3")
+
+
+def test_usage_without_command_fails(monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["usage.py"])
+    with pytest.raises(SystemExit, match="usage"):
+        usage.main()
