@@ -36,7 +36,7 @@ dc vx -0.25 1.25 0.05
 let i_snk = -i(vctrl)
 let i_src2 = dc1.i_src
 let mean = (i_src2 + i_snk) / 2
-let mismatch = 100 * abs(i_src2 - i_snk) / mean
+let mismatch = 100 * abs(i_src2 - i_snk) / abs(mean)
 let i_src_min_ua = 1e6 * vecmin(i_src2)
 let i_src_max_ua = 1e6 * vecmax(i_src2)
 let i_snk_min_ua = 1e6 * vecmin(i_snk)

@@ -14,16 +14,16 @@ xm_late_pull_p late_pull_p nbias vss vss sg13_lv_nmos w=50u l=1u ng=25 ; 500 uA 
 xq_late_pull_n late_emitter_n vdd late_pull_n vss npn13G2 Nx=1
 xm_late_pull_n late_pull_n nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
 xq_early_pull_p early_emitter_p vdd early_pull_p vss npn13G2 Nx=1
-xm_early_pull_p early_pull_p nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
+xm_early_pull_p early_pull_p nbias vss vss sg13_lv_nmos w=100u l=1u ng=50 ; 1 mA, twice the late pull-down for twice the gate, so a source pulse turns on as fast as a sink pulse
 xq_early_pull_n early_emitter_n vdd early_pull_n vss npn13G2 Nx=1
-xm_early_pull_n early_pull_n nbias vss vss sg13_lv_nmos w=50u l=1u ng=25
+xm_early_pull_n early_pull_n nbias vss vss sg13_lv_nmos w=100u l=1u ng=50
 
 * Shift the late pair down to the sink switches. The resistor drop is set by the servo current and the
-* bypass capacitor carries the edges, so the full 300 mV swing reaches the gates.
+* bypass capacitor carries the edges, so about 0.25 V of the 300 mV swing reaches the gates.
 xr_late_shift_p late_emitter_p late_gate_p vss rppd w=1u l=18u ; about 5.5 kohm, 0.85 V at 150 uA
 xr_late_shift_n late_emitter_n late_gate_n vss rppd w=1u l=18u
-xc_late_bypass_p late_emitter_p late_gate_p cap_cmim w=12u l=12u ; ten times the switch gate
-xc_late_bypass_n late_emitter_n late_gate_n cap_cmim w=12u l=12u
+xc_late_bypass_p late_emitter_p late_gate_p cap_cmim w=15u l=15u ; 11 fF for every um of switch gate on the node
+xc_late_bypass_n late_emitter_n late_gate_n cap_cmim w=15u l=15u
 xm_late_fixed_p late_gate_p nbias vss vss sg13_lv_nmos w=10u l=1u ng=5 ; 100 uA floor keeps the gate below 1.2 V before the servo settles
 xm_late_fixed_n late_gate_n nbias vss vss sg13_lv_nmos w=10u l=1u ng=5
 xm_late_shift_p late_gate_p late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2 ; servo trim, about 50 uA
@@ -32,31 +32,44 @@ xm_late_shift_n late_gate_n late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2
 * Shift the early pair further, to the source switches
 xr_early_shift_p early_emitter_p early_gate_p vss rppd w=1u l=27u ; about 8.2 kohm, 1.25 V at 150 uA
 xr_early_shift_n early_emitter_n early_gate_n vss rppd w=1u l=27u
-xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=18u l=18u ; six times the source switch gate
-xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=18u l=18u
-xm_early_fixed_p early_gate_p nbias vss vss sg13_lv_nmos w=8u l=1u ng=4 ; 80 uA floor keeps the gate below 0.9 V before the servo settles
-xm_early_fixed_n early_gate_n nbias vss vss sg13_lv_nmos w=8u l=1u ng=4
-xm_early_shift_p early_gate_p early_servo vss vss sg13_lv_nmos w=1.5u l=1u ; servo trim inside its output range, tables/mos_lv_nmos.csv
-xm_early_shift_n early_gate_n early_servo vss vss sg13_lv_nmos w=1.5u l=1u
+xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=22u l=22u ; 12 fF for every um of switch gate, as on the late side
+xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=22u l=22u
+xm_early_fixed_p early_gate_p nbias vss vss sg13_lv_nmos w=16u l=2u ng=8 ; 80 uA floor keeps the gate below 1.2 V with no trim; L=2u for a flat current
+xm_early_fixed_n early_gate_n nbias vss vss sg13_lv_nmos w=16u l=2u ng=8
 
-* Dump the idle currents into the rails. Both switches of a pair stay saturated, so the common node
-* does not move when the current is steered, and no dummy node or replica amplifier is needed.
+* Mirror the servo's trim into both shift nodes
+* The trim sinks stay saturated with their drains down to 0.3 V, so the low gate is shifted as far as the
+* high one and the source pair keeps the full swing.
+xm_early_trim_source early_trim early_servo vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; wide, so the servo output stays above its 1 uA pair at every corner
+xm_early_trim_diode early_trim early_trim vss vss sg13_lv_nmos w=4u l=2u ng=2
+xm_early_trim_p early_gate_p early_trim vss vss sg13_lv_nmos w=8u l=2u ng=4 ; twice the diode
+xm_early_trim_n early_gate_n early_trim vss vss sg13_lv_nmos w=8u l=2u ng=4
+
+* Both dumps drain into one node held at vctrl, so each switch and its dump see the same drain voltage.
+* With the dump drains at fixed levels the short switches' drain-induced threshold shift moved the steering
+* crossover with vctrl, and the net charge a cycle fell by 2.8 fC from V_lo to V_hi.
 
 * sink side, steered by late
-xm_sink_switch vctrl late_gate_p sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; Vgs near Vth, so the common node sits 0.3 V under the gates
-xm_sink_dump vdd late_gate_n sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4
+xm_sink_switch vctrl late_gate_p sink_common vss sg13_lv_nmos w=24u l=0.13u ng=6 ; low overdrive, because the 0.25 V gate swing barely turns the idle switch off at 125 C
+xm_sink_dump dump late_gate_n sink_common vss sg13_lv_nmos w=24u l=0.13u ng=6
 xm_sink_hold vdd pd_hold sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; a full 1.2 V gate takes the whole current
 xm_sink_source sink_common nbias vss vss sg13_lv_nmos w=21.6u l=1u ng=12 ; 175 uA at Vds 0.3 V
 
 * source side, steered by early
-xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xm_source_dump vss early_gate_p source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; twice the sink switch for a like overdrive
+xm_source_dump dump early_gate_p source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=148u l=2u ng=16 ; 175 uA at Vds 0.3 V
+xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=148u l=2u ng=16 ; 175 uA at Vds 0.25 V, gate set by the replica
 
-* source mirror reference
-xm_reference_sink source_gate nbias vss vss sg13_lv_nmos w=19u l=1u ng=10
-xm_reference_diode source_gate source_gate vdd vdd sg13_lv_pmos w=140u l=2u ng=14
+* Copy the sink current into the source through a quarter-size replica of both legs
+* The replica's switch and dump drains all meet at source_gate, so the gate settles where the replica source
+* carries the replica sink current, with each replica common node where the pump's own sits.
+xm_replica_sink replica_sink_common nbias vss vss sg13_lv_nmos w=5.4u l=1u ng=3 ; three of the sink's twelve fingers
+xm_replica_sink_switch source_gate late_gate_p replica_sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_replica_sink_dump source_gate late_gate_n replica_sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_replica_source_switch source_gate early_gate_n replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_replica_source_dump source_gate early_gate_p replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_replica_source replica_source_common source_gate vdd vdd sg13_lv_pmos w=37u l=2u ng=4 ; four of the source's sixteen fingers
 
 * hold inverter
 xm_hold_n hold_n pd_hold vss vss sg13_lv_nmos w=1u l=0.13u
@@ -80,13 +93,34 @@ xm_late_servo_mirror late_servo_mirror late_servo_mirror vss vss sg13_lv_nmos w=
 xm_late_servo_load late_servo late_servo_mirror vss vss sg13_lv_nmos w=1u l=2u
 xc_late_servo late_servo vss cap_cmim w=25u l=25u
 
-* Hold the source common node at target_p by the early shift current
-xm_early_servo_tail early_servo_bottom nbias vss vss sg13_lv_nmos w=2u l=1u
-xm_early_servo_a early_servo_mirror source_common early_servo_bottom vss sg13_lv_nmos w=20u l=0.5u ng=4 ; weak inversion leaves the drains room at a 0.9 V input
-xm_early_servo_b early_servo target_p early_servo_bottom vss sg13_lv_nmos w=20u l=0.5u ng=4
+* Hold the source common node at target_p by the early shift current. The trim mirror has a high gain, so
+* a 1 uA tail and a large capacitor keep the loop near 10 MHz, under the pole of the shift resistor and the
+* bypass capacitor at about 45 MHz.
+xm_early_servo_tail early_servo_bottom nbias vss vss sg13_lv_nmos w=1u l=10u ; 1 uA
+xm_early_servo_a early_servo_mirror target_p early_servo_bottom vss sg13_lv_nmos w=1u l=2u ; narrow, so the tail sits low enough for the output to reach the trim it needs
+xm_early_servo_b early_servo source_common early_servo_bottom vss sg13_lv_nmos w=1u l=2u
 xm_early_servo_mirror early_servo_mirror early_servo_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xm_early_servo_load early_servo early_servo_mirror vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xc_early_servo early_servo vss cap_cmim w=25u l=25u
+xc_early_servo early_servo vss cap_cmim w=35u l=35u
+
+* Hold the dump node at vctrl
+* A follower keeps the node low-impedance through every steer, and a servo sets the follower current so that
+* the node sits at vctrl whatever the follower's body effect and corner. The shift and the servo tail are fed
+* from vcml, because the follower gate and the servo tail sit 0.4 to 0.5 V above vctrl, too close to vdd
+* for a current source at V_hi.
+xr_dump_bias vcml dump_gate vss rhigh w=0.5u l=26u ; about 18 uA
+xm_dump_shift vss vctrl dump_gate dump_gate sg13_lv_pmos w=8u l=0.5u ng=2 ; own well, one follower Vgs above vctrl
+xm_dump_follower vdd dump_gate dump vss sg13_lv_nmos w=40u l=1u ng=8 ; 180 to 470 uA idle, so it still conducts when the sink pulses alone
+xm_dump_sink dump dump_servo vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 180 to 470 uA with the gate inside the servo's output range
+xc_dump dump vss cap_cmim w=15u l=15u
+
+* dump servo
+xr_dump_servo_tail vcml dump_servo_tail vss rhigh w=0.5u l=65u ; about 7 uA
+xm_dump_servo_a dump_servo_mirror dump dump_servo_tail dump_servo_tail sg13_lv_pmos w=8u l=1u ng=2 ; own well
+xm_dump_servo_b dump_servo vctrl dump_servo_tail dump_servo_tail sg13_lv_pmos w=8u l=1u ng=2
+xm_dump_servo_mirror dump_servo_mirror dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
+xm_dump_servo_load dump_servo dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
+xc_dump_servo dump_servo vss cap_cmim w=8u l=8u ; with the sink gate, a loop near 50 MHz
 
 * integrator
 xc_integrator vctrl vss cap_cmim w=25.8u l=25.8u
