@@ -34,17 +34,17 @@ def lag(corner, sweep, folder, blocks):
     fclk = sweep.frequency(LAG_BAND, 0.5)
     period = 1.0 / fclk
     after = line.fixed_point(corner, folder, LAG_BAND, LAG_STEP[1], period, blocks, "line_lag_after")
-    step_at = np.ceil(line.FIRST_SETTLE / period + line.CYCLES + 2) * period
+    step_at = np.ceil(line.settle_time(period) / period + line.CYCLES + 2) * period
     stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
     low, high = (decks.window(corner.vdd, x) for x in LAG_STEP)
     deck = decks.Deck(corner, fclk, stop, blocks=blocks, step=5e-12, sources=line.band_sources(corner, LAG_BAND),
                       initial={"vctrl": low})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
     waves = deck.run("line lag", "line_lag", folder)
-    before = line.settled_delay(waves, period, line.FIRST_SETTLE, step_at - 2 * period)
+    before = line.settled_delay(waves, period, line.settle_time(period), step_at - 2 * period)
     end = waves["time"][-1] - 2 * period
-    times = line.cycle_times(waves, line.FIRST_SETTLE, end)
-    delays = line.cycle_delays(waves, period, line.FIRST_SETTLE, end)
+    times = line.cycle_times(waves, line.settle_time(period), end)
+    delays = line.cycle_delays(waves, period, line.settle_time(period), end)
     print(f"line: lag run {before * 1e12:.2f} ps before the step, {after * 1e12:.2f} ps settled after it, "
           f"{delays[-1] * 1e12:.2f} ps at the end", flush=True)
     return line.lag(times, delays, step_at, before, after), period

@@ -65,13 +65,13 @@ def main():
     folder = sim.bench_folder("start", corner, fclk)
     print(f"start: corner {corner.name}, {fclk / 1e9:.3f} GHz, band 0 at minimum delay", flush=True)
     # Leave four cycles of the idle line before pd_en to read its delay
-    enable_at = np.ceil((line.FIRST_SETTLE + (line.CYCLES + 2) * period) / period) * period
+    enable_at = np.ceil((line.settle_time(period) + (line.CYCLES + 2) * period) / period) * period
     enable = decks.pwl([(0, 0), (enable_at, 0), (enable_at + 100e-12, corner.vdd)])
     deck = decks.Deck(corner, fclk, enable_at + CYCLES * period, blocks=args.blocks, sources={"pd_en": enable},
                       initial={"vctrl": decks.window(corner.vdd, 0.0)})
     try:
         waves = deck.run("cold start", "start", folder)
-        delay = line.settled_delay(waves, period, line.FIRST_SETTLE, enable_at - 2 * period)
+        delay = line.settled_delay(waves, period, line.settle_time(period), enable_at - 2 * period)
         expected = expected_step(period, delay)
         first, last, began = judge(waves, period, enable_at)
     except (sim.SimulationError, ValueError) as error:

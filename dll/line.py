@@ -17,9 +17,9 @@ RATIO = (1 - BETA) / (1 - BETA * X_UP)
 # Drift allowed between the two halves of a measuring window, as a share of the delay and at least
 SETTLED_SHARE = 0.002
 SETTLED_PS = 0.4
-# Start-up and period change before each measuring window, and the cycles measured
-FIRST_SETTLE = 0.6e-9
-NEXT_SETTLE = 0.6e-9
+# Start-up or period change before each measuring window, at least SETTLE_CYCLES cycles, and the cycles measured
+SETTLE = 0.6e-9
+SETTLE_CYCLES = 2
 CYCLES = 4
 # Largest distance of a point's lock period from its clock before it is run again
 PERIOD_TOLERANCE = 0.03
@@ -28,6 +28,14 @@ RUNS = 3
 
 class Unsettled(sim.SimulationError):
     pass
+
+
+def settle_time(period):
+    """Time from a start or a period change to the measuring window.
+
+    The first cycle after the clock starts at its crossing runs about 1 ps long, so at least two cycles go.
+    """
+    return max(SETTLE, SETTLE_CYCLES * period)
 
 
 @dataclass
@@ -197,7 +205,7 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point"):
     The clock starts at its crossing, so every pair is balanced in the operating point and no transistor starts
     hot on one side. Each period gets its own settling time before its measuring window.
     """
-    settles = [FIRST_SETTLE] + [NEXT_SETTLE] * (len(periods) - 1)
+    settles = [settle_time(period) for period in periods]
     durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
     vctrl = decks.window(corner.vdd, x)
     deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), blocks=blocks, step=5e-12,

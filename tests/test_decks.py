@@ -32,3 +32,39 @@ def test_clamped_deck_solves_with_klu(tmp_path, top, skipped):
 def test_deck_without_clamps_keeps_the_default_solver():
     text = decks.Deck(CORNER, 2.0e9, 1e-9).text("trial", "trial.txt")
     assert "klu" not in text
+
+
+class Stop(Exception):
+    pass
+
+
+def core_op_runs(tmp_path, monkeypatch, failure):
+    """The core operating point decks that operating_point runs when the first one fails with failure."""
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append((name, text))
+        if name == "core_op" and failure:
+            raise sim.SimulationError(f"{name}: {failure}; see {name}.log")
+        raise Stop
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises((Stop, sim.SimulationError)) as raised:
+        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
+    return runs, raised
+
+
+@pytest.mark.parametrize("failure", ["Error: The operating point could not be simulated successfully.",
+                                     "Error: Transient op failed, timestep too small"])
+def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, failure):
+    runs, _ = core_op_runs(tmp_path, monkeypatch, failure)
+    assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
+    assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1]
+    assert "gmin=1e-9" in runs[1][1] and "gmin=1e-10" not in runs[1][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9") == runs[1][1].replace("core_op_retry", "core_op")
+
+
+def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
+    runs, raised = core_op_runs(tmp_path, monkeypatch, "ngspice exited with 1")
+    assert [name for name, _ in runs] == ["core_op"]
+    assert raised.type is sim.SimulationError
