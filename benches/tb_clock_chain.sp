@@ -20,7 +20,7 @@
 .param fclk=2e9
 .csparam fclk=2e9
 
-* first delay stage input on tap0
+* input of the line's tap 0 driver on the receiver
 .subckt stage_input in_p in_n vcml vss
 xq_p out_n in_p tail vss npn13G2 Nx=1
 xq_n out_p in_n tail vss npn13G2 Nx=1
@@ -30,15 +30,6 @@ xr_tail tail vss vss rppd w=0.5u l=7.5u
 cout_p out_p vss 20f
 cout_n out_n vss 20f
 .ends stage_input
-
-* interpolator input on a phase buffer
-.subckt follower_input in vcml vss
-xq vcml in out vss npn13G2 Nx=1
-xr out vss vss rppd w=0.5u l=6.1u
-
-* An emitter follower with no load capacitance rings near fT and stalls the time step, so load it as its next stage would.
-cout out vss 20f
-.ends follower_input
 
 * supplies and bias
 vvcml vcml 0 {vcml}
@@ -64,10 +55,9 @@ vsense_mon_core vdd vdd_mon 0
 xsource source_p source_n vcml clock_source freq={fclk}
 vsense_ck_p source_p ck_p 0
 vsense_ck_n source_n ck_n 0
-xrx ck_p ck_n tap0_p tap0_n nbias vcml_rx vdd 0 clk_rx
-xstage tap0_p tap0_n vcml 0 stage_input
-xb0 tap0_p tap0_n ph0_p ph0_n nbias vcml vdd 0 phase_buf
-xbd tap0_p tap0_n bd_p bd_n nbias vcml_bd vdd 0 phase_buf
+xrx ck_p ck_n rx_p rx_n nbias vcml_rx vdd 0 clk_rx
+xstage rx_p rx_n vcml 0 stage_input
+xbd rx_p rx_n bd_p bd_n nbias vcml_bd vdd 0 phase_buf
 xdiv1 bd_p bd_n div1_p div1_n nbias vcml_div1 vdd 0 div2_cml
 xdiv2 div1_p div1_n div2_p div2_n nbias vcml_div2 vdd 0 div2_cml
 xdiv3 div2_p div2_n div3_p div3_n nbias vcml_div3 vdd 0 div2_cml
@@ -75,17 +65,6 @@ xc2c div3_p div3_n ck_cmos nbias vcml_c2c vdd_c2c 0 cml2cmos
 xcmos ck_cmos rst_n clk_ctrl vdd_cmos 0 div2_cmos
 xmonitor ck_cmos bd_p bd_n clock_lost nbias vcml_mon vdd_mon 0 clk_monitor
 cload clk_ctrl 0 50f
-
-* b0 loads
-xf1 ph0_p vcml 0 follower_input
-xf2 ph0_p vcml 0 follower_input
-xf3 ph0_p vcml 0 follower_input
-xf4 ph0_p vcml 0 follower_input
-xf5 ph0_n vcml 0 follower_input
-xf6 ph0_n vcml 0 follower_input
-xf7 ph0_n vcml 0 follower_input
-xf8 ph0_n vcml 0 follower_input
-xpd ph0_p ph0_n vcml 0 stage_input
 
 .control
 set num_threads=1

@@ -1,70 +1,63 @@
 * Four-stage CML delay line
 
-.subckt delay_line tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in vcml vdd vss
+* One CML delay stage with a triode PMOS load
+.subckt line_stage in_p in_n out_p out_n itail_in load_gate vcml vdd vss
+
+* switching pair and cascode
+xq_a out_n in_p emitter vss npn13G2 Nx=1 ; two thirds of peak fT at 0.4 mA, least capacitance, tables/npn13g2.csv
+xq_b out_p in_n emitter vss npn13G2 Nx=1
+xq_cascode emitter vdd source vss npn13G2 Nx=1
+
+* tail
+xn_tail source itail_in vss vss sg13_lv_nmos w=8.6u l=0.35u ng=2 ; 44 uA/um at band 0, an eighth of the L=1u gate area for the lag
+
+* loads
+xp_a out_n load_gate vcml vcml sg13_lv_pmos w=3u l=0.13u ng=2 ; triode, 1.1 V gate drive at 380 uA in the slow corner
+xp_b out_p load_gate vcml vcml sg13_lv_pmos w=3u l=0.13u ng=2
+* Let the 2.3 kohm rppd carry most of the load, so that the PMOS share, and with it the
+* load's shape, changes less from band to band. The delay then follows 1/I closer and the
+* delay span of each band stays near the current's. It stays 15 % above the swing over the
+* least current of every corner, where the replica still needs some PMOS to regulate.
+xr_a vcml out_n vss rppd w=1u l=8.5u
+xr_b vcml out_p vss rppd w=1u l=8.5u
+xc_a out_n vcml cap_cmim w=6.35u l=6.35u ; 61 fF, centres 1.5 to 2.0 GHz in the bands at every corner
+xc_b out_p vcml cap_cmim w=6.35u l=6.35u
+.ends line_stage
+
+.subckt delay_line in_p in_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
++ itail_in vcml vdd vss
 
 * tail current reference
-* Run the mirror at 17 uA/um, not 10, to cut the gate area on itail_in. Its pole is most of the
-* delay lag, and itail_in still stays at 0.62 V or less at 400 uA in the slow corner.
-xn_tail_diode itail_in itail_in vss vss sg13_lv_nmos w=24u l=1u ng=4 ; gm/ID 6 at L=1u, tables/mos_sg13_lv_nmos.csv
+* Cascode the diode with an npn on vdd, as every tail is, so that the diode and the tails sit at
+* the same drain voltage. At L=0.35u the tails would otherwise lose current as it rises, and the
+* delay span of the fast bands would shrink. itail_in reaches 0.70 V at band 0 in the slow corner.
+xq_tail_diode_cascode itail_in vdd diode_source vss npn13G2 Nx=1
+xn_tail_diode diode_source itail_in vss vss sg13_lv_nmos w=8.6u l=0.35u ng=2 ; same as a tail, short for the lag
 
-* stage 1
-xq_stage1_a tap1_n tap0_p emitter1 vss npn13G2 Nx=1 ; two thirds of peak fT at 0.4 mA, least capacitance, tables/npn13g2.csv
-xq_stage1_b tap1_p tap0_n emitter1 vss npn13G2 Nx=1
-xq_stage1_cascode emitter1 vdd source1 vss npn13G2 Nx=1
-xn_stage1_tail source1 itail_in vss vss sg13_lv_nmos w=24.5u l=1u ng=4 ; 2 % wider than the diode for the lower drain voltage
-xp_stage1_a tap1_n load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2 ; triode, 0.3 V at 400 uA with 1.0 V gate drive, own triode sweep
-xp_stage1_b tap1_p load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-* Keep 4 kohm across each triode load. It bounds the replica loop gain where the PMOS nears
-* saturation (fast corner, low current) and lowers the gate drive needed at the slow corner.
-xr_stage1_a vcml tap1_n vss rppd w=1u l=15u
-xr_stage1_b vcml tap1_p vss rppd w=1u l=15u
-xc_stage1_a tap1_n vcml cap_cmim w=5.5u l=5.5u ; 45 fF plus the tap load gives 47 ps a stage, tables/cml_delay.csv
-xc_stage1_b tap1_p vcml cap_cmim w=5.5u l=5.5u
+* tap 0 driver, the same stage as the line's
+xstage0 in_p in_n tap0_p tap0_n itail_in load_gate vcml vdd vss line_stage
 
-* stage 2
-xq_stage2_a tap2_n tap1_p emitter2 vss npn13G2 Nx=1
-xq_stage2_b tap2_p tap1_n emitter2 vss npn13G2 Nx=1
-xq_stage2_cascode emitter2 vdd source2 vss npn13G2 Nx=1
-xn_stage2_tail source2 itail_in vss vss sg13_lv_nmos w=24.5u l=1u ng=4
-xp_stage2_a tap2_n load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xp_stage2_b tap2_p load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xr_stage2_a vcml tap2_n vss rppd w=1u l=15u
-xr_stage2_b vcml tap2_p vss rppd w=1u l=15u
-xc_stage2_a tap2_n vcml cap_cmim w=5.5u l=5.5u
-xc_stage2_b tap2_p vcml cap_cmim w=5.5u l=5.5u
+* line
+xstage1 tap0_p tap0_n tap1_p tap1_n itail_in load_gate vcml vdd vss line_stage
+xstage2 tap1_p tap1_n tap2_p tap2_n itail_in load_gate vcml vdd vss line_stage
+xstage3 tap2_p tap2_n tap3_p tap3_n itail_in load_gate vcml vdd vss line_stage
+xstage4 tap3_p tap3_n tap4_p tap4_n itail_in load_gate vcml vdd vss line_stage
 
-* stage 3
-xq_stage3_a tap3_n tap2_p emitter3 vss npn13G2 Nx=1
-xq_stage3_b tap3_p tap2_n emitter3 vss npn13G2 Nx=1
-xq_stage3_cascode emitter3 vdd source3 vss npn13G2 Nx=1
-xn_stage3_tail source3 itail_in vss vss sg13_lv_nmos w=24.5u l=1u ng=4
-xp_stage3_a tap3_n load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xp_stage3_b tap3_p load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xr_stage3_a vcml tap3_n vss rppd w=1u l=15u
-xr_stage3_b vcml tap3_p vss rppd w=1u l=15u
-xc_stage3_a tap3_n vcml cap_cmim w=5.5u l=5.5u
-xc_stage3_b tap3_p vcml cap_cmim w=5.5u l=5.5u
-
-* stage 4
-xq_stage4_a tap4_n tap3_p emitter4 vss npn13G2 Nx=1
-xq_stage4_b tap4_p tap3_n emitter4 vss npn13G2 Nx=1
-xq_stage4_cascode emitter4 vdd source4 vss npn13G2 Nx=1
-xn_stage4_tail source4 itail_in vss vss sg13_lv_nmos w=24.5u l=1u ng=4
-xp_stage4_a tap4_n load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xp_stage4_b tap4_p load_gate vcml vcml sg13_lv_pmos w=4u l=0.13u ng=2
-xr_stage4_a vcml tap4_n vss rppd w=1u l=15u
-xr_stage4_b vcml tap4_p vss rppd w=1u l=15u
-xc_stage4_a tap4_n vcml cap_cmim w=5.5u l=5.5u
-xc_stage4_b tap4_p vcml cap_cmim w=5.5u l=5.5u
+* tap 4 load, a dummy fifth stage
+* Load its outputs as a tap is loaded (next stage, phase buffer input and wire), so that they
+* swing as a tap does and its input capacitance, Miller part included, is a stage's.
+xstage5 tap4_p tap4_n dummy_p dummy_n itail_in load_gate vcml vdd vss line_stage
+xc_dummy_p dummy_p vss cap_cmim w=2.8u l=2.8u ; 13 fF, its delay equals a stage's within 0.1 ps
+xc_dummy_n dummy_n vss cap_cmim w=2.8u l=2.8u
 
 * replica of a half stage at half current
-xp_replica replica_drain load_gate vcml vcml sg13_lv_pmos w=2u l=0.13u
-xr_replica_a vcml replica_middle vss rppd w=1u l=15u
-xr_replica_b replica_middle replica_drain vss rppd w=1u l=15u
+xp_replica replica_drain load_gate vcml vcml sg13_lv_pmos w=1.5u l=0.13u
+xr_replica_a vcml replica_middle vss rppd w=1u l=8.5u
+xr_replica_b replica_middle replica_drain vss rppd w=1u l=8.5u
 * Hold the cascode collector one Vbe below the load, as in a stage, to keep its Vce under 1.6 V.
 xq_replica_pair replica_drain vcml replica_emitter vss npn13G2 Nx=1
 xq_replica_cascode replica_emitter vdd replica_source vss npn13G2 Nx=1
-xn_replica_tail replica_source itail_in vss vss sg13_lv_nmos w=12.25u l=1u ng=2
+xn_replica_tail replica_source itail_in vss vss sg13_lv_nmos w=4.3u l=0.35u ng=1
 
 * swing reference
 * Take 3 of 25 equal rppd units from vcml, so the swing is 0.12 vcml. A ratio of like resistors
@@ -119,7 +112,7 @@ xp_mirror_out load_gate mirror_gate vcml vcml sg13_lv_pmos w=2u l=0.5u
 
 * loop compensation
 xr_compensation load_gate compensation vss rppd w=1u l=5u
-xc_compensation compensation vcml cap_cmim w=7u l=7u
+xc_compensation compensation vcml cap_cmim w=5u l=5u ; 37 fF, the smaller PMOS loads allow it, replica step 0.5 ns at slow
 
 * wire
 c_wire_tap0_p tap0_p vss 10f
@@ -132,6 +125,8 @@ c_wire_tap3_p tap3_p vss 10f
 c_wire_tap3_n tap3_n vss 10f
 c_wire_tap4_p tap4_p vss 10f
 c_wire_tap4_n tap4_n vss 10f
+c_wire_dummy_p dummy_p vss 10f
+c_wire_dummy_n dummy_n vss 10f
 c_wire_itail itail_in vss 10f
 
 .ends delay_line

@@ -10,8 +10,8 @@
 + clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss
 
 * receiver and line
-xrx ck_p ck_n tap0_p tap0_n nbias vcml vdd vss clk_rx
-xline tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail vcml vdd vss delay_line
+xrx ck_p ck_n rx_p rx_n nbias vcml vdd vss clk_rx
+xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail vcml vdd vss delay_line
 
 * phase buffers
 xb0 tap0_p tap0_n ph0_p ph0_n nbias vcml vdd vss phase_buf
@@ -19,13 +19,9 @@ xb1 tap1_p tap1_n ph1_p ph1_n nbias vcml vdd vss phase_buf
 xb2 tap2_p tap2_n ph2_p ph2_n nbias vcml vdd vss phase_buf
 xb3 tap3_p tap3_n ph3_p ph3_n nbias vcml vdd vss phase_buf
 xb4 tap4_p tap4_n ph4_p ph4_n nbias vcml vdd vss phase_buf
-xbd tap0_p tap0_n div_p div_n nbias vcml vdd vss phase_buf
 
-* Balance bd on tap0 with one buffer input on every other tap.
-xdb1 tap1_p tap1_n db1_p db1_n nbias vcml vdd vss phase_buf
-xdb2 tap2_p tap2_n db2_p db2_n nbias vcml vdd vss phase_buf
-xdb3 tap3_p tap3_n db3_p db3_n nbias vcml vdd vss phase_buf
-xdb4 tap4_p tap4_n db4_p db4_n nbias vcml vdd vss phase_buf
+* divider buffer on the receiver, off the taps
+xbd rx_p rx_n div_p div_n nbias vcml vdd vss phase_buf
 
 * lane input stages, lane 0 to 3
 xi00 ph0_p ph0_n l0e0_p l0e0_n nbias vcml vdd vss pi_input

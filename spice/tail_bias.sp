@@ -28,10 +28,11 @@ XMa1_ld2 k1 a1_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
 XCa1 k1 vdd cap_cmim w=12u l=12u
 
 * unit branch, 8 units into 2 R
+* Make each R 3.6 % longer than a ladder unit, which sets beta to 0.261 (see the band groups).
 XMk1 k1_src k1 vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
 XMk1_cas s_ref vcasp k1_src vdd sg13_lv_pmos w=20u l=0.3u ng=8
-XRu1 s_ref ru_mid vss rppd w=2u l=30.68u
-XRu2 ru_mid vss vss rppd w=2u l=30.68u
+XRu1 s_ref ru_mid vss rppd w=2u l=31.8u ; beta = (V_hi - V_lo) R_u / (4 V_ref R_g), R_u both units
+XRu2 ru_mid vss vss rppd w=2u l=31.8u
 
 * reference amplifier on v_lo
 XMa2_tail a2_tail nbias vss vss sg13_lv_nmos w=2u l=1u
@@ -56,10 +57,11 @@ XMk_ccas p vcasp p_src vdd sg13_lv_pmos w=130u l=0.3u ng=52
 XRg p vss vss rppd w=2u l=31.3u
 
 * level shift both amplifier inputs
+* Bias the followers at 80 uA, so that their pole on the amplifier gates stays out of the lag.
 XMf_p vdd p pf vss sg13_lv_nmos w=20u l=0.3u ng=2
-XMf_p_sink pf nbias vss vss sg13_lv_nmos w=2u l=1u
+XMf_p_sink pf nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 XMf_v vdd vctrl vf vss sg13_lv_nmos w=20u l=0.3u ng=2
-XMf_v_sink vf nbias vss vss sg13_lv_nmos w=2u l=1u
+XMf_v_sink vf nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * control amplifier, PMOS input
 XMb_tail b_tail k1 vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
@@ -77,40 +79,49 @@ XMcopy zq b_out vss vss sg13_lv_nmos w=60u l=0.5u ng=12
 XMcopy_cas z vcasn zq vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * output mirror diode, 32 units
-XMo_dio z_src z vdd vdd sg13_lv_pmos w=80u l=0.3u ng=32
-XMo_dcas z vcasp z_src vdd sg13_lv_pmos w=80u l=0.13u ng=32
-XCz z vdd cap_cmim w=10u l=10u
+* Keep z bare, with units of 1.25 um, because its gate area is a pole of the delay lag.
+XMo_dio z_src z vdd vdd sg13_lv_pmos w=40u l=0.3u ng=32
+XMo_dcas z vcasp z_src vdd sg13_lv_pmos w=40u l=0.13u ng=32
 
-* band groups, 30 + 9 + 11 + 14 units
-XMg30 g30_src z vdd vdd sg13_lv_pmos w=75u l=0.3u ng=30
-XMg30_cas itail_out vcasp g30_src vdd sg13_lv_pmos w=75u l=0.13u ng=30
-XMg9 g9_src z vdd vdd sg13_lv_pmos w=22.5u l=0.3u ng=9
-XMg9_cas itail_out cg9 g9_src vdd sg13_lv_pmos w=22.5u l=0.13u ng=9
-XMg11 g11_src z vdd vdd sg13_lv_pmos w=27.5u l=0.3u ng=11
-XMg11_cas itail_out cg11 g11_src vdd sg13_lv_pmos w=27.5u l=0.13u ng=11
-XMg14 g14_src z vdd vdd sg13_lv_pmos w=35u l=0.3u ng=14
-XMg14_cas itail_out cg14 g14_src vdd sg13_lv_pmos w=35u l=0.13u ng=14
+* band groups, 34 + 10 + 13 + 17 units
+* Step the bands by r = 0.7692, so that I(k+1)(1 - beta x_up) = I(k)(1 - beta) at beta 0.261 and
+* x_up 0.15, within 0.5 %. beta sits above 0.25 because the line's delay spans less than its
+* current at high current (npn, buffer inputs and load), which the delay rows measure.
+XMg34 g34_src z vdd vdd sg13_lv_pmos w=42.5u l=0.3u ng=34
+XMg34_cas itail_out vcasp g34_src vdd sg13_lv_pmos w=42.5u l=0.13u ng=34
+XMg10 g10_src z vdd vdd sg13_lv_pmos w=12.5u l=0.3u ng=10
+XMg10_cas itail_out cg10 g10_src vdd sg13_lv_pmos w=12.5u l=0.13u ng=10
+XMg13 g13_src z vdd vdd sg13_lv_pmos w=16.25u l=0.3u ng=13
+XMg13_cas itail_out cg13 g13_src vdd sg13_lv_pmos w=16.25u l=0.13u ng=13
+XMg17 g17_src z vdd vdd sg13_lv_pmos w=21.25u l=0.3u ng=17
+XMg17_cas itail_out cg17 g17_src vdd sg13_lv_pmos w=21.25u l=0.13u ng=17
 
 * band decode
-Xen9 en9 band1 band0 vdd vss sg13g2_nand2_1
-Xen11 en11 band1 vdd vss sg13g2_inv_1
-Xen14 en14 band1 band0 vdd vss sg13g2_nor2_1
+Xen10 en10 band1 band0 vdd vss sg13g2_nand2_1
+Xen13 en13 band1 vdd vss sg13g2_inv_1
+Xen17 en17 band1 band0 vdd vss sg13g2_nor2_1
+
+* Load each decode output with 10 fF. A band bit with a 30 ps edge otherwise kicks the bare
+* output of the nand above vdd, past the 1.6 V rating of its NMOS, at the fast corner.
+XCen10 en10 vss cap_cmim w=2.6u l=2.6u
+XCen13 en13 vss cap_cmim w=2.6u l=2.6u
+XCen17 en17 vss cap_cmim w=2.6u l=2.6u
 
 * cascode gate drivers, low rail at vcasp
-XMd9p sw9 en9 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMd9n sw9 en9 vcasp vss sg13_lv_nmos w=1u l=0.13u
-XMd11p sw11 en11 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMd11n sw11 en11 vcasp vss sg13_lv_nmos w=1u l=0.13u
-XMd14p sw14 en14 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XMd14n sw14 en14 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XMd10p sw10 en10 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd10n sw10 en10 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XMd13p sw13 en13 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd13n sw13 en13 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XMd17p sw17 en17 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd17n sw17 en17 vcasp vss sg13_lv_nmos w=1u l=0.13u
 
 * shape band steps, about 1 ns
-XRs9 sw9 cg9 vss rppd w=2u l=30.68u
-XCs9 cg9 vdd cap_cmim w=12u l=12u
-XRs11 sw11 cg11 vss rppd w=2u l=30.68u
-XCs11 cg11 vdd cap_cmim w=12u l=12u
-XRs14 sw14 cg14 vss rppd w=2u l=30.68u
-XCs14 cg14 vdd cap_cmim w=12u l=12u
+XRs10 sw10 cg10 vss rppd w=2u l=30.68u
+XCs10 cg10 vdd cap_cmim w=12u l=12u
+XRs13 sw13 cg13 vss rppd w=2u l=30.68u
+XCs13 cg13 vdd cap_cmim w=12u l=12u
+XRs17 sw17 cg17 vss rppd w=2u l=30.68u
+XCs17 cg17 vdd cap_cmim w=12u l=12u
 
 * wire
 Cw_itail itail_out vss 20f
