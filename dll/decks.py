@@ -125,6 +125,7 @@ CORE_GMIN = "gmin=1e-10"
 RETRY_GMIN = "gmin=1e-9"
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + CORE_GMIN
+RETRY_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN) + "\n.options klu"
 # Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin
 # stepping that follows takes about 60 iterations with KLU against 250 with the default solver. KLU accepts an .ic
 # only on a node with a diagonal element, which a node between two kit resistors lacks, so a 1 fS shunt gives
@@ -187,9 +188,9 @@ def operating_point(deck, name, folder):
     except sim.SimulationError as error:
         if not any(failure in str(error) for failure in OP_FAILURES):
             raise
-        # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass at 1 nS
-        print("core_op: no operating point, solve it again at gmin 1 nS", flush=True)
-        retry = [line.replace(CORE_GMIN, RETRY_GMIN) if line == OPTIONS else line for line in lines]
+        # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS
+        print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
+        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines]
         sim.run("\n".join(retry + op_control("core.txt")), "core_op_retry", parts, analysis="op")
     core = read_op(parts / "core.txt")
 

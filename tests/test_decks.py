@@ -61,7 +61,8 @@ def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, fa
     assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
     assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1]
     assert "gmin=1e-9" in runs[1][1] and "gmin=1e-10" not in runs[1][1]
-    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9") == runs[1][1].replace("core_op_retry", "core_op")
+    assert ".options klu" in runs[1][1] and "klu" not in runs[0][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[1][1]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
