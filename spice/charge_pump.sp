@@ -20,30 +20,37 @@ xm_early_pull_n early_pull_n nbias vss vss sg13_lv_nmos w=100u l=1u ng=50
 
 * Shift the late pair down to the sink switches. The resistor drop is set by the servo current and the
 * bypass capacitor carries the edges, so about 0.25 V of the 300 mV swing reaches the gates.
+* The shift sinks are NPN mirrors. MOS sinks passed only 0.77 to 0.88 of the swing at DC, against 0.9
+* through the bypass capacitor, which moved each pulse's idle level by corner and temperature and gave
+* the detector and pump an offset of +7.6 ps cold and -7.1 ps hot.
 xr_late_shift_p late_emitter_p late_gate_p vss rppd w=1u l=18u ; about 5.5 kohm, 0.85 V at 150 uA
 xr_late_shift_n late_emitter_n late_gate_n vss rppd w=1u l=18u
 xc_late_bypass_p late_emitter_p late_gate_p cap_cmim w=15u l=15u ; 11 fF for every um of switch gate on the node
 xc_late_bypass_n late_emitter_n late_gate_n cap_cmim w=15u l=15u
-xm_late_fixed_p late_gate_p nbias vss vss sg13_lv_nmos w=10u l=1u ng=5 ; 100 uA floor keeps the gate below 1.2 V before the servo settles
-xm_late_fixed_n late_gate_n nbias vss vss sg13_lv_nmos w=10u l=1u ng=5
-xm_late_shift_p late_gate_p late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2 ; servo trim, about 50 uA
-xm_late_shift_n late_gate_n late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2
+xq_late_sink_p late_gate_p late_sink_bias vss vss npn13G2 Nx=4 ; twice the diode
+xq_late_sink_n late_gate_n late_sink_bias vss vss npn13G2 Nx=4
+xq_late_sink_diode late_sink_bias late_sink_bias vss vss npn13G2 Nx=2
+
+* late sink bias
+xm_late_floor late_sink_bias servo_pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=5 ; 100 uA a sink keeps the gate below 1.2 V before the servo settles
+xm_late_trim late_mirror late_servo vss vss sg13_lv_nmos w=4u l=1u ng=2
+xm_late_mirror_diode late_mirror late_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
+xm_late_mirror late_sink_bias late_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * Shift the early pair further, to the source switches
 xr_early_shift_p early_emitter_p early_gate_p vss rppd w=1u l=27u ; about 8.2 kohm, 1.25 V at 150 uA
 xr_early_shift_n early_emitter_n early_gate_n vss rppd w=1u l=27u
-xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=22u l=22u ; 12 fF for every um of switch gate, as on the late side
-xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=22u l=22u
-xm_early_fixed_p early_gate_p nbias vss vss sg13_lv_nmos w=16u l=2u ng=8 ; 80 uA floor keeps the gate below 1.2 V with no trim; L=2u for a flat current
-xm_early_fixed_n early_gate_n nbias vss vss sg13_lv_nmos w=16u l=2u ng=8
+xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=28u l=28u ; 20 fF a um of switch gate, against 11 on the late side, to centre the zero-error charge
+xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=28u l=28u
+xq_early_sink_p early_gate_p early_sink_bias vss vss npn13G2 Nx=4 ; twice the diode
+xq_early_sink_n early_gate_n early_sink_bias vss vss npn13G2 Nx=4
 
-* Mirror the servo's trim into both shift nodes
-* The trim sinks stay saturated with their drains down to 0.3 V, so the low gate is shifted as far as the
-* high one and the source pair keeps the full swing.
-xm_early_trim_source early_trim early_servo vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; wide, so the servo output stays above its 1 uA pair at every corner
-xm_early_trim_diode early_trim early_trim vss vss sg13_lv_nmos w=4u l=2u ng=2
-xm_early_trim_p early_gate_p early_trim vss vss sg13_lv_nmos w=8u l=2u ng=4 ; twice the diode
-xm_early_trim_n early_gate_n early_trim vss vss sg13_lv_nmos w=8u l=2u ng=4
+* Mirror the servo's trim and a floor into both shift nodes
+* The NPN sinks keep their current with the low gate down to 0.23 V at slow_cold, where the MOS sinks
+* before them lost a quarter of the swing.
+xq_early_sink_diode early_sink_bias early_sink_bias vss vss npn13G2 Nx=2
+xm_early_floor early_sink_bias servo_pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; 80 uA a sink keeps the gate below 1.2 V with no trim
+xm_early_trim_source early_sink_bias early_servo vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; wide, so the servo output stays above its 1 uA pair at every corner
 
 * Both dumps drain into one node held at vctrl, so each switch and its dump see the same drain voltage.
 * With the dump drains at fixed levels the short switches' drain-induced threshold shift moved the steering
@@ -59,7 +66,7 @@ xm_sink_source sink_common nbias vss vss sg13_lv_nmos w=21.6u l=1u ng=12 ; 175 u
 xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; twice the sink switch for a like overdrive
 xm_source_dump dump early_gate_p source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12
 xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
-xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=148u l=2u ng=16 ; 175 uA at Vds 0.25 V, gate set by the replica
+xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=74u l=1u ng=8 ; half the width of 148u/2u, whose drain on source_common cost each source pulse 1.2 fC
 
 * Copy the sink current into the source through a quarter-size replica of both legs
 * The replica's switch and dump drains all meet at source_gate, so the gate settles where the replica source
@@ -69,7 +76,7 @@ xm_replica_sink_switch source_gate late_gate_p replica_sink_common vss sg13_lv_n
 xm_replica_sink_dump source_gate late_gate_n replica_sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm_replica_source_switch source_gate early_gate_n replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xm_replica_source_dump source_gate early_gate_p replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xm_replica_source replica_source_common source_gate vdd vdd sg13_lv_pmos w=37u l=2u ng=4 ; four of the source's sixteen fingers
+xm_replica_source replica_source_common source_gate vdd vdd sg13_lv_pmos w=18.5u l=1u ng=2 ; two of the source's eight fingers
 
 * hold inverter
 xm_hold_n hold_n pd_hold vss vss sg13_lv_nmos w=1u l=0.13u
@@ -85,7 +92,8 @@ xm_servo_bias_n servo_pbias nbias vss vss sg13_lv_nmos w=2u l=1u
 xm_servo_bias_p servo_pbias servo_pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
 * Hold the sink common node at target_n by the late shift current. The loop is kept near 1 us so that a
-* hold cycle, which lifts the common node, barely moves it.
+* hold cycle, which lifts the common node, barely moves it. The trim reaches the sinks through two mirrors,
+* so the loop gain is twice that of the MOS trim sinks before them.
 xm_late_servo_tail late_servo_top servo_pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xm_late_servo_a late_servo_mirror sink_common late_servo_top vdd sg13_lv_pmos w=4u l=1u
 xm_late_servo_b late_servo target_n late_servo_top vdd sg13_lv_pmos w=4u l=1u
