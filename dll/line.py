@@ -199,13 +199,14 @@ def band_sources(corner, band):
     return {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
 
 
-def point_run(corner, folder, band, x, periods, blocks=None, name="line_point"):
+def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False):
     """Delays at one (band, x), from its own operating point, clocked at each of the given periods in turn.
 
     The clock starts at its crossing, so every pair is balanced in the operating point and no transistor starts
-    hot on one side. Each period gets its own settling time before its measuring window.
+    hot on one side. Each period gets its own settling time before its measuring window. A run that has not
+    settled is run once more with twice the settling time.
     """
-    settles = [settle_time(period) for period in periods]
+    settles = [(2 if longer else 1) * settle_time(period) for period in periods]
     durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
     vctrl = decks.window(corner.vdd, x)
     deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), blocks=blocks, step=5e-12,
@@ -214,9 +215,16 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point"):
     deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
     waves = deck.run(f"line at band {band}, x {x:g}", name, folder)
     found, start = [], 0.0
-    for settle, duration, period in zip(settles, durations, periods):
-        found.append(settled_delay(waves, period, start + settle, start + duration - 2 * period))
-        start += duration
+    try:
+        for settle, duration, period in zip(settles, durations, periods):
+            found.append(settled_delay(waves, period, start + settle, start + duration - 2 * period))
+            start += duration
+    except Unsettled as error:
+        if longer:
+            raise
+        # A clock far from the point's lock period takes the line a few cycles more to settle
+        print(f"{name}: {error}, run again with twice the settling time", flush=True)
+        return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True)
     return np.array(found)
 
 

@@ -26,7 +26,7 @@ Start-up mask and a late preset
    paired each feedback edge with the next reference edge, T - 25 ps later. The detector then reported a large
    early error, ``vctrl`` ran up by 0.5 V, and the loop slipped a cycle before it locked. The mask pairs edges
    correctly only while the line is faster than half a period, which is how the controller starts it (band 0 at
-   x = 0). The loop and hop benches therefore start with a negative phase error (line fast).
+   x = 0). The mask has since moved to the reference (see the detector notes), which pairs any start error.
 
 Rating check during the operating point
    The kit models print 'has exceeded' lines with absurd values (Vgs of about 1400 V) while ngspice searches for
@@ -73,8 +73,28 @@ Pump source current followed temperature
    0.3 V, so the two drift apart with temperature. Channel length 2 um on the source mirror and a servo target
    of 0.78 vdd narrowed the spread, but with the 32 um source switches of the next note the source current is
    148 to 159 uA at the slow corner against 169 to 173 uA for the sink, a mismatch of 15 %. At the typical
-   corner they agree within 3.6 %. A current-matching loop that forces the source to copy the sink is the next
-   step.
+   corner they agree within 3.6 %. The replica of the next note fixed it.
+
+Source 15 % low at the slow corner
+   Besides the mirror's drift, the early servo sat at its rail and its shift sink was in triode, which
+   compressed the source switches' gate swing to about 0.2 V, so the off dump leaked 10 to 20 uA. A quarter-size
+   replica of both legs, whose switch and dump drains meet at ``source_gate``, now sets the source, and the
+   early servo drives a trim mirror that stays saturated. The pump sweep gives 167 to 174 uA source and 170 to
+   173 uA sink at the slow corner, 3.3 % apart.
+
+Replica off by drain-induced threshold shift
+   With the sink dump draining to vdd, the replica's sink common node sat 38 mV under the pump's, worth 3 % of
+   current. Dump loads near the replica's drain voltage fixed it.
+
+Early servo oscillated at the fast corner
+   The trim mirror raised the early servo's loop gain about tenfold, and at the fast corner it rang at 50 MHz
+   with 90 mV on ``source_common``. A 1 uA tail, a narrow input pair and a 35 um cap_cmim made it stable.
+
+Pulse balance came back with the replica
+   A source dump into an NMOS diode sat 0.12 V under vctrl and moved the common node at every steer, so the
+   zero-error charge went to -0.8 fC a cycle at tt and changed sign at fast. Two equal PMOS diode dumps,
+   symmetric about vdd/2, fixed the node, and early follower pull-downs cut from 500 to 250 uA centred the
+   zero-error charge at -0.5, +0.6 and -0.6 fC (tt, slow, fast).
 
 Pump source pulses weaker than sink pulses
    The first closed loop at the typical corner ran vctrl down to 0.35 V and stopped with the feedback 30 ps
@@ -83,6 +103,83 @@ Pump source pulses weaker than sink pulses
    followers' falling edges were slewed by the shift current alone, and the 64 um source switches loaded their
    level shifters with four times the gate of the sink switches. A 500 uA pull-down on every follower emitter
    and 32 um source switches brought the net charge to 0.03 fC a cycle (0.2 ps).
+
+Pulse balance followed vctrl
+   With the dumps at fixed levels (0.57 and 0.63 V) and each switch draining into vctrl, the drain-induced
+   threshold shift of the 0.13 um switches moved the steering crossover with vctrl, and the zero-error charge
+   went from +0.87 fC a cycle at V_lo to -1.93 fC at V_hi (tt). In the loop at tt this left a static error of
+   -7.3 ps near V_hi, where every drift hop happens, while the detector and pump bench, then held at
+   mid-window, read 2.8 ps. Both dumps now drain into one node held at vctrl by an NMOS follower whose current
+   a small servo sets, and the bench measures at V_lo, mid-window and V_hi, each from its own operating point.
+   A follower alone tracked vctrl with a 17 % slope error, and a first servo that trimmed its gate left the
+   node 16 to 25 mV low 20 ns after a step.
+
+Early pull-down as a trim
+   The 250 uA early pull-downs had balanced the pulses against the old dump levels. With dumps at vctrl the
+   slow corner read +0.6 to +0.8 fC at zero error, from off-switch leakage and pulse tails at 125 C, where the
+   switch gates swing only about 0.25 V. Switches 1.5 times wider halved the idle leakage, and 1 mA early
+   pull-downs (twice the late ones, for twice the gate width) brought the zero-error charge to -0.14 to
+   -0.28 fC at every corner and control voltage (offset 0.7 to 1.4 ps).
+
+Pulse balance at the crossings
+   At the crossings of the corners the detector and pump missed their offset row, +7.6 ps at slow_cold and
+   -7.1 ps at fast_hot_low (5.8 ps at slow_bcs), with one to three errors of the wrong sign. Each level shift
+   carries its DC level through a resistor and its edges through a bypass capacitor, and the MOS shift sinks
+   passed only 0.77 to 0.88 of the swing at DC against about 0.9 through the capacitor. The source gates sit
+   near the sinks' knee when cold (0.25 V) and well above it when hot, so source pulses came out wider cold
+   and narrower hot. Ideal sinks gave the same zero-error charge at both crossings. The shift sinks are now
+   npn13G2 mirrors, which hold their current down to 0.23 V, with PMOS floors from ``servo_pbias``. That
+   uncovered a steady source shortfall, 1.2 fC of it from the drain of the 148/2 um source on
+   ``source_common``, so the source and its replica are now half as wide at L = 1 um, and larger early bypass
+   capacitors centre the zero-error charge. The offset is now 0.02 to 2.6 ps at tt, slow, fast and all four
+   crossings, with no wrong sign (pd_pump bench, schematic).
+
+Cold start
+----------
+
+First pump step read a cycle late
+   The start bench read the first vctrl step one period after vctrl first moved. The pump delivers each pulse's
+   charge about 100 ps after the reference edge that ends it at the detector, so that read took in the second
+   pulse too, and the tt run at 2.0 GHz gave 35 mV against 15 mV for one pulse. The step now begins where vctrl
+   first moves at a third of the full pump rate, so a slow drift is not taken for it, and is read half a period
+   later.
+
+Detector
+--------
+
+Mask released the reference late
+   The start-up mask ran on the feedback clock and released only the reference flip-flop, so a reference edge
+   less than about 100 ps after the first feedback edge was missed and the first early pulse lasted a period
+   more (+86 mV at tt against 15 mV for one pulse). The mask now sets on the first falling reference edge after
+   ``pd_en`` and releases both flip-flops together, and the first pair has the right sign and width for errors
+   from -T/2 + 100 ps to +40 ps at every corner and at 1.5 and 2.0 GHz (``pd_pump.py --startup``).
+
+Reference clock heavier than the feedback clock
+   With the mask on the reference follower, early pulses came out 3.7 ps wider at zero error (slow). Bare
+   clock-pair dummies on the feedback side put 1.76 V across their Vce and loaded it less than real latches.
+   Copies of the mask and sampler latches on the feedback clock brought the difference to 1.1 ps.
+
+Slow release of the flip-flops
+   A 50 uA hold follower slewing four clear bases released about 150 ps after the falling reference edge at
+   the slow corner, and the first pulse from a 150 ps line came out 8 to 11 ps short. The follower now runs at
+   300 uA.
+
+Detector without an operating point at the slow corner
+   With the mask moved, ngspice found no operating point of the detector at the slow corner (NaN in the
+   resistors' and transistors' thermal nodes). The benches now power the detector up from zero, inputs and
+   nbias rising with the supplies, and take its state after 50 ns.
+
+Detector and pump bench
+   One deck with a case for each phase error ran about 25 times slower than one case, because every case's
+   edges share the time step. The bench now steps the feedback phase through the errors in one run, after
+   15 ns at zero error for the level shifts' bypass capacitors to settle. A run that also stepped vctrl read
+   the later levels wrong (+0.16 against +0.79 fC at slow), because the pump's servos do not settle after a
+   step, so each control voltage has a run of its own.
+
+Detector power-up stalled its time step
+   The detector's power-up stopped with 'timestep too small' at the order flag's emitter followers, whose
+   emitters carried only two high-ohm resistors. Each now carries a small cap_cmim, as the clock path's
+   followers do, and a power-up that stalls is run once more with a slower ramp.
 
 Operating point of the whole core
 -----------------------------------
@@ -97,6 +194,21 @@ No operating point for the whole core
    conditions, which clamp every node for the operating point and release it at the start of the transient. A power-up transient from zero was tried first and dropped, because the filtered
    ``nbias`` net and the ladder took over 30 ns to settle and the pump's shift sinks exceeded their rating on the
    way.
+
+Operating point of the whole deck took a minute
+   With the three parts given as initial conditions, the whole deck's own operating point still took about
+   60 s of CPU in every run, most of a short run. Each clamped node costs a search over all nodes in every
+   iteration, and the clamped npn13G2 thermal nodes made the first Newton start fail, so about 240 iterations
+   of gmin stepping followed at 0.2 s each. The kit's thermal and substrate nodes are now left free, since they
+   follow from their clamped terminals, and a deck started from clamps uses KLU with a 1 fS shunt on every node
+   (KLU takes an initial condition only on a node with a diagonal entry, which a node between two kit
+   resistors lacks). The operating point now takes 0.6 to 4 s on the core decks and 6 to 19 s on the whole IP,
+   and the transients agree with the old ones within 13 fs.
+
+Hot or reversed npn13G2 fails the first Newton start
+   At 80 C and above, or with its base-emitter junction reversed as in the interpolators' idle switches, the
+   npn13G2 model fails ngspice's first Newton start even alone, so the slow corner and every deck with the
+   interpolators still go through gmin stepping. Decks of the whole IP skip the direct start (``noopiter``).
 
 Pump shift sinks above their rating at power-up
    Before its servo settled, a shift sink of the pump carried no current, its drain rose to the follower's
@@ -128,11 +240,70 @@ Clock monitor stalled the time step at the fast corner
    emitter fixed it, as it had for the other followers of the clock path.
 
 Bands apart at the slow corner
-   At the slow corner the line's delay follows the tail current only half as strongly as at the typical corner.
-   Clocked at 2 GHz, band 0 spanned 213 to 245 ps and band 1 spanned 252 to 283 ps, so 250 ps fell into a gap
-   and no band locked. The slow corner's high level sags below vcml (base current through the off-side load at
-   125 C), so the swing, and with it the delay, stops scaling with the current. This is open, and the range,
-   overlap and corner lock rows stand in the open items until the line holds its swing at 125 C.
+   At the slow corner the first line sweep showed gaps between the bands (band 0 from 213 to 245 ps, band 1
+   from 252 to 283 ps at 2 GHz), so 250 ps found no band. Most of it was the unsettled sweep of the next note.
+   The rest is in the note on the weak beta below.
+
+Line sweep read unsettled delays
+   The first line sweep held each (band, x) point 4.5 ns and measured it from 2.5 ns after its step, while the
+   line follows a step of its tail current with a lag of 1.66 ns (tt) to 2.33 ns (slow), so every delay was
+   short by a fifth to a third of its last step. The slow corner's gaps between bands came from this. Each
+   point is now measured in a run of its own from its own operating point, with the bench clock started at its
+   crossing so that no pair starts hot on one side, and its window must not drift between its halves. On the
+   first loop's line (build/benches/line_tt and line_slow, schematic) the settled band edges overlap at the
+   slow corner too (17 % between bands 0 and 1), and beta reads 0.219 to 0.234 at tt and 0.213 to 0.217 at
+   slow.
+
+Weak beta at the slow corner
+   With settled points, beta still read 0.213 to 0.217 at the slow corner against 0.219 to 0.234 at tt, and
+   the delay kept about 10 ps a stage that did not scale with the tail current. The triode PMOS carried most of
+   each load, and the replica moved its gate from band to band, so the load's resistance and shape changed with
+   the current. Each stage now takes most of its load from a 2.3 kohm rppd, with the PMOS trimming the swing,
+   and a 61 fF cap_cmim sets the delay. The swing is a fixed share (0.12) of vcml from a ladder of like
+   resistors. The band groups step by 0.769 and the V-to-I sets beta to 0.261, because the delay spans a
+   little less than the current in the fast bands (npn, buffer inputs and wire). The line bench now gives
+   beta 0.230 to 0.246 at slow and 0.237 to 0.262 at tt, and band overlap 10.7 and 14.6 % (line bench on commit 91768fa, schematic).
+
+First cycle after the clock starts
+   A point run starts its clock at the crossing, and its first cycle reads about 1 ps long. At the slow corner
+   a 0.6 ns settling time covers only that cycle, and the drift check failed (-0.60 ps between the halves of
+   the window). Every measuring window now starts at least two cycles after the clock starts or changes. The
+   hop bench's first point at the slow corner, clocked at 490 ps against a lock period of 614 ps, still drifted
+   0.70 ps after two cycles, so a point that has not settled is run once more with twice the settling time.
+
+Core operating point at the fast corner
+   The core's operating point without detector and pump ended in NaN at the fast corner at band 1, x = 0, after
+   92 s of gmin and source stepping, and the in-lock deck's failed with a stalled time step at tt. Both solve in
+   11 to 13 s at gmin 1 nS. A slow-corner point failed at 1 nS too, and solved in 5 s with KLU, as did the
+   first two. A core operating point that fails is now solved once more with KLU at gmin 1 nS. The transient
+   keeps 0.1 nS.
+
+Line lag
+   The line follows a vctrl step with a lag set by the V-to-I amplifier, the tail mirror's gate area and the
+   replica loop. The first loop's line lagged 1.66 ns at tt and 2.64 ns at slow, measured by a deck of the line
+   and bias alone that steps vctrl in lock (run by hand, not kept). Each change below was added to the ones
+   above it and measured on that deck:
+
+   ==========================================================  ========  ========
+   change                                                      tt        slow
+   ==========================================================  ========  ========
+   tail mirrors at L = 0.5 um                                  1.24 ns   1.94 ns
+   bias followers at 80 uA, no cap on the mirror gate z        1.12 ns   1.79 ns
+   tail mirrors at L = 0.35 um                                 (not run) 1.62 ns
+   mirror diode on z at half width                             0.93 ns   1.50 ns
+   loads and caps of the beta fix (kept design)                1.02 ns   1.63 ns
+   control amplifier's tail current doubled                    0.82 ns   1.21 ns
+   ==========================================================  ========  ========
+
+   The last one rings, with 10 ps of overshoot on an 18 ps step at tt against 2.5 ps, so it was dropped. The
+   line bench, which steps vctrl on the whole core, gives 0.76 ns at tt and 1.24 ns at slow for the kept design
+   (line bench on commit 91768fa, schematic), so line_lag stays open at the slow corner. Cutting it further needs a faster V-to-I
+   amplifier with its compensation set again for the same damping.
+
+Line delay measured on the wrong edges
+   The sweep summed the rising-edge delays of the four stages, while the detector pairs b0 rising with b4
+   falling, so any duty error of the line would have moved the lock point away from the measured delay. The
+   delay is now the falling-edge delay through the line plus b0's high time, less half a period.
 
 Line segment too short at the slow corner
    The refined line sweep stopped at the slow corner with too few edges in one segment, because a segment of
@@ -150,3 +321,26 @@ Hop at the slow corner
    34.0 ps at the slow corner, over the 30 ps row. The vctrl preset settles in 2.4 to 4.7 ns at the slow corner
    instead of about 1 ns, and the slow corner's tail current no longer maps to the same delay in both bands, so
    the preset lands off the lock point. Both are open.
+
+Interpolator and block benches
+------------------------------
+
+Interpolator bench slow at the fast corner
+   At the fast corner the interpolator bench took about 1100 s of CPU and the 2.0 GHz half once hit its time
+   limit. Dynamic gmin stepping failed on the bench's MOS tails in every run below 0 C, and its fallback took
+   about 1900 iterations a run against 330 for source stepping, which fails at tt and slow. The deck now uses
+   source stepping below 0 C only, and starts the 2.0 GHz chain tuning from the tuned 1.5 GHz current. The
+   fast 2.0 GHz half takes about 210 s, and the per-code delays agree with the old deck within 1 fs.
+
+Vectors lost between runs of a deck
+   ``destroy all`` deletes every vector created while a run's plot is current, and ``<`` in a ``let`` line is
+   read as a redirection, so the first reworked interpolator deck lost its results between runs. Every vector
+   that must persist is now created before the first run, and comparisons use ``lt``.
+
+Too few settle cycles in the interpolator bench
+   Taking the reference edge from the third cycle instead of the fourth moved the code delays by 1.3 to 1.7 ps
+   and the fast 1.5 GHz DNL from 0.218 to 0.232 LSB, so the bench keeps four cycles.
+
+Stale capacitance in the interpolator input bench
+   A failed AC run left the previous code's input capacitance in place, which would pass unseen. Each code's
+   value is now cleared before its run, and the bench checks that the selected octant line is high.

@@ -355,3 +355,43 @@ def test_lag_that_never_arrives_fails():
     delays = np.full(10, 230 * PS)
     with pytest.raises(sim.SimulationError, match="did not follow"):
         line.lag(times, delays, 1e-9, 230 * PS, 260 * PS)
+
+
+# point_run
+
+CORNER = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
+
+
+def point_runs(monkeypatch, tau):
+    """Names of the runs that point_run makes on a line lagging with tau after its start, and its result."""
+    names = []
+
+    def fake_run(deck, title, name, folder):
+        names.append(name)
+        return lagging_line(200 * PS, 260 * PS, tau, stop=deck.stop)
+
+    monkeypatch.setattr(line.decks.Deck, "run", fake_run)
+    try:
+        found = line.point_run(CORNER, None, 0, 0.5, [PERIOD], name="point")
+    except line.Unsettled:
+        found = None
+    return names, found
+
+
+def test_point_unsettled_at_first_is_run_again_longer(monkeypatch):
+    # settled within 0.1 ps by 2 ns, not by 1 ns
+    names, found = point_runs(monkeypatch, 0.3e-9)
+    assert names == ["point", "point_longer"]
+    np.testing.assert_allclose(found / PS, [260.0], atol=0.1)
+
+
+def test_point_settled_at_first_is_run_once(monkeypatch):
+    names, found = point_runs(monkeypatch, 0.05e-9)
+    assert names == ["point"]
+    np.testing.assert_allclose(found / PS, [260.0], atol=0.1)
+
+
+def test_point_unsettled_twice_fails(monkeypatch):
+    names, found = point_runs(monkeypatch, 2.5e-9)
+    assert names == ["point", "point_longer"]
+    assert found is None
