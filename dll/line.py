@@ -23,7 +23,9 @@ SETTLE_CYCLES = 2
 CYCLES = 4
 # Largest distance of a point's lock period from its clock before it is run again
 PERIOD_TOLERANCE = 0.03
-RUNS = 3
+RUNS = 4
+# Least spread of two clocks, as a share of the period, for a secant slope
+SECANT_SPAN = 0.01
 
 
 class Unsettled(sim.SimulationError):
@@ -250,18 +252,21 @@ def settled_point(corner, folder, band, x, estimate, blocks=None, name="line_poi
     """The line delay at (band, x) with the clock at twice that delay, as in lock, and the delay's slope.
 
     Without a slope the point is clocked at two periods in one run, which gives the slope too. With the slope of
-    an earlier point one period serves. A point whose lock period lies too far from its clock is run again there.
+    an earlier point one period serves. A point whose lock period lies too far from its clock is run again
+    there, and from then on the slope is the secant through the last two clocks, since far from lock the delay
+    follows the period more steeply than near it.
     """
+    seen = []
     for attempt in range(RUNS):
         centre = 2 * estimate
-        if slope is None:
-            periods = [0.98 * centre, 1.02 * centre]
-            delays = point_run(corner, folder, band, x, periods, blocks, f"{name}_{attempt}")
-            delay, period, slope = lock_delay(periods, delays)
+        periods = [0.98 * centre, 1.02 * centre] if slope is None else [centre]
+        delays = point_run(corner, folder, band, x, periods, blocks, f"{name}_{attempt}")
+        seen += list(zip(periods, delays))
+        (first, d_first), (last, d_last) = seen[-2:] if len(seen) > 1 else seen * 2
+        if abs(last - first) >= SECANT_SPAN * last:
+            delay, period, slope = lock_delay([first, last], [d_first, d_last])
         else:
-            periods = [centre]
-            delays = point_run(corner, folder, band, x, periods, blocks, f"{name}_{attempt}")
-            delay, period = extrapolate(centre, delays[0], slope)
+            delay, period = extrapolate(last, d_last, slope)
         print(f"line: band {band} x {x:g}: " + ", ".join(f"{each * 1e12:.2f} ps at {clock * 1e12:.1f} ps"
                                                         for each, clock in zip(delays, periods))
               + f", {delay * 1e12:.2f} ps in lock", flush=True)

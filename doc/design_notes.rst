@@ -271,6 +271,12 @@ First cycle after the clock starts
    hop bench's first point at the slow corner, clocked at 490 ps against a lock period of 614 ps, still drifted
    0.70 ps after two cycles, so a point that has not settled is run once more with twice the settling time.
 
+Point far from its lock period
+   The hop bench's first guess at the slow corner was 100 ps short. Far from lock the delay follows the period
+   about three times as steeply as near it, so the slope from the first two clocks sent the next clock 10 %
+   past lock and the search ended after three runs still 5 % off. Every run after the first now takes its
+   slope from the last two clocks, and a point gets four runs.
+
 Core operating point at the fast corner
    The core's operating point without detector and pump ended in NaN at the fast corner at band 1, x = 0, after
    92 s of gmin and source stepping, and the in-lock deck's failed with a stalled time step at tt. Both solve in

@@ -395,3 +395,49 @@ def test_point_unsettled_twice_fails(monkeypatch):
     names, found = point_runs(monkeypatch, 2.5e-9)
     assert names == ["point", "point_longer"]
     assert found is None
+
+
+# settled point
+
+def steep_far_from_lock(period):
+    """A line of 345 ps in lock whose delay follows the period by 0.1 near lock and by 0.3 below 600 ps."""
+    return 345 * PS + 0.1 * (period - 690 * PS) - 0.2 * max(0.0, 600 * PS - period)
+
+
+def settle_on(monkeypatch, delay_of, estimate, slope=None):
+    clocks = []
+
+    def fake_point_run(corner, folder, band, x, periods, blocks=None, name="line_point"):
+        clocks.append(list(periods))
+        return np.array([delay_of(period) for period in periods])
+
+    monkeypatch.setattr(line, "point_run", fake_point_run)
+    found, found_slope = line.settled_point(CORNER, None, 1, 1.1, estimate, slope=slope)
+    return found, found_slope, clocks
+
+
+def test_point_far_from_lock_converges(monkeypatch):
+    # a guess 100 ps short, as the hop bench's at the slow corner
+    found, found_slope, clocks = settle_on(monkeypatch, steep_far_from_lock, 245 * PS)
+    assert found / PS == pytest.approx(345.0, abs=0.5)
+    assert found_slope == pytest.approx(0.1, abs=0.01)
+    assert len(clocks) <= line.RUNS
+    assert abs(clocks[-1][0] - 2 * found) <= line.PERIOD_TOLERANCE * clocks[-1][0]
+
+
+def test_point_near_lock_takes_one_run(monkeypatch):
+    found, _, clocks = settle_on(monkeypatch, steep_far_from_lock, 340 * PS)
+    assert found / PS == pytest.approx(345.0, abs=0.5)
+    np.testing.assert_allclose(clocks, [[0.98 * 680 * PS, 1.02 * 680 * PS]])
+
+
+def test_point_with_a_given_slope_takes_one_clock(monkeypatch):
+    found, found_slope, clocks = settle_on(monkeypatch, steep_far_from_lock, 340 * PS, slope=0.1)
+    assert found / PS == pytest.approx(345.0, abs=0.5)
+    assert found_slope == 0.1
+    np.testing.assert_allclose(clocks, [[680 * PS]])
+
+
+def test_point_that_never_locks_fails(monkeypatch):
+    with pytest.raises(sim.SimulationError, match="slope|no period"):
+        settle_on(monkeypatch, lambda period: 0.6 * period, 245 * PS)
