@@ -17,7 +17,7 @@ FIRST_ERROR = 40e-12
 # Aim a little beyond the first error the bench must see
 START_ERROR = 48e-12
 # vctrl preset range, in x; the pump and V-to-I stay linear well past the window on the side that moves
-START_RANGE = (-0.45, 1.45)
+START_RANGE = (-0.6, 1.6)
 # Band tried first at each frequency, from the typical band plan
 FIRST_BAND = {1.5e9: 2, 2.0e9: 1}
 # The whole IP with its interpolators runs at the power row's frequency only

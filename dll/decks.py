@@ -113,10 +113,17 @@ class Deck:
         except sim.SimulationError as error:
             if "Timestep too small" not in str(error):
                 raise
-            # The npn13G2 model can stall the time step at one edge at 125 C; a finer step passes it
+            # The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest
             print(f"{name}: time step stalled, run again with a 30 % finer maximum step", flush=True)
             self.step = 0.7 * (self.step or 1.0 / self.fclk / 100)
-            sim.run(self.text(title, f"{name}.txt", initial), name, folder)
+            try:
+                sim.run(self.text(title, f"{name}.txt", initial), name, folder)
+            except sim.SimulationError as error:
+                if "Timestep too small" not in str(error):
+                    raise
+                print(f"{name}: time step stalled again, run with gear integration", flush=True)
+                text = self.text(title, f"{name}.txt", initial)
+                sim.run(text.replace(OPTIONS, OPTIONS.replace("method=trap", "method=gear")), name, folder)
         _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
         return dict(waves, time=time)
 
@@ -125,7 +132,7 @@ CORE_GMIN = "gmin=1e-10"
 RETRY_GMIN = "gmin=1e-9"
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + CORE_GMIN
-RETRY_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN) + "\n.options klu"
+RETRY_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN) + "\n.options klu rshunt=1e15"
 # Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin
 # stepping that follows takes about 60 iterations with KLU against 250 with the default solver. KLU accepts an .ic
 # only on a node with a diagonal element, which a node between two kit resistors lacks, so a 1 fS shunt gives
@@ -188,9 +195,10 @@ def operating_point(deck, name, folder):
     except sim.SimulationError as error:
         if not any(failure in str(error) for failure in OP_FAILURES):
             raise
-        # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS
+        # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
+        # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
-        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines]
+        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines] + nodesets(folder, parts)
         sim.run("\n".join(retry + op_control("core.txt")), "core_op_retry", parts, analysis="op")
     core = read_op(parts / "core.txt")
 
@@ -221,6 +229,18 @@ def operating_point(deck, name, folder):
     out = parts / "initial.inc"
     out.write_text(text + "\n")
     return out
+
+
+def nodesets(folder, parts):
+    """Nodesets from the newest core operating point that another deck of the run found, if any."""
+    found = sorted((path for path in folder.glob("*_parts/core.txt") if path.parent != parts),
+                   key=lambda path: path.stat().st_mtime)
+    if not found:
+        return []
+    print(f"core_op: starting from {found[-1].parent.name}", flush=True)
+    items = clamps(read_op(found[-1]))
+    return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
+            for index in range(0, len(items), 8)]
 
 
 def detector_state(corner, models, levels, folder):

@@ -281,8 +281,9 @@ Core operating point at the fast corner
    The core's operating point without detector and pump ended in NaN at the fast corner at band 1, x = 0, after
    92 s of gmin and source stepping, and the in-lock deck's failed with a stalled time step at tt. Both solve in
    11 to 13 s at gmin 1 nS. A slow-corner point failed at 1 nS too, and solved in 5 s with KLU, as did the
-   first two. A core operating point that fails is now solved once more with KLU at gmin 1 nS. The transient
-   keeps 0.1 nS.
+   first two. One fast-corner point failed with KLU as well and solved in 6 s from the operating point of the
+   run's previous point as nodesets. A core operating point that fails is now solved once more with KLU at
+   gmin 1 nS, from the newest operating point of the same run where there is one. The transient keeps 0.1 nS.
 
 Line lag
    The line follows a vctrl step with a lag set by the V-to-I amplifier, the tail mirror's gate area and the
@@ -320,7 +321,9 @@ Time step stalled in the slow line sweep
    The refined line sweep at the slow corner stopped 21.5 ns into its transient with 'timestep too small' at the
    receiver's input transistor, on an ordinary clock edge. The first full run had passed the same point, so the
    stall depends on the path of the time step. A bench whose transient stalls now runs it once more with a 30 %
-   finer maximum step, and says so in its log.
+   finer maximum step, and says so in its log. The hop bench at tt stalled at the clock monitor's
+   reference npn13G2 20 ns into a run, with the finer step too, and passed with gear integration, so a second
+   stall is run once more with gear.
 
 Hop at the slow corner
    Through a band hop the phases moved 22.0 ps (up) and 24.8 ps (down) at the typical corner, and 32.4 and

@@ -61,11 +61,52 @@ def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, fa
     assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
     assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1]
     assert "gmin=1e-9" in runs[1][1] and "gmin=1e-10" not in runs[1][1]
-    assert ".options klu" in runs[1][1] and "klu" not in runs[0][1]
-    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[1][1]
+    assert ".options klu rshunt=1e15" in runs[1][1] and "klu" not in runs[0][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu rshunt=1e15") == runs[1][1]
+    assert ".nodeset" not in runs[1][1]
+
+
+def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatch):
+    other = tmp_path / "line_band2_x0_parts"
+    other.mkdir()
+    (other / "core.txt").write_text(" vcml vctrl vcml xdll.tap0_p vcml xdll.xrx.xq_p.t\n 2.5 0.6 2.5 2.35 2.5 8.9\n")
+    runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small")
+    nodesets = [line for line in runs[1][1].split("\n") if line.startswith(".nodeset")]
+    assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
     runs, raised = core_op_runs(tmp_path, monkeypatch, "ngspice exited with 1")
     assert [name for name, _ in runs] == ["core_op"]
     assert raised.type is sim.SimulationError
+
+
+def transient_runs(tmp_path, monkeypatch, stalls):
+    """Integration methods and steps of the transient runs when the first stalls runs stall."""
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append(text)
+        if len(runs) <= stalls:
+            raise sim.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 2e-08")
+        (folder / f"{name}.txt").write_text(" time v(vctrl)\n 0 0.6\n 1e-9 0.6\n")
+
+    monkeypatch.setattr(decks, "operating_point", lambda deck, name, folder: None)
+    monkeypatch.setattr(sim, "run", fake_run)
+    deck = decks.Deck(CORNER, 2.0e9, 1e-9, step=5e-12)
+    try:
+        deck.run("trial", "trial", tmp_path)
+    except sim.SimulationError:
+        pass
+    methods = ["gear" if "method=gear" in text else "trap" for text in runs]
+    steps = [line.split()[1] for text in runs for line in text.split("\n") if line.startswith("tran ")]
+    return methods, steps
+
+
+@pytest.mark.parametrize("stalls, methods", [(0, ["trap"]), (1, ["trap", "trap"]), (2, ["trap", "trap", "gear"]),
+                                             (3, ["trap", "trap", "gear"])])
+def test_stalled_transient_runs_finer_then_with_gear(tmp_path, monkeypatch, stalls, methods):
+    found, steps = transient_runs(tmp_path, monkeypatch, stalls)
+    assert found == methods
+    assert steps[0] == "5e-12"
+    assert all(step == "3.5e-12" for step in steps[1:])
