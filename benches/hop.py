@@ -15,6 +15,8 @@ STROBES = ("band0", "band1", "preset_up", "preset_dn", "pd_hold")
 HOPS = {"up": (1, 2, 1.10), "down": (2, 1, -0.10)}
 # First guess of the line delay at each lock point, from the typical band plan
 GUESS = {"up": 250e-12, "down": 225e-12}
+# Clock periods in one clk_ctrl period
+CTRL_DIVIDE = 16
 # Time the loop gets to settle at the lock point before its vctrl is taken as the hop runs' start
 LOCK_TIME = 25e-9
 
@@ -125,7 +127,8 @@ def one_hop(corner, folder, args, direction, null=True):
           flush=True)
     vctrl = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
     arm_at = args.arm_ns * 1e-9
-    stop = arm_at + 24 * period + args.after_ns * 1e-9
+    # Fire on the first or second clk_ctrl edge after the arm, each 16 clock periods apart
+    stop = arm_at + (2 * CTRL_DIVIDE + 2) * period + args.after_ns * 1e-9
     waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}")
     hop_at, width = strobe_time(waves, corner, direction)
     print(f"hop {direction}: strobe at {hop_at * 1e9:.2f} ns for {width * 1e9:.2f} ns", flush=True)

@@ -130,6 +130,8 @@ class Deck:
 
 CORE_GMIN = "gmin=1e-10"
 RETRY_GMIN = "gmin=1e-9"
+# Operating points of other decks tried in turn as nodesets
+RETRY_STARTS = 3
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + CORE_GMIN
 RETRY_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN) + "\n.options klu rshunt=1e15"
@@ -198,8 +200,16 @@ def operating_point(deck, name, folder):
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
-        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines] + nodesets(folder, parts)
-        sim.run("\n".join(retry + op_control("core.txt")), "core_op_retry", parts, analysis="op")
+        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines]
+        starts = others(folder, parts)[:RETRY_STARTS] or [None]
+        for index, start in enumerate(starts):
+            try:
+                sim.run("\n".join(retry + nodesets(start) + op_control("core.txt")), "core_op_retry", parts,
+                        analysis="op")
+                break
+            except sim.SimulationError as error:
+                if index == len(starts) - 1 or not any(failure in str(error) for failure in OP_FAILURES):
+                    raise
     core = read_op(parts / "core.txt")
 
     models = [*sim.header_lines(deck.corner), *sim.netlist_lines(deck.blocks), f'.include "{stdcells()}"']
@@ -231,14 +241,18 @@ def operating_point(deck, name, folder):
     return out
 
 
-def nodesets(folder, parts):
-    """Nodesets from the newest core operating point that another deck of the run found, if any."""
-    found = sorted((path for path in folder.glob("*_parts/core.txt") if path.parent != parts),
-                   key=lambda path: path.stat().st_mtime)
-    if not found:
+def others(folder, parts):
+    """Core operating points that other decks of the run found, newest first."""
+    return sorted((path for path in folder.glob("*_parts/core.txt") if path.parent != parts),
+                  key=lambda path: path.stat().st_mtime, reverse=True)
+
+
+def nodesets(path):
+    """Nodesets from an operating point, none without one."""
+    if path is None:
         return []
-    print(f"core_op: starting from {found[-1].parent.name}", flush=True)
-    items = clamps(read_op(found[-1]))
+    print(f"core_op: starting from {path.parent.name}", flush=True)
+    items = clamps(read_op(path))
     return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
             for index in range(0, len(items), 8)]
 

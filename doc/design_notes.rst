@@ -283,7 +283,8 @@ Core operating point at the fast corner
    11 to 13 s at gmin 1 nS. A slow-corner point failed at 1 nS too, and solved in 5 s with KLU, as did the
    first two. One fast-corner point failed with KLU as well and solved in 6 s from the operating point of the
    run's previous point as nodesets. A core operating point that fails is now solved once more with KLU at
-   gmin 1 nS, from the newest operating point of the same run where there is one. The transient keeps 0.1 nS.
+   gmin 1 nS, from the newest operating points of the same run in turn (three at most) where there are
+   some, since one start failed where another passed. The transient keeps 0.1 nS.
 
 Line lag
    The line follows a vctrl step with a lag set by the V-to-I amplifier, the tail mirror's gate area and the

@@ -1,5 +1,7 @@
 """Clamps and options of the whole-core decks."""
 
+import os
+
 import pytest
 
 from dll import decks, sim
@@ -110,3 +112,22 @@ def test_stalled_transient_runs_finer_then_with_gear(tmp_path, monkeypatch, stal
     assert found == methods
     assert steps[0] == "5e-12"
     assert all(step == "3.5e-12" for step in steps[1:])
+
+
+def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
+    for index, name in enumerate(["line_band0_x0", "line_band0_x1", "line_band1_x0", "line_band1_x1"]):
+        other = tmp_path / f"{name}_parts"
+        other.mkdir()
+        (other / "core.txt").write_text(f" vcml vctrl vcml band0\n 2.5 0.{index + 5} 2.5 0\n")
+        os.utime(other / "core.txt", (1000 + index, 1000 + index))
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append([line for line in text.split("\n") if line.startswith(".nodeset")])
+        raise sim.SimulationError(f"{name}: Error: Transient op failed, timestep too small; see {name}.log")
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(sim.SimulationError):
+        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
+    assert runs == [[], [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
+                    [".nodeset v(vctrl)=0.6 v(band0)=0"]]
