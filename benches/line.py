@@ -22,6 +22,8 @@ def options():
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
     parser.add_argument("--check-order", action="store_true",
                         help="run the sweep again as one staircase, forward and reversed, and compare")
+    parser.add_argument("--order-settle-ns", type=float,
+                        help="hold of each staircase step before its window; five lags by default")
     return parser.parse_args()
 
 
@@ -77,7 +79,8 @@ def main():
         delay_lag, period = lag(corner, sweep, folder, args.blocks)
         print(f"line: lag {delay_lag * 1e12:.0f} ps, measured with a {period * 1e12:.0f} ps clock", flush=True)
         if args.check_order:
-            check_order(corner, sweep, folder, args.blocks, max(5 * delay_lag, 2e-9))
+            settle = args.order_settle_ns * 1e-9 if args.order_settle_ns else max(5 * delay_lag, 2e-9)
+            check_order(corner, sweep, folder, args.blocks, settle)
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
     sim.figure("f_min_ghz", f_min / 1e9)

@@ -201,7 +201,7 @@ def operating_point(deck, name, folder):
         # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
         retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines]
-        starts = others(folder, parts)[:RETRY_STARTS] or [None]
+        starts = [None] + others(folder, parts)[:RETRY_STARTS]
         for index, start in enumerate(starts):
             try:
                 sim.run("\n".join(retry + nodesets(start) + op_control("core.txt")), "core_op_retry", parts,

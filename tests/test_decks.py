@@ -40,13 +40,14 @@ class Stop(Exception):
     pass
 
 
-def core_op_runs(tmp_path, monkeypatch, failure):
-    """The core operating point decks that operating_point runs when the first one fails with failure."""
+def core_op_runs(tmp_path, monkeypatch, failure, retries_fail=0):
+    """The core operating point decks that operating_point runs when the first one, and the given number of
+    retries, fail with failure."""
     runs = []
 
     def fake_run(text, name, folder, analysis="tran"):
         runs.append((name, text))
-        if name == "core_op" and failure:
+        if failure and (name == "core_op" or len(runs) <= 1 + retries_fail):
             raise sim.SimulationError(f"{name}: {failure}; see {name}.log")
         raise Stop
 
@@ -72,8 +73,11 @@ def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatc
     other = tmp_path / "line_band2_x0_parts"
     other.mkdir()
     (other / "core.txt").write_text(" vcml vctrl vcml xdll.tap0_p vcml xdll.xrx.xq_p.t\n 2.5 0.6 2.5 2.35 2.5 8.9\n")
-    runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small")
-    nodesets = [line for line in runs[1][1].split("\n") if line.startswith(".nodeset")]
+    runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small",
+                           retries_fail=1)
+    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry"]
+    assert ".nodeset" not in runs[1][1]
+    nodesets = [line for line in runs[2][1].split("\n") if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
 
 
@@ -129,5 +133,5 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimulationError):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
-    assert runs == [[], [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
+    assert runs == [[], [], [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
