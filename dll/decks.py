@@ -134,7 +134,8 @@ RETRY_GMIN = "gmin=1e-9"
 RETRY_STARTS = 3
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + CORE_GMIN
-RETRY_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN) + "\n.options klu rshunt=1e15"
+NODESET_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN)
+RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 # Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin
 # stepping that follows takes about 60 iterations with KLU against 250 with the default solver. KLU accepts an .ic
 # only on a node with a diagonal element, which a node between two kit resistors lacks, so a 1 fS shunt gives
@@ -200,9 +201,11 @@ def operating_point(deck, name, folder):
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
-        retry = [RETRY_OPTIONS if line == OPTIONS else line for line in lines]
         starts = [None] + others(folder, parts)[:RETRY_STARTS]
         for index, start in enumerate(starts):
+            # KLU takes a nodeset only on a node with a diagonal element, so nodesets go with the default solver
+            options = RETRY_OPTIONS if start is None else NODESET_OPTIONS
+            retry = [options if line == OPTIONS else line for line in lines]
             try:
                 sim.run("\n".join(retry + nodesets(start) + op_control("core.txt")), "core_op_retry", parts,
                         analysis="op")

@@ -144,6 +144,15 @@ First pump step read a cycle late
    first moves at a third of the full pump rate, so a slow drift is not taken for it, and is read half a period
    later.
 
+First pump step short at the slow corner
+   With the npn13G2 shift sinks the first pump step after a cold start came out 0.737 of I_cp (T/2 - D_min) /
+   C_int at the slow corner and 2.0 GHz, under the 0.75 of the row, against 0.870 with the pump before. The
+   detector's pulses are the same in both runs (early 131.4 ps, late 95.3 ps), and every later step of the run
+   is about 16 % smaller too, so it is not the first pulse alone. The detector and pump bench, which holds
+   vctrl with a source, gives 185 to 189 uA of gain at slow. The difference lies between the pump's pulses
+   in the first cycles after pd_en and the charge that the integrator, at its wcs capacitance, turns into a
+   step, and has not been separated yet. The row stays open.
+
 Detector
 --------
 
@@ -283,8 +292,9 @@ Core operating point at the fast corner
    11 to 13 s at gmin 1 nS. A slow-corner point failed at 1 nS too, and solved in 5 s with KLU, as did the
    first two. One fast-corner point failed with KLU as well and solved in 6 s from the operating point of the
    run's previous point as nodesets. A core operating point that fails is now solved once more with KLU at
-   gmin 1 nS, from the newest operating points of the same run in turn (three at most) where there are
-   some, since one start failed where another passed. The transient keeps 0.1 nS.
+   gmin 1 nS, and then from the newest operating points of the same run in turn (three at most) as nodesets
+   with the default solver, since one start failed where another passed. KLU with a 1 fS shunt on every node,
+   which nodesets need with KLU, failed on the in-lock deck that KLU alone solved. The transient keeps 0.1 nS.
 
 Line lag
    The line follows a vctrl step with a lag set by the V-to-I amplifier, the tail mirror's gate area and the
@@ -308,6 +318,33 @@ Line lag
    (line bench on commit 91768fa, schematic), so line_lag stays open at the slow corner. Cutting it further needs a faster V-to-I
    amplifier with its compensation set again for the same damping.
 
+Uneven end taps
+   Tap 0 was driven by the receiver and tap 4 carried no next stage, so the first and last gaps differed from
+   the inner ones. A stage of the line's own design now drives tap 0, a dummy fifth stage loads tap 4, and the
+   divider buffer sits on the receiver. The loop bench was run at every corner and at both ends of the clock
+   range on the line with and without these stages (the old top on the same blocks, pump of commit 78d2a53,
+   schematic). Gaps are ph0 to ph1 first, and ph3 to ph0 inverted fourth:
+
+   =========  ======  =================================  ============  ============
+   corner     clock   gaps 0 to 3, ps (before / after)   static, ps    held cycles
+   =========  ======  =================================  ============  ============
+   tt         1.5     77.5 82.1 81.7 92.0 /              12.97 / 0.03  130 / 128
+                      84.0 83.5 83.1 82.8
+   tt         2.0     58.8 62.2 61.8 67.2 /              7.35 / 1.57   134 / 121
+                      62.7 62.2 61.9 63.1
+   slow       1.5     73.4 81.4 80.7 97.7 /              19.97 / 0.03  0 / 121
+                      84.3 83.6 83.0 82.5
+   slow       2.0     55.2 60.6 60.4 73.8 /              15.81 / 4.63  18 / 115
+                      62.1 61.4 61.3 65.2
+   fast       1.5     79.9 82.2 82.0 89.2 /              9.30 / 0.18   130 / 128
+                      83.8 83.3 83.1 83.0
+   fast       2.0     60.5 62.0 61.9 65.7 /              5.81 / 1.11   135 / 124
+                      62.7 62.3 62.2 62.9
+   =========  ======  =================================  ============  ============
+
+   Gaps 4 to 7 repeat gaps 0 to 3 within 0.4 ps. Without the end stages the slow corner did not hold lock
+   within 15 ps at either clock, since the static error counts the end taps' mismatch.
+
 Line delay measured on the wrong edges
    The sweep summed the rising-edge delays of the four stages, while the detector pairs b0 rising with b4
    falling, so any duty error of the line would have moved the lock point away from the measured delay. The
@@ -326,11 +363,33 @@ Time step stalled in the slow line sweep
    reference npn13G2 20 ns into a run, with the finer step too, and passed with gear integration, so a second
    stall is run once more with gear.
 
-Hop at the slow corner
-   Through a band hop the phases moved 22.0 ps (up) and 24.8 ps (down) at the typical corner, and 32.4 and
-   34.0 ps at the slow corner, over the 30 ps row. The vctrl preset settles in 2.4 to 4.7 ns at the slow corner
-   instead of about 1 ns, and the slow corner's tail current no longer maps to the same delay in both bands, so
-   the preset lands off the lock point. Both are open.
+Hop phase step
+   The first hop bench gave 22.0 ps (up) and 24.8 ps (down) at tt, and 32.4 and 34.0 ps at slow. Since the
+   line's lag was cut and the bench hops from a settled lock point, a hop moves the phases 48.2 and 39.6 ps at
+   tt, 53.3 and 24.5 ps at slow, and 39.3 and 47.6 ps at fast, with no glitch. The null hop, the same run with
+   no band change, moves them 0.5 to 0.7 ps, so the step is the hop's own. Each phase moves in proportion to its
+   tap, so the line's delay, not the detector, makes the step. The band step and the vctrl preset do not change
+   the tail current together. A hop up turns band groups off, and a PMOS cascode stops conducting early in its
+   1 ns gate ramp, while the preset pulls vctrl down at only about 75 mV/ns, the preset buffer's output being
+   pulled towards vctrl through the 1 kohm switch path. Three changes were tried at tt on the hop bench:
+
+   ==============================================================  =========  =========
+   change                                                          up         down
+   ==============================================================  =========  =========
+   none                                                            48.2 ps    39.6 ps
+   preset buffer with four times its input tail current            48.4 ps    (not run)
+   band gate ramps twice as slow both ways (17 um cap_cmim)        23.6 ps    66.6 ps
+   turn-off ramp twice as slow, turn-on ramp twice as fast         30.4 ps    39.3 ps
+   ==============================================================  =========  =========
+
+   A slower turn-off helps the hop up, but the hop down does not follow the turn-on ramp, so its step comes
+   from elsewhere (the preset raising vctrl ahead of the groups, or the cascode gates kicking ``vcasp``), and
+   has not been found yet. None of the changes was kept, and hop_phase_error stays open.
+
+Hop fired too late at the slow corner
+   The hop bench's hop down at the slow corner fired its strobe 20.3 ns into the run, on the second clk_ctrl
+   edge after the arm, and the run had been sized for one and a half clk_ctrl periods. Every hop run now lasts
+   two clk_ctrl periods and two clock cycles past the arm, plus the time after the hop.
 
 Interpolator and block benches
 ------------------------------

@@ -64,8 +64,8 @@ def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, fa
     assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
     assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1]
     assert "gmin=1e-9" in runs[1][1] and "gmin=1e-10" not in runs[1][1]
-    assert ".options klu rshunt=1e15" in runs[1][1] and "klu" not in runs[0][1]
-    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu rshunt=1e15") == runs[1][1]
+    assert ".options klu" in runs[1][1] and "klu" not in runs[0][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[1][1]
     assert ".nodeset" not in runs[1][1]
 
 
@@ -79,6 +79,7 @@ def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatc
     assert ".nodeset" not in runs[1][1]
     nodesets = [line for line in runs[2][1].split("\n") if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
+    assert "gmin=1e-9" in runs[2][1] and "klu" not in runs[2][1]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
