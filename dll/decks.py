@@ -108,22 +108,20 @@ class Deck:
     def run(self, title, name, folder):
         """Find the operating point by parts, then run the transient. Returns the waveforms by name."""
         initial = operating_point(self, name, folder)
-        try:
-            sim.run(self.text(title, f"{name}.txt", initial), name, folder)
-        except sim.SimulationError as error:
-            if "Timestep too small" not in str(error):
-                raise
-            # The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest
-            print(f"{name}: time step stalled, run again with a 30 % finer maximum step", flush=True)
-            self.step = 0.7 * (self.step or 1.0 / self.fclk / 100)
+        # The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest
+        attempts = [(1.0, "trap", None), (0.7, "trap", "time step stalled, run again with a 30 % finer maximum step"),
+                    (1.0, "gear", "time step stalled again, run with gear integration")]
+        for index, (scale, method, message) in enumerate(attempts):
+            if message:
+                print(f"{name}: {message}", flush=True)
+            self.step = scale * (self.step or 1.0 / self.fclk / 100)
+            text = self.text(title, f"{name}.txt", initial)
             try:
-                sim.run(self.text(title, f"{name}.txt", initial), name, folder)
+                sim.run(text.replace(OPTIONS, OPTIONS.replace("method=trap", f"method={method}")), name, folder)
+                break
             except sim.SimulationError as error:
-                if "Timestep too small" not in str(error):
+                if "Timestep too small" not in str(error) or index == len(attempts) - 1:
                     raise
-                print(f"{name}: time step stalled again, run with gear integration", flush=True)
-                text = self.text(title, f"{name}.txt", initial)
-                sim.run(text.replace(OPTIONS, OPTIONS.replace("method=trap", "method=gear")), name, folder)
         _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
         return dict(waves, time=time)
 

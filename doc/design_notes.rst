@@ -345,6 +345,19 @@ Uneven end taps
    Gaps 4 to 7 repeat gaps 0 to 3 within 0.4 ps. Without the end stages the slow corner did not hold lock
    within 15 ps at either clock, since the static error counts the end taps' mismatch.
 
+Slow tail after a band step
+   The order check at tt, each step held five lags (3.8 ns), stopped on its first band change with the delay
+   still drifting 0.50 ps between the halves of its window. After a band step the delay over- or undershoots by
+   up to 4 ps and then creeps to its settled value over several nanoseconds, slower than the 0.76 ns lag of a
+   vctrl step. Held 12 ns a step, the forward staircase agrees with the point sweep within 0.55 ps, but the
+   reverse one stopped on its last step (band 0, x from 1 to 0, a vctrl step only) with the delay still
+   drifting 0.88 ps between the halves of its window, 12 ns after the step. So after a large change of tail
+   current the delay keeps moving by about a picosecond for more than 12 ns, which points to the transistors'
+   self-heating rather than to a bias loop. The point sweep is not affected, since each point starts from its
+   own operating point, thermal nodes included, but the hop and the model of the loop see this tail after every
+   band change. The order check (``python3 benches/line.py --check-order --order-settle-ns 12``, tt, commit
+   5e0a14a, schematic) therefore stands failed, and the tail's time constant is still to be measured.
+
 Line delay measured on the wrong edges
    The sweep summed the rising-edge delays of the four stages, while the detector pairs b0 rising with b4
    falling, so any duty error of the line would have moved the lock point away from the measured delay. The

@@ -23,10 +23,11 @@ Review of the plan
        the first reference edge with the first feedback edge reports a large late error and parks in band 0.
        A detector stopped at a hop can re-pair and slip.
      - serious
-     - One sign (``late`` sinks from ``vctrl``). A start-up mask arms on the first feedback edge after
-       ``pd_en``. ``pd_hold`` gates only the pump switches.
-     - ``pd_pump`` bench (feedback 20 ps late and early, every corner). ``start`` bench (cold start from
-       band 0 at x = 0, ``vctrl`` must rise). ``hop`` bench (no slip). The model test waits for the model.
+     - One sign (``late`` sinks from ``vctrl``). A start-up mask releases both flip-flops together (on the
+       reference since the review of the first loop, R3.3). ``pd_hold`` gates only the pump switches.
+     - ``pd_pump`` bench (feedback 5 to 40 ps late and early, every corner, rows ``detector_pump_sign`` and
+       ``detector_pump_offset``). ``start`` bench (cold start from band 0 at x = 0, ``vctrl`` must rise).
+       ``hop`` bench (no glitch). The model test waits for the model.
    * - DR2
      - A 0.35 V window left no compliance for a cascoded pump at 1.14 V, and a 20 % current loss near
        V_hi gave 15 ps of static error on its own.
@@ -44,8 +45,8 @@ Review of the plan
        the line locked long.
      - serious
      - Every buffer b0 to b4 drives four interpolator input stages (dummies on b4), one detector input (a
-       dummy stage on b1 and b3) and the same wire estimate. Every tap carries one stage input and two buffer
-       inputs.
+       dummy stage on b1 and b3) and the same wire estimate. Every tap carries one stage input and one buffer
+       input (R3.2).
      - ``loop`` bench prints all eight gaps. In the schematic the detector inputs and the phase outputs are
        the same nets, so the two static errors agree by construction until the layout separates them.
    * - DR5
@@ -64,7 +65,8 @@ Review of the plan
      - A stopped forwarded clock stopped the controller with lock high.
      - serious
      - ``clk_monitor`` clears lock asynchronously, ``lol`` lives in the ``reg_clk`` domain.
-     - ``tb_clk_monitor`` deck. The cocotb case waits for the controller.
+     - ``monitor`` bench at every corner, rows ``stopped_clock_trip`` and ``running_clock_trips``. The cocotb
+       case waits for the controller.
    * - DR8
      - The loop deck with complete interpolators needed 43 to 87 minutes a corner.
      - serious
@@ -77,7 +79,8 @@ Review of the plan
      - A slow replica loop between tail current and delay broke the model agreement.
      - moderate
      - Replica loops at 150 MHz or more at the slow corner.
-     - ``line`` bench prints the lag behind a ``vctrl`` step at every corner.
+     - ``line`` bench prints the lag behind a ``vctrl`` step at every corner, row ``line_lag``: 762 ps at tt and
+       559 ps at fast, 1238 ps at slow against 1061 ps, open (design notes, line lag).
    * - DR10
      - The plan quoted wrong device ratings, and an hv cascode would exceed its drain-to-bulk rating.
      - moderate
@@ -105,7 +108,7 @@ A second reading of the plan raised five more cases. Each was worked through the
      - serious
      - ``clk_monitor`` also watches the amplitude of the buffered received clock and asserts
        ``clock_lost`` when it collapses.
-     - ``tb_clk_monitor`` deck, with the clock held at ``ck_p`` = ``ck_n``.
+     - ``monitor`` bench, with the clock held at ``ck_p`` = ``ck_n``, row ``squelch_trip`` at every corner.
    * - R2.2
      - A short clock loss resets the configuration registers with the clock domain and replays the last
        register write.
@@ -131,5 +134,82 @@ A second reading of the plan raised five more cases. Each was worked through the
      - serious
      - An always-conducting input stage (``pi_input``) sits between each phase and the selectors, and b4
        carries the same stages.
-     - ``pi_input`` bench compares its input capacitance with the downstream pair on and off. The loop and
-       spacing benches with every lane on one phase pair wait for the spacing bench.
+     - ``pi_input`` bench, the input capacitance over the lane codes at every corner, row ``pi_input_load``.
+       The spacing bench with every lane on one phase pair waits for the spacing bench.
+
+Review of the first loop
+------------------------
+
+The first closed loop was read as a whole (netlists, benches, measurement code and the waveforms of one full
+sign-off run). Each finding below names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3.1
+     - The line sweep measured each (band, x) point 2.5 ns after its step, against a lag of 1.66 ns (tt) and
+       2.33 ns (slow), so it read unsettled delays and showed gaps between the bands at the slow corner.
+     - serious
+     - Every point is measured from its own operating point, with the bench clock started at its crossing so
+       that no pair starts hot on one side, and each measuring window must not drift between its halves. The
+       loop and hop benches take their start points from such points.
+     - Unit tests ``test_unsettled_line_is_caught`` (a synthetic line with a 2.5 ns lag) and
+       ``test_line_five_lags_after_its_step_is_settled``. ``python3 benches/line.py --check-order`` runs the
+       sweep again as one staircase, forward and reversed, with each step held five lags, and fails if either
+       differs from the point sweep by more than 1 ps. Run at tt, it fails: held five lags it stopped on a
+       slow tail after a band step, and held 12 ns the forward order agreed within 0.55 ps while the reverse
+       one still drifted 0.88 ps on its last step (design notes, slow tail after a band step).
+   * - R3.2
+     - Tap 0 was driven by the receiver and tap 4 carried no next stage, so the end taps had other edge rates
+       and loads than the inner ones.
+     - serious
+     - ``delay_line`` holds a line-identical stage that drives tap 0 and a dummy fifth stage on tap 4, both
+       tailed from the line's own mirror. The divider buffer moved to the receiver output, so every tap
+       carries one next-stage input and one phase buffer.
+     - ``loop`` bench, the eight gaps and the static error at 1.5 and 2.0 GHz at every corner, before and after
+       (design notes, uneven end taps). The static error fell from 5.8 to 20.0 ps to 0.03 to 4.6 ps.
+   * - R3.3
+     - The start-up mask armed on the feedback and released the reference a period late, so the first pump
+       step after ``pd_en`` was several times one early pulse.
+     - serious
+     - The mask is clocked by the reference. It swallows the first rising reference edge after ``pd_en`` and
+       releases both flip-flops together on the next falling one.
+     - ``start`` bench, row ``cold_start_step``: the first step over I_cp (T/2 - D_min) / C_int within 0.75 to
+       1.25, at every corner and at 1.5 and 2.0 GHz. Met at tt and fast (0.84 to 0.95), 0.78 and 0.737 at slow,
+       open at slow and 2.0 GHz (design notes).
+   * - R3.4
+     - The hop bench fired its strobes about one loop time constant after ``pd_en``, so it measured its own
+       pull-in.
+     - serious
+     - Each hop run starts at the settled lock point just past the threshold, and kit flip-flops on
+       ``clk_ctrl`` fire the band step, preset and pump hold from ``cmp_hi`` or ``cmp_lo``. A null hop is the
+       same run with the logic held in reset.
+     - ``hop`` bench, row ``hop_null`` (under 2 ps at every corner, 0.5 to 0.7 ps measured) ahead of the hop
+       rows. ``hop_phase_error`` stays open (design notes, hop phase step).
+   * - R3.5
+     - The interpolator bench printed no figure at a frequency whose edge check failed, and did not check that
+       the tuned chain reached half a period.
+     - moderate
+     - The deck writes every code's edge and the chain error, and ``tools/pi_dnl.py`` fails on any missing
+       code or failure at either frequency and on a chain more than 0.5 ps from T/2.
+     - ``tests/test_pi_dnl.py``, with a missing edge planted at 2.0 GHz.
+   * - R3.6
+     - The loop moved ``vctrl`` 1.4 times faster per picosecond of error than the design pump current gives.
+     - moderate
+     - The net charge per cycle against phase error is measured by a detector and pump bench at each corner,
+       for the model to take its gain and offset from.
+     - ``pd_pump`` bench at every corner, rows ``detector_pump_sign`` and ``detector_pump_offset``. It prints the
+       net charge per cycle at errors of 5 to 40 ps, late and early, at V_lo, mid-window and V_hi (gain 184 to
+       189 uA, offset 0.15 to 2.6 ps). ``model_agreement`` waits for the model.
+   * - R3.7
+     - The loop runs started 6.6 and 13.1 ps from lock, inside the 15 ps that counts as held.
+     - serious
+     - The loop bench picks a band and a preset ``vctrl`` for a first error near 48 ps, late at 1.5 GHz and
+       early at 2.0 GHz.
+     - ``loop`` bench fails when the first cycle's error is under 40 ps, row ``loop_start_error``.

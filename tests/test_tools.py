@@ -109,6 +109,7 @@ def loop_log(fclk_ghz, text, corner="tt"):
 
 
 def test_results_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(results, "PENDING", tmp_path / "absent")
     (tmp_path / "slow.txt").write_text(loop_log(1.5, "held_cycles = 129\nstatic_phase_error_ps = 0.25\n"))
     (tmp_path / "fast.txt").write_text(loop_log(2.0, "held_cycles = 87\npower_mw = 161.5\n"))
     lines = run(results, monkeypatch, capsys, tmp_path / "slow.txt", tmp_path / "fast.txt")
@@ -130,6 +131,17 @@ def test_results_table(tmp_path, monkeypatch, capsys):
     assert judged[("power", "loop tt 2.0 GHz")] == "not met"
     assert ("power", "loop tt 1.5 GHz") not in judged
     assert lines[-1].startswith("Schematic figures from")
+
+
+def test_results_name_rows_held_open(tmp_path, monkeypatch, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("# open items\ndll:spec:static_phase_error   a reason\nmodel   not built yet\n")
+    monkeypatch.setattr(results, "PENDING", pending)
+    (tmp_path / "run.txt").write_text(loop_log(2.0, "held_cycles = 87\n"))
+    lines = run(results, monkeypatch, capsys, tmp_path / "run.txt")
+    verdicts = {line.split("|")[1].strip(): line.split("|")[5].strip() for line in lines if "loop tt" in line}
+    assert verdicts["static_phase_error"] == "missing, open in signoff/pending"
+    assert verdicts["lock_typical"] == "not met"
 
 
 def test_results_rows_by_corner(tmp_path, monkeypatch, capsys):

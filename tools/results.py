@@ -9,6 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "signoff" / "dll.toml"
+PENDING = ROOT / "signoff" / "pending"
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 HEADER = re.compile(r"^(\w+): corner (\w+), ([0-9.]+) GHz")
 
@@ -50,6 +51,15 @@ def applies(row, bench, corner, fclk):
     clocks = row.get("at", {}).get("fclk", fclk)
     clocks = clocks if isinstance(clocks, list) else [clocks]
     return any(abs(clock - fclk) < 1e3 for clock in clocks)
+
+
+def pending_rows(path=None):
+    """Rows that signoff/pending holds open, by name."""
+    path = path or PENDING
+    if not Path(path).exists():
+        return set()
+    keys = [line.split()[0] for line in Path(path).read_text().splitlines() if line.strip() and line[0] != "#"]
+    return {key.split(":")[2] for key in keys if key.count(":") == 2 and key.split(":")[1] == "spec"}
 
 
 def limit_text(row):
@@ -98,6 +108,7 @@ def main():
     print("\n| row | run | value | limit | verdict |")
     print("|---|---|---|---|---|")
     missed = 0
+    held_open = pending_rows()
     for row in specification:
         for path, bench, corner, fclk, found in runs:
             if not applies(row, bench, corner, fclk):
@@ -105,7 +116,10 @@ def main():
             name = row["figure"].split(".", 1)[1]
             value = found.get(name)
             text = "missing" if value is None else verdict(row, value)
-            missed += text in ("missing", "not met")
+            if text in ("missing", "not met"):
+                missed += 1
+                if row["name"] in held_open:
+                    text += ", open in signoff/pending"
             shown = "" if value is None else f"{value:.4g}"
             print(f"| {row['name']} | {bench} {corner} {fclk / 1e9:.1f} GHz | {shown} | {limit_text(row)} | {text} |")
     print(f"\nSchematic figures from {', '.join(str(path) for path, *_ in runs)}, {commit()}. "

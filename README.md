@@ -7,67 +7,59 @@ steers tail current between two adjacent phases. The line's tail current comes i
 hop presets the control voltage so that the tail current, and every phase, stays where it was.
 
 ```
- ck_p/n -> clk_rx -> tap0 -> [stage1] -> tap1 -> [stage2] -> tap2 -> [stage3] -> tap3 -> [stage4] -> tap4
-                      |        delay_line, tail current I_band(band) * (1 - beta * x(vctrl))           |
+ ck_p/n -> clk_rx -> rx -> [stage0] -> tap0 -> [stage1] -> tap1 -> ... -> [stage4] -> tap4 -> [stage5, dummy]
+                     |      delay_line, tail current I_band(band) * (1 - beta * x(vctrl))
    phase_buf b0..b3 on tap0..tap3 -> ph0..ph3 -> pi_input x4 -> pi x4 -> lane_ck[3:0]   phase_buf b4 on tap4
    b0 (ref) ------------------------> pd <------------------------------------------ b4 (fb, inverted)
                                        | late/early           order_ok (b2 sampled on b0 falling)
                                   charge_pump -> vctrl (1 pF) <- vc_window (ladder, comparators, preset)
                                                    |                    | cmp_hi, cmp_lo
                                                tail_bias <- band[1:0] -- controller <- clk_ctrl
-   tap0 -> bd -> div2_cml x3 -> cml2cmos -> div2_cmos -> clk_ctrl (f/16) ; clk_monitor -> clock_lost
+   rx -> bd -> div2_cml x3 -> cml2cmos -> div2_cmos -> clk_ctrl (f/16) ; clk_monitor -> clock_lost
 ```
+
+Tap 0 is driven by a stage of the line's own design, and tap 4 carries a dummy fifth stage, so every tap sees
+the same drive and load and the eight phases come out evenly spaced.
 
 ## Results
 
 Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
-models, junction areas and estimated wire loads. The run that made each one is named beside it.
+models, junction areas and estimated wire loads. Each one is from a single bench run,
+`signoff sim signoff/dll.toml BENCH --corner CORNER`, on the commit named in the last column, and is judged
+against the specification's limit or a row of the project's own.
 
-The first table is from `make check` on commit bbf4526 (the sign-off run, `build/signoff/dll/report.json`),
-the second from single bench runs on commit cf69e45, after the fixes that the first run called for
-(`python3 benches/NAME.py --corner tt`). All are schematic figures.
+| figure | tt | slow | fast | limit | bench, commit |
+|---|---|---|---|---|---|
+| lowest locking frequency | 1.123 GHz | 0.918 GHz | 1.414 GHz | at most 1.5 GHz | line, 91768fa (fast 712b16c) |
+| highest locking frequency | 3.164 GHz | 2.450 GHz | 4.110 GHz | at least 2.0 GHz | line, 91768fa (fast 712b16c) |
+| smallest band overlap | 14.6 % | 10.7 % | 15.7 % | at least 10 % | line, 91768fa (fast 712b16c) |
+| beta of bands 0 to 3 | 0.237 to 0.262 | 0.230 to 0.246 | 0.242 to 0.273 | 0.225 to 0.275 (own row) | line, 91768fa (fast 712b16c) |
+| delay lag behind a vctrl step | 762 ps | 1238 ps (open) | 559 ps | at most 1061 ps (own row) | line, 91768fa (fast 712b16c) |
+| first phase error of the loop run, 1.5 / 2.0 GHz | +46.9 / -48.0 ps | +48.8 / -48.2 ps | +40.6 / -47.9 ps | at least 40 ps (own row) | loop, f45ae21 |
+| held cycles, 1.5 / 2.0 GHz | 128 / 120 | 122 / 113 | 128 / 124 | at least 100 | loop, f45ae21 |
+| static phase error, 1.5 / 2.0 GHz | 0.26 / 0.91 ps | 0.34 / 3.52 ps | 0.35 / 0.26 ps | at most 15 ps | loop, f45ae21 |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.65 / 0.42 ps | 0.84 / 1.92 ps | 0.77 / 0.42 ps | | loop, f45ae21 |
+| power at 2.0 GHz, both supplies, in lock | 131.0 mW | 120.8 mW | 143.0 mW | at most 160 mW at tt | loop, f45ae21 |
+| phase shift through a hop up / down | 48.2 / 39.6 ps (open) | 53.3 / 24.5 ps (open) | 39.3 / 47.6 ps (open) | at most 30 ps | hop, 712b16c (fast 2c2719c, slow db12bbe) |
+| phase shift through a null hop | 0.50 ps | 0.54 ps | 0.67 ps | at most 2 ps (own row) | hop, as above |
+| glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop, as above |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 0.845 / 0.856 | 0.782 / 0.737 (open) | 0.937 / 0.948 | 0.75 to 1.25 (own row) | start, 712b16c |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +23.4 / +11.8 mV | +15.3 / +4.7 mV | +32.1 / +18.9 mV | above 0.5 mV (own row) | start, 712b16c |
+| pump source current over the window | 175.7 to 178.6 uA | 171.8 to 177.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
+| pump sink current over the window | 177.5 uA | 176.2 to 176.3 uA | 179.0 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
+| pump mismatch | 1.0 % | 2.5 % | 0.8 % | at most 5 % (own row) | pump, 2c2719c |
+| detector and pump offset at V_lo, mid-window, V_hi | 0.83 to 1.02 ps | 1.18 to 2.58 ps | 0.15 to 0.24 ps | at most 5 ps (own row) | pd_pump, 2c2719c |
+| detector and pump gain | 184 to 186 uA | 185 to 189 uA | 187 to 189 uA | | pd_pump, 2c2719c |
+| errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump, 2c2719c |
+| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor, db12bbe |
+| clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor, db12bbe |
+| interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input, db12bbe |
+| interpolator DNL at 1.5 / 2.0 GHz | 0.133 / 0.107 LSB | 0.124 / 0.234 LSB | 0.218 / 0.126 LSB | at most 0.5 LSB | pi, db12bbe |
 
-| figure | tt | slow | fast | limit |
-|---|---|---|---|---|
-| lowest locking frequency (line) | 1.246 GHz | 1.145 GHz (note 1) | 1.456 GHz | at most 1.5 GHz |
-| highest locking frequency (line) | 3.077 GHz | 2.419 GHz (note 1) | 3.993 GHz | at least 2.0 GHz |
-| smallest band overlap (line) | 23.7 % | gaps between all bands (note 1) | 37 % | at least 10 % |
-| beta of bands 0 to 3 (line, delay ratio) | 0.231 to 0.248 | about 0.16 (note 1) | up to 0.307 | 0.225 to 0.275 (own row) |
-| delay lag behind a vctrl step (line) | 1.66 ns | | 1.09 ns | at most 1.06 ns (own row) |
-| held cycles at 2.0 GHz (loop) | 168 | no band locks | 162 | at least 100 |
-| static phase error at 2.0 GHz (loop) | 0.84 ps | | 2.35 ps | at most 15 ps |
-| spacing error of the eight phases at 2.0 GHz (loop, no mismatch) | 2.43 ps | | 1.65 ps | |
-| power at 2.0 GHz, both supplies (loop, in lock) | 143.1 mW | | 156.6 mW | at most 160 mW at tt |
-| first pump step after a cold start (start) | +86.3 mV | | +25.1 mV | above 0.5 mV (own row) |
-| pump source current over the window (pump) | 170.2 to 174.9 uA | 148.4 to 159.0 uA | 183.6 to 185.0 uA | 157.5 to 192.5 uA (own row) |
-| pump sink current over the window (pump) | 174.8 to 176.4 uA | 169.4 to 172.9 uA | 177.7 to 178.6 uA | 157.5 to 192.5 uA (own row) |
-| pump mismatch (pump) | 3.6 % | 15.2 % | 4.0 % | at most 5 % (own row) |
-| interpolator DNL at 1.5 / 2.0 GHz (pi) | 0.133 / 0.106 LSB | 0.123 / 0.233 LSB | 0.218 LSB / not finished | at most 0.5 LSB |
-
-| figure, typical corner, commit cf69e45 | value | limit |
-|---|---|---|
-| held cycles at 1.5 GHz (loop) | 147 | at least 100 |
-| static phase error at 1.5 GHz (loop) | 6.83 ps | at most 15 ps |
-| spacing error at 1.5 GHz (loop, no mismatch) | 4.60 ps | |
-| power at 1.5 GHz (loop) | 142.3 mW | |
-| phase shift through a hop up / down (hop, 1.900 / 1.972 GHz) | 22.0 / 24.8 ps | at most 30 ps |
-| glitches through a hop up / down (hop) | 0 / 0 | none |
-
-At the slow corner the hop bench gave 32.4 and 34.0 ps, at the fast corner 25.5 and 22.7 ps, with no glitch at
-either, and the cold start's first pump step at the slow corner was
-+82.4 mV, all on commit cf69e45.
-
-Note 1: from `python3 benches/line.py --corner slow` on commit 92b54ac, after the first run's slow line sweep
-had stopped on a segment too short for its clock. Band 0 spans 2.036 to 2.419 GHz, band 1 1.658 to 1.958 GHz,
-band 2 1.382 to 1.616 GHz and band 3 1.145 to 1.335 GHz, so the slow corner leaves a gap between every pair of
-bands.
-
-In the first run the loop at 1.5 GHz and the hop bench stopped on a rating excess of the detector's hold stack
-at `pd_en`, the slow line sweep ended on a segment too short for its clock, and the slow loop at 2.0 GHz found no
-band, because the slow corner's bands barely meet. The design notes keep each of these with its fix.
-
-Rows that are not met yet, and parts not built yet, are listed with their reasons in `signoff/pending`, which CI
-prints at the end of every run.
+Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
+`signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
+(slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) are in
+`doc/crossings.rst`.
 
 ## Set-up
 
@@ -77,9 +69,10 @@ The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with th
 
 | command | what it does |
 |---|---|
-| `make` | closes the loop on transistors at the typical corner, at 1.5 and 2.0 GHz, and prints the results table |
-| `make check` | regenerates the sizing tables, runs the unit tests, then runs `signoff run` on every configuration in `signoff/` and prints the open items |
-| `make line`, `make hop` | the line and hop benches at one corner (`CORNER=slow`, say) |
+| `make` | closes the loop on transistors at the typical corner, at 1.5 and 2.0 GHz side by side, reports each simulation as it starts and ends, and prints the figures against the specification's limits |
+| `make check` | regenerates the sizing tables, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the open items and then the core-minutes and wall time of the whole run |
+| `make line`, `make hop`, `make start` | one bench at one corner (`CORNER=slow`, say) |
+| `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI (`doc/crossings.rst`) |
 | `make bringup` | the loop closed on the behavioural blocks of `spice/behavioural/` |
 | `make tables` | the gm/ID, fT and CML delay tables in `tables/` |
 
@@ -94,8 +87,8 @@ connects them and is included by the benches.
 | block | supply | function |
 |---|---|---|
 | clk_rx | vcml | 100 ohm terminated CML receiver |
-| delay_line | vcml | four CML stages with replica-biased PMOS loads, tails mirrored from `itail_in` |
-| phase_buf | vcml | CML buffer, on every tap (b0 to b4), one for the divider (bd) and four balancing dummies |
+| delay_line | vcml | four CML stages, a like stage driving tap 0 and a dummy on tap 4, replica-biased loads, tails mirrored from `itail_in` |
+| phase_buf | vcml | CML buffer, on every tap (b0 to b4) and on the receiver for the divider (bd) |
 | pd | vcml, vdd | tri-state CML phase detector with start-up mask and phase-order sampler |
 | charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifters, 1 pF integrator |
 | vc_window | vdd | ladder, clocked window comparators, vctrl preset driver |
@@ -124,11 +117,19 @@ to the full deck as initial conditions.
 | bench | prints |
 |---|---|
 | line | `f_min_ghz`, `f_max_ghz`, `overlap_min_pct`, `beta` of every band, `lag_ps` |
-| loop | `held_cycles`, `static_phase_error_ps`, `power_mw`, the eight gaps |
-| hop | `phase_error_ps` and `glitches`, for a hop up and a hop down |
-| start | `first_move_mv`, the first pump step after a cold start from band 0 |
+| loop | `first_error_ps`, `held_cycles`, `static_phase_error_ps`, the eight gaps, `spacing_error_ps`, and `power_mw` at 2.0 GHz |
+| hop | `phase_error_ps` and `glitches` for a hop up and a hop down, `null_error_ps` for the same run with no hop |
+| start | `first_move_mv` and `first_move_ratio`, the first pump step after a cold start from band 0 against one early pulse |
 | pump | source and sink current over the window and their mismatch |
+| pd_pump | net charge per cycle against phase error (5 to 40 ps late and early) at three control voltages, `offset_ps` and `wrong_sign` |
+| monitor | `clock_lost` delay after the clock stops with `ck_p` = `ck_n` and at a level, and trips with the clock running |
+| pi_input | `cin_spread_ff`, the interpolator input load over the lane codes |
 | pi | `dnl_lsb` at 1.5 and 2.0 GHz |
+
+Each line point is measured from its own operating point, at least two cycles after its clock starts, and fails
+if it still drifts. `python3 benches/line.py --check-order` runs the sweep again as one staircase, forward and
+reversed, and fails if either differs from the point sweep by more than 1 ps. Every loop run starts at least
+40 ps off lock and fails if its first measured error is smaller.
 
 Every bench fails on a failed simulation, an unreadable waveform or a rating excess of the kit models in the
 transient (`.option warn=1`, `.param SWSOA=1`), and prints the CPU time of every simulation.
