@@ -131,7 +131,7 @@ xm_dump_servo_load dump_servo dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
 xc_dump_servo dump_servo vss cap_cmim w=8u l=8u ; with the sink gate, a loop near 50 MHz
 
 * integrator
-xc_integrator vctrl vss cap_cmim w=25.8u l=25.8u
+xc_integrator vctrl vss cap_cmim w=23.2u l=23.2u ; 0.81 pF, the switch drains and the gates on vctrl add 0.19 pF at tt
 
 * wire
 c_wire_vctrl vctrl vss 10f
