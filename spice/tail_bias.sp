@@ -108,19 +108,24 @@ XCen13 en13 vss cap_cmim w=2.6u l=2.6u
 XCen17 en17 vss cap_cmim w=2.6u l=2.6u
 
 * cascode gate drivers, low rail at vcasp
-XMd10p sw10 en10 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd10p off10 en10 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRoff10 off10 sw10 vss rppd w=2u l=46u ; turn-off ramp 1.8 ns, as slow as the preset pulling vctrl down
 XMd10n sw10 en10 vcasp vss sg13_lv_nmos w=1u l=0.13u
-XMd13p sw13 en13 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd13p off13 en13 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRoff13 off13 sw13 vss rppd w=2u l=46u
 XMd13n sw13 en13 vcasp vss sg13_lv_nmos w=1u l=0.13u
-XMd17p sw17 en17 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XMd17p off17 en17 vdd vdd sg13_lv_pmos w=1u l=0.13u
+XRoff17 off17 sw17 vss rppd w=2u l=46u
 XMd17n sw17 en17 vcasp vss sg13_lv_nmos w=1u l=0.13u
 
-* shape band steps, about 1 ns
-XRs10 sw10 cg10 vss rppd w=2u l=30.68u
+* shape band steps
+* Turn a group off through 8 kohm and on through 2 kohm into its 0.2 pF gate cap. A cascode stops early in
+* its gate's rise and starts late in its fall, and the vctrl preset pulls down more slowly than it pulls up.
+XRs10 sw10 cg10 vss rppd w=2u l=15.34u
 XCs10 cg10 vdd cap_cmim w=12u l=12u
-XRs13 sw13 cg13 vss rppd w=2u l=30.68u
+XRs13 sw13 cg13 vss rppd w=2u l=15.34u
 XCs13 cg13 vdd cap_cmim w=12u l=12u
-XRs17 sw17 cg17 vss rppd w=2u l=30.68u
+XRs17 sw17 cg17 vss rppd w=2u l=15.34u
 XCs17 cg17 vdd cap_cmim w=12u l=12u
 
 * wire
