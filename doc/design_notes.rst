@@ -147,11 +147,13 @@ First pump step read a cycle late
 First pump step short at the slow corner
    With the npn13G2 shift sinks the first pump step after a cold start came out 0.737 of I_cp (T/2 - D_min) /
    C_int at the slow corner and 2.0 GHz, under the 0.75 of the row, against 0.870 with the pump before. The
-   detector's pulses are the same in both runs (early 131.4 ps, late 95.3 ps), and every later step of the run
-   is about 16 % smaller too, so it is not the first pulse alone. The detector and pump bench, which holds
-   vctrl with a source, gives 185 to 189 uA of gain at slow. The difference lies between the pump's pulses
-   in the first cycles after pd_en and the charge that the integrator, at its wcs capacitance, turns into a
-   step, and has not been separated yet. The row stays open.
+   detector's pulses were the same in both runs (early 131.4 ps, late 95.3 ps). The same start run with vctrl
+   held by a source gave 7.16 fC a cycle with this pump and 8.60 fC with the one before, whose level shifts had
+   widened the source pulses, and the free runs stepped 5.60 and 6.61 mV. So vctrl held 1.28 pF at slow, 1.19 pF
+   at tt and 1.00 pF at fast, where the row and the loop design count 1.0 pF. The switch drains, the dump
+   follower and servo gates, the V-to-I follower and the comparators add about 0.19 pF to the integrator. The
+   integrator is now 0.81 pF, so that vctrl holds 1.0 pF at tt, and the start bench gives 1.01 / 1.02 at tt,
+   0.94 / 0.88 at slow and 1.12 / 1.13 at fast (1.5 / 2.0 GHz, commit 7c9e2dd, schematic).
 
 Detector
 --------
@@ -395,9 +397,14 @@ Hop phase step
    turn-off ramp twice as slow, turn-on ramp twice as fast         30.4 ps    39.3 ps
    ==============================================================  =========  =========
 
-   A slower turn-off helps the hop up, but the hop down does not follow the turn-on ramp, so its step comes
-   from elsewhere (the preset raising vctrl ahead of the groups, or the cascode gates kicking ``vcasp``), and
-   has not been found yet. None of the changes was kept, and hop_phase_error stays open.
+   A slower turn-off helps the hop up, but the hop down does not follow the turn-on ramp. The last change is
+   kept, with the integrator sized for 1.0 pF on vctrl (see the cold start notes), and the hop bench on commit
+   a5abb33 gives 28.2 / 42.6 ps (up / down) at tt, 32.3 / 26.8 ps at slow and 21.6 / 50.2 ps at fast, with no
+   glitch and null hops of 0.6 to 0.8 ps (schematic). Through the hop down at tt the preset raises vctrl from
+   478 to 678 mV in about 4 ns, while the line, slowed by the higher vctrl, does not get the new group's
+   current back until several nanoseconds later: b4 runs 42.6 ps late 4.6 ns after the strobe and recovers over
+   the next 7 ns, the slow tail after a band step of the line notes. hop_phase_error stays open until that
+   tail is cut or the preset is shaped to it.
 
 Hop fired too late at the slow corner
    The hop bench's hop down at the slow corner fired its strobe 20.3 ns into the run, on the second clk_ctrl

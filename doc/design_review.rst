@@ -181,8 +181,8 @@ sign-off run). Each finding below names the test or run that now covers it.
      - The mask is clocked by the reference. It swallows the first rising reference edge after ``pd_en`` and
        releases both flip-flops together on the next falling one.
      - ``start`` bench, row ``cold_start_step``: the first step over I_cp (T/2 - D_min) / C_int within 0.75 to
-       1.25, at every corner and at 1.5 and 2.0 GHz. Met at tt and fast (0.84 to 0.95), 0.78 and 0.737 at slow,
-       open at slow and 2.0 GHz (design notes).
+       1.25, at every corner and at 1.5 and 2.0 GHz: 0.88 to 1.13 since the integrator was sized for 1.0 pF on
+       vctrl (design notes, first pump step short at the slow corner).
    * - R3.4
      - The hop bench fired its strobes about one loop time constant after ``pd_en``, so it measured its own
        pull-in.
@@ -190,7 +190,7 @@ sign-off run). Each finding below names the test or run that now covers it.
      - Each hop run starts at the settled lock point just past the threshold, and kit flip-flops on
        ``clk_ctrl`` fire the band step, preset and pump hold from ``cmp_hi`` or ``cmp_lo``. A null hop is the
        same run with the logic held in reset.
-     - ``hop`` bench, row ``hop_null`` (under 2 ps at every corner, 0.5 to 0.7 ps measured) ahead of the hop
+     - ``hop`` bench, row ``hop_null`` (under 2 ps at every corner, 0.6 to 0.8 ps measured) ahead of the hop
        rows. ``hop_phase_error`` stays open (design notes, hop phase step).
    * - R3.5
      - The interpolator bench printed no figure at a frequency whose edge check failed, and did not check that

@@ -35,16 +35,16 @@ against the specification's limit or a row of the project's own.
 | smallest band overlap | 14.6 % | 10.7 % | 15.7 % | at least 10 % | line, 91768fa (fast 712b16c) |
 | beta of bands 0 to 3 | 0.237 to 0.262 | 0.230 to 0.246 | 0.242 to 0.273 | 0.225 to 0.275 (own row) | line, 91768fa (fast 712b16c) |
 | delay lag behind a vctrl step | 762 ps | 1238 ps (open) | 559 ps | at most 1061 ps (own row) | line, 91768fa (fast 712b16c) |
-| first phase error of the loop run, 1.5 / 2.0 GHz | +46.9 / -48.0 ps | +48.8 / -48.2 ps | +40.6 / -47.9 ps | at least 40 ps (own row) | loop, f45ae21 |
-| held cycles, 1.5 / 2.0 GHz | 128 / 120 | 122 / 113 | 128 / 124 | at least 100 | loop, f45ae21 |
-| static phase error, 1.5 / 2.0 GHz | 0.26 / 0.91 ps | 0.34 / 3.52 ps | 0.35 / 0.26 ps | at most 15 ps | loop, f45ae21 |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.65 / 0.42 ps | 0.84 / 1.92 ps | 0.77 / 0.42 ps | | loop, f45ae21 |
-| power at 2.0 GHz, both supplies, in lock | 131.0 mW | 120.8 mW | 143.0 mW | at most 160 mW at tt | loop, f45ae21 |
-| phase shift through a hop up / down | 48.2 / 39.6 ps (open) | 53.3 / 24.5 ps (open) | 39.3 / 47.6 ps (open) | at most 30 ps | hop, 712b16c (fast 2c2719c, slow db12bbe) |
-| phase shift through a null hop | 0.50 ps | 0.54 ps | 0.67 ps | at most 2 ps (own row) | hop, as above |
-| glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop, as above |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 0.845 / 0.856 | 0.782 / 0.737 (open) | 0.937 / 0.948 | 0.75 to 1.25 (own row) | start, 712b16c |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +23.4 / +11.8 mV | +15.3 / +4.7 mV | +32.1 / +18.9 mV | above 0.5 mV (own row) | start, 712b16c |
+| first phase error of the loop run, 1.5 / 2.0 GHz | +46.9 / -48.0 ps | +48.8 / -48.2 ps | +40.6 / -47.9 ps | at least 40 ps (own row) | loop, 7c9e2dd |
+| held cycles, 1.5 / 2.0 GHz | 130 / 125 | 125 / 119 | 130 / 128 | at least 100 | loop, 7c9e2dd |
+| static phase error, 1.5 / 2.0 GHz | 0.31 / 0.46 ps | 0.51 / 2.99 ps | 0.31 / 0.03 ps | at most 15 ps | loop, 7c9e2dd |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.64 / 0.53 ps | 0.80 / 1.54 ps | 0.74 / 0.49 ps | | loop, 7c9e2dd |
+| power at 2.0 GHz, both supplies, in lock | 131.0 mW | 120.8 mW | 143.0 mW | at most 160 mW at tt | loop, 7c9e2dd |
+| phase shift through a hop up / down | 28.2 / 42.6 ps (open) | 32.3 / 26.8 ps (open) | 21.6 / 50.2 ps (open) | at most 30 ps | hop, a5abb33 |
+| phase shift through a null hop | 0.80 ps | 0.58 ps | 0.61 ps | at most 2 ps (own row) | hop, a5abb33 |
+| glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop, a5abb33 |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.009 / 1.022 | 0.936 / 0.879 | 1.116 / 1.128 | 0.75 to 1.25 (own row) | start, 7c9e2dd |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +28.0 / +14.1 mV | +18.3 / +5.6 mV | +38.2 / +22.5 mV | above 0.5 mV (own row) | start, 7c9e2dd |
 | pump source current over the window | 175.7 to 178.6 uA | 171.8 to 177.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
 | pump sink current over the window | 177.5 uA | 176.2 to 176.3 uA | 179.0 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
 | pump mismatch | 1.0 % | 2.5 % | 0.8 % | at most 5 % (own row) | pump, 2c2719c |
