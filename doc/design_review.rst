@@ -74,7 +74,9 @@ Review of the plan
        interpolators.
      - Every bench prints the CPU time of each simulation, and CI prints the longest simulations and every
        bench run's total. In the first full run the longest simulation took 18 min and the longest loop bench
-       run about 42 min of CPU, over the 30-minute aim, so that aim is open.
+       run about 42 min of CPU. In the CI run of commit cbb1461 the longest simulation took 7.1 min, the longest
+       loop bench run 11.4 min and the longest bench run (hop, fast) 20.1 min of CPU, and the whole
+       ``make check`` 182.6 core-minutes and 30.3 minutes of wall time on 8 cores.
    * - DR9
      - A slow replica loop between tail current and delay broke the model agreement.
      - moderate
