@@ -56,9 +56,11 @@ against the specification's limit or a row of the project's own.
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input, db12bbe |
 | interpolator DNL at 1.5 / 2.0 GHz | 0.133 / 0.107 LSB | 0.124 / 0.234 LSB | 0.218 / 0.126 LSB | at most 0.5 LSB | pi, db12bbe |
 
-The CI run of commit cbb1461 (`make check` on a clean clone with an empty HOME) gave the same figures for the
-line, loop, hop, start, pump and detector benches, with lock_typical, lock_corners, static_phase_error and power
-met, and took 182.6 core-minutes and 30.3 minutes of wall time on 8 cores.
+The CI run of commit cbb1461 (`make check` on a clean clone with an empty HOME) met and left open the same rows,
+with lock_typical, lock_corners, static_phase_error and power met, and took 182.6 core-minutes and 30.3 minutes
+of wall time on 8 cores. Its figures differ little from the table. The largest difference is the slow corner's
+band overlap, 12.4 % against 10.7 %, with the range 0.917 to 2.444 GHz, because the table's line runs came before
+each point's lock clock was found from the slope of its last two clocks.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
 `signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
