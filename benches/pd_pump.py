@@ -218,10 +218,6 @@ def pairing_error(error, pair, tolerance):
 
 # decks
 
-def pwl(points):
-    return "pwl(" + " ".join(f"{at:.6g} {level:.4g}" for at, level in points) + ")"
-
-
 def clock_lines(period, feedback=None):
     """Reference, feedback and sampler clocks from 50 ohm sources with 30 ps edges, through phase buffers.
 
@@ -237,7 +233,7 @@ def clock_lines(period, feedback=None):
                 f"xb_{name} {name}_in_p {name}_in_n {name}_p {name}_n nbias vcml vdd 0 phase_buf"]
 
     fb_delay = f"{{{START + period:.6g}+error}}"
-    fb = (pwl(feedback[0]), pwl(feedback[1])) if feedback else (pulse(True, fb_delay), pulse(False, fb_delay))
+    fb = (decks.pwl(feedback[0]), decks.pwl(feedback[1])) if feedback else (pulse(True, fb_delay), pulse(False, fb_delay))
     return [".subckt clocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd params: error=0",
             *clock("ref", pulse(True, f"{START:.6g}"), pulse(False, f"{START:.6g}")), *clock("fb", *fb),
             *clock("smp", pulse(True, f"{START + period / 4:.6g}"), pulse(False, f"{START + period / 4:.6g}")),
@@ -291,9 +287,8 @@ def pump_point(corner, found, folder, level=0.5):
 
 def initial_lines(part):
     """.ic lines that clamp every node at the parts' values for the operating point."""
-    items = [(node, value) for node, value in part.items() if node not in ("vcml", "vdd", "pd_hold", "vctrl")]
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[start:start + 8])
-            for start in range(0, len(items), 8)]
+    return decks.cards(".ic", [(node, value) for node, value in part.items()
+                               if node not in ("vcml", "vdd", "pd_hold", "vctrl")])
 
 
 def simulate(corner, period, part, stop, folder, name, error=0.0, enable=ENABLE, feedback=None, level=0.5,

@@ -141,11 +141,6 @@ RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 CLAMPED = ".options klu rshunt=1e15"
 TOP = sim.ROOT / "spice" / "dll_top.sp"
 
-
-def top_netlist(blocks=None):
-    """The top netlist: a block folder's own copy where it has one, else the project's."""
-    own = sim.Path(blocks).resolve() / "dll_top.sp" if blocks else None
-    return own if own and own.exists() else TOP
 # Blocks whose latches and servos keep ngspice from an operating point of the whole core
 SEPARATE = ("xpd", "xcp")
 # Detector power-up: supply ramp, and the time after which its state is read, several time constants of its
@@ -154,6 +149,12 @@ POWER_UP = 5e-9
 POWERED = 50e-9
 # Thermal and substrate nodes of the kit's npn13G2 and thermal nodes of its resistors
 KIT_NODES = (".t", ".s1", ".dt")
+
+
+def top_netlist(blocks=None):
+    """The top netlist: a block folder's own copy where it has one, else the project's."""
+    own = Path(blocks).resolve() / "dll_top.sp" if blocks else None
+    return own if own and own.exists() else TOP
 
 
 def stdcells():
@@ -194,7 +195,7 @@ def operating_point(deck, name, folder):
     try:
         sim.run("\n".join(lines + op_control("core.txt")), "core_op", parts, analysis="op")
     except sim.SimulationError as error:
-        if not any(failure in str(error) for failure in OP_FAILURES):
+        if not op_failed(error):
             raise
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run
@@ -209,7 +210,7 @@ def operating_point(deck, name, folder):
                         analysis="op")
                 break
             except sim.SimulationError as error:
-                if index == len(starts) - 1 or not any(failure in str(error) for failure in OP_FAILURES):
+                if index == len(starts) - 1 or not op_failed(error):
                     raise
     core = read_op(parts / "core.txt")
 
@@ -234,9 +235,7 @@ def operating_point(deck, name, folder):
     guesses |= {prefix + port: value for port, value in levels.items()}
     guesses["order_ok"] = found["order_ok"]
     guesses.pop("vforce", None)
-    items = clamps(guesses)
-    text = "\n".join(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
-                      for index in range(0, len(items), 8))
+    text = "\n".join(cards(".ic", clamps(guesses)))
     out = parts / "initial.inc"
     out.write_text(text + "\n")
     return out
@@ -253,9 +252,18 @@ def nodesets(path):
     if path is None:
         return []
     print(f"core_op: starting from {path.parent.name}", flush=True)
-    items = clamps(read_op(path))
-    return [".nodeset " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
+    return cards(".nodeset", clamps(read_op(path)))
+
+
+def cards(kind, items):
+    """.ic or .nodeset lines setting each (node, voltage) pair, eight to a line."""
+    return [f"{kind} " + " ".join(f"v({node})={value:.6g}" for node, value in items[index:index + 8])
             for index in range(0, len(items), 8)]
+
+
+def op_failed(error):
+    """Whether a simulation error is ngspice giving up on an operating point."""
+    return any(failure in str(error) for failure in OP_FAILURES)
 
 
 def detector_state(corner, models, levels, folder):
