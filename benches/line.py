@@ -8,12 +8,10 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dll import decks, line, sim  # noqa: E402
+from dll import line, sim  # noqa: E402
 
 LAG_BAND = 1
 LAG_STEP = (0.3, 0.7)
-# Longest lag the run can resolve, in multiples of the 1061 ps limit
-LAG_REACH = 2.5
 
 
 def options():
@@ -28,28 +26,9 @@ def options():
 
 
 def lag(corner, sweep, folder, blocks):
-    """Time constant with which the line delay follows a step of vctrl (through the V-to-I and replica loops).
-
-    The delay before the step is read in the same run, settled from its operating point, and the delay after it
-    from a run of its own at the new vctrl.
-    """
-    fclk = sweep.frequency(LAG_BAND, 0.5)
-    period = 1.0 / fclk
-    after = line.fixed_point(corner, folder, LAG_BAND, LAG_STEP[1], period, blocks, "line_lag_after")
-    step_at = np.ceil(line.settle_time(period) / period + line.CYCLES + 2) * period
-    stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
-    low, high = (decks.window(corner.vdd, x) for x in LAG_STEP)
-    deck = decks.Deck(corner, fclk, stop, blocks=blocks, step=5e-12, sources=line.band_sources(corner, LAG_BAND),
-                      initial={"vctrl": low})
-    deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
-    waves = deck.run("line lag", "line_lag", folder)
-    before = line.settled_delay(waves, period, line.settle_time(period), step_at - 2 * period)
-    end = waves["time"][-1] - 2 * period
-    times = line.cycle_times(waves, line.settle_time(period), end)
-    delays = line.cycle_delays(waves, period, line.settle_time(period), end)
-    print(f"line: lag run {before * 1e12:.2f} ps before the step, {after * 1e12:.2f} ps settled after it, "
-          f"{delays[-1] * 1e12:.2f} ps at the end", flush=True)
-    return line.lag(times, delays, step_at, before, after), period
+    """Time constant with which the line delay follows a step of vctrl (through the V-to-I and replica loops)."""
+    period = 1.0 / sweep.frequency(LAG_BAND, 0.5)
+    return line.step_lag(corner, folder, LAG_BAND, LAG_STEP, period, blocks, "line_lag"), period
 
 
 def check_order(corner, sweep, folder, blocks, settle):

@@ -9,7 +9,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dll import decks, line, measure, sim  # noqa: E402
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import pd_pump  # noqa: E402
+from dll import blocks, decks, line, measure, model, sim  # noqa: E402
 
 HOLD_LIMIT = 15e-12
 HELD_TARGET = 100
@@ -20,8 +22,10 @@ START_ERROR = 48e-12
 START_RANGE = (-0.6, 1.6)
 # Band tried first at each frequency, from the typical band plan
 FIRST_BAND = {1.5e9: 2, 2.0e9: 1}
-# The whole IP with its interpolators runs at the power row's frequency only
+# The whole IP with its interpolators runs at the power row's frequency and corner only
 POWER_FCLK = 2.0e9
+POWER_CORNER = "tt"
+PUMP_FCLK = 2.0e9
 
 
 def options():
@@ -41,6 +45,9 @@ def eight_phases(waves):
     rising = [measure.diff_edges(time, waves[f"v(ph{k}_p)"], waves[f"v(ph{k}_n)"], "rise") for k in range(4)]
     falling = [measure.diff_edges(time, waves[f"v(ph{k}_p)"], waves[f"v(ph{k}_n)"], "fall") for k in range(4)]
     return rising + falling
+
+
+ENABLE_AT = 1.05e-9
 
 
 def window_ends(corner, fclk, band, folder, blocks):
@@ -81,7 +88,7 @@ def start_point(corner, fclk, sign, folder, blocks):
     for first_sign in (sign, -sign):
         x_start = x_for_delay(seen[band], period / 2 + first_sign * START_ERROR)
         if START_RANGE[0] <= x_start <= START_RANGE[1]:
-            return band, x_lock, x_start, first_sign
+            return band, x_lock, x_start, first_sign, seen[band]
         print(f"loop: a first error of {first_sign * START_ERROR * 1e12:+.0f} ps needs x {x_start:.2f} in band "
               f"{band}, outside {START_RANGE}", flush=True)
     raise sim.SimulationError(f"no preset in band {band} gives a first error of {START_ERROR * 1e12:.0f} ps")
@@ -91,7 +98,7 @@ def settle(corner, fclk, band, x_start, folder, args):
     """Start from a preset band and vctrl with a phase error, and run until the loop has settled and held."""
     period = 1.0 / fclk
     stop = args.settle_ns * 1e-9 + (HELD_TARGET + 12) * period
-    enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
+    enable = decks.pwl([(0, 0), (ENABLE_AT - 0.05e-9, 0), (ENABLE_AT + 0.05e-9, corner.vdd)])
     # 60 steps a cycle at most, above the 50 that frequency needs
     deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=line.band_sources(corner, band) | {"pd_en": enable},
                       step=period / 60, initial={"vctrl": decks.window(corner.vdd, x_start)})
@@ -116,6 +123,38 @@ def judge(waves, fclk):
     edges = [edges[edges > time[-1] - 100 * period] for edges in eight_phases(waves)]
     gaps, spacing = measure.gaps(edges, period)
     return held, static, gaps, spacing, loop_error
+
+
+def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder, args):
+    """The model, on block figures measured here, from this run's band, vctrl and first error; the largest
+    difference of the two error trajectories as a share of the first error (%).
+
+    Model cycle m is the pair of reference edge m + 1 with the feedback of the edge before it, and the pump
+    starts with the pair of the first reference edge after pd_en, which the detector swallows.
+    """
+    # The pump gain moves by about 2 % over the window, so one level near the lock point serves. The detector and
+    # pump run at the pump bench's clock: their charge per cycle does not depend on it, and at the slow corner
+    # the detector's time step stalls at 1.5 GHz whatever the step and method.
+    level = min((0.0, 0.5, 1.0), key=lambda each: abs(each - x_lock))
+    params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks,
+                            line_band=(band, ends, 1.0 / fclk), pump_level=level)
+    blocks.report(params)
+    time = waves["time"]
+    edges = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
+    swallowed = int(np.flatnonzero(edges > ENABLE_AT)[0])
+    measured = np.flatnonzero((edges > 2e-9) & (edges < time[-1] - 0.5 / fclk))
+    if measured.size != loop_error.size:
+        raise sim.SimulationError("the measured cycles and the reference edges do not pair")
+    steps = measured - 1
+    errors = model.step_response(params, fclk, band, decks.window(corner.vdd, x_start), int(steps[-1]) + 1,
+                                 swallowed, first_error=float(loop_error[0]), first_at=int(steps[0]))[steps]
+    np.savetxt(folder / "model_error.txt", np.column_stack([loop_error, errors]) * 1e12, fmt="%.4f",
+               header="phase error per cycle (ps): transistors, model")
+    share = model.agreement(errors, loop_error, loop_error[0])
+    worst = int(np.argmax(np.abs(errors - loop_error)))
+    print(f"loop: model against transistors: largest difference {abs(errors[worst] - loop_error[worst]) * 1e12:.2f} ps "
+          f"at cycle {worst}, {share:.1f} % of the first error", flush=True)
+    return share
 
 
 def first_error(loop_error):
@@ -158,7 +197,7 @@ def main():
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
         print("loop: measuring the line at the ends of the bands it needs", flush=True)
-        band, x_lock, x_start, sign = start_point(corner, fclk, sign, folder, args.blocks)
+        band, x_lock, x_start, sign, ends = start_point(corner, fclk, sign, folder, args.blocks)
         print(f"loop: band {band}, lock expected at x {x_lock:.3f}, start at x {x_start:.3f} "
               f"for a first error near {sign * START_ERROR * 1e12:+.0f} ps", flush=True)
         waves = settle(corner, fclk, band, x_start, folder, args)
@@ -167,8 +206,10 @@ def main():
         print(f"loop: phase error first cycle {first * 1e12:+.1f} ps, last {loop_error[-1] * 1e12:+.2f} ps, "
               f"held {held} cycles", flush=True)
         np.savetxt(folder / "loop_error.txt", loop_error * 1e12, fmt="%.4f", header="phase error per cycle (ps)")
+        print("loop: measuring the blocks for the model at this corner and clock", flush=True)
+        agreement = model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder, args)
         power = None
-        if abs(fclk - POWER_FCLK) < 1e6:
+        if abs(fclk - POWER_FCLK) < 1e6 and corner.name == POWER_CORNER:
             power, toggling = in_lock(corner, fclk, band, float(waves["v(vctrl)"][-1]), folder, args)
             print(f"loop: lane clock edges {toggling}", flush=True)
             if min(toggling) < 10:
@@ -176,6 +217,7 @@ def main():
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
     sim.figure("first_error_ps", abs(first) * 1e12)
+    sim.figure("step_agreement_pct", agreement)
     sim.figure("held_cycles", held)
     sim.figure("static_phase_error_ps", abs(static) * 1e12)
     if power is not None:

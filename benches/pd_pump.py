@@ -12,6 +12,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dll import decks, measure, sim  # noqa: E402
 
 ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
+# The loop model takes the gain and the zero-error charge alone, from fewer errors
+MODEL_ERRORS_PS = (-20, -10, 0, 10, 20)
 # Control voltages as window fractions x (V_lo, mid-window, V_hi), one run each from its own operating point.
 # The pump's common-node servos settle over about 1 us, far longer than a run, so a run that stepped vctrl
 # would measure the later levels with the servos still at the first level's state.
@@ -301,7 +303,7 @@ def simulate(corner, period, part, stop, folder, name, error=0.0, enable=ENABLE,
              ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {' '.join(saves)}", "quit",
              ".endc", ".end", ""]
-    sim.run("\n".join(lines), name, folder, minutes=20)
+    decks.run_with_retries("\n".join(lines), step, name, folder, minutes=20)
     _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
     return time, waves
 
@@ -312,27 +314,50 @@ def differential(waves, node):
 
 # runs
 
-def run_charge(corner, fclk, folder):
+def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS):
+    """(applied error, charge, late width, early width) of every error, one run at each control level."""
     period = 1.0 / fclk
-    cycles, _ = schedule()
-    print(f"pd_pump: corner {corner.name}, {fclk / 1e9:.3f} GHz, x {', '.join(map(str, LEVELS))}, "
-          f"errors {', '.join(map(str, ERRORS_PS))} ps, {len(cycles)} cycles each", flush=True)
+    cycles, _ = schedule(errors_ps)
+    print(f"pd_pump: corner {corner.name}, {fclk / 1e9:.3f} GHz, x {', '.join(map(str, levels))}, "
+          f"errors {', '.join(map(str, errors_ps))} ps, {len(cycles)} cycles each", flush=True)
     detector = detector_point(corner, period, folder)
 
     found = {}
-    for level in LEVELS:
+    for level in levels:
         name = f"pd_pump_{level * 100:03.0f}"
         part = pump_point(corner, detector, folder, level)
         time, waves = simulate(corner, period, part, START + (len(cycles) + 1) * period, folder, name,
                                feedback=feedback_pwl(period, cycles), level=level)
         found[level] = segment_figures(time, differential(waves, "ref"), differential(waves, "fb"),
                                        differential(waves, "late"), differential(waves, "early"),
-                                       waves["i(vctrl)"], waves["v(vctrl)"], period, decks.window(corner.vdd, level))
-        for (applied, charge, late_width, early_width), nominal in zip(found[level], ERRORS_PS):
+                                       waves["i(vctrl)"], waves["v(vctrl)"], period, decks.window(corner.vdd, level),
+                                       errors_ps)
+        for (applied, charge, late_width, early_width), nominal in zip(found[level], errors_ps):
             print(f"pd_pump: x = {level:.1f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
                   f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
             if abs(applied - nominal) > 1.0:
                 raise ValueError(f"feedback {applied:.2f} ps late at the detector, {nominal} ps intended")
+    return found
+
+
+def model_figures(corner, fclk, folder, levels=LEVELS):
+    """Gain (A), charge at zero error (C) at each level, and the mean reset width (s), for the loop model."""
+    found = charge_runs(corner, fclk, folder, levels, MODEL_ERRORS_PS)
+    gains, zeros, widths = [], [], []
+    for level in levels:
+        rows = found[level]
+        gain, offset = gain_and_offset(MODEL_ERRORS_PS, [charge for _, charge, _, _ in rows])
+        if offset is None:
+            raise ValueError(f"the gain has the wrong sign at x = {level:g} ({gain:.1f} uA)")
+        zero = rows[MODEL_ERRORS_PS.index(0)]
+        gains.append(gain * 1e-6)
+        zeros.append(zero[1] * 1e-15)
+        widths.append((zero[2] + zero[3]) / 2 * 1e-12)
+    return {"gain": np.array(gains), "charge_zero": np.array(zeros), "reset_width": float(np.mean(widths))}
+
+
+def run_charge(corner, fclk, folder):
+    found = charge_runs(corner, fclk, folder)
 
     # figures, each level in turn
     charges = {level: [charge for _, charge, _, _ in rows] for level, rows in found.items()}

@@ -86,14 +86,14 @@ class Deck:
                   "rst_n": corner.vdd} | self.sources
         # Drop a source where a bench drives the port through logic of its own
         lines += [f"v{name} {name} 0 {value}" for name, value in levels.items() if value is not None]
-        ports = (PORTS_CORE if self.top == "core" else PORTS_TOP).rsplit(" ", 1)[0] + " 0"
-        lines += ["", f"xdll {ports} dll_core" if self.top == "core" else f"xdll {ports} dll_top"]
+        ports = (PORTS_TOP if self.top == "top" else PORTS_CORE).rsplit(" ", 1)[0] + " 0"
+        lines += ["", f"xdll {ports} {SUBCIRCUITS[self.top]}"]
         return lines + self.extra + [OPTIONS]
 
     def text(self, title, wave_file, initial=None):
         period = 1.0 / self.fclk
         step = self.step or period / 100
-        lines = self.body(title, top_netlist(self.blocks))
+        lines = self.body(title, LINE_TOP if self.top == "line" else top_netlist(self.blocks))
         if initial:
             # The interpolators' idle switches sit with their base-emitter junction reversed, and an npn13G2 in that
             # state does not converge from ngspice's first Newton start, so the whole IP goes straight to gmin stepping
@@ -108,22 +108,30 @@ class Deck:
     def run(self, title, name, folder):
         """Find the operating point by parts, then run the transient. Returns the waveforms by name."""
         initial = operating_point(self, name, folder)
-        # The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest
-        attempts = [(1.0, "trap", None), (0.7, "trap", "time step stalled, run again with a 30 % finer maximum step"),
-                    (1.0, "gear", "time step stalled again, run with gear integration")]
-        for index, (scale, method, message) in enumerate(attempts):
-            if message:
-                print(f"{name}: {message}", flush=True)
-            self.step = scale * (self.step or 1.0 / self.fclk / 100)
-            text = self.text(title, f"{name}.txt", initial)
-            try:
-                sim.run(text.replace(OPTIONS, OPTIONS.replace("method=trap", f"method={method}")), name, folder)
-                break
-            except sim.SimulationError as error:
-                if "Timestep too small" not in str(error) or index == len(attempts) - 1:
-                    raise
+        self.step = self.step or 1.0 / self.fclk / 100
+        text = self.text(title, f"{name}.txt", initial)
+        run_with_retries(text, self.step, name, folder)
         _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
         return dict(waves, time=time)
+
+
+def run_with_retries(text, step, name, folder, minutes=60):
+    """Run a transient deck whose tran line and options use this step and trap, retrying a stalled time step.
+
+    The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest.
+    """
+    attempts = [(1.0, "trap", None), (0.7, "trap", "time step stalled, run again with a 30 % finer maximum step"),
+                (0.7, "gear", "time step stalled again, run with gear integration")]
+    for index, (scale, method, message) in enumerate(attempts):
+        if message:
+            print(f"{name}: {message}", flush=True)
+        retry = text.replace(f"tran {step:.4g} ", f"tran {scale * step:.4g} ").replace(
+            f" 0 {step:.4g}\n", f" 0 {scale * step:.4g}\n").replace(OPTIONS, OPTIONS.replace("method=trap", f"method={method}"))
+        try:
+            return sim.run(retry, name, folder, minutes=minutes)
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or index == len(attempts) - 1:
+                raise
 
 
 CORE_GMIN = "gmin=1e-10"
@@ -140,6 +148,10 @@ RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 # every node one.
 CLAMPED = ".options klu rshunt=1e15"
 TOP = sim.ROOT / "spice" / "dll_top.sp"
+# The core without detector, pump and divider chain, for line measurements with vctrl held
+LINE_TOP = sim.ROOT / "benches" / "line_block.sp"
+SUBCIRCUITS = {"core": "dll_core", "top": "dll_top", "line": "line_block"}
+OP_FILES = {"core": "core.txt", "top": "core.txt", "line": "line_op.txt"}
 
 # Blocks whose latches and servos keep ngspice from an operating point of the whole core
 SEPARATE = ("xpd", "xcp")
@@ -183,36 +195,44 @@ def operating_point(deck, name, folder):
     """
     parts = folder / f"{name}_parts"
     parts.mkdir(exist_ok=True)
-    prefix = "xdll." if deck.top == "core" else "xdll.xcore."
+    prefix = "xdll.xcore." if deck.top == "top" else "xdll."
     vctrl = deck.initial.get("vctrl", window(deck.corner.vdd, 0.5))
     held = any(line.startswith("vforce vctrl") for line in deck.extra)
-    top = parts / "dll_top_core.sp"
-    full = top_netlist(deck.blocks).read_text().split("\n")
-    top.write_text("\n".join(line for line in full if not line.startswith(SEPARATE)))
+    if deck.top == "line":
+        top = LINE_TOP
+    else:
+        top = parts / "dll_top_core.sp"
+        full = top_netlist(deck.blocks).read_text().split("\n")
+        top.write_text("\n".join(line for line in full if not line.startswith(SEPARATE)))
     lines = deck.body(f"{name} operating point without detector and pump", top)
     if not held:
         lines.append(f"vforce vctrl 0 {vctrl}")
+    # The line block's nodes are a subset of the core's, so each keeps its own operating points for retries
+    out = OP_FILES[deck.top]
     try:
-        sim.run("\n".join(lines + op_control("core.txt")), "core_op", parts, analysis="op")
+        sim.run("\n".join(lines + op_control(out)), "core_op", parts, analysis="op")
     except sim.SimulationError as error:
         if not op_failed(error):
             raise
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
-        starts = [None] + others(folder, parts)[:RETRY_STARTS]
+        starts = [None] + others(folder, parts, out)[:RETRY_STARTS]
         for index, start in enumerate(starts):
             # KLU takes a nodeset only on a node with a diagonal element, so nodesets go with the default solver
             options = RETRY_OPTIONS if start is None else NODESET_OPTIONS
             retry = [options if line == OPTIONS else line for line in lines]
             try:
-                sim.run("\n".join(retry + nodesets(start) + op_control("core.txt")), "core_op_retry", parts,
+                sim.run("\n".join(retry + nodesets(start) + op_control(out)), "core_op_retry", parts,
                         analysis="op")
                 break
             except sim.SimulationError as error:
                 if index == len(starts) - 1 or not op_failed(error):
                     raise
-    core = read_op(parts / "core.txt")
+    core = read_op(parts / out)
+    if deck.top == "line":
+        # no detector or pump to solve apart
+        return write_initial(parts, core)
 
     models = [*sim.header_lines(deck.corner), *sim.netlist_lines(deck.blocks), f'.include "{stdcells()}"']
     head = [*models, f"vcml vcml 0 {deck.corner.vcml}", f"vdd vdd 0 {deck.corner.vdd}",
@@ -234,16 +254,20 @@ def operating_point(deck, name, folder):
     guesses |= {prefix + node: value for node, value in pumped.items() if node.startswith("xcp.")}
     guesses |= {prefix + port: value for port, value in levels.items()}
     guesses["order_ok"] = found["order_ok"]
-    guesses.pop("vforce", None)
-    text = "\n".join(cards(".ic", clamps(guesses)))
+    return write_initial(parts, guesses)
+
+
+def write_initial(parts, guesses):
+    """The .ic file that clamps the whole deck's nodes at the parts' values."""
+    guesses = {node: value for node, value in guesses.items() if node != "vforce"}
     out = parts / "initial.inc"
-    out.write_text(text + "\n")
+    out.write_text("\n".join(cards(".ic", clamps(guesses))) + "\n")
     return out
 
 
-def others(folder, parts):
+def others(folder, parts, out="core.txt"):
     """Core operating points that other decks of the run found, newest first."""
-    return sorted((path for path in folder.glob("*_parts/core.txt") if path.parent != parts),
+    return sorted((path for path in folder.glob(f"*_parts/{out}") if path.parent != parts),
                   key=lambda path: path.stat().st_mtime, reverse=True)
 
 

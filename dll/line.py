@@ -28,6 +28,13 @@ RUNS = 4
 SECANT_SPAN = 0.01
 
 
+# Longest lag a step run can resolve, in multiples of the 1061 ps limit
+LAG_REACH = 2.5
+# Line runs hold vctrl, so they run on the core without detector, pump and divider chain (benches/line_block.sp):
+# at tt, band 1, x = 1 its delay differs from the whole core's by 0.04 ps, in less than half the CPU time
+POINT_DECK = "line"
+
+
 class Unsettled(sim.SimulationError):
     pass
 
@@ -201,7 +208,7 @@ def band_sources(corner, band):
     return {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
 
 
-def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False):
+def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False, top=POINT_DECK):
     """Delays at one (band, x), from its own operating point, clocked at each of the given periods in turn.
 
     The clock starts at its crossing, so every pair is balanced in the operating point and no transistor starts
@@ -211,7 +218,7 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", 
     settles = [(2 if longer else 1) * settle_time(period) for period in periods]
     durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
     vctrl = decks.window(corner.vdd, x)
-    deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), blocks=blocks, step=5e-12,
+    deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), top=top, blocks=blocks, step=5e-12,
                       segments=list(zip(durations, periods)), sources=band_sources(corner, band),
                       initial={"vctrl": vctrl})
     deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
@@ -226,7 +233,7 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", 
             raise
         # A clock far from the point's lock period takes the line a few cycles more to settle
         print(f"{name}: {error}, run again with twice the settling time", flush=True)
-        return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True)
+        return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True, top=top)
     return np.array(found)
 
 
@@ -276,9 +283,33 @@ def settled_point(corner, folder, band, x, estimate, blocks=None, name="line_poi
     raise sim.SimulationError(f"band {band} x {x:g}: no period within {PERIOD_TOLERANCE:.0%} after {RUNS} runs")
 
 
-def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point"):
+def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", after=None, top=POINT_DECK):
+    """Time constant with which the line delay follows a step of vctrl (through the V-to-I and replica loops).
+
+    The delay before the step is read in the same run, settled from its operating point, and the delay after it
+    from a run of its own at the new vctrl, unless it is given (settled at that vctrl with the same clock).
+    """
+    if after is None:
+        after = fixed_point(corner, folder, band, step[1], period, blocks, f"{name}_after", top)
+    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
+    low, high = (decks.window(corner.vdd, x) for x in step)
+    deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=5e-12,
+                      sources=band_sources(corner, band), initial={"vctrl": low})
+    deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
+    waves = deck.run("line lag", name, folder)
+    before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
+    end = waves["time"][-1] - 2 * period
+    times = cycle_times(waves, settle_time(period), end)
+    delays = cycle_delays(waves, period, settle_time(period), end)
+    print(f"{name}: {before * 1e12:.2f} ps before the step, {after * 1e12:.2f} ps settled after it, "
+          f"{delays[-1] * 1e12:.2f} ps at the end", flush=True)
+    return lag(times, delays, step_at, before, after)
+
+
+def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point", top=POINT_DECK):
     """The settled line delay at (band, x) with the clock at a given period."""
-    return point_run(corner, folder, band, x, [period], blocks, name)[0]
+    return point_run(corner, folder, band, x, [period], blocks, name, top=top)[0]
 
 
 def sweep(corner, folder, blocks=None, first_estimate=170e-12):

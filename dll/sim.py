@@ -75,7 +75,8 @@ def from_environment(default="tt"):
 def header_lines(corner):
     """Model and corner lines: signoff's header inside a sign-off run, else our own from the same corners."""
     if "SIGNOFF_HEADER" in os.environ:
-        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"']
+        # A later .temp wins, so a bench can run the corner's models at another temperature
+        return [f'.include "{os.environ["SIGNOFF_HEADER"]}"', f".temp {corner.temp}"]
     models = "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"
     lines = [f".lib {models}/cornerMOSlv.lib mos_{corner.process}",
              f".lib {models}/cornerMOShv.lib mos_{corner.process}",

@@ -92,7 +92,7 @@ def transient_runs(tmp_path, monkeypatch, stalls):
     """Integration methods and steps of the transient runs when the first stalls runs stall."""
     runs = []
 
-    def fake_run(text, name, folder, analysis="tran"):
+    def fake_run(text, name, folder, analysis="tran", minutes=60):
         runs.append(text)
         if len(runs) <= stalls:
             raise sim.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 2e-08")

@@ -1,0 +1,327 @@
+"""Block figures of one corner for the loop model"""
+
+import dataclasses
+import sys
+
+import numpy as np
+
+from . import decks, line, model, sim
+
+# Control levels of the pump and vctrl figures, the window's ends
+LEVELS = (0.0, 1.0)
+TEMPS = (-40.0, 27.0, 125.0)
+# The lag and temperature runs use band 1 (the middle of the plan) at x = 1, clocked as the band sweep measured it
+LAG_BAND = 1
+LAG_STEP = (0.0, 1.0)
+# AC source on vctrl, whose DC level a source holds through a choke; the AC reading is at loop frequencies
+CHOKE = 1.0
+AC_FREQUENCY = 20e6
+LINE_DECK = line.POINT_DECK
+# Largest distance of a band's mean delay from half its clock before it runs again there, and the first guess
+RERUN_SHARE = 0.10
+FIRST_ESTIMATE = 180e-12
+# The line's mirror input, where the tail current goes
+TAIL_LEVEL = 0.65
+PRESET_AT = 1e-9
+PRESET_STOP = 12e-9
+
+
+def head(corner, title):
+    return [f"* {title}", *sim.header_lines(corner), ".option warn=1", ".param SWSOA=1", *sim.netlist_lines(),
+            f'.include "{decks.stdcells()}"', "", "* supplies", f"vcml vcml 0 {corner.vcml}", f"vdd vdd 0 {corner.vdd}"]
+
+
+def idle_inputs(sink=False, source=False):
+    """Detector outputs at the pump: late asserted to sink, early asserted to source, else both idle."""
+    def level(on):
+        return ("{vcml}", "{vcml-0.3}") if on else ("{vcml-0.3}", "{vcml}")
+    late, early = level(sink), level(source)
+    return [f"vlate_p late_p 0 {late[0]}", f"vlate_n late_n 0 {late[1]}",
+            f"vearly_p early_p 0 {early[0]}", f"vearly_n early_n 0 {early[1]}", "vhold pd_hold 0 0"]
+
+
+# vctrl node: leakage, capacitance and preset
+
+def vctrl_lines(corner, band=0):
+    """Window and tail bias on vctrl, the tail current into a source at the line's mirror input level.
+
+    The line is left out (with its clock held ngspice finds no operating point of its replica loops), and so is
+    the pump, which runs in a deck of its own: no operating point has the pump's servos in one matrix with the
+    window's latches.
+    """
+    return ["iiref vdd iref 50u", "vclk clk_ctrl 0 0", f"vband0 band0 0 {corner.vdd * (band & 1)}",
+            f"vband1 band1 0 {corner.vdd * (band >> 1)}",
+            "xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window",
+            "xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias",
+            f"vtail itail 0 {TAIL_LEVEL}", decks.OPTIONS]
+
+
+def pump_lines(nbias):
+    """The idle pump on vctrl, biased from a source at the level the tail bias gives nbias."""
+    return [*idle_inputs(), f"vnbias nbias 0 {nbias:.6g}",
+            "xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump", decks.OPTIONS]
+
+
+def node_figures(lines, vctrl, name, folder, prints=""):
+    """Leakage (A) and capacitance (F) of what the lines hang on vctrl, and any voltages named in prints.
+
+    The capacitance is read from an AC current into vctrl at 20 MHz, with the DC level held through a 1 H choke.
+    The idle pump's port is high-impedance at DC, so a resistor feed lets a few nA carry vctrl far off its level.
+    """
+    deck = [*lines, f"vforce force 0 {vctrl:.6g}", f"lchoke force vctrl {CHOKE:g}", "iac 0 vctrl dc 0 ac 1",
+            ".control", "op", "let leak = -i(vforce)", f"print leak {prints}",
+            f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
+            f"let c_node = imag(1 / v(vctrl)) / (2 * pi * {AC_FREQUENCY:g})", "print c_node",
+            "quit", ".endc", ".end", ""]
+    text = sim.run("\n".join(deck), name, folder, analysis="op")[0]
+    return sim.measured(text, "leak"), sim.measured(text, "c_node"), text
+
+
+def vctrl_loads(corner, folder, levels=LEVELS):
+    """Leakage of the idle pump and of every load on vctrl (A), and vctrl's capacitance (F), at each level."""
+    figures = {"i_leak_pump": [], "i_leak": [], "c_int": [], "c_pump": []}
+    for level in levels:
+        vctrl = decks.window(corner.vdd, level)
+        tag = f"{level * 100:03.0f}"
+        rest = [*head(corner, "window and bias on vctrl"), *vctrl_lines(corner), "vpreset_up preset_up 0 0",
+                "vpreset_dn preset_dn 0 0"]
+        leak_rest, c_rest, text = node_figures(rest, vctrl, f"vctrl_rest_{tag}", folder,
+                                               "v(nbias) v(v_lo) v(xwin.v_up) v(xwin.v_dn) v(xwin.v_hi)")
+        taps = {tap: sim.measured(text, f"v({node})") for tap, node in
+                (("v_lo", "v_lo"), ("v_up", "xwin.v_up"), ("v_dn", "xwin.v_dn"), ("v_hi", "xwin.v_hi"))}
+        nbias = sim.measured(text, "v(nbias)")
+        leak_pump, c_pump, _ = node_figures([*head(corner, "idle pump on vctrl"), *pump_lines(nbias)], vctrl,
+                                            f"vctrl_pump_{tag}", folder)
+        figures["i_leak_pump"].append(leak_pump)
+        figures["i_leak"].append(leak_pump + leak_rest)
+        figures["c_int"].append(c_pump + c_rest)
+        figures["c_pump"].append(c_pump)
+        print(f"model: vctrl {vctrl:.4f} V: leakage {figures['i_leak'][-1] * 1e9:+.3f} nA "
+              f"(pump {leak_pump * 1e9:+.3f} nA), {figures['c_int'][-1] * 1e12:.4f} pF "
+              f"(pump {c_pump * 1e12:.4f} pF)", flush=True)
+    return {name: np.array(values) for name, values in figures.items()}, taps
+
+
+def preset_tau(corner, folder, taps, c_pump):
+    """Time constant with which a preset_up strobe pulls vctrl from V_lo to V_up (s).
+
+    The pump, which ngspice can't solve in one matrix with the window, is stood in for by its capacitance on vctrl.
+    """
+    lines = [*head(corner, "vctrl preset"), *vctrl_lines(corner), f"cpump vctrl 0 {c_pump:.6g}",
+             f"vpreset_up preset_up 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + 50e-12:g} {corner.vdd})",
+             "vpreset_dn preset_dn 0 0", f".ic v(vctrl)={taps['v_lo']:.6g}", ".control", "set wr_singlescale",
+             "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_STOP:g} 0 10p",
+             "wrdata preset.txt v(vctrl)", "quit", ".endc", ".end", ""]
+    sim.run("\n".join(lines), "vctrl_preset", folder)
+    data = np.loadtxt(folder / "preset.txt", skiprows=1)
+    return time_constant(data[:, 0], data[:, 1], PRESET_AT)
+
+
+def time_constant(time, value, start):
+    """Time after start at which a settling waveform has made 1 - 1/e of its way to its final value."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 3 or time.shape != value.shape or not np.all(np.isfinite(value)):
+        raise sim.SimulationError("the settling waveform is empty or holds a non-number")
+    before = float(np.interp(start, time, value))
+    final = float(np.mean(value[time > time[-1] - 0.1 * (time[-1] - start)]))
+    if abs(final - before) < 1e-3:
+        raise sim.SimulationError(f"the waveform moved only {(final - before) * 1e3:.2f} mV")
+    share = (value - before) / (final - before)
+    later = np.flatnonzero((time > start) & (share >= 1 - np.exp(-1)))
+    if later.size == 0:
+        raise sim.SimulationError("the waveform never reached 63 % of its step")
+    index = later[0]
+    fraction = (1 - np.exp(-1) - share[index - 1]) / (share[index] - share[index - 1])
+    return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
+
+
+def band_taus(corner, folder):
+    """Time constants of the line's tail current after a band step up (1 to 2) and down (2 to 1) (s).
+
+    vctrl is held in the middle of the window, so only the band DAC moves. The line's mirror input node, which
+    this deck holds at a fixed level, adds its own pole in the loop.
+    """
+    found = {}
+    for direction, (first, second) in (("up", (1, 2)), ("down", (2, 1))):
+        bits = [(corner.vdd * (band & 1), corner.vdd * (band >> 1)) for band in (first, second)]
+        steps = [decks.pwl([(0, low), (PRESET_AT, low), (PRESET_AT + 50e-12, high)]) for low, high in zip(*bits)]
+
+        lines = [line.replace(f"vband0 band0 0 {corner.vdd * (first & 1)}", f"vband0 band0 0 {steps[0]}")
+                 .replace(f"vband1 band1 0 {corner.vdd * (first >> 1)}", f"vband1 band1 0 {steps[1]}")
+                 for line in vctrl_lines(corner, band=first)]
+        lines = [*head(corner, f"band step {direction}"), *lines, "vpreset_up preset_up 0 0", "vpreset_dn preset_dn 0 0",
+                 f"vforce vctrl 0 {decks.window(corner.vdd, 0.5):.6g}", ".control", "set wr_singlescale",
+                 "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_STOP:g} 0 10p",
+                 f"wrdata band_{direction}.txt i(vtail)", "quit", ".endc", ".end", ""]
+        sim.run("\n".join(lines), f"band_{direction}", folder)
+        data = np.loadtxt(folder / f"band_{direction}.txt", skiprows=1)
+        found[direction] = time_constant(data[:, 0], data[:, 1] * 1e3, PRESET_AT)
+        print(f"model: tail current after a band step {direction}: time constant {found[direction] * 1e9:.3f} ns",
+              flush=True)
+    return found["up"], found["down"]
+
+
+# pump DC currents
+
+def pump_currents(corner, folder, levels=LEVELS):
+    """Source and sink current of the pump at each level, each side switched on alone (A)."""
+    found = {}
+    for side in ("source", "sink"):
+        lines = [*head(corner, f"pump {side} current"), "iref_pump vdd nbias 50u",
+                 "xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u", *idle_inputs(sink=side == "sink",
+                                                                                  source=side == "source"),
+                 "vctrl vctrl 0 0.6", "xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump",
+                 decks.OPTIONS, ".control"]
+        for index, level in enumerate(levels):
+            lines += [f"alter vctrl dc = {decks.window(corner.vdd, level):.6g}", "op",
+                      f"let current_{index} = i(vctrl)", f"print current_{index}"]
+        lines += ["quit", ".endc", ".end", ""]
+        text, _ = sim.run("\n".join(lines), f"pump_{side}", folder, analysis="op")
+        values = np.array([sim.measured(text, f"current_{index}") for index in range(len(levels))])
+        # ngspice's source current is positive into its + node: the source pushes into vctrl, the sink pulls
+        found[side] = values if side == "source" else -values
+    for name, values in found.items():
+        print(f"model: pump {name} " + ", ".join(f"{value * 1e6:.1f}" for value in values) + " uA", flush=True)
+    if np.any(found["source"] <= 0) or np.any(found["sink"] <= 0):
+        raise sim.SimulationError("a pump current has the wrong sign")
+    return found["source"], found["sink"]
+
+
+# line
+
+def window_delays(corner, folder, blocks=None):
+    """Settled delay of every band at both window ends, both clocked where the band locks mid-window.
+
+    The line delay follows the clock period too (about 0.05 ps per ps near lock), so both ends of a band share
+    one clock. A band whose mean delay lies more than 10 % from half its clock runs again at twice that mean.
+    Returns the delays (bands x 2) and each band's clock.
+    """
+    known, clocks = {}, {}
+    for band in range(line.BANDS):
+        period = (line.guess(known, band, 0.0) + line.guess(known, band, 1.0)) if known else 2 * FIRST_ESTIMATE
+        for attempt in range(2):
+            ends = [line.fixed_point(corner, folder, band, x, period, blocks,
+                                     f"model_band{band}_x{x:g}" + ("_again" if attempt else ""), LINE_DECK)
+                    for x in (0.0, 1.0)]
+            print(f"model: band {band}: {ends[0] * 1e12:.2f} to {ends[1] * 1e12:.2f} ps with a "
+                  f"{period * 1e12:.1f} ps clock", flush=True)
+            if abs(sum(ends) - period) <= RERUN_SHARE * period:
+                break
+            period = sum(ends)
+        known[(band, 0.0)], known[(band, 1.0)] = ends
+        clocks[band] = period
+    delays = np.array([[known[(band, x)] for x in (0.0, 1.0)] for band in range(line.BANDS)])
+    return delays, np.array([clocks[band] for band in range(line.BANDS)])
+
+
+def period_slope(corner, folder, delays, blocks=None):
+    """Slope of the line delay against the clock period near lock, at band 1 mid-window (one run, two clocks)."""
+    inverse = 1.0 / delays[LAG_BAND]
+    lock = 2.0 / (inverse[0] + 0.5 * (inverse[1] - inverse[0]))
+    periods = [0.95 * lock, 1.05 * lock]
+    found = line.point_run(corner, folder, LAG_BAND, 0.5, periods, blocks, "model_period", top=LINE_DECK)
+    slope = float((found[1] - found[0]) / (periods[1] - periods[0]))
+    print(f"model: band {LAG_BAND} x 0.5: {found[0] * 1e12:.2f} ps at {periods[0] * 1e12:.1f} ps, "
+          f"{found[1] * 1e12:.2f} ps at {periods[1] * 1e12:.1f} ps, slope {slope:.4f}", flush=True)
+    return slope
+
+
+def temperature_coefficients(corner, folder, delay, period, blocks=None):
+    """Relative change of the line delay per K and per K^2 about the corner's temperature.
+
+    The lag point of the line (band 1 at x = 1) runs at the two other temperatures of -40, 27 and 125 C; its
+    delay at the corner's own temperature comes from the band sweep, with the same clock.
+    """
+    band, x = LAG_BAND, LAG_STEP[1]
+    found = {}
+    for temp in TEMPS:
+        if abs(temp - corner.temp) < 0.5:
+            found[temp] = delay
+            continue
+        other = dataclasses.replace(corner, temp=temp)
+        found[temp] = line.fixed_point(other, folder, band, x, period, blocks, f"model_temp{temp:+.0f}", LINE_DECK)
+        print(f"model: band {band} x {x:g} at {temp:+.0f} C: {found[temp] * 1e12:.2f} ps", flush=True)
+    if corner.temp not in found:
+        raise sim.SimulationError(f"the corner's temperature {corner.temp:+.0f} C is not one of {TEMPS}")
+    return fit_temperature(list(found), list(found.values()), corner.temp)
+
+
+def fit_temperature(temps, delays, reference):
+    """(a1, a2) with D(T) / D(reference) = 1 + a1 (T - reference) + a2 (T - reference)^2, through three points."""
+    temps = np.asarray(temps, dtype=float)
+    delays = np.asarray(delays, dtype=float)
+    if temps.size != 3 or delays.shape != temps.shape or not np.all(np.isfinite(delays)) or np.any(delays <= 0):
+        raise sim.SimulationError("the temperature fit needs three positive delays")
+    rise = temps - reference
+    a2, a1, a0 = np.polyfit(rise, delays, 2)
+    return float(a1 / a0), float(a2 / a0)
+
+
+def lag(corner, folder, band, period, after, blocks=None, name="model_lag"):
+    """Time constant of the line delay after a vctrl step from x = 0 to 1 in a band, whose settled delay at x = 1
+    with the same clock is known."""
+    return line.step_lag(corner, folder, band, LAG_STEP, period, blocks, name, after=after, top=LINE_DECK)
+
+
+# the whole set
+
+def measure(corner, fclk, folder, pump_bench, blocks=None, line_band=None, pump_level=0.5):
+    """Every block figure of the model at one corner. pump_bench runs the detector and pump charge table.
+
+    With line_band, a (band, delays at x = 0 and 1, clock period) of the loop bench, only that band is known
+    (the others hold NaN), the band sweep, the temperature runs and the period slope are skipped (the loop runs
+    at the clock its band was measured with), and the lag is taken in that band at that clock. The gain and zero-error charge come from one run at pump_level and serve both window ends,
+    whose DC currents, leakage and capacitance are measured apart.
+    """
+    print(f"model: measuring the blocks at corner {corner.name}", flush=True)
+    loads, taps = vctrl_loads(corner, folder)
+    tau = preset_tau(corner, folder, taps, float(np.mean(loads["c_pump"])))
+    print(f"model: preset time constant {tau * 1e9:.3f} ns", flush=True)
+    band_up, band_down = band_taus(corner, folder)
+    i_src, i_snk = pump_currents(corner, folder)
+    charges = pump_bench(corner, fclk, folder, (pump_level,))
+    if line_band is None:
+        delays, clocks = window_delays(corner, folder, blocks)
+        band, period = LAG_BAND, clocks[LAG_BAND]
+        coefficients = temperature_coefficients(corner, folder, delays[LAG_BAND, 1], period, blocks)
+        slope = period_slope(corner, folder, delays, blocks)
+    else:
+        band, ends, period = line_band
+        delays = np.full((line.BANDS, 2), np.nan)
+        delays[band] = ends
+        clocks = np.full(line.BANDS, np.nan)
+        clocks[band] = period
+        coefficients, slope = (0.0, 0.0), 0.0
+    line_lag = lag(corner, folder, band, period, delays[band, 1], blocks)
+    print(f"model: line lag {line_lag * 1e12:.0f} ps, temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, "
+          f"{coefficients[1] * 1e6:+.3f} ppm/K^2", flush=True)
+    count = len(LEVELS)
+    return model.Params(vdd=corner.vdd, period_measured=1.0 / fclk, delay=delays, clocks=clocks,
+                        period_slope=slope, temp_ref=corner.temp,
+                        temp_coeff=coefficients, lag=line_lag, levels=LEVELS,
+                        gain=np.full(count, charges["gain"][0]), charge_zero=np.full(count, charges["charge_zero"][0]),
+                        reset_width=charges["reset_width"], i_src=i_src, i_snk=i_snk,
+                        i_leak_pump=loads["i_leak_pump"], i_leak=loads["i_leak"], c_int=loads["c_int"],
+                        preset_tau=tau, band_tau_up=band_up, band_tau_down=band_down,
+                        source={"corner": corner.name}, **taps)
+
+
+def report(params, stream=sys.stdout):
+    """The parameters, one a line, as the model takes them."""
+    rows = [("vdd", f"{params.vdd:.4f} V"), ("temperature", f"{params.temp_ref:+.0f} C"),
+            ("reset width", f"{params.reset_width * 1e12:.1f} ps"), ("line lag", f"{params.lag * 1e12:.0f} ps"),
+            ("preset time constant", f"{params.preset_tau * 1e9:.3f} ns"),
+            ("band step time constants", f"up {params.band_tau_up * 1e9:.3f} ns, down {params.band_tau_down * 1e9:.3f} ns"),
+            ("delay tempco", f"{params.temp_coeff[0] * 1e6:+.1f} ppm/K, {params.temp_coeff[1] * 1e6:+.3f} ppm/K^2"),
+            ("ladder", f"V_lo {params.v_lo:.4f}, V_up {params.v_up:.4f}, V_dn {params.v_dn:.4f}, "
+                       f"V_hi {params.v_hi:.4f} V")]
+    rows += [(f"band {band}", f"{params.delay[band, 0] * 1e12:.2f} to {params.delay[band, 1] * 1e12:.2f} ps "
+                              f"with a {params.clocks[band] * 1e12:.1f} ps clock") for band in range(model.BANDS)]
+    rows.append(("delay against clock period", f"{params.period_slope:.4f}"))
+    for index, level in enumerate(params.levels):
+        rows.append((f"pump at x {level:g}",
+                     f"gain {params.gain[index] * 1e6:.1f} uA, zero-error charge {params.charge_zero[index] * 1e15:+.3f} fC, "
+                     f"source {params.i_src[index] * 1e6:.1f} uA, sink {params.i_snk[index] * 1e6:.1f} uA, "
+                     f"leakage {params.i_leak[index] * 1e9:+.3f} nA, C {params.c_int[index] * 1e12:.4f} pF"))
+    for name, value in rows:
+        print(f"model: {name}: {value}", file=stream, flush=True)
