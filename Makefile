@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line hop start tables test check check-steps signoff bringup crossings clean
+.PHONY: all loop line hop start model logic lint tables test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -37,6 +37,17 @@ hop:
 start:
 	$(PYTHON) benches/start.py --corner $(CORNER) --fclk 2.0e9
 
+model:
+	$(PYTHON) benches/model.py --corner $(CORNER)
+
+logic:
+	$(PYTHON) benches/logic.py
+
+# controller RTL: Verilator lint and a Yosys read, any warning fails
+lint:
+	verilator --lint-only -Wall --top-module dll_ctrl rtl/*.sv
+	yosys -q -e ".*" -p "read_slang rtl/*.sv; hierarchy -top dll_ctrl; proc; check -assert"
+
 # loop closed on the behavioural blocks
 bringup:
 	$(PYTHON) benches/loop.py --corner tt --fclk 2.0e9 --blocks spice/behavioural
@@ -62,7 +73,7 @@ crossings:
 check:
 	@$(PYTHON) tools/usage.py $(MAKE) --no-print-directory check-steps
 
-check-steps: tables test signoff
+check-steps: tables lint test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,61 +1,331 @@
 Controller
 ==========
 
-The controller (``dll_ctrl``) is not built yet. This page holds the rules that its RTL and its bench must keep, so
-that they are written down once before the logic is.
+The controller ``dll_ctrl`` starts the delay line, searches the four tail-current bands, declares and watches lock,
+and follows temperature drift with band hops. It is synthesisable SystemVerilog in ``rtl/`` (``dll_ctrl.sv`` and
+its small synchronizer and transfer modules). The start-up and tracking logic runs on ``clk_ctrl``, f/16 of the
+forwarded clock (94 to 125 MHz). The register port runs on ``reg_clk``, which the host supplies and which keeps
+running while the forwarded clock is absent (25 MHz, say). The flow closes ``clk_ctrl`` at 7.0 ns with 0.5 ns of
+uncertainty, so the logic still works, and rejects the clock, up to about 2.3 GHz.
 
-Clock domains
--------------
+Ports
+-----
 
-The controller runs on ``clk_ctrl`` (f/16, 94 to 125 MHz). The register port runs on ``reg_clk``, which the host
-supplies and which keeps running while the forwarded clock is absent. The flow closes ``clk_ctrl`` at 7.0 ns with
-0.5 ns of uncertainty, so the logic still works, and rejects the clock, up to about 2.3 GHz.
+.. list-table::
+   :header-rows: 1
 
-Reset and loss of clock
------------------------
+   * - port
+     - direction
+     - description
+   * - ``clk_ctrl``
+     - in
+     - controller clock, f/16 of the forwarded clock
+   * - ``rst_n``
+     - in
+     - reset, active low, asserted asynchronously and released synchronously in both clock domains
+   * - ``clock_lost``
+     - in
+     - from ``clk_monitor``, asynchronous, high while the forwarded clock is absent (``clk_ctrl`` stops then)
+   * - ``cmp_hi``, ``cmp_lo``
+     - in
+     - ``vctrl`` above V_hi or below V_lo, sampled on ``clk_ctrl`` in ``vc_window``
+   * - ``order_ok``
+     - in
+     - phase-order sampler, asynchronous to ``clk_ctrl`` (two-flop synchronizer inside)
+   * - ``band[1:0]``
+     - out
+     - tail-current band, 0 is the fastest (least delay)
+   * - ``preset_up``, ``preset_dn``
+     - out
+     - ``vctrl`` preset strobes of one cycle: ``preset_up`` alone presets V_up (x = 0.15), ``preset_dn`` alone
+       V_dn (x = 0.88), both together V_lo (x = 0) for a cold start
+   * - ``pd_en``
+     - out
+     - phase detector enable
+   * - ``pd_hold``
+     - out
+     - holds the pump's switches, high in exactly the cycle of a preset strobe
+   * - ``pi_code0`` to ``pi_code3[6:0]``
+     - out
+     - interpolator code of each lane, in the ``clk_ctrl`` domain
+   * - ``lock``, ``cal_fail``
+     - out
+     - lock and calibration failure, in the ``clk_ctrl`` domain
+   * - ``lol``
+     - out
+     - sticky loss of lock, in the ``reg_clk`` domain
+   * - ``reg_clk``
+     - in
+     - register port clock
+   * - ``reg_addr[3:0]``, ``reg_wdata[7:0]``, ``reg_we``
+     - in
+     - register write port, synchronous to ``reg_clk``
+   * - ``reg_rdata[7:0]``
+     - out
+     - contents of ``reg_addr``, combinational from ``reg_clk``-domain flip-flops
 
-``rst_n`` is asserted asynchronously and released synchronously in both domains. Only ``rst_n`` resets the
-configuration registers and the receiving side of every register transfer. ``clock_lost`` resets the start-up and
-tracking state alone, so the interpolator codes and a pending write survive a clock gap. A write must never be
-replayed when the clock returns.
-
-Every loss event (``clock_lost``, a harmonic or false lock, the stuck rule, ``vctrl`` outside the window after the
-post-hop wait) sets a sticky flag asynchronously. The flag holds until the ``reg_clk`` domain has captured and
-acknowledged it, so a loss shorter than a ``reg_clk`` period still sets ``lol``.
-
-Register writes
----------------
-
-Each configuration register is held in the ``reg_clk`` domain and passed to ``clk_ctrl`` with a request and an
-acknowledge. A register whose value changed is resent until the acknowledge returns, so writes in successive
-``reg_clk`` cycles, and writes made before the forwarded clock starts, all take effect. A whole word is applied on
-one ``clk_ctrl`` edge.
-
-Lock and hops
--------------
-
-A hop in lock keeps lock asserted. An up, down, up sequence, or more than six hops without lock, counts as a failed
-start. After three failed starts ``cal_fail`` is raised and the controller waits for a restart.
-
-Cases the bench must run
+Start-up and band search
 ------------------------
+
+On the 16th ``clk_ctrl`` edge after ``rst_n`` rises, the controller makes a cold start. It sets band 0, strobes
+``preset_up`` and ``preset_dn`` together for one cycle to preset ``vctrl`` to V_lo (minimum delay), and raises
+``pd_hold`` in that cycle with ``pd_en`` low. ``pd_en`` rises on the next edge and stays high while the controller
+runs. From band 0 the loop raises ``vctrl`` until ``cmp_hi`` is set.
+
+When ``cmp_hi`` has been seen on two successive edges, the controller hops up one band, strobes ``preset_up`` and
+holds the pump for that cycle. When ``cmp_lo`` has been seen on two successive edges it hops down with
+``preset_dn``. After a hop, and after the cold start, the controller waits 8 cycles before it decides again. There
+is no hop above band 3 or below band 0.
+
+Lock is declared after LOCK_COUNT successive cycles (32 after reset) with neither ``cmp_hi`` nor ``cmp_lo`` set and
+``order_ok`` high. A hop restarts the count. Lock clears the count of failed starts.
+
+Tracking
+--------
+
+In lock the controller follows drift with the same hops and the same wait. A hop in lock keeps ``lock`` high. Hops
+in lock are not counted against the start rules below.
+
+After a hop in lock, ``vctrl`` must come back inside the window. If it is still outside on each of the 16 cycles
+after the post-hop wait, lock is lost. No hop is made during these 16 cycles.
+
+Loss of lock
+------------
+
+Lock is lost, ``lock`` falls and ``lol`` is set, when one of these events occurs in lock:
+
+- ``order_ok`` is seen low (a harmonic or false lock)
+- ``vctrl`` stays outside the window after a hop, as above
+- the stuck rule fires, which is ``cmp_hi`` in band 3 or ``cmp_lo`` in band 0 for 64 successive cycles
+- ``clock_lost`` is high
+
+After a loss the controller makes a cold start at once if ``auto_restart`` is set. If it is clear, the controller
+keeps ``pd_en`` on, makes no more hops and waits for a restart.
+
+``clock_lost`` clears ``lock`` and ``pd_en`` asynchronously and holds the start-up and tracking state in reset, and
+``band`` goes to 0. The configuration registers and the register transfers are not reset, so the interpolator
+codes hold through a clock gap and a write is never replayed when the clock returns. The cold start comes on the
+16th ``clk_ctrl`` edge after ``clock_lost`` falls.
+
+Every loss event sets a flag asynchronously, and the flag holds until the ``reg_clk`` domain has captured it, so a
+loss shorter than a ``reg_clk`` period still sets ``lol``. An event reaches ``lol`` and STATUS within three
+``reg_clk`` cycles. ``lol`` and the cause bits stay set until you clear them. Note that ``clock_lost`` sets them
+whenever it is high, in lock or not, so they are set after a reset with the forwarded clock absent. Clear them once
+the controller has locked.
+
+Failed starts
+-------------
+
+Before lock, each of these counts as a failed start:
+
+- a hop up, a hop down and a hop up again
+- a seventh hop, which is not made
+- the stuck rule
+- a harmonic lock, in which ``vctrl`` has stayed inside the window for LOCK_COUNT cycles while ``order_ok`` is low
+
+After a failed start the controller makes a cold start. After three failed starts in a row it raises ``cal_fail``
+and stops. ``pd_en`` stays on and no more hops are made until you write restart. A gap between bands (beta 15 %
+low, say) therefore ends in ``cal_fail`` and not in an endless hop. Failed starts do not set ``lol``.
+
+Registers
+---------
+
+Write a register by holding ``reg_addr``, ``reg_wdata`` and ``reg_we`` for one ``reg_clk`` edge. Read data follows
+``reg_addr`` without a clock. Addresses 8 to 15 read 0, and writes to them are ignored.
+
+.. list-table::
+   :header-rows: 1
+
+   * - address
+     - register
+     - bits
+     - access
+     - reset
+     - contents
+   * - 0
+     - CTRL
+     - 0
+     - read, write
+     - 1
+     - enable
+   * -
+     -
+     - 1
+     - write 1
+     - 0
+     - restart, reads 0
+   * -
+     -
+     - 2
+     - read, write
+     - 1
+     - auto_restart
+   * -
+     -
+     - 3
+     - read, write
+     - 0
+     - band_override_enable
+   * - 1
+     - BAND
+     - 1:0
+     - write
+     - 0
+     - override value
+   * -
+     -
+     - 1:0
+     - read
+     - 0
+     - present band
+   * - 2
+     - STATUS
+     - 0
+     - read
+     - 0
+     - lock
+   * -
+     -
+     - 1
+     - read, write 1 to clear
+     - 0
+     - lol
+   * -
+     -
+     - 2
+     - read
+     - 0
+     - cal_fail
+   * -
+     -
+     - 3
+     - read, write 1 to clear
+     - 0
+     - harmonic, lock lost on ``order_ok``
+   * -
+     -
+     - 4
+     - read, write 1 to clear
+     - 0
+     - stuck, lock lost on the stuck rule
+   * -
+     -
+     - 5
+     - read, write 1 to clear
+     - 0
+     - clock_lost, ``clock_lost`` seen high
+   * -
+     -
+     - 7:6
+     - read
+     - 0
+     - present band
+   * - 3
+     - LOCK_COUNT
+     - 7:0
+     - read, write
+     - 32
+     - cycles in the window that declare lock (0 acts as 1)
+   * - 4 to 7
+     - PI_CODE0 to PI_CODE3
+     - 6:0
+     - read, write
+     - 0
+     - interpolator code of lanes 0 to 3
+
+Bits not listed read 0. A loss through the window check after a hop sets ``lol`` alone. An event in the same cycle
+as a write that clears its bit leaves the bit set.
+
+Writing restart clears ``cal_fail`` and the count of failed starts and, while enable is set, makes a cold start at
+once. Clearing enable stops the controller. ``pd_en`` and ``lock`` fall, ``cal_fail`` clears and ``lol`` is not set.
+Setting enable again makes a cold start on the 14th ``clk_ctrl`` edge after the write is applied.
+
+band_override_enable is for bring-up. While it is set, ``band`` follows the BAND register, no hops are made, and the
+stuck and window rules are off. Lock is still declared and lost on ``order_ok``. A change of BAND moves the band
+without a preset and with the pump running, so phases will step.
+
+Register transfers
+------------------
+
+Each register is held in ``reg_clk`` flip-flops and passed to ``clk_ctrl`` with a request toggle and an
+acknowledge, each through a two-flop synchronizer. The whole word is applied on one ``clk_ctrl`` edge, so an
+interpolator code moves from the old value to the new one and never through another. A write is applied on the
+third ``clk_ctrl`` edge after the ``reg_clk`` edge that sends it, one ``reg_clk`` cycle after the write.
+
+A register written while its last transfer is still unacknowledged is sent again once the acknowledge returns.
+Writes in successive ``reg_clk`` cycles to different registers are therefore all applied, and two writes in
+successive cycles to one register are both applied in order. Of three or more writes to one register before the
+acknowledge returns, the first and the last are applied. Writes made while ``clk_ctrl`` is stopped are applied
+once it runs again. A restart written in CTRL is kept until a transfer carries it, so a later CTRL write can't
+cancel it.
+
+Status returns to ``reg_clk`` through two-flop synchronizers. The band is taken only when two samples agree, so a
+read never shows a value the band never had.
+
+Verification
+------------
+
+You can run the lint and synthesis checks from the project's root:
+
+.. code-block:: sh
+
+   verilator --lint-only -Wall --top-module dll_ctrl rtl/*.sv
+   yosys -p "read_slang rtl/*.sv; hierarchy -top dll_ctrl; proc; check -assert"
+
+The lint needs no waiver comment. The transfer outputs that are left open are named ``unused_*``, which Verilator's
+default ``-unused-regexp`` leaves out of its unused-signal check. The logic bench, ``python3 benches/logic.py``,
+builds the RTL in Icarus 13 and runs cocotb cases in which ``dll_ctrl`` is closed around the loop stand-in in
+``dll/model.py``, one ``clk_ctrl`` cycle (16 reference cycles) a step. Each output of a cycle drives the stand-in, whose comparator and order outputs are what
+the next edge sees. The bench writes its build and results to ``build/logic/`` (or ``$SIGNOFF_DIR``), prints every
+case with pass or fail and the misses, and ends with ``failures``, ``cases`` and ``reset_unknowns``. It exits
+non-zero only if the simulation could not be built or run. ``--case NAME`` runs one case.
+
+Every case also checks the port rules on every cycle. ``pd_hold`` must be high exactly when a preset strobe is, a
+strobe must last one cycle, and with ``pd_en`` high the band may move only with its preset (up one with
+``preset_up``, down one with ``preset_dn``, to 0 with both) except while the band override is on. Every wait is a bounded count of cycles.
 
 .. list-table::
    :header-rows: 1
 
    * - case
      - expected
-   * - clock gap of 100 ns after an odd and an even number of register writes
-     - codes and registers unchanged, no write replayed
-   * - writes in successive ``reg_clk`` cycles, and writes with no forwarded clock
+   * - ``reset_state``: reset held with every input driven and both clocks running
+     - no output bit X or Z in reset or after it (counted as ``reset_unknowns``)
+   * - ``reset_release_phases``: ``rst_n`` released at eight phases of both clocks
+     - cold start on the 16th edge and ``pd_en`` high every time
+   * - ``cold_start_1g5``, ``cold_start_2g0``
+     - lock in band 2 at 1.5 GHz and band 1 at 2.0 GHz within 800 cycles, held 300 cycles within 15 ps
+   * - ``drift_ramp``: 1.5 GHz in lock, 27 C down to -20 C and up to 40 C
+     - a hop up and a hop down in lock, ``lock`` stays high, ``lol`` stays low
+   * - ``order_ok_drop``: ``order_ok`` low for four cycles in lock, with and without auto_restart
+     - ``lol`` and harmonic set, a cold start only with auto_restart, then lock
+   * - ``stuck_in_lock``: the lock point pushed below band 0 by a hot ramp
+     - ``lol`` and stuck set
+   * - ``stuck_below_range``: 1.0 GHz, beyond band 3
+     - ``cal_fail`` after three cold starts, no preset after it
+   * - ``cal_fail_band_gap``: beta 15 % low at 1.5 GHz
+     - ``cal_fail`` within 3000 cycles, no lock, no preset after it, restart clears it
+   * - ``harmonic_start``: ``order_ok`` low from the start
+     - ``cal_fail`` after three cold starts, ``lol`` clear
+   * - ``window_loss``: ``vctrl`` held above V_hi in lock
+     - one hop up, lock lost after the window check, ``lol`` alone set
+   * - ``enable_and_override``
+     - enable 0 stops the controller without ``lol``, the band follows BAND with no hop
+   * - ``clock_gap_odd_writes``, ``clock_gap_even_writes``: a clock gap of 100 ns after three or four writes
+     - codes and registers unchanged, no write replayed, cold start on the 16th edge
+   * - ``successive_writes``: six writes in six ``reg_clk`` cycles, two of them to LOCK_COUNT
      - every write applied once
-   * - loss pulse shorter than a ``reg_clk`` period (``reg_clk`` at 25 MHz)
-     - ``lol`` set and readable
-   * - ``reg_clk`` and ``clk_ctrl`` at unrelated periods, writes at swept phase
-     - every applied code is the old or the new one
-   * - drift ramp with a hop up and a hop down
-     - lock stays high, ``lol`` stays low
-   * - ``order_ok`` dropped in lock
-     - ``lol`` set
-   * - model beta 15 % low
-     - ``cal_fail`` within a bounded time
+   * - ``writes_without_clock``: five writes while ``clk_ctrl`` is stopped
+     - every write applied once when the clock returns
+   * - ``short_loss_pulse``: ``clock_lost`` high for 12 ns with ``reg_clk`` at 25 MHz
+     - ``lol`` set and readable, cleared by a write of 1
+   * - ``unrelated_clocks``: ``clk_ctrl`` at 10.666 ns and ``reg_clk`` at 23.9 ns, 48 writes at swept phase
+     - every applied code the old or the new one, no other register changed
+
+The stand-in's ``order_ok`` can be forced low, and the bench holds its ``vctrl`` for the window case. The stuck
+case in lock uses a delay temperature coefficient ten times the design's, because with the design's no ramp within
+-40 to 125 C reaches a rail in lock. The hop limit (a seventh hop) is not reached by any case.
+
+``tests/test_logic.py`` shows that the checks can fail. In a copy of the RTL made by the test, ``lock`` tied low
+must count as a failure, an interpolator output left X must be counted in ``reset_unknowns``, and RTL that does not
+build must end the bench with a non-zero exit and no counts.

@@ -1,0 +1,766 @@
+"""Controller cases around the loop stand-in"""
+
+import json
+import os
+from pathlib import Path
+
+import cocotb
+from cocotb.clock import Clock
+from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+
+from dll import model
+
+# register map
+CTRL, BAND, STATUS, LOCK_COUNT = 0, 1, 2, 3
+PI_CODES = (4, 5, 6, 7)
+ENABLE, RESTART, AUTO_RESTART = 0x01, 0x02, 0x04
+LOCK, LOL, CAL_FAIL, HARMONIC, STUCK, CLOCK_LOST = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
+
+OUTPUTS = ("band", "preset_up", "preset_dn", "pd_en", "pd_hold", "pi_code0", "pi_code1", "pi_code2", "pi_code3",
+           "lock", "lol", "cal_fail", "reg_rdata")
+# transfer instances, whose applied strobes count the writes taken
+CHANNELS = {"ctrl": "u_transfer_ctrl", "band": "u_transfer_band", "lock_count": "u_transfer_lock_count",
+            "pi_code0": "g_pi[0].u_transfer_pi_code", "pi_code1": "g_pi[1].u_transfer_pi_code",
+            "pi_code2": "g_pi[2].u_transfer_pi_code", "pi_code3": "g_pi[3].u_transfer_pi_code"}
+
+# bounds, in clk_ctrl cycles
+START_CYCLES = 20
+COLD_START_EDGE = 16
+LOCK_CYCLES = 800
+RELOCK_CYCLES = 1200
+CAL_FAIL_CYCLES = 3000
+APPLY_CYCLES = 8
+HOLD_LIMIT_PS = 15.0
+
+OUT = Path(os.environ.get("LOGIC_OUT", "."))
+
+
+def ctrl_period_ps(fclk):
+    # round to an even number of ps, because the clock needs two equal halves
+    return 2 * int(round(8e12 / fclk))
+
+
+def unknown_bits(handle):
+    return sum(bit in "xXzZuUwW-" for bit in str(handle.value))
+
+
+class Loop:
+    """dll_ctrl closed around the stand-in, one clk_ctrl cycle a step, with the port rules checked."""
+
+    def __init__(self, dut, core):
+        self.dut = dut
+        self.core = core
+        self.cycle = 0
+        self.rule_misses = []
+        self.hops = []
+        self.cold_starts = []
+        self.cold_start_edges = []
+        self.edges = 0
+        self.lock_falls = 0
+        self.lock_rises = 0
+        self.applied = dict.fromkeys(CHANNELS, 0)
+        self.codes = []
+        self.errors_in_lock = []
+        self.force_vctrl = None
+        self.band_free = False
+        self.band = None
+        self.strobe_before = False
+        self.lock_before = False
+        self.last = None
+        self.channels = {name: self._probe(path) for name, path in CHANNELS.items()}
+
+    def _probe(self, path):
+        handle = self.dut
+        for part in path.split("."):
+            if "[" in part:
+                name, index = part[:-1].split("[")
+                handle = getattr(handle, name)[int(index)]
+            else:
+                handle = getattr(handle, part)
+        return handle.applied
+
+    def miss(self, text):
+        if len(self.rule_misses) < 5:
+            self.rule_misses.append(f"cycle {self.cycle}: {text}")
+        else:
+            self.rule_misses.append(None)
+
+    def read(self, name):
+        handle = getattr(self.dut, name)
+        if unknown_bits(handle):
+            self.miss(f"{name} is {handle.value}")
+            return 0
+        return int(handle.value)
+
+    async def count_edges(self):
+        while True:
+            await RisingEdge(self.dut.clk_ctrl)
+            self.edges += 1
+
+    async def run(self):
+        dut = self.dut
+        cocotb.start_soon(self.count_edges())
+        while True:
+            await FallingEdge(dut.clk_ctrl)
+            self.cycle += 1
+            band = self.read("band")
+            up, down = self.read("preset_up"), self.read("preset_dn")
+            enable, hold = self.read("pd_en"), self.read("pd_hold")
+            lock = self.read("lock")
+            strobe = bool(up or down)
+
+            # port rules
+            if hold != strobe:
+                self.miss(f"pd_hold {hold} with preset_up {up} and preset_dn {down}")
+            if strobe and self.strobe_before:
+                self.miss("preset strobe longer than one cycle")
+            if self.band is not None and band != self.band and not self.band_free:
+                if up and down:
+                    if band != 0:
+                        self.miss(f"cold start preset in band {band}")
+                elif up and band != self.band + 1:
+                    self.miss(f"preset_up with band {self.band} to {band}")
+                elif down and band != self.band - 1:
+                    self.miss(f"preset_dn with band {self.band} to {band}")
+                elif not strobe and enable:
+                    self.miss(f"band {self.band} to {band} without a preset")
+            self.strobe_before = strobe
+            self.band = band
+
+            # events
+            if up and down:
+                self.cold_starts.append(self.cycle)
+                self.cold_start_edges.append(self.edges)
+            elif strobe:
+                self.hops.append((self.cycle, 1 if up else -1, bool(lock)))
+            if lock and not self.lock_before:
+                self.lock_rises += 1
+            if self.lock_before and not lock:
+                self.lock_falls += 1
+            self.lock_before = bool(lock)
+            for name, handle in self.channels.items():
+                if str(handle.value) == "1":
+                    self.applied[name] += 1
+            self.codes.append(tuple(self.read(f"pi_code{lane}") for lane in range(4)))
+
+            # stand-in for the cycle just ended
+            out = self.core.clock_cycle(band=band, preset_up=bool(up), preset_dn=bool(down), pd_en=bool(enable),
+                                        pd_hold=bool(hold))
+            if self.force_vctrl is not None:
+                params = self.core.params
+                self.core.vctrl = self.force_vctrl
+                out.cmp_hi, out.cmp_lo = self.force_vctrl > params.v_hi, self.force_vctrl < params.v_lo
+            self.last = out
+            if lock:
+                self.errors_in_lock.append(float(out.error_ps))
+            dut.cmp_hi.value = int(bool(out.cmp_hi))
+            dut.cmp_lo.value = int(bool(out.cmp_lo))
+            dut.order_ok.value = int(bool(out.order_ok))
+
+    def check_rules(self):
+        assert not self.rule_misses, f"{len(self.rule_misses)} port rule misses, first: " + "; ".join(
+            text for text in self.rule_misses if text)
+
+
+class Bench:
+    def __init__(self, dut):
+        self.dut = dut
+        self.loop = None
+        self.ctrl_clock = None
+        self.reg_clock = None
+        self.ctrl_period = 8000
+        self.reg_period = 40000
+
+    async def start(self, fclk=2.0e9, params=None, temp=27.0, reg_period_ps=40000, ctrl_delay_ps=0,
+                    reg_delay_ps=0, release_delay_ps=0, loop=True):
+        """Clocks running, reset held and released, the loop closed from the first edge."""
+        dut = self.dut
+        dut.rst_n.value = 0
+        dut.clock_lost.value = 0
+        dut.cmp_hi.value = 0
+        dut.cmp_lo.value = 0
+        dut.order_ok.value = 1
+        dut.reg_we.value = 0
+        dut.reg_addr.value = 0
+        dut.reg_wdata.value = 0
+        dut.clk_ctrl.value = 0
+        dut.reg_clk.value = 0
+        await Timer(1000, unit="ps")
+
+        # clocks at their own phases
+        self.ctrl_period = ctrl_period_ps(fclk)
+        self.reg_period = reg_period_ps
+        if ctrl_delay_ps:
+            await Timer(ctrl_delay_ps, unit="ps")
+        self.ctrl_clock = Clock(dut.clk_ctrl, self.ctrl_period, unit="ps")
+        self.ctrl_clock.start(start_high=False)
+        if reg_delay_ps:
+            await Timer(reg_delay_ps, unit="ps")
+        self.reg_clock = Clock(dut.reg_clk, self.reg_period, unit="ps")
+        self.reg_clock.start(start_high=False)
+
+        if loop:
+            core = model.Core(params or model.design(), fclk=fclk, temp=temp)
+            self.loop = Loop(dut, core)
+            cocotb.start_soon(self.loop.run())
+
+        # reset for four reg_clk cycles
+        await Timer(4 * self.reg_period + release_delay_ps, unit="ps")
+        dut.rst_n.value = 1
+        self.release_edge = self.loop.edges if self.loop else None
+
+    async def ctrl_cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.clk_ctrl)
+
+    async def reg_cycles(self, count):
+        for _ in range(count):
+            await FallingEdge(self.dut.reg_clk)
+
+    async def until(self, condition, limit):
+        """clk_ctrl cycles until condition holds, or None after limit cycles."""
+        for count in range(limit + 1):
+            if condition():
+                return count
+            await FallingEdge(self.dut.clk_ctrl)
+        return None
+
+    async def write(self, address, data):
+        await self.write_burst([(address, data)])
+
+    async def write_burst(self, writes):
+        """Writes in successive reg_clk cycles."""
+        dut = self.dut
+        await FallingEdge(dut.reg_clk)
+        for address, data in writes:
+            dut.reg_addr.value = address
+            dut.reg_wdata.value = data
+            dut.reg_we.value = 1
+            await FallingEdge(dut.reg_clk)
+        dut.reg_we.value = 0
+
+    async def read(self, address):
+        dut = self.dut
+        await FallingEdge(dut.reg_clk)
+        dut.reg_addr.value = address
+        await ReadOnly()
+        value = dut.reg_rdata.value
+        assert value.is_resolvable, f"register {address} reads {value}"
+        return int(value)
+
+    async def lock(self, limit=LOCK_CYCLES):
+        taken = await self.until(lambda: self.dut.lock.value == 1, limit)
+        assert taken is not None, f"no lock within {limit} cycles (band {self.dut.band.value})"
+        return taken
+
+    def stop_ctrl_clock(self):
+        self.ctrl_clock.stop()
+
+    def start_ctrl_clock(self):
+        self.ctrl_clock = Clock(self.dut.clk_ctrl, self.ctrl_period, unit="ps")
+        self.ctrl_clock.start(start_high=True)
+
+    async def clock_gap(self, gap_ps=100_000, trip_ps=50_000):
+        """clk_ctrl stopped for the gap, clock_lost raised as the monitor would and dropped after the first edge."""
+        dut = self.dut
+        await FallingEdge(dut.clk_ctrl)
+        self.stop_ctrl_clock()
+        await Timer(trip_ps, unit="ps")
+        dut.clock_lost.value = 1
+        await Timer(gap_ps - trip_ps, unit="ps")
+        self.start_ctrl_clock()
+        await Timer(2000, unit="ps")
+        dut.clock_lost.value = 0
+        return self.loop.edges
+
+    def codes(self):
+        return tuple(int(getattr(self.dut, f"pi_code{lane}").value) for lane in range(4))
+
+
+def log(dut, text):
+    dut._log.info(text)
+
+
+async def hold_lock(bench, cycles):
+    """Lock held with the phase error inside the limit."""
+    loop = bench.loop
+    falls = loop.lock_falls
+    start = len(loop.errors_in_lock)
+    await bench.ctrl_cycles(cycles)
+    assert loop.lock_falls == falls, "lock fell while held"
+    errors = loop.errors_in_lock[start + 64:]
+    assert errors, "no cycles in lock after settling"
+    assert max(errors) < HOLD_LIMIT_PS, f"phase error {max(errors):.1f} ps in lock"
+    return max(errors)
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Reset
+# ---------------------------------------------------------------------------------------------------------------
+
+# Runs first, while every flip-flop still holds the X it had at time 0.
+@cocotb.test()
+async def reset_state(dut):
+    bench = Bench(dut)
+    await bench.start(loop=False)
+    dut.rst_n.value = 0
+    await Timer(4 * bench.reg_period, unit="ps")
+
+    # count unknown output bits in reset and after release
+    unknown = {}
+    for _ in ("in reset", "after release"):
+        for address in range(16):
+            dut.reg_addr.value = address
+            await Timer(1000, unit="ps")
+            for name in OUTPUTS:
+                count = unknown_bits(getattr(dut, name))
+                key = name if name != "reg_rdata" else f"reg_rdata at {address}"
+                unknown[key] = max(unknown.get(key, 0), count)
+        dut.rst_n.value = 1
+        await bench.ctrl_cycles(3)
+    total = sum(count for key, count in unknown.items() if not key.startswith("reg_rdata"))
+    total += max(count for key, count in unknown.items() if key.startswith("reg_rdata"))
+    (OUT / "reset_unknowns.json").write_text(json.dumps({"reset_unknowns": total, "bits": unknown}))
+    log(dut, f"unknown output bits after reset: {total}")
+    assert total == 0, "unknown after reset: " + ", ".join(f"{key} {count}" for key, count in unknown.items() if count)
+
+
+@cocotb.test()
+async def reset_release_phases(dut):
+    missed = []
+    for step in range(8):
+        bench = Bench(dut)
+        ctrl_delay = step * 1000
+        reg_delay = step * 4300
+        release = step * 5370
+        await bench.start(ctrl_delay_ps=ctrl_delay, reg_delay_ps=reg_delay, release_delay_ps=release)
+        taken = await bench.until(lambda: dut.pd_en.value == 1, START_CYCLES + 4)
+        edges = [edge - bench.release_edge for edge in bench.loop.cold_start_edges]
+        log(dut, f"release at phase step {step}: cold start on edge {edges[:1]}, pd_en after {taken} cycles")
+        if taken is None or edges[:1] != [COLD_START_EDGE]:
+            missed.append(step)
+        bench.loop.check_rules()
+        bench.ctrl_clock.stop()
+        bench.reg_clock.stop()
+    assert not missed, f"no cold start on edge {COLD_START_EDGE} or no pd_en for phase steps {missed}"
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Start and tracking
+# ---------------------------------------------------------------------------------------------------------------
+
+async def cold_start(dut, fclk, band):
+    bench = Bench(dut)
+    await bench.start(fclk=fclk)
+    first = await bench.until(lambda: bench.loop.cold_starts, START_CYCLES)
+    assert first is not None, f"no cold start preset within {START_CYCLES} cycles"
+    taken = await bench.lock()
+    log(dut, f"{fclk / 1e9:.1f} GHz: lock after {taken} cycles in band {int(dut.band.value)}, "
+             f"hops {[hop[1] for hop in bench.loop.hops]}")
+    assert int(dut.band.value) == band, f"locked in band {int(dut.band.value)}, expected {band}"
+    worst = await hold_lock(bench, 300)
+    log(dut, f"largest phase error in lock {worst:.2f} ps")
+    status = await bench.read(STATUS)
+    assert status & (LOCK | LOL | CAL_FAIL) == LOCK, f"STATUS {status:#04x}"
+    assert status >> 6 == band, f"STATUS band {status >> 6}"
+    bench.loop.check_rules()
+
+
+@cocotb.test()
+async def cold_start_1g5(dut):
+    await cold_start(dut, 1.5e9, 2)
+
+
+@cocotb.test()
+async def cold_start_2g0(dut):
+    await cold_start(dut, 2.0e9, 1)
+
+
+@cocotb.test()
+async def drift_ramp(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=1.5e9)
+    await bench.lock()
+    await bench.ctrl_cycles(100)
+    await bench.write(STATUS, LOL | HARMONIC | STUCK | CLOCK_LOST)
+    loop = bench.loop
+    hops, falls, errors = len(loop.hops), loop.lock_falls, len(loop.errors_in_lock)
+
+    # 27 C down to -20 C and up to 40 C, 1 K every 40 cycles
+    temps = [27.0 - step * 0.025 for step in range(1880)] + [-20.0 + step * 0.025 for step in range(2400)]
+    for temp in temps:
+        loop.core.temp = temp
+        await bench.ctrl_cycles(1)
+    moves = [hop[1] for hop in loop.hops[hops:]]
+    worst = max(loop.errors_in_lock[errors:], default=float("nan"))
+    log(dut, f"hops in the ramp {moves}, lock falls {loop.lock_falls - falls}, largest phase error {worst:.2f} ps")
+    status = await bench.read(STATUS)
+    assert 1 in moves and -1 in moves, f"hops {moves}, a hop up and a hop down expected"
+    assert all(hop[2] for hop in loop.hops[hops:]), "hop made out of lock"
+    assert loop.lock_falls == falls, "lock fell in the ramp"
+    assert not status & LOL, f"lol set, STATUS {status:#04x}"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def order_ok_drop(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    await bench.ctrl_cycles(50)
+    loop = bench.loop
+
+    # phase order lost for four cycles
+    loop.core.order_override = False
+    await bench.ctrl_cycles(4)
+    loop.core.order_override = None
+    assert loop.lock_falls == 1, "lock still high"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    log(dut, f"STATUS after the drop {status:#04x}")
+    assert status & LOL and status & HARMONIC, f"lol or harmonic clear, STATUS {status:#04x}"
+
+    # auto_restart relocks
+    taken = await bench.lock(RELOCK_CYCLES)
+    log(dut, f"relocked after {taken} cycles")
+
+    # without auto_restart it waits for restart
+    await bench.write(CTRL, ENABLE)
+    await bench.write(STATUS, LOL | HARMONIC)
+    await bench.ctrl_cycles(50)
+    starts = len(loop.cold_starts)
+    loop.core.order_override = False
+    await bench.ctrl_cycles(4)
+    loop.core.order_override = None
+    await bench.ctrl_cycles(300)
+    assert loop.lock_falls == 2 and dut.lock.value == 0, "lock not lost, or regained without restart"
+    assert len(loop.cold_starts) == starts, "cold start without auto_restart"
+    await bench.write(CTRL, ENABLE | RESTART)
+    taken = await bench.lock(RELOCK_CYCLES)
+    log(dut, f"relocked {taken} cycles after restart")
+    assert len(loop.cold_starts) == starts + 1, "restart made no cold start"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def stuck_in_lock(dut):
+    # A delay coefficient ten times the design's lets a ramp push the lock point past band 0.
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9, params=model.design(temp_coeff=(1.0e-2, 0.0)))
+    await bench.lock()
+    loop = bench.loop
+    for step in range(2000):
+        loop.core.temp = min(27.0 + step * 0.05, 100.0)
+        await bench.ctrl_cycles(1)
+        if loop.lock_falls:
+            break
+    log(dut, f"lock fell after {step} ramp cycles in band {int(dut.band.value)}, hops "
+             f"{[hop[1] for hop in loop.hops]}")
+    assert loop.lock_falls == 1, "lock never fell"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    log(dut, f"STATUS {status:#04x}")
+    assert status & LOL and status & STUCK, f"lol or stuck clear, STATUS {status:#04x}"
+    assert not status & HARMONIC, f"harmonic set, STATUS {status:#04x}"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def stuck_below_range(dut):
+    # 1.0 GHz needs more delay than band 3 gives at V_hi
+    bench = Bench(dut)
+    await bench.start(fclk=1.0e9)
+    loop = bench.loop
+    taken = await bench.until(lambda: dut.cal_fail.value == 1, CAL_FAIL_CYCLES)
+    log(dut, f"cal_fail after {taken} cycles, cold starts {len(loop.cold_starts)}, band {int(dut.band.value)}")
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_CYCLES} cycles"
+    assert len(loop.cold_starts) == 3, f"{len(loop.cold_starts)} cold starts, 3 expected"
+    assert loop.lock_rises == 0, "lock declared"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    assert status & CAL_FAIL and not status & LOL, f"STATUS {status:#04x}"
+    strobes = len(loop.hops) + len(loop.cold_starts)
+    await bench.ctrl_cycles(200)
+    assert len(loop.hops) + len(loop.cold_starts) == strobes, "presets after cal_fail"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def cal_fail_band_gap(dut):
+    # beta 15 % low leaves 1.5 GHz in the gap between bands 2 and 3
+    bench = Bench(dut)
+    await bench.start(fclk=1.5e9, params=model.design(beta_scale=0.85))
+    loop = bench.loop
+    taken = await bench.until(lambda: dut.cal_fail.value == 1, CAL_FAIL_CYCLES)
+    log(dut, f"cal_fail after {taken} cycles, cold starts {len(loop.cold_starts)}, "
+             f"hops {[hop[1] for hop in loop.hops]}")
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_CYCLES} cycles"
+    assert loop.lock_rises == 0, "lock declared"
+    strobes = len(loop.hops) + len(loop.cold_starts)
+    await bench.ctrl_cycles(200)
+    assert len(loop.hops) + len(loop.cold_starts) == strobes, "presets after cal_fail"
+
+    # restart clears cal_fail and starts again
+    await bench.write(CTRL, ENABLE | RESTART | AUTO_RESTART)
+    cleared = await bench.until(lambda: dut.cal_fail.value == 0, APPLY_CYCLES + 4)
+    assert cleared is not None, "restart did not clear cal_fail"
+    await bench.ctrl_cycles(2)
+    assert len(loop.cold_starts) == 4, "restart made no cold start"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def harmonic_start(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    loop = bench.loop
+    loop.core.order_override = False
+    taken = await bench.until(lambda: dut.cal_fail.value == 1, CAL_FAIL_CYCLES)
+    log(dut, f"order_ok low from the start: cal_fail after {taken} cycles, cold starts {len(loop.cold_starts)}")
+    assert taken is not None, f"no cal_fail within {CAL_FAIL_CYCLES} cycles"
+    assert len(loop.cold_starts) == 3, f"{len(loop.cold_starts)} cold starts, 3 expected"
+    assert loop.lock_rises == 0, "lock declared"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    assert status & CAL_FAIL and not status & (LOL | HARMONIC), f"STATUS {status:#04x}"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def window_loss(dut):
+    # vctrl held above V_hi stands for a pump stuck sourcing
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    await bench.ctrl_cycles(50)
+    loop = bench.loop
+    hops = len(loop.hops)
+    loop.force_vctrl = loop.core.params.v_hi + 0.05
+    taken = await bench.until(lambda: loop.lock_falls, 40)
+    loop.force_vctrl = None
+    log(dut, f"lock fell {taken} cycles after vctrl was held high, hops {[hop[1] for hop in loop.hops[hops:]]}")
+    assert taken is not None, "lock never fell"
+    assert [hop[1] for hop in loop.hops[hops:]] == [1], "one hop up expected"
+    assert taken >= 2 + 1 + 8 + 16, f"lock fell after {taken} cycles, before the window check ended"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    log(dut, f"STATUS {status:#04x}")
+    assert status & LOL and not status & (HARMONIC | STUCK | CLOCK_LOST), f"STATUS {status:#04x}"
+    await bench.lock(RELOCK_CYCLES)
+    loop.check_rules()
+
+
+@cocotb.test()
+async def enable_and_override(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    loop = bench.loop
+
+    # enable cleared: detector off, no lock, no lol
+    await bench.write(CTRL, AUTO_RESTART)
+    stopped = await bench.until(lambda: dut.pd_en.value == 0 and dut.lock.value == 0, APPLY_CYCLES + 4)
+    assert stopped is not None, "enable 0 did not stop the controller"
+    await bench.ctrl_cycles(50)
+    assert dut.pd_en.value == 0, "pd_en back on while disabled"
+    status = await bench.read(STATUS)
+    log(dut, f"enable 0: pd_en {dut.pd_en.value}, lock {dut.lock.value}, STATUS {status:#04x}")
+    assert not status & LOL, f"lol set by enable 0, STATUS {status:#04x}"
+
+    # band override: the band follows BAND, no hops
+    loop.band_free = True
+    await bench.write(BAND, 2)
+    await bench.write(CTRL, ENABLE | AUTO_RESTART | 0x08)
+    moved = await bench.until(lambda: dut.pd_en.value == 1, START_CYCLES + APPLY_CYCLES)
+    assert moved is not None, "no start with the override"
+    await bench.ctrl_cycles(100)
+    assert int(dut.band.value) == 2, f"band {int(dut.band.value)} with override 2"
+    hops = len(loop.hops)
+    await bench.write(BAND, 3)
+    await bench.ctrl_cycles(APPLY_CYCLES + 100)
+    assert int(dut.band.value) == 3, f"band {int(dut.band.value)} with override 3"
+    assert len(loop.hops) == hops, "hop made with the override"
+    log(dut, f"override: band {int(dut.band.value)}, no hops")
+    await bench.reg_cycles(4)
+    assert await bench.read(BAND) == 3, "BAND does not read the present band"
+
+    # override off: cold start and lock in band 1
+    await bench.write(CTRL, ENABLE | AUTO_RESTART | RESTART)
+    await bench.until(lambda: dut.pd_en.value == 0, APPLY_CYCLES + 4)
+    loop.band_free = False
+    await bench.lock(RELOCK_CYCLES)
+    await bench.ctrl_cycles(20)
+    assert int(dut.band.value) == 1, f"band {int(dut.band.value)} after the override"
+    assert await bench.read(CTRL) == ENABLE | AUTO_RESTART, "CTRL reads back wrong"
+    loop.check_rules()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Register transfers
+# ---------------------------------------------------------------------------------------------------------------
+
+async def gap_after_writes(dut, count):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    loop = bench.loop
+    for index in range(count):
+        await bench.write(PI_CODES[0], 0x11 + 7 * index)
+        await bench.reg_cycles(3)
+    await bench.write(PI_CODES[2], 0x5a)
+    await bench.reg_cycles(4)
+    codes = bench.codes()
+    applied = dict(loop.applied)
+    assert codes == (0x11 + 7 * (count - 1), 0, 0x5a, 0), f"codes {codes} before the gap"
+    assert applied["pi_code0"] == count and applied["pi_code2"] == 1, f"applied {applied}"
+    registers = [await bench.read(address) for address in (CTRL, LOCK_COUNT, *PI_CODES)]
+
+    # 100 ns without clk_ctrl
+    starts = len(loop.cold_starts)
+    fall = await bench.clock_gap()
+    taken = await bench.until(lambda: len(loop.cold_starts) > starts, START_CYCLES)
+    assert taken is not None, f"no cold start within {START_CYCLES} cycles after clock_lost fell"
+    edge = loop.cold_start_edges[-1] - fall
+    assert edge == COLD_START_EDGE, f"cold start on edge {edge} after clock_lost fell"
+    taken = await bench.lock(RELOCK_CYCLES)
+    log(dut, f"gap after {count} writes: relocked after {taken} cycles")
+    assert bench.codes() == codes, f"codes {bench.codes()} after the gap, {codes} before"
+    assert loop.applied == applied, f"applied {loop.applied} after the gap, {applied} before"
+    after = [await bench.read(address) for address in (CTRL, LOCK_COUNT, *PI_CODES)]
+    assert after == registers, f"registers {after} after the gap, {registers} before"
+    status = await bench.read(STATUS)
+    assert status & CLOCK_LOST and status & LOL, f"STATUS {status:#04x}"
+    loop.check_rules()
+
+
+@cocotb.test()
+async def clock_gap_odd_writes(dut):
+    await gap_after_writes(dut, 3)
+
+
+@cocotb.test()
+async def clock_gap_even_writes(dut):
+    await gap_after_writes(dut, 4)
+
+
+@cocotb.test()
+async def successive_writes(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    loop = bench.loop
+    applied = dict(loop.applied)
+
+    # six writes in six reg_clk cycles, two of them to one register
+    await bench.write_burst([(PI_CODES[0], 0x21), (PI_CODES[1], 0x32), (PI_CODES[2], 0x43), (PI_CODES[3], 0x54),
+                             (LOCK_COUNT, 40), (LOCK_COUNT, 48)])
+    await bench.reg_cycles(8)
+    counts = {name: loop.applied[name] - applied[name] for name in applied}
+    log(dut, f"applied {counts}")
+    assert bench.codes() == (0x21, 0x32, 0x43, 0x54), f"codes {bench.codes()}"
+    assert counts == {"ctrl": 0, "band": 0, "lock_count": 2, "pi_code0": 1, "pi_code1": 1, "pi_code2": 1,
+                      "pi_code3": 1}, f"applied {counts}"
+    assert int(dut.u_transfer_lock_count.q.value) == 48, "LOCK_COUNT not applied"
+    assert await bench.read(LOCK_COUNT) == 48
+    loop.check_rules()
+
+
+@cocotb.test()
+async def writes_without_clock(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9)
+    await bench.lock()
+    loop = bench.loop
+    applied = dict(loop.applied)
+
+    # clock gone, then writes
+    await FallingEdge(dut.clk_ctrl)
+    bench.stop_ctrl_clock()
+    await Timer(50_000, unit="ps")
+    dut.clock_lost.value = 1
+    await bench.write_burst([(PI_CODES[0], 0x0f), (PI_CODES[1], 0x1e), (PI_CODES[2], 0x2d), (PI_CODES[3], 0x3c),
+                             (LOCK_COUNT, 24)])
+    await bench.reg_cycles(6)
+    assert loop.applied == applied, "applied without clk_ctrl"
+    bench.start_ctrl_clock()
+    await Timer(2000, unit="ps")
+    dut.clock_lost.value = 0
+
+    await bench.ctrl_cycles(APPLY_CYCLES + 8)
+    counts = {name: loop.applied[name] - applied[name] for name in applied}
+    log(dut, f"applied after the clock returned {counts}")
+    assert bench.codes() == (0x0f, 0x1e, 0x2d, 0x3c), f"codes {bench.codes()}"
+    assert counts == {"ctrl": 0, "band": 0, "lock_count": 1, "pi_code0": 1, "pi_code1": 1, "pi_code2": 1,
+                      "pi_code3": 1}, f"applied {counts}"
+    assert int(dut.u_transfer_lock_count.q.value) == 24, "LOCK_COUNT not applied"
+    taken = await bench.lock(RELOCK_CYCLES)
+    log(dut, f"relocked after {taken} cycles")
+    loop.check_rules()
+
+
+@cocotb.test()
+async def short_loss_pulse(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9, reg_period_ps=40000)
+    await bench.lock()
+    await bench.write(STATUS, LOL | HARMONIC | STUCK | CLOCK_LOST)
+    status = await bench.read(STATUS)
+    assert not status & LOL, f"lol set before the pulse, STATUS {status:#04x}"
+
+    # 12 ns of clock_lost between reg_clk edges
+    await FallingEdge(dut.reg_clk)
+    await Timer(5000, unit="ps")
+    dut.clock_lost.value = 1
+    await Timer(12000, unit="ps")
+    dut.clock_lost.value = 0
+    assert dut.lock.value == 0, "lock still high"
+    await bench.reg_cycles(4)
+    status = await bench.read(STATUS)
+    log(dut, f"STATUS after the pulse {status:#04x}")
+    assert dut.lol.value == 1 and status & LOL and status & CLOCK_LOST, f"STATUS {status:#04x}"
+
+    # write 1 to clear
+    await bench.write(STATUS, LOL | CLOCK_LOST)
+    status = await bench.read(STATUS)
+    assert not status & (LOL | CLOCK_LOST), f"not cleared, STATUS {status:#04x}"
+    await bench.lock(RELOCK_CYCLES)
+    bench.loop.check_rules()
+
+
+@cocotb.test()
+async def unrelated_clocks(dut):
+    # clk_ctrl 10.667 ns against reg_clk 23.9 ns
+    bench = Bench(dut)
+    await bench.start(fclk=1.5e9, reg_period_ps=23900)
+    await bench.lock()
+    loop = bench.loop
+    applied = dict(loop.applied)
+    expected = [0, 0, 0, 0]
+    others = [await bench.read(address) for address in (CTRL, LOCK_COUNT)]
+    wrong = []
+    for index in range(48):
+        lane = index % 4
+        old, new = expected[lane], (0x2b * (index + 1) + lane) & 0x7f
+        if new == old:
+            new ^= 0x7f
+        start = len(loop.codes)
+        if index:
+            await Timer(370 * index % bench.reg_period, unit="ps")
+        await bench.write(PI_CODES[lane], new)
+        await bench.ctrl_cycles(APPLY_CYCLES)
+        seen = loop.codes[start - 1:] if start else loop.codes
+        for codes in seen:
+            if codes[lane] not in (old, new):
+                wrong.append(f"lane {lane} code {codes[lane]:#04x} between {old:#04x} and {new:#04x}")
+            for other in range(4):
+                if other != lane and codes[other] != expected[other]:
+                    wrong.append(f"lane {other} moved to {codes[other]:#04x} in a write to lane {lane}")
+        if bench.codes()[lane] != new:
+            wrong.append(f"lane {lane} holds {bench.codes()[lane]:#04x}, {new:#04x} written")
+        expected[lane] = new
+    counts = {name: loop.applied[name] - applied[name] for name in applied}
+    log(dut, f"48 writes at swept phase, applied {counts}, {len(wrong)} wrong")
+    assert not wrong, "; ".join(wrong[:4])
+    assert [counts[f"pi_code{lane}"] for lane in range(4)] == [12] * 4, f"applied {counts}"
+    assert [await bench.read(address) for address in (CTRL, LOCK_COUNT)] == others, "other registers moved"
+    loop.check_rules()
