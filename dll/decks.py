@@ -209,8 +209,12 @@ def operating_point(deck, name, folder):
         lines.append(f"vforce vctrl 0 {vctrl}")
     # The line block's nodes are a subset of the core's, so each keeps its own operating points for retries
     out = OP_FILES[deck.top]
+    # The line block's operating point outside the window at the fast corner spent 3 minutes failing at
+    # gmin 0.1 nS and then passed with KLU at 1 nS in 10 s, so it starts there
+    first = RETRY_OPTIONS if deck.top == "line" else OPTIONS
     try:
-        sim.run("\n".join(lines + op_control(out)), "core_op", parts, analysis="op")
+        sim.run("\n".join([first if line == OPTIONS else line for line in lines] + op_control(out)), "core_op",
+                parts, analysis="op")
     except sim.SimulationError as error:
         if not op_failed(error):
             raise

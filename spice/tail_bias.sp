@@ -14,6 +14,13 @@ XMvcp_sink vcasp nbias vss vss sg13_lv_nmos w=2u l=1u
 XMvcp vcasp vcasp vdd vdd sg13_lv_pmos w=1u l=0.3u
 XCvcp vcasp vdd cap_cmim w=26u l=26u
 
+* switch rail for the band cascodes, vcasp copied at ten times the current
+* A group turning on dumps its shaping capacitor into this rail. On vcasp itself the bump pinched every
+* cascode and the unit branches for about 10 ns, so the tail current dipped before it rose on a hop down.
+XMsw_sink vcasp_sw nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
+XMsw_dio vcasp_sw vcasp_sw vdd vdd sg13_lv_pmos w=10u l=0.3u ng=4
+XCsw vcasp_sw vdd cap_cmim w=26u l=26u
+
 * cascode bias, NMOS side
 XMvcn_src vcasn k1 vdd vdd sg13_lv_pmos w=7.5u l=0.3u ng=3
 XMvcn vcasn vcasn vss vss sg13_lv_nmos w=1u l=1u
@@ -107,25 +114,26 @@ XCen10 en10 vss cap_cmim w=2.6u l=2.6u
 XCen13 en13 vss cap_cmim w=2.6u l=2.6u
 XCen17 en17 vss cap_cmim w=2.6u l=2.6u
 
-* cascode gate drivers, low rail at vcasp
+* cascode gate drivers, low rail at vcasp_sw
 XMd10p off10 en10 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff10 off10 sw10 vss rppd w=2u l=46u ; turn-off ramp 1.8 ns, as slow as the preset pulling vctrl down
-XMd10n sw10 en10 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XRoff10 off10 sw10 vss rppd w=2u l=3.84u ; turn-off ramp 1.8 ns, as slow as the preset pulling vctrl down
+XMd10n sw10 en10 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 XMd13p off13 en13 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff13 off13 sw13 vss rppd w=2u l=46u
-XMd13n sw13 en13 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XRoff13 off13 sw13 vss rppd w=2u l=3.84u
+XMd13n sw13 en13 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 XMd17p off17 en17 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff17 off17 sw17 vss rppd w=2u l=46u
-XMd17n sw17 en17 vcasp vss sg13_lv_nmos w=1u l=0.13u
+XRoff17 off17 sw17 vss rppd w=2u l=3.84u
+XMd17n sw17 en17 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 
 * shape band steps
-* Turn a group off through 8 kohm and on through 2 kohm into its 0.2 pF gate cap. A cascode stops early in
-* its gate's rise and starts late in its fall, and the vctrl preset pulls down more slowly than it pulls up.
-XRs10 sw10 cg10 vss rppd w=2u l=15.34u
+* Turn a group off and on through about 8 kohm into its 0.2 pF gate cap. The tail current must
+* follow the vctrl preset (1.45 ns at tt) delayed by the V-to-I and the line's lag, so a hop down turns on as
+* slowly as a hop up turns off. A cascode stops early in its gate's rise and starts late in its fall.
+XRs10 sw10 cg10 vss rppd w=2u l=57.5u
 XCs10 cg10 vdd cap_cmim w=12u l=12u
-XRs13 sw13 cg13 vss rppd w=2u l=15.34u
+XRs13 sw13 cg13 vss rppd w=2u l=57.5u
 XCs13 cg13 vdd cap_cmim w=12u l=12u
-XRs17 sw17 cg17 vss rppd w=2u l=15.34u
+XRs17 sw17 cg17 vss rppd w=2u l=57.5u
 XCs17 cg17 vdd cap_cmim w=12u l=12u
 
 * wire
