@@ -406,10 +406,65 @@ Hop phase step
    the next 7 ns, the slow tail after a band step of the line notes. hop_phase_error stays open until that
    tail is cut or the preset is shaped to it.
 
+Tail current dipped before it rose on a hop down
+   The model bench's band step deck showed the cause of the slow hop down. A group turning on pulls its
+   cascode gate and its 0.2 pF shaping capacitor from vdd down to ``vcasp``, and that charge lifted ``vcasp``
+   by about 0.15 V. Every cascode on ``vcasp``, the unit branches of the V-to-I among them, pinched, so the
+   tail current fell from 234 to 219 uA in the first 2 ns and reached its new 303 uA only after 10 ns. The
+   band switches now pull to ``vcasp_sw``, a copy of ``vcasp`` at ten times the current, and the turn-on
+   resistor was set on the hop bench (up / down, turn-off kept at 8 kohm, the time is the band step deck's
+   63 % point of the tail current after a step down at tt):
+
+   ===============================  ===============  ===============  ===============
+   turn-on path                     tt               slow             fast
+   ===============================  ===============  ===============  ===============
+   1 kohm (1.3 ns)                  23.0 / 36.8 ps   28.0 / 52.5 ps   19.0 / 22.4 ps
+   4 kohm (2.0 ns)                  23.3 / 25.1 ps   (not run)        (not run)
+   6 kohm (2.6 ns)                  23.5 / 15.5 ps   28.4 / 31.5 ps   18.9 / 11.5 ps
+   8 kohm (3.1 ns)                  23.7 / 11.7 ps   28.5 / 24.5 ps   18.9 / 22.1 ps
+   ===============================  ===============  ===============  ===============
+
+   With 1 kohm the hop down ran early instead of late (-37 ps at tt, -53 ps at slow, where the preset takes
+   2.0 ns and the line's lag 1.2 to 1.5 ns), since the band current has no lag of its own while the preset
+   reaches the line through the V-to-I. 8 kohm is kept, so a group turns on as slowly as it turns off, and
+   hop_phase_error is met at every corner (schematic, hop bench runs outside sign-off). The hop down at tt now
+   runs 12 ps early 3 ns after the strobe and then about as late on the line's slow tail.
+
 Hop fired too late at the slow corner
    The hop bench's hop down at the slow corner fired its strobe 20.3 ns into the run, on the second clk_ctrl
    edge after the arm, and the run had been sized for one and a half clk_ctrl periods. Every hop run now lasts
    two clk_ctrl periods and two clock cycles past the arm, plus the time after the hop.
+
+Loop model
+----------
+
+No operating point with the pump beside the window block
+   The first deck for the loads on ``vctrl`` held the idle pump, the window block and the tail bias together,
+   and ngspice found no operating point, with gmin stepping, source stepping and the transient fallback all
+   failing after 3 minutes. Without the pump it converged at once, and so did the pump alone with ``nbias``
+   from a source, as in the whole-core benches. The pump now runs in a deck of its own, biased at the level
+   that the tail bias gives ``nbias``, and the two leakages and capacitances add up.
+
+A resistor feed let vctrl run off
+   ``vctrl`` was held at its level through 1 Mohm for the AC reading. The idle pump's port is nearly an open
+   circuit at DC, so 5 nA of its leakage carried ``vctrl`` from 0.5 V to 1.12 V, where the pump's switches sit
+   in another state, and the reading gave 1.85 pF, rising to 11.7 pF at 100 kHz. A 1 H choke now holds the DC
+   level exactly, and the pump reads 0.876 pF from 1 to 100 MHz, 0.93 pF with the window and the bias (tt).
+
+Line delay follows the clock period
+   The first model sweep clocked each window end at its own lock period, as the line bench does. At 1.5 GHz
+   the loop bench read band 2 at 270.8 to 340.7 ps, where the sweep had 254.6 to 341.6 ps, because the delay
+   follows the period by about 0.14 ps per ps near lock (0.10 further from it). Taken across two clocks, the
+   band's span was a quarter too wide, and so was the model's loop gain. Both ends of a band are now clocked
+   where the band locks mid-window, and the model moves the delay with the measured slope about that clock.
+
+Line runs on the whole core took most of the model bench
+   The model bench's line runs hold ``vctrl``, yet each one solved and simulated the detector, pump, divider
+   chain and clock monitor: 50 s a point, 18 minutes of CPU a corner with the band sweep, the temperature runs
+   and the lag. ``benches/line_block.sp`` is the core without them, its detector inputs loaded by the same input
+   stages that stand for them on b1 and b3. At tt, band 1, x = 1 it gives 264.87 ps against 264.83 ps on the whole
+   core, in 16.5 s against 36.7 s. Every held-``vctrl`` line run (line, model, the loop's start points and the
+   hop's lock clocks) now uses it.
 
 Interpolator and block benches
 ------------------------------

@@ -27,7 +27,8 @@ Review of the plan
        reference since the review of the first loop, R3.3). ``pd_hold`` gates only the pump switches.
      - ``pd_pump`` bench (feedback 5 to 40 ps late and early, every corner, rows ``detector_pump_sign`` and
        ``detector_pump_offset``). ``start`` bench (cold start from band 0 at x = 0, ``vctrl`` must rise).
-       ``hop`` bench (no glitch). The model test waits for the model.
+       ``hop`` bench (no glitch). ``tests/test_model.py`` starts the model 20 ps late and early at 1.5 and
+       2.0 GHz and checks that the error shrinks by 1 - G each cycle, G from the measured gain.
    * - DR2
      - A 0.35 V window left no compliance for a cascoded pump at 1.14 V, and a 20 % current loss near
        V_hi gave 15 ps of static error on its own.
@@ -39,7 +40,8 @@ Review of the plan
      - Lock required ``vctrl`` inside the window, so every drift hop dropped lock.
      - serious
      - A hop in lock keeps lock.
-     - Waits for the controller and its cocotb bench.
+     - ``logic`` bench, cases ``drift_ramp`` (a ramp with a hop up and a hop down, lock high and ``lol`` low
+       throughout) and ``order_ok_drop`` (``lol`` set).
    * - DR4
      - The buffer that feeds the detector reference carried 40 to 130 fF more than the feedback buffer, so
        the line locked long.
@@ -54,19 +56,23 @@ Review of the plan
        own.
      - serious
      - Flow at 7.0 ns with 0.5 ns uncertainty, a ``reg_clk`` port with a request toggle.
-     - Waits for the controller and the flow script.
+     - ``logic`` bench, cases ``unrelated_clocks`` (writes at swept phase, every applied code the old or the
+       new one) and ``reset_release_phases`` (reset released at swept phases, ``pd_en`` always reached). The
+       flow rows wait for the flow script.
    * - DR6
      - beta followed an absolute resistor, so a gap opened between bands at the slow corner.
      - serious
      - Band unit current V_ref/R_u from the ladder with R_u matched to R_g, so beta is a ratio.
-     - ``line`` bench prints beta and the overlap at every corner. The cocotb case with beta 15 % low waits
-       for the controller.
+     - ``line`` bench prints beta and the overlap at every corner. ``logic`` bench, case ``cal_fail_band_gap``
+       (the model's bands 15 % narrower, ``cal_fail`` within a bounded number of cycles), and the model test
+       ``test_gap_between_bands_ends_in_cal_fail``.
    * - DR7
      - A stopped forwarded clock stopped the controller with lock high.
      - serious
      - ``clk_monitor`` clears lock asynchronously, ``lol`` lives in the ``reg_clk`` domain.
-     - ``monitor`` bench at every corner, rows ``stopped_clock_trip`` and ``running_clock_trips``. The cocotb
-       case waits for the controller.
+     - ``monitor`` bench at every corner, rows ``stopped_clock_trip`` and ``running_clock_trips``. ``logic``
+       bench, cases ``clock_gap_odd_writes`` and ``clock_gap_even_writes`` (lock falls, ``lol`` readable
+       without ``clk_ctrl``, relock by a cold start).
    * - DR8
      - The loop deck with complete interpolators needed 43 to 87 minutes a corner.
      - serious
@@ -117,19 +123,21 @@ A second reading of the plan raised five more cases. Each was worked through the
      - serious
      - Only ``rst_n`` resets configuration registers and the request receiver. ``clock_lost`` resets the
        start-up and tracking state alone.
-     - Waits for the controller. The rule and the bench case are on the controller page.
+     - ``logic`` bench, cases ``clock_gap_odd_writes`` and ``clock_gap_even_writes``: codes and registers
+       unchanged through a 100 ns gap, no write replayed.
    * - R2.3
      - Writes close together, or written before the forwarded clock starts, are lost by a single holding
        register.
      - serious
      - Every configuration register is held in the ``reg_clk`` domain and passed on with a request and
        acknowledge, resent while a value is pending.
-     - Waits for the controller. The rule and the bench cases are on the controller page.
+     - ``logic`` bench, cases ``successive_writes`` and ``writes_without_clock``: every write applied once.
    * - R2.4
      - A loss shorter than a ``reg_clk`` period can be missed by ``lol``.
      - serious
      - Every loss event sets a sticky flag asynchronously, held until the ``reg_clk`` domain has taken it.
-     - Waits for the controller. The rule and the bench case are on the controller page.
+     - ``logic`` bench, case ``short_loss_pulse``: a loss shorter than a 25 MHz ``reg_clk`` period sets
+       ``lol``, readable afterwards.
    * - R2.5
      - A selected interpolator pair conducts and an unselected one is off, so the phase buffers' loads
        depend on the lane codes.
@@ -208,7 +216,9 @@ sign-off run). Each finding below names the test or run that now covers it.
        for the model to take its gain and offset from.
      - ``pd_pump`` bench at every corner, rows ``detector_pump_sign`` and ``detector_pump_offset``. It prints the
        net charge per cycle at errors of 5 to 40 ps, late and early, at V_lo, mid-window and V_hi (gain 184 to
-       189 uA, offset 0.15 to 2.6 ps). ``model_agreement`` waits for the model.
+       189 uA, offset 0.15 to 2.6 ps). The model and loop benches take the gain and zero-error charge from the
+       same runs at their own corner, and the loop bench's ``step_agreement_pct`` (row ``model_agreement``)
+       compares the model with every transistor run.
    * - R3.7
      - The loop runs started 6.6 and 13.1 ps from lock, inside the 15 ps that counts as held.
      - serious
