@@ -24,43 +24,80 @@ the same drive and load and the eight phases come out evenly spaced.
 ## Results
 
 Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
-models, junction areas and estimated wire loads. Each one is from a single bench run,
-`signoff sim signoff/dll.toml BENCH --corner CORNER`, on the commit named in the last column, and is judged
-against the specification's limit or a row of the project's own.
+models, junction areas and estimated wire loads, in the CI run of commit a425a6f (`make check` on a clean clone
+with an empty HOME), and is judged against the specification's limit or a row of the project's own. Line runs hold
+`vctrl`, so they run on `benches/line_block.sp`, the core without detector, pump and divider chain.
 
-| figure | tt | slow | fast | limit | bench, commit |
+| figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| lowest locking frequency | 1.123 GHz | 0.918 GHz | 1.414 GHz | at most 1.5 GHz | line, 91768fa (fast 712b16c) |
-| highest locking frequency | 3.164 GHz | 2.450 GHz | 4.110 GHz | at least 2.0 GHz | line, 91768fa (fast 712b16c) |
-| smallest band overlap | 14.6 % | 10.7 % | 15.7 % | at least 10 % | line, 91768fa (fast 712b16c) |
-| beta of bands 0 to 3 | 0.237 to 0.262 | 0.230 to 0.246 | 0.242 to 0.273 | 0.225 to 0.275 (own row) | line, 91768fa (fast 712b16c) |
-| delay lag behind a vctrl step | 762 ps | 1238 ps (open) | 559 ps | at most 1061 ps (own row) | line, 91768fa (fast 712b16c) |
-| first phase error of the loop run, 1.5 / 2.0 GHz | +46.9 / -48.0 ps | +48.8 / -48.2 ps | +40.6 / -47.9 ps | at least 40 ps (own row) | loop, 7c9e2dd |
-| held cycles, 1.5 / 2.0 GHz | 130 / 125 | 125 / 119 | 130 / 128 | at least 100 | loop, 7c9e2dd |
-| static phase error, 1.5 / 2.0 GHz | 0.31 / 0.46 ps | 0.51 / 2.99 ps | 0.31 / 0.03 ps | at most 15 ps | loop, 7c9e2dd |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.64 / 0.53 ps | 0.80 / 1.54 ps | 0.74 / 0.49 ps | | loop, 7c9e2dd |
-| power at 2.0 GHz, both supplies, in lock | 131.0 mW | 120.8 mW | 143.0 mW | at most 160 mW at tt | loop, 7c9e2dd |
-| phase shift through a hop up / down | 28.2 / 42.6 ps (open) | 32.3 / 26.8 ps (open) | 21.6 / 50.2 ps (open) | at most 30 ps | hop, a5abb33 |
-| phase shift through a null hop | 0.80 ps | 0.58 ps | 0.61 ps | at most 2 ps (own row) | hop, a5abb33 |
-| glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop, a5abb33 |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.009 / 1.022 | 0.936 / 0.879 | 1.116 / 1.128 | 0.75 to 1.25 (own row) | start, 7c9e2dd |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +28.0 / +14.1 mV | +18.3 / +5.6 mV | +38.2 / +22.5 mV | above 0.5 mV (own row) | start, 7c9e2dd |
-| pump source current over the window | 175.7 to 178.6 uA | 171.8 to 177.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
-| pump sink current over the window | 177.5 uA | 176.2 to 176.3 uA | 179.0 uA | 157.5 to 192.5 uA (own row) | pump, 2c2719c |
-| pump mismatch | 1.0 % | 2.5 % | 0.8 % | at most 5 % (own row) | pump, 2c2719c |
-| detector and pump offset at V_lo, mid-window, V_hi | 0.83 to 1.02 ps | 1.18 to 2.58 ps | 0.15 to 0.24 ps | at most 5 ps (own row) | pd_pump, 2c2719c |
-| detector and pump gain | 184 to 186 uA | 185 to 189 uA | 187 to 189 uA | | pd_pump, 2c2719c |
-| errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump, 2c2719c |
-| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor, db12bbe |
-| clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor, db12bbe |
-| interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input, db12bbe |
-| interpolator DNL at 1.5 / 2.0 GHz | 0.133 / 0.107 LSB | 0.124 / 0.234 LSB | 0.218 / 0.126 LSB | at most 0.5 LSB | pi, db12bbe |
+| lowest locking frequency | 1.122 GHz | 0.917 GHz | 1.413 GHz | at most 1.5 GHz | line |
+| highest locking frequency | 3.207 GHz | 2.469 GHz | 4.194 GHz | at least 2.0 GHz | line |
+| smallest band overlap | 14.5 % | 12.8 % | 15.9 % | at least 10 % | line |
+| beta of bands 0 to 3 | 0.241 to 0.262 | 0.233 to 0.246 | 0.248 to 0.274 | 0.225 to 0.275 (own row) | line |
+| delay lag behind a vctrl step | 767 ps | 1240 ps (open) | 561 ps | at most 1061 ps (own row) | line |
+| first phase error of the loop run, 1.5 / 2.0 GHz | +46.7 / -48.0 ps | +48.7 / -48.2 ps | +40.7 / -47.9 ps | at least 40 ps (own row) | loop |
+| held cycles, 1.5 / 2.0 GHz | 130 / 125 | 125 / 120 | 130 / 128 | at least 100 | loop |
+| static phase error, 1.5 / 2.0 GHz | 0.31 / 0.41 ps | 0.54 / 2.96 ps | 0.31 / 0.07 ps | at most 15 ps | loop |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.64 / 0.54 ps | 0.79 / 1.51 ps | 0.75 / 0.51 ps | | loop |
+| power at 2.0 GHz, both supplies, in lock | 131.3 mW | | | at most 160 mW at tt | loop |
+| phase shift through a hop up / down | 23.7 / 11.8 ps | 28.5 / 24.7 ps | 18.9 / 11.7 ps | at most 30 ps | hop |
+| phase shift through a null hop | 0.77 ps | 0.49 ps | 0.77 ps | at most 2 ps (own row) | hop |
+| glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.007 / 1.018 | 0.933 / 0.880 | 1.113 / 1.125 | 0.75 to 1.25 (own row) | start |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +28.3 / +14.4 mV | +18.6 / +5.9 mV | +38.6 / +22.9 mV | above 0.5 mV (own row) | start |
+| pump source current over the window | 175.7 to 178.6 uA | 171.8 to 177.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
+| pump sink current over the window | 177.5 uA | 176.2 to 176.3 uA | 179.0 uA | 157.5 to 192.5 uA (own row) | pump |
+| pump mismatch | 1.0 % | 2.5 % | 0.8 % | at most 5 % (own row) | pump |
+| detector and pump offset at V_lo, mid-window, V_hi | 0.83 to 1.02 ps | 1.18 to 2.58 ps | 0.15 to 0.24 ps | at most 5 ps (own row) | pd_pump |
+| detector and pump gain | 184 to 186 uA | 185 to 189 uA | 187 to 189 uA | | pd_pump |
+| errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump |
+| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
+| clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
+| interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
+| interpolator DNL at 1.5 / 2.0 GHz | 0.133 / 0.107 LSB | 0.124 / 0.234 LSB | 0.218 / 0.126 LSB | at most 0.5 LSB | pi |
 
-The CI run of commit cbb1461 (`make check` on a clean clone with an empty HOME) met and left open the same rows,
-with lock_typical, lock_corners, static_phase_error and power met, and took 182.6 core-minutes and 30.3 minutes
-of wall time on 8 cores. Its figures differ little from the table. The largest difference is the slow corner's
-band overlap, 12.4 % against 10.7 %, with the range 0.917 to 2.444 GHz, because the table's line runs came before
-each point's lock clock was found from the slope of its last two clocks.
+The loop bench runs the whole IP for power at the typical corner only, where the specification bounds it; the
+earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on commit 7c9e2dd.
+
+### Model and controller
+
+The loop model (`doc/model.rst`) runs on block figures that the model bench measures at each corner, and the
+loop bench compares it with each transistor run. The controller is RTL in `rtl/`, closed around the model by a
+cocotb bench on Icarus Verilog (`doc/controller.rst`).
+
+| figure | tt | slow | fast | limit | source |
+|---|---|---|---|---|---|
+| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 17.1 / 19.5 MHz | 15.8 / 17.8 MHz | 18.5 / 20.9 MHz | 10 to 40 MHz | model bench, model |
+| phase margin, lowest | 84.3 deg | 82.0 deg | 85.3 deg | | model bench, model |
+| lock from preset codes, longest | 0.33 us | 0.33 us | 0.33 us | at most 2 us | model bench, model |
+| largest phase error through -40 to 125 C in 100 us and back | 9.7 ps | 3.9 ps | 11.8 ps | at most 30 ps | model bench, model |
+| band hops in each ramp direction, fewest | 2 | 3 | 1 | at least 1 | model bench, model |
+| loss-of-lock events in the ramps | 0 | 0 | 0 | none | model bench, model |
+| static offset under drift (stretch) | 0.99 ps | 1.97 ps | 0.15 ps | printed | model bench, model |
+| control ripple under drift, peak to peak (stretch) | 0.32 mV | 0.87 mV | 0.10 mV | printed | model bench, model |
+| cold start through the band search (stretch) | 0.52 us | 0.43 us | 0.62 us | printed | model bench, model |
+| model against transistors, step response, 1.5 / 2.0 GHz | 10.1 / 7.0 % | 7.9 / 4.5 % | 9.5 / 7.5 % | at most 20 % | loop bench, model and schematic |
+| controller cases failed / run, outputs unknown after reset | 0 / 18, 0 | | | none, at least 8, none | logic bench, RTL |
+
+Every figure in this table comes from the CI run of commit a425a6f (`make check` on a clean clone with an
+empty HOME). The model's block figures come from the schematic at the same corner. The lock time is set by the
+controller's LOCK_COUNT of 32 controller cycles (512 reference cycles), which the loop's settling does not
+exceed at any corner.
+
+The logic bench (`logic`, RTL in Icarus Verilog 13 with cocotb, no corners) runs 18 cases, from cold starts
+at 1.5 and 2.0 GHz, a drift ramp with a hop up and a hop down, harmonic, stuck and window losses and a
+calibration that can't succeed (the model's bands 15 % narrower) to clock gaps after odd and even numbers of
+register writes, back-to-back writes, writes with no forwarded clock, a loss pulse shorter than a 25 MHz
+`reg_clk` period and writes at swept phase between unrelated clocks. Every case also checks the port rules on
+every cycle (`pd_hold` exactly with a preset strobe, strobes of one cycle, a band step only with its preset).
+The cases and what each expects are listed in `doc/controller.rst`.
+
+The CI run of commit a425a6f ended SIGNOFF OPEN with exit status 0: 36 of the 43 items of the specification met,
+every failing row held in `signoff/pending`, and all four planted faults caught. It took 385.3 core-minutes and
+73.4 minutes of wall time on 8 cores, over the 240 core-minutes and 45 minutes that CI must keep to. The hop bench
+(97 core-minutes over three corners; at tt its hop-down runs stalled and ran again finer and then with gear), the loop bench
+with its model measurement (98) and the model bench with its fault run (59) take most of it; the overrun stands in
+`signoff/pending` as `ci-budget`.
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
 `signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
@@ -77,10 +114,15 @@ The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with th
 |---|---|
 | `make` | closes the loop on transistors at the typical corner, at 1.5 and 2.0 GHz side by side, reports each simulation as it starts and ends, and prints the figures against the specification's limits |
 | `make check` | regenerates the sizing tables, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the open items and then the core-minutes and wall time of the whole run |
-| `make line`, `make hop`, `make start` | one bench at one corner (`CORNER=slow`, say) |
+| `make line`, `make hop`, `make start`, `make model` | one bench at one corner (`CORNER=slow`, say) |
+| `make logic` | the controller's cocotb bench on Icarus, closed around the loop model |
+| `make lint` | Verilator lint (`-Wall`) and a Yosys read of the controller RTL; any warning fails |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI (`doc/crossings.rst`) |
 | `make bringup` | the loop closed on the behavioural blocks of `spice/behavioural/` |
 | `make tables` | the gm/ID, fT and CML delay tables in `tables/` |
+
+The controller bench needs Icarus Verilog 13 (`/usr/local/bin/iverilog`) and cocotb, and `make lint` needs
+Verilator 5 and Yosys with `read_slang`.
 
 `signoff` is the project's sign-off tool. Only `SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means
 that everything that failed stands in `signoff/pending`, which is not a release.
@@ -102,6 +144,7 @@ connects them and is included by the benches.
 | div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
 | clk_monitor | vdd, vcml | missing-edge timer and amplitude squelch, `clock_lost` |
 | pi_input, pi | vcml, vdd | always-on interpolator input stage and the lane interpolator |
+| dll_ctrl | vdd | controller in SystemVerilog (`rtl/`): cold start, band search, lock, drift hops, loss of lock and the register port (`doc/controller.rst`) |
 
 | port | direction | description |
 |---|---|---|
@@ -131,6 +174,12 @@ to the full deck as initial conditions.
 | monitor | `clock_lost` delay after the clock stops with `ck_p` = `ck_n` and at a level, and trips with the clock running |
 | pi_input | `cin_spread_ff`, the interpolator input load over the lane codes |
 | pi | `dnl_lsb` at 1.5 and 2.0 GHz |
+| model | the loop model on this corner's block figures: `bw_min_mhz`, `bw_max_mhz`, `phase_margin_deg`, `lock_time_us`, the drift figures and `cold_start_us` (`doc/model.rst`) |
+| logic | `failures`, `cases` and `reset_unknowns` of the controller closed around the model in cocotb, no corners |
+
+The loop bench also measures the model's block figures for its own band and clock, runs the model from the
+transistor run's band, `vctrl` and first error, and prints `step_agreement_pct`. The model bench measures the
+line on `benches/line_block.sp`, the core without detector, pump and divider chain, since its runs hold `vctrl`.
 
 Each line point is measured from its own operating point, at least two cycles after its clock starts, and fails
 if it still drifts. `python3 benches/line.py --check-order` runs the sweep again as one staircase, forward and
