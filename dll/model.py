@@ -1,7 +1,7 @@
 """Sampled z-domain model of the loop"""
 
 import math
-from dataclasses import dataclass, field, replace
+from dataclasses import dataclass, field
 
 import numpy as np
 from scipy import optimize, signal
@@ -481,13 +481,6 @@ def bandwidths(params, fclks):
     if not result:
         raise ParameterError("no band locks at any of the clocks")
     return result
-
-
-def with_beta(params, scale):
-    """A copy whose bands span a share scale of their measured span, about their x = 0 ends."""
-    span = 1.0 - params.delay[:, 0] / params.delay[:, 1]
-    delay = np.stack([params.delay[:, 0], params.delay[:, 0] / (1.0 - scale * span)], axis=1)
-    return replace(params, delay=delay)
 
 
 def lock_time(params, fclk, band, preset, limit_cycles=4000):
