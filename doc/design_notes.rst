@@ -466,6 +466,22 @@ Line runs on the whole core took most of the model bench
    core, in 16.5 s against 36.7 s. Every held-``vctrl`` line run (line, model, the loop's start points and the
    hop's lock clocks) now uses it.
 
+Model's controller rules drifted from the RTL
+   The model's first copy of the controller failed a start on any ``order_ok`` low before lock, counted the
+   window rule differently and let hops through the window check after a hop in lock, so its cold start and
+   ramps did not follow ``dll_ctrl``. The copy now decides as the RTL does, signal for signal, with ``order_ok``
+   through the same two-flop delay.
+
+Detector and pump stalled at the slow corner at 1.5 GHz
+   The loop bench's detector and pump run at the slow corner and 1.5 GHz stopped at 1.53 ns with a time step of
+   3e-24 s in a buffer's npn13G2, with the trap step, a 30 % finer step and gear alike. The same run at 2.0 GHz
+   passes, and the charge per cycle does not depend on the clock, so the loop bench measures the detector and
+   pump at 2.0 GHz at every corner.
+
+Line block operating point spent 3 minutes failing at the fast corner
+   Outside the window (x = -0.1 and 1.1) at the fast corner, the line block's operating point failed at gmin
+   0.1 nS after 3 minutes and then passed with KLU at 1 nS in 10 s. The line block now starts with KLU at 1 nS.
+
 Interpolator and block benches
 ------------------------------
 
