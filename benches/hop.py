@@ -3,6 +3,7 @@
 
 import argparse
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -17,8 +18,12 @@ HOPS = {"up": (1, 2, 1.10), "down": (2, 1, -0.10)}
 GUESS = {"up": 250e-12, "down": 225e-12}
 # Clock periods in one clk_ctrl period
 CTRL_DIVIDE = 16
-# Time the loop gets to settle at the lock point before its vctrl is taken as the hop runs' start
-LOCK_TIME = 25e-9
+# Time the loop gets to settle at the lock point before its vctrl is taken as the hop runs' start. In 25 ns runs the
+# mean vctrl over 12 to 15 ns lay 0.1 to 1.8 mV from that over 22 to 25 ns at every corner, under 0.5 ps of line
+# delay, with the pump's servos still settling.
+LOCK_TIME = 15e-9
+# The strobe follows its clk_ctrl edge through a flip-flop, a gate and a buffer
+STROBE_DELAY = 0.5e-9
 
 
 def options():
@@ -60,7 +65,8 @@ def hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at=None, nam
     deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, step=period / 60,
                       sources={name: None for name in STROBES} | {"pd_en": enable}, initial={"vctrl": vctrl})
     deck.extra += strobe_logic(corner, direction, arm_at)
-    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)"] + [f"v({name})" for name in STROBES]
+    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)", "v(cmp_hi)", "v(cmp_lo)"] + [
+        f"v({name})" for name in STROBES]
     return deck.run(name.replace("_", " "), name, folder)
 
 
@@ -75,15 +81,30 @@ def settled_vctrl(corner, fclk, direction, x_lock, folder, args):
     if (direction == "up" and x <= 1.0) or (direction == "down" and x >= 0.0):
         raise sim.SimulationError(f"hop {direction}: the loop settles at x {x:.3f}, inside the window, so no "
                                   "threshold would fire the hop")
-    return settled
+    return settled, waves
+
+
+def predicted_hop(waves, corner, direction, arm_at):
+    """The first clk_ctrl edge after the arm with the hop's request high, in a run of the same clock chain.
+
+    The hop and null runs stop a fixed time after it instead of after the latest edge that could fire the hop.
+    """
+    time, request = waves["time"], waves["v(cmp_hi)" if direction == "up" else "v(cmp_lo)"]
+    edges = measure.crossings(time, waves["v(clk_ctrl)"], corner.vdd / 2, "rise")
+    for edge in edges[edges > arm_at + 0.2e-9]:
+        if np.interp(edge - 0.1e-9, time, request) > corner.vdd / 2:
+            return float(edge)
+    raise sim.SimulationError(f"hop {direction}: no clk_ctrl edge after the arm finds the request high in the lock run")
 
 
 def strobe_time(waves, corner, direction):
-    """When the preset strobe rose, and that it lasted one clk_ctrl cycle."""
+    """When the preset strobe rose, and how long it lasted; None for a run that ends before a whole strobe."""
     preset = waves["v(preset_up)" if direction == "up" else "v(preset_dn)"]
     rises = measure.crossings(waves["time"], preset, corner.vdd / 2, "rise")
     falls = measure.crossings(waves["time"], preset, corner.vdd / 2, "fall")
-    if len(rises) != 1 or len(falls) != 1:
+    if len(rises) <= 1 and len(falls) == 0:
+        return None
+    if len(rises) != 1 or len(falls) != 1 or falls[0] < rises[0]:
         raise sim.SimulationError(f"hop {direction}: {len(rises)} preset strobes rose and {len(falls)} fell, "
                                   "one of each expected")
     return rises[0], falls[0] - rises[0]
@@ -125,14 +146,25 @@ def one_hop(corner, folder, args, direction, null=True):
     period = 1.0 / fclk
     print(f"hop {direction}: {fclk / 1e9:.3f} GHz locks band {band} at x {x_lock:g}, hop to band {new_band}",
           flush=True)
-    vctrl = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
+    vctrl, lock = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
     arm_at = args.arm_ns * 1e-9
-    # Fire on the first or second clk_ctrl edge after the arm, each 16 clock periods apart
-    stop = arm_at + (2 * CTRL_DIVIDE + 2) * period + args.after_ns * 1e-9
+    after = args.after_ns * 1e-9
+    expected = predicted_hop(lock, corner, direction, arm_at)
+    stop = expected + STROBE_DELAY + after + period
     waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}")
-    hop_at, width = strobe_time(waves, corner, direction)
+    strobe = strobe_time(waves, corner, direction)
+    if strobe is None or strobe[0] > stop - after + 1e-12:
+        # The divider came up in another phase than in the lock run: run again to the latest edge that can fire
+        print(f"hop {direction}: no strobe by the {expected * 1e9:.2f} ns edge of the lock run; run again to the "
+              "second clk_ctrl edge after the arm", flush=True)
+        stop = arm_at + (2 * CTRL_DIVIDE + 2) * period + after
+        waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}_longer")
+        strobe = strobe_time(waves, corner, direction)
+        if strobe is None:
+            raise sim.SimulationError(f"hop {direction}: no preset strobe in the run")
+    hop_at, width = strobe
     print(f"hop {direction}: strobe at {hop_at * 1e9:.2f} ns for {width * 1e9:.2f} ns", flush=True)
-    if hop_at > stop - args.after_ns * 1e-9 + 1e-12:
+    if hop_at > stop - after + 1e-12:
         raise sim.SimulationError(f"hop {direction} fired too late to be judged")
     error, count = judge(waves, period, hop_at)
     print(f"hop {direction}: largest phase shift {error * 1e12:.2f} ps, {count} glitches", flush=True)
@@ -150,8 +182,12 @@ def main():
     folder = sim.bench_folder("hop", corner)
     print(f"hop: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        # One null hop serves both directions: it shows what the bench reads with no hop at all
-        results = [one_hop(corner, folder, args, "up"), one_hop(corner, folder, args, "down", null=False)]
+        # One null hop serves both directions: it shows what the bench reads with no hop at all. The two
+        # directions share no run, so they run side by side, one ngspice each.
+        with ProcessPoolExecutor(2) as pool:
+            runs = [pool.submit(one_hop, corner, folder, args, "up"),
+                    pool.submit(one_hop, corner, folder, args, "down", null=False)]
+            results = [run.result() for run in runs]
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
     for error, count, _ in results:

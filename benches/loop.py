@@ -35,7 +35,8 @@ def options():
     parser.add_argument("--blocks", help="another folder of block netlists, for bring-up")
     parser.add_argument("--sign", type=int, choices=(-1, 1),
                         help="sign of the first phase error; by default late at 1.5 GHz and early at 2.0 GHz")
-    parser.add_argument("--settle-ns", type=float, default=20.0)
+    # The loop came within the hold limit after 6 to 14 ns at every corner (slowest at slow, 2.0 GHz)
+    parser.add_argument("--settle-ns", type=float, default=16.0)
     return parser.parse_args()
 
 

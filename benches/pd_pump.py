@@ -296,7 +296,9 @@ def initial_lines(part):
 def simulate(corner, period, part, stop, folder, name, error=0.0, enable=ENABLE, feedback=None, level=0.5,
              saves=SAVES):
     """Run the detector and pump from the parts' operating point and return the waveforms by name."""
-    step = min(3e-12, period / 200)
+    # At the typical corner and mid-window, a 5 ps step gives every charge within 0.04 fC, the gain within 0.7 % and the
+    # offset within 0.02 ps of a 2.5 ps run, in two thirds of its time
+    step = min(5e-12, period / 100)
     lines = [*head(corner, "detector and pump"), *clock_lines(period, feedback), f"{CLOCKS} error={error:.6g}",
              f"ven pd_en 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})", DETECTOR, PUMP, vctrl_source(level),
              decks.OPTIONS, *initial_lines(part),

@@ -11,7 +11,8 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dll import decks, line, sim  # noqa: E402
 
-CYCLES = 12
+# Cycles simulated after pd_en: the rows read the first pulse, and four cycles show the rise that follows it
+CYCLES = 4
 # Design pump current and integrator, against which the first step is judged
 PUMP_CURRENT = 175e-6
 INTEGRATOR = 1.0e-12

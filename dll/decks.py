@@ -118,17 +118,20 @@ class Deck:
 def run_with_retries(text, step, name, folder, minutes=60):
     """Run a transient deck whose tran line and options use this step and trap, retrying a stalled time step.
 
-    The npn13G2 model can stall the time step at one edge; a finer step passes most, and gear the rest.
+    The npn13G2 model can stall the time step at one edge. A 30 % finer trap step failed again in every stall of
+    the clock monitor's reference npn13G2 and cost as much as gear, so gear comes first, then gear with the finer
+    step.
     """
-    attempts = [(1.0, "trap", None), (0.7, "trap", "time step stalled, run again with a 30 % finer maximum step"),
-                (0.7, "gear", "time step stalled again, run with gear integration")]
+    attempts = [(1.0, "trap", None), (1.0, "gear", "time step stalled, run again with gear integration"),
+                (0.7, "gear", "time step stalled again, run with gear and a 30 % finer maximum step")]
     for index, (scale, method, message) in enumerate(attempts):
         if message:
             print(f"{name}: {message}", flush=True)
         retry = text.replace(f"tran {step:.4g} ", f"tran {scale * step:.4g} ").replace(
             f" 0 {step:.4g}\n", f" 0 {scale * step:.4g}\n").replace(OPTIONS, OPTIONS.replace("method=trap", f"method={method}"))
         try:
-            return sim.run(retry, name, folder, minutes=minutes)
+            # Each attempt keeps its own deck and log; all write the same waveform file
+            return sim.run(retry, name if index == 0 else f"{name}_{method}{index}", folder, minutes=minutes)
         except sim.SimulationError as error:
             if "Timestep too small" not in str(error) or index == len(attempts) - 1:
                 raise
@@ -213,8 +216,9 @@ def operating_point(deck, name, folder):
     # gmin 0.1 nS and then passed with KLU at 1 nS in 10 s, so it starts there
     first = RETRY_OPTIONS if deck.top == "line" else OPTIONS
     try:
-        sim.run("\n".join([first if line == OPTIONS else line for line in lines] + op_control(out)), "core_op",
-                parts, analysis="op")
+        if not (deck.top == "line" and near_start(lines, folder, parts, out)):
+            sim.run("\n".join([first if line == OPTIONS else line for line in lines] + op_control(out)), "core_op",
+                    parts, analysis="op")
     except sim.SimulationError as error:
         if not op_failed(error):
             raise
@@ -259,6 +263,27 @@ def operating_point(deck, name, folder):
     guesses |= {prefix + port: value for port, value in levels.items()}
     guesses["order_ok"] = found["order_ok"]
     return write_initial(parts, guesses)
+
+
+def near_start(lines, folder, parts, out):
+    """Solve a line block point from the newest other point of the run as nodesets; whether it passed.
+
+    At tt, band 1, x = 1 started from x = 0 this takes 1.6 s against 5.2 s for gmin stepping, and every analog node
+    lands within 1 uV of it. Only the window block's flip-flops, which no clock reaches in the line block, may come
+    up in another state. KLU takes a nodeset only on a node with a diagonal element, which the 1 fS shunt gives.
+    """
+    newest = others(folder, parts, out)[:1]
+    if not newest:
+        return False
+    start = [RETRY_OPTIONS + "\n.options rshunt=1e15" if line == OPTIONS else line for line in lines]
+    try:
+        sim.run("\n".join(start + nodesets(newest[0]) + op_control(out)), "core_op_near", parts, analysis="op")
+        return True
+    except sim.SimulationError as error:
+        if not op_failed(error):
+            raise
+        print("core_op: no operating point from the nearby point, solve it on its own", flush=True)
+        return False
 
 
 def write_initial(parts, guesses):

@@ -28,6 +28,9 @@ RUNS = 4
 SECANT_SPAN = 0.01
 
 
+# Maximum time step of the held-vctrl line runs. At tt, band 1, x = 1 an 8 ps step reads 249.41 ps against 249.29 ps
+# with 5 ps, in 11 % less CPU time
+POINT_STEP = 8e-12
 # Longest lag a step run can resolve, in multiples of the 1061 ps limit
 LAG_REACH = 2.5
 # Line runs hold vctrl, so they run on the core without detector, pump and divider chain (benches/line_block.sp):
@@ -218,7 +221,7 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", 
     settles = [(2 if longer else 1) * settle_time(period) for period in periods]
     durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
     vctrl = decks.window(corner.vdd, x)
-    deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), top=top, blocks=blocks, step=5e-12,
+    deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), top=top, blocks=blocks, step=POINT_STEP,
                       segments=list(zip(durations, periods)), sources=band_sources(corner, band),
                       initial={"vctrl": vctrl})
     deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
@@ -294,7 +297,7 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
     stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
     low, high = (decks.window(corner.vdd, x) for x in step)
-    deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=5e-12,
+    deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP,
                       sources=band_sources(corner, band), initial={"vctrl": low})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
     waves = deck.run("line lag", name, folder)
@@ -345,7 +348,7 @@ def staircase_sweep(corner, folder, periods, settle, blocks=None, reverse=False,
     starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
     vctrl = [decks.window(corner.vdd, x) for _, x in chosen]
     bits = [band_sources(corner, band) for band, _ in chosen]
-    deck = decks.Deck(corner, 1.0 / chosen_periods[0], float(np.sum(holds)), blocks=blocks, step=5e-12,
+    deck = decks.Deck(corner, 1.0 / chosen_periods[0], float(np.sum(holds)), blocks=blocks, step=POINT_STEP,
                       segments=list(zip(holds, chosen_periods)),
                       sources={key: decks.pwl(staircase([bit[key] for bit in bits], starts))
                                for key in ("band0", "band1")},

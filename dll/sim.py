@@ -122,7 +122,13 @@ def spiceinit(folder):
     root = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = sorted(Path(root, "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
     lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10", *(f"osdi {path}" for path in osdi)]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    text = "\n".join(lines) + "\n"
+    start = folder / ".spiceinit"
+    if not start.exists() or start.read_text() != text:
+        # Written aside and moved in, so a run beside it never reads a half-written file
+        aside = folder / f".spiceinit.{os.getpid()}"
+        aside.write_text(text)
+        os.replace(aside, start)
     return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
 
 

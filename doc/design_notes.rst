@@ -378,6 +378,14 @@ Time step stalled in the slow line sweep
    reference npn13G2 20 ns into a run, with the finer step too, and passed with gear integration, so a second
    stall is run once more with gear.
 
+   Later hop runs at tt stalled at the same npn13G2 (``xq_reference``, base and collector on ``vcml``) in the
+   lock run and the hop run of the hop down, and the 30 % finer trap step stalled again in all four cases, at
+   the cost of a whole run. A stalled run now goes to gear first, and to gear with the finer step after that.
+   On the lock run of the hop down at tt (15 ns), gear gave every phase edge within 0.35 ps of the trap run up
+   to its stall at 14.1 ns, in 195 s. Two things tried on the same run were not kept: trap with ``xmu`` 0.45 or
+   0.3 passed in 133 and 120 s but moved the edges by 0.8 and 3.6 ps, and a 167 ohm feed to the reference
+   follower's base moved the stall to 12.1 ns without removing it.
+
 Hop phase step
    The first hop bench gave 22.0 ps (up) and 24.8 ps (down) at tt, and 32.4 and 34.0 ps at slow. Since the
    line's lag was cut and the bench hops from a settled lock point, a hop moves the phases 48.2 and 39.6 ps at
@@ -434,6 +442,13 @@ Hop fired too late at the slow corner
    The hop bench's hop down at the slow corner fired its strobe 20.3 ns into the run, on the second clk_ctrl
    edge after the arm, and the run had been sized for one and a half clk_ctrl periods. Every hop run now lasts
    two clk_ctrl periods and two clock cycles past the arm, plus the time after the hop.
+
+   Sized that way, most hop runs went on 6 to 16 ns past the time they were judged on. The lock run has the
+   same clock chain from the same operating point, so the hop and null runs now stop 0.5 ns, one clock period
+   and the 14 ns judged after the first clk_ctrl edge past the arm at which the lock run had the request high.
+   A run whose strobe comes later is run again to the second edge. At tt both hops fired on the edge the lock
+   run gave (3.91 and 3.69 ns), with 23.9 / 13.3 ps against 23.7 / 11.8 ps before, the hop down now from a
+   gear run after a stall.
 
 Loop model
 ----------
@@ -504,3 +519,42 @@ Too few settle cycles in the interpolator bench
 Stale capacitance in the interpolator input bench
    A failed AC run left the previous code's input capacitance in place, which would pass unseen. Each code's
    value is now cleared before its run, and the bench checks that the selected octant line is high.
+
+Sign-off run time
+-----------------
+
+CI over its time budget
+   The CI run of commit a425a6f took 385.3 core-minutes and 73.4 minutes on 8 cores, against 240 and 45. By
+   bench: hop 97 core-minutes, loop 98, model 32 and the model's fault run 27, detector and pump 26, line 17,
+   start 13, the interpolator deck about 34 and the monitor deck about 24. A whole-core transient costs about
+   40 ms a time point (5467 equations, 3.9 Newton iterations a point, 80 % of it device evaluation), and the
+   time step is set by the edges of eight phases, not by the maximum step, so the cost follows the simulated
+   time. The changes, each checked at tt against the run before (schematic):
+
+   - hop: a 15 ns lock run instead of 25 ns, hop and null runs sized from the lock run's clk_ctrl edge (see the
+     hop notes), the two directions side by side, and a stalled run straight to gear. 1757 s of CPU at tt,
+     with two stalls each run again first with the finer trap step, against 2099 s.
+   - detector and pump: a 5 ps step instead of 2.5 ps. At tt and mid-window every charge lies within 0.04 fC,
+     the gain within 0.7 % and the offset within 0.02 ps of the 2.5 ps run; the bench takes 318 s against 510 s.
+   - monitor deck: 50 steps a cycle instead of 150. The trip times are 47.2707 and 22.2408 ns against 47.2703
+     and 22.2467 ns, in 377 s against about 490 s.
+   - line runs: an 8 ps step instead of 5 ps (249.41 against 249.29 ps at tt, band 1, x = 1, 11 % less CPU),
+     and each operating point after a run's first starts from the newest one as nodesets (1.6 s against 5.2 s,
+     every analog node within 1 uV). The line bench takes 209 s against 283 s at tt, the model bench 386 s
+     against 541 s.
+   - start: four cycles after pd_en instead of twelve; the rows read the first pulse, 0.45 to 0.68 ns after
+     pd_en. 144 s against 212 s at tt for both clocks.
+   - loop: 16 ns of settling before the 112 held cycles instead of 20 ns; the loop came within the hold limit
+     after 6 to 14 ns at every corner. Held cycles at tt, 2.0 GHz: 117 against 125.
+
+   Tried and not kept:
+
+   - looser tolerances on a 15 ns loop run at tt (chgtol 1e-14, reltol 2e-3, trtol 14, or twice the maximum
+     step) stalled the time step within 4 ns, at the monitor's reference npn13G2 or at the level shifter's
+     follower; without the monitor, chgtol 1e-14 saved 12 % of the time points;
+   - operating points with gmin stepping off: 2.8 s against 7.8 s on one line point, but of the fourteen points
+     of earlier runs tried, five were still in source stepping when stopped after four minutes;
+   - the interpolator codes swept in one run, a code group every 3.6 periods: after a change of the octant bits
+     the lane edges were up to 144 ps from the per-run sweep two periods later, and the other groups drifted by
+     up to 1.8 ps as the transistors' self-heating followed the code, which the per-run sweep's operating point
+     holds settled.

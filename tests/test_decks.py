@@ -96,7 +96,9 @@ def transient_runs(tmp_path, monkeypatch, stalls):
         runs.append(text)
         if len(runs) <= stalls:
             raise sim.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 2e-08")
-        (folder / f"{name}.txt").write_text(" time v(vctrl)\n 0 0.6\n 1e-9 0.6\n")
+        # Every attempt writes the waveform file that the deck names, whatever the attempt's own name
+        wave = next(line.split()[1] for line in text.split("\n") if line.startswith("wrdata "))
+        (folder / wave).write_text(" time v(vctrl)\n 0 0.6\n 1e-9 0.6\n")
 
     monkeypatch.setattr(decks, "operating_point", lambda deck, name, folder: None)
     monkeypatch.setattr(sim, "run", fake_run)
@@ -110,13 +112,14 @@ def transient_runs(tmp_path, monkeypatch, stalls):
     return methods, steps
 
 
-@pytest.mark.parametrize("stalls, methods", [(0, ["trap"]), (1, ["trap", "trap"]), (2, ["trap", "trap", "gear"]),
-                                             (3, ["trap", "trap", "gear"])])
-def test_stalled_transient_runs_finer_then_with_gear(tmp_path, monkeypatch, stalls, methods):
-    found, steps = transient_runs(tmp_path, monkeypatch, stalls)
+@pytest.mark.parametrize("stalls, methods, steps", [
+    (0, ["trap"], ["5e-12"]), (1, ["trap", "gear"], ["5e-12", "5e-12"]),
+    (2, ["trap", "gear", "gear"], ["5e-12", "5e-12", "3.5e-12"]),
+    (3, ["trap", "gear", "gear"], ["5e-12", "5e-12", "3.5e-12"])])
+def test_stalled_transient_runs_with_gear_then_finer(tmp_path, monkeypatch, stalls, methods, steps):
+    found, used = transient_runs(tmp_path, monkeypatch, stalls)
     assert found == methods
-    assert steps[0] == "5e-12"
-    assert all(step == "3.5e-12" for step in steps[1:])
+    assert used == steps
 
 
 def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
@@ -136,3 +139,49 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
     assert runs == [[], [], [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
+
+
+def line_op_runs(tmp_path, monkeypatch, near_fails):
+    """Names and texts of the line block's operating point decks, with another point's operating point beside."""
+    other = tmp_path / "line_band1_x0_parts"
+    other.mkdir()
+    (other / "line_op.txt").write_text(" vcml vctrl vcml band0\n 2.5 0.5 2.5 0\n")
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append((name, text))
+        if name == "core_op_near" and near_fails:
+            raise sim.SimulationError(f"{name}: Error: The operating point could not be simulated successfully.")
+        raise Stop
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(Stop):
+        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
+    return runs
+
+
+def test_line_op_starts_from_the_newest_other_point(tmp_path, monkeypatch):
+    runs = line_op_runs(tmp_path, monkeypatch, near_fails=False)
+    assert [name for name, _ in runs] == ["core_op_near"]
+    text = runs[0][1]
+    assert ".nodeset v(vctrl)=0.5 v(band0)=0" in text
+    assert "rshunt=1e15" in text and ".options klu" in text
+
+
+def test_line_op_from_a_nearby_point_that_fails_is_solved_on_its_own(tmp_path, monkeypatch):
+    runs = line_op_runs(tmp_path, monkeypatch, near_fails=True)
+    assert [name for name, _ in runs] == ["core_op_near", "core_op"]
+    assert ".nodeset" not in runs[1][1] and "rshunt" not in runs[1][1]
+
+
+def test_first_line_op_of_a_run_has_no_nodesets(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append((name, text))
+        raise Stop
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(Stop):
+        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
+    assert [name for name, _ in runs] == ["core_op"] and ".nodeset" not in runs[0][1]
