@@ -554,6 +554,9 @@ CI over its time budget
      follower; without the monitor, chgtol 1e-14 saved 12 % of the time points;
    - operating points with gmin stepping off: 2.8 s against 7.8 s on one line point, but of the fourteen points
      of earlier runs tried, five were still in source stepping when stopped after four minutes;
+   - the loop, hop and start runs on the core without its clock monitor, which only watches the divided clock:
+     the level shifter's emitter follower then stalled the time step 0.3 to 2.4 ns into all four runs tried at
+     tt, so each would have run with gear;
    - the interpolator codes swept in one run, a code group every 3.6 periods: after a change of the octant bits
      the lane edges were up to 144 ps from the per-run sweep two periods later, and the other groups drifted by
      up to 1.8 ps as the transistors' self-heating followed the code, which the per-run sweep's operating point
