@@ -91,11 +91,16 @@ destroy all
 setplot const
 
 * Case 2, clock stopped with ck_p high
+* Each stopped-clock run ends once clock_lost has passed 90 % of vdd after
+* the last edge, or at 130 ns.
 echo "monitor bench: clock stops with ck_p high"
 alterparam stop_time = $&stop_at
 alterparam stop_level = 1
 reset
+let tripped = 1.8*half
+stop when time > $&last_edge when v(clock_lost) > $&tripped
 tran $&step 130n 0 $&step
+delete all
 let lost_before = -1
 meas tran lost_before find v(clock_lost) at=$&last_edge
 let level_trip = -1
@@ -121,7 +126,9 @@ setplot const
 echo "monitor bench: clock stops with ck_p = ck_n"
 alterparam stop_level = 0
 reset
+stop when time > $&last_edge when v(clock_lost) > $&tripped
 tran $&step 130n 0 $&step
+delete all
 let lost_before = -1
 meas tran lost_before find v(clock_lost) at=$&last_edge
 let balanced_trip = -1

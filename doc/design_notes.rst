@@ -536,8 +536,10 @@ CI over its time budget
      with two stalls each run again first with the finer trap step, against 2099 s.
    - detector and pump: a 5 ps step instead of 2.5 ps. At tt and mid-window every charge lies within 0.04 fC,
      the gain within 0.7 % and the offset within 0.02 ps of the 2.5 ps run; the bench takes 318 s against 510 s.
-   - monitor deck: 50 steps a cycle instead of 150. The trip times are 47.2707 and 22.2408 ns against 47.2703
-     and 22.2467 ns, in 377 s against about 490 s.
+   - monitor deck: 50 steps a cycle instead of 150, and each stopped-clock run ends once clock_lost has passed
+     90 % of vdd. The trip times are 47.2708 and 22.2413 ns against 47.2703 and 22.2467 ns, in about 180 s
+     against about 490 s. The rating check now ends a transient at its stop condition too, since the next
+     run's operating point follows with no data rows line between.
    - line runs: an 8 ps step instead of 5 ps (249.41 against 249.29 ps at tt, band 1, x = 1, 11 % less CPU),
      and each operating point after a run's first starts from the newest one as nodesets (1.6 s against 5.2 s,
      every analog node within 1 uV). The line bench takes 209 s against 283 s at tt, the model bench 386 s

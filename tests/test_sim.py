@@ -62,6 +62,14 @@ def test_soa_check_reads_transient_only(tmp_path):
                    "Time: 2e-9 |Vce|=1.7 has exceeded Vce_max=1.6\nNo. of Data Rows : 10\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
         soa_check.check(log)
+    # A run that a stop condition ended has no data rows line; the next run's operating point is left out
+    log.write_text("Initial Transient Solution\nnode 1.2\n1 : condition met: stop  when v(a) > 1\n"
+                   "Vgs=7.9 has exceeded Vgs_max=1.6\nInitial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\n")
+    soa_check.check(log)
+    log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n"
+                   "1 : condition met: stop  when v(a) > 1\nInitial Transient Solution\nNo. of Data Rows : 10\n")
+    with pytest.raises(SystemExit, match="1 rating excesses"):
+        soa_check.check(log)
     log.write_text("no analysis here\n")
     with pytest.raises(SystemExit, match="no transient"):
         soa_check.check(log)

@@ -10,11 +10,12 @@ EXCEEDED = re.compile(r"has exceeded", re.I)
 
 
 def transients(text):
-    """The parts of a log written during transients: from each initial transient solution to its data rows.
+    """The parts of a log written during transients: from each initial transient solution to its data rows, or to
+    the stop of a run that a 'stop when' condition ended.
 
     Operating-point searches, the first and those of later runs, pass through absurd bias points and are left out.
     """
-    return re.findall(r"Initial Transient Solution(.*?)(?=No\. of Data Rows|\Z)", text, re.S)
+    return re.findall(r"Initial Transient Solution(.*?)(?=No\. of Data Rows|condition met: stop|\Z)", text, re.S)
 
 
 def check(log_path):
