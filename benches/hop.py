@@ -22,8 +22,6 @@ CTRL_DIVIDE = 16
 # mean vctrl over 12 to 15 ns lay 0.1 to 1.8 mV from that over 22 to 25 ns at every corner, under 0.5 ps of line
 # delay, with the pump's servos still settling.
 LOCK_TIME = 15e-9
-# The strobe follows its clk_ctrl edge through a flip-flop, a gate and a buffer
-STROBE_DELAY = 0.5e-9
 
 
 def options():
@@ -58,15 +56,23 @@ def strobe_logic(corner, direction, arm_at):
             f"v{idle} {idle} 0 0"]
 
 
-def hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at=None, name="hop"):
-    """A run from a preset vctrl, whose strobe logic leaves reset at arm_at, or never."""
+def hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at=None, name="hop", judged=None):
+    """A run from a preset vctrl, whose strobe logic leaves reset at arm_at, or never.
+
+    With judged, the run ends that long and one clock period after the hop, or at stop if there is no hop: 1 uA
+    from the hop flip-flop's output into 1 pF and 1 Mohm times it for a ngspice stop condition. The resistor keeps
+    the timer near zero in the operating point, where the flip-flop's output sits a little above zero.
+    """
     period = 1.0 / fclk
     enable = decks.pwl([(0, 0), (1e-9, 0), (1.1e-9, corner.vdd)])
     deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, step=period / 60,
                       sources={name: None for name in STROBES} | {"pd_en": enable}, initial={"vctrl": vctrl})
     deck.extra += strobe_logic(corner, direction, arm_at)
-    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)", "v(cmp_hi)", "v(cmp_lo)"] + [
-        f"v({name})" for name in STROBES]
+    deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)"] + [f"v({name})" for name in STROBES]
+    if judged is not None:
+        deck.extra += ["* time since the hop, for the stop condition", f"bhop_timer 0 hop_timer i=1e-6*v(hop)/{corner.vdd:.4g}",
+                       "chop_timer hop_timer 0 1p", "rhop_timer hop_timer 0 1meg"]
+        deck.before_tran = [f"stop when v(hop_timer) > {1.0 - np.exp(-(judged + period) / 1e-6):.6g}"]
     return deck.run(name.replace("_", " "), name, folder)
 
 
@@ -81,20 +87,7 @@ def settled_vctrl(corner, fclk, direction, x_lock, folder, args):
     if (direction == "up" and x <= 1.0) or (direction == "down" and x >= 0.0):
         raise sim.SimulationError(f"hop {direction}: the loop settles at x {x:.3f}, inside the window, so no "
                                   "threshold would fire the hop")
-    return settled, waves
-
-
-def predicted_hop(waves, corner, direction, arm_at):
-    """The first clk_ctrl edge after the arm with the hop's request high, in a run of the same clock chain.
-
-    The hop and null runs stop a fixed time after it instead of after the latest edge that could fire the hop.
-    """
-    time, request = waves["time"], waves["v(cmp_hi)" if direction == "up" else "v(cmp_lo)"]
-    edges = measure.crossings(time, waves["v(clk_ctrl)"], corner.vdd / 2, "rise")
-    for edge in edges[edges > arm_at + 0.2e-9]:
-        if np.interp(edge - 0.1e-9, time, request) > corner.vdd / 2:
-            return float(edge)
-    raise sim.SimulationError(f"hop {direction}: no clk_ctrl edge after the arm finds the request high in the lock run")
+    return settled
 
 
 def strobe_time(waves, corner, direction):
@@ -146,31 +139,25 @@ def one_hop(corner, folder, args, direction, null=True):
     period = 1.0 / fclk
     print(f"hop {direction}: {fclk / 1e9:.3f} GHz locks band {band} at x {x_lock:g}, hop to band {new_band}",
           flush=True)
-    vctrl, lock = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
+    vctrl = settled_vctrl(corner, fclk, direction, x_lock, folder, args)
     arm_at = args.arm_ns * 1e-9
     after = args.after_ns * 1e-9
-    expected = predicted_hop(lock, corner, direction, arm_at)
-    stop = expected + STROBE_DELAY + after + period
-    waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}")
+    # Room for the second clk_ctrl edge after the arm, the latest that can fire the hop; the run itself ends the
+    # judged time after its strobe
+    latest = arm_at + (2 * CTRL_DIVIDE + 2) * period + after
+    waves = hop_run(corner, fclk, direction, vctrl, latest, folder, args, arm_at, f"hop_{direction}", judged=after)
     strobe = strobe_time(waves, corner, direction)
-    if strobe is None or strobe[0] > stop - after + 1e-12:
-        # The divider came up in another phase than in the lock run: run again to the latest edge that can fire
-        print(f"hop {direction}: no strobe by the {expected * 1e9:.2f} ns edge of the lock run; run again to the "
-              "second clk_ctrl edge after the arm", flush=True)
-        stop = arm_at + (2 * CTRL_DIVIDE + 2) * period + after
-        waves = hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at, f"hop_{direction}_longer")
-        strobe = strobe_time(waves, corner, direction)
-        if strobe is None:
-            raise sim.SimulationError(f"hop {direction}: no preset strobe in the run")
+    if strobe is None:
+        raise sim.SimulationError(f"hop {direction}: no whole preset strobe in the run")
     hop_at, width = strobe
     print(f"hop {direction}: strobe at {hop_at * 1e9:.2f} ns for {width * 1e9:.2f} ns", flush=True)
-    if hop_at > stop - after + 1e-12:
+    if hop_at > waves["time"][-1] - after + 1e-12:
         raise sim.SimulationError(f"hop {direction} fired too late to be judged")
     error, count = judge(waves, period, hop_at)
     print(f"hop {direction}: largest phase shift {error * 1e12:.2f} ps, {count} glitches", flush=True)
     if not null:
         return error, count, None
-    quiet = hop_run(corner, fclk, direction, vctrl, stop, folder, args, name=f"hop_{direction}_null")
+    quiet = hop_run(corner, fclk, direction, vctrl, float(waves["time"][-1]), folder, args, name=f"hop_{direction}_null")
     null_error, null_count = judge(quiet, period, hop_at)
     print(f"hop {direction}: null hop {null_error * 1e12:.2f} ps, {null_count} glitches", flush=True)
     return error, count, null_error

@@ -55,9 +55,9 @@ c_lost clock_lost 0 10f
 
 .control
 set num_threads=1
-* 50 steps a cycle: at tt the trip times agree within 6 ps with 150 steps a cycle (47.27 and 22.24 ns), in three
-* quarters of the time
-let step = 1/fclk/50
+* 150 steps a cycle. With 50 the trip times at tt agreed within 6 ps, but at
+* the fast corner the clock inverter's output rang to 1.6 V on its edges
+let step = 1/fclk/150
 let settled = 20e-9
 let stop_at = 20.1e-9
 let last_edge = (floor(stop_at*fclk) - 0.5)/fclk

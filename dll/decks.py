@@ -44,6 +44,8 @@ class Deck:
     saves: list = field(default_factory=lambda: list(PHASES))
     extra: list = field(default_factory=list)
     control: list = field(default_factory=list)
+    # Control lines before the tran line (stop conditions)
+    before_tran: list = field(default_factory=list)
     blocks: str = None
     segments: list = None
 
@@ -101,7 +103,7 @@ class Deck:
         if self.initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.initial.items()))
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-                  f"tran {step:.4g} {self.stop:.6g} 0 {step:.4g}",
+                  *self.before_tran, f"tran {step:.4g} {self.stop:.6g} 0 {step:.4g}",
                   f"wrdata {wave_file} {' '.join(self.saves)}", *self.control, "quit", ".endc", ".end", ""]
         return "\n".join(lines)
 

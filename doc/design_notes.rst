@@ -443,12 +443,17 @@ Hop fired too late at the slow corner
    edge after the arm, and the run had been sized for one and a half clk_ctrl periods. Every hop run now lasts
    two clk_ctrl periods and two clock cycles past the arm, plus the time after the hop.
 
-   Sized that way, most hop runs went on 6 to 16 ns past the time they were judged on. The lock run has the
-   same clock chain from the same operating point, so the hop and null runs now stop 0.5 ns, one clock period
-   and the 14 ns judged after the first clk_ctrl edge past the arm at which the lock run had the request high.
-   A run whose strobe comes later is run again to the second edge. At tt both hops fired on the edge the lock
-   run gave (3.91 and 3.69 ns), with 23.9 / 13.3 ps against 23.7 / 11.8 ps before, the hop down now from a
-   gear run after a stall.
+   Sized that way, most hop runs went on 6 to 16 ns past the time they were judged on. A first cut stopped the
+   hop and null runs a fixed time after the clk_ctrl edge at which the lock run, the same clock chain, first had
+   the request high. At tt on its own it hit both edges (3.91 and 3.69 ns), but in the CI run of commit ae5d234
+   the divider came up half a clk_ctrl period away from the lock run's in both hop runs at tt, each of which ran
+   again, and at slow the 15 ns lock run held only one clk_ctrl edge, with the request still low before it. The
+   divider's state in the operating point depends on the operating point's path. Stopping the hop run on its
+   preset strobe and resuming it to the end of the judged time was tried next: at slow the resumed run printed
+   rating excesses of the strobe logic's flip-flop (Vgd 1.62 V at a 1.08 V supply) after the stop, so no
+   rating check could pass it. The hop run now charges a 1 pF capacitor at 1 uA from the hop flip-flop's output
+   and stops once that has timed one clock period and the 14 ns judged; the null run lasts as long as the hop
+   run.
 
 Loop model
 ----------
@@ -531,15 +536,15 @@ CI over its time budget
    time step is set by the edges of eight phases, not by the maximum step, so the cost follows the simulated
    time. The changes, each checked at tt against the run before (schematic):
 
-   - hop: a 15 ns lock run instead of 25 ns, hop and null runs sized from the lock run's clk_ctrl edge (see the
-     hop notes), the two directions side by side, and a stalled run straight to gear. 1757 s of CPU at tt,
-     with two stalls each run again first with the finer trap step, against 2099 s.
+   - hop: a 15 ns lock run instead of 25 ns, a hop run that ends the judged time after its own strobe (see the
+     hop notes), the two directions side by side, and a stalled run straight to gear.
    - detector and pump: a 5 ps step instead of 2.5 ps. At tt and mid-window every charge lies within 0.04 fC,
      the gain within 0.7 % and the offset within 0.02 ps of the 2.5 ps run; the bench takes 318 s against 510 s.
-   - monitor deck: 50 steps a cycle instead of 150, and each stopped-clock run ends once clock_lost has passed
-     90 % of vdd. The trip times are 47.2708 and 22.2413 ns against 47.2703 and 22.2467 ns, in about 180 s
-     against about 490 s. The rating check now ends a transient at its stop condition too, since the next
-     run's operating point follows with no data rows line between.
+   - monitor deck: each stopped-clock run ends once clock_lost has passed 90 % of vdd. The rating check now
+     ends a transient at the reset before the next run too, since a stopped run writes no data rows line. With
+     50 steps a cycle instead of 150 as well, the trip times at tt were 47.2708 and 22.2413 ns against 47.2703
+     and 22.2467 ns in about 180 s against about 490 s, but at the fast corner the clock inverter's output rang
+     to 1.6 V on its edges (CI run of commit ae5d234), so the deck keeps 150 steps a cycle.
    - line runs: an 8 ps step instead of 5 ps (249.41 against 249.29 ps at tt, band 1, x = 1, 11 % less CPU),
      and each operating point after a run's first starts from the newest one as nodesets (1.6 s against 5.2 s,
      every analog node within 1 uV). The line bench takes 209 s against 283 s at tt, the model bench 386 s

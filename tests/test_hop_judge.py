@@ -159,37 +159,6 @@ def level_wave(time, high_spans):
     return VDD * level
 
 
-def control_waves(request_from, other=None):
-    """clk_ctrl rising at 3, 11 and 19 ns, cmp_hi high from request_from and cmp_lo high from other."""
-    time = np.arange(0.0, 24 * NS, 10 * PS)
-    clock = level_wave(time, [(edge * NS, (edge + 4) * NS) for edge in (3, 11, 19)])
-    spans = lambda start: [] if start is None else [(start * NS, 30 * NS)]  # noqa: E731
-    return {"time": time, "v(clk_ctrl)": clock, "v(cmp_hi)": level_wave(time, spans(request_from)),
-            "v(cmp_lo)": level_wave(time, spans(other))}
-
-
-def test_hop_expected_on_the_first_edge_with_the_request_high():
-    assert hop.predicted_hop(control_waves(0), CORNER, "up", 2 * NS) == pytest.approx(3 * NS, abs=30 * PS)
-    assert hop.predicted_hop(control_waves(5), CORNER, "up", 2 * NS) == pytest.approx(11 * NS, abs=30 * PS)
-
-
-def test_hop_expected_after_the_arm_only():
-    assert hop.predicted_hop(control_waves(0), CORNER, "up", 4 * NS) == pytest.approx(11 * NS, abs=30 * PS)
-
-
-def test_hop_expected_from_its_own_direction_request():
-    waves_up = control_waves(0, other=None)
-    assert hop.predicted_hop(control_waves(None, other=12), CORNER, "down", 2 * NS) == pytest.approx(
-        19 * NS, abs=30 * PS)
-    with pytest.raises(hop.sim.SimulationError):
-        hop.predicted_hop(waves_up, CORNER, "down", 2 * NS)
-
-
-def test_hop_without_a_request_fails():
-    with pytest.raises(hop.sim.SimulationError):
-        hop.predicted_hop(control_waves(None), CORNER, "up", 2 * NS)
-
-
 def strobe_waves(spans):
     time = np.arange(0.0, 24 * NS, 10 * PS)
     return {"time": time, "v(preset_up)": level_wave(time, [(a * NS, b * NS) for a, b in spans]),

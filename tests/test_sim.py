@@ -62,12 +62,20 @@ def test_soa_check_reads_transient_only(tmp_path):
                    "Time: 2e-9 |Vce|=1.7 has exceeded Vce_max=1.6\nNo. of Data Rows : 10\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
         soa_check.check(log)
-    # A run that a stop condition ended has no data rows line; the next run's operating point is left out
+    # A run that a stop condition ended has no data rows line; the next run's operating point after the reset is
+    # left out
     log.write_text("Initial Transient Solution\nnode 1.2\n1 : condition met: stop  when v(a) > 1\n"
-                   "Vgs=7.9 has exceeded Vgs_max=1.6\nInitial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\n")
+                   "Reset re-loads circuit * deck\nVgs=7.9 has exceeded Vgs_max=1.6\nInitial Transient Solution\n"
+                   "node 1.2\nNo. of Data Rows : 10\n")
     soa_check.check(log)
     log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n"
-                   "1 : condition met: stop  when v(a) > 1\nInitial Transient Solution\nNo. of Data Rows : 10\n")
+                   "1 : condition met: stop  when v(a) > 1\nReset re-loads circuit * deck\n"
+                   "Initial Transient Solution\nNo. of Data Rows : 10\n")
+    with pytest.raises(SystemExit, match="1 rating excesses"):
+        soa_check.check(log)
+    # A run that stops and resumes is checked to its end
+    log.write_text("Initial Transient Solution\nnode 1.2\n1 : condition met: stop  when v(a) > 1\n"
+                   "Time: 3e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n2 : condition met: stop  when time > 4e-9\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
         soa_check.check(log)
     log.write_text("no analysis here\n")

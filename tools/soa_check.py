@@ -11,11 +11,12 @@ EXCEEDED = re.compile(r"has exceeded", re.I)
 
 def transients(text):
     """The parts of a log written during transients: from each initial transient solution to its data rows, or to
-    the stop of a run that a 'stop when' condition ended.
+    the reset before the next run when a 'stop when' condition ended it without data rows.
 
     Operating-point searches, the first and those of later runs, pass through absurd bias points and are left out.
+    A run that stops and resumes keeps everything up to its end in its part.
     """
-    return re.findall(r"Initial Transient Solution(.*?)(?=No\. of Data Rows|condition met: stop|\Z)", text, re.S)
+    return re.findall(r"Initial Transient Solution(.*?)(?=No\. of Data Rows|Reset re-loads circuit|\Z)", text, re.S)
 
 
 def check(log_path):
