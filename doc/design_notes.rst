@@ -554,6 +554,15 @@ CI over its time budget
    - loop: 16 ns of settling before the 112 held cycles instead of 20 ns; the loop came within the hold limit
      after 6 to 14 ns at every corner. Held cycles at tt, 2.0 GHz: 117 against 125.
 
+   The CI run of commit ae5d234 took 325.6 core-minutes and 62.7 minutes and failed the hop bench at slow and
+   the monitor deck at fast (see the hop notes and the monitor item above). With both mended, the CI run of
+   commit c888fec took 296.8 core-minutes and 56.2 minutes, SIGNOFF OPEN with exit status 0: loop 92, hop 61,
+   the interpolator deck about 40, model 21 and its fault run 23, monitor deck about 14, detector and pump 14,
+   line 13 and start 7 core-minutes. Up to eleven ngspice runs shared the 8 cores while the hop bench ran its
+   two directions; at tt the loop, hop, line and model benches took -4 to +9 % of the CPU time of the same
+   benches run at one corner while designing. The loop's six runs, 72 to 91 ns of the whole core each, are set by the 100 held cycles that the lock rows ask
+   for at every corner and both clocks; the budget stays open.
+
    Tried and not kept:
 
    - looser tolerances on a 15 ns loop run at tt (chgtol 1e-14, reltol 2e-3, trtol 14, or twice the maximum
