@@ -548,7 +548,9 @@ CI over its time budget
    - line runs: an 8 ps step instead of 5 ps (249.41 against 249.29 ps at tt, band 1, x = 1, 11 % less CPU),
      and each operating point after a run's first starts from the newest one as nodesets (1.6 s against 5.2 s,
      every analog node within 1 uV). The line bench takes 209 s against 283 s at tt, the model bench 386 s
-     against 541 s.
+     against 541 s. In the CI run of commit c888fec the line's figures moved most at the fast corner, where the
+     delays are shortest: highest locking frequency 4.153 GHz against 4.194 GHz on commit a425a6f, smallest
+     overlap 15.3 % against 15.9 %, largest beta 0.273 against 0.274; at tt 3.200 against 3.207 GHz.
    - start: four cycles after pd_en instead of twelve; the rows read the first pulse, 0.45 to 0.68 ns after
      pd_en. 144 s against 212 s at tt for both clocks.
    - loop: 16 ns of settling before the 112 held cycles instead of 20 ns; the loop came within the hold limit
