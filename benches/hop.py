@@ -22,6 +22,8 @@ CTRL_DIVIDE = 16
 # mean vctrl over 12 to 15 ns lay 0.1 to 1.8 mV from that over 22 to 25 ns at every corner, under 0.5 ps of line
 # delay, with the pump's servos still settling.
 LOCK_TIME = 15e-9
+# The hop run's timer: current at the hop flip-flop's full output, capacitor and resistor (1 us, 1 V full scale)
+TIMER = (1e-6, 1e-12, 1e6)
 
 
 def options():
@@ -70,9 +72,12 @@ def hop_run(corner, fclk, direction, vctrl, stop, folder, args, arm_at=None, nam
     deck.extra += strobe_logic(corner, direction, arm_at)
     deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)"] + [f"v({name})" for name in STROBES]
     if judged is not None:
-        deck.extra += ["* time since the hop, for the stop condition", f"bhop_timer 0 hop_timer i=1e-6*v(hop)/{corner.vdd:.4g}",
-                       "chop_timer hop_timer 0 1p", "rhop_timer hop_timer 0 1meg"]
-        deck.before_tran = [f"stop when v(hop_timer) > {1.0 - np.exp(-(judged + period) / 1e-6):.6g}"]
+        deck.extra += ["* time since the hop, for the stop condition",
+                       f"bhop_timer 0 hop_timer i={TIMER[0]:g}*v(hop)/{corner.vdd:.4g}",
+                       f"chop_timer hop_timer 0 {TIMER[1]:g}", f"rhop_timer hop_timer 0 {TIMER[2]:g}"]
+        tau = TIMER[1] * TIMER[2]
+        level = TIMER[0] * TIMER[2] * (1.0 - np.exp(-(judged + period) / tau))
+        deck.before_tran = [f"stop when v(hop_timer) > {level:.6g}"]
     return deck.run(name.replace("_", " "), name, folder)
 
 
