@@ -23,7 +23,7 @@ Xwindow vctrl 0 0 0 cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window
 
 * control voltage and band sequence, 150 ns per state
 Vctrl vctrl 0 pwl(0 {vlo} 150n {vlo} 151n {vhi} 450n {vhi} 451n {vlo} 750n {vlo} 751n {vhi} 1050n {vhi} 1051n {vlo}) ac 1
-Vb0 band0 0 pwl(0 0 300n 0 300.03n {vdd} 600n {vdd} 600.03n 0 900n 0 900.03n {vdd})
+Vb0 band0 0 pwl(0 0 300n 0 300.03n {vdd} 900n {vdd} 900.03n 0)
 Vb1 band1 0 pwl(0 0 600n 0 600.03n {vdd})
 
 * bias and the delay line it feeds, clock held at its crossing

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from . import decks, line, model, sim
+from . import band_bus, decks, line, model, sim
 
 # Control levels of the pump and vctrl figures, the window's ends
 LEVELS = (0.0, 1.0)
@@ -49,8 +49,9 @@ def vctrl_lines(corner, band=0):
     the pump, which runs in a deck of its own: no operating point has the pump's servos in one matrix with the
     window's latches.
     """
-    return ["iiref vdd iref 50u", "vclk clk_ctrl 0 0", f"vband0 band0 0 {corner.vdd * (band & 1)}",
-            f"vband1 band1 0 {corner.vdd * (band >> 1)}",
+    bits = band_bus.levels(band, corner.vdd)
+    return ["iiref vdd iref 50u", "vclk clk_ctrl 0 0", f"vband0 band0 0 {bits['band0']}",
+            f"vband1 band1 0 {bits['band1']}",
             "xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window",
             "xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias",
             f"vtail itail 0 {TAIL_LEVEL}", decks.OPTIONS]
@@ -143,11 +144,11 @@ def band_taus(corner, folder):
     """
     found = {}
     for direction, (first, second) in (("up", (1, 2)), ("down", (2, 1))):
-        bits = [(corner.vdd * (band & 1), corner.vdd * (band >> 1)) for band in (first, second)]
-        steps = [decks.pwl([(0, low), (PRESET_AT, low), (PRESET_AT + 50e-12, high)]) for low, high in zip(*bits)]
-
-        lines = [line.replace(f"vband0 band0 0 {corner.vdd * (first & 1)}", f"vband0 band0 0 {steps[0]}")
-                 .replace(f"vband1 band1 0 {corner.vdd * (first >> 1)}", f"vband1 band1 0 {steps[1]}")
+        before, after = (band_bus.levels(band, corner.vdd) for band in (first, second))
+        steps = {pin: decks.pwl([(0, before[pin]), (PRESET_AT, before[pin]), (PRESET_AT + 50e-12, after[pin])])
+                 for pin in before}
+        lines = [line.replace(f"vband0 band0 0 {before['band0']}", f"vband0 band0 0 {steps['band0']}")
+                 .replace(f"vband1 band1 0 {before['band1']}", f"vband1 band1 0 {steps['band1']}")
                  for line in vctrl_lines(corner, band=first)]
         lines = [*head(corner, f"band step {direction}"), *lines, "vpreset_up preset_up 0 0", "vpreset_dn preset_dn 0 0",
                  f"vforce vctrl 0 {decks.window(corner.vdd, 0.5):.6g}", ".control", "set wr_singlescale",

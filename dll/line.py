@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from . import decks, measure, sim
+from . import band_bus, decks, measure, sim
 
 BANDS = 4
 TAPS = ["ph0", "ph1", "ph2", "ph3", "xdll.ph4"]
@@ -208,7 +208,7 @@ def guess(known, band, x):
 
 
 def band_sources(corner, band):
-    return {"band0": corner.vdd * (band & 1), "band1": corner.vdd * (band >> 1)}
+    return band_bus.levels(band, corner.vdd)
 
 
 def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False, top=POINT_DECK):

@@ -10,7 +10,7 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from tools import soa_check
+from . import soa
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
@@ -20,7 +20,7 @@ STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.sp
 BLOCKS = ["clk_rx", "delay_line", "phase_buf", "pd", "charge_pump", "vc_window", "tail_bias",
           "div2_cml", "cml2cmos", "div2_cmos", "clk_monitor", "pi_input", "pi"]
 
-SOA = re.compile(r"has exceeded", re.I)
+SOA = soa.EXCEEDED
 FAILED = re.compile(r"^\s*(Error|ERROR|Fatal)\b|simulation\(s\) aborted|Timestep too small|"
                     r"doAnalyses: TRAN|failed!|Unable to open|no such vector", re.M)
 
@@ -161,7 +161,7 @@ def run(deck_text, name, folder, minutes=60, analysis="tran"):
         raise SimulationError(f"{name}: {bad[0]}; see {log}")
     if analysis == "op":
         return text, cpu
-    parts = soa_check.transients(text)
+    parts = soa.transients(text)
     if not parts:
         raise SimulationError(f"{name}: no transient solution in the log; see {log}")
     excess = [line.strip() for part in parts for line in part.splitlines() if SOA.search(line)]

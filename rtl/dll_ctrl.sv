@@ -9,7 +9,7 @@ module dll_ctrl (
   input  logic       cmp_lo,
   input  logic       order_ok,
 
-  output logic [1:0] band,
+  output logic [1:0] band,         // Gray-coded, so a hop moves one bit
   output logic       preset_up,
   output logic       preset_dn,
   output logic       pd_en,
@@ -59,6 +59,15 @@ module dll_ctrl (
   localparam int STUCK_CYCLES  = 64;
   localparam int HOP_LIMIT     = 6;
   localparam int START_LIMIT   = 3;
+
+  // band number to and from the Gray-coded bus
+  function automatic logic [1:0] to_gray(input logic [1:0] number);
+    return number ^ (number >> 1);
+  endfunction
+
+  function automatic logic [1:0] from_gray(input logic [1:0] code);
+    return {code[1], code[1] ^ code[0]};
+  endfunction
 
   // resets
 
@@ -242,6 +251,8 @@ module dll_ctrl (
   logic [2:0] hop_count;
   logic       went_down;
   logic [1:0] fail_count;
+  logic       hi_now;
+  logic       lo_now;
   logic       hi_before;
   logic       lo_before;
   logic       order_ok_synced;
@@ -257,6 +268,7 @@ module dll_ctrl (
   );
 
   // decide on this edge
+  logic [1:0] band_number;
   logic       in_window;
   logic       at_rail;
   logic       running;
@@ -273,12 +285,13 @@ module dll_ctrl (
   logic       failed_start;
   logic       lost;
 
-  assign in_window = !cmp_hi && !cmp_lo;
-  assign at_rail   = (cmp_hi && band == 2'd3) || (cmp_lo && band == 2'd0);
-  assign running   = state == RUN && enable && !restart;
-  assign deciding  = running && !override && hop_wait == 4'd0 && !check_pending;
-  assign hop_up    = deciding && cmp_hi && hi_before && band != 2'd3;
-  assign hop_down  = deciding && cmp_lo && lo_before && band != 2'd0;
+  assign band_number = from_gray(band);
+  assign in_window   = !hi_now && !lo_now;
+  assign at_rail     = (hi_now && band_number == 2'd3) || (lo_now && band_number == 2'd0);
+  assign running     = state == RUN && enable && !restart;
+  assign deciding    = running && !override && hop_wait == 4'd0 && !check_pending;
+  assign hop_up      = deciding && hi_now && hi_before && band_number != 2'd3;
+  assign hop_down    = deciding && lo_now && lo_before && band_number != 2'd0;
   assign stuck     = running && !override && at_rail && stuck_count == 6'(STUCK_CYCLES - 1);
 
   assign window_missed = running && !override && hop_wait == 4'd0 && check_pending && !in_window
@@ -322,6 +335,8 @@ module dll_ctrl (
       hop_count     <= 3'd0;
       went_down     <= 1'b0;
       fail_count    <= 2'd0;
+      hi_now        <= 1'b0;
+      lo_now        <= 1'b0;
       hi_before     <= 1'b0;
       lo_before     <= 1'b0;
       loss_harmonic <= 1'b0;
@@ -336,9 +351,11 @@ module dll_ctrl (
       loss_stuck    <= 1'b0;
       loss_window   <= 1'b0;
 
-      // keep the comparator history and the rail count
-      hi_before   <= cmp_hi;
-      lo_before   <= cmp_lo;
+      // capture the comparators, then keep their history and the rail count
+      hi_now      <= cmp_hi;
+      lo_now      <= cmp_lo;
+      hi_before   <= hi_now;
+      lo_before   <= lo_now;
       stuck_count <= at_rail && stuck_count != 6'(STUCK_CYCLES - 1) ? stuck_count + 6'd1 : 6'd0;
 
       // wait after a hop, then check the window after a hop in lock
@@ -354,7 +371,7 @@ module dll_ctrl (
       good_run   <= good_run_next;
 
       if (override)
-        band <= band_override;
+        band <= to_gray(band_override);
 
       if (restart || (state != IDLE && !enable)) begin
         // stop, or restart at once
@@ -421,7 +438,7 @@ module dll_ctrl (
 
   // hop one band, preset and pump hold in one cycle
   task automatic hop(input logic up);
-    band          <= up ? band + 2'd1 : band - 2'd1;
+    band          <= to_gray(up ? band_number + 2'd1 : band_number - 2'd1);
     preset_up     <= up;
     preset_dn     <= !up;
     pd_hold       <= 1'b1;
@@ -439,7 +456,7 @@ module dll_ctrl (
   // preset band 0 (or the override band) to V_lo with the detector off
   task automatic cold_start();
     state         <= RUN;
-    band          <= override ? band_override : 2'd0;
+    band          <= to_gray(override ? band_override : 2'd0);
     preset_up     <= 1'b1;
     preset_dn     <= 1'b1;
     pd_hold       <= 1'b1;
@@ -485,7 +502,7 @@ module dll_ctrl (
     end else begin
       band_before <= band_synced;
       if (band_synced == band_before)
-        band_status <= band_synced;
+        band_status <= from_gray(band_synced);
     end
   end
 

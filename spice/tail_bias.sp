@@ -103,13 +103,13 @@ XMg13_cas itail_out cg13 g13_src vdd sg13_lv_pmos w=16.25u l=0.13u ng=13
 XMg17 g17_src z vdd vdd sg13_lv_pmos w=21.25u l=0.3u ng=17
 XMg17_cas itail_out cg17 g17_src vdd sg13_lv_pmos w=21.25u l=0.13u ng=17
 
-* band decode
-Xen10 en10 band1 band0 vdd vss sg13g2_nand2_1
-Xen13 en13 band1 vdd vss sg13g2_inv_1
-Xen17 en17 band1 band0 vdd vss sg13g2_nor2_1
+* band decode, Gray code 00 01 11 10 for bands 0 to 3
+Xen10 en10 band0 band1 vdd vss sg13g2_nand2b_1 ; off in band 3 alone
+Xen13 en13 band1 vdd vss sg13g2_inv_1 ; on in bands 0 and 1
+Xen17 en17 band1 band0 vdd vss sg13g2_nor2_1 ; on in band 0 alone
 
 * Load each decode output with 10 fF. A band bit with a 30 ps edge otherwise kicks the bare
-* output of the nand above vdd, past the 1.6 V rating of its NMOS, at the fast corner.
+* output of a gate above vdd, past the 1.6 V rating of its NMOS, at the fast corner.
 XCen10 en10 vss cap_cmim w=2.6u l=2.6u
 XCen13 en13 vss cap_cmim w=2.6u l=2.6u
 XCen17 en17 vss cap_cmim w=2.6u l=2.6u

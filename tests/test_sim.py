@@ -48,39 +48,39 @@ def test_corners_follow_limits():
 
 
 def test_soa_check_reads_transient_only(tmp_path):
-    from tools import soa_check
+    from dll import soa
     log = tmp_path / "run.log"
     log.write_text("Vgs=1400 has exceeded Vgs_max=1.6\nInitial Transient Solution\nnode 1.2\n")
-    soa_check.check(log)
+    soa.check(log)
     log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n")
     with pytest.raises(SystemExit, match="rating excesses"):
-        soa_check.check(log)
+        soa.check(log)
     log.write_text("Initial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\nVgd=1.99 has exceeded Vgd_max=1.6\n"
                    "Initial Transient Solution\nnode 1.2\nNo. of Data Rows : 10\n")
-    soa_check.check(log)
+    soa.check(log)
     log.write_text("Initial Transient Solution\nNo. of Data Rows : 10\nop 1 has exceeded\nInitial Transient Solution\n"
                    "Time: 2e-9 |Vce|=1.7 has exceeded Vce_max=1.6\nNo. of Data Rows : 10\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
-        soa_check.check(log)
+        soa.check(log)
     # A run that a stop condition ended has no data rows line; the next run's operating point after the reset is
     # left out
     log.write_text("Initial Transient Solution\nnode 1.2\n1 : condition met: stop  when v(a) > 1\n"
                    "Reset re-loads circuit * deck\nVgs=7.9 has exceeded Vgs_max=1.6\nInitial Transient Solution\n"
                    "node 1.2\nNo. of Data Rows : 10\n")
-    soa_check.check(log)
+    soa.check(log)
     log.write_text("Initial Transient Solution\nTime: 1e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n"
                    "1 : condition met: stop  when v(a) > 1\nReset re-loads circuit * deck\n"
                    "Initial Transient Solution\nNo. of Data Rows : 10\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
-        soa_check.check(log)
+        soa.check(log)
     # A run that stops and resumes is checked to its end
     log.write_text("Initial Transient Solution\nnode 1.2\n1 : condition met: stop  when v(a) > 1\n"
                    "Time: 3e-9 |Vce|=1.7 has exceeded Vce_max=1.6\n2 : condition met: stop  when time > 4e-9\n")
     with pytest.raises(SystemExit, match="1 rating excesses"):
-        soa_check.check(log)
+        soa.check(log)
     log.write_text("no analysis here\n")
     with pytest.raises(SystemExit, match="no transient"):
-        soa_check.check(log)
+        soa.check(log)
 
 
 def test_crossing_corner_from_signoff_variables(monkeypatch):

@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from dll import measure  # noqa: E402
-from tools import soa_check  # noqa: E402
+from dll import soa  # noqa: E402
 
 FREQUENCIES = (1.5e9, 2.0e9)
 CODES = 128
@@ -157,8 +157,8 @@ def rating_excesses(log_path, sweeps):
     for section in sections:
         marker = MARKER.match(section)
         sweep = sweeps.get(_frequency(marker[1])) if marker else None
-        parts = soa_check.transients(section)
-        excess = [line.strip() for part in parts for line in part.splitlines() if soa_check.EXCEEDED.search(line)]
+        parts = soa.transients(section)
+        excess = [line.strip() for part in parts for line in part.splitlines() if soa.EXCEEDED.search(line)]
         if sweep is None:
             unassigned += len(excess)
             continue

@@ -8,7 +8,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from dll import model
+from dll import band_bus, model
 
 # register map
 CTRL, BAND, STATUS, LOCK_COUNT = 0, 1, 2, 3
@@ -40,6 +40,10 @@ def ctrl_period_ps(fclk):
     return 2 * int(round(8e12 / fclk))
 
 
+def present_band(dut):
+    return band_bus.number(int(dut.band.value))
+
+
 def unknown_bits(handle):
     return sum(bit in "xXzZuUwW-" for bit in str(handle.value))
 
@@ -64,6 +68,7 @@ class Loop:
         self.force_vctrl = None
         self.band_free = False
         self.band = None
+        self.bus = None
         self.strobe_before = False
         self.lock_before = False
         self.last = None
@@ -103,13 +108,16 @@ class Loop:
         while True:
             await FallingEdge(dut.clk_ctrl)
             self.cycle += 1
-            band = self.read("band")
+            bus = self.read("band")
+            band = band_bus.number(bus)
             up, down = self.read("preset_up"), self.read("preset_dn")
             enable, hold = self.read("pd_en"), self.read("pd_hold")
             lock = self.read("lock")
             strobe = bool(up or down)
 
             # port rules
+            if strobe and not (up and down) and self.bus is not None and bin(bus ^ self.bus).count("1") != 1:
+                self.miss(f"hop moved the band bus from {self.bus:02b} to {bus:02b}")
             if hold != strobe:
                 self.miss(f"pd_hold {hold} with preset_up {up} and preset_dn {down}")
             if strobe and self.strobe_before:
@@ -126,6 +134,7 @@ class Loop:
                     self.miss(f"band {self.band} to {band} without a preset")
             self.strobe_before = strobe
             self.band = band
+            self.bus = bus
 
             # events
             if up and down:
@@ -250,7 +259,7 @@ class Bench:
 
     async def lock(self, limit=LOCK_CYCLES):
         taken = await self.until(lambda: self.dut.lock.value == 1, limit)
-        assert taken is not None, f"no lock within {limit} cycles (band {self.dut.band.value})"
+        assert taken is not None, f"no lock within {limit} cycles (band {present_band(self.dut)})"
         return taken
 
     def stop_ctrl_clock(self):
@@ -355,9 +364,9 @@ async def cold_start(dut, fclk, band):
     first = await bench.until(lambda: bench.loop.cold_starts, START_CYCLES)
     assert first is not None, f"no cold start preset within {START_CYCLES} cycles"
     taken = await bench.lock()
-    log(dut, f"{fclk / 1e9:.1f} GHz: lock after {taken} cycles in band {int(dut.band.value)}, "
+    log(dut, f"{fclk / 1e9:.1f} GHz: lock after {taken} cycles in band {present_band(dut)}, "
              f"hops {[hop[1] for hop in bench.loop.hops]}")
-    assert int(dut.band.value) == band, f"locked in band {int(dut.band.value)}, expected {band}"
+    assert present_band(dut) == band, f"locked in band {present_band(dut)}, expected {band}"
     worst = await hold_lock(bench, 300)
     log(dut, f"largest phase error in lock {worst:.2f} ps")
     status = await bench.read(STATUS)
@@ -454,7 +463,7 @@ async def stuck_in_lock(dut):
         await bench.ctrl_cycles(1)
         if loop.lock_falls:
             break
-    log(dut, f"lock fell after {step} ramp cycles in band {int(dut.band.value)}, hops "
+    log(dut, f"lock fell after {step} ramp cycles in band {present_band(dut)}, hops "
              f"{[hop[1] for hop in loop.hops]}")
     assert loop.lock_falls == 1, "lock never fell"
     await bench.reg_cycles(4)
@@ -472,7 +481,7 @@ async def stuck_below_range(dut):
     await bench.start(fclk=1.0e9)
     loop = bench.loop
     taken = await bench.until(lambda: dut.cal_fail.value == 1, CAL_FAIL_CYCLES)
-    log(dut, f"cal_fail after {taken} cycles, cold starts {len(loop.cold_starts)}, band {int(dut.band.value)}")
+    log(dut, f"cal_fail after {taken} cycles, cold starts {len(loop.cold_starts)}, band {present_band(dut)}")
     assert taken is not None, f"no cal_fail within {CAL_FAIL_CYCLES} cycles"
     assert len(loop.cold_starts) == 3, f"{len(loop.cold_starts)} cold starts, 3 expected"
     assert loop.lock_rises == 0, "lock declared"
@@ -574,13 +583,13 @@ async def enable_and_override(dut):
     moved = await bench.until(lambda: dut.pd_en.value == 1, START_CYCLES + APPLY_CYCLES)
     assert moved is not None, "no start with the override"
     await bench.ctrl_cycles(100)
-    assert int(dut.band.value) == 2, f"band {int(dut.band.value)} with override 2"
+    assert present_band(dut) == 2, f"band {present_band(dut)} with override 2"
     hops = len(loop.hops)
     await bench.write(BAND, 3)
     await bench.ctrl_cycles(APPLY_CYCLES + 100)
-    assert int(dut.band.value) == 3, f"band {int(dut.band.value)} with override 3"
+    assert present_band(dut) == 3, f"band {present_band(dut)} with override 3"
     assert len(loop.hops) == hops, "hop made with the override"
-    log(dut, f"override: band {int(dut.band.value)}, no hops")
+    log(dut, f"override: band {present_band(dut)}, no hops")
     await bench.reg_cycles(4)
     assert await bench.read(BAND) == 3, "BAND does not read the present band"
 
@@ -590,7 +599,7 @@ async def enable_and_override(dut):
     loop.band_free = False
     await bench.lock(RELOCK_CYCLES)
     await bench.ctrl_cycles(20)
-    assert int(dut.band.value) == 1, f"band {int(dut.band.value)} after the override"
+    assert present_band(dut) == 1, f"band {present_band(dut)} after the override"
     assert await bench.read(CTRL) == ENABLE | AUTO_RESTART, "CTRL reads back wrong"
     loop.check_rules()
 
