@@ -52,29 +52,38 @@ Xl_inv1 l_o3 l_o2 vdd vss sg13g2_inv_1
 Xl_inv2 l_d l_o3 vdd vss sg13g2_inv_1
 Xl_ff cmp_lo clk_ctrl l_d vdd vdd vss sg13g2_dfrbpq_1
 
-* preset strobes
+* preset decode: V_lo on both strobes, V_dn on preset_dn alone, else V_up
 Xdn_inv preset_dn_b preset_dn vdd vss sg13g2_inv_1
+Xlo_nand sel_lo_b preset_up preset_dn vdd vss sg13g2_nand2_1
+Xlo_inv sel_lo sel_lo_b vdd vss sg13g2_inv_1
+Xdn_nor sel_dn preset_up preset_dn_b vdd vss sg13g2_nor2_1
+Xdn_sel_inv sel_dn_b sel_dn vdd vss sg13g2_inv_1
 Xen_nor preset_off preset_up preset_dn vdd vss sg13g2_nor2_1
 Xen_inv preset_on preset_off vdd vss sg13g2_inv_1
 
-* select the preset tap
-XMs_upn buf_in preset_dn_b v_up vss sg13_lv_nmos w=1u l=0.13u
+* tap switches into the buffer's input
+* The buffer input rests on V_up with no strobe, so a strobe never starts from a floating node.
+XMs_upn buf_in preset_dn_b v_up vss sg13_lv_nmos w=1u l=0.13u ; 4 um settled no faster and kicked V_lo by 4 mV
 XMs_upp buf_in preset_dn v_up vdd sg13_lv_pmos w=1u l=0.13u
-XMs_dnn buf_in preset_dn v_dn vss sg13_lv_nmos w=1u l=0.13u
-XMs_dnp buf_in preset_dn_b v_dn vdd sg13_lv_pmos w=1u l=0.13u
+XMs_dnn buf_in sel_dn v_dn vss sg13_lv_nmos w=1u l=0.13u
+XMs_dnp buf_in sel_dn_b v_dn vdd sg13_lv_pmos w=1u l=0.13u
+XMs_lon buf_in sel_lo v_lo vss sg13_lv_nmos w=1u l=0.13u
+XMs_lop buf_in sel_lo_b v_lo vdd sg13_lv_pmos w=1u l=0.13u
 
 * preset buffer, input stage
-XMp_tail p_tail nbias vss vss sg13_lv_nmos w=2u l=1u
-XMp_in1 p_dio buf_out p_tail vss sg13_lv_nmos w=8u l=0.5u
-XMp_in2 p_o1 buf_in p_tail vss sg13_lv_nmos w=8u l=0.5u
-XMp_ld1 p_dio p_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
-XMp_ld2 p_o1 p_dio vdd vdd sg13_lv_pmos w=4u l=0.3u
+* Every branch runs at 2.5 uA/um of load width, as the output stage does, so the buffer has no systematic offset.
+XMp_tail p_tail nbias vss vss sg13_lv_nmos w=8u l=1u ; 80 uA, at 60 uA a V_hi to V_lo preset undershot by 5 mV at fast
+XMp_in1 p_dio buf_out p_tail vss sg13_lv_nmos w=16u l=0.5u ; 24 um and wider settled the preset 0.8 ns later at slow
+XMp_in2 p_o1 buf_in p_tail vss sg13_lv_nmos w=16u l=0.5u
+XMp_ld1 p_dio p_dio vdd vdd sg13_lv_pmos w=16u l=0.3u
+XMp_ld2 p_o1 p_dio vdd vdd sg13_lv_pmos w=16u l=0.3u
 
 * preset buffer, output stage
-XMp_cs buf_out p_o1 vdd vdd sg13_lv_pmos w=80u l=0.3u ng=16
-XMp_sink buf_out nbias vss vss sg13_lv_nmos w=20u l=1u ng=4
-XCp_c p_o1 p_cz cap_cmim w=12u l=12u
-XRp_z p_cz buf_out vss rppd w=2u l=7.5u
+* The fixed sink carries the whole integrator current of a preset downwards, up to about 150 uA.
+XMp_cs buf_out p_o1 vdd vdd sg13_lv_pmos w=160u l=0.3u ng=32
+XMp_sink buf_out nbias vss vss sg13_lv_nmos w=40u l=1u ng=8 ; 400 uA, at 200 uA vctrl undershot V_lo by 10 mV at fast
+XCp_c p_o1 p_cz cap_cmim w=8u l=8u ; 12 um undershot V_lo by 3 mV at fast, 6 um settled 0.5 to 1.3 ns later
+XRp_z p_cz buf_out vss rppd w=2u l=3.75u ; 0.5 kohm, about 2.5/gm of the output stage
 
 * preset switch, series resistor sets about 1 ns with 1 pF
 XRp_out buf_out sw_in vss rppd w=2u l=3.6u
