@@ -104,7 +104,7 @@ XMg17 g17_src z vdd vdd sg13_lv_pmos w=21.25u l=0.3u ng=17
 XMg17_cas itail_out cg17 g17_src vdd sg13_lv_pmos w=21.25u l=0.13u ng=17
 
 * band decode, Gray code 00 01 11 10 for bands 0 to 3
-Xen10 en10 band0 band1 vdd vss sg13g2_nand2b_1 ; off in band 3 alone
+Xen10 en10 en13 band0 vdd vss sg13g2_or2_1 ; off in band 3 alone
 Xen13 en13 band1 vdd vss sg13g2_inv_1 ; on in bands 0 and 1
 Xen17 en17 band1 band0 vdd vss sg13g2_nor2_1 ; on in band 0 alone
 
