@@ -6,23 +6,15 @@ import json
 import os
 import re
 import resource
-import shutil
-import subprocess
 import sys
-import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl"
+sys.path.insert(0, str(ROOT))
+from dll import rtl_loop  # noqa: E402
+
 CASES = ROOT / "benches" / "logic"
 TEST_MODULE = "test_dll_ctrl"
-ICARUS = Path("/usr/local/bin")
-ICARUS_VERSION = "Icarus Verilog version 13."
-SEED = 1
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 def options():
@@ -37,79 +29,23 @@ def defined_cases():
     return re.findall(r"^@cocotb\.test\(\)\s*\nasync def (\w+)\(", text, re.M)
 
 
-def check_icarus():
-    for tool in ("iverilog", "vvp"):
-        if not (ICARUS / tool).is_file():
-            raise BenchError(f"{ICARUS / tool} not found")
-    found = subprocess.run([str(ICARUS / "iverilog"), "-V"], capture_output=True, text=True)
-    first = (found.stdout.splitlines() or [""])[0]
-    if not first.startswith(ICARUS_VERSION):
-        raise BenchError(f"{ICARUS / 'iverilog'} is '{first}', Icarus 13 expected")
-    print(f"logic: {first}", flush=True)
-
-
-def read_results(path, names):
-    """Pass or the failure message of every case, in order."""
-    if not path.is_file():
-        raise BenchError(f"no results in {path}: the simulation did not finish")
-    found = {}
-    for case in ElementTree.parse(path).getroot().iter("testcase"):
-        failure = case.find("failure")
-        if failure is None:
-            failure = case.find("error")
-        if failure is None:
-            found[case.get("name")] = None
-        else:
-            found[case.get("name")] = (failure.get("message") or failure.text or "failed").strip()
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise BenchError(f"cases without a result: {', '.join(missing)}")
-    return {name: found[name] for name in names}
-
-
 def run(selected):
-    from cocotb_tools.runner import get_runner
-
     out = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     out.mkdir(parents=True, exist_ok=True)
     results = out / "results.xml"
     unknowns = out / "reset_unknowns.json"
     for stale in (results, unknowns):
         stale.unlink(missing_ok=True)
-    shutil.rmtree(out / "sim_build", ignore_errors=True)
 
-    # Icarus 13 ahead of any other on PATH, and the stand-in importable
-    os.environ["PATH"] = f"{ICARUS}{os.pathsep}{os.environ.get('PATH', '')}"
-    check_icarus()
-    sources = sorted(RTL.glob("*.sv"))
-    if not sources:
-        raise BenchError(f"no RTL in {RTL}")
-
-    print(f"logic: building dll_ctrl from {len(sources)} files", flush=True)
-    runner = get_runner("icarus")
-    try:
-        runner.build(sources=sources, hdl_toplevel="dll_ctrl", build_dir=out / "sim_build",
-                     timescale=("1ns", "1ps"), always=True, log_file=out / "build.log")
-    except (Exception, SystemExit) as error:
-        log = (out / "build.log").read_text(errors="replace") if (out / "build.log").is_file() else ""
-        raise BenchError(f"build failed: {error}\n{log}") from error
-
+    runner = rtl_loop.build(out, "logic")
     print(f"logic: running {len(selected)} cases", flush=True)
-    # The runner passes sys.path on, and judges failed cases itself under pytest; the counts below do that here.
-    sys.path[:0] = [str(CASES), str(ROOT)]
-    os.environ.pop("PYTEST_CURRENT_TEST", None)
-    try:
-        runner.test(test_module=TEST_MODULE, hdl_toplevel="dll_ctrl", testcase=selected, seed=SEED,
-                    build_dir=out / "sim_build", test_dir=out, results_xml=str(results),
-                    extra_env={"LOGIC_OUT": str(out), "COCOTB_ANSI_OUTPUT": "0"})
-    except (Exception, SystemExit) as error:
-        raise BenchError(f"simulation failed: {error!r}") from error
+    rtl_loop.simulate(runner, out, TEST_MODULE, selected, results, {"LOGIC_OUT": str(out)})
 
-    outcome = read_results(results, selected)
+    outcome = rtl_loop.read_results(results, selected)
     reset_unknowns = None
     if "reset_state" in selected:
         if not unknowns.is_file():
-            raise BenchError("the reset case wrote no count of unknown outputs")
+            raise rtl_loop.RtlError("the reset case wrote no count of unknown outputs")
         reset_unknowns = json.loads(unknowns.read_text())["reset_unknowns"]
     return outcome, reset_unknowns
 
@@ -128,7 +64,7 @@ def main():
 
     try:
         outcome, reset_unknowns = run(selected)
-    except BenchError as error:
+    except rtl_loop.RtlError as error:
         print(f"logic: {error}", flush=True)
         return 1
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)

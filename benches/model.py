@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pd_pump  # noqa: E402
-from dll import blocks, model, sim  # noqa: E402
+from dll import blocks, model, rtl_loop, sim  # noqa: E402
 
 # Clocks of the bandwidth search, and of the lock, cold start and drift runs
 FCLKS = np.linspace(1.5e9, 2.0e9, 11)
@@ -38,53 +38,103 @@ def bandwidth_figures(params):
     return min(widths), max(widths), min(row[4] for row in found)
 
 
-def lock_figures(params):
-    """Longest lock from preset codes (every lock band, both presets) and longest cold start (s)."""
-    times = []
-    for fclk, band, _ in model.lock_points(params, RUN_FCLKS):
-        for preset in ("up", "dn"):
-            times.append(model.lock_time(params, fclk, band, preset))
-            print(f"model: {fclk / 1e9:.2f} GHz band {band} from the {preset} preset: lock after "
-                  f"{times[-1] * 1e6:.3f} us", flush=True)
-    starts = []
-    for fclk in RUN_FCLKS:
-        starts.append(model.cold_start_time(params, fclk))
-        print(f"model: {fclk / 1e9:.2f} GHz cold start: lock after {starts[-1] * 1e6:.3f} us", flush=True)
+def controller_runs(params):
+    """Lock from preset codes at each lock point, cold starts, and the ramps at each drift clock."""
+    runs = [{"kind": "lock", "fclk": fclk, "band": band, "temp": params.temp_ref}
+            for fclk, band, _ in model.lock_points(params, RUN_FCLKS)]
+    runs += [{"kind": "cold_start", "fclk": fclk, "temp": params.temp_ref} for fclk in RUN_FCLKS]
+    runs += [{"kind": "ramps", "fclk": fclk, "legs": [list(RAMP), list(RAMP[::-1])], "duration": RAMP_TIME}
+             for fclk in drift_clocks(params)]
+    return runs
+
+
+def lock_figures(runs, records):
+    """Longest lock from preset codes and longest cold start (s)."""
+    times, starts = [], []
+    for run, record in zip(runs, records):
+        if run["kind"] not in ("lock", "cold_start"):
+            continue
+        taken = rtl_loop.lock_after(record["trace"], record["start"], run["fclk"])
+        if run["kind"] == "lock":
+            times.append(taken)
+            print(f"model: {run['fclk'] / 1e9:.2f} GHz band {run['band']} from its cold-start preset: lock after "
+                  f"{taken * 1e6:.3f} us", flush=True)
+        else:
+            starts.append(taken)
+            print(f"model: {run['fclk'] / 1e9:.2f} GHz cold start: lock after {taken * 1e6:.3f} us in band "
+                  f"{int(record['trace']['band'][-1])}, hops {[hop[1] for hop in record['hops']]}", flush=True)
+    if not times or not starts:
+        raise model.ParameterError("no lock point or no cold start among the runs")
     return max(times), max(starts)
 
 
+def search_band(params, fclk, temp):
+    """Band in which the search from band 0 ends: the lowest whose window reaches the lock point."""
+    for band in range(model.BANDS):
+        x = params.x_of(params.lock_vctrl(band, 1.0 / fclk, temp))
+        if x <= 1:
+            return band if x >= 0 else None
+    return None
+
+
+def ramp_hops(params, fclk, steps=67):
+    """Hops of each ramp from the searched band, with a hop wherever the lock point leaves the window."""
+    band = search_band(params, fclk, RAMP[0])
+    if band is None:
+        return 0, 0
+    counts = []
+    for temps in (np.linspace(*RAMP, steps), np.linspace(*RAMP[::-1], steps)):
+        count = 0
+        for temp in temps:
+            x = params.x_of(params.lock_vctrl(band, 1.0 / fclk, temp))
+            if x < 0 and band > 0 or x > 1 and band < model.BANDS - 1:
+                band += 1 if x > 1 else -1
+                count += 1
+        counts.append(count)
+    return tuple(counts)
+
+
 def drift_clocks(params):
-    """Clocks whose lock point crosses a hop threshold half way through the ramp, so each ramp must hop.
+    """Clocks from 1.5 to 2.0 GHz at which both ramps must hop from the band the search finds at -40 C.
 
-    At the middle temperature the clock puts a band's lock point on its V_lo threshold; the ramp that slows
-    the line takes it under and hops down, the other ramp hops back up. Only clocks from 1.5 to 2.0 GHz count,
-    and the ends of that range are run too.
+    Each run of such clocks gives its middle clock, the one farthest from either end of the run. Where no clock
+    hops, the ramps run at both ends of the range, so that the other drift figures are still measured.
     """
-    middle = sum(RAMP) / 2
-    scale = 1.0 + params.temp_coeff[0] * (middle - params.temp_ref) + params.temp_coeff[1] * (middle - params.temp_ref) ** 2
-    clocks = [1.0 / (2 * scale * params.delay[band, 0]) for band in range(1, model.BANDS)
-              if np.all(np.isfinite(params.delay[band]))]
-    return sorted({float(FCLKS[0]), float(FCLKS[-1]), *(f for f in clocks if FCLKS[0] <= f <= FCLKS[-1])})
+    grid = np.linspace(FCLKS[0], FCLKS[-1], 201)
+    hopping = [min(ramp_hops(params, fclk)) > 0 for fclk in grid]
+    clocks, first = [], None
+    for index, hops in enumerate([*hopping, False]):
+        if hops and first is None:
+            first = index
+        elif not hops and first is not None:
+            clocks.append(float(grid[(first + index - 1) // 2]))
+            first = None
+    return clocks or [float(FCLKS[0]), float(FCLKS[-1])]
 
 
-def drift_figures(params):
+def drift_figures(params, runs, records):
     """Both ramps at each drift clock: largest error, fewest hops a ramp, losses, offset and ripple."""
     error, losses, offsets, ripples = 0.0, 0, [], []
     hops = {"up": 0, "down": 0}
-    for fclk in drift_clocks(params):
-        loop = model.settled_loop(params, fclk, RAMP[0])
-        for name, (start, stop) in (("up", RAMP), ("down", RAMP[::-1])):
-            record = model.ramp(params, fclk, start, stop, RAMP_TIME, loop)
-            worst = float(np.max(np.abs(record["error"])))
-            steps = [direction for _, direction in record["hops"]]
-            print(f"model: {fclk / 1e9:.3f} GHz, {start:+.0f} to {stop:+.0f} C in {RAMP_TIME * 1e6:.0f} us: "
-                  f"largest error {worst * 1e12:.2f} ps, hops {steps}, lock losses {record['losses']}, "
-                  f"offset {record['offset'] * 1e12:+.3f} ps, ripple {record['ripple'] * 1e3:.3f} mV", flush=True)
-            error = max(error, worst)
-            losses += record["losses"]
-            hops[name] += len(steps)
-            offsets.append(record["offset"])
-            ripples.append(record["ripple"])
+    for run, record in zip(runs, records):
+        if run["kind"] != "ramps":
+            continue
+        falls = 0
+        for name, (first, stop, start, end) in zip(("up", "down"), record["legs"]):
+            found = rtl_loop.ramp_figures(params, record["trace"], first, stop, run["fclk"])
+            print(f"model: {run['fclk'] / 1e9:.3f} GHz, {start:+.0f} to {end:+.0f} C in {RAMP_TIME * 1e6:.0f} us: "
+                  f"largest error {found['error'] * 1e12:.2f} ps, hops {found['hops']}, lock falls "
+                  f"{found['falls']}, offset {found['offset'] * 1e12:+.3f} ps, ripple {found['ripple'] * 1e3:.3f} mV",
+                  flush=True)
+            error = max(error, found["error"])
+            falls += found["falls"]
+            hops[name] += len(found["hops"])
+            offsets.append(found["offset"])
+            ripples.append(found["ripple"])
+        # lol counts a loss that lock did not show
+        losses += falls or record["lol"]
+    if not offsets:
+        raise model.ParameterError("no ramp among the runs")
     offset = max(offsets, key=abs)
     return error, min(hops.values()), losses, offset, max(ripples)
 
@@ -98,9 +148,11 @@ def main():
         params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks)
         blocks.report(params)
         bw_min, bw_max, margin = bandwidth_figures(params)
-        lock_time, cold_start = lock_figures(params)
-        drift_error, drift_steps, drift_losses, drift_offset, drift_ripple = drift_figures(params)
-    except (sim.SimulationError, model.ParameterError, ValueError) as error:
+        runs = controller_runs(params)
+        records = rtl_loop.run(params, runs, folder / "rtl")
+        lock_time, cold_start = lock_figures(runs, records)
+        drift_error, drift_steps, drift_losses, drift_offset, drift_ripple = drift_figures(params, runs, records)
+    except (sim.SimulationError, model.ParameterError, rtl_loop.RtlError, ValueError) as error:
         sim.fail(str(error))
     sim.figure("bw_min_mhz", bw_min / 1e6)
     sim.figure("bw_max_mhz", bw_max / 1e6)

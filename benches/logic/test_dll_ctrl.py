@@ -5,285 +5,24 @@ import os
 from pathlib import Path
 
 import cocotb
-from cocotb.clock import Clock
-from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
+from cocotb.triggers import FallingEdge, Timer
 
-from dll import band_bus, model
-
-# register map
-CTRL, BAND, STATUS, LOCK_COUNT = 0, 1, 2, 3
-PI_CODES = (4, 5, 6, 7)
-ENABLE, RESTART, AUTO_RESTART = 0x01, 0x02, 0x04
-LOCK, LOL, CAL_FAIL, HARMONIC, STUCK, CLOCK_LOST = 0x01, 0x02, 0x04, 0x08, 0x10, 0x20
+from closed_loop import (AUTO_RESTART, BAND, CAL_FAIL, CLOCK_LOST, CTRL, ENABLE, HARMONIC, LOCK, LOCK_COUNT, LOL,
+                         OVERRIDE, PI_CODES, RESTART, STATUS, STUCK, Bench, present_band, unknown_bits)
+from dll import model
 
 OUTPUTS = ("band", "preset_up", "preset_dn", "pd_en", "pd_hold", "pi_code0", "pi_code1", "pi_code2", "pi_code3",
            "lock", "lol", "cal_fail", "reg_rdata")
-# transfer instances, whose applied strobes count the writes taken
-CHANNELS = {"ctrl": "u_transfer_ctrl", "band": "u_transfer_band", "lock_count": "u_transfer_lock_count",
-            "pi_code0": "g_pi[0].u_transfer_pi_code", "pi_code1": "g_pi[1].u_transfer_pi_code",
-            "pi_code2": "g_pi[2].u_transfer_pi_code", "pi_code3": "g_pi[3].u_transfer_pi_code"}
 
 # bounds, in clk_ctrl cycles
 START_CYCLES = 20
 COLD_START_EDGE = 16
-LOCK_CYCLES = 800
 RELOCK_CYCLES = 1200
 CAL_FAIL_CYCLES = 3000
 APPLY_CYCLES = 8
 HOLD_LIMIT_PS = 15.0
 
 OUT = Path(os.environ.get("LOGIC_OUT", "."))
-
-
-def ctrl_period_ps(fclk):
-    # round to an even number of ps, because the clock needs two equal halves
-    return 2 * int(round(8e12 / fclk))
-
-
-def present_band(dut):
-    return band_bus.number(int(dut.band.value))
-
-
-def unknown_bits(handle):
-    return sum(bit in "xXzZuUwW-" for bit in str(handle.value))
-
-
-class Loop:
-    """dll_ctrl closed around the stand-in, one clk_ctrl cycle a step, with the port rules checked."""
-
-    def __init__(self, dut, core):
-        self.dut = dut
-        self.core = core
-        self.cycle = 0
-        self.rule_misses = []
-        self.hops = []
-        self.cold_starts = []
-        self.cold_start_edges = []
-        self.edges = 0
-        self.lock_falls = 0
-        self.lock_rises = 0
-        self.applied = dict.fromkeys(CHANNELS, 0)
-        self.codes = []
-        self.errors_in_lock = []
-        self.force_vctrl = None
-        self.band_free = False
-        self.band = None
-        self.bus = None
-        self.strobe_before = False
-        self.lock_before = False
-        self.last = None
-        self.channels = {name: self._probe(path) for name, path in CHANNELS.items()}
-
-    def _probe(self, path):
-        handle = self.dut
-        for part in path.split("."):
-            if "[" in part:
-                name, index = part[:-1].split("[")
-                handle = getattr(handle, name)[int(index)]
-            else:
-                handle = getattr(handle, part)
-        return handle.applied
-
-    def miss(self, text):
-        if len(self.rule_misses) < 5:
-            self.rule_misses.append(f"cycle {self.cycle}: {text}")
-        else:
-            self.rule_misses.append(None)
-
-    def read(self, name):
-        handle = getattr(self.dut, name)
-        if unknown_bits(handle):
-            self.miss(f"{name} is {handle.value}")
-            return 0
-        return int(handle.value)
-
-    async def count_edges(self):
-        while True:
-            await RisingEdge(self.dut.clk_ctrl)
-            self.edges += 1
-
-    async def run(self):
-        dut = self.dut
-        cocotb.start_soon(self.count_edges())
-        while True:
-            await FallingEdge(dut.clk_ctrl)
-            self.cycle += 1
-            bus = self.read("band")
-            band = band_bus.number(bus)
-            up, down = self.read("preset_up"), self.read("preset_dn")
-            enable, hold = self.read("pd_en"), self.read("pd_hold")
-            lock = self.read("lock")
-            strobe = bool(up or down)
-
-            # port rules
-            if strobe and not (up and down) and self.bus is not None and bin(bus ^ self.bus).count("1") != 1:
-                self.miss(f"hop moved the band bus from {self.bus:02b} to {bus:02b}")
-            if hold != strobe:
-                self.miss(f"pd_hold {hold} with preset_up {up} and preset_dn {down}")
-            if strobe and self.strobe_before:
-                self.miss("preset strobe longer than one cycle")
-            if self.band is not None and band != self.band and not self.band_free:
-                if up and down:
-                    if band != 0:
-                        self.miss(f"cold start preset in band {band}")
-                elif up and band != self.band + 1:
-                    self.miss(f"preset_up with band {self.band} to {band}")
-                elif down and band != self.band - 1:
-                    self.miss(f"preset_dn with band {self.band} to {band}")
-                elif not strobe and enable:
-                    self.miss(f"band {self.band} to {band} without a preset")
-            self.strobe_before = strobe
-            self.band = band
-            self.bus = bus
-
-            # events
-            if up and down:
-                self.cold_starts.append(self.cycle)
-                self.cold_start_edges.append(self.edges)
-            elif strobe:
-                self.hops.append((self.cycle, 1 if up else -1, bool(lock)))
-            if lock and not self.lock_before:
-                self.lock_rises += 1
-            if self.lock_before and not lock:
-                self.lock_falls += 1
-            self.lock_before = bool(lock)
-            for name, handle in self.channels.items():
-                if str(handle.value) == "1":
-                    self.applied[name] += 1
-            self.codes.append(tuple(self.read(f"pi_code{lane}") for lane in range(4)))
-
-            # stand-in for the cycle just ended
-            out = self.core.clock_cycle(band=band, preset_up=bool(up), preset_dn=bool(down), pd_en=bool(enable),
-                                        pd_hold=bool(hold))
-            if self.force_vctrl is not None:
-                params = self.core.params
-                self.core.vctrl = self.force_vctrl
-                out.cmp_hi, out.cmp_lo = self.force_vctrl > params.v_hi, self.force_vctrl < params.v_lo
-            self.last = out
-            if lock:
-                self.errors_in_lock.append(float(out.error_ps))
-            dut.cmp_hi.value = int(bool(out.cmp_hi))
-            dut.cmp_lo.value = int(bool(out.cmp_lo))
-            dut.order_ok.value = int(bool(out.order_ok))
-
-    def check_rules(self):
-        assert not self.rule_misses, f"{len(self.rule_misses)} port rule misses, first: " + "; ".join(
-            text for text in self.rule_misses if text)
-
-
-class Bench:
-    def __init__(self, dut):
-        self.dut = dut
-        self.loop = None
-        self.ctrl_clock = None
-        self.reg_clock = None
-        self.ctrl_period = 8000
-        self.reg_period = 40000
-
-    async def start(self, fclk=2.0e9, params=None, temp=27.0, reg_period_ps=40000, ctrl_delay_ps=0,
-                    reg_delay_ps=0, release_delay_ps=0, loop=True):
-        """Clocks running, reset held and released, the loop closed from the first edge."""
-        dut = self.dut
-        dut.rst_n.value = 0
-        dut.clock_lost.value = 0
-        dut.cmp_hi.value = 0
-        dut.cmp_lo.value = 0
-        dut.order_ok.value = 1
-        dut.reg_we.value = 0
-        dut.reg_addr.value = 0
-        dut.reg_wdata.value = 0
-        dut.clk_ctrl.value = 0
-        dut.reg_clk.value = 0
-        await Timer(1000, unit="ps")
-
-        # clocks at their own phases
-        self.ctrl_period = ctrl_period_ps(fclk)
-        self.reg_period = reg_period_ps
-        if ctrl_delay_ps:
-            await Timer(ctrl_delay_ps, unit="ps")
-        self.ctrl_clock = Clock(dut.clk_ctrl, self.ctrl_period, unit="ps")
-        self.ctrl_clock.start(start_high=False)
-        if reg_delay_ps:
-            await Timer(reg_delay_ps, unit="ps")
-        self.reg_clock = Clock(dut.reg_clk, self.reg_period, unit="ps")
-        self.reg_clock.start(start_high=False)
-
-        if loop:
-            core = model.Core(params or model.design(), fclk=fclk, temp=temp)
-            self.loop = Loop(dut, core)
-            cocotb.start_soon(self.loop.run())
-
-        # reset for four reg_clk cycles
-        await Timer(4 * self.reg_period + release_delay_ps, unit="ps")
-        dut.rst_n.value = 1
-        self.release_edge = self.loop.edges if self.loop else None
-
-    async def ctrl_cycles(self, count):
-        for _ in range(count):
-            await FallingEdge(self.dut.clk_ctrl)
-
-    async def reg_cycles(self, count):
-        for _ in range(count):
-            await FallingEdge(self.dut.reg_clk)
-
-    async def until(self, condition, limit):
-        """clk_ctrl cycles until condition holds, or None after limit cycles."""
-        for count in range(limit + 1):
-            if condition():
-                return count
-            await FallingEdge(self.dut.clk_ctrl)
-        return None
-
-    async def write(self, address, data):
-        await self.write_burst([(address, data)])
-
-    async def write_burst(self, writes):
-        """Writes in successive reg_clk cycles."""
-        dut = self.dut
-        await FallingEdge(dut.reg_clk)
-        for address, data in writes:
-            dut.reg_addr.value = address
-            dut.reg_wdata.value = data
-            dut.reg_we.value = 1
-            await FallingEdge(dut.reg_clk)
-        dut.reg_we.value = 0
-
-    async def read(self, address):
-        dut = self.dut
-        await FallingEdge(dut.reg_clk)
-        dut.reg_addr.value = address
-        await ReadOnly()
-        value = dut.reg_rdata.value
-        assert value.is_resolvable, f"register {address} reads {value}"
-        return int(value)
-
-    async def lock(self, limit=LOCK_CYCLES):
-        taken = await self.until(lambda: self.dut.lock.value == 1, limit)
-        assert taken is not None, f"no lock within {limit} cycles (band {present_band(self.dut)})"
-        return taken
-
-    def stop_ctrl_clock(self):
-        self.ctrl_clock.stop()
-
-    def start_ctrl_clock(self):
-        self.ctrl_clock = Clock(self.dut.clk_ctrl, self.ctrl_period, unit="ps")
-        self.ctrl_clock.start(start_high=True)
-
-    async def clock_gap(self, gap_ps=100_000, trip_ps=50_000):
-        """clk_ctrl stopped for the gap, clock_lost raised as the monitor would and dropped after the first edge."""
-        dut = self.dut
-        await FallingEdge(dut.clk_ctrl)
-        self.stop_ctrl_clock()
-        await Timer(trip_ps, unit="ps")
-        dut.clock_lost.value = 1
-        await Timer(gap_ps - trip_ps, unit="ps")
-        self.start_ctrl_clock()
-        await Timer(2000, unit="ps")
-        dut.clock_lost.value = 0
-        return self.loop.edges
-
-    def codes(self):
-        return tuple(int(getattr(self.dut, f"pi_code{lane}").value) for lane in range(4))
 
 
 def log(dut, text):
@@ -349,8 +88,7 @@ async def reset_release_phases(dut):
         if taken is None or edges[:1] != [COLD_START_EDGE]:
             missed.append(step)
         bench.loop.check_rules()
-        bench.ctrl_clock.stop()
-        bench.reg_clock.stop()
+        bench.stop()
     assert not missed, f"no cold start on edge {COLD_START_EDGE} or no pd_en for phase steps {missed}"
 
 
@@ -579,7 +317,7 @@ async def enable_and_override(dut):
     # band override: the band follows BAND, no hops
     loop.band_free = True
     await bench.write(BAND, 2)
-    await bench.write(CTRL, ENABLE | AUTO_RESTART | 0x08)
+    await bench.write(CTRL, ENABLE | AUTO_RESTART | OVERRIDE)
     moved = await bench.until(lambda: dut.pd_en.value == 1, START_CYCLES + APPLY_CYCLES)
     assert moved is not None, "no start with the override"
     await bench.ctrl_cycles(100)
