@@ -137,8 +137,11 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
     # pump run at the pump bench's clock: their charge per cycle does not depend on it, and at the slow corner
     # the detector's time step stalls at 1.5 GHz whatever the step and method.
     level = min((0.0, 0.5, 1.0), key=lambda each: abs(each - x_lock))
+    # vctrl moves one way from the start, so the line's step response is measured in that direction alone
+    direction = "rise" if x_lock > x_start else "fall"
     params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks,
-                            line_band=(band, ends, 1.0 / fclk), pump_level=level)
+                            line_bands={band: (ends, 1.0 / fclk)}, levels=(level,), hops=False,
+                            directions=(direction,))
     blocks.report(params)
     time = waves["time"]
     edges = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")

@@ -7,8 +7,8 @@ import numpy as np
 
 from . import band_bus, decks, line, model, sim
 
-# Control levels of the pump and vctrl figures, the window's ends
-LEVELS = (0.0, 1.0)
+# Control levels of the pump and vctrl figures: the window's ends and its middle, as the detector and pump bench
+LEVELS = (0.0, 0.5, 1.0)
 TEMPS = (-40.0, 27.0, 125.0)
 # The lag and temperature runs use band 1 (the middle of the plan) at x = 1, clocked as the band sweep measured it
 LAG_BAND = 1
@@ -24,6 +24,13 @@ FIRST_ESTIMATE = 180e-12
 TAIL_LEVEL = 0.65
 PRESET_AT = 1e-9
 PRESET_STOP = 12e-9
+# Each preset from past the threshold that fires it, as in a hop, or from V_hi for a restart, to its tap
+PRESET_STEPS = {"up": (1.1, ("preset_up",), "xwin.v_up"), "dn": (-0.1, ("preset_dn",), "xwin.v_dn"),
+                "lo": (1.0, ("preset_up", "preset_dn"), "v_lo")}
+# A strobe lasts one clk_ctrl period, the longest at 1.5 GHz, and the switch's opening step is read after it
+STROBE = 16 / 1.5e9
+OPENING = 1.5e-9
+WAVE_STEP = 20e-12
 
 
 def head(corner, title):
@@ -103,19 +110,56 @@ def vctrl_loads(corner, folder, levels=LEVELS):
     return {name: np.array(values) for name, values in figures.items()}, taps
 
 
-def preset_tau(corner, folder, taps, c_pump):
-    """Time constant with which a preset_up strobe pulls vctrl from V_lo to V_up (s).
+def preset_waves(corner, folder, taps, c_pump):
+    """vctrl through each preset strobe, as its share of the way from its start to the tap, by time from the strobe.
 
-    The pump, which ngspice can't solve in one matrix with the window, is stood in for by its capacitance on vctrl.
+    Each strobe lasts one clk_ctrl period of 1.5 GHz, so a shorter clk_ctrl period reads its own part of the wave,
+    and the run goes on past the strobe to show the switch's opening step. The pump, which ngspice can't solve in
+    one matrix with the window, is stood in for by its capacitance on vctrl.
     """
-    lines = [*head(corner, "vctrl preset"), *vctrl_lines(corner), f"cpump vctrl 0 {c_pump:.6g}",
-             f"vpreset_up preset_up 0 pwl(0 0 {PRESET_AT:g} 0 {PRESET_AT + 50e-12:g} {corner.vdd})",
-             "vpreset_dn preset_dn 0 0", f".ic v(vctrl)={taps['v_lo']:.6g}", ".control", "set wr_singlescale",
-             "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_STOP:g} 0 10p",
-             "wrdata preset.txt v(vctrl)", "quit", ".endc", ".end", ""]
-    sim.run("\n".join(lines), "vctrl_preset", folder)
-    data = np.loadtxt(folder / "preset.txt", skiprows=1)
-    return time_constant(data[:, 0], data[:, 1], PRESET_AT)
+    found = {}
+    for name, (start, strobes, tap) in PRESET_STEPS.items():
+        pulse = decks.pwl([(0, 0), (PRESET_AT, 0), (PRESET_AT + 30e-12, corner.vdd), (PRESET_AT + STROBE, corner.vdd),
+                           (PRESET_AT + STROBE + 30e-12, 0)])
+        sources = [f"v{pin} {pin} 0 {pulse if pin in strobes else 0}" for pin in ("preset_up", "preset_dn")]
+        lines = [*head(corner, f"vctrl preset {name}"), *vctrl_lines(corner, band=LAG_BAND), f"cpump vctrl 0 {c_pump:.6g}",
+                 *sources, f".ic v(vctrl)={decks.window(corner.vdd, start):.6g}", ".control", "set wr_singlescale",
+                 "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_AT + STROBE + OPENING + 0.5e-9:g} 0 10p",
+                 f"wrdata preset_{name}.txt v(vctrl) v({tap})", "quit", ".endc", ".end", ""]
+        sim.run("\n".join(lines), f"vctrl_preset_{name}", folder)
+        data = np.loadtxt(folder / f"preset_{name}.txt", skiprows=1)
+        target = float(np.interp(PRESET_AT + STROBE, data[:, 0], data[:, 2]))
+        times, shares = step_wave(data[:, 0], data[:, 1], PRESET_AT, target)
+        found[name] = {"time": times.tolist(), "share": shares.tolist()}
+        low = float(np.min(shares[times < STROBE]))
+        high = float(np.max(shares[times < STROBE]))
+        print(f"model: preset {name} from x {start:g}: 63 % after {time_constant(data[:, 0], data[:, 1], PRESET_AT) * 1e9:.3f} ns, "
+              f"share {low:.3f} to {high:.3f} in the strobe, {share_at(found[name], STROBE):.4f} at its end, "
+              f"{share_at(found[name], STROBE + OPENING):.4f} after the switch opened", flush=True)
+    return found
+
+
+def step_wave(time, value, start, target=None):
+    """Share of a step made after start, (value - before) / (target - before), on a 20 ps grid from start.
+
+    The target is the settled final value unless given.
+    """
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    if time.size < 3 or time.shape != value.shape or not np.all(np.isfinite(value)) or np.any(np.diff(time) <= 0):
+        raise sim.SimulationError("the step waveform is empty, unordered or holds a non-number")
+    if not time[0] <= start < time[-1]:
+        raise sim.SimulationError("the step lies outside its waveform")
+    before = float(np.interp(start, time, value))
+    final = float(np.mean(value[time > time[-1] - 0.1 * (time[-1] - start)])) if target is None else float(target)
+    if abs(final - before) < 1e-3:
+        raise sim.SimulationError(f"the waveform stepped only {(final - before) * 1e3:.2f} mV or uA")
+    grid = np.arange(0.0, time[-1] - start, WAVE_STEP)
+    return grid, (np.interp(start + grid, time, value) - before) / (final - before)
+
+
+def share_at(wave, time):
+    """A step wave's share at a time after its step, held at its last value beyond the run."""
+    return model.share_at(wave, time)
 
 
 def time_constant(time, value, start):
@@ -136,30 +180,20 @@ def time_constant(time, value, start):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
 
 
-def band_taus(corner, folder):
-    """Time constants of the line's tail current after a band step up (1 to 2) and down (2 to 1) (s).
+def band_waves(corner, folder, clocks, blocks=None):
+    """The line's 1/D after a band step, up (1 to 2 at x = 1) and down (2 to 1 at x = 0), with vctrl held, each
+    clocked at its first band's lock period, as its share of the step by time.
 
-    vctrl is held in the middle of the window, so only the band DAC moves. The line's mirror input node, which
-    this deck holds at a fixed level, adds its own pole in the loop.
+    The groups switch at the output mirror, after the V-to-I, so this wave is the band's whole path to the line.
     """
     found = {}
-    for direction, (first, second) in (("up", (1, 2)), ("down", (2, 1))):
-        before, after = (band_bus.levels(band, corner.vdd) for band in (first, second))
-        steps = {pin: decks.pwl([(0, before[pin]), (PRESET_AT, before[pin]), (PRESET_AT + 50e-12, after[pin])])
-                 for pin in before}
-        lines = [line.replace(f"vband0 band0 0 {before['band0']}", f"vband0 band0 0 {steps['band0']}")
-                 .replace(f"vband1 band1 0 {before['band1']}", f"vband1 band1 0 {steps['band1']}")
-                 for line in vctrl_lines(corner, band=first)]
-        lines = [*head(corner, f"band step {direction}"), *lines, "vpreset_up preset_up 0 0", "vpreset_dn preset_dn 0 0",
-                 f"vforce vctrl 0 {decks.window(corner.vdd, 0.5):.6g}", ".control", "set wr_singlescale",
-                 "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_STOP:g} 0 10p",
-                 f"wrdata band_{direction}.txt i(vtail)", "quit", ".endc", ".end", ""]
-        sim.run("\n".join(lines), f"band_{direction}", folder)
-        data = np.loadtxt(folder / f"band_{direction}.txt", skiprows=1)
-        found[direction] = time_constant(data[:, 0], data[:, 1] * 1e3, PRESET_AT)
-        print(f"model: tail current after a band step {direction}: time constant {found[direction] * 1e9:.3f} ns",
-              flush=True)
-    return found["up"], found["down"]
+    for direction, bands, x in (("up", (1, 2), 1.0), ("down", (2, 1), 0.0)):
+        times, shares, drift = line.band_step(corner, folder, bands, x, clocks[bands[0]], blocks,
+                                              f"model_band_{direction}", top=LINE_DECK)
+        found[direction] = {"time": times.tolist(), "share": shares.tolist()}
+        print(f"model: 1/D after a band step {direction}: 63 % after {model.rise_time(found[direction]) * 1e9:.3f} ns, "
+              f"{drift * 100:+.2f} % of the step still moving over the last 2 ns", flush=True)
+    return found
 
 
 # pump DC currents
@@ -190,16 +224,17 @@ def pump_currents(corner, folder, levels=LEVELS):
 
 # line
 
-def window_delays(corner, folder, blocks=None):
-    """Settled delay of every band at both window ends, both clocked where the band locks mid-window.
+def window_delays(corner, folder, blocks=None, bands=range(line.BANDS)):
+    """Settled delay of each band at both window ends, both clocked where the band locks mid-window.
 
     The line delay follows the clock period too (about 0.05 ps per ps near lock), so both ends of a band share
     one clock. A band whose mean delay lies more than 10 % from half its clock runs again at twice that mean.
-    Returns the delays (bands x 2) and each band's clock.
+    Returns the delays (bands x 2) and each band's clock, NaN for a band not asked for.
     """
     known, clocks = {}, {}
-    for band in range(line.BANDS):
-        period = (line.guess(known, band, 0.0) + line.guess(known, band, 1.0)) if known else 2 * FIRST_ESTIMATE
+    for band in bands:
+        period = (line.guess(known, band, 0.0) + line.guess(known, band, 1.0)) if known \
+            else 2 * FIRST_ESTIMATE / line.RATIO ** band
         for attempt in range(2):
             ends = [line.fixed_point(corner, folder, band, x, period, blocks,
                                      f"model_band{band}_x{x:g}" + ("_again" if attempt else ""), LINE_DECK)
@@ -211,8 +246,8 @@ def window_delays(corner, folder, blocks=None):
             period = sum(ends)
         known[(band, 0.0)], known[(band, 1.0)] = ends
         clocks[band] = period
-    delays = np.array([[known[(band, x)] for x in (0.0, 1.0)] for band in range(line.BANDS)])
-    return delays, np.array([clocks[band] for band in range(line.BANDS)])
+    delays = np.array([[known.get((band, x), np.nan) for x in (0.0, 1.0)] for band in range(line.BANDS)])
+    return delays, np.array([clocks.get(band, np.nan) for band in range(line.BANDS)])
 
 
 def period_slope(corner, folder, delays, blocks=None):
@@ -258,61 +293,73 @@ def fit_temperature(temps, delays, reference):
     return float(a1 / a0), float(a2 / a0)
 
 
-def lag(corner, folder, band, period, after, blocks=None, name="model_lag"):
-    """Time constant of the line delay after a vctrl step from x = 0 to 1 in a band, whose settled delay at x = 1
-    with the same clock is known."""
-    return line.step_lag(corner, folder, band, LAG_STEP, period, blocks, name, after=after, top=LINE_DECK)
+def lag_waves(corner, folder, band, period, blocks=None, directions=("rise", "fall")):
+    """1/D after a vctrl step across the window, up (rise, x = 0 to 1) and down (fall, x = 1 to 0), in a band at a
+    clock, as its share of the step by time. A direction left out takes the other's wave."""
+    found = {}
+    for direction in directions:
+        step = LAG_STEP if direction == "rise" else LAG_STEP[::-1]
+        times, shares, drift = line.vctrl_step(corner, folder, band, step, period, blocks, f"model_lag_{direction}",
+                                               top=LINE_DECK)
+        found[direction] = {"time": times.tolist(), "share": shares.tolist()}
+        print(f"model: 1/D after a vctrl step ({direction}): 63 % after {model.rise_time(found[direction]) * 1e12:.0f} ps, "
+              f"peak {max(shares):.3f} of the step, {drift * 100:+.2f} % still moving over the last 2 ns", flush=True)
+    for direction in ("rise", "fall"):
+        found.setdefault(direction, found[directions[0]])
+    return found
 
 
 # the whole set
 
-def measure(corner, fclk, folder, pump_bench, blocks=None, line_band=None, pump_level=0.5):
+def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, levels=LEVELS, hops=True, slope=0.0,
+            directions=("rise", "fall")):
     """Every block figure of the model at one corner. pump_bench runs the detector and pump charge table.
 
-    With line_band, a (band, delays at x = 0 and 1, clock period) of the loop bench, only that band is known
-    (the others hold NaN), the band sweep, the temperature runs and the period slope are skipped (the loop runs
-    at the clock its band was measured with), and the lag is taken in that band at that clock. The gain and zero-error charge come from one run at pump_level and serve both window ends,
-    whose DC currents, leakage and capacitance are measured apart.
+    With line_bands, a dict of band: (delays at x = 0 and 1, clock period) that the loop or hop bench measured,
+    only those bands are known (the others hold NaN), the band sweep and the temperature runs are skipped, the
+    period slope is the one given, and the vctrl step responses are taken in the first of them at its clock, in the
+    directions given. The pump and vctrl figures are measured at each control level. Without hops, the preset and band
+    step waves are left out, and the model fails if a run strobes a preset or changes band.
     """
     print(f"model: measuring the blocks at corner {corner.name}", flush=True)
-    loads, taps = vctrl_loads(corner, folder)
-    tau = preset_tau(corner, folder, taps, float(np.mean(loads["c_pump"])))
-    print(f"model: preset time constant {tau * 1e9:.3f} ns", flush=True)
-    band_up, band_down = band_taus(corner, folder)
-    i_src, i_snk = pump_currents(corner, folder)
-    charges = pump_bench(corner, fclk, folder, (pump_level,))
-    if line_band is None:
+    loads, taps = vctrl_loads(corner, folder, levels)
+    i_src, i_snk = pump_currents(corner, folder, levels)
+    charges = pump_bench(corner, fclk, folder, tuple(levels))
+    if line_bands is None:
         delays, clocks = window_delays(corner, folder, blocks)
         band, period = LAG_BAND, clocks[LAG_BAND]
         coefficients = temperature_coefficients(corner, folder, delays[LAG_BAND, 1], period, blocks)
         slope = period_slope(corner, folder, delays, blocks)
     else:
-        band, ends, period = line_band
         delays = np.full((line.BANDS, 2), np.nan)
-        delays[band] = ends
         clocks = np.full(line.BANDS, np.nan)
-        clocks[band] = period
-        coefficients, slope = (0.0, 0.0), 0.0
-    line_lag = lag(corner, folder, band, period, delays[band, 1], blocks)
-    print(f"model: line lag {line_lag * 1e12:.0f} ps, temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, "
-          f"{coefficients[1] * 1e6:+.3f} ppm/K^2", flush=True)
-    count = len(LEVELS)
+        for known, (ends, known_period) in line_bands.items():
+            delays[known] = ends
+            clocks[known] = known_period
+        band = next(iter(line_bands))
+        period = clocks[band]
+        coefficients = (0.0, 0.0)
+    presets = bands = None
+    if hops:
+        presets = preset_waves(corner, folder, taps, float(np.mean(loads["c_pump"])))
+        bands = band_waves(corner, folder, clocks, blocks)
+    responses = lag_waves(corner, folder, band, period, blocks, directions)
+    print(f"model: temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, {coefficients[1] * 1e6:+.3f} ppm/K^2",
+          flush=True)
     return model.Params(vdd=corner.vdd, period_measured=1.0 / fclk, delay=delays, clocks=clocks,
-                        period_slope=slope, temp_ref=corner.temp,
-                        temp_coeff=coefficients, lag=line_lag, levels=LEVELS,
-                        gain=np.full(count, charges["gain"][0]), charge_zero=np.full(count, charges["charge_zero"][0]),
+                        period_slope=slope, temp_ref=corner.temp, temp_coeff=coefficients, lag_waves=responses,
+                        levels=list(levels), gain=charges["gain"], charge_zero=charges["charge_zero"],
                         reset_width=charges["reset_width"], i_src=i_src, i_snk=i_snk,
                         i_leak_pump=loads["i_leak_pump"], i_leak=loads["i_leak"], c_int=loads["c_int"],
-                        preset_tau=tau, band_tau_up=band_up, band_tau_down=band_down,
+                        preset_waves=presets, preset_strobe=STROBE, band_waves=bands,
                         source={"corner": corner.name}, **taps)
 
 
 def report(params, stream=sys.stdout):
     """The parameters, one a line, as the model takes them."""
     rows = [("vdd", f"{params.vdd:.4f} V"), ("temperature", f"{params.temp_ref:+.0f} C"),
-            ("reset width", f"{params.reset_width * 1e12:.1f} ps"), ("line lag", f"{params.lag * 1e12:.0f} ps"),
-            ("preset time constant", f"{params.preset_tau * 1e9:.3f} ns"),
-            ("band step time constants", f"up {params.band_tau_up * 1e9:.3f} ns, down {params.band_tau_down * 1e9:.3f} ns"),
+            ("reset width", f"{params.reset_width * 1e12:.1f} ps"),
+            ("line lag", f"{params.lag * 1e12:.0f} ps"),
             ("delay tempco", f"{params.temp_coeff[0] * 1e6:+.1f} ppm/K, {params.temp_coeff[1] * 1e6:+.3f} ppm/K^2"),
             ("ladder", f"V_lo {params.v_lo:.4f}, V_up {params.v_up:.4f}, V_dn {params.v_dn:.4f}, "
                        f"V_hi {params.v_hi:.4f} V")]

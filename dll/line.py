@@ -36,6 +36,9 @@ LAG_REACH = 2.5
 # Line runs hold vctrl, so they run on the core without detector, pump and divider chain (benches/line_block.sp):
 # at tt, band 1, x = 1 its delay differs from the whole core's by 0.04 ps, in less than half the CPU time
 POINT_DECK = "line"
+# Time a band step run goes on after its step: the slow tail after a large step of tail current drifts under 1 ps
+# 12 ns after it
+BAND_STEP_AFTER = 12e-9
 
 
 class Unsettled(sim.SimulationError):
@@ -308,6 +311,68 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     print(f"{name}: {before * 1e12:.2f} ps before the step, {after * 1e12:.2f} ps settled after it, "
           f"{delays[-1] * 1e12:.2f} ps at the end", flush=True)
     return lag(times, delays, step_at, before, after)
+
+
+def band_step(corner, folder, bands, x, period, blocks=None, name="line_band_step", after=BAND_STEP_AFTER,
+              top=POINT_DECK):
+    """1/D after a band step with vctrl held at x, as its share of the step, by time from the step.
+
+    The delay before the step is read settled in the same run, and the delay after it over the run's last 2 ns.
+    Each delay is stamped half way along its edge's path through the line, as in the lag. Returns the times and
+    shares, and the drift of the delay over the last 2 ns against the whole step.
+    """
+    first, second = bands
+    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    stop = step_at + after
+    old, new = band_sources(corner, first), band_sources(corner, second)
+    sources = {pin: decks.pwl([(0, old[pin]), (step_at, old[pin]), (step_at + 30e-12, new[pin])]) for pin in old}
+    vctrl = decks.window(corner.vdd, x)
+    deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP, sources=sources,
+                      initial={"vctrl": vctrl})
+    deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
+    waves = deck.run(f"line band step {first} to {second}", name, folder)
+    before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
+    end = waves["time"][-1] - 2 * period
+    times = cycle_times(waves, settle_time(period), end)
+    delays = cycle_delays(waves, period, settle_time(period), end)
+    return step_share(times, delays, step_at, before)
+
+
+def vctrl_step(corner, folder, band, step, period, blocks=None, name="line_vctrl_step", after=BAND_STEP_AFTER,
+               top=POINT_DECK):
+    """1/D after a step of vctrl from x = step[0] to step[1] in a band, as its share of the step, by time from the
+    step, with the drift over the last 2 ns (as band_step)."""
+    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    low, high = (decks.window(corner.vdd, x) for x in step)
+    deck = decks.Deck(corner, 1.0 / period, step_at + after, top=top, blocks=blocks, step=POINT_STEP,
+                      sources=band_sources(corner, band), initial={"vctrl": low})
+    deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
+    waves = deck.run("line vctrl step", name, folder)
+    before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
+    end = waves["time"][-1] - 2 * period
+    return step_share(cycle_times(waves, settle_time(period), end), cycle_delays(waves, period, settle_time(period), end),
+                      step_at, before)
+
+
+def step_share(times, delays, step_at, before, final=2e-9):
+    """Share of a step of 1/D by time from the step, the new value being the mean over the last 2 ns, and the
+    drift of the delay over those 2 ns as a share of the step."""
+    stamps = np.asarray(times, dtype=float) + np.asarray(delays, dtype=float) / 2
+    delays = np.asarray(delays, dtype=float)
+    if stamps.size < 4 or not np.all(np.isfinite(delays)) or np.any(delays <= 0) or np.any(np.diff(stamps) <= 0):
+        raise sim.SimulationError("the band step run gives too few or garbled line delays")
+    last = stamps > stamps[-1] - final
+    if np.count_nonzero(last) < 2 or stamps[0] >= step_at:
+        raise sim.SimulationError("the band step run holds no delay before the step or too few at its end")
+    after = float(np.mean(delays[last]))
+    if abs(1 / after - 1 / before) < 0.01 / before:
+        raise sim.SimulationError(f"the band step moved the line delay only from {before * 1e12:.2f} to "
+                                  f"{after * 1e12:.2f} ps")
+    share = (1 / delays - 1 / before) / (1 / after - 1 / before)
+    later = stamps > step_at
+    half = np.count_nonzero(last) // 2
+    drift = (np.mean(delays[last][half:]) - np.mean(delays[last][:half])) / (after - before)
+    return np.concatenate([[0.0], stamps[later] - step_at]), np.concatenate([[0.0], share[later]]), float(drift)
 
 
 def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point", top=POINT_DECK):

@@ -1,5 +1,6 @@
 """Sampled z-domain model of the loop"""
 
+import bisect
 import math
 from dataclasses import dataclass, field
 
@@ -12,21 +13,55 @@ X_LO, X_HI = 0.50 / 1.2, 0.70 / 1.2
 X_UP, X_DN = 0.15, 0.883
 CYCLES_PER_CTRL = 16
 
-# Controller rules, in clk_ctrl cycles
-HOP_CONFIRM = 2
-HOP_WAIT = 8
-OUTSIDE_LIMIT = 16
-STUCK_LIMIT = 64
-LOCK_COUNT = 32
-MAX_HOPS = 6
-MAX_FAILED = 3
-
-HOLD_LIMIT = 15e-12
+# Cycles of vctrl history that the line's step responses span (about 13 ns at 1.5 GHz)
+KERNEL_CYCLES = 20
+# The preset switch's opening step is read this long after a strobe ends
+PRESET_OPENING = 1.5e-9
+PRESET_TAPS = {"up": "v_up", "dn": "v_dn", "lo": "v_lo"}
 PUMP_FIGURES = ("gain", "charge_zero", "i_src", "i_snk", "i_leak_pump", "i_leak", "c_int")
 
 
 class ParameterError(ValueError):
     pass
+
+
+def check_wave(name, wave):
+    """A step wave: rising times from zero and a finite share at each."""
+    try:
+        times = np.asarray(wave["time"], dtype=float)
+        shares = np.asarray(wave["share"], dtype=float)
+    except (KeyError, TypeError, ValueError):
+        raise ParameterError(f"{name} must hold time and share lists, got {wave!r}") from None
+    if times.ndim != 1 or times.size < 2 or shares.shape != times.shape or times[0] != 0 \
+            or np.any(np.diff(times) <= 0) or not np.all(np.isfinite(shares)):
+        raise ParameterError(f"{name} must rise in time from zero with a finite share at each time")
+
+
+def share_at(wave, time):
+    """A step wave's share at a time after its step, linear between its points and held beyond them."""
+    times, shares = wave["time"], wave["share"]
+    if time <= times[0]:
+        return float(shares[0])
+    if time >= times[-1]:
+        return float(shares[-1])
+    index = bisect.bisect_right(times, time)
+    before, after = times[index - 1], times[index]
+    return float(shares[index - 1] + (time - before) / (after - before) * (shares[index] - shares[index - 1]))
+
+
+def rise_time(wave):
+    """Time at which a step wave first makes 1 - 1/e of its step, interpolated between its points."""
+    times = np.asarray(wave["time"], dtype=float)
+    shares = np.asarray(wave["share"], dtype=float)
+    target = 1 - math.exp(-1)
+    later = np.flatnonzero(shares >= target)
+    if later.size == 0:
+        raise ParameterError("the step wave never makes 63 % of its step")
+    index = later[0]
+    if index == 0:
+        return float(times[0])
+    share = (target - shares[index - 1]) / (shares[index] - shares[index - 1])
+    return float(times[index - 1] + share * (times[index] - times[index - 1]))
 
 
 @dataclass
@@ -40,7 +75,7 @@ class Params:
     period_slope: float          # line: slope of the delay against the clock period near lock
     temp_ref: float              # corner temperature (C)
     temp_coeff: tuple            # line at -40, 27 and 125 C: relative delay change per K and per K^2
-    lag: float                   # line: time constant of the delay after a vctrl step (s)
+    lag_waves: dict              # line: 1/D after a vctrl step (rise, fall), V-to-I and line, share by time
     levels: np.ndarray           # x of the pump figures below
     gain: np.ndarray             # detector and pump: net charge per cycle per second of error (A), per level
     charge_zero: np.ndarray      # detector and pump: net charge per cycle at zero error (C), per level
@@ -54,9 +89,9 @@ class Params:
     v_hi: float
     v_up: float
     v_dn: float
-    preset_tau: float            # vc_window: time constant of a preset (s)
-    band_tau_up: float           # tail_bias: time constant of the line's tail current after a band step up (s)
-    band_tau_down: float         # and after a band step down (s)
+    preset_waves: dict           # vc_window: vctrl through each strobe (up, dn, lo), share of its step by time
+    preset_strobe: float         # vc_window: strobe length of the preset waves (s)
+    band_waves: dict             # line: 1/D after a band step at held vctrl (up, down), share of its step by time
     source: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -70,6 +105,12 @@ class Params:
         self._rows = [[float(getattr(self, name)[index]) for name in PUMP_FIGURES] for index in range(len(self.levels))]
         self._inverse = [(1.0 / row[0], 1.0 / row[1]) for row in self.delay]
         self._clocks = [float(value) for value in self.clocks]
+        for name in ("lag_waves", "preset_waves", "band_waves"):
+            waves = getattr(self, name)
+            if waves is not None:
+                setattr(self, name, {key: {"time": [float(value) for value in wave["time"]],
+                                           "share": [float(value) for value in wave["share"]]}
+                                     for key, wave in waves.items()})
 
     def check(self):
         """Every figure present, a number and of the right sign; raise ParameterError otherwise.
@@ -97,20 +138,42 @@ class Params:
         for name in ("gain", "i_src", "i_snk", "c_int"):
             if np.any(getattr(self, name) <= 0):
                 raise ParameterError(f"{name} must be positive, got {getattr(self, name)!r}")
-        scalars = {"vdd": self.vdd, "period_measured": self.period_measured, "lag": self.lag,
-                   "reset_width": self.reset_width, "preset_tau": self.preset_tau, "temp_ref": self.temp_ref,
-                   "band_tau_up": self.band_tau_up, "band_tau_down": self.band_tau_down,
-                   "period_slope": self.period_slope}
+        scalars = {"vdd": self.vdd, "period_measured": self.period_measured,
+                   "reset_width": self.reset_width, "temp_ref": self.temp_ref,
+                   "preset_strobe": self.preset_strobe, "period_slope": self.period_slope}
         for name, value in scalars.items():
             if not isinstance(value, (int, float)) or not math.isfinite(value):
                 raise ParameterError(f"{name} must be a number, got {value!r}")
-        for name in ("vdd", "period_measured", "lag", "preset_tau", "band_tau_up", "band_tau_down"):
+        for name in ("vdd", "period_measured", "preset_strobe"):
             if scalars[name] <= 0:
                 raise ParameterError(f"{name} must be positive, got {scalars[name]!r}")
+        for name, keys in (("lag_waves", ("rise", "fall")), ("preset_waves", tuple(PRESET_TAPS)),
+                           ("band_waves", ("up", "down"))):
+            waves = getattr(self, name)
+            if waves is None and name != "lag_waves":
+                continue
+            if not isinstance(waves, dict) or set(waves) != set(keys):
+                raise ParameterError(f"{name} must hold the waves {', '.join(keys)}, got {waves!r}")
+            for key, wave in waves.items():
+                check_wave(f"{name} {key}", wave)
         if len(self.temp_coeff) != 2 or not all(math.isfinite(value) for value in self.temp_coeff):
             raise ParameterError(f"temp_coeff must be two numbers, got {self.temp_coeff!r}")
         if not 0 < self.v_lo < self.v_up < self.v_dn < self.v_hi < self.vdd:
             raise ParameterError("ladder taps must rise from v_lo to v_up, v_dn and v_hi below vdd")
+
+    @property
+    def lag(self):
+        """Time at which 1/D has made 63 % of its way after a rising vctrl step (s)."""
+        return rise_time(self.lag_waves["rise"])
+
+    def kernel(self, direction, period, count):
+        """The vctrl step response sampled a quarter period after each of count cycles, as the model steps it.
+
+        A pump pulse moves vctrl at a reference edge, and the next error's feedback edge is half way along the
+        line about a quarter of a period later; the response was measured at that point of the line.
+        """
+        wave = self.lag_waves[direction]
+        return np.interp((np.arange(count) + 0.25) * period, wave["time"], wave["share"])
 
     # line
 
@@ -141,6 +204,16 @@ class Params:
             raise ParameterError(f"band {band} was not measured")
         # Far past the window the line stops following vctrl; hold 1/D above a tenth of its x = 1 value
         return max(inverse[0] + x * (inverse[1] - inverse[0]), 0.1 * inverse[1])
+
+    def drive_for(self, band, delay, temp, period):
+        """vctrl at which a band's settled delay equals the given one."""
+        clock = self._clocks[band]
+        rise = temp - self.temp_ref
+        scale = 1.0 + self.temp_coeff[0] * rise + self.temp_coeff[1] * rise ** 2
+        reciprocal = scale / (delay - self.period_slope * (period - clock))
+        inverse = self._inverse[band]
+        x = (reciprocal - inverse[0]) / (inverse[1] - inverse[0])
+        return self.vdd * (X_LO + x * (X_HI - X_LO))
 
     def delay_slope(self, band, vctrl, temp):
         """dD/dvctrl (s/V) at a point, at any clock."""
@@ -206,6 +279,7 @@ def design(beta_scale=1.0, temp_coeff=(1.0e-3, 0.0)):
 
     The x = 0 delays follow the band ratio (1 - beta) / (1 - beta x_up) from 158 ps, and a band spans
     1 / (1 - beta). A beta_scale below one narrows every band about its x = 0 end and opens gaps between them.
+    Presets and band steps settle as single poles of 1 ns, and the line follows vctrl with one of 0.76 ns.
     """
     beta = 0.25
     ratio = (1 - beta) / (1 - beta * X_UP)
@@ -213,13 +287,16 @@ def design(beta_scale=1.0, temp_coeff=(1.0e-3, 0.0)):
     delay = np.stack([short, short / (1 - beta_scale * beta)], axis=1)
     vdd = 1.2
     current = np.full(3, 175e-6)
+    times = np.arange(0.0, 12.5e-9, 20e-12)
+    pole = {"time": times.tolist(), "share": (1 - np.exp(-times / 1.0e-9)).tolist()}
+    lag = {"time": times.tolist(), "share": (1 - np.exp(-times / 0.76e-9)).tolist()}
     return Params(vdd=vdd, period_measured=0.5e-9, delay=delay, clocks=delay.sum(axis=1), period_slope=0.0,
-                  temp_ref=27.0, temp_coeff=temp_coeff, lag=0.76e-9,
+                  temp_ref=27.0, temp_coeff=temp_coeff, lag_waves={"rise": lag, "fall": lag},
                   levels=[0.0, 0.5, 1.0], gain=current * 1.06, charge_zero=np.zeros(3), reset_width=60e-12,
                   i_src=current, i_snk=current, i_leak_pump=np.zeros(3), i_leak=np.zeros(3), c_int=np.full(3, 1.0e-12),
                   v_lo=vdd * X_LO, v_hi=vdd * X_HI, v_up=vdd * (X_LO + X_UP * (X_HI - X_LO)),
-                  v_dn=vdd * (X_LO + X_DN * (X_HI - X_LO)), preset_tau=1.0e-9, band_tau_up=1.0e-9,
-                  band_tau_down=1.0e-9, source={"all": "design values"})
+                  v_dn=vdd * (X_LO + X_DN * (X_HI - X_LO)), preset_waves={name: pole for name in PRESET_TAPS},
+                  preset_strobe=16 / 1.5e9, band_waves={"up": pole, "down": pole}, source={"all": "design values"})
 
 
 # closed loop
@@ -234,7 +311,12 @@ class CtrlOutput:
 
 
 class Core:
-    """The analog loop, one reference cycle a step: line, detector, pump, integrator, window and presets."""
+    """The analog loop, one reference cycle a step: line, detector, pump, integrator, window and presets.
+
+    vctrl reaches the line through the V-to-I and the line's replica loops, each change of vctrl along the measured
+    step response of its direction. A strobe moves vctrl along the measured preset wave. A band step switches
+    current at the output mirror, after the V-to-I, so it moves the line along its own measured wave.
+    """
 
     def __init__(self, params, fclk, temp=None, band=0, vctrl=None, delay=None):
         self.params = params
@@ -242,16 +324,21 @@ class Core:
         self.temp = params.temp_ref if temp is None else temp
         self.band = band
         self.vctrl = params.v_lo if vctrl is None else vctrl
-        self.delay = params.settled_delay(band, self.vctrl, self.temp, self.period) if delay is None else delay
+        self.drive = self.vctrl if delay is None else params.drive_for(band, delay, self.temp, self.period)
+        self.delay = params.settled_delay(band, self.drive, self.temp, self.period)
         self.order_override = None
         self.offset = 0.0
         self.preset = None
         self.errors = []
-        self.lag_decay = math.exp(-self.period / params.lag)
-        self.preset_decay = math.exp(-self.period / params.preset_tau)
+        # Changes of vctrl older than the kernels have fully reached the line and go into the base
+        count = KERNEL_CYCLES
+        self.kernels = {direction: params.kernel(direction, self.period, count) for direction in ("rise", "fall")}
+        self.changes = np.zeros(count)
+        self.rising = np.zeros(count, dtype=bool)
+        self.base = self.drive
         self.old_band = band
-        self.weight = 1.0
-        self.band_decay = 1.0
+        self.band_wave = None
+        self.band_time = 0.0
 
     def error(self):
         """Phase error e = D - T/2 + offset, as the detector pairs its edges (wrapped into one period)."""
@@ -273,175 +360,95 @@ class Core:
             charge = p.charge(error, self.vctrl, self.period)
         else:
             charge = -terms[5] * self.period
-        self.vctrl += charge / terms[6]
-        if self.preset is not None:
-            self.vctrl = self.preset + (self.vctrl - self.preset) * self.preset_decay
+        if self.preset is None:
+            self.vctrl += charge / terms[6]
+        else:
+            # follow the preset wave; charge from the pump fades through the preset buffer's own settling
+            preset = self.preset
+            preset["time"] += self.period
+            preset["excess"] = (preset["excess"] + charge / terms[6]) * preset["decay"]
+            made = share_at(preset["wave"], min(preset["time"], p.preset_strobe))
+            self.vctrl = preset["start"] + made * (preset["tap"] - preset["start"]) + preset["excess"]
         self.vctrl = min(max(self.vctrl, 0.0), p.vdd)
 
-        # the band current moves to its new value, and the line follows its settled delay with its lag
-        self.weight = 1.0 - (1.0 - self.weight) * self.band_decay
-        settled = p.settled_delay(self.band, self.vctrl, self.temp, self.period, self.old_band, self.weight)
-        self.delay = settled + (self.delay - settled) * self.lag_decay
+        # vctrl along its step responses, and the band step along its wave
+        self.follow()
+        weight = 1.0
+        if self.band_wave is not None:
+            self.band_time += self.period
+            if self.band_time < self.band_wave["time"][-1]:
+                weight = share_at(self.band_wave, self.band_time)
+            else:
+                self.band_wave = None
+        self.delay = p.settled_delay(self.band, self.drive, self.temp, self.period, self.old_band, weight)
         self.errors.append(error)
         return error
+
+    def follow(self):
+        """Take this cycle's change of vctrl into the drive that the line sees."""
+        change = self.vctrl - (self.base + float(np.sum(self.changes)))
+        self.base += self.changes[-1]
+        self.changes[1:] = self.changes[:-1]
+        self.rising[1:] = self.rising[:-1]
+        self.changes[0], self.rising[0] = change, change > 0
+        response = np.where(self.rising, self.kernels["rise"], self.kernels["fall"])
+        self.drive = self.base + float(np.dot(self.changes, response))
+
+    def start_preset(self, name, elapsed=0.0):
+        """Start a strobe, its wave read elapsed after the strobe at the start of the next step."""
+        p = self.params
+        if p.preset_waves is None:
+            raise ParameterError("a preset strobe in a run whose parameters hold no preset waves")
+        wave = p.preset_waves[name]
+        self.preset = {"wave": wave, "start": self.vctrl, "tap": getattr(p, PRESET_TAPS[name]), "time": elapsed,
+                       "excess": 0.0, "decay": math.exp(-self.period / rise_time(wave))}
+
+    def end_preset(self):
+        """Open the preset switch, with the step that its opening gave in the measured wave."""
+        p = self.params
+        preset, self.preset = self.preset, None
+        wave = preset["wave"]
+        opening = share_at(wave, p.preset_strobe + PRESET_OPENING) - share_at(wave, p.preset_strobe)
+        self.vctrl += opening * (preset["tap"] - preset["start"])
+
+    def change_band(self, band, elapsed=0.0):
+        """Step the band, its wave read elapsed after the step at the start of the next step."""
+        p = self.params
+        if p.band_waves is None:
+            raise ParameterError("a band step in a run whose parameters hold no band step waves")
+        self.band_wave = p.band_waves["up" if band > self.band else "down"]
+        self.old_band, self.band, self.band_time = self.band, int(band), elapsed
 
     def clock_cycle(self, band, preset_up=False, preset_dn=False, pd_en=True, pd_hold=False):
         """One clk_ctrl cycle (16 reference cycles) with the controller's outputs of that cycle."""
         p = self.params
         if int(band) != self.band:
-            tau = p.band_tau_up if band > self.band else p.band_tau_down
-            self.old_band, self.band, self.weight = self.band, int(band), 0.0
-            self.band_decay = math.exp(-self.period / tau)
-        if preset_up and preset_dn:
-            self.preset = p.v_lo
-        elif preset_up:
-            self.preset = p.v_up
-        elif preset_dn:
-            self.preset = p.v_dn
-        else:
-            self.preset = None
+            self.change_band(int(band))
+        if preset_up or preset_dn:
+            self.start_preset("lo" if preset_up and preset_dn else "up" if preset_up else "dn")
         errors = [self.step(pd_en, pd_hold) for _ in range(CYCLES_PER_CTRL)]
-        self.preset = None
+        if self.preset is not None:
+            self.end_preset()
         return CtrlOutput(cmp_hi=self.vctrl > p.v_hi, cmp_lo=self.vctrl < p.v_lo, order_ok=self.order_ok(),
                           error_ps=1e12 * max(abs(value) for value in errors), vctrl=self.vctrl)
 
 
-class Controller:
-    """The band search, lock and drift rules of dll_ctrl, one clk_ctrl cycle a step, as the RTL decides them.
-
-    The model bench runs this copy in its long runs; the logic bench closes the RTL itself around Core.
-    """
-
-    def __init__(self, band=0, locked=False, lock_count=LOCK_COUNT):
-        self.band = band
-        self.locked = locked
-        self.lock_count = lock_count
-        self.preset = None
-        self.pd_en = True
-        self.hop_wait = 0
-        self.check_pending = False
-        self.check_count = 0
-        self.stuck_count = 0
-        self.window_run = self.good_run = 0
-        self.hop_count = 0
-        self.went_down = False
-        self.fail_count = 0
-        self.high_before = self.low_before = False
-        self.order = [True, True]
-        self.cal_fail = False
-        self.losses = 0
-        self.hops = 0
-
-    def cold_start(self):
-        self.band, self.preset, self.pd_en = 0, "lo", False
-        self.hop_wait = HOP_WAIT
-        self.check_pending = False
-        self.check_count = self.stuck_count = self.window_run = self.good_run = self.hop_count = 0
-        self.went_down = False
-
-    def hop(self, up):
-        self.band += 1 if up else -1
-        self.preset = "up" if up else "dn"
-        self.hop_wait = HOP_WAIT
-        self.check_pending = self.locked
-        self.check_count = self.window_run = self.good_run = 0
-        self.hops += 1
-        if not self.locked:
-            self.hop_count += 1
-            self.went_down = self.went_down or not up
-
-    def decide(self, out):
-        """Outputs for the next clk_ctrl cycle from what the window and order sampler show at this edge."""
-        if self.cal_fail:
-            self.preset = None
-            return
-        high, low = out.cmp_hi, out.cmp_lo
-        # order_ok passes a two-flop synchronizer
-        order_ok, self.order = self.order[0], self.order[1:] + [out.order_ok]
-        in_window = not high and not low
-        at_rail = (high and self.band == BANDS - 1) or (low and self.band == 0)
-        deciding = self.hop_wait == 0 and not self.check_pending
-        hop_up = deciding and high and self.high_before and self.band != BANDS - 1
-        hop_down = deciding and low and self.low_before and self.band != 0
-        stuck = at_rail and self.stuck_count == STUCK_LIMIT - 1
-        window_missed = (self.hop_wait == 0 and self.check_pending and not in_window
-                         and self.check_count == OUTSIDE_LIMIT - 1)
-        window_run = self.window_run + 1 if in_window else 0
-        good_run = self.good_run + 1 if in_window and order_ok else 0
-        harmonic = window_run >= self.lock_count and not order_ok
-        failed = not self.locked and (stuck or harmonic or (hop_up and self.went_down)
-                                      or ((hop_up or hop_down) and self.hop_count == MAX_HOPS))
-        lost = self.locked and (not order_ok or stuck or window_missed)
-
-        # registers that every cycle updates
-        self.preset, self.pd_en = None, True
-        self.high_before, self.low_before = high, low
-        self.stuck_count = self.stuck_count + 1 if at_rail and self.stuck_count != STUCK_LIMIT - 1 else 0
-        if self.hop_wait:
-            self.hop_wait -= 1
-        elif self.check_pending:
-            self.check_pending = not in_window
-            self.check_count += 1
-        self.window_run, self.good_run = window_run, good_run
-
-        if lost:
-            self.locked = False
-            self.losses += 1
-            self.cold_start()
-        elif failed:
-            if self.fail_count == MAX_FAILED - 1:
-                self.cal_fail = True
-            else:
-                self.fail_count += 1
-                self.cold_start()
-        else:
-            if not self.locked and good_run >= self.lock_count:
-                self.locked, self.fail_count = True, 0
-            if hop_up or hop_down:
-                self.hop(hop_up)
-
-
-def run_closed(params, fclk, cycles, temps=None, band=0, vctrl=None, locked=False, cold=False, delay=None):
-    """Core and Controller together for a number of clk_ctrl cycles.
-
-    temps gives the temperature of each clk_ctrl cycle (None holds the corner's). Returns per reference cycle
-    the phase error, vctrl and band, and per clk_ctrl cycle whether lock was held.
-    """
-    core = Core(params, fclk, band=band, vctrl=vctrl, delay=delay)
-    control = Controller(band=band, locked=locked)
-    if cold:
-        control.cold_start()
-    errors, vctrls, bands, held, hops = [], [], [], [], []
-    for index in range(cycles):
-        if temps is not None:
-            core.temp = temps[index]
-        preset = control.preset
-        out = core.clock_cycle(control.band, preset_up=preset in ("up", "lo"), preset_dn=preset in ("dn", "lo"),
-                               pd_en=control.pd_en, pd_hold=preset is not None)
-        errors += core.errors[-CYCLES_PER_CTRL:]
-        vctrls.append(core.vctrl)
-        bands.append(core.band)
-        before = control.hops
-        control.decide(out)
-        hops.append(control.hops - before)
-        held.append(control.locked)
-    return {"error": np.array(errors), "vctrl": np.array(vctrls), "band": np.array(bands), "locked": np.array(held),
-            "hops": np.array(hops), "losses": control.losses, "cal_fail": control.cal_fail}
-
-
 # figures
 
-def closed_loop_bandwidth(gain, lag_factor):
+def closed_loop_bandwidth(gain, kernel):
     """-3 dB frequency (as a share of f_ref) and phase margin (degrees) of the linear sampled loop.
 
-    L(z) = G (1 - a) z^-1 / ((1 - z^-1)(1 - a z^-1)), with a = exp(-T/tau) the line's lag over one cycle, and
-    H = L / (1 + L).
+    L(z) = G z^-1 sum(dk_j z^-j) / (1 - z^-1), with dk_j the increments of the line's vctrl step response sampled
+    once a cycle (kernel, rising to one), and H = L / (1 + L).
     """
     if not 0 < gain < 2:
         raise ParameterError(f"loop gain per cycle {gain:.3f} outside (0, 2)")
-    a = lag_factor
-    numerator = [0.0, gain * (1 - a)]
-    denominator = np.polymul([1.0, -1.0], [1.0, -a])
+    kernel = np.asarray(kernel, dtype=float)
+    if kernel.ndim != 1 or kernel.size == 0 or not np.all(np.isfinite(kernel)):
+        raise ParameterError("the step response kernel must be a list of numbers")
+    steps = np.diff(np.concatenate([[0.0], kernel, [1.0]]))
+    numerator = np.concatenate([[0.0], gain * steps])
+    denominator = [1.0, -1.0]
 
     def loop(omega):
         return signal.freqz(numerator, denominator, worN=[omega])[1][0]
@@ -476,38 +483,11 @@ def bandwidths(params, fclks):
     result = []
     for fclk, band, vctrl in lock_points(params, fclks):
         gain = params.cycle_gain(band, vctrl, params.temp_ref)
-        share, margin = closed_loop_bandwidth(gain, math.exp(-1.0 / (fclk * params.lag)))
+        share, margin = closed_loop_bandwidth(gain, params.kernel("rise", 1.0 / fclk, KERNEL_CYCLES))
         result.append((fclk, band, vctrl, share * fclk, margin))
     if not result:
         raise ParameterError("no band locks at any of the clocks")
     return result
-
-
-def lock_time(params, fclk, band, preset, limit_cycles=4000):
-    """Time from a preset band and vctrl preset (V_up or V_dn) to the lock flag, with the error held after it."""
-    vctrl = params.v_up if preset == "up" else params.v_dn
-    result = run_closed(params, fclk, limit_cycles, band=band, vctrl=vctrl)
-    return _locked_at(result, fclk, f"preset {preset} in band {band}")
-
-
-def cold_start_time(params, fclk, limit_cycles=8000):
-    """Time from reset (band 0 at V_lo, then the search) to the lock flag."""
-    result = run_closed(params, fclk, limit_cycles, cold=True)
-    if result["cal_fail"]:
-        raise ParameterError(f"cold start at {fclk / 1e9:.3f} GHz ended in cal_fail")
-    return _locked_at(result, fclk, "cold start")
-
-
-def _locked_at(result, fclk, what):
-    """Time at which lock rose for good, and the error stayed within the hold limit from then on."""
-    locked = result["locked"]
-    if not locked[-1]:
-        raise ParameterError(f"{what} at {fclk / 1e9:.3f} GHz did not lock within the run")
-    rise = len(locked) - int(np.argmin(locked[::-1])) if not np.all(locked) else 0
-    errors = np.abs(result["error"])
-    outside = np.flatnonzero(errors > HOLD_LIMIT)
-    settled = (outside[-1] + 1) / CYCLES_PER_CTRL if outside.size else 0
-    return max(rise, settled) * CYCLES_PER_CTRL / fclk
 
 
 def ripple(params, error, vctrl, period):
@@ -517,48 +497,6 @@ def ripple(params, error, vctrl, period):
     leading = factor * (i_snk if error > 0 else i_src) * abs(error)
     overlap = abs(factor * (i_src - i_snk) * params.reset_width)
     return (leading + overlap + abs(leak) * period) / c_int
-
-
-def settled_loop(params, fclk, temp, target=0.5):
-    """Core and Controller in lock at the lock point nearest a window fraction, as after a long hold."""
-    points = [(abs(params.x_of(vctrl) - target), band, vctrl) for _, band, vctrl in lock_points(params, [fclk], temp)]
-    if not points:
-        raise ParameterError(f"no band locks at {fclk / 1e9:.3f} GHz and {temp:+.0f} C")
-    _, band, vctrl = min(points)
-    core = Core(params, fclk, temp=temp, band=band, vctrl=vctrl)
-    return core, Controller(band=band, locked=True)
-
-
-def ramp(params, fclk, start_temp, stop_temp, duration, loop):
-    """One temperature ramp from a loop state (Core, Controller), which it leaves where the ramp ends."""
-    core, control = loop
-    count = int(round(duration * fclk / CYCLES_PER_CTRL))
-    temps = np.linspace(start_temp, stop_temp, count)
-    errors, ripples, hops, losses, quiet = [], [], [], 0, []
-    for index in range(count):
-        core.temp = temps[index]
-        preset = control.preset
-        core.clock_cycle(control.band, preset_up=preset in ("up", "lo"), preset_dn=preset in ("dn", "lo"),
-                         pd_en=control.pd_en, pd_hold=preset is not None)
-        cycle_errors = core.errors[-CYCLES_PER_CTRL:]
-        errors += cycle_errors
-        before, lost = control.hops, control.losses
-        out = CtrlOutput(core.vctrl > params.v_hi, core.vctrl < params.v_lo, core.order_ok(),
-                         1e12 * max(abs(value) for value in cycle_errors), core.vctrl)
-        control.decide(out)
-        losses += control.losses - lost
-        if control.hops != before:
-            hops.append((index, control.band - core.band))
-        # Cycles clear of a hop and its wait show the drift offset and the ripple
-        clear = preset is None and not any(index - at < HOP_WAIT + 4 * LOCK_COUNT for at, _ in hops[-1:])
-        quiet.append(clear)
-        if clear:
-            ripples.append(max(ripple(params, value, core.vctrl, core.period) for value in cycle_errors))
-    quiet_errors = np.array(errors).reshape(-1, CYCLES_PER_CTRL)[np.array(quiet)]
-    record = {"error": np.array(errors), "hops": hops, "losses": losses,
-              "offset": float(np.mean(quiet_errors)) if quiet_errors.size else float("nan"),
-              "ripple": max(ripples) if ripples else float("nan")}
-    return record
 
 
 def step_response(params, fclk, band, vctrl, cycles, enable_at, first_error=None, first_at=0):

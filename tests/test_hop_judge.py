@@ -1,5 +1,7 @@
 """Band hop judge tests."""
 
+import dataclasses
+
 import numpy as np
 import pytest
 
@@ -170,10 +172,10 @@ def test_strobe_time_and_width():
     assert rise == pytest.approx(4 * NS, abs=30 * PS) and width == pytest.approx(8 * NS, abs=60 * PS)
 
 
-def test_run_that_ends_before_a_whole_strobe_has_none():
-    assert hop.strobe_time(strobe_waves([]), CORNER, "up") is None
-    assert hop.strobe_time(strobe_waves([(20, 30)]), CORNER, "up") is None
-    assert hop.strobe_time(strobe_waves([(4, 12)]), CORNER, "down") is None
+@pytest.mark.parametrize("spans, direction", [([], "up"), ([(20, 30)], "up"), ([(4, 12)], "down")])
+def test_run_without_a_whole_strobe_fails(spans, direction):
+    with pytest.raises(hop.sim.SimulationError):
+        hop.strobe_time(strobe_waves(spans), CORNER, direction)
 
 
 def test_two_strobes_fail():
@@ -184,3 +186,103 @@ def test_two_strobes_fail():
 def test_strobe_high_from_the_start_fails():
     with pytest.raises(hop.sim.SimulationError):
         hop.strobe_time(strobe_waves([(-1, 6)]), CORNER, "up")
+
+
+# null window and the detector error through a hop
+
+def test_null_window_ends_before_the_hop():
+    # A shift after the window's end is not the null's
+    waves = hop_waves(every_phase(6 * PS))
+    worst, count = hop.judge(waves, PERIOD, HOP_AT - 4 * NS, until=HOP_AT)
+    assert worst / PS == pytest.approx(0.0, abs=0.01)
+    assert count == 0
+    worst, _ = hop.judge(waves, PERIOD, HOP_AT - 4 * NS)
+    assert worst / PS == pytest.approx(6.0, abs=0.01)
+
+
+def loop_waves(shift):
+    """b0 and b4 whose falling edge meets the next b0 rising edge, b4 late by shift after HOP_AT."""
+    waves = hop_waves({"xdll.ph4": 0.0})
+    time = waves["time"]
+    origin = START + PERIOD * np.arange(-1, int(STOP / PERIOD) + 2)
+    rises = origin + INSERTION
+    falls = rises + PERIOD + (rises + PERIOD >= HOP_AT) * shift
+    waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"] = pair(time, falls - PERIOD / 2, falls)
+    return waves
+
+
+@pytest.mark.parametrize("shift", [5 * PS, -3 * PS])
+def test_loop_shift_reads_the_feedback_move(shift):
+    ref, shifts = hop.loop_shift(loop_waves(shift), PERIOD, HOP_AT, HOP_AT + 5 * NS)
+    assert ref[0] >= HOP_AT and ref[-1] < HOP_AT + 5 * NS
+    assert shifts[-1] / PS == pytest.approx(shift / PS, abs=0.05)
+    assert np.min(np.abs(shifts)) / PS == pytest.approx(0.0, abs=0.05) or shifts[0] / PS == pytest.approx(shift / PS, abs=0.05)
+
+
+def test_loop_shift_without_a_reference_window_fails():
+    with pytest.raises(hop.sim.SimulationError):
+        hop.loop_shift(loop_waves(5 * PS), PERIOD, 0.5 * NS, 5 * NS)
+
+
+def test_difference_is_a_share_of_the_largest_shift():
+    measured = np.array([0.0, 20.0, -10.0, 2.0]) * PS
+    modelled = np.array([0.0, 16.0, -10.0, 2.0]) * PS
+    assert hop.difference(modelled, measured) == pytest.approx(20.0)
+    # The same difference in the other order
+    assert hop.difference(measured, modelled) == pytest.approx(25.0)
+
+
+def test_difference_of_a_small_hop_is_a_share_of_15_ps():
+    measured = np.array([0.0, 6.0, -3.0]) * PS
+    modelled = np.array([0.0, 3.0, -3.0]) * PS
+    assert hop.difference(modelled, measured) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("modelled, measured", [
+    ([], []), ([1e-12, 2e-12], [1e-12]), ([1e-12, float("nan")], [1e-12, 2e-12])])
+def test_difference_fails_on_garbled_trajectories(modelled, measured):
+    with pytest.raises(hop.sim.SimulationError):
+        hop.difference(modelled, measured)
+
+
+def test_lock_clocks_put_each_hop_past_its_threshold():
+    delays = np.full((4, 2), np.nan)
+    delays[1] = (240 * PS, 320 * PS)
+    delays[2] = (300 * PS, 400 * PS)
+    clocks = hop.lock_clocks(delays)
+    # 1/D linear in x: band 1 at x = 1.1 and band 2 at x = -0.1
+    assert 1 / (2 * clocks["up"]) == pytest.approx(1 / (1 / 240 + 1.1 * (1 / 320 - 1 / 240)) * PS, rel=1e-9)
+    assert 1 / (2 * clocks["down"]) == pytest.approx(1 / (1 / 300 - 0.1 * (1 / 400 - 1 / 300)) * PS, rel=1e-9)
+    assert clocks["up"] < 1 / (2 * 320 * PS) and clocks["down"] > 1 / (2 * 300 * PS)
+
+
+def two_poles(first, second):
+    """A step through two cascaded poles, on the model's wave grid."""
+    times = np.arange(0.0, 12.5 * NS, 20 * PS)
+    share = 1 - (first * np.exp(-times / first) - second * np.exp(-times / second)) / (first - second)
+    return {"time": times.tolist(), "share": share.tolist()}
+
+
+def hop_clock(params, direction):
+    old, _, x = hop.HOPS[direction]
+    inverse = 1 / params.delay[old]
+    return (inverse[0] + x * (inverse[1] - inverse[0])) / 2
+
+
+@pytest.mark.parametrize("direction, sign", [("up", 1), ("down", -1)])
+def test_model_hop_with_a_fast_band_step_leads_the_preset(direction, sign):
+    # The band current moves ahead of vctrl: less current and a late line going up, more current and an early one
+    # going down, before the preset catches up
+    params = hop.model.design()
+    shifts = hop.model_shift(params, hop_clock(params, direction), direction, 40, 100 * PS, 6)
+    assert shifts.size == 40
+    assert np.max(sign * shifts[:5]) > 3 * PS
+
+
+@pytest.mark.parametrize("direction, sign", [("up", 1), ("down", -1)])
+def test_model_hop_with_a_slow_band_step_lags_the_preset(direction, sign):
+    params = hop.model.design()
+    slow = two_poles(3.0 * NS, 1.0 * NS)
+    params = dataclasses.replace(params, band_waves={"up": slow, "down": slow})
+    shifts = hop.model_shift(params, hop_clock(params, direction), direction, 40, 100 * PS, 6)
+    assert np.max(-sign * shifts[:8]) > 5 * PS

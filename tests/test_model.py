@@ -11,9 +11,12 @@ from dll import blocks, model, sim
 PS = 1e-12
 
 
+INSTANT = {"time": [0.0, 1e-9], "share": [1.0, 1.0]}
+
+
 def quiet(params, **changes):
-    """Design parameters with a lag too short to matter, unless changed."""
-    return dataclasses.replace(params, **({"lag": 1e-15} | changes))
+    """Design parameters with a line that follows vctrl at once, unless changed."""
+    return dataclasses.replace(params, **({"lag_waves": {"rise": INSTANT, "fall": INSTANT}} | changes))
 
 
 def settled_core(params, fclk, error):
@@ -88,23 +91,37 @@ def test_leakage_gives_an_early_offset():
 
 # bandwidth
 
+def pole_kernel(tau, period=0.5e-9, count=model.KERNEL_CYCLES):
+    return 1 - np.exp(-(np.arange(count) + 1) * period / tau)
+
+
 def test_bandwidth_of_a_first_order_loop():
-    share, margin = model.closed_loop_bandwidth(0.05, 0.0)
+    share, margin = model.closed_loop_bandwidth(0.05, np.ones(model.KERNEL_CYCLES))
     assert share == pytest.approx(0.05 / (2 * math.pi), rel=0.05)
     assert margin > 85
 
 
 def test_lag_costs_phase_margin():
-    _, without = model.closed_loop_bandwidth(0.1, 0.0)
-    _, lagging = model.closed_loop_bandwidth(0.1, math.exp(-0.5 / 1.5))
+    _, without = model.closed_loop_bandwidth(0.1, np.ones(model.KERNEL_CYCLES))
+    _, lagging = model.closed_loop_bandwidth(0.1, pole_kernel(1.5e-9))
     assert lagging < without - 5
+
+
+def test_dead_time_and_overshoot_cost_phase_margin():
+    # a step response that waits a cycle and overshoots by 10 % before it settles
+    kernel = np.r_[0.0, 0.6, 1.1, 1.05, np.ones(model.KERNEL_CYCLES - 4)]
+    _, smooth = model.closed_loop_bandwidth(0.2, pole_kernel(0.5e-9))
+    _, ringing = model.closed_loop_bandwidth(0.2, kernel)
+    assert ringing < smooth - 5
 
 
 def test_bandwidth_rejects_an_unstable_gain():
     with pytest.raises(model.ParameterError):
-        model.closed_loop_bandwidth(2.5, 0.0)
+        model.closed_loop_bandwidth(2.5, np.ones(4))
     with pytest.raises(model.ParameterError):
-        model.closed_loop_bandwidth(-0.1, 0.0)
+        model.closed_loop_bandwidth(-0.1, np.ones(4))
+    with pytest.raises(model.ParameterError):
+        model.closed_loop_bandwidth(0.1, [0.5, float("nan")])
 
 
 def test_design_bandwidths_sit_in_the_plan():
@@ -121,7 +138,13 @@ def test_design_bandwidths_sit_in_the_plan():
     {"c_int": np.array([1e-12, -1e-12, 1e-12])},
     {"delay": np.ones((3, 2)) * 1e-10},
     {"delay": np.array([[2e-10, 1.5e-10]] * 4)},
-    {"lag": float("nan")},
+    {"lag_waves": {"rise": {"time": [0, 1e-9], "share": [0, float("nan")]}, "fall": INSTANT}},
+    {"lag_waves": {"rise": INSTANT}},
+    {"preset_strobe": 0.0},
+    {"preset_waves": {"up": {"time": [0, 1e-9], "share": [0, 1]}}},
+    {"band_waves": {"up": {"time": [0, 1e-9], "share": [0, 1]}, "down": {"time": [1e-9, 0], "share": [0, 1]}}},
+    {"band_waves": {"up": {"time": [0, 1e-9], "share": [0, float("nan")]},
+                    "down": {"time": [0, 1e-9], "share": [0, 1]}}},
     {"reset_width": "60p"},
     {"temp_coeff": (1e-3,)},
     {"v_up": 0.9},
@@ -135,7 +158,7 @@ def test_garbled_parameter_fails(change):
 
 def test_missing_parameter_fails():
     fields = {field.name: getattr(model.design(), field.name) for field in dataclasses.fields(model.Params)}
-    fields.pop("lag")
+    fields.pop("lag_waves")
     with pytest.raises(TypeError):
         model.Params(**fields)
 
@@ -148,33 +171,6 @@ def test_unmeasured_band_fails_when_entered():
     assert params.settled_delay(1, params.v_lo, 27.0, 0.5e-9) > 0
     with pytest.raises(model.ParameterError):
         params.settled_delay(2, params.v_lo, 27.0, 0.5e-9)
-
-
-# controller rules
-
-def test_cold_start_locks_at_both_ends_of_the_range():
-    for fclk in (1.5e9, 2.0e9):
-        assert model.cold_start_time(model.design(), fclk) < 2e-6
-
-
-def test_gap_between_bands_ends_in_cal_fail():
-    result = model.run_closed(model.design(beta_scale=0.85), 1.5e9, 4000, cold=True)
-    # 1.5 GHz falls in the gap above band 2 when each band spans 15 % less
-    assert result["cal_fail"]
-    assert not result["locked"][-1]
-
-
-def test_ramp_through_a_band_edge_hops_both_ways():
-    params = model.design()
-    middle = sum(blocks.TEMPS[::2]) / 2
-    scale = 1 + params.temp_coeff[0] * (middle - params.temp_ref)
-    fclk = 1.0 / (2 * scale * params.delay[2, 0])
-    loop = model.settled_loop(params, fclk, -40.0)
-    up = model.ramp(params, fclk, -40.0, 125.0, 20e-6, loop)
-    down = model.ramp(params, fclk, 125.0, -40.0, 20e-6, loop)
-    assert [step for _, step in up["hops"]] == [-1]
-    assert [step for _, step in down["hops"]] == [1]
-    assert up["losses"] == down["losses"] == 0
 
 
 # agreement

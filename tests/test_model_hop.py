@@ -1,0 +1,226 @@
+"""Model hop path tests."""
+
+import dataclasses
+import math
+
+import numpy as np
+import pytest
+
+from dll import band_bus, blocks, line, model, sim
+
+PS = 1e-12
+NS = 1e-9
+
+
+def pole(tau, stop=12.5 * NS):
+    times = np.arange(0.0, stop, 20 * PS)
+    return {"time": times.tolist(), "share": (1 - np.exp(-times / tau)).tolist()}
+
+
+INSTANT = {"time": [0.0, 1e-9], "share": [1.0, 1.0]}
+
+
+def held(params, **changes):
+    """Design parameters with no lag, so the line follows vctrl and the band wave at once."""
+    return dataclasses.replace(params, **({"lag_waves": {"rise": INSTANT, "fall": INSTANT}} | changes))
+
+
+# band path
+
+@pytest.mark.parametrize("old, new", [(1, 2), (2, 1)])
+def test_band_step_moves_1_over_d_along_its_wave(old, new):
+    params = held(model.design(), band_waves={"up": pole(1.0 * NS), "down": pole(3.0 * NS)})
+    fclk = 2.0e9
+    core = model.Core(params, fclk, band=old, vctrl=params.v_up)
+    x = params.x_of(params.v_up)
+    reciprocal = [1 / params.delay[band, 0] + x * (1 / params.delay[band, 1] - 1 / params.delay[band, 0])
+                  for band in (old, new)]
+    tau = 1.0 * NS if new > old else 3.0 * NS
+    core.change_band(new)
+    for index in range(1, 12):
+        core.step(pd_en=False)
+        weight = 1 - math.exp(-index / fclk / tau)
+        expected = 1 / (weight * reciprocal[1] + (1 - weight) * reciprocal[0])
+        assert core.delay == pytest.approx(expected, rel=2e-3)
+
+
+def test_band_step_reads_its_wave_from_the_given_time():
+    params = held(model.design(), band_waves={"up": pole(1.0 * NS), "down": pole(1.0 * NS)})
+    early, late = (model.Core(params, 2.0e9, band=1, vctrl=params.v_up) for _ in range(2))
+    early.change_band(2)
+    late.change_band(2, elapsed=1.0 * NS)
+    for _ in range(2):
+        early.step(pd_en=False)
+    late.step(pd_en=False)
+    # 1.5 ns into the wave either way, less 0.5 ns of the early one
+    assert late.delay > early.delay
+
+
+def test_band_step_without_waves_fails():
+    params = dataclasses.replace(model.design(), band_waves=None)
+    core = model.Core(params, 2.0e9, band=1)
+    with pytest.raises(model.ParameterError):
+        core.clock_cycle(band=2)
+
+
+# preset path
+
+@pytest.mark.parametrize("name, up, down, start", [("up", True, False, 0.72), ("dn", False, True, 0.48),
+                                                    ("lo", True, True, 0.70)])
+def test_preset_moves_vctrl_along_its_wave(name, up, down, start):
+    waves = {"up": pole(1.0 * NS), "dn": pole(2.0 * NS), "lo": pole(0.5 * NS)}
+    params = held(model.design(), preset_waves=waves)
+    core = model.Core(params, 2.0e9, band=1, vctrl=start)
+    tap = getattr(params, model.PRESET_TAPS[name])
+    core.start_preset(name)
+    for index in range(1, 9):
+        core.step(pd_en=False)
+        made = blocks.share_at(waves[name], index * 0.5 * NS)
+        assert core.vctrl == pytest.approx(start + made * (tap - start), abs=1e-6)
+    # a whole clk_ctrl cycle, with the wave's own opening step at its end
+    core = model.Core(params, 2.0e9, band=1, vctrl=start)
+    core.clock_cycle(band=1, preset_up=up, preset_dn=down, pd_en=False)
+    opening = blocks.share_at(waves[name], params.preset_strobe + model.PRESET_OPENING) - blocks.share_at(
+        waves[name], params.preset_strobe)
+    made = blocks.share_at(waves[name], 8.0 * NS) + opening
+    assert core.vctrl == pytest.approx(start + made * (tap - start), abs=1e-6)
+
+
+def test_opening_step_is_added_when_the_strobe_ends():
+    wave = pole(1.0 * NS)
+    strobe = 16 / 1.5e9
+    shares = np.array(wave["share"])
+    # 4 % back towards the start once the switch opens
+    shares[np.array(wave["time"]) > strobe + 0.2 * NS] -= 0.04
+    wave = {"time": wave["time"], "share": shares.tolist()}
+    params = held(model.design(), preset_waves={"up": wave, "dn": wave, "lo": wave})
+    core = model.Core(params, 2.0e9, band=1, vctrl=0.72)
+    core.clock_cycle(band=1, preset_up=True, pd_en=False)
+    tap = params.v_up
+    before = 0.72 + (1 - math.exp(-8.0)) * (tap - 0.72)
+    assert core.vctrl == pytest.approx(before - 0.04 * (tap - 0.72), abs=1e-5)
+
+
+def test_pump_charge_fades_through_the_preset():
+    params = held(model.design())
+    held_core, running = (model.Core(params, 2.0e9, band=1, vctrl=0.72) for _ in range(2))
+    for core, hold in ((held_core, True), (running, False)):
+        core.offset = 20 * PS
+        core.start_preset("up")
+        core.step(pd_hold=hold)
+    # a late error sinks charge, which the preset buffer has not yet made up after one cycle
+    assert running.vctrl < held_core.vctrl
+
+
+def test_preset_without_waves_fails():
+    params = dataclasses.replace(model.design(), preset_waves=None)
+    core = model.Core(params, 2.0e9, band=1)
+    with pytest.raises(model.ParameterError):
+        core.clock_cycle(band=1, preset_up=True, preset_dn=True)
+
+
+# waves
+
+def test_step_wave_of_an_exponential():
+    time = np.linspace(0.0, 12 * NS, 2401)
+    value = 0.5 + 0.2 * (time > NS) * (1 - np.exp(-(time - NS) / (2 * NS)))
+    times, shares = blocks.step_wave(time, value, NS)
+    assert times[0] == 0 and np.all(np.diff(times) > 0)
+    wave = {"time": times, "share": shares}
+    assert blocks.share_at(wave, 2 * NS) == pytest.approx((1 - math.exp(-1)) / (1 - math.exp(-5.5)), rel=0.01)
+    assert model.rise_time({"time": times, "share": shares / shares[-1]}) == pytest.approx(2 * NS, rel=0.02)
+    # the same step falling, with its target given
+    times, shares = blocks.step_wave(time, 1.0 - value, NS, target=0.3)
+    assert blocks.share_at({"time": times, "share": shares}, 2 * NS) == pytest.approx(1 - math.exp(-1), rel=0.01)
+
+
+@pytest.mark.parametrize("time, value, start", [
+    (np.linspace(0, 1e-8, 100), np.full(100, 0.6), 1e-9),
+    (np.linspace(0, 1e-8, 100), np.r_[np.zeros(50), np.full(49, 1.0), np.nan], 1e-9),
+    (np.linspace(0, 1e-8, 100), np.r_[np.zeros(50), np.ones(50)], 2e-8),
+    (np.linspace(1e-8, 0, 100), np.r_[np.zeros(50), np.ones(50)], 1e-9),
+])
+def test_step_wave_fails_on_garbled_waveforms(time, value, start):
+    with pytest.raises(sim.SimulationError):
+        blocks.step_wave(time, value, start)
+
+
+def test_step_share_of_a_band_step():
+    period = 500 * PS
+    times = np.arange(40) * period
+    step_at = 8.2 * NS
+    before, after = 250 * PS, 320 * PS
+    stamps = times + before / 2
+    weight = np.clip(1 - np.exp(-(stamps - step_at) / NS), 0, 1) * (stamps > step_at)
+    delays = 1 / (1 / before + weight * (1 / after - 1 / before))
+    ends, shares, drift = line.step_share(times, delays, step_at, before, final=1.2 * NS)
+    assert ends[0] == 0 and shares[0] == 0
+    # each delay stamped half way through the line, later once the delay has grown
+    later = times + delays / 2 > step_at
+    assert ends[1:] == pytest.approx(times[later] + delays[later] / 2 - step_at, abs=1e-15)
+    assert shares[1:] == pytest.approx(weight[later], abs=1e-4)
+    assert abs(drift) < 1e-3
+
+
+@pytest.mark.parametrize("delays", [np.full(40, 250 * PS), np.r_[np.full(39, 250 * PS), np.nan], np.full(3, 250 * PS)])
+def test_step_share_fails_on_garbled_delays(delays):
+    times = np.arange(delays.size) * 500 * PS
+    with pytest.raises(sim.SimulationError):
+        line.step_share(times, delays, 8.2 * NS, 250 * PS)
+
+
+@pytest.mark.parametrize("wave", [{"time": [0, 1e-9]}, {"time": [1e-10, 1e-9], "share": [0, 1]},
+                                  {"time": [0, 1e-9, 5e-10], "share": [0, 1, 1]}, "lag"])
+def test_garbled_wave_fails(wave):
+    with pytest.raises(model.ParameterError):
+        model.check_wave("wave", wave)
+
+
+# band bus
+
+def test_band_bus_round_trip_and_one_bit_hops():
+    codes = [band_bus.code(band) for band in range(4)]
+    assert codes == [0, 1, 3, 2]
+    assert [band_bus.number(code) for code in codes] == [0, 1, 2, 3]
+    for low, high in zip(codes, codes[1:]):
+        assert bin(low ^ high).count("1") == 1
+    assert band_bus.levels(2, 1.2) == {"band0": 1.2, "band1": 1.2}
+    assert band_bus.levels(3, 1.2) == {"band0": 0.0, "band1": 1.2}
+
+
+@pytest.mark.parametrize("value", [-1, 4])
+def test_band_bus_out_of_range_fails(value):
+    with pytest.raises(ValueError):
+        band_bus.code(value)
+    with pytest.raises(ValueError):
+        band_bus.number(value)
+
+
+# vctrl path
+
+def test_line_follows_vctrl_along_the_step_response_of_its_direction():
+    slow, fast = pole(2.0 * NS), pole(0.5 * NS)
+    params = dataclasses.replace(model.design(), lag_waves={"rise": slow, "fall": fast})
+    fclk = 2.0e9
+    for direction, target in (("rise", params.v_dn), ("fall", params.v_up)):
+        core = model.Core(params, fclk, band=1, vctrl=0.6)
+        core.vctrl = target
+        core.step(pd_en=False)
+        core.step(pd_en=False)
+        tau = 2.0 * NS if direction == "rise" else 0.5 * NS
+        # the change is read a quarter period after it, and once more a period later
+        expected = 0.6 + (target - 0.6) * (1 - math.exp(-1.25 * 0.5 * NS / tau))
+        assert core.drive == pytest.approx(expected, abs=2e-5)
+
+
+def test_overshoot_of_the_step_response_reaches_the_line():
+    wave = {"time": [0.0, 1.0 * NS, 2.0 * NS, 4.0 * NS, 8.0 * NS], "share": [0.0, 0.8, 1.1, 1.0, 1.0]}
+    params = dataclasses.replace(model.design(), lag_waves={"rise": wave, "fall": wave})
+    core = model.Core(params, 2.0e9, band=1, vctrl=0.55)
+    core.vctrl = 0.65
+    drives = [core.drive]
+    for _ in range(12):
+        core.step(pd_en=False)
+        drives.append(core.drive)
+    assert max(drives) == pytest.approx(0.55 + 0.1 * 1.1, abs=2e-3)
+    assert drives[-1] == pytest.approx(0.65, abs=1e-6)
