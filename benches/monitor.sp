@@ -147,6 +147,9 @@ else
     end
   end
 end
+
+* report the run's elapsed time for the CPU account
+rusage
 .endc
 
 .end

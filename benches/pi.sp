@@ -305,6 +305,9 @@ while f < 2
   end
   let f = f + 1
 end
+
+* report the run's elapsed time for the CPU account
+rusage
 .endc
 
 .end

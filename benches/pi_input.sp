@@ -138,6 +138,9 @@ else
     echo "cin_spread_ff = none, an input capacitance of $&cin_min fF is not plausible"
   end
 end
+
+* report the run's elapsed time for the CPU account
+rusage
 .endc
 
 .end

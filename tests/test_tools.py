@@ -27,15 +27,22 @@ def run(module, monkeypatch, capsys, *arguments):
 
 
 def simulations(lines):
-    """The rows of the per-simulation list, before the per-run totals."""
-    end = next(index for index, line in enumerate(lines) if line.startswith("longest bench simulation"))
+    """The rows of the longest simulations, before the totals by bench."""
+    end = next(index for index, line in enumerate(lines) if line.startswith("core-minutes by bench"))
     return [line.split() for line in lines[:end] if " cpu " in line and "wall" in line]
 
 
-def runs(lines):
-    """The rows of the per-run totals."""
-    start = next(index for index, line in enumerate(lines) if line.startswith("longest bench simulation"))
-    return [line.split() for line in lines[start:] if " cpu " in line and "wall" in line]
+def totals(lines):
+    """Core-minutes and budget of every budget line, from the totals by bench."""
+    start = next(index for index, line in enumerate(lines) if line.startswith("core-minutes by bench"))
+    found = {}
+    for line in lines[start + 1:]:
+        if not line.startswith("  "):
+            break
+        name, rest = line.strip().rsplit(" of ", 1)
+        owner, minutes = name.rsplit(None, 1)
+        found[owner.strip()] = (minutes, rest.split())
+    return found
 
 
 # cpu_times
@@ -51,40 +58,63 @@ hop_down: cpu time 42.0 s, wall time 44.0 s
 """
 
 
+def signoff_tree(root, settle, hop):
+    """Run folders as signoff leaves them: two command benches, a deck bench and two fault runs."""
+    for where, text in ((root / "spec" / "hop" / "tt", HOP_LOG.format(hop=hop)),
+                        (root / "spec" / "loop" / "tt_fclk2e9", LOOP_LOG.format(settle=settle)),
+                        (root / "faults" / "integrator_quarter_area" / "spec" / "pump" / "tt", None),
+                        (root / "spec" / "pi" / "slow", None)):
+        where.mkdir(parents=True)
+        if text is not None:
+            (where / "command.log").write_text(text)
+    (root / "spec" / "pi" / "slow" / "run.log").write_text("pi bench: clock 2e9 Hz\nTotal elapsed time (seconds) = 1500.0 \n")
+    (root / "faults" / "integrator_quarter_area" / "spec" / "pump" / "tt" / "run.log").write_text(
+        "Total elapsed time (seconds) = 30.0 \n")
+
+
 @pytest.mark.parametrize("settle, hop", [
     pytest.param(900.2, 300.0, id="longest_in_last_log"),
     pytest.param(300.0, 900.2, id="longest_in_first_log"),
 ])
 def test_cpu_times_longest_first(tmp_path, monkeypatch, capsys, settle, hop):
-    # two bench folders
-    (tmp_path / "hop").mkdir()
-    (tmp_path / "loop").mkdir()
-    (tmp_path / "hop" / "command.log").write_text(HOP_LOG.format(hop=hop))
-    (tmp_path / "loop" / "command.log").write_text(LOOP_LOG.format(settle=settle))
+    signoff_tree(tmp_path, settle, hop)
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
 
     # order
     rows = simulations(lines)
-    assert [float(row[0]) for row in rows] == sorted([settle, hop, 120.5, 42.0], reverse=True)
-    assert [row[0] for row in rows] == ["900.2", "300.0", "120.5", "42.0"]
-
-    # longest run
+    assert [row[0] for row in rows] == ["1500.0", "900.2", "300.0", "120.5", "42.0", "30.0"]
     longest = "loop_settle" if settle > hop else "hop_up"
-    assert rows[0][4] == longest
-    assert rows[0][5] == ("loop" if settle > hop else "hop")
-    assert rows[0][2] == ("905.0" if settle > hop else "310.0")
-    assert "longest bench simulation: 900 s cpu (15.0 min)" in lines
+    assert rows[1][4] == longest
+    assert rows[1][2] == ("905.0" if settle > hop else "310.0")
 
 
-def test_cpu_times_without_logs(tmp_path, monkeypatch, capsys):
+@pytest.mark.parametrize("settle, hop", [(900.2, 300.0), (300.0, 900.2)])
+def test_cpu_times_by_bench_against_the_budget(tmp_path, monkeypatch, capsys, settle, hop):
+    signoff_tree(tmp_path, settle, hop)
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
-    assert lines == [f"cpu times: no simulation log found under {tmp_path}"]
+    found = totals(lines)
+    assert found["loop"] == (f"{(settle + 120.5) / 60:.1f}", ["80", "within"])
+    assert found["hop"][0] == f"{(hop + 42.0) / 60:.1f}"
+    assert found["hop"][1] == ["22", "over" if hop + 42.0 > 22 * 60 else "within"]
+    # a deck's elapsed time, marked, counts against the interpolator line
+    assert found["pi"] == ("25.0*", ["22", "over"])
+    assert found["model fault run"] == ("0.5*", ["4", "within"])
+    total = (settle + hop + 120.5 + 42.0 + 1500.0 + 30.0) / 60
+    assert any(line.startswith(f"core-minutes of every bench simulation: {total:.1f}") for line in lines)
+
+
+def test_cpu_times_without_logs_fails(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(sys, "argv", [cpu_times.__file__, str(tmp_path)])
+    assert cpu_times.main() == 1
+    assert capsys.readouterr().out.splitlines() == [f"cpu times: no simulation log found under {tmp_path}"]
 
 
 def test_cpu_times_skips_other_lines(tmp_path, monkeypatch, capsys):
-    (tmp_path / "command.log").write_text("loop: corner tt, 2.000 GHz\n"
-                                          "loop_settle: cpu time soon\n"
-                                          "line_sweep: cpu time 7.5 s, wall time 8.0 s\n")
+    where = tmp_path / "spec" / "line" / "tt"
+    where.mkdir(parents=True)
+    (where / "command.log").write_text("loop: corner tt, 2.000 GHz\n"
+                                       "loop_settle: cpu time soon\n"
+                                       "line_sweep: cpu time 7.5 s, wall time 8.0 s\n")
     lines = run(cpu_times, monkeypatch, capsys, tmp_path)
     rows = simulations(lines)
     assert [(row[0], row[4]) for row in rows] == [("7.5", "line_sweep")]
@@ -184,16 +214,6 @@ def test_results_garbled_figure_fails(tmp_path):
 def test_results_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results.figures(tmp_path / "absent.txt")
-
-
-def test_cpu_times_sums_each_run(tmp_path, monkeypatch, capsys):
-    for where, text in (("loop/tt", "line_sweep: cpu time 100.0 s, wall time 110.0 s\nloop_settle: cpu time 50.5 s, wall time 60.0 s\n"),
-                        ("hop/tt", "hop_up: cpu time 120.0 s, wall time 121.0 s\n")):
-        (tmp_path / where).mkdir(parents=True)
-        (tmp_path / where / "command.log").write_text(text)
-    lines = run(cpu_times, monkeypatch, capsys, tmp_path)
-    assert [(row[0], row[4]) for row in runs(lines)] == [("150.5", "loop/tt"), ("120.0", "hop/tt")]
-    assert lines[-1].startswith("longest bench run: 150 s cpu")
 
 
 # usage
