@@ -17,6 +17,8 @@ CTRL_DIVIDE = 16
 # Edge of the strobes and of pd_en
 EDGE = 30e-12
 # Cycles simulated after pd_en: the first pulse starts about a period after it and is read half a period later
+# Drift of the line delay before pd_en allowed, as a share of the early pulse that the delay sets
+DRIFT_SHARE = 0.02
 CYCLES = 2
 # Design pump current and integrator, against which the first step is judged
 PUMP_CURRENT = 175e-6
@@ -125,15 +127,26 @@ def expected_step(period, delay):
 
 
 def minimum_delay(waves, period, enable_at):
-    """The line delay in the cycles just before pd_en, which must have settled after the preset."""
+    """The line delay over the cycles just before pd_en.
+
+    After the preset the line's delay still creeps (the npn13G2 stages' heating after a large change of tail
+    current) by up to about 1 ps a controller period, which the expected step may take: the delay must not drift
+    between the window's halves by more than 2 % of the early pulse T/2 - D that it sets.
+    """
     for name in line.TAPS:
         wave(waves, f"v({name}_p)"), wave(waves, f"v({name}_n)")
     # The last cycle read starts a period before pd_en, so its edge has left b4 before the detector wakes
     end = enable_at - period
-    try:
-        return line.settled_delay(waves, period, end - line.CYCLES * period, end)
-    except line.Unsettled as error:
-        raise sim.SimulationError(f"{error}, so the preset has not settled the line before pd_en") from None
+    delays = line.cycle_delays(waves, period, end - line.CYCLES * period, end)
+    if delays.size < 2 or not np.all(np.isfinite(delays)):
+        raise sim.SimulationError("no line delay in the cycles before pd_en")
+    half = delays.size // 2
+    drift = float(np.mean(delays[half:]) - np.mean(delays[:half]))
+    delay = float(np.mean(delays))
+    if abs(drift) > DRIFT_SHARE * abs(period / 2 - delay):
+        raise sim.SimulationError(f"line delay still moving {drift * 1e12:+.2f} ps between the halves of the cycles "
+                                  f"before pd_en, over 2 % of T/2 - D, so the preset has not settled the line")
+    return delay
 
 
 def main():

@@ -239,12 +239,20 @@ def test_minimum_delay_reads_the_cycles_just_before_pd_en():
     assert start.minimum_delay(found, PERIOD, ENABLE_AT) == pytest.approx(4 * STAGE, abs=0.05 * PS)
 
 
-@pytest.mark.parametrize("rate", [0.25 * PS / NS, -0.25 * PS / NS])
+@pytest.mark.parametrize("rate", [1.0 * PS / NS, -1.0 * PS / NS])
 def test_line_still_moving_before_pd_en_fails(rate):
-    # 1 ps/ns of delay moves the halves of the window 1 ps apart
+    # 4 ps/ns of delay moves the halves of the window 4 ps apart, over 2 % of the 70 ps early pulse
     found = cold_start(stage_at=lambda origin: STAGE + rate * origin)
     with pytest.raises(sim.SimulationError, match="not settled the line"):
         start.minimum_delay(found, PERIOD, ENABLE_AT)
+
+
+@pytest.mark.parametrize("rate", [0.05 * PS / NS, -0.05 * PS / NS])
+def test_line_creeping_before_pd_en_reads_its_mean(rate):
+    # 0.2 ps/ns of delay: the halves 0.2 ps apart, and the mean of the four cycles taken
+    found = cold_start(stage_at=lambda origin: STAGE + rate * origin)
+    delay = start.minimum_delay(found, PERIOD, ENABLE_AT)
+    assert abs(delay - 4 * STAGE) < 4 * abs(rate) * ENABLE_AT
 
 
 def test_line_without_b4_fails():
