@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dll import decks, measure, sim  # noqa: E402
+from dll import decks, line, measure, sim  # noqa: E402
 
 ERRORS_PS = (-40, -20, -10, -5, 0, 5, 10, 20, 40)
 # The loop model takes the gain and the zero-error charge alone, from fewer errors
@@ -18,21 +18,36 @@ MODEL_ERRORS_PS = (-20, -10, 0, 10, 20)
 # The pump's common-node servos settle over about 1 us, far longer than a run, so a run that stepped vctrl
 # would measure the later levels with the servos still at the first level's state.
 LEVELS = (0.0, 0.5, 1.0)
+# The detector runs with the pump at the level nearest mid-window only. At the other levels the pump runs alone,
+# driven by the detector outputs recorded there, since its input followers load the detector alike at every vctrl.
+# nbias is played back too, because the detector's tails put a ripple on it that moved every charge by 0.1 fC.
+MIDDLE = 0.5
+RECORDED = ("late_p", "late_n", "early_p", "early_n", "nbias")
 GAIN_SPAN_PS = 20
+# The charge creeps for two cycles after each step of the error (1.2 % from the second cycle to the third at
+# -40 ps, 0.2 % after), so each error is measured in its third cycle
 SETTLE_CYCLES = 2
-MEASURE_CYCLES = 2
+MEASURE_CYCLES = 1
 # The bypass capacitors of the pump's level shifts settle over 5 to 10 ns once pulses start, so the run
 # begins with 15 ns at zero error and returns to zero error before the late side. At the slow corner the
-# zero-error charge is still 0.1 fC short of its settled value after 15 ns.
+# zero-error charge is still 0.1 fC short of its settled value after 15 ns, and it moves by 0.005 fC (0.03 ps
+# of offset) a cycle at the end of the 15 ns at tt, so the offset follows the length of this warm-up.
 WARM_CYCLES = 30
-REWARM_CYCLES = 6
+REWARM_CYCLES = 3
 VCTRL_TOLERANCE = 1e-3
 START = 200e-12
 ENABLE = 50e-12
 EDGE = 30e-12 / 0.8
-# Shortest line delay of a cold start, the hardest case for the start-up mask
-D_MIN = 150e-12
+# Start-up pairs: errors besides the line's shortest delay (band 0 at x = 0, measured at this corner), and
+# the phases of pd_en against the reference
+STARTUP_ERRORS = (-40e-12, 2e-12, 40e-12)
 ENABLE_PHASES = (0.1, 0.3, 0.45, 0.7)
+# The cases run one after another in one run, three periods each after four of clock alone. pd_en falls
+# 2.4 periods into a case, after its first pair has ended and before the reference's falling edge, and the
+# next case's pd_en rises 0.7 to 1.3 periods later.
+STARTUP_LEAD = 4
+STARTUP_CYCLES = 3
+DISABLE_AT = 2.4
 
 
 def options():
@@ -40,7 +55,7 @@ def options():
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--fclk", type=float, default=2.0e9)
     parser.add_argument("--startup", action="store_true",
-                        help="check the first pulse pair after pd_en instead of the charge per cycle")
+                        help="check the first pulse pairs after pd_en alone, without the charge per cycle")
     return parser.parse_args()
 
 
@@ -153,11 +168,15 @@ def cycle_windows(time, ref, period, count):
     return falls
 
 
-def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, errors_ps=ERRORS_PS):
+def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, errors_ps=ERRORS_PS, pump_time=None):
     """Applied error (ps), charge per cycle (fC) and pulse widths (ps) of each error, in the order given.
 
-    vctrl must sit within VCTRL_TOLERANCE of the target voltage through every measured cycle.
+    current and vctrl may come from a run of the pump alone, on its own time axis pump_time. vctrl must sit
+    within VCTRL_TOLERANCE of the target voltage through every measured cycle.
     """
+    pump_time = time if pump_time is None else np.asarray(pump_time, dtype=float)
+    if np.shape(current) != pump_time.shape or np.shape(vctrl) != pump_time.shape:
+        raise ValueError("the pump's current or vctrl differs in length from its time axis")
     cycles, measured = schedule(errors_ps)
     falls = cycle_windows(time, ref, period, len(cycles))
     ref_edges = measure.crossings(time, ref, 0.0, "rise")
@@ -166,7 +185,7 @@ def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, 
     for error in errors_ps:
         indices = measured[error]
         start, stop = falls[indices[0]], falls[indices[-1] + 1]
-        inside = (time >= start) & (time <= stop)
+        inside = (pump_time >= start) & (pump_time <= stop)
         if not np.any(inside) or np.max(np.abs(vctrl[inside] - target)) > VCTRL_TOLERANCE:
             raise ValueError(f"error {error} ps: vctrl is not at {target:.4f} V in the measured cycles")
         edges = ref_edges[(ref_edges > start) & (ref_edges < stop)]
@@ -179,29 +198,29 @@ def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, 
             if len(found_pulses) != len(indices):
                 raise ValueError(f"error {error} ps: {len(found_pulses)} pulses in {len(indices)} cycles")
             widths.append(1e12 * float(np.mean(found_pulses)))
-        charge = charge_per_cycle(time, current, falls[indices[0]:indices[-1] + 2])
+        charge = charge_per_cycle(pump_time, current, falls[indices[0]:indices[-1] + 2])
         found.append((1e12 * float(np.mean(applied)), charge, widths[0], widths[1]))
     return found
 
 
-def pulses(time, signal, after):
-    """(start, end) of each positive pulse of a differential signal that starts after a time."""
+def pulses(time, signal, after, before=np.inf):
+    """(start, end) of each positive pulse of a differential signal that starts between two times."""
     rises = measure.crossings(time, signal, 0.0, "rise")
     falls = measure.crossings(time, signal, 0.0, "fall")
     found = []
-    for start in rises[rises > after]:
+    for start in rises[(rises > after) & (rises < before)]:
         ends = falls[falls > start]
         if ends.size:
             found.append((start, ends[0]))
     return found
 
 
-def first_pair(time, late, early, after):
-    """The first late and early pulses after a time: (late start, late width, early start, early width)."""
-    late_pulses = pulses(time, late, after)
-    early_pulses = pulses(time, early, after)
+def first_pair(time, late, early, after, before=np.inf):
+    """The first late and early pulses between two times: (late start, late width, early start, early width)."""
+    late_pulses = pulses(time, late, after, before)
+    early_pulses = pulses(time, early, after, before)
     if not late_pulses or not early_pulses:
-        raise ValueError("no late or no early pulse after pd_en")
+        raise ValueError("no late or no early pulse while pd_en is high")
     (late_start, late_end), (early_start, early_end) = late_pulses[0], early_pulses[0]
     return late_start, late_end - late_start, early_start, early_end - early_start
 
@@ -218,12 +237,40 @@ def pairing_error(error, pair, tolerance):
     return None
 
 
+def startup_schedule(period, errors, phases=ENABLE_PHASES):
+    """Feedback error of every cycle and the cases of the start-up run, each (error, phase, pd_en rise, pd_en fall).
+
+    Case k opens at reference edge m = STARTUP_LEAD + 3k, and pd_en rises at the case's phase after it. The mask
+    sets on the falling reference edge at m + 0.5 or, when pd_en rises close to it, at m + 1.5, so the first pair
+    comes at reference edge m + 1 or m + 2. The feedback edges of reference edges m to m + 2 (cycles m - 1 to
+    m + 1) are late by the case's error.
+    """
+    cases = [(error, phase) for error in errors for phase in phases]
+    if not cases or not all(0 <= phase < 1 for _, phase in cases):
+        raise ValueError("start-up cases need phases of pd_en from 0 up to one period")
+    found, cycle_errors = [], []
+    for index, (error, phase) in enumerate(cases):
+        first = STARTUP_LEAD + STARTUP_CYCLES * index
+        rise = START + (first + phase) * period
+        found.append((error, phase, rise, START + (first + DISABLE_AT) * period))
+        cycle_errors += [error * 1e12] * (first + 2 - len(cycle_errors))
+    return cycle_errors, found
+
+
+def enable_pwl(cases, vdd):
+    """pd_en rising and falling for every start-up case, with 50 ps edges."""
+    points = [(0.0, 0.0)]
+    for _, _, rise, fall in cases:
+        points += [(rise, 0.0), (rise + 50e-12, vdd), (fall, vdd), (fall + 50e-12, 0.0)]
+    return decks.pwl(points)
+
+
 # decks
 
 def clock_lines(period, feedback=None):
     """Reference, feedback and sampler clocks from 50 ohm sources with 30 ps edges, through phase buffers.
 
-    The feedback is a pulse late by the parameter error, or the given PWL pair.
+    The feedback is a pulse a period after the reference, or the given PWL pair.
     """
     def pulse(high, delay):
         first, second = (-0.3, 0) if high else (0, -0.3)
@@ -234,26 +281,28 @@ def clock_lines(period, feedback=None):
                 f"r{name}_p {name}_source_p {name}_in_p 50", f"r{name}_n {name}_source_n {name}_in_n 50",
                 f"xb_{name} {name}_in_p {name}_in_n {name}_p {name}_n nbias vcml vdd 0 phase_buf"]
 
-    fb_delay = f"{{{START + period:.6g}+error}}"
+    fb_delay = f"{START + period:.6g}"
     fb = (decks.pwl(feedback[0]), decks.pwl(feedback[1])) if feedback else (pulse(True, fb_delay), pulse(False, fb_delay))
-    return [".subckt clocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd params: error=0",
+    return [".subckt clocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd",
             *clock("ref", pulse(True, f"{START:.6g}"), pulse(False, f"{START:.6g}")), *clock("fb", *fb),
             *clock("smp", pulse(True, f"{START + period / 4:.6g}"), pulse(False, f"{START + period / 4:.6g}")),
             ".ends clocks"]
 
 
-def head(corner, title):
-    """Models, cells, supplies and bias."""
-    return [f"* {title}", *sim.header_lines(corner), ".option warn=1", ".param SWSOA=1", *sim.netlist_lines(),
-            "", "* supplies and bias", f"vcml vcml 0 {corner.vcml}", f"vdd vdd 0 {corner.vdd}",
-            "iref vdd nbias 50u", "xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u", "vhold pd_hold 0 0"]
+def head(corner, title, bias=True):
+    """Models, cells, supplies and, unless a recording drives nbias, the bias."""
+    lines = [f"* {title}", *sim.header_lines(corner), ".option warn=1", ".param SWSOA=1", *sim.netlist_lines(),
+             "", "* supplies and bias", f"vcml vcml 0 {corner.vcml}", f"vdd vdd 0 {corner.vdd}"]
+    if bias:
+        lines += ["iref vdd nbias 50u", "xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u"]
+    return lines + ["vhold pd_hold 0 0"]
 
 
 CLOCKS = "xclocks ref_p ref_n fb_p fb_n smp_p smp_n nbias vcml vdd clocks"
 DETECTOR = "xpd ref_p ref_n fb_p fb_n smp_p smp_n pd_en late_p late_n early_p early_n order_ok nbias vcml vdd 0 pd"
 PUMP = "xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump"
 SAVES = [f"v({node})" for node in ("ref_p", "ref_n", "fb_p", "fb_n", "late_p", "late_n", "early_p", "early_n",
-                                   "pd_en", "vctrl")] + ["i(vctrl)"]
+                                   "pd_en", "vctrl", "nbias")] + ["i(vctrl)"]
 
 
 def vctrl_source(level=0.5):
@@ -288,26 +337,69 @@ def pump_point(corner, found, folder, level=0.5):
 
 
 def initial_lines(part):
-    """.ic lines that clamp every node at the parts' values for the operating point."""
-    return decks.cards(".ic", [(node, value) for node, value in part.items()
+    """.ic lines that clamp every node at the parts' values for the operating point.
+
+    The kit's thermal and substrate nodes are left free. Clamped, they sent the operating point to gmin stepping
+    (5.5 s against 0.8 s at tt), and free they settle within 0.09 K of the detector power-up's temperatures.
+    """
+    return decks.cards(".ic", [(node, value) for node, value in decks.clamps(part)
                                if node not in ("vcml", "vdd", "pd_hold", "vctrl")])
 
 
-def simulate(corner, period, part, stop, folder, name, error=0.0, enable=ENABLE, feedback=None, level=0.5,
-             saves=SAVES):
-    """Run the detector and pump from the parts' operating point and return the waveforms by name."""
+def time_step(period):
     # At the typical corner and mid-window, a 5 ps step gives every charge within 0.04 fC, the gain within 0.7 % and the
     # offset within 0.02 ps of a 2.5 ps run, in two thirds of its time
-    step = min(5e-12, period / 100)
-    lines = [*head(corner, "detector and pump"), *clock_lines(period, feedback), f"{CLOCKS} error={error:.6g}",
-             f"ven pd_en 0 pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})", DETECTOR, PUMP, vctrl_source(level),
-             decks.OPTIONS, *initial_lines(part),
-             ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+    return min(5e-12, period / 100)
+
+
+def transient(lines, stop, period, name, folder, saves):
+    """Run a deck with the transient appended and return its time axis and waveforms by name."""
+    step = time_step(period)
+    lines = [*lines, ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {' '.join(saves)}", "quit",
              ".endc", ".end", ""]
     decks.run_with_retries("\n".join(lines), step, name, folder, minutes=20)
     _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
     return time, waves
+
+
+def simulate(corner, period, part, stop, folder, name, enable=ENABLE, feedback=None, level=0.5, saves=SAVES):
+    """Run the detector and pump from the parts' operating point and return the waveforms by name.
+
+    enable is the time at which pd_en rises, or the PWL text of pd_en.
+    """
+    enable = enable if isinstance(enable, str) else f"pwl(0 0 {enable:.6g} 0 {enable + 50e-12:.6g} {{vdd}})"
+    lines = [*head(corner, "detector and pump"), *clock_lines(period, feedback), CLOCKS, f"ven pd_en 0 {enable}",
+             DETECTOR, PUMP, vctrl_source(level), decks.OPTIONS, *initial_lines(part)]
+    return transient(lines, stop, period, name, folder, saves)
+
+
+def recorded_sources(time, waves, nodes=RECORDED):
+    """B sources that play back the given node voltages of a run.
+
+    A PWL voltage source sets a breakpoint at every point, which cut the pump's time step below 1 ps and cost five
+    times the points of the run recorded. A B source's pwl sets none.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.size < 2 or np.any(np.diff(time) <= 0):
+        raise ValueError("the recorded time axis does not increase")
+    lines = []
+    for node in nodes:
+        values = np.asarray(waves[f"v({node})"], dtype=float)
+        if values.shape != time.shape or not np.all(np.isfinite(values)):
+            raise ValueError(f"the recording of {node} is garbled")
+        pairs = [f"{at:.12e}, {value:.9g}" for at, value in zip(time, values)]
+        rows = [", ".join(pairs[index:index + 6]) for index in range(0, len(pairs), 6)]
+        lines += [f"b{node} {node} 0 v = pwl(time,", *(f"+ {row}," for row in rows[:-1]), f"+ {rows[-1]})"]
+    return lines
+
+
+def replay(corner, period, part, stop, folder, name, level, time, waves):
+    """Run the pump alone at a level, driven by the detector outputs and nbias of another run."""
+    pump_nodes = {node: value for node, value in part.items() if node.startswith("xpump.")}
+    lines = [*head(corner, "pump on recorded detector outputs", bias=False), *recorded_sources(time, waves), PUMP,
+             vctrl_source(level), decks.OPTIONS, *initial_lines(pump_nodes)]
+    return transient(lines, stop, period, name, folder, ["v(vctrl)", "i(vctrl)"])
 
 
 def differential(waves, node):
@@ -316,24 +408,36 @@ def differential(waves, node):
 
 # runs
 
-def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS):
-    """(applied error, charge, late width, early width) of every error, one run at each control level."""
+def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS, detector=None):
+    """(applied error, charge, late width, early width) of every error at each control level.
+
+    The detector and pump run together at the level nearest mid-window, and the pump runs alone at the others.
+    detector is the clocks' and detector's state at time zero, found here unless given.
+    """
     period = 1.0 / fclk
     cycles, _ = schedule(errors_ps)
+    middle = min(levels, key=lambda level: abs(level - MIDDLE))
     print(f"pd_pump: corner {corner.name}, {fclk / 1e9:.3f} GHz, x {', '.join(map(str, levels))}, "
-          f"errors {', '.join(map(str, errors_ps))} ps, {len(cycles)} cycles each", flush=True)
-    detector = detector_point(corner, period, folder)
+          f"errors {', '.join(map(str, errors_ps))} ps, {len(cycles)} cycles, detector at x = {middle:g}", flush=True)
+    detector = detector or detector_point(corner, period, folder)
+    stop = START + (len(cycles) + 1) * period
 
+    # detector and pump
+    part = pump_point(corner, detector, folder, middle)
+    time, waves = simulate(corner, period, part, stop, folder, f"pd_pump_{middle * 100:03.0f}",
+                           feedback=feedback_pwl(period, cycles), level=middle)
+    edges = [differential(waves, node) for node in ("ref", "fb", "late", "early")]
+
+    # each level, the pump alone away from mid-window
     found = {}
     for level in levels:
-        name = f"pd_pump_{level * 100:03.0f}"
-        part = pump_point(corner, detector, folder, level)
-        time, waves = simulate(corner, period, part, START + (len(cycles) + 1) * period, folder, name,
-                               feedback=feedback_pwl(period, cycles), level=level)
-        found[level] = segment_figures(time, differential(waves, "ref"), differential(waves, "fb"),
-                                       differential(waves, "late"), differential(waves, "early"),
-                                       waves["i(vctrl)"], waves["v(vctrl)"], period, decks.window(corner.vdd, level),
-                                       errors_ps)
+        pump_time, pump = time, waves
+        if level != middle:
+            part = pump_point(corner, detector, folder, level)
+            pump_time, pump = replay(corner, period, part, stop, folder, f"pd_pump_{level * 100:03.0f}", level,
+                                     time, waves)
+        found[level] = segment_figures(time, *edges, pump["i(vctrl)"], pump["v(vctrl)"], period,
+                                       decks.window(corner.vdd, level), errors_ps, pump_time)
         for (applied, charge, late_width, early_width), nominal in zip(found[level], errors_ps):
             print(f"pd_pump: x = {level:.1f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
                   f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
@@ -358,8 +462,8 @@ def model_figures(corner, fclk, folder, levels=LEVELS):
     return {"gain": np.array(gains), "charge_zero": np.array(zeros), "reset_width": float(np.mean(widths))}
 
 
-def run_charge(corner, fclk, folder):
-    found = charge_runs(corner, fclk, folder)
+def run_charge(corner, fclk, folder, detector=None):
+    found = charge_runs(corner, fclk, folder, detector=detector)
 
     # figures, each level in turn
     charges = {level: [charge for _, charge, _, _ in rows] for level, rows in found.items()}
@@ -384,34 +488,47 @@ def run_charge(corner, fclk, folder):
         raise ValueError(f"the gain has the wrong sign at {', '.join(reversed_levels)}, so no offset can be given")
 
 
-def run_startup(corner, fclk, folder):
-    period = 1.0 / fclk
-    errors = (D_MIN - period / 2, -40e-12, 2e-12, 40e-12)
-    print(f"pd_pump: start-up pairs, corner {corner.name}, {fclk / 1e9:.3f} GHz, "
-          f"{len(errors) * len(ENABLE_PHASES)} cases", flush=True)
-    part = pump_point(corner, detector_point(corner, period, folder), folder)
+def shortest_delay(corner, period, folder):
+    """Line delay of band 0 at x = 0, the shortest of a cold start, as the detector sees it (s)."""
+    delay = line.fixed_point(corner, folder, 0, 0.0, period, name="startup_line", top="line")
+    print(f"pd_pump: band 0 at x = 0: line delay {delay * 1e12:.1f} ps", flush=True)
+    return delay
 
+
+def startup_pairs(time, waves, cases, vdd):
+    """Start-up cases whose first pair after pd_en rises pairs the wrong edges, each case reported as it is read."""
+    late, early = differential(waves, "late"), differential(waves, "early")
+    rises = measure.crossings(time, waves["v(pd_en)"], vdd / 2, "rise")
+    if rises.size != len(cases):
+        raise ValueError(f"pd_en rose {rises.size} times for {len(cases)} start-up cases")
     failures = 0
-    for error in errors:
-        for phase in ENABLE_PHASES:
-            name = f"startup_{'m' if error < 0 else 'p'}{abs(error) * 1e12:03.0f}_{phase * 100:02.0f}"
-            time, waves = simulate(corner, period, part, START + 9 * period, folder, name, error=error,
-                                   enable=START + (4 + phase) * period)
-            enabled = measure.crossings(time, waves["v(pd_en)"], corner.vdd / 2, "rise")
-            try:
-                pair = first_pair(time, differential(waves, "late"), differential(waves, "early"), enabled[0])
-                problem = pairing_error(error, pair, max(5e-12, 0.2 * abs(error)))
-            except (ValueError, IndexError) as fault:
-                pair, problem = None, str(fault)
-            failures += problem is not None
-            detail = "" if pair is None else (
-                f"first {'late' if pair[0] < pair[2] else 'early'} {1e12 * (min(pair[0], pair[2]) - enabled[0]):6.1f} ps "
-                f"after pd_en, late {1e12 * pair[1]:6.1f} ps, early {1e12 * pair[3]:6.1f} ps")
-            print(f"pd_pump: error {error * 1e12:+7.1f} ps, pd_en at {phase:.2f} T: {detail}"
-                  f"{'' if problem is None else ', FAIL ' + problem}", flush=True)
+    for (error, phase, _, fall), enabled in zip(cases, rises):
+        try:
+            pair = first_pair(time, late, early, enabled, fall)
+            problem = pairing_error(error, pair, max(5e-12, 0.2 * abs(error)))
+        except ValueError as fault:
+            pair, problem = None, str(fault)
+        failures += problem is not None
+        detail = "" if pair is None else (
+            f"first {'late' if pair[0] < pair[2] else 'early'} {1e12 * (min(pair[0], pair[2]) - enabled):6.1f} ps "
+            f"after pd_en, late {1e12 * pair[1]:6.1f} ps, early {1e12 * pair[3]:6.1f} ps")
+        print(f"pd_pump: error {error * 1e12:+7.1f} ps, pd_en at {phase:.2f} T: {detail}"
+              f"{'' if problem is None else ', FAIL ' + problem}", flush=True)
+    return failures
+
+
+def run_startup(corner, fclk, folder, detector=None):
+    """Start-up cases in one run from the detector's disabled state, with pd_en low between them."""
+    period = 1.0 / fclk
+    errors = (shortest_delay(corner, period, folder) - period / 2, *STARTUP_ERRORS)
+    cycle_errors, cases = startup_schedule(period, errors)
+    print(f"pd_pump: start-up pairs, corner {corner.name}, {fclk / 1e9:.3f} GHz, {len(cases)} cases", flush=True)
+    part = pump_point(corner, detector or detector_point(corner, period, folder), folder)
+    time, waves = simulate(corner, period, part, cases[-1][3] + 100e-12, folder, "startup",
+                           enable=enable_pwl(cases, corner.vdd), feedback=feedback_pwl(period, cycle_errors))
+    failures = startup_pairs(time, waves, cases, corner.vdd)
     sim.figure("startup_failures", failures)
-    if failures:
-        sim.fail(f"{failures} start-up cases paired the wrong edges")
+    return failures
 
 
 def main():
@@ -420,9 +537,14 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     folder = sim.bench_folder("pd_startup" if args.startup else "pd_pump", corner, fclk)
     try:
-        (run_startup if args.startup else run_charge)(corner, fclk, folder)
+        detector = detector_point(corner, 1.0 / fclk, folder)
+        if not args.startup:
+            run_charge(corner, fclk, folder, detector)
+        failures = run_startup(corner, fclk, folder, detector)
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
+    if args.startup and failures:
+        sim.fail(f"{failures} start-up cases paired the wrong edges")
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-* Charge pump DC sweep
+* Charge pump currents and capacitance on vctrl
 .lib cornerMOSlv.lib mos_tt
 .lib cornerHBT.lib hbt_typ
 .lib cornerRES.lib res_typ
@@ -24,6 +24,15 @@ bctrl vset 0 v = v(vdd) * (0.5 + 0.2 * v(x)) / 1.2
 vctrl vctrl vset 0
 xpump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd 0 charge_pump
 
+* idle copy for the capacitance on vctrl, its DC level held through a 1 H choke
+* A resistor feed would let the port's few nA of leakage carry the node off its level.
+vidle idle 0 {vcml-0.3}
+vx_ac x_ac 0 0.5
+bforce force 0 v = v(vdd) * (0.5 + 0.2 * v(x_ac)) / 1.2
+lchoke force vctrl_ac 1
+iac 0 vctrl_ac dc 0 ac 1
+xpump_ac idle vcml idle vcml pd_hold vctrl_ac nbias vcml vdd 0 charge_pump
+
 .control
 set num_threads=1
 echo "tb_pump_dc: source sweep"
@@ -47,5 +56,17 @@ if length(i_snk) <> 31
   quit 1
 end
 print i_src_min_ua i_src_max_ua i_snk_min_ua i_snk_max_ua mismatch_max_pct
+* Each reading starts with no plot left, so a failed AC run leaves no value to print.
+echo "tb_pump_dc: capacitance on vctrl at 20 MHz, V_lo, mid-window and V_hi"
+foreach x 0 0.5 1
+  alter vx_ac dc = $x
+  destroy all
+  ac lin 1 20e6 20e6
+  let c_vctrl_pf = 1e12 * imag(1 / v(vctrl_ac)) / (2 * pi * real(frequency))
+  print c_vctrl_pf
+end
+
+* report the run's elapsed time for the CPU account
+rusage
 .endc
 .end

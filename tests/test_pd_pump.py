@@ -1,12 +1,14 @@
 """Detector and pump bench tests."""
 
+import os
+import re
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 import waves
-from dll import decks, sim
+from dll import decks, measure, sim
 
 PS = 1e-12
 PERIOD = 500 * PS
@@ -18,6 +20,8 @@ VDD = 1.2
 # clock buffer delay, which the vctrl source does not see
 BUFFER = 40 * PS
 CASES = Path(__file__).resolve().parent / "cases"
+PUMP_DECK = Path(__file__).resolve().parents[1] / "benches" / "tb_pump_dc.sp"
+MODELS = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/ngspice/models"
 
 pd_pump = waves.bench("pd_pump")
 
@@ -230,7 +234,7 @@ def test_segment_figures_catch_swapped_outputs():
 def test_segment_figures_missing_pulse_fails():
     cycles, measured = pd_pump.schedule()
     with pytest.raises(ValueError, match="pulses"):
-        figures(cycles, drop=measured[10][1])
+        figures(cycles, drop=measured[10][-1])
 
 
 def test_segment_figures_short_run_fails():
@@ -239,6 +243,26 @@ def test_segment_figures_short_run_fails():
     keep = time < time[-1] - 2 * PERIOD
     with pytest.raises(ValueError, match="falling reference edges"):
         pd_pump.segment_figures(time[keep], *(signal[keep] for signal in signals), PERIOD, 0.6)
+
+
+def test_segment_figures_with_the_pump_on_its_own_time_axis():
+    # the pump's current and vctrl resampled on another, offset grid give the same charges
+    cycles, _ = pd_pump.schedule()
+    time, ref, fb, late, early, current, vctrl = detector_waves(cycles, extra=0.35)
+    pump_time = np.arange(0.3 * PS, time[-1], 0.5 * STEP)
+    pump_current = np.interp(pump_time, time, current)
+    found = pd_pump.segment_figures(time, ref, fb, late, early, pump_current, np.full_like(pump_time, 0.6), PERIOD,
+                                    0.6, pump_time=pump_time)
+    for error, (applied, charge, _, _) in zip(pd_pump.ERRORS_PS, found):
+        assert applied == pytest.approx(error, abs=0.01)
+        assert charge == pytest.approx(0.35 - CURRENT * error * PS * 1e15, abs=0.002)
+
+
+def test_segment_figures_pump_axis_of_another_length_fails():
+    cycles, _ = pd_pump.schedule()
+    time, ref, fb, late, early, current, vctrl = detector_waves(cycles)
+    with pytest.raises(ValueError, match="length"):
+        pd_pump.segment_figures(time, ref, fb, late, early, current, vctrl, PERIOD, 0.6, pump_time=time[:-10])
 
 
 @pytest.mark.parametrize("vctrl", [0.598, 0.602, 0.5, 0.7])
@@ -263,6 +287,41 @@ def test_windows_reject_a_missing_reference_cycle():
     rises = pd_pump.START + PERIOD * np.array([0, 1, 2, 4, 5, 6, 7])
     with pytest.raises(ValueError, match="period"):
         pd_pump.cycle_windows(time, differential(time, rises, rises + PERIOD / 2), PERIOD, 5)
+
+
+# playback of the detector outputs
+
+def test_recorded_sources_play_back_the_recording(tmp_path):
+    # uneven steps, as a transient writes them, and a step between two points 0.1 fs apart
+    time = np.concatenate([[0.0], np.cumsum(np.linspace(0.3, 7.0, 400)) * PS])
+    time = np.insert(time, 200, time[199] + 1e-4 * PS)
+    plus = 2.35 + 0.15 * np.sin(time / (70 * PS))
+    minus = np.where(time > time[199], 2.2, 2.5)
+    recorded = {"v(late_p)": plus, "v(late_n)": minus}
+    lines = ["* playback", *pd_pump.recorded_sources(time, recorded, ("late_p", "late_n")),
+             "rp late_p 0 1k", "rn late_n 0 1k", ".control", "set wr_singlescale", "set wr_vecnames",
+             "option numdgt=10", f"tran 1p {time[-1]:.6g} 0 1p", "wrdata playback.txt v(late_p) v(late_n)", "quit",
+             ".endc", ".end", ""]
+    sim.run("\n".join(lines), "playback", tmp_path)
+    _, played, signals = measure.read_wrdata(tmp_path / "playback.txt")
+    assert played[-1] == pytest.approx(time[-1], rel=1e-6)
+    assert np.max(np.abs(signals["v(late_p)"] - np.interp(played, time, plus))) < 1e-6
+    assert np.max(np.abs(signals["v(late_n)"] - np.interp(played, time, minus))) < 1e-6
+
+
+@pytest.mark.parametrize("fault", ["nan", "short", "backwards", "absent"])
+def test_recorded_sources_garbled_fail(fault):
+    time = np.arange(0.0, 1e-9, STEP)
+    value = np.full_like(time, 2.35)
+    if fault == "nan":
+        value[10] = np.nan
+    if fault == "short":
+        value = value[:-1]
+    if fault == "backwards":
+        time[10] = time[9]
+    recorded = {} if fault == "absent" else {"v(nbias)": value}
+    with pytest.raises((ValueError, KeyError)):
+        pd_pump.recorded_sources(time, recorded, ("nbias",))
 
 
 # start-up pairs
@@ -294,6 +353,99 @@ def test_first_pair_without_a_pulse_fails():
         pd_pump.first_pair(time, late, -np.ones_like(time), 0.5e-9)
 
 
+def test_first_pair_ignores_pulses_after_pd_en_falls():
+    # the early pulse of this window is missing, and the next window's must not stand in for it
+    time = np.arange(0.0, 3e-9, STEP)
+    late = differential(time, [1.0e-9, 2.0e-9], [1.11e-9, 2.11e-9])
+    early = differential(time, [2.04e-9], [2.11e-9])
+    with pytest.raises(ValueError):
+        pd_pump.first_pair(time, late, early, 0.5e-9, 1.5e-9)
+    assert pd_pump.first_pair(time, late, early, 1.5e-9)[2] == pytest.approx(2.04e-9, abs=0.01 * PS)
+
+
+def test_startup_schedule_timing():
+    errors = (-130e-12, -40e-12, 2e-12, 40e-12)
+    cycle_errors, cases = pd_pump.startup_schedule(PERIOD, errors)
+    assert len(cases) == 16
+    assert [(error, phase) for error, phase, _, _ in cases[:5]] == [(-130e-12, 0.1), (-130e-12, 0.3),
+                                                                    (-130e-12, 0.45), (-130e-12, 0.7), (-40e-12, 0.1)]
+    lead, size = pd_pump.STARTUP_LEAD, pd_pump.STARTUP_CYCLES
+    for index, (error, phase, rise, fall) in enumerate(cases):
+        first = lead + size * index
+        assert (rise - pd_pump.START) / PERIOD == pytest.approx(first + phase)
+        assert (fall - pd_pump.START) / PERIOD == pytest.approx(first + 2.4)
+        # the case's own error on the feedback edges of reference edges first to first + 2
+        assert cycle_errors[first - 1:first + 2] == [pytest.approx(error * 1e12)] * 3
+        # low for at least 0.7 periods before each rise
+        if index:
+            assert rise - cases[index - 1][3] >= 0.7 * PERIOD - 1e-15
+    assert len(cycle_errors) == lead + size * 16 - 1
+    assert cycle_errors[:lead - 1] == [pytest.approx(-130.0)] * (lead - 1)
+
+
+@pytest.mark.parametrize("phases", [(), (0.1, 1.0), (-0.1,)])
+def test_startup_schedule_bad_phases_fail(phases):
+    with pytest.raises(ValueError):
+        pd_pump.startup_schedule(PERIOD, (2e-12,), phases)
+
+
+def startup_waves(cases, swap=(), drop=()):
+    """pd_en, late and early of an ideal detector whose first pair after pd_en comes at the second reference edge
+    after it, or the third where pd_en rises less than 0.2 periods before the falling reference edge.
+
+    swap exchanges late and early in the cases listed, and drop leaves out their early pulse.
+    """
+    time = np.arange(0.0, cases[-1][3] + PERIOD, STEP)
+    points = [(0.0, 0.0)]
+    late_pulses, early_pulses = [], []
+    for index, (error, phase, rise, fall) in enumerate(cases):
+        points += [(rise, 0.0), (rise + 50 * PS, VDD), (fall, VDD), (fall + 50 * PS, 0.0)]
+        first = pd_pump.STARTUP_LEAD + pd_pump.STARTUP_CYCLES * index
+        ref_edge = pd_pump.START + BUFFER + (first + 1 + (phase > 0.3)) * PERIOD
+        end = max(ref_edge, ref_edge + error) + RESET
+        pulses = [(ref_edge, end), (ref_edge + error, end)]
+        if index in swap:
+            pulses.reverse()
+        late_pulses.append(pulses[0])
+        if index not in drop:
+            early_pulses.append(pulses[1])
+    at, level = zip(*points)
+    signals = {"v(pd_en)": np.interp(time, at, level)}
+    for name, found in (("late", late_pulses), ("early", early_pulses)):
+        signals[f"v({name}_p)"], signals[f"v({name}_n)"] = waves.pair(time, *zip(*found), RAMP)
+    return time, signals
+
+
+def test_startup_pairs_of_an_ideal_detector():
+    _, cases = pd_pump.startup_schedule(PERIOD, (-130e-12, -40e-12, 2e-12, 40e-12))
+    assert pd_pump.startup_pairs(*startup_waves(cases), cases, VDD) == 0
+
+
+def test_startup_pairs_count_each_wrong_case_once():
+    _, cases = pd_pump.startup_schedule(PERIOD, (-130e-12, -40e-12, 2e-12, 40e-12))
+    # a swapped pair of 2 ps stays within the tolerance
+    assert pd_pump.startup_pairs(*startup_waves(cases, swap=(0, 5, 9, 15)), cases, VDD) == 3
+    assert pd_pump.startup_pairs(*startup_waves(cases, drop=(6, 15)), cases, VDD) == 2
+
+
+def test_startup_pairs_need_a_rise_of_pd_en_for_every_case():
+    _, cases = pd_pump.startup_schedule(PERIOD, (-40e-12, 40e-12))
+    time, found = startup_waves(cases)
+    with pytest.raises(ValueError, match="pd_en rose"):
+        pd_pump.startup_pairs(time, found, cases[:-1], VDD)
+    found["v(pd_en)"][time > cases[-1][2] - PERIOD] = 0.0
+    with pytest.raises(ValueError, match="pd_en rose"):
+        pd_pump.startup_pairs(time, found, cases, VDD)
+
+
+# operating point clamps
+
+def test_initial_lines_leave_supplies_and_kit_nodes_free():
+    part = {"vcml": 2.5, "vdd": 1.2, "vctrl": 0.6, "pd_hold": 0.0, "late_p": 2.205, "xpd.xq_hold_n.t": 2.67,
+            "xpd.xq_hold_n.s1": 8e-8, "xpump.xr_late_shift_p.dt": 0.0, "xpump.source_gate": 0.612}
+    assert pd_pump.initial_lines(part) == [".ic v(late_p)=2.205 v(xpump.source_gate)=0.612"]
+
+
 # power-up state
 
 def test_final_state_reads_the_last_row():
@@ -305,3 +457,57 @@ def test_final_state_reads_the_last_row():
 def test_final_state_garbled_or_missing_fails(name):
     with pytest.raises((sim.SimulationError, FileNotFoundError, IndexError)):
         decks.final_state(CASES / name)
+
+
+# capacitance on vctrl in the pump deck
+
+def pump_deck(capacitance, extra="", drop=None):
+    """The pump deck with the kit's model files by full path and a stand-in pump: steered 175 uA, 1 Mohm and a
+    capacitor on vctrl."""
+    stand_in = [".subckt charge_pump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd vss",
+                "b_steer vctrl vss i = (v(late_p) > v(late_n) ? 175u : 0) - (v(early_p) > v(early_n) ? 175u : 0)",
+                "r_leak vctrl vss 1meg", f"c_int vctrl vss {capacitance:g}", extra, ".ends charge_pump"]
+    lines = []
+    for line in PUMP_DECK.read_text().split("\n"):
+        if line.startswith(".lib "):
+            _, name, section = line.split()
+            line = f".lib {MODELS}/{name} {section}"
+        elif line.startswith(".include"):
+            line = "\n".join(stand_in)
+        elif drop and line.strip().startswith(drop):
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def capacitances(text):
+    return [float(value) for value in re.findall(r"(?m)^c_vctrl_pf\s*=\s*(\S+)", text)]
+
+
+@pytest.mark.parametrize("capacitance", [1e-12, 0.25e-12])
+def test_pump_deck_reads_the_capacitance_at_each_level(tmp_path, capacitance):
+    text, _ = sim.run(pump_deck(capacitance), "pump_deck", tmp_path, analysis="op")
+    assert capacitances(text) == pytest.approx([capacitance * 1e12] * 3, rel=2e-3)
+    assert sim.measured(text, "i_src_min_ua") == pytest.approx(175.0, rel=0.01)
+
+
+def test_pump_deck_reads_v_lo_mid_window_and_v_hi_in_turn(tmp_path):
+    # a charge of 1 pF/V x vctrl^2 adds 2 pF/V x vctrl, at 0.5, 0.6 and 0.7 V
+    varying = "c_var vctrl vss q='1p * v(vctrl) * v(vctrl)'"
+    text, _ = sim.run(pump_deck(0.5e-12, extra=varying), "pump_deck_varying", tmp_path, analysis="op")
+    assert capacitances(text) == pytest.approx([1.5, 1.7, 1.9], rel=2e-3)
+
+
+def test_pump_deck_fails_when_an_ac_reading_fails(tmp_path):
+    # the stand-in has no solution with both inputs idle at V_hi, which only the reading at x = 1 meets
+    fault = ("b_fail vctrl vss i = (v(late_n) - v(late_p) > 0.1 && v(early_n) - v(early_p) > 0.1 && v(vctrl) > 0.65)"
+             " ? 1/0 : 0")
+    with pytest.raises(sim.SimulationError, match="exited with 1"):
+        sim.run(pump_deck(1e-12, extra=fault), "pump_deck_fault", tmp_path, analysis="op")
+    assert len(capacitances((tmp_path / "pump_deck_fault.log").read_text())) < 3
+
+
+def test_pump_deck_without_its_ac_run_prints_no_capacitance(tmp_path):
+    with pytest.raises(sim.SimulationError):
+        sim.run(pump_deck(1e-12, drop="ac lin"), "pump_deck_no_ac", tmp_path, analysis="op")
+    assert capacitances((tmp_path / "pump_deck_no_ac.log").read_text()) == []
