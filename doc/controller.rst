@@ -34,7 +34,8 @@ Ports
      - phase-order sampler, asynchronous to ``clk_ctrl`` (two-flop synchronizer inside)
    * - ``band[1:0]``
      - out
-     - tail-current band, 0 is the fastest (least delay)
+     - tail-current band, 0 is the fastest (least delay), Gray-coded (00, 01, 11, 10 for bands 0 to 3) so that a
+       hop moves one bit
    * - ``preset_up``, ``preset_dn``
      - out
      - ``vctrl`` preset strobes of one cycle: ``preset_up`` alone presets V_up (x = 0.15), ``preset_dn`` alone
@@ -72,8 +73,9 @@ On the 16th ``clk_ctrl`` edge after ``rst_n`` rises, the controller makes a cold
 ``pd_hold`` in that cycle with ``pd_en`` low. ``pd_en`` rises on the next edge and stays high while the controller
 runs. From band 0 the loop raises ``vctrl`` until ``cmp_hi`` is set.
 
-When ``cmp_hi`` has been seen on two successive edges, the controller hops up one band, strobes ``preset_up`` and
-holds the pump for that cycle. When ``cmp_lo`` has been seen on two successive edges it hops down with
+``cmp_hi`` and ``cmp_lo`` are captured in flip-flops of the controller on every edge, and every decision uses the
+captured values. When ``cmp_hi`` has been captured on two successive edges, the controller hops up one band, strobes
+``preset_up`` and holds the pump for that cycle. When ``cmp_lo`` has been captured on two successive edges it hops down with
 ``preset_dn``. After a hop, and after the cold start, the controller waits 8 cycles before it decides again. There
 is no hop above band 3 or below band 0.
 
@@ -274,15 +276,18 @@ You can run the lint and synthesis checks from the project's root:
 
 The lint needs no waiver comment. The transfer outputs that are left open are named ``unused_*``, which Verilator's
 default ``-unused-regexp`` leaves out of its unused-signal check. The logic bench, ``python3 benches/logic.py``,
-builds the RTL in Icarus 13 and runs cocotb cases in which ``dll_ctrl`` is closed around the loop stand-in in
-``dll/model.py``, one ``clk_ctrl`` cycle (16 reference cycles) a step. Each output of a cycle drives the stand-in, whose comparator and order outputs are what
+builds the RTL in Icarus 13 and runs cocotb cases in which ``dll_ctrl`` is closed around the loop model in
+``dll/model.py``, one ``clk_ctrl`` cycle (16 reference cycles) a step. The loop, the port checks and the reset and
+clock start-up are in ``benches/logic/closed_loop.py``, which the model bench's lock, cold-start and ramp runs
+(``benches/logic/model_runs.py``) use as well, so a change to the RTL moves the model's rows. Each output of a cycle drives the stand-in, whose comparator and order outputs are what
 the next edge sees. The bench writes its build and results to ``build/logic/`` (or ``$SIGNOFF_DIR``), prints every
 case with pass or fail and the misses, and ends with ``failures``, ``cases`` and ``reset_unknowns``. It exits
 non-zero only if the simulation could not be built or run. ``--case NAME`` runs one case.
 
 Every case also checks the port rules on every cycle. ``pd_hold`` must be high exactly when a preset strobe is, a
 strobe must last one cycle, and with ``pd_en`` high the band may move only with its preset (up one with
-``preset_up``, down one with ``preset_dn``, to 0 with both) except while the band override is on. Every wait is a bounded count of cycles.
+``preset_up``, down one with ``preset_dn``, to 0 with both) except while the band override is on. A hop must move
+exactly one bit of the band bus. Every wait is a bounded count of cycles.
 
 .. list-table::
    :header-rows: 1

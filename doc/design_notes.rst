@@ -304,16 +304,16 @@ Line lag
    and bias alone that steps vctrl in lock (run by hand, not kept). Each change below was added to the ones
    above it and measured on that deck:
 
-   ==========================================================  ========  ========
-   change                                                      tt        slow
-   ==========================================================  ========  ========
-   tail mirrors at L = 0.5 um                                  1.24 ns   1.94 ns
-   bias followers at 80 uA, no cap on the mirror gate z        1.12 ns   1.79 ns
-   tail mirrors at L = 0.35 um                                 (not run) 1.62 ns
-   mirror diode on z at half width                             0.93 ns   1.50 ns
-   loads and caps of the beta fix (kept design)                1.02 ns   1.63 ns
-   control amplifier's tail current doubled                    0.82 ns   1.21 ns
-   ==========================================================  ========  ========
+   ==========================================================  =========  ========
+   change                                                      tt         slow
+   ==========================================================  =========  ========
+   tail mirrors at L = 0.5 um                                  1.24 ns    1.94 ns
+   bias followers at 80 uA, no cap on the mirror gate z        1.12 ns    1.79 ns
+   tail mirrors at L = 0.35 um                                 (not run)  1.62 ns
+   mirror diode on z at half width                             0.93 ns    1.50 ns
+   loads and caps of the beta fix (kept design)                1.02 ns    1.63 ns
+   control amplifier's tail current doubled                    0.82 ns    1.21 ns
+   ==========================================================  =========  ========
 
    The last one rings, with 10 ps of overshoot on an 18 ps step at tt against 2.5 ps, so it was dropped. The
    line bench, which steps vctrl on the whole core, gives 0.76 ns at tt and 1.24 ns at slow for the kept design
@@ -501,6 +501,229 @@ Detector and pump stalled at the slow corner at 1.5 GHz
 Line block operating point spent 3 minutes failing at the fast corner
    Outside the window (x = -0.1 and 1.1) at the fast corner, the line block's operating point failed at gmin
    0.1 nS after 3 minutes and then passed with KLU at 1 nS in 10 s. The line block now starts with KLU at 1 nS.
+
+Cold start through the preset
+-----------------------------
+
+Cold start preset to V_dn
+   After reset the controller raises ``preset_up`` and ``preset_dn`` together for one ``clk_ctrl`` period, which
+   the controller, the model and the logic bench read as a preset to V_lo. ``vc_window`` chose its tap from
+   ``preset_dn`` alone, so the cold start went to V_dn (x = 0.883), 0.6745 V at tt against V_lo = 0.4992 V, and
+   band 0 at 2.0 GHz started at 212 ps instead of 181 ps. The start bench set ``vctrl`` with ``.ic`` and never
+   drove the strobes, so no bench ran this path. ``vc_window`` now decodes three taps in kit cells, each through
+   its own switch into the buffer: V_lo on both strobes, V_dn on ``preset_dn`` alone and V_up otherwise, so the
+   buffer input still rests on V_up between strobes. The start bench now starts ``vctrl`` at V_hi and drives
+   both strobes and ``pd_hold`` for 16 clock periods, then ``pd_en``.
+
+Preset buffer undershoot and slow rise
+   With the three taps in place, the preset from V_hi to V_lo (block deck of ``vc_window``, ``tail_bias`` and
+   1 pF, 8 ns strobes) still ended 6.6 mV below V_lo at tt, 9.0 mV below at slow, and undershot by 12 mV at
+   fast. The buffer's output stage sank a fixed 200 uA, and with 20 uA in its input stage the Miller loop could
+   not follow the integrator current, so its output overshot the tap and recovered over several nanoseconds.
+   The same buffer rose slowly on a hop down: 3.6 ns to 1/e of the step from V_lo to V_dn at tt, against
+   1.8 ns for a hop up. The input stage now runs 80 uA with 16 um devices, the output stage 400 uA with a
+   160 um PMOS (every branch at 2.5 uA/um, as before, so there is no systematic offset), the Miller capacitor
+   is 8 um square and the zero resistor half as long. The series resistor and the output switch are unchanged.
+   In the same block deck the preset settles within 2 mV of V_lo 3.6 ns after the strobes rise at tt, 4.8 ns at
+   slow and 2.0 ns at fast, with at most 1 mV of undershoot. In ``benches/tb_vc_window.sp`` at tt the preset
+   reaches 63 % of its step in 1.43 ns from V_hi to V_lo, 1.42 ns from V_hi to V_up and 1.85 ns from V_lo to
+   V_dn. The old buffer in the old deck took 1.74 ns from 0.675 V to V_up and 3.84 ns from 0.534 V to V_dn.
+   The window's supply current rises by 260 uA (2.52 mW in the deck at tt, from 2.20). On the whole core ``vctrl`` is within 0.6 mV of V_lo when ``pd_en`` rises at every corner and clock.
+
+Line still moving when pd_en rises
+   The start bench reads the minimum delay over the four cycles before ``pd_en`` and fails if it drifts by more
+   than 0.4 ps between the halves of that window. ``vctrl`` moves by at most 0.1 mV over the last 2 ns of the
+   strobes (about 0.03 ps of delay), yet the delay still drifts +0.44 ps at tt and -0.53 ps at slow at 1.5 GHz,
+   and +0.86 ps at fast at 2.0 GHz (start bench, schematic). This is the line's slow tail after a large change
+   of tail current (slow tail after a band step), and one ``clk_ctrl`` period is too short for it, so those
+   runs fail. The other runs drift +0.06 ps (tt), -0.30 ps (slow) at 2.0 GHz and -0.37 ps (fast) at 1.5 GHz.
+
+First pump pulse after pd_hold
+   With ``pd_hold`` high for the strobes, the first pump pulse after the cold start moved ``vctrl`` by 2.90 mV
+   against 34.58 mV for one early pulse of T/2 - D_min at fast, 1.5 GHz (ratio 0.084), and the ratio was 0.659
+   at tt, 1.5 GHz and 0.630 at fast, 2.0 GHz against 0.75 to 1.25 (these two read from runs that failed on the
+   unsettled line, with the delay averaged over the same window). The same run with ``pd_hold`` low gave
+   38.67 mV (ratio 1.119). During the hold the pump's sink common node sits at 0.673 V instead of 0.316 V, the
+   late servo winds up from 0.49 V to 0.70 V and the source replica gate from 0.70 V to 0.85 V. When the hold
+   ends the sink common node falls to 1 mV and the source side delivers little charge for at least two cycles.
+   The charge pump is not mended yet.
+
+Preset switch release
+   When the strobes fall, the output switch of the preset buffer lifts ``vctrl`` by 5 to 10 mV before the first
+   pump pulse (+7.5 mV at tt, 2.0 GHz, +9.5 mV at fast, 2.0 GHz, +5.1 mV at slow, 2.0 GHz on the whole core;
+   5.7 fC at tt in the window deck). The PMOS half of the switch is twice as wide as the NMOS half: in the block
+   deck at tt the release step is +6.4 mV at V_lo and +2.0 mV at V_dn, and with an 8 um PMOS it is +0.5 mV at
+   V_lo and -3.3 mV at V_dn. ``preset_error_mv`` is read when ``pd_en`` rises, before the release. The switch is
+   unchanged, since every hop rests on it.
+
+Controller seams and the model's hop
+------------------------------------
+
+Band decode without an operating point
+   With the band bus Gray-coded, the first decoder took the 10-unit group's enable from a ``sg13g2_nand2b_1``
+   (band0 and the inverse of band1). The line block then found no operating point at band 1, x = 0, at tt: KLU at
+   1 nS reported a singular matrix at the group's driver node, and gmin and source stepping failed. The same
+   deck converged with the binary decoder before it, and with an ``sg13g2_inv_1`` and ``sg13g2_nand2_1`` in place
+   of the nand2b it failed again. The enable is now ``sg13g2_or2_1`` of the 13-unit group's enable and band0,
+   which converges.
+
+Model's hop three times milder than the transistors'
+   The hop bench's hop up at tt moved the phases by 23.85 ps on transistors, and the model from the same start
+   by -6.1 ps. The model put one lag on the band step and the preset alike, measured the preset on a 30 mV step
+   where a hop moves ``vctrl`` 170 to 200 mV, and copied one pump level to both window ends. It now takes the
+   band path from the line block's own 1/D after a band step with ``vctrl`` held, the preset from the window
+   block on the hop's own steps, and the pump at x = 0, 0.5 and 1.
+
+V-to-I slower than the whole lag
+   Splitting the line's lag into the V-to-I and the line's replica loops, as two cascaded poles, failed: the tail
+   current alone reached 63 % of a ``vctrl`` step from x = 0 to 1 in 822 ps (tail bias with its output held at
+   0.65 V, tt), and the line's delay in 765 to 880 ps. The band path is therefore measured on the line itself.
+
+vctrl path is not a single pole
+   With both hop paths measured, the model still gave the hop up at tt a peak of 9.2 ps against 18.2 ps on
+   transistors, and no undershoot where the transistors reached -12.8 ps. The line block's 1/D after a step of
+   ``vctrl`` (band 1, tt) moves little for 0.3 ns (7 % at 0.25 ns, against 25 % for the 886 ps pole), rises to
+   82 % at 1 ns and overshoots to 1.11 of its step at 2 ns on a falling step and 1.07 on a rising one, then
+   settles by 6 ns. The model now gives each change of ``vctrl`` the measured response of its direction, and its
+   hop up at tt peaks at 19.5 ps against 18.2 ps on transistors.
+
+Hop down fired two controller periods late
+   The first hop run of the hop down, armed 12 ns into the run, fired at 31.6 ns: ``vc_window``'s flip-flop, the
+   capture and the kept flip-flop all start from the operating point, so the flag took three ``clk_ctrl`` edges to
+   reach the hop, and the run ended before the strobe fell. The hop down's capture and kept flip-flops are now
+   held in reset, which reads as the flag seen, until the arm, and the bench checks that ``vc_window``'s flag was
+   high through the ``clk_ctrl`` period before the hop. The hop up's flip-flops run free from the start, since its
+   null window comes first.
+
+Null hop over its limit from a mid-band clock
+   With the bands measured at the clocks where they lock mid-window, the hop run started 10 % off its lock clock
+   (570 ps against 512 ps at tt for the hop down, the line's delay following the clock by 0.12 ps per ps), and
+   the null window read 2.10 ps against 2 ps. Each hop's old band is now measured at the clock of its own hop, and
+   the null hop reads 0.86 ps at tt.
+
+Pump charge after a hold
+   A hop holds the pump for one ``clk_ctrl`` period. At tt, 2.0 GHz and zero error the pump delivered +2.5 to
+   +3.1 fC a cycle for ten cycles after a 16-cycle hold and then about -1.4 fC a cycle for twenty more, where it
+   delivered -0.18 fC before (detector and pump with a ``pd_hold`` pulse). The hold pulled the sink common node up
+   and the source common node down, and the servos on them wound up. Every hop's phase drifted 5 to 8 ps late
+   4 to 6 ns after the strobe, which the model does not carry, and the cold start's first pump step fell to 0.084
+   of one early pulse at fast, 1.5 GHz. Steering the hold devices into the dump node instead of the rails barely
+   helped (+3.2 to +1.9 fC after the hold), since the common nodes still left their idle levels.
+
+Drift error over its limit with the corrected model
+   With the two hop paths and the measured responses, the model's ramp at tt and 1.52 GHz reached 31.5 ps through
+   its hop up from band 2 to 3 (model bench, schematic), against 9.8 ps with the single-lag model. The band group's
+   current left ahead of the preset: 1/D made 63 % of a band step up in 1.17 ns, where the preset took 1.26 ns and
+   the line's response to ``vctrl`` added 0.3 ns of dead time. In the model, stretching the band step wave up by
+   1.6 brought the hop up's peak to 6 to 10 ps at 1.5 to 1.94 GHz, and the hop down's wave was within 10 % of its
+   best already. The turn-off resistor of each band group went from 0.5 to 6 kohm, and the band step up now makes
+   63 % in 1.80 ns at tt. The model's hops from the measured waves then peak at 10.0 ps up and 9.0 ps down at
+   1.52 GHz, and 6.6 and 7.9 ps at 1.94 GHz.
+
+Band override written during the register reset
+   The first lock run from preset codes (design parameters, 1.5 GHz, band 2, run folder ``build/helper_rtl/try1``)
+   made its cold start in band 0 with the override set to band 2. The BAND and CTRL writes came on the first two
+   ``reg_clk`` edges after ``rst_n`` rose, while the ``reg_clk`` reset synchronizer still held the register port
+   in reset, so both were dropped. The run now waits three ``reg_clk`` cycles after the release before it writes,
+   with ``clk_ctrl`` still stopped and ``clock_lost`` high, and the cold start then comes in the written band
+   (lock after 0.341 us, 32 cycles).
+
+Assertion rewriting of every import
+   A simulation with no runs at all took 7.4 s of CPU. cocotb 2.1 rewrites the asserts of every module it imports
+   unless ``COCOTB_REWRITE_ASSERTION_FILES`` says otherwise, and with ``PYTHONDONTWRITEBYTECODE`` set it does so
+   again on every start, so importing ``scipy.signal`` inside vvp took 7.0 s of CPU against 1.6 s outside. The
+   rewriting is now limited to the bench's own modules in ``benches/logic``. The empty simulation takes 3.1 s, and
+   the logic bench's CPU time fell from 38.7 s to 22.5 s with the same 18 cases passing.
+
+Core step cost with a wave active
+   With the preset and band-step waves of the model under change, ``Core.clock_cycle`` costs 1.4 ms a ``clk_ctrl``
+   cycle once a band step or preset has happened, against 0.25 ms before any (tt parameters, ``build/helper_rtl``)
+   and 0.30 ms for the committed model. In a profile of 4625 cycles, ``share_at`` (``np.interp`` on the wave's
+   lists, converted on every call) took 4.4 s of 7.5 s. The closed loop's own cost (cocotb, Icarus and both
+   clocks) is about 0.17 ms a cycle, of which the two clocks alone take 0.05 to 0.07 ms. At tt the runs take about
+   46 000 ``clk_ctrl`` cycles (110 s of CPU with the slow step). The model now converts each wave to float lists
+   once, reads it by bisection, and drops a band step's wave once past its end.
+
+Drift clocks
+   The ramps now run at the middle of each range of clocks within 1.5 to 2.0 GHz at which the search at -40 C ends
+   in a band that the lock point leaves before 125 C, so that both ramps must hop. At tt these are 1.520 and
+   1.9375 GHz (search bands 3 and 2, one hop each way). The ends of the range are no longer run when such clocks
+   exist: at 2.0 GHz the -40 C lock point sits on band 1's V_hi (x = 1.00), and no ramp there hops.
+
+Detector and pump bench, start-up pairs and run time
+----------------------------------------------------
+
+Detector and pump bench over its CPU budget
+   The bench took 14 core-minutes over tt, slow and fast in CI, against 10, before the start-up pairs were
+   added, and the sixteen start-up runs cost another 298 s at tt (16 to 18 s each). By hand at tt the three
+   charge runs took 80, 92 and 89 s. Four changes bring the whole bench, start-up pairs and the line point
+   for the shortest delay included, to 164.5 s at tt, 190.9 s at slow and 186.9 s at fast, 9.0 core-minutes,
+   in the sign-off runs of ``signoff sim`` with two to four other simulations on the 8 cores (schematic):
+
+   - The detector and pump run together at mid-window only. At V_lo and V_hi the pump runs alone (7 to 10 s),
+     driven by B sources that play back the detector outputs and nbias of the mid-window run.
+   - Each error is measured in its third cycle alone instead of the mean of its third and fourth, and the
+     return to zero error between the early and the late side lasts 3 cycles instead of 6, so a run holds
+     57 cycles instead of 68.
+   - The sixteen start-up cases run one after another in one run (60 to 75 s), with pd_en low for 0.7 to
+     1.3 periods between them.
+   - The kit's thermal and substrate nodes are left out of the transients' initial clamps. Clamped, they sent
+     each operating point to gmin stepping (5.5 s against 0.8 s at tt); free, they settle within 0.09 K of
+     the detector power-up's temperatures, and at tt and slow the charges moved by at most 0.0001 fC, the
+     offsets by 0.0004 ps and the reset widths by 0.003 ps.
+
+   Against the bench before, with a run of the whole pair at each level, every charge lies within 0.06 fC,
+   every gain within 0.34 % and every offset within 0.062 ps (tt, x = 1), at each corner and level. The
+   playback alone moved the charges by at most 0.02 fC and the offsets by at most 0.076 ps. The model's
+   figures (five errors) at tt and mid-window moved by 0.07 % in gain and 0.0024 fC at zero error, and
+   model_figures at three levels takes 69 s of CPU at tt.
+
+   Tried and not kept:
+
+   - a 10 ps maximum step: 5953 time points against 7800, but the same CPU time (57.6 s against 57.9 s at
+     tt) and the offset 0.065 ps lower;
+   - a shorter warm-up: the zero-error charge still moves by 0.005 fC a cycle (0.03 ps of offset) at the end
+     of the 30 cycles at tt, so the offset follows the warm-up's length;
+   - measuring each error in its second and third cycle: the charge at -40 ps came 0.054 fC low and the gain
+     0.9 % low at tt (read from the cycles of the run before), since the charge still creeps by 1.2 % from the
+     second cycle after a step of the error to the third.
+
+Pump playback without nbias
+   The first playback drove only the four detector outputs and kept the bench's own nbias diode. Every
+   charge came about 0.1 fC low (zero-error charge -0.280 against -0.179 fC at tt, mid-window), because the
+   detector's tails, which share nbias with the pump's sink, put a ripple on it that the pump alone does not.
+   nbias is now played back too, and the playback at the recorded level is within 0.012 fC of the run it
+   replays.
+
+Pump playback from PWL sources
+   PWL voltage sources set a breakpoint at every recorded point, which cut the pump's time step below 1 ps
+   (44491 points against 9314 in the recorded run) and cost 47.5 s, half the recorded run. A B source's pwl
+   of time sets no breakpoints; the same playback took 8.1 s and gave charges within 0.005 fC of the PWL
+   sources' run.
+
+Start-up cases missed their first pair in one run
+   The first schedule raised pd_en in the period before the falling reference edge at m + 1.5 and lowered it
+   at m + 2.4. At phases 0.3 and 0.45 the mask did not set on that edge but on the next one, as in the
+   separate runs (first pulse 820 to 920 ps after pd_en at tt), so the pair came after pd_en had fallen and
+   eight of sixteen cases failed at tt and at slow. pd_en now rises at the case's phase after the reference
+   edge that opens the case, so the pair comes at the first or the second reference edge after it, both
+   before pd_en falls.
+
+Start-up cases in one run against separate runs
+   Every case but the first came 1.9 to 3.8 ps earlier after pd_en than in its own run, and its pulses up to
+   1.0 ps narrower. The shift is the same with four periods per case (pd_en low 1.6 to 1.9 periods) and
+   appears in the first case too when the clock runs 20 periods before it, so it comes from how long the
+   clocks have run, not from the cases before. The late-early width differences, which the check judges,
+   moved by at most 1.3 ps (tt, -40 ps) against tolerances of 5 to 23 ps. No case failed either way at tt
+   (150 ps minimum delay) or at fast (134.4 ps, measured).
+
+Capacitance on vctrl in the pump deck
+   The pump deck reads the capacitance of an idle copy of the pump on vctrl at 20 MHz, its DC level held
+   through a 1 H choke: 0.8761 to 0.8764 pF at tt, 0.9605 to 0.9613 pF at slow and 0.7942 to 0.7943 pF at
+   fast (V_lo, mid-window, V_hi). With the integrator at a quarter of its area (the planted fault) it reads
+   0.2688 to 0.2690, 0.2923 to 0.2932 and 0.2475 to 0.2476 pF. The deck now takes 3.8, 4.6 and 8.3 s at tt,
+   slow and fast, against 1.7, 2.1 and 3.8 s with the current sweeps alone, where the fault's run of the model
+   bench took 20 core-minutes.
 
 Interpolator and block benches
 ------------------------------

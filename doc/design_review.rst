@@ -197,9 +197,9 @@ sign-off run). Each finding below names the test or run that now covers it.
      - The hop bench fired its strobes about one loop time constant after ``pd_en``, so it measured its own
        pull-in.
      - serious
-     - Each hop run starts at the settled lock point just past the threshold, and kit flip-flops on
-       ``clk_ctrl`` fire the band step, preset and pump hold from ``cmp_hi`` or ``cmp_lo``. A null hop is the
-       same run with the logic held in reset.
+     - Each hop run starts at the lock point just past the threshold and settles there, and kit flip-flops on
+       ``clk_ctrl`` fire the band step, preset and pump hold from ``cmp_hi`` or ``cmp_lo``. The null hop is the
+       hop-up run's own stretch before its logic is armed, as long as a hop's judged time.
      - ``hop`` bench, row ``hop_null`` (under 2 ps at every corner, 0.6 to 0.8 ps measured) ahead of the hop
        rows. ``hop_phase_error`` stays open (design notes, hop phase step).
    * - R3.5
@@ -225,3 +225,72 @@ sign-off run). Each finding below names the test or run that now covers it.
      - The loop bench picks a band and a preset ``vctrl`` for a first error near 48 ps, late at 1.5 GHz and
        early at 2.0 GHz.
      - ``loop`` bench fails when the first cycle's error is under 40 ps, row ``loop_start_error``.
+
+Review of the controller, the model and the corners
+---------------------------------------------------
+
+The controller RTL, the model, the logic bench and the circuits changed since the first-loop review were read
+against each other, with short decks at tt. Each finding below names the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4.1
+     - The cold start raised both preset strobes, which the controller and the model read as V_lo, but
+       ``vc_window`` chose its tap from ``preset_dn`` alone and went to V_dn (x = 0.883). No bench drove the
+       strobes.
+     - serious
+     - ``vc_window`` decodes three taps in kit cells, each through its own switch: V_lo on both strobes, V_dn on
+       ``preset_dn`` alone, V_up otherwise. The preset buffer was made faster so that V_lo is reached in one
+       ``clk_ctrl`` period at every corner.
+     - ``start`` bench: the strobes for one ``clk_ctrl`` period from V_hi, then ``pd_en``, row
+       ``cold_start_preset`` (within 5 mV of V_lo when ``pd_en`` rises, every corner and both clocks), and the
+       rows ``cold_start_direction`` and ``cold_start_step`` on that path. ``benches/tb_vc_window.sp`` checks the
+       three taps.
+   * - R4.2
+     - The model put one lag on both hop paths and measured the preset on a 30 mV step, so its hop up at tt moved
+       the phases by -6.1 ps where the transistors moved them by 23.85 ps.
+     - serious
+     - The model has a band path (the band step wave of the line with ``vctrl`` held) and a ``vctrl`` path (the
+       preset wave on the hop's own steps, then the line's measured step responses to a rising and a falling
+       ``vctrl``, with their dead time and overshoot), and interpolates the pump between x = 0, 0.5 and 1.
+     - ``hop`` bench: the model from its own lock point and strobe cycle, row ``hop_agreement`` (at most 20 % at
+       every corner, up and down). ``tests/test_model_hop.py`` checks each path on known waves.
+   * - R4.3
+     - An interpolator code step across an octant boundary throws the lane clock by about half a unit interval.
+     - serious
+     - Not built yet: even and odd selectors that change phase only without weight, and thermometer fine
+       weights.
+     - Waits for the interpolator step bench ``pi_step`` (``signoff/pending``).
+   * - R4.4
+     - Lock reads high through a frequency step, because lock is judged from the window and the phase order only.
+     - moderate
+     - Left until the specification is built: a lock indicator from the detector's pulse width.
+     - None yet.
+   * - R4.5
+     - Smaller seams: the model copied one pump level to both window ends; the band bus was binary, so two bits
+       moved on the hops 1 to 2 and 3 to 0; ``cmp_hi`` and ``cmp_lo`` reached the decision flops unregistered;
+       the hop bench fired on the first ``cmp_hi`` edge; the detector's start-up check ran outside CI with a
+       150 ps minimum delay; the model's page described another lag step and temperature point than the code;
+       the temperature ramp moves only the line.
+     - moderate
+     - Three pump levels interpolated; the band bus is Gray-coded in the RTL, ``tail_bias``'s decoder and every
+       bench; the comparators are captured in ``dll_ctrl`` before use; the hop bench's logic captures and keeps
+       the flag and fires on the second edge; the start-up pairs run in the ``pd_pump`` bench with band 0's
+       minimum delay measured at each corner; ``doc/model.rst`` follows the code. The temperature of the pump,
+       leakage and ladder is not carried yet.
+     - Logic bench port rule (a hop moves one bit of the bus), ``make lint``, row ``detector_start_pairs``,
+       ``tests/test_model_hop.py`` (band bus). The temperature item stands in ``signoff/pending``.
+   * - R4.6
+     - The model's lock, cold-start and drift rows ran a Python copy of the controller's rules.
+     - moderate
+     - The model bench runs those runs on ``dll_ctrl`` in Icarus through cocotb, closed around the model as the
+       logic bench closes it, and the copy is gone.
+     - ``tests/test_rtl_loop.py``: a copy of the RTL with a longer hop wait moves ``cold_start_us``, and the
+       hop-without-hold slip fails the model runs on the port rule.
