@@ -62,8 +62,9 @@ earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on co
 ### Model and controller
 
 The loop model (`doc/model.rst`) runs on block figures that the model bench measures at each corner, and the
-loop bench compares it with each transistor run. The controller is RTL in `rtl/`, closed around the model by a
-cocotb bench on Icarus Verilog (`doc/controller.rst`).
+loop and hop benches compare it with each transistor run. The controller is RTL in `rtl/`, closed around the model
+by a cocotb bench on Icarus Verilog (`doc/controller.rst`). The model bench runs its lock, cold-start and ramp runs
+on the same RTL in Icarus, closed around the model as the logic bench closes it.
 
 | figure | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
@@ -140,8 +141,8 @@ connects them and is included by the benches.
 | phase_buf | vcml | CML buffer, on every tap (b0 to b4) and on the receiver for the divider (bd) |
 | pd | vcml, vdd | tri-state CML phase detector with start-up mask and phase-order sampler |
 | charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifters, 1 pF integrator |
-| vc_window | vdd | ladder, clocked window comparators, vctrl preset driver |
-| tail_bias | vdd | band DAC and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
+| vc_window | vdd | ladder, clocked window comparators, vctrl preset driver with three taps (V_lo on both strobes, V_up on `preset_up`, V_dn on `preset_dn`) |
+| tail_bias | vdd | band DAC on the Gray-coded band bus and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
 | div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
 | clk_monitor | vdd, vcml | missing-edge timer and amplitude squelch, `clock_lost` |
 | pi_input, pi | vcml, vdd | always-on interpolator input stage and the lane interpolator |
@@ -153,7 +154,7 @@ connects them and is included by the benches.
 | ph_p/n[3:0] | out | eight phases, CML |
 | lane_ck_p/n[3:0] | out | lane clocks, CML |
 | iref | in | 50 uA bias current |
-| band[1:0], pd_en, pd_hold, preset_up, preset_dn | in | from the controller, 1.2 V CMOS |
+| band[1:0], pd_en, pd_hold, preset_up, preset_dn | in | from the controller, 1.2 V CMOS; band Gray-coded (00, 01, 11, 10 for bands 0 to 3) |
 | cmp_hi, cmp_lo, order_ok, clock_lost, clk_ctrl | out | to the controller, 1.2 V CMOS |
 | vcml, vdd, vss | supply | 2.5 V CML, 1.2 V core, ground |
 
@@ -168,10 +169,10 @@ to the full deck as initial conditions.
 |---|---|
 | line | `f_min_ghz`, `f_max_ghz`, `overlap_min_pct`, `beta` of every band, `lag_ps` |
 | loop | `first_error_ps`, `held_cycles`, `static_phase_error_ps`, the eight gaps, `spacing_error_ps`, and `power_mw` at 2.0 GHz |
-| hop | `phase_error_ps` and `glitches` for a hop up and a hop down, `null_error_ps` for the same run with no hop |
-| start | `first_move_mv` and `first_move_ratio`, the first pump step after a cold start from band 0 against one early pulse |
-| pump | source and sink current over the window and their mismatch |
-| pd_pump | net charge per cycle against phase error (5 to 40 ps late and early) at three control voltages, `offset_ps` and `wrong_sign` |
+| hop | `phase_error_ps` and `glitches` for a hop up and a hop down, `null_error_ps` over the hop-up run's stretch before its logic is armed, and `model_difference_pct`, the largest difference of the model's phase through each hop from the transistors' |
+| start | `preset_error_mv`, the distance of `vctrl` from V_lo when `pd_en` rises after both preset strobes and `pd_hold` for one `clk_ctrl` period from V_hi, then `first_move_mv` and `first_move_ratio`, the first pump step against one early pulse at the line's delay just before `pd_en` |
+| pump | source and sink current over the window and their mismatch, and `c_vctrl_pf`, the capacitance of the idle pump on `vctrl` at 20 MHz |
+| pd_pump | net charge per cycle against phase error (5 to 40 ps late and early) at three control voltages, `offset_ps` and `wrong_sign`, and `startup_failures`, the first pulse pairs after `pd_en` that pair the wrong edges (feedback at band 0's minimum delay, 40 ps early, 2 and 40 ps late, four phases of `pd_en`) |
 | monitor | `clock_lost` delay after the clock stops with `ck_p` = `ck_n` and at a level, and trips with the clock running |
 | pi_input | `cin_spread_ff`, the interpolator input load over the lane codes |
 | pi | `dnl_lsb` at 1.5 and 2.0 GHz |
