@@ -24,6 +24,10 @@ FIRST_ESTIMATE = 180e-12
 TAIL_LEVEL = 0.65
 PRESET_AT = 1e-9
 PRESET_STOP = 12e-9
+# Holds of the staircase steps: the line's response to vctrl still moves 1 % of its step 6 to 8 ns after it, and a
+# band step down's slow tail drifts about 0.4 % of its step 12 ns after it
+VCTRL_HOLD = 10e-9
+BAND_HOLD = 12e-9
 # Each preset from past the threshold that fires it, as in a hop, or from V_hi for a restart, to its tap
 PRESET_STEPS = {"up": (1.1, ("preset_up",), "xwin.v_up"), "dn": (-0.1, ("preset_dn",), "xwin.v_dn"),
                 "lo": (1.0, ("preset_up", "preset_dn"), "v_lo")}
@@ -180,22 +184,6 @@ def time_constant(time, value, start):
     return float(time[index - 1] + fraction * (time[index] - time[index - 1]) - start)
 
 
-def band_waves(corner, folder, clocks, blocks=None):
-    """The line's 1/D after a band step, up (1 to 2 at x = 1) and down (2 to 1 at x = 0), with vctrl held, each
-    clocked at its first band's lock period, as its share of the step by time.
-
-    The groups switch at the output mirror, after the V-to-I, so this wave is the band's whole path to the line.
-    """
-    found = {}
-    for direction, bands, x in (("up", (1, 2), 1.0), ("down", (2, 1), 0.0)):
-        times, shares, drift = line.band_step(corner, folder, bands, x, clocks[bands[0]], blocks,
-                                              f"model_band_{direction}", top=LINE_DECK)
-        found[direction] = {"time": times.tolist(), "share": shares.tolist()}
-        print(f"model: 1/D after a band step {direction}: 63 % after {model.rise_time(found[direction]) * 1e9:.3f} ns, "
-              f"{drift * 100:+.2f} % of the step still moving over the last 2 ns", flush=True)
-    return found
-
-
 # pump DC currents
 
 def pump_currents(corner, folder, levels=LEVELS):
@@ -293,20 +281,41 @@ def fit_temperature(temps, delays, reference):
     return float(a1 / a0), float(a2 / a0)
 
 
-def lag_waves(corner, folder, band, period, blocks=None, directions=("rise", "fall")):
-    """1/D after a vctrl step across the window, up (rise, x = 0 to 1) and down (fall, x = 1 to 0), in a band at a
-    clock, as its share of the step by time. A direction left out takes the other's wave."""
-    found = {}
-    for direction in directions:
-        step = LAG_STEP if direction == "rise" else LAG_STEP[::-1]
-        times, shares, drift = line.vctrl_step(corner, folder, band, step, period, blocks, f"model_lag_{direction}",
-                                               top=LINE_DECK)
-        found[direction] = {"time": times.tolist(), "share": shares.tolist()}
-        print(f"model: 1/D after a vctrl step ({direction}): 63 % after {model.rise_time(found[direction]) * 1e12:.0f} ps, "
-              f"peak {max(shares):.3f} of the step, {drift * 100:+.2f} % still moving over the last 2 ns", flush=True)
-    for direction in ("rise", "fall"):
-        found.setdefault(direction, found[directions[0]])
-    return found
+def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "fall"), bands=True):
+    """The line's 1/D after steps in one staircase run at a clock, each as its share of the step by time.
+
+    A vctrl step across the window in a band, up (rise, x = 0 to 1) and down (fall, x = 1 to 0), and, with bands,
+    a band step up to the next band at x = 1 and back down at x = 0 with vctrl held. The band groups switch at the
+    output mirror, after the V-to-I, so a band step wave is the band's whole path to the line. A direction left
+    out takes the other's wave. Returns the vctrl step waves and the band step waves (None without bands).
+    """
+    other = band + 1 if band + 1 < line.BANDS else band - 1
+    up, down = (band, other) if other > band else (other, band)
+    if bands:
+        steps = [(band, 0.0, 0.0), (band, 1.0, VCTRL_HOLD), (other, 1.0, BAND_HOLD), (other, 0.0, VCTRL_HOLD),
+                 (band, 0.0, BAND_HOLD)]
+        names = [("lag", "rise"), ("band", "up" if other > band else "down"), ("lag", "fall"),
+                 ("band", "down" if other > band else "up")]
+    elif tuple(directions) == ("fall",):
+        steps, names = [(band, 1.0, 0.0), (band, 0.0, VCTRL_HOLD)], [("lag", "fall")]
+    else:
+        steps, names = [(band, 0.0, 0.0), (band, 1.0, VCTRL_HOLD)], [("lag", "rise")]
+        if "fall" in directions:
+            steps.append((band, 0.0, VCTRL_HOLD))
+            names.append(("lag", "fall"))
+    if bands and (up, down) != (1, 2):
+        print(f"model: band steps between bands {up} and {down}", flush=True)
+    responses = line.step_responses(corner, folder, steps, period, blocks, "model_steps", top=LINE_DECK)
+    lags, band_waves = {}, ({} if bands else None)
+    for (kind, name), (times, shares, drift) in zip(names, responses):
+        wave = {"time": times.tolist(), "share": shares.tolist()}
+        (lags if kind == "lag" else band_waves)[name] = wave
+        what = f"a vctrl step ({name})" if kind == "lag" else f"a band step {name}"
+        print(f"model: 1/D after {what}: 63 % after {model.rise_time(wave) * 1e12:.0f} ps, peak "
+              f"{max(shares):.3f} of the step, {drift * 100:+.2f} % still moving over the last 2 ns", flush=True)
+    for name in ("rise", "fall"):
+        lags.setdefault(name, lags[directions[0]])
+    return lags, band_waves
 
 
 # the whole set
@@ -339,11 +348,10 @@ def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, leve
         band = next(iter(line_bands))
         period = clocks[band]
         coefficients = (0.0, 0.0)
-    presets = bands = None
+    presets = None
     if hops:
         presets = preset_waves(corner, folder, taps, float(np.mean(loads["c_pump"])))
-        bands = band_waves(corner, folder, clocks, blocks)
-    responses = lag_waves(corner, folder, band, period, blocks, directions)
+    responses, bands = step_waves(corner, folder, band, period, blocks, directions, bands=hops)
     print(f"model: temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, {coefficients[1] * 1e6:+.3f} ppm/K^2",
           flush=True)
     return model.Params(vdd=corner.vdd, period_measured=1.0 / fclk, delay=delays, clocks=clocks,

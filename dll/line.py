@@ -36,9 +36,6 @@ LAG_REACH = 2.5
 # Line runs hold vctrl, so they run on the core without detector, pump and divider chain (benches/line_block.sp):
 # at tt, band 1, x = 1 its delay differs from the whole core's by 0.04 ps, in less than half the CPU time
 POINT_DECK = "line"
-# Time a band step run goes on after its step: the slow tail after a large step of tail current drifts under 1 ps
-# 12 ns after it
-BAND_STEP_AFTER = 12e-9
 
 
 class Unsettled(sim.SimulationError):
@@ -313,45 +310,45 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     return lag(times, delays, step_at, before, after)
 
 
-def band_step(corner, folder, bands, x, period, blocks=None, name="line_band_step", after=BAND_STEP_AFTER,
-              top=POINT_DECK):
-    """1/D after a band step with vctrl held at x, as its share of the step, by time from the step.
+def step_responses(corner, folder, steps, period, blocks=None, name="line_steps", top=POINT_DECK):
+    """1/D after each step of a staircase of (band, x, hold) in one run, as its share of the step by time from it.
 
-    The delay before the step is read settled in the same run, and the delay after it over the run's last 2 ns.
-    Each delay is stamped half way along its edge's path through the line, as in the lag. Returns the times and
-    shares, and the drift of the delay over the last 2 ns against the whole step.
+    The first step is where the run starts and settles. The delay before each later step is the mean over the
+    last 2 ns of the one before it, and the delay after it that over its own last 2 ns. Each delay is stamped half
+    way along its edge's path through the line, as in the lag. Returns (times, shares, drift) for each later step,
+    the drift being that of the delay over its last 2 ns against the whole step.
     """
-    first, second = bands
-    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
-    stop = step_at + after
-    old, new = band_sources(corner, first), band_sources(corner, second)
-    sources = {pin: decks.pwl([(0, old[pin]), (step_at, old[pin]), (step_at + 30e-12, new[pin])]) for pin in old}
-    vctrl = decks.window(corner.vdd, x)
-    deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP, sources=sources,
-                      initial={"vctrl": vctrl})
-    deck.extra.append(f"vforce vctrl 0 {vctrl:.6g}")
-    waves = deck.run(f"line band step {first} to {second}", name, folder)
-    before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
+    first = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    holds = [first] + [hold for _, _, hold in steps[1:]]
+    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
+    bits = [band_sources(corner, band) for band, _, _ in steps]
+    vctrl = [decks.window(corner.vdd, x) for _, x, _ in steps]
+    deck = decks.Deck(corner, 1.0 / period, float(np.sum(holds)), top=top, blocks=blocks, step=POINT_STEP,
+                      sources={pin: decks.pwl(staircase([level[pin] for level in bits], starts, edge=30e-12))
+                               for pin in ("band0", "band1")}, initial={"vctrl": vctrl[0]})
+    deck.extra.append(f"vforce vctrl 0 {decks.pwl(staircase(vctrl, starts, edge=20e-12))}")
+    waves = deck.run("line step responses", name, folder)
     end = waves["time"][-1] - 2 * period
     times = cycle_times(waves, settle_time(period), end)
     delays = cycle_delays(waves, period, settle_time(period), end)
-    return step_share(times, delays, step_at, before)
+    return staircase_shares(times, delays, starts, holds)
 
 
-def vctrl_step(corner, folder, band, step, period, blocks=None, name="line_vctrl_step", after=BAND_STEP_AFTER,
-               top=POINT_DECK):
-    """1/D after a step of vctrl from x = step[0] to step[1] in a band, as its share of the step, by time from the
-    step, with the drift over the last 2 ns (as band_step)."""
-    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
-    low, high = (decks.window(corner.vdd, x) for x in step)
-    deck = decks.Deck(corner, 1.0 / period, step_at + after, top=top, blocks=blocks, step=POINT_STEP,
-                      sources=band_sources(corner, band), initial={"vctrl": low})
-    deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
-    waves = deck.run("line vctrl step", name, folder)
-    before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
-    end = waves["time"][-1] - 2 * period
-    return step_share(cycle_times(waves, settle_time(period), end), cycle_delays(waves, period, settle_time(period), end),
-                      step_at, before)
+def staircase_shares(times, delays, starts, holds):
+    """(times, shares, drift) of every step of a staircase after the first, each against the mean delay over the
+    last 2 ns before it (see step_share)."""
+    times, delays = np.asarray(times, dtype=float), np.asarray(delays, dtype=float)
+    if times.shape != delays.shape:
+        raise sim.SimulationError("the staircase's cycle times and delays differ in length")
+    stamps = times + delays / 2
+    found = []
+    for index in range(1, len(starts)):
+        window = (stamps > starts[index] - 2e-9) & (stamps < starts[index] + holds[index])
+        before = window & (stamps < starts[index])
+        if np.count_nonzero(before) < 2:
+            raise sim.SimulationError(f"step {index} of the staircase has too few delays before it")
+        found.append(step_share(times[window], delays[window], starts[index], float(np.mean(delays[before]))))
+    return found
 
 
 def step_share(times, delays, step_at, before, final=2e-9):

@@ -162,6 +162,32 @@ def test_step_share_of_a_band_step():
     assert abs(drift) < 1e-3
 
 
+def test_staircase_reads_each_step_against_the_one_before():
+    # 250 ps, then 320 ps after 10 ns and 280 ps after 20 ns, each reached along a 1 ns pole of 1/D
+    period = 500 * PS
+    times = np.arange(60) * period
+    starts, holds = [0.0, 10 * NS, 20 * NS], [10 * NS, 10 * NS, 10 * NS]
+    levels = [250 * PS, 320 * PS, 280 * PS]
+    reciprocal = np.full(times.size, 1 / levels[0])
+    for index in (1, 2):
+        made = np.clip(1 - np.exp(-(times + 140 * PS - starts[index]) / NS), 0, 1) * (times + 140 * PS > starts[index])
+        reciprocal += made * (1 / levels[index] - 1 / levels[index - 1])
+    found = line.staircase_shares(times, 1 / reciprocal, starts, holds)
+    assert len(found) == 2
+    for ends, shares, _ in found:
+        index = np.argmin(np.abs(ends - 2 * NS))
+        assert shares[index] == pytest.approx(1 - math.exp(-ends[index] / NS), abs=0.03)
+        assert shares[-1] == pytest.approx(1.0, abs=0.01)
+    # the second step falls in delay, and reads as a rising share of its own step all the same
+    assert found[1][1][-1] > 0.9
+
+
+def test_staircase_without_delays_before_a_step_fails():
+    times = np.arange(10) * 500 * PS
+    with pytest.raises(sim.SimulationError):
+        line.staircase_shares(times, np.full(10, 250 * PS), [0.0, 20 * NS], [20 * NS, 5 * NS])
+
+
 @pytest.mark.parametrize("delays", [np.full(40, 250 * PS), np.r_[np.full(39, 250 * PS), np.nan], np.full(3, 250 * PS)])
 def test_step_share_fails_on_garbled_delays(delays):
     times = np.arange(delays.size) * 500 * PS
