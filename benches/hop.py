@@ -105,7 +105,8 @@ def hop_run(corner, fclk, direction, vctrl, arm_at, latest, folder, args, primed
     """
     period = 1.0 / fclk
     enable = decks.pwl([(0, 0), (ENABLE_AT, 0), (ENABLE_AT + 100e-12, corner.vdd)])
-    deck = decks.Deck(corner, fclk, latest, blocks=args.blocks, step=period / 60,
+    # Fifty steps a cycle, the least that the phases need
+    deck = decks.Deck(corner, fclk, latest, blocks=args.blocks, step=period / 50,
                       sources={name: None for name in STROBES} | {"pd_en": enable}, initial={"vctrl": vctrl})
     deck.extra += strobe_logic(corner, direction, arm_at, primed)
     deck.saves = deck.saves + ["v(ck_p)", "v(ck_n)", "v(clk_ctrl)", "v(cmp_hi)", "v(cmp_lo)"] + [
