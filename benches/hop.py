@@ -92,7 +92,8 @@ def threshold_seen(waves, corner, direction, hop_at):
     if edges.size < 2:
         return False
     flag = waves["v(cmp_hi)" if direction == "up" else "v(cmp_lo)"]
-    window = (time > edges[-2] + 0.2e-9) & (time < edges[-1] + 0.1e-9)
+    # From a quarter period after the edge before, past the flip-flop's own clock-to-output delay
+    window = (time > edges[-2] + 0.25 * (edges[-1] - edges[-2])) & (time < edges[-1])
     return bool(np.any(window) and np.min(flag[window]) > corner.vdd / 2)
 
 

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import measure, sim
+from . import band_bus, measure, sim
 
 # Ladder fractions of vdd
 X_LO, X_HI = 0.50 / 1.2, 0.70 / 1.2
@@ -227,14 +227,19 @@ def operating_point(deck, name, folder):
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run
         print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
-        starts = [None] + others(folder, parts, out)[:RETRY_STARTS]
+        hints = band_hints(deck)
+        starts = [None] + (["band decode"] if hints else []) + others(folder, parts, out)[:RETRY_STARTS]
         for index, start in enumerate(starts):
             # KLU takes a nodeset only on a node with a diagonal element, so nodesets go with the default solver
-            options = RETRY_OPTIONS if start is None else NODESET_OPTIONS
+            # unless a 1 fS shunt gives every node one
+            if start == "band decode":
+                print("core_op: starting from the band decoder's logic levels", flush=True)
+                options, hinted = RETRY_OPTIONS + "\n.options rshunt=1e15", hints
+            else:
+                options, hinted = (RETRY_OPTIONS if start is None else NODESET_OPTIONS), nodesets(start)
             retry = [options if line == OPTIONS else line for line in lines]
             try:
-                sim.run("\n".join(retry + nodesets(start) + op_control(out)), "core_op_retry", parts,
-                        analysis="op")
+                sim.run("\n".join(retry + hinted + op_control(out)), "core_op_retry", parts, analysis="op")
                 break
             except sim.SimulationError as error:
                 if index == len(starts) - 1 or not op_failed(error):
@@ -265,6 +270,34 @@ def operating_point(deck, name, folder):
     guesses |= {prefix + port: value for port, value in levels.items()}
     guesses["order_ok"] = found["order_ok"]
     return write_initial(parts, guesses)
+
+
+def band_hints(deck):
+    """Nodesets at the tail bias's band decode and the gates of the groups that its band turns off.
+
+    The decoder's gates and the shaping capacitors on the group gates settle the operating point's last Newton
+    steps. At the fast corner the line block at band 1, x = 0 found no operating point with KLU at 1 nS, and
+    did with these levels as nodesets. Returns no lines when the deck's band pins are not constant at its start.
+    """
+    levels = {}
+    for pin in ("band0", "band1"):
+        value = deck.sources.get(pin, 0) if pin in deck.sources else 0
+        if value is None:
+            found = [line.split()[3] for line in deck.extra if line.startswith(f"v{pin} {pin} 0 ")]
+            value = found[0] if found else None
+        if isinstance(value, str) and value.startswith("pwl("):
+            value = value[4:].split()[1]
+        try:
+            levels[pin] = float(value)
+        except (TypeError, ValueError):
+            return []
+    high = deck.corner.vdd
+    band = band_bus.number((levels["band1"] > high / 2) * 2 + (levels["band0"] > high / 2))
+    prefix = "xdll.xcore.xbias." if deck.top == "top" else "xdll.xbias."
+    enables = {"10": band != 3, "13": band <= 1, "17": band == 0}
+    items = [(f"{prefix}en{group}", high if on else 0.0) for group, on in enables.items()]
+    items += [(f"{prefix}cg{group}", high) for group, on in enables.items() if not on]
+    return cards(".nodeset", items)
 
 
 def near_start(lines, folder, parts, out):

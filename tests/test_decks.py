@@ -4,7 +4,7 @@ import os
 
 import pytest
 
-from dll import decks, sim
+from dll import band_bus, decks, sim
 
 CORNER = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
 
@@ -74,12 +74,16 @@ def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatc
     other.mkdir()
     (other / "core.txt").write_text(" vcml vctrl vcml xdll.tap0_p vcml xdll.xrx.xq_p.t\n 2.5 0.6 2.5 2.35 2.5 8.9\n")
     runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small",
-                           retries_fail=1)
-    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry"]
+                           retries_fail=2)
+    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry", "core_op_retry"]
     assert ".nodeset" not in runs[1][1]
-    nodesets = [line for line in runs[2][1].split("\n") if line.startswith(".nodeset")]
+    # band 0's decoder levels first, with KLU and a shunt on every node
+    decode = [line for line in runs[2][1].split("\n") if line.startswith(".nodeset")]
+    assert decode == [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"]
+    assert "klu" in runs[2][1] and "rshunt=1e15" in runs[2][1]
+    nodesets = [line for line in runs[3][1].split("\n") if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
-    assert "gmin=1e-9" in runs[2][1] and "klu" not in runs[2][1]
+    assert "gmin=1e-9" in runs[3][1] and "klu" not in runs[3][1]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
@@ -137,7 +141,8 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimulationError):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
-    assert runs == [[], [], [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
+    assert runs == [[], [], [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"],
+                    [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
 
 
@@ -185,3 +190,31 @@ def test_first_line_op_of_a_run_has_no_nodesets(tmp_path, monkeypatch):
     with pytest.raises(Stop):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
     assert [name for name, _ in runs] == ["core_op"] and ".nodeset" not in runs[0][1]
+
+
+# band decode hints
+
+@pytest.mark.parametrize("band, off", [(0, []), (1, ["17"]), (2, ["13", "17"]), (3, ["10", "13", "17"])])
+def test_band_hints_follow_the_gray_code(band, off):
+    corner = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
+    levels = band_bus.levels(band, corner.vdd)
+    deck = decks.Deck(corner, 2.0e9, 1e-9, top="line", sources=dict(levels))
+    text = " ".join(decks.band_hints(deck))
+    for group in ("10", "13", "17"):
+        on = group not in off
+        assert f"v(xdll.xbias.en{group})={1.2 if on else 0:g}" in text
+        assert (f"v(xdll.xbias.cg{group})=1.2" in text) == (not on)
+
+
+def test_band_hints_read_a_pwl_start_and_the_top_prefix():
+    corner = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
+    deck = decks.Deck(corner, 2.0e9, 1e-9, top="top", sources={"band0": "pwl(0 0 1e-9 1.2)", "band1": "pwl(0 1.2 2e-9 0)"})
+    # 10 is band 3 at the start
+    assert "v(xdll.xcore.xbias.en10)=0" in " ".join(decks.band_hints(deck))
+
+
+def test_band_hints_leave_a_band_driven_by_logic():
+    corner = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
+    deck = decks.Deck(corner, 2.0e9, 1e-9, sources={"band0": None, "band1": None},
+                      extra=["vband0 band0 0 1.2", "xband1 band1 hop_n vdd 0 sg13g2_buf_1"])
+    assert decks.band_hints(deck) == []
