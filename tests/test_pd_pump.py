@@ -461,12 +461,14 @@ def test_final_state_garbled_or_missing_fails(name):
 
 # capacitance on vctrl in the pump deck
 
-def pump_deck(capacitance, extra="", drop=None):
+def pump_deck(capacitance, extra="", drop=None, tempco=0.0):
     """The pump deck with the kit's model files by full path and a stand-in pump: steered 175 uA, 1 Mohm and a
-    capacitor on vctrl."""
+    capacitor on vctrl, the current and the resistor moving by tempco a kelvin from 27 C."""
+    current = f"175u * (1 + {tempco:g} * (temper - 27))"
     stand_in = [".subckt charge_pump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd vss",
-                "b_steer vctrl vss i = (v(late_p) > v(late_n) ? 175u : 0) - (v(early_p) > v(early_n) ? 175u : 0)",
-                "r_leak vctrl vss 1meg", f"c_int vctrl vss {capacitance:g}", extra, ".ends charge_pump"]
+                f"b_steer vctrl vss i = (v(late_p) > v(late_n) ? {current} : 0) - "
+                f"(v(early_p) > v(early_n) ? {current} : 0)",
+                f"r_leak vctrl vss 1meg tc1={tempco:g}", f"c_int vctrl vss {capacitance:g}", extra, ".ends charge_pump"]
     lines = []
     for line in PUMP_DECK.read_text().split("\n"):
         if line.startswith(".lib "):
@@ -511,3 +513,17 @@ def test_pump_deck_without_its_ac_run_prints_no_capacitance(tmp_path):
     with pytest.raises(sim.SimulationError):
         sim.run(pump_deck(1e-12, drop="ac lin"), "pump_deck_no_ac", tmp_path, analysis="op")
     assert capacitances((tmp_path / "pump_deck_no_ac.log").read_text()) == []
+
+
+def test_pump_deck_reads_the_pump_and_leakage_over_temperature(tmp_path):
+    # at 0.1 %/K the current moves +9.8 % at 125 C and -6.7 % at -40 C, and the 1 Mohm leak falls to
+    # 0.933 Mohm at -40 C, where the idle pump draws its most
+    text, _ = sim.run(pump_deck(1e-12, tempco=1e-3), "pump_deck_temperature", tmp_path, analysis="op")
+    assert sim.measured(text, "pump_temp_pct") == pytest.approx(9.8, rel=0.01)
+    assert sim.measured(text, "leak_hot_na") == pytest.approx(0.6 / (1e6 * (1 - 1e-3 * 67)) * 1e9, rel=0.01)
+
+
+def test_pump_deck_without_temperature_dependence_reads_no_change(tmp_path):
+    text, _ = sim.run(pump_deck(1e-12), "pump_deck_flat", tmp_path, analysis="op")
+    assert sim.measured(text, "pump_temp_pct") == pytest.approx(0.0, abs=1e-3)
+    assert sim.measured(text, "leak_hot_na") == pytest.approx(600.0, rel=0.01)
