@@ -546,7 +546,7 @@ First pump pulse after pd_hold
    38.67 mV (ratio 1.119). During the hold the pump's sink common node sits at 0.673 V instead of 0.316 V, the
    late servo winds up from 0.49 V to 0.70 V and the source replica gate from 0.70 V to 0.85 V. When the hold
    ends the sink common node falls to 1 mV and the source side delivers little charge for at least two cycles.
-   The charge pump is not mended yet.
+   The pump's hold was mended (see Pump hold), and the same run now gives 1.126.
 
 Preset switch release
    When the strobes fall, the output switch of the preset buffer lifts ``vctrl`` by 5 to 10 mV before the first
@@ -621,7 +621,7 @@ Drift error over its limit with the corrected model
    1.52 GHz, and 6.6 and 7.9 ps at 1.94 GHz.
 
 Band override written during the register reset
-   The first lock run from preset codes (design parameters, 1.5 GHz, band 2, run folder ``build/helper_rtl/try1``)
+   The first lock run from preset codes (design parameters, 1.5 GHz, band 2)
    made its cold start in band 0 with the override set to band 2. The BAND and CTRL writes came on the first two
    ``reg_clk`` edges after ``rst_n`` rose, while the ``reg_clk`` reset synchronizer still held the register port
    in reset, so both were dropped. The run now waits three ``reg_clk`` cycles after the release before it writes,
@@ -637,7 +637,7 @@ Assertion rewriting of every import
 
 Core step cost with a wave active
    With the preset and band-step waves of the model under change, ``Core.clock_cycle`` costs 1.4 ms a ``clk_ctrl``
-   cycle once a band step or preset has happened, against 0.25 ms before any (tt parameters, ``build/helper_rtl``)
+   cycle once a band step or preset has happened, against 0.25 ms before any (tt parameters)
    and 0.30 ms for the committed model. In a profile of 4625 cycles, ``share_at`` (``np.interp`` on the wave's
    lists, converted on every call) took 4.4 s of 7.5 s. The closed loop's own cost (cocotb, Icarus and both
    clocks) is about 0.17 ms a cycle, of which the two clocks alone take 0.05 to 0.07 ms. At tt the runs take about
@@ -649,6 +649,88 @@ Drift clocks
    in a band that the lock point leaves before 125 C, so that both ramps must hop. At tt these are 1.520 and
    1.9375 GHz (search bands 3 and 2, one hop each way). The ends of the range are no longer run when such clocks
    exist: at 2.0 GHz the -40 C lock point sits on band 1's V_hi (x = 1.00), and no ramp there hops.
+
+Pump hold
+---------
+
+Pump hold wound up the servos
+   ``pd_hold`` pulled the sink common node towards vdd and the source common node towards ground. At tt, 2.0 GHz,
+   x = 0.5 and zero error the sink common node sat at 0.60 V instead of 0.30 V through the 16 held cycles, the late
+   servo output rose from 0.49 to 0.60 V and ``late_gate_p`` fell from 0.59 to 0.39 V. After release the sink
+   common node dropped to 0.06 V, and the charge per cycle was +2.6 to +3.3 fC above its value before the hold for
+   ten cycles, then -1.4 fC for twenty more (detector and pump with a ``pd_hold`` pulse). The hold now picks,
+   through series selects, whether each common node feeds its steering pair or a held copy of the pair whose
+   switch drains into a supply. The pair that is not picked has its tap tied to a quiet copy of the dump level, so no common node, gate
+   node or servo moves with the hold.
+
+Hold by drain steering through pass gates
+   Pass gates between the switch drains and ``vctrl``, steered to the dump node while held, left the servos alone
+   but put their channel charge on ``vctrl``. With 4 um and 8 um devices that was +2.8 fC at the start of a hold
+   and -0.8 fC at its end (tt, pump alone), and at slow the 4 um gates dropped up to 170 mV, so the source current
+   fell to 112 uA at V_hi + 50 mV against 171.8 uA before. A switch on ``vctrl`` can't be both small enough for the
+   charge and wide enough for the current, so the selection moved to the switch sources.
+
+Floating and weakly tied taps
+   A select that opened before its tap's tie closed left the tap floating. The select's channel charge and gate
+   edge lifted the source tap to 1.04 to 1.13 V, and the source switch then ran 90 uA into ``vctrl`` for 40 ps,
+   +3 to +4 fC at the start of a hold. Ties that close on the selects' opposite edge, from the same drive lines,
+   fixed it. An idle held tap left floating crept 60 mV in 2.5 ns as its gate pulsed, which changed the load on
+   ``late_gate_p`` and gave a tail of 0.3 to 1 fC over four cycles after release. Both idle taps are now tied.
+
+Idle taps tied to the dump node
+   Tied to dump, the taps' charge at each hold edge moved the dump node by up to 12 mV, and the dump shift and servo
+   input gates carried it into ``vctrl``, -0.45 fC and +0.73 fC in the two cycles around the release (tt, a 0 V
+   probe in series with each gate). A 1.8 pF dump capacitor cut this to -0.13 and +0.25 fC. The taps are now tied
+   to rest, a node fed from dump through 50 kohm with 1 pF, so the edge charge reaches dump over 50 ns.
+
+Held switch draining into the dump node
+   With the held switch's drain on dump, the net charge of each held cycle went into dump instead of ``vctrl``. At
+   20 ps of error that is 7 uA, and the dump servo moved dump by 4 mV through the hold and 2.3 mV the other way
+   after it, which left a tail of -0.10, -0.09 and -0.07 fC after release (tt, -20 ps). The held switches now drain
+   into vdd and vss. The held dump still drains into dump, so dump carries the same current held or not.
+
+A select on each switch raised the idle leakage
+   The first working hold put a select on each switch and an always-on select in each dump leg. In idle the dump
+   carries the whole current, so its select drop lifted the gate levels while the idle switch's tap, which carries
+   nothing, stayed at the common node. At tt and 125 C ``late_gate_p`` rose from 0.502 to 0.553 V with the sink tap
+   at 0.297 V, and ``early_gate_n`` fell by 61 mV against its tap. The idle pump's leakage into ``vctrl`` at 125 C
+   (``leak_hot_na`` of the pump deck) rose from 148 to 925 nA at tt, from 205 to 1883 nA at slow and from 215 to
+   532 nA at fast. At slow, which runs at 125 C, that is 0.94 fC a cycle at 2.0 GHz, and the pd_pump bench read an
+   offset of 5.6 to 6.8 ps with three charges of the wrong sign, against 1.2 to 2.6 ps before. Its gain fell from
+   184 to 187 uA to 164 to 168 uA. One select now feeds each steering pair, so the switch and its dump share a tap
+   as they shared the common node before. The leakage is 181 nA at tt, 256 nA at slow and 244 nA at fast, and the
+   offset at slow 0.82 to 1.15 ps.
+
+Recovery of the common node at release
+   The tap that joins its common node comes from the rest level, about 0.3 V from the sink common node. Without
+   compensation the first cycle after release lost 1.3 fC (tt, per-switch selects). Precharging the tap from a
+   reference needed a window that at slow ran into the next pulse. Capacitors on the common nodes driven from the
+   select lines worked at release but doubled the disturbance at the start of a hold. Capacitors from each tap to the
+   opposite select line act at both edges. With the pair selects the first cycle after release moves by about -0.012
+   fC per fF of sink capacitor at tt, slow and fast alike, and by +0.035 (tt), +0.058 (slow) and +0.023 fC (fast) per
+   fF of source capacitor, so the source capacitor sets the spread between corners and the sink capacitor its centre.
+   11 fF and 23 fF gave +0.03 fC at tt, +0.26 fC at slow and -0.11 fC at fast at zero error. The pump now has 5 fF on
+   each sink tap and 19 fF on each source tap.
+
+Charge after release
+   With the pair selects, 5 fF and 19 fF, the first cycle after a 16-cycle hold is within 0.18 fC of a run without
+   hold at tt, slow and fast and at 0 and +/-20 ps (tt -0.04 to -0.05 fC, slow +0.05 to +0.18 fC, fast -0.14 to
+   -0.18 fC, worst at -20 ps). From the second cycle on it is within 0.017 fC. The held cycles carry -0.13 to
+   +0.10 fC and the cycle before the hold edge is within 0.033 fC (detector and pump with a ``pd_hold`` pulse).
+
+Hold edge inside a pulse at slow
+   At slow the bench's ``pd_hold`` edge falls in the tail of a pulse. Ties driven from ``pd_hold`` itself kicked the
+   source tap up by 30 mV through their gates while the tail still ran, and that cycle took +0.36 fC (+0.52 fC at
+   +20 ps). The ties now switch on the select lines, two gates after ``pd_hold``, and the cycle is within 0.03 fC.
+
+Block figures after the hold mend
+   The pump deck as signoff runs it gives 175.5 to 178.3 uA source and 177.4 uA sink at tt, 171.2 to 176.3 and 175.8
+   to 176.0 uA at slow, and 178.1 to 180.5 and 178.9 uA at fast, with a mismatch of 1.05, 2.64 and 0.85 % and 0.876,
+   0.962 to 0.967 and 0.794 pF on ``vctrl``. The pd_pump bench reads an offset of 0.92 to 1.15 ps at tt, 0.82 to 1.15
+   ps at slow and 0.24 to 0.34 ps at fast, a gain of 171 to 177 uA against 182 to 187 uA before at tt and slow, no
+   wrong sign and no start-up failure. Its CPU time is 202 s at tt, 230 s at slow and 228 s at fast. The cold start's
+   first step is 1.126 of one early pulse at fast, 1.5 GHz (0.084 before) and 1.050 at tt, 2.0 GHz, with ``vctrl``
+   0.71 and 0.95 mV from V_lo when ``pd_en`` rises. No transient of these runs exceeds a device rating.
 
 Detector and pump bench, start-up pairs and run time
 ----------------------------------------------------

@@ -283,10 +283,11 @@ against each other, with short decks at tt. Each finding below names the test or
      - Three pump levels interpolated; the band bus is Gray-coded in the RTL, ``tail_bias``'s decoder and every
        bench; the comparators are captured in ``dll_ctrl`` before use; the hop bench's logic captures and keeps
        the flag and fires on the second edge; the start-up pairs run in the ``pd_pump`` bench with band 0's
-       minimum delay measured at each corner; ``doc/model.rst`` follows the code. The temperature of the pump,
-       leakage and ladder is not carried yet.
+       minimum delay measured at each corner; ``doc/model.rst`` follows the code. The pump deck prints how far the pump
+       current and the idle pump's leakage move from -40 to 125 C, which the temperature ramp does not carry. The
+       ladder is a resistor ratio of vdd, so its taps do not move with temperature.
      - Logic bench port rule (a hop moves one bit of the bus), ``make lint``, row ``detector_start_pairs``,
-       ``tests/test_model_hop.py`` (band bus). The temperature item stands in ``signoff/pending``.
+       ``tests/test_model_hop.py`` (band bus), stretch rows ``pump_temperature`` and ``pump_leakage_hot``.
    * - R4.6
      - The model's lock, cold-start and drift rows ran a Python copy of the controller's rules.
      - moderate

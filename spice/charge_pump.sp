@@ -57,30 +57,78 @@ xm_early_trim_source early_sink_bias early_servo vdd vdd sg13_lv_pmos w=64u l=1u
 * crossover with vctrl, and the net charge a cycle fell by 2.8 fC from V_lo to V_hi.
 
 * sink side, steered by late
-xm_sink_switch vctrl late_gate_p sink_common vss sg13_lv_nmos w=24u l=0.13u ng=6 ; low overdrive, because the 0.25 V gate swing barely turns the idle switch off at 125 C
-xm_sink_dump dump late_gate_n sink_common vss sg13_lv_nmos w=24u l=0.13u ng=6
-xm_sink_hold vdd pd_hold sink_common vss sg13_lv_nmos w=16u l=0.13u ng=4 ; a full 1.2 V gate takes the whole current
+* pd_hold picks, through the selects, whether the common node feeds the steering pair or its held copy, whose
+* switch drains into a supply. No common node or gate node moves with the hold, so the servos don't wind up.
+* One select feeds each pair, so the switch and its dump share a source as before. A select on each switch
+* put the dump's select drop on the gates alone, which raised the idle pump's leakage into vctrl at 125 C from
+* 0.2 to 1.9 uA at slow and its offset from 2.6 to 6.8 ps.
+xm_sink_switch vctrl late_gate_p sink_tap vss sg13_lv_nmos w=24u l=0.13u ng=6 ; low overdrive, because the 0.25 V gate swing barely turns the idle switch off at 125 C
+xm_sink_switch_held vdd late_gate_p sink_held_tap vss sg13_lv_nmos w=24u l=0.13u ng=6 ; the switch's size, so the common node and late_gate_p see one load held or not
+xm_sink_dump dump late_gate_n sink_tap vss sg13_lv_nmos w=24u l=0.13u ng=6
+xm_sink_dump_held dump late_gate_n sink_held_tap vss sg13_lv_nmos w=24u l=0.13u ng=6 ; the dump's size and drain, so dump sees one current held or not
+xm_sink_select sink_tap hold_inv sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2 ; 57 mV at 170 uA at slow
+xm_sink_select_held sink_held_tap hold_buf sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
 xm_sink_source sink_common nbias vss vss sg13_lv_nmos w=21.6u l=1u ng=12 ; 175 uA at Vds 0.3 V
 
+* sink taps at rest
+* A tap left floating while idle crept with its gates' pulses and its select's edge, so each idle tap is tied
+* to rest by a pass gate on the opposite select lines.
+xm_sink_tie_n sink_tap hold_buf rest vss sg13_lv_nmos w=2u l=0.13u ; small, it carries only edge charge and leakage
+xm_sink_tie_p sink_tap hold_inv rest vdd sg13_lv_pmos w=2u l=0.13u
+xm_sink_held_tie_n sink_held_tap hold_inv rest vss sg13_lv_nmos w=2u l=0.13u
+xm_sink_held_tie_p sink_held_tap hold_buf rest vdd sg13_lv_pmos w=2u l=0.13u
+
+* A tap joins its common node from rest, and the charge of that step moves the first pulses after a swap. The
+* opposite select edge returns it through these capacitors.
+xc_sink_comp sink_tap hold_buf cap_cmim w=1.76u l=1.76u ; 5 fF, set on the first cycle after a hold at tt, slow and fast
+xc_sink_held_comp sink_held_tap hold_inv cap_cmim w=1.76u l=1.76u
+
 * source side, steered by early
-xm_source_switch vctrl early_gate_n source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; twice the sink switch for a like overdrive
-xm_source_dump dump early_gate_p source_common vdd sg13_lv_pmos w=48u l=0.13u ng=12
-xm_source_hold vss hold_n source_common vdd sg13_lv_pmos w=32u l=0.13u ng=8
+xm_source_switch vctrl early_gate_n source_tap vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; twice the sink switch for a like overdrive
+xm_source_switch_held vss early_gate_n source_held_tap vdd sg13_lv_pmos w=48u l=0.13u ng=12 ; the switch's size
+xm_source_dump dump early_gate_p source_tap vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xm_source_dump_held dump early_gate_p source_held_tap vdd sg13_lv_pmos w=48u l=0.13u ng=12
+xm_source_select source_tap hold_buf source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3 ; 71 mV at 170 uA at slow
+xm_source_select_held source_held_tap hold_inv source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
 xm_source_source source_common source_gate vdd vdd sg13_lv_pmos w=74u l=1u ng=8 ; half the width of 148u/2u, whose drain on source_common cost each source pulse 1.2 fC
+
+* source taps at rest
+xm_source_tie_n source_tap hold_buf rest vss sg13_lv_nmos w=4u l=0.13u ; twice the sink ties, for a tap of twice the capacitance
+xm_source_tie_p source_tap hold_inv rest vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xm_source_held_tie_n source_held_tap hold_inv rest vss sg13_lv_nmos w=4u l=0.13u
+xm_source_held_tie_p source_held_tap hold_buf rest vdd sg13_lv_pmos w=8u l=0.13u ng=2
+xc_source_comp source_tap hold_inv cap_cmim w=3.52u l=3.52u ; 19 fF, set with the sink's
+xc_source_held_comp source_held_tap hold_buf cap_cmim w=3.52u l=3.52u
 
 * Copy the sink current into the source through a quarter-size replica of both legs
 * The replica's switch and dump drains all meet at source_gate, so the gate settles where the replica source
 * carries the replica sink current, with each replica common node where the pump's own sits.
 xm_replica_sink replica_sink_common nbias vss vss sg13_lv_nmos w=5.4u l=1u ng=3 ; three of the sink's twelve fingers
-xm_replica_sink_switch source_gate late_gate_p replica_sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm_replica_sink_dump source_gate late_gate_n replica_sink_common vss sg13_lv_nmos w=6u l=0.13u ng=2
-xm_replica_source_switch source_gate early_gate_n replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
-xm_replica_source_dump source_gate early_gate_p replica_source_common vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_replica_sink_switch source_gate late_gate_p replica_sink_tap vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_replica_sink_dump source_gate late_gate_n replica_sink_tap vss sg13_lv_nmos w=6u l=0.13u ng=2
+xm_replica_source_switch source_gate early_gate_n replica_source_tap vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_replica_source_dump source_gate early_gate_p replica_source_tap vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_replica_sink_select replica_sink_tap vdd replica_sink_common vss sg13_lv_nmos w=2u l=0.13u ; a third of a select, since a quarter gave 2.88 % mismatch at slow against 2.64 %
+xm_replica_source_select replica_source_tap vss replica_source_common vdd sg13_lv_pmos w=4u l=0.13u
 xm_replica_source replica_source_common source_gate vdd vdd sg13_lv_pmos w=18.5u l=1u ng=2 ; two of the source's eight fingers
 
-* hold inverter
-xm_hold_n hold_n pd_hold vss vss sg13_lv_nmos w=1u l=0.13u
-xm_hold_p hold_n pd_hold vdd vdd sg13_lv_pmos w=2u l=0.13u
+* select lines
+* hold_buf and hold_inv drive the selects, ties and compensation alike. hold_inv passes through an always-on
+* pass gate in place of a second inverter, so the two lines switch together two gate delays after pd_hold.
+xm_hold_x_n hold_x pd_hold vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ; a fan-out of two into hold_buf
+xm_hold_x_p hold_x pd_hold vdd vdd sg13_lv_pmos w=12u l=0.13u ng=3
+xm_hold_buf_n hold_buf hold_x vss vss sg13_lv_nmos w=12u l=0.13u ng=3 ; 34 um of gate and 24 fF on each select line
+xm_hold_buf_p hold_buf hold_x vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6
+xm_hold_y_n hold_y pd_hold vss vss sg13_lv_nmos w=8u l=0.13u ng=2 ; drives hold_inv's load through the pass gate
+xm_hold_y_p hold_y pd_hold vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4
+xm_hold_pass_n hold_y vdd hold_inv vss sg13_lv_nmos w=12u l=0.13u ng=3 ; hold_buf's size, so hold_inv switches within 7 ps of hold_buf
+xm_hold_pass_p hold_y vss hold_inv vdd sg13_lv_pmos w=24u l=0.13u ng=6
+
+* rest level
+* Idle taps are tied to rest, not to dump. Tied to dump, their charge at each hold edge moved dump, and the
+* dump shift and servo gates carried it into vctrl.
+xr_rest dump rest vss rhigh w=0.5u l=18u ; about 50 kohm, no DC current
+xc_rest rest vss cap_cmim w=26u l=26u ; 1 pF, so the edge charge reaches dump over 50 ns
 
 * servo targets, 0.25 and 0.78 of vdd
 xr_target_1 vdd target_p vss rppd w=1u l=52.8u
@@ -91,9 +139,8 @@ xr_target_3 target_n vss vss rppd w=1u l=60u
 xm_servo_bias_n servo_pbias nbias vss vss sg13_lv_nmos w=2u l=1u
 xm_servo_bias_p servo_pbias servo_pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 
-* Hold the sink common node at target_n by the late shift current. The loop is kept near 1 us so that a
-* hold cycle, which lifts the common node, barely moves it. The trim reaches the sinks through two mirrors,
-* so the loop gain is twice that of the MOS trim sinks before them.
+* Hold the sink common node at target_n by the late shift current, in a loop near 1 us. The trim reaches the
+* sinks through two mirrors, so the loop gain is twice that of the MOS trim sinks before them.
 xm_late_servo_tail late_servo_top servo_pbias vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 xm_late_servo_a late_servo_mirror sink_common late_servo_top vdd sg13_lv_pmos w=4u l=1u
 xm_late_servo_b late_servo target_n late_servo_top vdd sg13_lv_pmos w=4u l=1u
@@ -120,7 +167,7 @@ xr_dump_bias vcml dump_gate vss rhigh w=0.5u l=26u ; about 18 uA
 xm_dump_shift vss vctrl dump_gate dump_gate sg13_lv_pmos w=8u l=0.5u ng=2 ; own well, one follower Vgs above vctrl
 xm_dump_follower vdd dump_gate dump vss sg13_lv_nmos w=40u l=1u ng=8 ; 180 to 470 uA idle, so it still conducts when the sink pulses alone
 xm_dump_sink dump dump_servo vss vss sg13_lv_nmos w=20u l=1u ng=10 ; 180 to 470 uA with the gate inside the servo's output range
-xc_dump dump vss cap_cmim w=15u l=15u
+xc_dump dump vss cap_cmim w=35u l=35u ; 1.8 pF, which cut the hold edges' kick into vctrl to a third of what 0.34 pF let through with the taps on dump
 
 * dump servo
 xr_dump_servo_tail vcml dump_servo_tail vss rhigh w=0.5u l=65u ; about 7 uA
@@ -131,7 +178,7 @@ xm_dump_servo_load dump_servo dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
 xc_dump_servo dump_servo vss cap_cmim w=8u l=8u ; with the sink gate, a loop near 50 MHz
 
 * integrator
-xc_integrator vctrl vss cap_cmim w=23.2u l=23.2u ; 0.81 pF, the switch drains and the gates on vctrl add 0.19 pF at tt
+xc_integrator vctrl vss cap_cmim w=23.2u l=23.2u ; 0.81 pF, the switch drains and the gates on vctrl add 0.07 pF at tt
 
 * wire
 c_wire_vctrl vctrl vss 10f
