@@ -37,6 +37,9 @@ AGREEMENT_FLOOR = 15e-12
 PUMP_LEVELS = (0.5,)
 PUMP_FCLK = 2.0e9
 MODEL_SETTLE_CYCLES = 800
+# The line's delay follows the clock period by about 0.12 ps a ps (tt, band 1), so a band measured off its lock
+# clock is measured again at the clock that this slope predicts rather than at the lock clock it gave
+PRIOR_SLOPE = 0.12
 
 
 def options():
@@ -212,9 +215,9 @@ def difference(model_shifts, measured_shifts):
 def line_points(corner, folder, blocks_folder=None):
     """The old band of each hop at both window ends, clocked at its hop's own clock, and that clock's period.
 
-    A band is measured at the clock that the design plan (or the band before) gives, and again at its hop's clock
-    where that lies more than 3 % away. The bands are held at the hop's clock because the line's delay follows the
-    clock period too.
+    A band is measured at the clock that the design plan (or the band before) gives, and again where its hop's clock
+    lies more than 3 % away, at the clock that the delay's slope against the period predicts. The bands are held at
+    the hop's clock because the line's delay follows the clock period too.
     """
     known = {}
     delays = np.full((model.BANDS, 2), np.nan)
@@ -235,7 +238,7 @@ def line_points(corner, folder, blocks_folder=None):
                   f"{period * 1e12:.1f} ps clock, x {x:g} locks at {lock * 1e12:.1f} ps", flush=True)
             if abs(lock - period) <= line.PERIOD_TOLERANCE * period:
                 break
-            period = lock
+            period = line.extrapolate(period, lock / 2, PRIOR_SLOPE)[1]
         else:
             raise sim.SimulationError(f"hop {direction}: band {old} does not settle on a clock for x {x:g}")
         known[(old, 0.0)], known[(old, 1.0)] = ends

@@ -17,6 +17,8 @@ LAG_STEP = (0.0, 1.0)
 CHOKE = 1.0
 AC_FREQUENCY = 20e6
 LINE_DECK = line.POINT_DECK
+# How the band sweep, temperature and period runs read a point (see line.SHORT_WINDOW)
+POINT_WINDOW = line.SHORT_WINDOW
 # Largest distance of a band's mean delay from half its clock before it runs again there, and the first guess
 RERUN_SHARE = 0.10
 FIRST_ESTIMATE = 180e-12
@@ -34,6 +36,9 @@ PRESET_STEPS = {"up": (1.1, ("preset_up",), "xwin.v_up"), "dn": (-0.1, ("preset_
 # A strobe lasts one clk_ctrl period, the longest at 1.5 GHz, and the switch's opening step is read after it
 STROBE = 16 / 1.5e9
 OPENING = 1.5e-9
+# Maximum time step of the preset runs. With 20 ps the waves were the same within 0.0006 of the step, but at the
+# fast corner a window switch then read Vgb 1.77 V against its 1.6 V rating in the preset down run
+PRESET_STEP = 10e-12
 WAVE_STEP = 20e-12
 
 
@@ -128,7 +133,8 @@ def preset_waves(corner, folder, taps, c_pump):
         sources = [f"v{pin} {pin} 0 {pulse if pin in strobes else 0}" for pin in ("preset_up", "preset_dn")]
         lines = [*head(corner, f"vctrl preset {name}"), *vctrl_lines(corner, band=LAG_BAND), f"cpump vctrl 0 {c_pump:.6g}",
                  *sources, f".ic v(vctrl)={decks.window(corner.vdd, start):.6g}", ".control", "set wr_singlescale",
-                 "set wr_vecnames", "option numdgt=10", f"tran 10p {PRESET_AT + STROBE + OPENING + 0.5e-9:g} 0 10p",
+                 "set wr_vecnames", "option numdgt=10",
+                 f"tran {PRESET_STEP:g} {PRESET_AT + STROBE + OPENING + 0.5e-9:g} 0 {PRESET_STEP:g}",
                  f"wrdata preset_{name}.txt v(vctrl) v({tap})", "quit", ".endc", ".end", ""]
         sim.run("\n".join(lines), f"vctrl_preset_{name}", folder)
         data = np.loadtxt(folder / f"preset_{name}.txt", skiprows=1)
@@ -212,21 +218,30 @@ def pump_currents(corner, folder, levels=LEVELS):
 
 # line
 
-def window_delays(corner, folder, blocks=None, bands=range(line.BANDS)):
+def window_delays(corner, folder, blocks=None, bands=range(line.BANDS), window=line.WINDOW, start=None, after=None):
     """Settled delay of each band at both window ends, both clocked where the band locks mid-window.
 
-    The line delay follows the clock period too (about 0.05 ps per ps near lock), so both ends of a band share
+    The line delay follows the clock period too (about 0.14 ps per ps near lock), so both ends of a band share
     one clock. A band whose mean delay lies more than 10 % from half its clock runs again at twice that mean.
+    start, a function of the clock, gives band LAG_BAND's delay at x = 0 in place of its point run, or None for
+    the point run. after, a function of the band, its delays and its clock, runs once a band is settled.
     Returns the delays (bands x 2) and each band's clock, NaN for a band not asked for.
     """
+    def end(band, x, period, attempt):
+        found = start(period) if start is not None and band == LAG_BAND and x == 0.0 else None
+        if found is not None:
+            return found
+        return line.fixed_point(corner, folder, band, x, period, blocks,
+                                f"model_band{band}_x{x:g}" + ("_again" if attempt else ""), LINE_DECK, window)
+
     known, clocks = {}, {}
     for band in bands:
         period = (line.guess(known, band, 0.0) + line.guess(known, band, 1.0)) if known \
             else 2 * FIRST_ESTIMATE / line.RATIO ** band
         for attempt in range(2):
-            ends = [line.fixed_point(corner, folder, band, x, period, blocks,
-                                     f"model_band{band}_x{x:g}" + ("_again" if attempt else ""), LINE_DECK)
-                    for x in (0.0, 1.0)]
+            ends = [end(band, x, period, attempt) for x in (0.0, 1.0)]
+            if not all(np.isfinite(ends)) or min(ends) <= 0:
+                raise sim.SimulationError(f"band {band}: line delays {ends} are not positive numbers")
             print(f"model: band {band}: {ends[0] * 1e12:.2f} to {ends[1] * 1e12:.2f} ps with a "
                   f"{period * 1e12:.1f} ps clock", flush=True)
             if abs(sum(ends) - period) <= RERUN_SHARE * period:
@@ -234,23 +249,26 @@ def window_delays(corner, folder, blocks=None, bands=range(line.BANDS)):
             period = sum(ends)
         known[(band, 0.0)], known[(band, 1.0)] = ends
         clocks[band] = period
+        if after is not None:
+            after(band, np.array(ends), period)
     delays = np.array([[known.get((band, x), np.nan) for x in (0.0, 1.0)] for band in range(line.BANDS)])
     return delays, np.array([clocks.get(band, np.nan) for band in range(line.BANDS)])
 
 
-def period_slope(corner, folder, delays, blocks=None):
+def period_slope(corner, folder, delays, blocks=None, window=line.WINDOW):
     """Slope of the line delay against the clock period near lock, at band 1 mid-window (one run, two clocks)."""
     inverse = 1.0 / delays[LAG_BAND]
     lock = 2.0 / (inverse[0] + 0.5 * (inverse[1] - inverse[0]))
     periods = [0.95 * lock, 1.05 * lock]
-    found = line.point_run(corner, folder, LAG_BAND, 0.5, periods, blocks, "model_period", top=LINE_DECK)
+    found = line.point_run(corner, folder, LAG_BAND, 0.5, periods, blocks, "model_period", top=LINE_DECK,
+                           window=window)
     slope = float((found[1] - found[0]) / (periods[1] - periods[0]))
     print(f"model: band {LAG_BAND} x 0.5: {found[0] * 1e12:.2f} ps at {periods[0] * 1e12:.1f} ps, "
           f"{found[1] * 1e12:.2f} ps at {periods[1] * 1e12:.1f} ps, slope {slope:.4f}", flush=True)
     return slope
 
 
-def temperature_coefficients(corner, folder, delay, period, blocks=None):
+def temperature_coefficients(corner, folder, delay, period, blocks=None, window=line.WINDOW):
     """Relative change of the line delay per K and per K^2 about the corner's temperature.
 
     The lag point of the line (band 1 at x = 1) runs at the two other temperatures of -40, 27 and 125 C; its
@@ -263,7 +281,8 @@ def temperature_coefficients(corner, folder, delay, period, blocks=None):
             found[temp] = delay
             continue
         other = dataclasses.replace(corner, temp=temp)
-        found[temp] = line.fixed_point(other, folder, band, x, period, blocks, f"model_temp{temp:+.0f}", LINE_DECK)
+        found[temp] = line.fixed_point(other, folder, band, x, period, blocks, f"model_temp{temp:+.0f}", LINE_DECK,
+                                       window)
         print(f"model: band {band} x {x:g} at {temp:+.0f} C: {found[temp] * 1e12:.2f} ps", flush=True)
     if corner.temp not in found:
         raise sim.SimulationError(f"the corner's temperature {corner.temp:+.0f} C is not one of {TEMPS}")
@@ -281,13 +300,14 @@ def fit_temperature(temps, delays, reference):
     return float(a1 / a0), float(a2 / a0)
 
 
-def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "fall"), bands=True):
+def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "fall"), bands=True, start=None):
     """The line's 1/D after steps in one staircase run at a clock, each as its share of the step by time.
 
     A vctrl step across the window in a band, up (rise, x = 0 to 1) and down (fall, x = 1 to 0), and, with bands,
     a band step up to the next band at x = 1 and back down at x = 0 with vctrl held. The band groups switch at the
     output mirror, after the V-to-I, so a band step wave is the band's whole path to the line. A direction left
-    out takes the other's wave. Returns the vctrl step waves and the band step waves (None without bands).
+    out takes the other's wave. Returns the vctrl step waves, the band step waves (None without bands) and the
+    settled delay of the run's start point read with the window start (None without start).
     """
     other = band + 1 if band + 1 < line.BANDS else band - 1
     up, down = (band, other) if other > band else (other, band)
@@ -305,7 +325,8 @@ def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "f
             names.append(("lag", "fall"))
     if bands and (up, down) != (1, 2):
         print(f"model: band steps between bands {up} and {down}", flush=True)
-    responses = line.step_responses(corner, folder, steps, period, blocks, "model_steps", top=LINE_DECK)
+    responses, start_delay = line.step_responses(corner, folder, steps, period, blocks, "model_steps", top=LINE_DECK,
+                                                 start=start)
     lags, band_waves = {}, ({} if bands else None)
     for (kind, name), (times, shares, drift) in zip(names, responses):
         wave = {"time": times.tolist(), "share": shares.tolist()}
@@ -315,7 +336,23 @@ def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "f
               f"{max(shares):.3f} of the step, {drift * 100:+.2f} % still moving over the last 2 ns", flush=True)
     for name in ("rise", "fall"):
         lags.setdefault(name, lags[directions[0]])
-    return lags, band_waves
+    return lags, band_waves, start_delay
+
+
+def staircase_start(corner, folder, blocks, directions, hops, window, found):
+    """A function of band LAG_BAND's clock that runs the step responses there and gives the settled delay at x = 0
+    from their first segment, or None where that segment has not settled; found keeps the waves and the clock.
+
+    The staircase starts from band LAG_BAND at x = 0, clocked as the band sweep clocks that point, so its first
+    segment is that point's run and the sweep needs no run of its own there.
+    """
+    def run(period):
+        lags, bands, delay = step_waves(corner, folder, LAG_BAND, period, blocks, directions, hops, window)
+        found.update(waves=(lags, bands), period=period)
+        if delay is not None:
+            print(f"model: band {LAG_BAND} x 0 from the step responses' start: {delay * 1e12:.2f} ps", flush=True)
+        return delay
+    return run
 
 
 # the whole set
@@ -328,17 +365,29 @@ def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, leve
     only those bands are known (the others hold NaN), the band sweep and the temperature runs are skipped, the
     period slope is the one given, and the vctrl step responses are taken in the first of them at its clock, in the
     directions given. The pump and vctrl figures are measured at each control level. Without hops, the preset and band
-    step waves are left out, and the model fails if a run strobes a preset or changes band.
+    step waves are left out, and the model fails if a run strobes a preset or changes band. Without line_bands, the
+    sweep reads its points in POINT_WINDOW, and the step responses run in the sweep in place of band LAG_BAND's point
+    at x = 0.
     """
     print(f"model: measuring the blocks at corner {corner.name}", flush=True)
     loads, taps = vctrl_loads(corner, folder, levels)
     i_src, i_snk = pump_currents(corner, folder, levels)
     charges = pump_bench(corner, fclk, folder, tuple(levels))
+    staircase, slopes = {}, {}
     if line_bands is None:
-        delays, clocks = window_delays(corner, folder, blocks)
+        # Run the period slope while the newest operating point is the band's own, a cheaper start than another band's
+        def after(band, ends, clock):
+            if band == LAG_BAND:
+                rows = np.full((line.BANDS, 2), np.nan)
+                rows[band] = ends
+                slopes[band] = period_slope(corner, folder, rows, blocks, POINT_WINDOW)
+
+        delays, clocks = window_delays(corner, folder, blocks, window=POINT_WINDOW,
+                                       start=staircase_start(corner, folder, blocks, directions, hops, POINT_WINDOW,
+                                                             staircase), after=after)
         band, period = LAG_BAND, clocks[LAG_BAND]
-        coefficients = temperature_coefficients(corner, folder, delays[LAG_BAND, 1], period, blocks)
-        slope = period_slope(corner, folder, delays, blocks)
+        slope = slopes[LAG_BAND]
+        coefficients = temperature_coefficients(corner, folder, delays[LAG_BAND, 1], period, blocks, POINT_WINDOW)
     else:
         delays = np.full((line.BANDS, 2), np.nan)
         clocks = np.full(line.BANDS, np.nan)
@@ -351,7 +400,10 @@ def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, leve
     presets = None
     if hops:
         presets = preset_waves(corner, folder, taps, float(np.mean(loads["c_pump"])))
-    responses, bands = step_waves(corner, folder, band, period, blocks, directions, bands=hops)
+    if staircase.get("waves") and staircase["period"] == period:
+        responses, bands = staircase["waves"]
+    else:
+        responses, bands, _ = step_waves(corner, folder, band, period, blocks, directions, bands=hops)
     print(f"model: temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, {coefficients[1] * 1e6:+.3f} ppm/K^2",
           flush=True)
     return model.Params(vdd=corner.vdd, period_measured=1.0 / fclk, delay=delays, clocks=clocks,

@@ -42,12 +42,36 @@ class Unsettled(sim.SimulationError):
     pass
 
 
-def settle_time(period):
+@dataclass(frozen=True)
+class Window:
+    """How a held point is read: cycles of settling (at least SETTLE), cycles measured, cycles run after them for
+    the last measured edge to leave the line, and the drift allowed between the measured cycles' halves."""
+
+    settle_cycles: int = SETTLE_CYCLES
+    cycles: int = CYCLES
+    tail: int = 2
+    drift_share: float = SETTLED_SHARE
+    drift_ps: float = SETTLED_PS
+
+
+WINDOW = Window()
+# The model bench reads a point in cycles 3 and 4, where it has settled within 0.07 ps from cycle to cycle at every
+# corner, and stops one cycle after them: the edges it needs leave the line 0.3 cycles after the window at most.
+# Against cycles 2 to 5 the delays move by 0.22 ps at most, towards the settled value, in a quarter fewer time points.
+SHORT_WINDOW = Window(settle_cycles=3, cycles=2, tail=1, drift_share=0.0, drift_ps=0.1)
+
+
+def settle_time(period, cycles=SETTLE_CYCLES):
     """Time from a start or a period change to the measuring window.
 
     The first cycle after the clock starts at its crossing runs about 1 ps long, so at least two cycles go.
     """
-    return max(SETTLE, SETTLE_CYCLES * period)
+    return max(SETTLE, cycles * period)
+
+
+def held_time(period, settle, window=WINDOW):
+    """Length of a held segment: its settling, the cycles measured and the cycles after them."""
+    return np.ceil(settle / period + window.cycles + window.tail) * period
 
 
 @dataclass
@@ -111,8 +135,8 @@ def tap_edges(waves, edge):
     return [measure.diff_edges(time, waves[f"v({name}_p)"], waves[f"v({name}_n)"], edge) for name in TAPS]
 
 
-def cycle_delays(waves, period, begin, end):
-    """Line delay of every cycle whose b0 rising edge lies in [begin, end), as the detector sees it.
+def cycle_delays(waves, period, begin, end, least=4):
+    """Line delay of every cycle whose b0 rising edge lies in [begin, end), as the detector sees it, at least least.
 
     The detector pairs b0 rising with b4 falling, so the delay is the falling-edge delay of the line plus b0's
     high time less half a period. The falling edge is followed tap by tap: each stage is far below a period, so
@@ -122,7 +146,7 @@ def cycle_delays(waves, period, begin, end):
     rises = tap_edges(waves, "rise")[0]
     falls = tap_edges(waves, "fall")
     chosen = rises[(rises >= begin) & (rises < end)]
-    if len(chosen) < 4:
+    if len(chosen) < least:
         raise sim.SimulationError(f"too few edges between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
     delays = []
     for rise in chosen:
@@ -166,12 +190,12 @@ def lag(times, delays, step_at, before, after):
     return stamps[index - 1] + fraction * (stamps[index] - stamps[index - 1]) - step_at
 
 
-def settled_delay(waves, period, begin, end):
-    """Mean line delay over a window, which must not drift between its first and second half."""
-    delays = cycle_delays(waves, period, begin, end)
+def settled_delay(waves, period, begin, end, window=WINDOW):
+    """Mean line delay over a window of at least the window's cycles, which must not drift between its halves."""
+    delays = cycle_delays(waves, period, begin, end, least=window.cycles)
     half = len(delays) // 2
     drift = np.mean(delays[half:]) - np.mean(delays[:half])
-    if abs(drift) > max(SETTLED_SHARE * np.mean(delays), SETTLED_PS * 1e-12):
+    if abs(drift) > max(window.drift_share * np.mean(delays), window.drift_ps * 1e-12):
         raise Unsettled(f"line delay still moving {drift * 1e12:+.2f} ps between the halves of "
                         f"{begin * 1e9:.2f} to {end * 1e9:.2f} ns")
     return float(np.mean(delays))
@@ -211,15 +235,16 @@ def band_sources(corner, band):
     return band_bus.levels(band, corner.vdd)
 
 
-def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False, top=POINT_DECK):
+def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", longer=False, top=POINT_DECK,
+              window=WINDOW):
     """Delays at one (band, x), from its own operating point, clocked at each of the given periods in turn.
 
     The clock starts at its crossing, so every pair is balanced in the operating point and no transistor starts
-    hot on one side. Each period gets its own settling time before its measuring window. A run that has not
-    settled is run once more with twice the settling time.
+    hot on one side. Each period gets its own settling time before its measuring window, which the window sets. A
+    run that has not settled is run once more with twice the settling time.
     """
-    settles = [(2 if longer else 1) * settle_time(period) for period in periods]
-    durations = [np.ceil(settle / period + CYCLES + 2) * period for settle, period in zip(settles, periods)]
+    settles = [(2 if longer else 1) * settle_time(period, window.settle_cycles) for period in periods]
+    durations = [held_time(period, settle, window) for settle, period in zip(settles, periods)]
     vctrl = decks.window(corner.vdd, x)
     deck = decks.Deck(corner, 1.0 / periods[0], float(np.sum(durations)), top=top, blocks=blocks, step=POINT_STEP,
                       segments=list(zip(durations, periods)), sources=band_sources(corner, band),
@@ -229,14 +254,16 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", 
     found, start = [], 0.0
     try:
         for settle, duration, period in zip(settles, durations, periods):
-            found.append(settled_delay(waves, period, start + settle, start + duration - 2 * period))
+            found.append(settled_delay(waves, period, start + settle, start + duration - window.tail * period,
+                                       window))
             start += duration
     except Unsettled as error:
         if longer:
             raise
         # A clock far from the point's lock period takes the line a few cycles more to settle
         print(f"{name}: {error}, run again with twice the settling time", flush=True)
-        return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True, top=top)
+        return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True, top=top,
+                         window=window)
     return np.array(found)
 
 
@@ -310,13 +337,14 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     return lag(times, delays, step_at, before, after)
 
 
-def step_responses(corner, folder, steps, period, blocks=None, name="line_steps", top=POINT_DECK):
+def step_responses(corner, folder, steps, period, blocks=None, name="line_steps", top=POINT_DECK, start=None):
     """1/D after each step of a staircase of (band, x, hold) in one run, as its share of the step by time from it.
 
     The first step is where the run starts and settles. The delay before each later step is the mean over the
     last 2 ns of the one before it, and the delay after it that over its own last 2 ns. Each delay is stamped half
     way along its edge's path through the line, as in the lag. Returns (times, shares, drift) for each later step,
-    the drift being that of the delay over its last 2 ns against the whole step.
+    the drift being that of the delay over its last 2 ns against the whole step, and the settled delay of the first
+    step read with the window start as a point run would read it (None without start).
     """
     first = np.ceil(settle_time(period) / period + CYCLES + 2) * period
     holds = [first] + [hold for _, _, hold in steps[1:]]
@@ -331,7 +359,25 @@ def step_responses(corner, folder, steps, period, blocks=None, name="line_steps"
     end = waves["time"][-1] - 2 * period
     times = cycle_times(waves, settle_time(period), end)
     delays = cycle_delays(waves, period, settle_time(period), end)
-    return staircase_shares(times, delays, starts, holds)
+    return staircase_shares(times, delays, starts, holds), start_delay(waves, period, first, start)
+
+
+def start_delay(waves, period, first, window):
+    """The settled delay of a run's first held segment, read as a point run with the window reads it.
+
+    The segment's deck is that of the point run up to its end, so the two give the same delay. None without a
+    window, or where the segment has not settled, for the point to run on its own.
+    """
+    if window is None:
+        return None
+    settle = settle_time(period, window.settle_cycles)
+    if held_time(period, settle, window) > first + 1e-15:
+        raise sim.SimulationError(f"the first segment of {first * 1e9:.2f} ns is too short for the point's window")
+    try:
+        return settled_delay(waves, period, settle, held_time(period, settle, window) - window.tail * period, window)
+    except Unsettled as error:
+        print(f"line: the staircase's first segment has not settled ({error})", flush=True)
+        return None
 
 
 def staircase_shares(times, delays, starts, holds):
@@ -372,9 +418,9 @@ def step_share(times, delays, step_at, before, final=2e-9):
     return np.concatenate([[0.0], stamps[later] - step_at]), np.concatenate([[0.0], share[later]]), float(drift)
 
 
-def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point", top=POINT_DECK):
+def fixed_point(corner, folder, band, x, period, blocks=None, name="line_point", top=POINT_DECK, window=WINDOW):
     """The settled line delay at (band, x) with the clock at a given period."""
-    return point_run(corner, folder, band, x, [period], blocks, name, top=top)[0]
+    return point_run(corner, folder, band, x, [period], blocks, name, top=top, window=window)[0]
 
 
 def sweep(corner, folder, blocks=None, first_estimate=170e-12):

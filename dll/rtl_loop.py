@@ -8,6 +8,7 @@ import resource
 import shutil
 import subprocess
 import sys
+import time
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
@@ -83,7 +84,9 @@ def simulate(runner, out, module, cases, results, environment, log_file=None):
     pytest_case = os.environ.pop("PYTEST_CURRENT_TEST", None)
     # Rewrite the asserts of the bench's own modules only; rewriting every import (numpy, scipy) costs seconds.
     rewritten = " ".join(sorted(path.name for path in CASES.glob("*.py")))
-    settings = {"COCOTB_ANSI_OUTPUT": "0", "COCOTB_REWRITE_ASSERTION_FILES": rewritten, **environment}
+    # The model's arrays are a few dozen numbers, and a ramp run took 16 % more CPU with OpenBLAS's idle threads
+    settings = {"COCOTB_ANSI_OUTPUT": "0", "COCOTB_REWRITE_ASSERTION_FILES": rewritten, "OPENBLAS_NUM_THREADS": "1",
+                **environment}
     try:
         runner.test(test_module=module, hdl_toplevel=TOPLEVEL, testcase=cases, seed=SEED, build_dir=out / "sim_build",
                     test_dir=out, results_xml=str(results), extra_env=settings, log_file=log_file)
@@ -238,13 +241,14 @@ def run(params, runs, folder, rtl=RTL, prefix="model"):
     results.unlink(missing_ok=True)
     write_inputs(folder, params, runs)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    start = time.monotonic()
     runner = build(folder, prefix, rtl)
     print(f"{prefix}: {len(runs)} controller runs in Icarus, log in {folder / 'sim.log'}", flush=True)
     simulate(runner, folder, RUNS_MODULE, [RUNS_CASE], results, {"RTL_LOOP_DIR": str(folder)},
              log_file=folder / "sim.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    print(f"{prefix}: controller runs: cpu time {cpu:.1f} s", flush=True)
+    print(cpu_line(f"{prefix}_controller_runs", cpu, time.monotonic() - start), flush=True)
     outcome = read_results(results, [RUNS_CASE])[RUNS_CASE]
     records, failures = [], []
     for index in range(len(runs)):
@@ -261,6 +265,13 @@ def run(params, runs, folder, rtl=RTL, prefix="model"):
     if failures:
         raise RtlError("; ".join(failures))
     return records
+
+
+def cpu_line(name, cpu, wall):
+    """A run's CPU and wall time in the form sim.run prints and tools/cpu_times.py counts; name is one word."""
+    if not name or any(character.isspace() for character in name):
+        raise RtlError(f"a time line needs a name of one word, got {name!r}")
+    return f"{name}: cpu time {cpu:.1f} s, wall time {wall:.1f} s"
 
 
 def describe(run):

@@ -620,6 +620,16 @@ Drift error over its limit with the corrected model
    63 % in 1.80 ns at tt. The model's hops from the measured waves then peak at 10.0 ps up and 9.0 ps down at
    1.52 GHz, and 6.6 and 7.9 ps at 1.94 GHz.
 
+Hop down against the model after the pump mend
+   With the pump's hold mended, the hop up agrees with the model within 14.3 % at tt, 10.4 % at slow and 17.1 % at
+   fast, but the hop down still differs by 36.4, 32.1 and 25.9 % (make hop, schematic). In each hop down the
+   transistors' error falls by about 7 ps within 2 ns of the strobe's end while ``vctrl`` stays within 4 mV (tt).
+   When the strobe ends, the buffer input's gate charge moves from V_dn onto the V_up tap, which jumps by 11.5 mV,
+   and the ladder carries it to V_lo (+8.9 mV) and to ``v_ref`` (+4.6 mV), which recover over more than 5 ns. The
+   V-to-I takes its references from those two taps, so the tail current and the line's delay move with ``vctrl``
+   held, a path the model does not have. The fix drawn up gives the V-to-I its references from a copy of the ladder
+   with no switch on it, keeping the comparators and the preset on the first. It is not simulated yet.
+
 Band override written during the register reset
    The first lock run from preset codes (design parameters, 1.5 GHz, band 2)
    made its cold start in band 0 with the override set to band 2. The BAND and CTRL writes came on the first two
@@ -832,6 +842,152 @@ Stale capacitance in the interpolator input bench
 
 Sign-off run time
 -----------------
+
+Model bench run time
+--------------------
+
+Model bench over its CPU budget
+   The model bench took 29.4 core-minutes over tt, slow and fast in the last clean-clone CI, against 12, and
+   that count left out the controller runs in Icarus (see below). By hand, with other work on the machine, one
+   corner at a time took 374 s of ngspice and 52 s of Icarus at tt, 546 s and 48 s at slow and 609 s and 32 s
+   at fast (model bench alone, schematic). At tt the staircase of step responses took 123 s, the
+   detector and pump charge table 56 s, the eight band points 82 s, the twelve operating points of the line
+   runs 37 s, the two temperature points 24 s, the period slope 20 s and the three presets 21 s. At slow and fast band 0
+   ran twice, since its first clock lay more than 10 % from twice its mean delay, and at fast each band's
+   first operating point, solved from the band below's, went through gmin and source stepping in 12 to 19 s.
+
+   The CPU time of one run moves by up to half with the load of the machine: the same line point took 7.6 s
+   and 11.4 s, and the unchanged detector and pump run 39.8 to 58.4 s, in the runs of this work. Each cut
+   below is therefore judged on the time points of its runs or on runs made side by side, and the figures on
+   the bench's own output. The figures are deterministic: the committed bench gave the same figures to the last
+   digit in two runs at tt.
+
+Controller runs not counted
+   ``rtl_loop.run`` printed ``model: controller runs: cpu time X s`` without a wall time, so
+   ``tools/cpu_times.py`` did not count the Icarus CPU of the model bench, 32 to 52 s a corner. It now prints
+   ``model_controller_runs: cpu time X s, wall time Y s``, as ``sim.run`` does, and a test checks the printed
+   CPU against the children's usage measured around a run.
+
+OpenBLAS threads in the controller runs
+   vvp's Python imports numpy, whose OpenBLAS starts a thread per core, and the model's arrays are a few dozen
+   numbers. The 1.52 GHz ramp run alone took 22.5 s of CPU against 18.9 s with ``OPENBLAS_NUM_THREADS=1``,
+   run side by side, and 21.8 s against 20.3 s one after the other, with the same traces to the last bit. The
+   controller runs now set it.
+
+Point runs read in cycles 3 and 4
+   A line point ran eight cycles: two to settle, four measured and two more for the last measured edges to
+   leave the line. In every point of the committed bench at the three corners the delay changed by at most
+   0.07 ps from cycle 3 to cycle 4, while cycle 2 still lay up to 1.1 ps from it (slow, band 0, x = 1 at a
+   360 ps clock), and the last edge a window needs left the line 0.28 cycles after the window at most. The
+   model bench's band, temperature and period points now settle three cycles, measure two and stop one cycle
+   later, six cycles in all, 24 % fewer time points (395 against 523 at tt, band 0), and a point whose two
+   cycles differ by more than 0.1 ps runs again with twice the settling, as before. No point needed it at any
+   corner. The delays moved by -0.22 to +0.05 ps, the most at x = 1 of band 3, where cycle 2 had not settled;
+   the period slope by 0.0010 at most and the first temperature coefficient by 0.64 ppm/K at most. The
+   line, loop, hop and detector benches keep the eight cycles.
+
+Staircase start as band 1's point at x = 0
+   The staircase of step responses starts from band 1 at x = 0 with the band sweep's clock for band 1, and
+   until its first step at eight cycles its deck is that point's: the same source levels, clock, maximum step
+   and initial vctrl. The sweep now runs the staircase in place of that point and reads the point from its first
+   segment in the same cycles. Point runs of their own at the same clocks read 203.846, 261.638 and
+   157.906 ps at tt, slow and fast, as the staircase's first segments did to the last digit. A first segment
+   that has not settled leaves the point to a run of its own.
+
+Period slope from band 1's own operating point
+   The period slope ran after the temperature points, so its operating point started from the 125 C point's
+   and took 3.4 to 13.0 s (slow, fast). It now runs as soon as band 1 is measured, from band 1's operating
+   point, in 1.3, 2.9 and 2.1 s at tt, slow and fast.
+
+Figures after the cuts
+   Against the committed bench (schematic, each corner's before and after from the same netlists):
+
+   ======================  =================  =================  =================
+   figure                  tt                 slow               fast
+   ======================  =================  =================  =================
+   bw_min_mhz              17.3844 / 17.3613  16.7029 / 16.6406  18.3398 / 18.2950
+   bw_max_mhz              19.9070 / 19.8462  18.8372 / 18.7603  20.5269 / 20.4633
+   phase_margin_deg        83.367 / 83.315    79.321 / 79.463    86.472 / 86.528
+   lock_time_us            0.3413 / 0.3413    0.3413 / 0.3413    0.3627 / 0.3627
+   drift_error_ps          8.846 / 8.798      9.993 / 9.999      24.531 / 24.340
+   drift_band_steps        2 / 2              2 / 2              1 / 1
+   drift_lock_losses       0 / 0              0 / 0              0 / 0
+   drift_offset_ps         1.0015 / 1.0009    2.0901 / 2.0899    0.2132 / 0.2133
+   drift_ripple_mv         0.3301 / 0.3301    0.9806 / 0.9806    0.1252 / 0.1252
+   cold_start_us           0.544 / 0.544      0.448 / 0.448      0.640 / 0.640
+   ======================  =================  =================  =================
+
+   The bandwidths, the phase margin and the drift error follow the step waves of the staircase, and the
+   staircase follows its clock: band 1's clock moved by 0.03 to 0.04 ps with the shorter point windows, and
+   the waves by up to 0.012 of their step. The committed staircase run again with its clock 0.03 ps shorter
+   at fast gives bw_min 18.3328, bw_max 20.5216 MHz, a phase margin of 86.515 degree and a drift error of
+   24.396 ps, against 18.3398, 20.5269, 86.472 and 24.531 at its own clock, and the same staircase with a 12 ps
+   maximum step or a looser charge tolerance moved the tt figures as much (below), so these moves are the
+   reproducibility of the waves, not a change of what they measure. With the committed staircase waves, the
+   point windows alone move the tt bandwidths by -0.03 MHz and the phase margin by +0.01 degree.
+
+Tried and not kept
+   - shorter holds in the staircase, read from the committed run: at 0.9 of each hold the phase margin at tt
+     fell by 0.32 degree and the lag rose by 4 ps, at 0.7 by 0.89 degree. The vctrl steps overshoot by 7 to
+     11 % and creep back over more than 10 ns, so the waves need their holds.
+   - a 12 ps maximum step in the staircase: 18 % fewer time points but only 6 % less CPU in one run at tt.
+   - a charge tolerance of 1e-14 instead of 1e-16 in the staircase: 8 to 13 % fewer time points at the three
+     corners and waves within 0.010 of the committed ones, but the first segment then read band 1 at x = 0
+     0.14 ps long at tt and 0.11 ps short at fast against its own point run, so the start could no longer
+     stand for the point. In the band points the same tolerance moved the delays by -0.06 to +0.07 ps. reltol
+     2e-3 saved no time points beyond it.
+   - a 20 ps maximum step in the preset runs: the waves within 0.0006 of the step in half the time points at
+     tt, slow and fast, but at fast a window switch then read Vgb 1.77 V against its 1.6 V rating in the preset
+     down run, and the run failed the rating check.
+   - band 0's clock from its x = 0 point alone, with the design span, when the first clock lies more than 10 %
+     off: one point run fewer at slow and fast. Band 0's clock became 457.5 ps at slow against 426.0 ps, both
+     within the 10 % rule, and bw_min and bw_max rose by 0.44 and 0.49 MHz and the phase margin fell by 0.24
+     degree, since band 0 locks at 1.95 and 2.0 GHz at slow and the model carries its delay from its clock to
+     those periods on the slope measured at band 1. Where a band's clock falls within the 10 % thus moves the
+     slow corner's bandwidth by 2.6 %.
+   - the window and bias, and the pump, at the three levels in one run each, the levels set by ``alter``: the
+     same leakages and capacitances to ten digits, but 8.3 s against 8.0 s for the window and bias, since each
+     level's operating point is solved afresh.
+   - operating points from scratch instead of from the newest point: at tt band 1 at x = 1 and -40 C the
+     operating point failed after 14.5 s, and at fast band 2 at x = 0 took 23 s against 12 s; the band decoder's
+     levels as nodesets beside the newest point's did not spare the fast corner's gmin and source stepping
+     (12.0 s either way).
+
+CPU time after the cuts
+   The committed bench and the new one, run side by side at each corner so that both see the same load
+   (both benches side by side, CPU seconds, before / after):
+
+   ===================================  ===============  ===============  ===============
+   runs                                 tt               slow             fast
+   ===================================  ===============  ===============  ===============
+   vctrl loads and pump currents        12.0 / 12.1      13.6 / 15.2      19.8 / 20.9
+   detector and pump charge table       63.2 / 65.6      83.5 / 82.1      87.2 / 89.5
+   line operating points                46.7 / 35.6      65.2 / 57.3      111.8 / 82.1
+   band sweep                           103.8 / 63.4     124.0 / 97.7     148.2 / 115.1
+   staircase                            122.9 / 126.9    122.6 / 94.5     204.3 / 181.6
+   period slope                         17.1 / 14.7      26.8 / 16.1      29.6 / 23.2
+   temperature points                   27.2 / 22.8      30.1 / 23.6      29.7 / 25.5
+   presets                              20.0 / 21.3      23.7 / 24.5      25.8 / 27.3
+   controller runs (Icarus)             51.1 / 55.3      51.8 / 53.6      47.9 / 52.0
+   all                                  464.0 / 417.7    541.3 / 464.6    704.3 / 617.2
+   ===================================  ===============  ===============  ===============
+
+   That is 25.0 core-minutes over the three corners against 28.5, still twice the budget, and the budget now
+   has to hold the controller runs too. The staircase's and the controller runs' times above differ between
+   the two sides by load alone, since their runs are the same.
+
+Remaining time
+   What is left is set by what the waves need or by runs outside the model bench's files:
+
+   - the staircase, 95 to 205 s a corner: 44 ns of holds at band 1's clock, which the waves need (see the
+     holds above);
+   - the detector and pump charge table, 63 to 90 s a corner, most of it the 45-cycle detector and pump run,
+     30 of whose cycles are the warm-up that the zero-error charge needs (``benches/pd_pump.py``);
+   - the controller runs, 48 to 55 s a corner, of which ``Core.clock_cycle`` takes about 0.6 ms a
+     ``clk_ctrl`` cycle over the 43 700 cycles of the two ramps at tt (``dll/model.py``; keeping the vctrl
+     history in float lists instead of numpy arrays saved 7 % of it with the same errors);
+   - at fast, each band's first operating point, solved from the band below's newest point, goes through gmin
+     and source stepping in 12 to 19 s (``dll/decks.py``, ``near_start``).
 
 CI over its time budget
    The CI run of commit a425a6f took 385.3 core-minutes and 73.4 minutes on 8 cores, against 240 and 45. By

@@ -397,6 +397,82 @@ def test_point_unsettled_twice_fails(monkeypatch):
     assert found is None
 
 
+def short_point_runs(monkeypatch, tau):
+    """Names and lengths of the runs that point_run makes in the model bench's short window, and its result."""
+    runs = []
+
+    def fake_run(deck, title, name, folder):
+        runs.append((name, deck.stop))
+        return lagging_line(200 * PS, 260 * PS, tau, stop=deck.stop)
+
+    monkeypatch.setattr(line.decks.Deck, "run", fake_run)
+    try:
+        found = line.point_run(CORNER, None, 0, 0.5, [PERIOD], name="point", window=line.SHORT_WINDOW)
+    except line.Unsettled:
+        found = None
+    return runs, found
+
+
+def test_short_window_reads_two_cycles_and_stops_one_later(monkeypatch):
+    runs, found = short_point_runs(monkeypatch, 0.05e-9)
+    # three cycles of settling, two measured, one for their last edges
+    assert runs == [("point", pytest.approx(6 * PERIOD))]
+    np.testing.assert_allclose(found / PS, [260.0], atol=0.01)
+
+
+def test_short_window_wants_its_two_cycles_within_0p1_ps(monkeypatch):
+    # 0.24 ps apart in cycles 3 and 4 (0.29 and 0.05 ps short), settled once the settling doubles
+    runs, found = short_point_runs(monkeypatch, 0.3e-9)
+    assert [name for name, _ in runs] == ["point", "point_longer"]
+    assert runs[1][1] == pytest.approx(9 * PERIOD)
+    np.testing.assert_allclose(found / PS, [260.0], atol=0.01)
+
+
+def test_short_window_unsettled_twice_fails(monkeypatch):
+    runs, found = short_point_runs(monkeypatch, 2.5e-9)
+    assert [name for name, _ in runs] == ["point", "point_longer"] and found is None
+
+
+def test_default_window_keeps_its_eight_cycles(monkeypatch):
+    runs = []
+
+    def fake_run(deck, title, name, folder):
+        runs.append(deck.stop)
+        return lagging_line(230 * PS, 230 * PS, 0.05e-9, stop=deck.stop)
+
+    monkeypatch.setattr(line.decks.Deck, "run", fake_run)
+    assert line.point_run(CORNER, None, 0, 0.5, [PERIOD])[0] / PS == pytest.approx(230.0, abs=0.01)
+    assert runs == [pytest.approx(8 * PERIOD)]
+
+
+def test_fewer_edges_than_the_window_asks_fail():
+    waves = lagging_line(230 * PS, 230 * PS, 0.05e-9, stop=4e-9)
+    assert len(line.cycle_delays(waves, PERIOD, 1.5e-9, 2.5e-9, least=2)) == 2
+    with pytest.raises(sim.SimulationError, match="too few edges"):
+        line.cycle_delays(waves, PERIOD, 1.5e-9, 2.5e-9, least=3)
+
+
+# staircase start
+
+def test_staircase_start_reads_as_the_point_run():
+    waves = lagging_line(230 * PS, 230 * PS, 0.05e-9, stop=10e-9)
+    found = line.start_delay(waves, PERIOD, 8 * PERIOD, line.SHORT_WINDOW)
+    assert found / PS == pytest.approx(230.0, abs=0.01)
+    assert found == line.settled_delay(waves, PERIOD, 3 * PERIOD, 5 * PERIOD, line.SHORT_WINDOW)
+
+
+def test_unsettled_staircase_start_gives_none():
+    waves = lagging_line(200 * PS, 260 * PS, 0.5e-9, stop=10e-9)
+    assert line.start_delay(waves, PERIOD, 8 * PERIOD, line.SHORT_WINDOW) is None
+    assert line.start_delay(waves, PERIOD, 8 * PERIOD, None) is None
+
+
+def test_staircase_start_shorter_than_the_window_fails():
+    waves = lagging_line(230 * PS, 230 * PS, 0.05e-9, stop=10e-9)
+    with pytest.raises(sim.SimulationError, match="too short"):
+        line.start_delay(waves, PERIOD, 5 * PERIOD, line.SHORT_WINDOW)
+
+
 # settled point
 
 def steep_far_from_lock(period):

@@ -4,6 +4,7 @@ import dataclasses
 import importlib.util
 import json
 import re
+import resource
 import shutil
 import subprocess
 import sys
@@ -330,6 +331,41 @@ def test_hop_without_hold_fails_the_runs(tmp_path):
     subprocess.run(["patch", "-p1", "-i", str(patch)], cwd=rtl.parent, check=True, capture_output=True)
     with pytest.raises(rtl_loop.RtlError, match="pd_hold 0 with preset_up 1"):
         rtl_loop.run(model.design(), RUNS[:1], tmp_path / "out", rtl=rtl)
+
+
+def cpu_times():
+    spec = importlib.util.spec_from_file_location("cpu_times_tool", ROOT / "tools" / "cpu_times.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_controller_time_line_is_counted_against_the_bench(tmp_path):
+    log = tmp_path / "model" / "command.log"
+    log.parent.mkdir()
+    log.write_text("model: 9 controller runs in Icarus\n" + rtl_loop.cpu_line("model_controller_runs", 51.74, 53.2)
+                   + "\nbw_min_mhz = 17.4\n")
+    assert cpu_times().runs(tmp_path) == [("model", Path("model"), "model_controller_runs", 51.7, 53.2, False)]
+
+
+@pytest.mark.parametrize("name", ["model controller runs", "", "model\tcontroller"])
+def test_controller_time_line_without_a_one_word_name_fails(name):
+    with pytest.raises(rtl_loop.RtlError, match="one word"):
+        rtl_loop.cpu_line(name, 1.0, 1.0)
+
+
+def test_controller_time_line_gives_the_simulation_cpu(tmp_path, capsys):
+    """The printed CPU time is that of Icarus and its Python, as the children's usage shows it."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    rtl_loop.run(model.design(), [], tmp_path / "out", rtl=copy_rtl(tmp_path / "rtl"))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    spent = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
+    found = cpu_times().SIMULATION.findall(capsys.readouterr().out)
+    assert [name for name, _, _ in found] == ["model_controller_runs"]
+    cpu, wall = float(found[0][1]), float(found[0][2])
+    print(f"printed {cpu} s cpu, {wall} s wall, children {spent:.2f} s")
+    assert cpu == pytest.approx(spent, abs=0.15) and spent > 0.5
+    assert wall > 0
 
 
 def test_failed_build_fails_the_runs(tmp_path):
