@@ -321,7 +321,7 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     """
     if after is None:
         after = fixed_point(corner, folder, band, step[1], period, blocks, f"{name}_after", top)
-    step_at = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    step_at = held_time(period, settle_time(period))
     stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
     low, high = (decks.window(corner.vdd, x) for x in step)
     deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP,
@@ -346,7 +346,7 @@ def step_responses(corner, folder, steps, period, blocks=None, name="line_steps"
     the drift being that of the delay over its last 2 ns against the whole step, and the settled delay of the first
     step read with the window start as a point run would read it (None without start).
     """
-    first = np.ceil(settle_time(period) / period + CYCLES + 2) * period
+    first = held_time(period, settle_time(period))
     holds = [first] + [hold for _, _, hold in steps[1:]]
     starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
     bits = [band_sources(corner, band) for band, _, _ in steps]
@@ -452,7 +452,7 @@ def staircase_sweep(corner, folder, periods, settle, blocks=None, reverse=False,
     order = list(range(len(points)))[::-1] if reverse else list(range(len(points)))
     chosen = [points[index] for index in order]
     chosen_periods = [periods[index] for index in order]
-    holds = [np.ceil(settle / period + CYCLES + 2) * period for period in chosen_periods]
+    holds = [held_time(period, settle) for period in chosen_periods]
     starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
     vctrl = [decks.window(corner.vdd, x) for _, x in chosen]
     bits = [band_sources(corner, band) for band, _ in chosen]

@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import model
+from . import model, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl"
@@ -248,7 +248,7 @@ def run(params, runs, folder, rtl=RTL, prefix="model"):
              log_file=folder / "sim.log")
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    print(cpu_line(f"{prefix}_controller_runs", cpu, time.monotonic() - start), flush=True)
+    print(sim.time_line(f"{prefix}_controller_runs", cpu, time.monotonic() - start), flush=True)
     outcome = read_results(results, [RUNS_CASE])[RUNS_CASE]
     records, failures = [], []
     for index in range(len(runs)):
@@ -265,13 +265,6 @@ def run(params, runs, folder, rtl=RTL, prefix="model"):
     if failures:
         raise RtlError("; ".join(failures))
     return records
-
-
-def cpu_line(name, cpu, wall):
-    """A run's CPU and wall time in the form sim.run prints and tools/cpu_times.py counts; name is one word."""
-    if not name or any(character.isspace() for character in name):
-        raise RtlError(f"a time line needs a name of one word, got {name!r}")
-    return f"{name}: cpu time {cpu:.1f} s, wall time {wall:.1f} s"
 
 
 def describe(run):

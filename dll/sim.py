@@ -132,6 +132,13 @@ def spiceinit(folder):
     return dict(os.environ, PDK="ihp-sg13g2", SPICE_USERINIT_DIR=str(folder))
 
 
+def time_line(name, cpu, wall):
+    """A run's CPU and wall time as tools/cpu_times.py counts it; name is one word."""
+    if not name or any(character.isspace() for character in name):
+        raise SimulationError(f"a time line needs a name of one word, got {name!r}")
+    return f"{name}: cpu time {cpu:.1f} s, wall time {wall:.1f} s"
+
+
 def run(deck_text, name, folder, minutes=60, analysis="tran"):
     """Run one deck in ngspice, one thread, and return its log. Raise on any error or rating excess.
 
@@ -153,7 +160,7 @@ def run(deck_text, name, folder, minutes=60, analysis="tran"):
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     text = log.read_text(errors="replace")
-    print(f"{name}: cpu time {cpu:.1f} s, wall time {time.monotonic() - start:.1f} s", flush=True)
+    print(time_line(name, cpu, time.monotonic() - start), flush=True)
     if done.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited with {done.returncode}; see {log}")
     bad = [line.strip() for line in text.splitlines() if FAILED.search(line)]

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from dll import model, rtl_loop
+from dll import model, rtl_loop, sim
 
 ROOT = Path(__file__).resolve().parent.parent
 PS = 1e-12
@@ -343,15 +343,15 @@ def cpu_times():
 def test_controller_time_line_is_counted_against_the_bench(tmp_path):
     log = tmp_path / "model" / "command.log"
     log.parent.mkdir()
-    log.write_text("model: 9 controller runs in Icarus\n" + rtl_loop.cpu_line("model_controller_runs", 51.74, 53.2)
+    log.write_text("model: 9 controller runs in Icarus\n" + sim.time_line("model_controller_runs", 51.74, 53.2)
                    + "\nbw_min_mhz = 17.4\n")
     assert cpu_times().runs(tmp_path) == [("model", Path("model"), "model_controller_runs", 51.7, 53.2, False)]
 
 
 @pytest.mark.parametrize("name", ["model controller runs", "", "model\tcontroller"])
 def test_controller_time_line_without_a_one_word_name_fails(name):
-    with pytest.raises(rtl_loop.RtlError, match="one word"):
-        rtl_loop.cpu_line(name, 1.0, 1.0)
+    with pytest.raises(sim.SimulationError, match="one word"):
+        sim.time_line(name, 1.0, 1.0)
 
 
 def test_controller_time_line_gives_the_simulation_cpu(tmp_path, capsys):
