@@ -118,7 +118,7 @@ let tap_dn = v(xdut.v_dn)
 let error_lo = v(vctrl) - tap_lo
 let error_dn = v(vctrl) - tap_dn
 let error_up = v(vctrl) - tap_up
-let input_lo = v(xdut.buf_in) - tap_lo
+let input_lo = v(xdut.buf_in) - v(xdut.p_lo)
 let input_dn = v(xdut.buf_in) - tap_dn
 let input_up = v(xdut.buf_in) - tap_up
 let tap_error_lo_mv = 1

@@ -627,8 +627,16 @@ Hop down against the model after the pump mend
    When the strobe ends, the buffer input's gate charge moves from V_dn onto the V_up tap, which jumps by 11.5 mV,
    and the ladder carries it to V_lo (+8.9 mV) and to ``v_ref`` (+4.6 mV), which recover over more than 5 ns. The
    V-to-I takes its references from those two taps, so the tail current and the line's delay move with ``vctrl``
-   held, a path the model does not have. The fix drawn up gives the V-to-I its references from a copy of the ladder
-   with no switch on it, keeping the comparators and the preset on the first. It is not simulated yet.
+   held, a path the model does not have. ``vc_window`` now has two ladders of the same segments: the preset
+   switches take their taps from the first, and the comparators and the V-to-I theirs (``v_lo``, ``v_ref``,
+   ``V_hi``) from a copy with no switch on it, for 25 uA more from vdd. The window deck at tt shows the cold-start
+   preset 1.63 mV from the quiet V_lo 8 ns into the strobe, against 5 mV. The hop down now differs from the model by
+   17.7 % at tt and 17.3 % at slow, and by 21.6 % at fast (hop up 11.8, 9.3 and 17.9 %), make hop by hand on the
+   schematic. At fast the largest difference, 4.1 ps of a 19.2 ps shift, comes 5.3 ns after the strobe, where the
+   transistors' error falls faster than the model's; a slope of 1/D against x that is not constant within a band
+   is a likely cause, which the model, taking 1/D as linear in x between a band's ends, does not carry. Not
+   measured yet. The hop bench's CPU fell to 10.3, 7.2 and 11.1 core-minutes (tt, slow, fast), of which 7.2 at tt
+   are gear reruns after time-step stalls.
 
 Band override written during the register reset
    The first lock run from preset codes (design parameters, 1.5 GHz, band 2)

@@ -2,26 +2,45 @@
 
 .subckt vc_window vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd vss
 
-* ladder, 4 kohm units, taps at 0.4 0.5 0.53 0.6766 0.7 of 1.2
+* preset ladder, 4 kohm units, taps at 0.4 0.5 0.53 0.6766 0.7 of 1.2
+* Its taps feed only the preset switches, whose gate charge kicks them when a strobe ends.
 XRl1 vss l1 vss rppd w=2u l=30.684u
 XRl2 l1 l2 vss rppd w=2u l=30.684u
 XRl3 l2 l3 vss rppd w=2u l=30.684u
-XRl4 l3 v_ref vss rppd w=2u l=30.684u
-XRl5 v_ref v_lo vss rppd w=2u l=30.684u
-XRl6 v_lo v_up vss rppd w=2u l=9.016u
+XRl4 l3 p_ref vss rppd w=2u l=30.684u
+XRl5 p_ref p_lo vss rppd w=2u l=30.684u
+XRl6 p_lo v_up vss rppd w=2u l=9.016u
 XRl7 v_up v_dn vss rppd w=2u l=45.11u
-XRl8 v_dn v_hi vss rppd w=2u l=6.973u
-XRl9 v_hi h1 vss rppd w=2u l=30.684u
+XRl8 v_dn p_hi vss rppd w=2u l=6.973u
+XRl9 p_hi h1 vss rppd w=2u l=30.684u
 XRl10 h1 h2 vss rppd w=2u l=30.684u
 XRl11 h2 h3 vss rppd w=2u l=30.684u
 XRl12 h3 h4 vss rppd w=2u l=30.684u
 XRl13 h4 vdd vss rppd w=2u l=30.684u
 
+* reference ladder, the same segments, for the comparators and the V-to-I
+* A switch-free copy: a strobe's end kicked the shared ladder's V_lo by 9 mV and v_ref by 5 mV, and the V-to-I
+* moved the line's delay by 7 ps with vctrl still (design notes, hop down against the model).
+XRr1 vss r1 vss rppd w=2u l=30.684u
+XRr2 r1 r2 vss rppd w=2u l=30.684u
+XRr3 r2 r3 vss rppd w=2u l=30.684u
+XRr4 r3 v_ref vss rppd w=2u l=30.684u
+XRr5 v_ref v_lo vss rppd w=2u l=30.684u
+XRr6 v_lo r_up vss rppd w=2u l=9.016u
+XRr7 r_up r_dn vss rppd w=2u l=45.11u
+XRr8 r_dn v_hi vss rppd w=2u l=6.973u
+XRr9 v_hi r5 vss rppd w=2u l=30.684u
+XRr10 r5 r6 vss rppd w=2u l=30.684u
+XRr11 r6 r7 vss rppd w=2u l=30.684u
+XRr12 r7 r8 vss rppd w=2u l=30.684u
+XRr13 r8 vdd vss rppd w=2u l=30.684u
+
 * tap decoupling
-XCref v_ref vss cap_cmim w=10u l=10u
-XClo v_lo vss cap_cmim w=10u l=10u
+XCplo p_lo vss cap_cmim w=10u l=10u
 XCup v_up vss cap_cmim w=10u l=10u
 XCdn v_dn vss cap_cmim w=10u l=10u
+XCref v_ref vss cap_cmim w=10u l=10u
+XClo v_lo vss cap_cmim w=10u l=10u
 XChi v_hi vss cap_cmim w=10u l=10u
 
 * high comparator, first stage
@@ -67,8 +86,8 @@ XMs_upn buf_in preset_dn_b v_up vss sg13_lv_nmos w=1u l=0.13u ; 4 um settled no 
 XMs_upp buf_in preset_dn v_up vdd sg13_lv_pmos w=1u l=0.13u
 XMs_dnn buf_in sel_dn v_dn vss sg13_lv_nmos w=1u l=0.13u
 XMs_dnp buf_in sel_dn_b v_dn vdd sg13_lv_pmos w=1u l=0.13u
-XMs_lon buf_in sel_lo v_lo vss sg13_lv_nmos w=1u l=0.13u
-XMs_lop buf_in sel_lo_b v_lo vdd sg13_lv_pmos w=1u l=0.13u
+XMs_lon buf_in sel_lo p_lo vss sg13_lv_nmos w=1u l=0.13u
+XMs_lop buf_in sel_lo_b p_lo vdd sg13_lv_pmos w=1u l=0.13u
 
 * preset buffer, input stage
 * Every branch runs at 2.5 uA/um of load width, as the output stage does, so the buffer has no systematic offset.

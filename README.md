@@ -141,7 +141,7 @@ connects them and is included by the benches.
 | phase_buf | vcml | CML buffer, on every tap (b0 to b4) and on the receiver for the divider (bd) |
 | pd | vcml, vdd | tri-state CML phase detector with start-up mask and phase-order sampler |
 | charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifters, 1 pF integrator |
-| vc_window | vdd | ladder, clocked window comparators, vctrl preset driver with three taps (V_lo on both strobes, V_up on `preset_up`, V_dn on `preset_dn`) |
+| vc_window | vdd | preset ladder and a switch-free reference ladder, clocked window comparators, vctrl preset driver with three taps (V_lo on both strobes, V_up on `preset_up`, V_dn on `preset_dn`) |
 | tail_bias | vdd | band DAC on the Gray-coded band bus and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
 | div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
 | clk_monitor | vdd, vcml | missing-edge timer and amplitude squelch, `clock_lost` |
