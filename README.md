@@ -24,7 +24,7 @@ the same drive and load and the eight phases come out evenly spaced.
 ## Results
 
 Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
-models, junction areas and estimated wire loads, in the CI run of commit c888fec (`make check` on a clean clone
+models, junction areas and estimated wire loads, in the CI run of commit e553454 (`make check` on a clean clone
 with an empty HOME), and is judged against the specification's limit or a row of the project's own. Line runs hold
 `vctrl`, so they run on `benches/line_block.sp`, the core without detector, pump and divider chain.
 
@@ -32,25 +32,31 @@ with an empty HOME), and is judged against the specification's limit or a row of
 |---|---|---|---|---|---|
 | lowest locking frequency | 1.122 GHz | 0.916 GHz | 1.413 GHz | at most 1.5 GHz | line |
 | highest locking frequency | 3.200 GHz | 2.468 GHz | 4.153 GHz | at least 2.0 GHz | line |
-| smallest band overlap | 14.6 % | 13.0 % | 15.3 % | at least 10 % | line |
+| smallest band overlap | 14.5 % | 13.0 % | 15.3 % | at least 10 % | line |
 | beta of bands 0 to 3 | 0.240 to 0.262 | 0.234 to 0.246 | 0.243 to 0.273 | 0.225 to 0.275 (own row) | line |
-| delay lag behind a vctrl step | 765 ps | 1241 ps (open) | 563 ps | at most 1061 ps (own row) | line |
-| first phase error of the loop run, 1.5 / 2.0 GHz | +46.6 / -48.1 ps | +48.6 / -48.3 ps | +40.4 / -48.0 ps | at least 40 ps (own row) | loop |
-| held cycles, 1.5 / 2.0 GHz | 124 / 117 | 119 / 111 | 124 / 120 | at least 100 | loop |
-| static phase error, 1.5 / 2.0 GHz | 0.27 / 0.71 ps | 0.46 / 3.29 ps | 0.34 / 0.14 ps | at most 15 ps | loop |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.65 / 0.47 ps | 0.81 / 1.75 ps | 0.76 / 0.44 ps | | loop |
-| power at 2.0 GHz, both supplies, in lock | 131.3 mW | | | at most 160 mW at tt | loop |
-| phase shift through a hop up / down | 23.7 / 13.1 ps | 28.4 / 24.9 ps | 18.9 / 11.5 ps | at most 30 ps | hop |
-| phase shift through a null hop | 0.55 ps | 0.49 ps | 0.63 ps | at most 2 ps (own row) | hop |
+| delay lag behind a vctrl step | 766 ps | 1241 ps (open) | 563 ps | at most 1061 ps (own row) | line |
+| first phase error of the loop run, 1.5 / 2.0 GHz | +47.0 / -48.1 ps | +48.6 / -48.3 ps | +40.5 / -48.0 ps | at least 40 ps (own row) | loop |
+| held cycles, 1.5 / 2.0 GHz | 123 / 116 | 118 / 111 | 123 / 119 | at least 100 | loop |
+| static phase error, 1.5 / 2.0 GHz | 0.17 / 0.30 ps | 0.26 / 2.08 ps | 0.23 / 0.29 ps | at most 15 ps | loop |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 1.05 / 0.57 ps | 1.03 / 0.84 ps | 0.67 / 0.41 ps | | loop |
+| power at 2.0 GHz, both supplies, in lock | 131.6 mW | | | at most 160 mW at tt | loop |
+| phase shift through a hop up / down | 16.2 / 12.4 ps | 6.1 / 10.3 ps | 20.1 / 24.1 ps | at most 30 ps | hop |
+| phase shift through a null hop | 0.98 ps | 0.87 ps | 0.89 ps | at most 2 ps (own row) | hop |
 | glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.007 / 1.018 | 0.933 / 0.880 | 1.113 / 1.125 | 0.75 to 1.25 (own row) | start |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +28.3 / +14.4 mV | +18.6 / +5.9 mV | +38.6 / +22.9 mV | above 0.5 mV (own row) | start |
-| pump source current over the window | 175.7 to 178.6 uA | 171.8 to 177.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
-| pump sink current over the window | 177.5 uA | 176.2 to 176.3 uA | 179.0 uA | 157.5 to 192.5 uA (own row) | pump |
-| pump mismatch | 1.0 % | 2.5 % | 0.8 % | at most 5 % (own row) | pump |
-| detector and pump offset at V_lo, mid-window, V_hi | 0.81 to 1.00 ps | 1.20 to 2.61 ps | 0.19 to 0.27 ps | at most 5 ps (own row) | pd_pump |
-| detector and pump gain | 183 to 184 uA | 184 to 188 uA | 185 to 187 uA | | pd_pump |
+| model against transistors through a hop up / down | 11.8 / 17.7 % | 9.3 / 17.3 % | 17.9 / 21.6 % (open) | at most 20 % (own row) | hop |
+| vctrl from V_lo when pd_en rises after the cold-start strobes, 1.5 / 2.0 GHz | 0.59 / 1.51 mV | 0.54 / 0.61 mV | 0.54 / 0.72 mV | at most 5 mV (own row) | start |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.036 / 1.052 | 0.994 / 1.019 | 1.128 / 1.135 | 0.75 to 1.25 (own row) | start |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +28.9 / +14.8 mV | +19.2 / +6.2 mV | +38.9 / +23.0 mV | above 0.5 mV (own row) | start |
+| pump source current over the window | 175.5 to 178.3 uA | 171.2 to 176.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
+| pump sink current over the window | 177.4 uA | 175.8 to 176.0 uA | 178.9 uA | 157.5 to 192.5 uA (own row) | pump |
+| pump mismatch | 1.0 % | 2.6 % | 0.9 % | at most 5 % (own row) | pump |
+| capacitance of the idle pump on vctrl | 0.876 pF | 0.962 to 0.967 pF | 0.794 pF | 0.75 to 1.05 pF (own row) | pump |
+| pump current from -40 to 125 C, largest change (stretch) | 4.1 % | 8.0 % | 6.2 % | printed | pump |
+| idle pump leakage at -40 and 125 C, largest (stretch) | 181 nA | 256 nA | 244 nA | printed | pump |
+| detector and pump offset at V_lo, mid-window, V_hi | 0.92 to 1.15 ps | 0.82 to 1.15 ps | 0.24 to 0.34 ps | at most 5 ps (own row) | pd_pump |
+| detector and pump gain | 171 to 173 uA | 173 to 177 uA | 171 to 173 uA | | pd_pump |
 | errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump |
+| first pulse pairs after pd_en that pair the wrong edges | 0 | 0 | 0 | none (own row) | pd_pump |
 | clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
 | clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
@@ -68,19 +74,19 @@ on the same RTL in Icarus, closed around the model as the logic bench closes it.
 
 | figure | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 17.0 / 19.3 MHz | 15.8 / 17.7 MHz | 18.3 / 20.6 MHz | 10 to 40 MHz | model bench, model |
-| phase margin, lowest | 84.3 deg | 82.0 deg | 85.3 deg | | model bench, model |
-| lock from preset codes, longest | 0.33 us | 0.33 us | 0.33 us | at most 2 us | model bench, model |
-| largest phase error through -40 to 125 C in 100 us and back | 9.8 ps | 4.0 ps | 12.1 ps | at most 30 ps | model bench, model |
-| band hops in each ramp direction, fewest | 2 | 3 | 1 | at least 1 | model bench, model |
+| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 16.2 / 18.4 MHz | 15.5 / 17.5 MHz | 16.8 / 18.7 MHz | 10 to 40 MHz | model bench, model |
+| phase margin, lowest | 83.6 deg | 79.8 deg | 86.7 deg | | model bench, model |
+| lock from preset codes, longest | 0.34 us | 0.34 us | 0.36 us | at most 2 us | model bench, model |
+| largest phase error through -40 to 125 C in 100 us and back | 7.6 ps | 10.0 ps | 22.6 ps | at most 30 ps | model bench, model |
+| band hops in each ramp direction, fewest | 2 | 2 | 1 | at least 1 | model bench, model |
 | loss-of-lock events in the ramps | 0 | 0 | 0 | none | model bench, model |
-| static offset under drift (stretch) | 0.97 ps | 1.99 ps | 0.19 ps | printed | model bench, model |
-| control ripple under drift, peak to peak (stretch) | 0.31 mV | 0.87 mV | 0.11 mV | printed | model bench, model |
-| cold start through the band search (stretch) | 0.52 us | 0.43 us | 0.62 us | printed | model bench, model |
-| model against transistors, step response, 1.5 / 2.0 GHz | 10.4 / 7.2 % | 8.0 / 4.7 % | 9.5 / 7.7 % | at most 20 % | loop bench, model and schematic |
+| static offset under drift (stretch) | 1.07 ps | 0.99 ps | 0.30 ps | printed | model bench, model |
+| control ripple under drift, peak to peak (stretch) | 0.30 mV | 0.69 mV | 0.13 mV | printed | model bench, model |
+| cold start through the band search (stretch) | 0.54 us | 0.54 us | 0.64 us | printed | model bench, model |
+| model against transistors, step response, 1.5 / 2.0 GHz | 7.1 / 9.0 % | 7.4 / 4.3 % | 9.0 / 7.6 % | at most 20 % | loop bench, model and schematic |
 | controller cases failed / run, outputs unknown after reset | 0 / 18, 0 | | | none, at least 8, none | logic bench, RTL |
 
-Every figure in this table comes from the CI run of commit c888fec (`make check` on a clean clone with an
+Every figure in this table comes from the CI run of commit e553454 (`make check` on a clean clone with an
 empty HOME). The model's block figures come from the schematic at the same corner. The lock time is set by the
 controller's LOCK_COUNT of 32 controller cycles (512 reference cycles), which the loop's settling does not
 exceed at any corner.
@@ -93,13 +99,13 @@ register writes, back-to-back writes, writes with no forwarded clock, a loss pul
 every cycle (`pd_hold` exactly with a preset strobe, strobes of one cycle, a band step only with its preset).
 The cases and what each expects are listed in `doc/controller.rst`.
 
-The CI run of commit c888fec ended SIGNOFF OPEN with exit status 0: 36 of the 43 items of the specification met,
-every failing row held in `signoff/pending`, and all four planted faults caught. It took 296.8 core-minutes and
-56.2 minutes of wall time on 8 cores, down from 385.3 and 73.4 on commit a425a6f but still over the 240
-core-minutes and 45 minutes that CI must keep to. By bench: loop 92 core-minutes (six runs of 72 to 91 ns of the
-whole core each, which the 100 held cycles set), hop 61, the interpolator deck about 40, model 21 and its fault
-run 23, monitor deck about 14, detector and pump 14, line 13, start 7. The overrun stands in `signoff/pending` as
-`ci-budget`; what was cut and what was tried is in `doc/design_notes.rst` (sign-off run time).
+The CI run of commit e553454 ended SIGNOFF OPEN with exit status 0: 39 of the 47 items of the specification met,
+every failing row held in `signoff/pending`, and all four planted faults caught. It took 117.1 core-minutes and
+18.2 minutes of wall time on 8 cores, within the 220 core-minutes and 45 minutes that CI must keep to. By bench:
+loop 38.2 core-minutes (budget 80), hop 28.8 (22), the interpolator deck 13.9 (22), model 11.4 (12) and its fault
+run 0.4 (4), monitor deck 6.7 (5), detector and pump 5.5 (10), line 5.2 (10), start 4.8 (5). The hop and monitor
+benches still exceed their own budgets, which `signoff/pending` holds as `ci-budget`; what was cut and what was
+tried is in `doc/design_notes.rst` (sign-off run time).
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
 `signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
