@@ -10,7 +10,7 @@ export PDK := ihp-sg13g2
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line hop start model logic lint tables test check check-steps signoff bringup crossings clean
+.PHONY: all loop line hop start model pi pi_step logic lint tables test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -39,6 +39,12 @@ start:
 
 model:
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+pi:
+	$(PYTHON) benches/pi.py --corner $(CORNER)
+
+pi_step:
+	$(PYTHON) benches/pi_step.py --corner $(CORNER)
 
 logic:
 	$(PYTHON) benches/logic.py

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pd_pump  # noqa: E402
-from dll import blocks, decks, line, measure, model, sim  # noqa: E402
+from dll import blocks, decks, line, measure, model, pi_code, sim  # noqa: E402
 
 HOLD_LIMIT = 15e-12
 HELD_TARGET = 100
@@ -172,16 +172,24 @@ def first_error(loop_error):
 
 
 def in_lock(corner, fclk, band, vctrl, folder, args):
-    """A short run of the whole IP with four interpolators, for power and the lane clocks."""
+    """A short run of the whole IP with four interpolators, for power and the lane clocks.
+
+    The lanes join the core for the transient only: in one operating point with the core, gmin stepping ended at
+    tt in a state with the core's supply near 0.04 V inside every block.
+    """
     period = 1.0 / fclk
     stop = 24 * period
     bits = line.band_sources(corner, band) | {"pd_en": corner.vdd}
     # Spread the lanes over the turn, with unequal weights
     codes = [5, 37, 70, 103]
+    lanes = []
     for lane, code in enumerate(codes):
-        for bit in range(7):
-            bits[f"c{lane}{bit}"] = corner.vdd * ((code >> bit) & 1)
-    deck = decks.Deck(corner, fclk, stop, top="top", blocks=args.blocks, sources=bits, initial={"vctrl": vctrl})
+        lines = pi_code.lines(code)
+        lanes += [f"vp{lane}_{name} p{lane}_{name} 0 {corner.vdd * level}" for name, level in lines.items()]
+        inputs = " ".join(f"l{lane}{phase}_{side}" for phase in ("e0", "e1", "o0", "o1") for side in "pn")
+        lanes += [f"xpi{lane} {inputs} " + " ".join(f"p{lane}_{name}" for name in lines)
+                  + f" lane{lane}_p lane{lane}_n nbias vcml vdd 0 pi"]
+    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits, initial={"vctrl": vctrl}, late=lanes)
     deck.saves = ["i(vcml)", "i(vdd)"] + [f"v(lane{lane}_{side})" for lane in range(4) for side in "pn"]
     waves = deck.run("loop in-lock run", "loop_lock", folder)
     time = waves["time"]

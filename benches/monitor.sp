@@ -1,12 +1,17 @@
 * Clock loss monitor bench
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../spice/delay_line.sp
 
 .param SWSOA=1
 .option warn=1
-.options method=trap chgtol=1e-16 abstol=1e-11
+* Integrate with gear. With trap the receiver's npn13G2 stalled the time step
+* at tt once the line stage loaded it, at 45, 50 and 60 steps a cycle and with
+* xmu 0.45.
+.options method=gear chgtol=1e-16 abstol=1e-11
 .param fclk=1.5e9 stop_time=1 stop_level=0
 .csparam fclk=1.5e9
+.csparam half={vdd/2}
 
 * Forwarded clock, 50 ohm, 30 ps edges (10 to 90 %)
 * Stop the pulses at stop_time. With stop_level=1 ck_p stays high, with
@@ -33,15 +38,24 @@ xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 .nodeset v(nbias)=0.5
 
 * receiver and its two loads
-* The receiver will drive a stage identical to a line stage and the divider
-* buffer bd. A phase buffer input stands for that stage, which is not built
-* yet. It draws 2 mA against the stage's 0.4 mA, so it loads the receiver more.
+* The receiver drives the line's tap 0 stage and the divider buffer bd, as in
+* the product. The stage takes its tail current and load gate from sources, not
+* from the line's bias and replica; the whole line in its place gave the same
+* trip times within 0.1 ps at tt.
 x_source ck_p ck_n vcml clock_source freq={fclk} stop={stop_time} level={stop_level}
 x_rx ck_p ck_n rx_p rx_n nbias vcml vdd 0 clk_rx
-x_driver rx_p rx_n driver_p driver_n nbias vcml vdd 0 phase_buf
+x_stage rx_p rx_n tap0_p tap0_n line_tail load_gate vcml vdd 0 line_stage
 x_bd rx_p rx_n div_p div_n nbias vcml vdd 0 phase_buf
+c_tap0_p tap0_p 0 10f ; tap 0 wire, as in the line
+c_tap0_n tap0_n 0 10f
 c_div_p div_p 0 10f
 c_div_n div_n 0 10f
+
+* tap 0 stage bias
+i_line_tail vdd line_tail 300u ; a line tail current; without the stage the trips move 2 ps at most
+xq_line_cascode line_tail vdd line_source 0 npn13G2 Nx=1 ; as the line's diode cascode
+xm_line_diode line_source line_tail 0 0 sg13_lv_nmos w=8.6u l=0.35u ng=2 ; the line's tail diode, 1:1 to the stage tail
+v_load_gate load_gate 0 {vcml-0.9} ; replica level at 300 uA and tt, 0.77 to 1.02 V below vcml over the corners
 
 * divider chain, controller clock and monitor
 x_div1 div_p div_n q1_p q1_n nbias vcml vdd 0 div2_cml
@@ -55,50 +69,23 @@ c_lost clock_lost 0 10f
 
 .control
 set num_threads=1
-* 150 steps a cycle. With 50 the trip times at tt agreed within 6 ps, but at
-* the fast corner the clock inverter's output rang to 1.6 V on its edges
-let step = 1/fclk/150
+* Bound the step at a tenth of a cycle. It binds only after a stop with ck_p
+* high; while the clock runs, the error control takes about 110 steps a cycle.
+let step = 1/fclk/10
 let settled = 20e-9
+let level_time = 100e-9
+let balanced_time = 100e-9
 let stop_at = 20.1e-9
 let last_edge = (floor(stop_at*fclk) - 0.5)/fclk
-let half = 0
-let running_trips = 0
 
-* Case 1, running clock
-* Count a trip for clock_lost high at the end of the start-up window and
-* for every rise after it. The count stands only if the divided clock ran.
-echo "monitor bench: running clock at 1.5 GHz"
-tran $&step 110n 0 $&step
-let half = v(vdd)[0]/2
-let after = time ge settled
-let samples = length(after)
-let high = (v(clock_lost) gt half)*after
-let later = high[1,samples-1]
-let earlier = high[0,samples-2]
-let running_trips = floor(mean((later - earlier) gt 0.5)*(samples - 1) + 0.5)
-let divided = (v(ck_cmos) gt half)*after
-let later = divided[1,samples-1]
-let earlier = divided[0,samples-2]
-let divided_edges = floor(mean((later - earlier) gt 0.5)*(samples - 1) + 0.5)
-let expected_edges = floor((110e-9 - settled)*fclk/8)
-echo "monitor bench: $&divided_edges divided clock edges, $&expected_edges expected"
-if divided_edges < expected_edges - 1
-  echo "running_trips = none, the divided clock stopped"
-else
-  echo "running_trips = $&running_trips"
-end
-destroy all
-setplot const
-
-* Case 2, clock stopped with ck_p high
-* Each stopped-clock run ends once clock_lost has passed 90 % of vdd after
-* the last edge, or at 130 ns.
+* Case 1, clock stopped with ck_p high
+* Each stopped-clock run ends at the first point past half of vdd after the
+* last edge, where its trip is read, or at 130 ns.
 echo "monitor bench: clock stops with ck_p high"
 alterparam stop_time = $&stop_at
 alterparam stop_level = 1
 reset
-let tripped = 1.8*half
-stop when time > $&last_edge when v(clock_lost) > $&tripped
+stop when time > $&last_edge when v(clock_lost) > $&half
 tran $&step 130n 0 $&step
 delete all
 let lost_before = -1
@@ -114,6 +101,7 @@ else
   else
     if level_trip > last_edge
       echo "trip_level_ns = $&level_ns"
+      let level_time = level_trip - last_edge
     else
       echo "trip_level_ns = none, clock_lost never rose"
     end
@@ -122,11 +110,11 @@ end
 destroy all
 setplot const
 
-* Case 3, clock stopped with ck_p = ck_n
+* Case 2, clock stopped with ck_p = ck_n
 echo "monitor bench: clock stops with ck_p = ck_n"
 alterparam stop_level = 0
 reset
-stop when time > $&last_edge when v(clock_lost) > $&tripped
+stop when time > $&last_edge when v(clock_lost) > $&half
 tran $&step 130n 0 $&step
 delete all
 let lost_before = -1
@@ -142,10 +130,48 @@ else
   else
     if balanced_trip > last_edge
       echo "trip_balanced_ns = $&balanced_ns"
+      let balanced_time = balanced_trip - last_edge
     else
       echo "trip_balanced_ns = none, clock_lost never rose"
     end
   end
+end
+destroy all
+setplot const
+
+* Case 3, running clock
+* Run the clock past the start-up for as long as the slower stopped-clock trip
+* took, the longest that a timer or the squelch integrates, or for the rows'
+* 100 ns when a trip is missing. From 40 ns on, the monitor repeats each
+* divided cycle within 0.1 mV at every corner.
+let longest = level_time
+if balanced_time > longest
+  let longest = balanced_time
+end
+let running_end = settled + longest
+echo "monitor bench: running clock at 1.5 GHz"
+alterparam stop_time = 1
+reset
+tran $&step $&running_end 0 $&step
+
+* Count a trip for clock_lost high at the end of the start-up window and
+* for every rise after it. The count stands only if the divided clock ran.
+let after = time ge settled
+let samples = length(after)
+let high = (v(clock_lost) gt half)*after
+let later = high[1,samples-1]
+let earlier = high[0,samples-2]
+let running_trips = floor(mean((later - earlier) gt 0.5)*(samples - 1) + 0.5)
+let divided = (v(ck_cmos) gt half)*after
+let later = divided[1,samples-1]
+let earlier = divided[0,samples-2]
+let divided_edges = floor(mean((later - earlier) gt 0.5)*(samples - 1) + 0.5)
+let expected_edges = floor((running_end - settled)*fclk/8)
+echo "monitor bench: $&divided_edges divided clock edges, $&expected_edges expected"
+if divided_edges < expected_edges - 1
+  echo "running_trips = none, the divided clock stopped"
+else
+  echo "running_trips = $&running_trips"
 end
 
 * report the run's elapsed time for the CPU account

@@ -3,7 +3,7 @@
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from . import band_bus, measure, sim
+from . import band_bus, measure, pi_code, sim
 
 # Ladder fractions of vdd
 X_LO, X_HI = 0.50 / 1.2, 0.70 / 1.2
@@ -16,7 +16,7 @@ PORTS_CORE = ("ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_
 
 PORTS_TOP = ("ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n "
              "ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n "
-             + " ".join(f"c{lane}{bit}" for lane in range(4) for bit in range(7))
+             + " ".join(f"p{lane}_{line}" for lane in range(4) for line in pi_code.lines(0))
              + " lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n"
              + " clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss")
 
@@ -48,6 +48,8 @@ class Deck:
     before_tran: list = field(default_factory=list)
     blocks: str = None
     segments: list = None
+    # Instances of the transient only, which its own operating point solves around the held core
+    late: list = field(default_factory=list)
 
     def clock(self, corner, period, edge):
         """The forwarded clock sources, a PWL whose period may change from one segment to the next.
@@ -96,10 +98,11 @@ class Deck:
         period = 1.0 / self.fclk
         step = self.step or period / 100
         lines = self.body(title, LINE_TOP if self.top == "line" else top_netlist(self.blocks))
+        lines[-1:-1] = self.late
         if initial:
             # The interpolators' idle switches sit with their base-emitter junction reversed, and an npn13G2 in that
             # state does not converge from ngspice's first Newton start, so the whole IP goes straight to gmin stepping
-            lines += [CLAMPED + (" noopiter" if self.top == "top" else ""), f'.include "{initial}"']
+            lines += [CLAMPED + (" noopiter" if self.top == "top" or self.late else ""), f'.include "{initial}"']
         if self.initial:
             lines.append(".ic " + " ".join(f"v({node})={value:.6g}" for node, value in self.initial.items()))
         lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",

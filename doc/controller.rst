@@ -3,8 +3,8 @@ Controller
 
 The controller ``dll_ctrl`` starts the delay line, searches the four tail-current bands, declares and watches lock,
 and follows temperature drift with band hops. It is synthesisable SystemVerilog in ``rtl/`` (``dll_ctrl.sv`` and
-its small synchronizer and transfer modules). The start-up and tracking logic runs on ``clk_ctrl``, f/16 of the
-forwarded clock (94 to 125 MHz). The register port runs on ``reg_clk``, which the host supplies and which keeps
+its small synchronizer, transfer and decode modules). The start-up and tracking logic runs on ``clk_ctrl``, f/16 of
+the forwarded clock (94 to 125 MHz). The register port runs on ``reg_clk``, which the host supplies and which keeps
 running while the forwarded clock is absent (25 MHz, say). The flow closes ``clk_ctrl`` at 7.0 ns with 0.5 ns of
 uncertainty, so the logic still works, and rejects the clock, up to about 2.3 GHz.
 
@@ -46,9 +46,15 @@ Ports
    * - ``pd_hold``
      - out
      - holds the pump's switches, high in exactly the cycle of a preset strobe
-   * - ``pi_code0`` to ``pi_code3[6:0]``
+   * - ``pi_even0`` to ``pi_even3[3:0]``
      - out
-     - interpolator code of each lane, in the ``clk_ctrl`` domain
+     - even-bus phase select of each lane, one-hot, bit i for 90 i degrees
+   * - ``pi_odd0`` to ``pi_odd3[3:0]``
+     - out
+     - odd-bus phase select of each lane, one-hot, bit i for 45 + 90 i degrees
+   * - ``pi_weight0`` to ``pi_weight3[15:0]``
+     - out
+     - interpolator units of each lane, bit j high puts unit j on the odd bus
    * - ``lock``, ``cal_fail``
      - out
      - lock and calibration failure, in the ``clk_ctrl`` domain
@@ -105,9 +111,9 @@ After a loss the controller makes a cold start at once if ``auto_restart`` is se
 keeps ``pd_en`` on, makes no more hops and waits for a restart.
 
 ``clock_lost`` clears ``lock`` and ``pd_en`` asynchronously and holds the start-up and tracking state in reset, and
-``band`` goes to 0. The configuration registers and the register transfers are not reset, so the interpolator
-codes hold through a clock gap and a write is never replayed when the clock returns. The cold start comes on the
-16th ``clk_ctrl`` edge after ``clock_lost`` falls.
+``band`` goes to 0. The configuration registers, the register transfers and the lane lines are not reset, so
+the interpolator codes hold through a clock gap and a write is never replayed when the clock returns. The cold start
+comes on the 16th ``clk_ctrl`` edge after ``clock_lost`` falls.
 
 Every loss event sets a flag asynchronously, and the flag holds until the ``reg_clk`` domain has captured it, so a
 loss shorter than a ``reg_clk`` period still sets ``lol``. An event reaches ``lol`` and STATUS within three
@@ -250,9 +256,10 @@ Register transfers
 ------------------
 
 Each register is held in ``reg_clk`` flip-flops and passed to ``clk_ctrl`` with a request toggle and an
-acknowledge, each through a two-flop synchronizer. The whole word is applied on one ``clk_ctrl`` edge, so an
-interpolator code moves from the old value to the new one and never through another. A write is applied on the
-third ``clk_ctrl`` edge after the ``reg_clk`` edge that sends it, one ``reg_clk`` cycle after the write.
+acknowledge, each through a two-flop synchronizer. The whole word is applied on one ``clk_ctrl`` edge, so a lane's
+written code moves from the old value to the new one and never through another. The lane then slews to it, as Lane
+lines describes. A write is applied on the third ``clk_ctrl`` edge after the ``reg_clk`` edge that sends it, one
+``reg_clk`` cycle after the write.
 
 A register written while its last transfer is still unacknowledged is sent again once the acknowledge returns.
 Writes in successive ``reg_clk`` cycles to different registers are therefore all applied, and two writes in
@@ -263,6 +270,101 @@ cancel it.
 
 Status returns to ``reg_clk`` through two-flop synchronizers. The band is taken only when two samples agree, so a
 read never shows a value the band never had.
+
+Lane lines
+----------
+
+Each lane interpolator mixes an even bus and an odd bus with 16 equal current units. ``pi_even`` picks the phase of
+the even bus (0, 90, 180 or 270 degrees) and ``pi_odd`` that of the odd bus (45, 135, 225 or 315 degrees). Unit j is
+on the odd bus while bit j of ``pi_weight`` is high and on the even bus otherwise.
+
+Each lane has a present code c (0 to 127 over one turn), which the controller decodes in a ``pi_decode`` block.
+The octant k is c divided by 16, and the fine code f is c modulo 16. The odd bus carries w units, with w = f in even
+octants and w = 16 - f in odd octants, and bits 0 to w - 1 of ``pi_weight`` are high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - octant k
+     - codes
+     - ``pi_even`` bit (phase)
+     - ``pi_odd`` bit (phase)
+     - units on the odd bus
+   * - 0
+     - 0 to 15
+     - 0 (0 degrees)
+     - 0 (45 degrees)
+     - f
+   * - 1
+     - 16 to 31
+     - 1 (90 degrees)
+     - 0 (45 degrees)
+     - 16 - f
+   * - 2
+     - 32 to 47
+     - 1 (90 degrees)
+     - 1 (135 degrees)
+     - f
+   * - 3
+     - 48 to 63
+     - 2 (180 degrees)
+     - 1 (135 degrees)
+     - 16 - f
+   * - 4
+     - 64 to 79
+     - 2 (180 degrees)
+     - 2 (225 degrees)
+     - f
+   * - 5
+     - 80 to 95
+     - 3 (270 degrees)
+     - 2 (225 degrees)
+     - 16 - f
+   * - 6
+     - 96 to 111
+     - 3 (270 degrees)
+     - 3 (315 degrees)
+     - f
+   * - 7
+     - 112 to 127
+     - 0 (0 degrees)
+     - 3 (315 degrees)
+     - 16 - f
+
+A step of one code, including 127 to 0, therefore moves exactly one unit, and the table's selects change only at
+an octant boundary, where one bus carries no unit.
+
+The interpolator is safe only for steps of one code. A jump switches a select while its bus carries most of the
+current, the bus collapses while the old and new selects cross, and the newly selected switch sees a Vce of 1.75 V
+against its 1.6 V rating. The present code therefore slews to the written code, the value of the lane's PI_CODE
+register. It steps toward it one code at a time, the shorter way round the turn (127 to 0 is a step up), and it
+holds once the two are equal. A distance of 64 codes, the same either way, is taken upward. A write of the
+present code changes nothing, and a write during a slew turns the lane toward the new code from where it is.
+
+A select must also never move on the same edge as a weight line. If it does at an octant boundary (16 to 15, say),
+the unit that returns to the bus lands on the old phase while the select is still switching, and the lane is thrown
+by nearly 3 LSB. Each lane therefore holds its two selects as state of their own, apart from its present code:
+
+- A bus left without units keeps its select. The even select does not move on the step from 15 to 16, nor the
+  odd select on the step from 31 to 32.
+- When the next code puts units on a bus whose select is not the one the table gives for that code, the select
+  moves first, alone, on one edge. The present code and ``pi_weight`` hold on that edge, and the bus still carries
+  no unit.
+- On the next edge the weight step follows, with both selects held. It moves a single weight line.
+
+So each edge moves either nothing, one select (one line falls and one rises on a bus without units), or one weight
+line. On a sweep up through 16 the lane steps from 15 to 16 with the selects of octant 0, moves ``pi_even`` from
+bit 0 to bit 1 on the next edge, and steps to 17 on the edge after. A lane that has arrived shows the selects of
+the table, except at a multiple of 16, where the select of the bus without units may still be that of the octant
+the lane came from.
+
+The present code, the two selects and every lane line are ``clk_ctrl`` flip-flops, reset with the register
+transfers to code 0 (both selects at bit 0, no unit on the odd bus). The first move comes one edge after the write
+is applied, on the fourth ``clk_ctrl`` edge after the ``reg_clk`` edge that sends the write. A change of n codes
+takes n cycles, plus one at each octant boundary where a select moves first. The longest, 64 codes, passes four
+boundaries and takes at most 68 ``clk_ctrl`` cycles, 544 ns at 2.0 GHz and 725 ns at 1.5 GHz. All lines of a
+move change on one edge, so no decode glitch reaches the interpolator when several code bits change at once. A
+PI_CODE read returns the written code at once, whether or not the lane has reached it.
 
 Verification
 ------------
@@ -287,7 +389,11 @@ non-zero only if the simulation could not be built or run. ``--case NAME`` runs 
 Every case also checks the port rules on every cycle. ``pd_hold`` must be high exactly when a preset strobe is, a
 strobe must last one cycle, and with ``pd_en`` high the band may move only with its preset (up one with
 ``preset_up``, down one with ``preset_dn``, to 0 with both) except while the band override is on. A hop must move
-exactly one bit of the band bus. Every wait is a bounded count of cycles.
+exactly one bit of the band bus. Each lane's lines must be the levels of a lane state (its present code and two
+one-hot selects), and each cycle that state must move as the step of ``dll/pi_code.py`` gives it toward the written
+code of the cycle before. Either nothing moves once the lane has arrived, or one select moves alone on a bus without
+units, or the present code takes one step toward the written code with a single weight line and the selects held.
+Every wait is a bounded count of cycles.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +401,8 @@ exactly one bit of the band bus. Every wait is a bounded count of cycles.
    * - case
      - expected
    * - ``reset_state``: reset held with every input driven and both clocks running
-     - no output bit X or Z in reset or after it (counted as ``reset_unknowns``)
+     - no output bit X or Z in reset or after it (counted as ``reset_unknowns``), and every lane on the lines of
+       code 0
    * - ``reset_release_phases``: ``rst_n`` released at eight phases of both clocks
      - cold start on the 16th edge and ``pd_en`` high every time
    * - ``cold_start_1g5``, ``cold_start_2g0``
@@ -325,12 +432,24 @@ exactly one bit of the band bus. Every wait is a bounded count of cycles.
    * - ``short_loss_pulse``: ``clock_lost`` high for 12 ns with ``reg_clk`` at 25 MHz
      - ``lol`` set and readable, cleared by a write of 1
    * - ``unrelated_clocks``: ``clk_ctrl`` at 10.666 ns and ``reg_clk`` at 23.9 ns, 48 writes at swept phase
-     - every applied code the old or the new one, no other register changed
+     - each lane's written code the old or the new one in every cycle, no other register changed
+   * - ``lane_code_sweep``: codes 1 to 127, 0 and 127 written to lane 2 in turn, then every code down to 0
+     - on each of the 256 steps of one code the lines of the state that the step gives, reached in one cycle or,
+       at the 14 octant boundaries left inward (seven each way), in two successive cycles with the select first,
+       so 270 cycles with a move, and the other lanes held
+   * - ``lane_code_jump``: 0 (the present code), 70, 5, 10, 74 and 10 written to lane 1, each once it has arrived,
+       then 100 and, 20 steps on, 0
+     - no move for 0, then 58 steps down through 127 in 62 cycles, 63 up through 0 in 67, 5 up in 5, 64 up in 68
+       and 64 up through 0 in 68, each cycle the state that the step gives with the other lanes held, and a turn
+       toward 0 before 100 is reached
 
 The stand-in's ``order_ok`` can be forced low, and the bench holds its ``vctrl`` for the window case. The stuck
 case in lock uses a delay temperature coefficient ten times the design's, because with the design's no ramp within
 -40 to 125 C reaches a rail in lock. The hop limit (a seventh hop) is not reached by any case.
 
 ``tests/test_logic.py`` shows that the checks can fail. In a copy of the RTL made by the test, ``lock`` tied low
-must count as a failure, an interpolator output left X must be counted in ``reset_unknowns``, and RTL that does not
-build must end the bench with a non-zero exit and no counts.
+must count as a failure, an interpolator output left X must be counted in ``reset_unknowns``, a decode that does
+not reflect the units in odd octants must fail the lane sweep, a present code that jumps straight to the written
+code must fail ``lane_code_jump`` and, through the per-cycle check, ``unrelated_clocks``, a decode that gives every
+code the selects of the table and moves them on the edge of the weight step must fail the lane sweep, and RTL that
+does not build must end the bench with a non-zero exit and no counts.

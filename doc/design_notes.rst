@@ -848,6 +848,62 @@ Stale capacitance in the interpolator input bench
    A failed AC run left the previous code's input capacitance in place, which would pass unseen. Each code's
    value is now cleared before its run, and the bench checks that the selected octant line is high.
 
+Interpolator code steps
+-----------------------
+
+Binary lane thrown at an octant boundary
+   The binary-weighted lane moved both of its buses to a new phase at every octant boundary while their weights
+   flipped, and its averaging decoder drove several select lines to one level when two or three octant bits
+   changed. Stepping 16 to 15 at tt and 2.0 GHz threw the lane by 16.7 LSB for three cycles (doc/images/pi_step.png,
+   from tools/plot_pi_step.py on the schematic), and its octant switches passed their 1.6 V Vce rating. The lane
+   now has an even and an odd bus, each on a 4:1 selector, and 16 thermometer units between them, with the fine
+   code reflected in every other octant. A step of one code moves one unit, and at a boundary the whole current
+   sits on the phase that both octants share.
+
+Weight line kicked the lane against its step
+   A falling weight line coupled about 4 fC into its bus through the steering switch, and every step down moved
+   the lane 0.3 LSB the wrong way in its own cycle. A half-size device on each bus, gated by the opposite line,
+   returns the same charge, and the kick is gone.
+
+Select moved with its weight
+   With the selects decoded straight from the code, the unit that came back to a bus at an octant boundary (16 to
+   15) landed on the old phase while the select was still moving, and threw the lane by 2.3 to 2.9 LSB at tt and
+   2.0 GHz, with a select driver of drive 2 in the lane. The controller now moves a select only while its bus
+   carries no weight and in a cycle of its own, one clk_ctrl cycle before the weight step that needs it, and the
+   lane needs no select driver. The worst step is then 1.1 to 1.7 LSB, within half an LSB after one or two cycles.
+
+Jump of many codes
+   A register write that jumped several codes moved a select while its bus carried most of the current, the bus
+   collapsed while the old and new bases crossed, and the new switch saw Vce 1.75 V. The controller now slews a
+   written code one step a clk_ctrl cycle, the shorter way round, so the lane never jumps (68 clk_ctrl cycles at
+   worst).
+
+Idle bus
+   A bus without weight floats up by some 0.35 V, and with no sink at all the first unit that came back read
+   0.4 LSB short on its own step and 0.7 LSB long on the next. A 1.8 uA sink on each bus held it, but put that
+   current on the idle bus's old select and moved the boundary codes by 0.2 LSB. A 0.4 uA sink does both jobs:
+   the largest DNL at tt and 2.0 GHz is 0.08 LSB.
+
+First unit after a select move
+   The interpolator bench first moved a select two cycles before its weight. The first unit on the newly selected
+   pair then read up to 0.38 LSB long three cycles after its step, because the select line and the pair's emitter
+   were still settling. Eight cycles give 0.08 LSB, so the DNL bench moves a select eight cycles ahead. The
+   controller gives a whole clk_ctrl cycle (16 periods), and the code-step bench keeps two as the harder case.
+
+Lane deck operating point
+   With the new lanes, the interpolator deck's operating point failed with NaN in its first Newton steps. The lane
+   decks run with the shunt that the whole-IP decks use (``rshunt=1e15``). A deck of ten lanes, one for each
+   location of the code-step bench, also failed its operating point at tt and 1.5 GHz, and loaded each tap with ten
+   input stages. The bench now runs four lanes a deck, as a phase buffer drives four.
+
+Interpolator bench run time
+   The DNL bench walks four lanes through a quarter turn each, one code every three cycles, instead of one run a
+   code group: 150 to 160 s a clock at tt. The code-step bench runs three decks of up to four lanes a clock, at 40
+   time steps a cycle, where the worst excursion at tt and 2.0 GHz moved by 0.001 LSB against 50. The DNL bench
+   keeps 50, because its largest DNL read 0.083, 0.106 and 0.169 LSB at 50, 40 and 30. Each code is read three
+   cycles after its step. Transistor self-heating settles over far longer, which the earlier per-run sweep
+   held settled. How much that moves the DNL has not been measured.
+
 Sign-off run time
 -----------------
 

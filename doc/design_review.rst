@@ -206,9 +206,9 @@ sign-off run). Each finding below names the test or run that now covers it.
      - The interpolator bench printed no figure at a frequency whose edge check failed, and did not check that
        the tuned chain reached half a period.
      - moderate
-     - The deck writes every code's edge and the chain error, and ``tools/pi_dnl.py`` fails on any missing
-       code or failure at either frequency and on a chain more than 0.5 ps from T/2.
-     - ``tests/test_pi_dnl.py``, with a missing edge planted at 2.0 GHz.
+     - The interpolator bench fails on a missing lane edge at either frequency, on a chain more than 0.5 ps
+       from T/2 and on code steps that add up to more than half an LSB from a period.
+     - ``tests/test_pi.py``, with missing edges, a short turn, a non-number and an open turn.
    * - R3.6
      - The loop moved ``vctrl`` 1.4 times faster per picosecond of error than the design pump current gives.
      - moderate
@@ -265,9 +265,12 @@ against each other, with short decks at tt. Each finding below names the test or
    * - R4.3
      - An interpolator code step across an octant boundary throws the lane clock by about half a unit interval.
      - serious
-     - Not built yet: even and odd selectors that change phase only without weight, and thermometer fine
-       weights.
-     - Waits for the interpolator step bench ``pi_step`` (``signoff/pending``).
+     - Even and odd buses on 4:1 selectors with 16 thermometer units, the fine code reflected in every other
+       octant. The controller slews a written code one step a clk_ctrl cycle and moves a select only on an idle
+       bus, in a cycle before its weight. Half-size devices cancel the weight lines' gate charge.
+     - ``pi_step`` bench, rows ``pi_step_excursion``, ``pi_step_settle`` and ``pi_step_swing`` at every corner
+       and both clocks; logic bench cases ``lane_code_sweep`` and ``lane_code_jump`` with a per-cycle check of
+       every lane line.
    * - R4.4
      - Lock reads high through a frequency step, because lock is judged from the window and the phase order only.
      - moderate

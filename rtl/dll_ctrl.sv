@@ -2,31 +2,39 @@
 `timescale 1ns / 1ps
 
 module dll_ctrl (
-  input  logic       clk_ctrl,
-  input  logic       rst_n,
-  input  logic       clock_lost,
-  input  logic       cmp_hi,
-  input  logic       cmp_lo,
-  input  logic       order_ok,
+  input  logic        clk_ctrl,
+  input  logic        rst_n,
+  input  logic        clock_lost,
+  input  logic        cmp_hi,
+  input  logic        cmp_lo,
+  input  logic        order_ok,
 
-  output logic [1:0] band,         // Gray-coded, so a hop moves one bit
-  output logic       preset_up,
-  output logic       preset_dn,
-  output logic       pd_en,
-  output logic       pd_hold,
-  output logic [6:0] pi_code0,
-  output logic [6:0] pi_code1,
-  output logic [6:0] pi_code2,
-  output logic [6:0] pi_code3,
-  output logic       lock,
-  output logic       lol,
-  output logic       cal_fail,
+  output logic [1:0]  band,               // Gray-coded, so a hop moves one bit
+  output logic        preset_up,
+  output logic        preset_dn,
+  output logic        pd_en,
+  output logic        pd_hold,
+  output logic [3:0]  pi_even0,
+  output logic [3:0]  pi_even1,
+  output logic [3:0]  pi_even2,
+  output logic [3:0]  pi_even3,
+  output logic [3:0]  pi_odd0,
+  output logic [3:0]  pi_odd1,
+  output logic [3:0]  pi_odd2,
+  output logic [3:0]  pi_odd3,
+  output logic [15:0] pi_weight0,
+  output logic [15:0] pi_weight1,
+  output logic [15:0] pi_weight2,
+  output logic [15:0] pi_weight3,
+  output logic        lock,
+  output logic        lol,
+  output logic        cal_fail,
 
-  input  logic       reg_clk,
-  input  logic [3:0] reg_addr,
-  input  logic [7:0] reg_wdata,
-  input  logic       reg_we,
-  output logic [7:0] reg_rdata
+  input  logic        reg_clk,
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata
 );
 
   // register map
@@ -162,6 +170,10 @@ module dll_ctrl (
   logic [7:0] lock_count;
   logic [6:0] pi_code [4];
 
+  logic [3:0]  pi_even [4];
+  logic [3:0]  pi_odd [4];
+  logic [15:0] pi_weight [4];
+
   // leave the other transfer outputs open
   // The lint's default unused-regexp skips these names, which stands as the waiver for them.
   logic [5:0] unused_launch;
@@ -215,12 +227,29 @@ module dll_ctrl (
       .q         (pi_code[lane]),
       .applied   (unused_applied[lane])
     );
+
+    pi_decode u_decode (
+      .clk_ctrl  (clk_ctrl),
+      .ctrl_rst_n(ctrl_rst_n),
+      .code      (pi_code[lane]),
+      .even      (pi_even[lane]),
+      .odd       (pi_odd[lane]),
+      .weight    (pi_weight[lane])
+    );
   end
 
-  assign pi_code0 = pi_code[0];
-  assign pi_code1 = pi_code[1];
-  assign pi_code2 = pi_code[2];
-  assign pi_code3 = pi_code[3];
+  assign pi_even0   = pi_even[0];
+  assign pi_even1   = pi_even[1];
+  assign pi_even2   = pi_even[2];
+  assign pi_even3   = pi_even[3];
+  assign pi_odd0    = pi_odd[0];
+  assign pi_odd1    = pi_odd[1];
+  assign pi_odd2    = pi_odd[2];
+  assign pi_odd3    = pi_odd[3];
+  assign pi_weight0 = pi_weight[0];
+  assign pi_weight1 = pi_weight[1];
+  assign pi_weight2 = pi_weight[2];
+  assign pi_weight3 = pi_weight[3];
 
   logic enable;
   logic auto_restart;

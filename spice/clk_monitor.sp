@@ -60,5 +60,8 @@ xm_out_n clock_lost lost_bar vss vss sg13_lv_nmos w=1u l=0.13u
 xm_out_p clock_lost lost_bar vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * wire
+* Give ck_bar its wire load. With its devices alone (under 1 fF) the trapezoidal
+* rule overshoots it by 0.35 V on 13 ps steps, and the rating check reads that.
+cwire_ck_bar ck_bar vss 2f ; local net to the low timer's reset gate
 cwire clock_lost vss 5f
 .ends clk_monitor

@@ -73,8 +73,18 @@ cdn div_n vss 10f
 * Whole IP with the four lane interpolators
 .subckt dll_top ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
 + ph0_p ph0_n ph1_p ph1_n ph2_p ph2_n ph3_p ph3_n
-+ c00 c01 c02 c03 c04 c05 c06 c10 c11 c12 c13 c14 c15 c16
-+ c20 c21 c22 c23 c24 c25 c26 c30 c31 c32 c33 c34 c35 c36
++ p0_even0 p0_even1 p0_even2 p0_even3 p0_odd0 p0_odd1 p0_odd2 p0_odd3
++ p0_weight0 p0_weight1 p0_weight2 p0_weight3 p0_weight4 p0_weight5 p0_weight6 p0_weight7
++ p0_weight8 p0_weight9 p0_weight10 p0_weight11 p0_weight12 p0_weight13 p0_weight14 p0_weight15
++ p1_even0 p1_even1 p1_even2 p1_even3 p1_odd0 p1_odd1 p1_odd2 p1_odd3
++ p1_weight0 p1_weight1 p1_weight2 p1_weight3 p1_weight4 p1_weight5 p1_weight6 p1_weight7
++ p1_weight8 p1_weight9 p1_weight10 p1_weight11 p1_weight12 p1_weight13 p1_weight14 p1_weight15
++ p2_even0 p2_even1 p2_even2 p2_even3 p2_odd0 p2_odd1 p2_odd2 p2_odd3
++ p2_weight0 p2_weight1 p2_weight2 p2_weight3 p2_weight4 p2_weight5 p2_weight6 p2_weight7
++ p2_weight8 p2_weight9 p2_weight10 p2_weight11 p2_weight12 p2_weight13 p2_weight14 p2_weight15
++ p3_even0 p3_even1 p3_even2 p3_even3 p3_odd0 p3_odd1 p3_odd2 p3_odd3
++ p3_weight0 p3_weight1 p3_weight2 p3_weight3 p3_weight4 p3_weight5 p3_weight6 p3_weight7
++ p3_weight8 p3_weight9 p3_weight10 p3_weight11 p3_weight12 p3_weight13 p3_weight14 p3_weight15
 + lane0_p lane0_n lane1_p lane1_n lane2_p lane2_n lane3_p lane3_n
 + clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss
 xcore ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
@@ -84,8 +94,24 @@ xcore ck_p ck_n iref band0 band1 pd_en pd_hold preset_up preset_dn rst_n
 + l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n
 + l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n
 + clk_ctrl cmp_hi cmp_lo order_ok clock_lost vctrl nbias vcml vdd vss dll_core
-xpi0 l0e0_p l0e0_n l0e1_p l0e1_n l0o0_p l0o0_n l0o1_p l0o1_n c00 c01 c02 c03 c04 c05 c06 lane0_p lane0_n nbias vcml vdd vss pi
-xpi1 l1e0_p l1e0_n l1e1_p l1e1_n l1o0_p l1o0_n l1o1_p l1o1_n c10 c11 c12 c13 c14 c15 c16 lane1_p lane1_n nbias vcml vdd vss pi
-xpi2 l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n c20 c21 c22 c23 c24 c25 c26 lane2_p lane2_n nbias vcml vdd vss pi
-xpi3 l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n c30 c31 c32 c33 c34 c35 c36 lane3_p lane3_n nbias vcml vdd vss pi
+xpi0 l0e0_p l0e0_n l0e1_p l0e1_n l0o0_p l0o0_n l0o1_p l0o1_n
++ p0_even0 p0_even1 p0_even2 p0_even3 p0_odd0 p0_odd1 p0_odd2 p0_odd3
++ p0_weight0 p0_weight1 p0_weight2 p0_weight3 p0_weight4 p0_weight5 p0_weight6 p0_weight7
++ p0_weight8 p0_weight9 p0_weight10 p0_weight11 p0_weight12 p0_weight13 p0_weight14 p0_weight15
++ lane0_p lane0_n nbias vcml vdd vss pi
+xpi1 l1e0_p l1e0_n l1e1_p l1e1_n l1o0_p l1o0_n l1o1_p l1o1_n
++ p1_even0 p1_even1 p1_even2 p1_even3 p1_odd0 p1_odd1 p1_odd2 p1_odd3
++ p1_weight0 p1_weight1 p1_weight2 p1_weight3 p1_weight4 p1_weight5 p1_weight6 p1_weight7
++ p1_weight8 p1_weight9 p1_weight10 p1_weight11 p1_weight12 p1_weight13 p1_weight14 p1_weight15
++ lane1_p lane1_n nbias vcml vdd vss pi
+xpi2 l2e0_p l2e0_n l2e1_p l2e1_n l2o0_p l2o0_n l2o1_p l2o1_n
++ p2_even0 p2_even1 p2_even2 p2_even3 p2_odd0 p2_odd1 p2_odd2 p2_odd3
++ p2_weight0 p2_weight1 p2_weight2 p2_weight3 p2_weight4 p2_weight5 p2_weight6 p2_weight7
++ p2_weight8 p2_weight9 p2_weight10 p2_weight11 p2_weight12 p2_weight13 p2_weight14 p2_weight15
++ lane2_p lane2_n nbias vcml vdd vss pi
+xpi3 l3e0_p l3e0_n l3e1_p l3e1_n l3o0_p l3o0_n l3o1_p l3o1_n
++ p3_even0 p3_even1 p3_even2 p3_even3 p3_odd0 p3_odd1 p3_odd2 p3_odd3
++ p3_weight0 p3_weight1 p3_weight2 p3_weight3 p3_weight4 p3_weight5 p3_weight6 p3_weight7
++ p3_weight8 p3_weight9 p3_weight10 p3_weight11 p3_weight12 p3_weight13 p3_weight14 p3_weight15
++ lane3_p lane3_n nbias vcml vdd vss pi
 .ends dll_top

@@ -31,6 +31,16 @@ def test_clamped_deck_solves_with_klu(tmp_path, top, skipped):
     assert text.index(options[0]) < text.index(f'.include "{initial}"')
 
 
+def test_late_instances_join_the_transient_only(tmp_path):
+    initial = tmp_path / "initial.inc"
+    initial.write_text(".ic v(vctrl)=0.6\n")
+    deck = decks.Deck(CORNER, 2.0e9, 1e-9, late=["xpi0 a b pi"])
+    assert "xpi0 a b pi" not in deck.body("trial", decks.TOP)
+    text = deck.text("trial", "trial.txt", initial).split("\n")
+    assert "xpi0 a b pi" in text
+    assert text.index("xpi0 a b pi") < text.index(decks.OPTIONS) < text.index(decks.CLAMPED + " noopiter")
+
+
 def test_deck_without_clamps_keeps_the_default_solver():
     text = decks.Deck(CORNER, 2.0e9, 1e-9).text("trial", "trial.txt")
     assert "klu" not in text

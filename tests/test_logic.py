@@ -11,6 +11,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 CONTROLLER = Path("rtl") / "dll_ctrl.sv"
+DECODE = Path("rtl") / "pi_decode.sv"
 
 
 def copy_project(destination):
@@ -24,11 +25,11 @@ def copy_project(destination):
     return destination
 
 
-def edit(root, pattern, replacement):
-    """Replace one line of the controller in the copy; the pattern must match exactly once."""
-    path = root / CONTROLLER
+def edit(root, pattern, replacement, source=CONTROLLER):
+    """Replace one line of the RTL in the copy; the pattern must match exactly once."""
+    path = root / source
     text, count = re.subn(pattern, replacement, path.read_text(), flags=re.M)
-    assert count == 1, f"{pattern!r} matched {count} times in {CONTROLLER}"
+    assert count == 1, f"{pattern!r} matched {count} times in {source}"
     path.write_text(text)
 
 
@@ -66,11 +67,41 @@ def test_lock_tied_low_is_a_failure(project):
 
 
 def test_unknown_output_is_counted(project):
-    edit(project, r"^\s*assign pi_code3 = pi_code\[3\];$", "  assign pi_code3 = 7'bx;")
+    edit(project, r"^\s*assign pi_weight3 = pi_weight\[3\];$", "  assign pi_weight3 = 16'bx;")
     code, figures, _ = run_bench(project, "reset_state")
     assert code == 0
-    assert figures["reset_unknowns"] == 7
+    assert figures["reset_unknowns"] == 16
     assert figures["failures"] == 1
+
+
+def test_unreflected_weight_is_a_failure(project):
+    edit(project, r"^\s*assign odd_weight = .*;$", "  assign odd_weight = {1'b0, fine};", DECODE)
+    code, figures, output = run_bench(project, "lane_code_sweep")
+    assert code == 0
+    assert figures["failures"] == 1 and figures["cases"] == 1
+    assert "lane_code_sweep: code 15 to 16: even select moved with 1 of the 16 units on its bus" in output
+    assert "code 16: lines (2, 1, 0), (1, 1, 65535) expected" in output
+
+
+def test_jumping_decode_is_a_failure(project):
+    edit(project, r"^\s*assign next_code = [^;]*;$", "  assign next_code = code;", DECODE)
+    code, figures, output = run_bench(project, "unrelated_clocks", "lane_code_jump")
+    assert code == 0
+    assert figures["failures"] == 2 and figures["cases"] == 2
+    assert re.search(r"^  unrelated_clocks: \d+ port rule misses, first: cycle \d+: lane \d present code \d+ to "
+                     r"\d+ \(\d+ steps\)", output, re.M)
+    assert "lane_code_jump: code 0 to 70: 2 cycles" in output
+
+
+def test_static_decode_is_a_failure(project):
+    edit(project, r"^\s*assign even_target\s+= [^;]*;$", "  assign even_target = octant[2:1] + {1'b0, octant[0]};",
+         DECODE)
+    edit(project, r"^\s*assign odd_target\s+= [^;]*;$", "  assign odd_target = octant[2:1];", DECODE)
+    edit(project, r"^\s*assign select_first\s+= [^;]*;$", "  assign select_first = 1'b0;", DECODE)
+    code, figures, output = run_bench(project, "lane_code_sweep")
+    assert code == 0
+    assert figures["failures"] == 1 and figures["cases"] == 1
+    assert "lane_code_sweep: code 15 to 16: even select and 1 weight line moved in one cycle" in output
 
 
 def test_broken_build_is_no_pass(project):

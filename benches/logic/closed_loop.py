@@ -4,7 +4,7 @@ import cocotb
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, ReadOnly, RisingEdge, Timer
 
-from dll import band_bus, model
+from dll import band_bus, model, pi_code
 
 # register map
 CTRL, BAND, STATUS, LOCK_COUNT = 0, 1, 2, 3
@@ -16,6 +16,16 @@ LOCK, LOL, CAL_FAIL, HARMONIC, STUCK, CLOCK_LOST = 0x01, 0x02, 0x04, 0x08, 0x10,
 CHANNELS = {"ctrl": "u_transfer_ctrl", "band": "u_transfer_band", "lock_count": "u_transfer_lock_count",
             "pi_code0": "g_pi[0].u_transfer_pi_code", "pi_code1": "g_pi[1].u_transfer_pi_code",
             "pi_code2": "g_pi[2].u_transfer_pi_code", "pi_code3": "g_pi[3].u_transfer_pi_code"}
+
+
+def bus_values(levels):
+    """The even, odd and weight buses of a lane, each as one number, from the levels of its lines."""
+    return tuple(sum(levels[f"{bus}{index}"] << index for index in range(width))
+                 for bus, width in (("even", 4), ("odd", 4), ("weight", pi_code.UNITS)))
+
+
+# lane lines of every code held long, as the even, odd and weight buses read
+LANE_LINES = tuple(bus_values(pi_code.lines(code)) for code in range(pi_code.CODES))
 
 # bounds, in clk_ctrl cycles
 LOCK_CYCLES = 800
@@ -34,12 +44,99 @@ def unknown_bits(handle):
     return sum(bit in "xXzZuUwW-" for bit in str(handle.value))
 
 
+def probe(dut, path):
+    handle = dut
+    for part in path.split("."):
+        if "[" in part:
+            name, index = part[:-1].split("[")
+            handle = getattr(handle, name)[int(index)]
+        else:
+            handle = getattr(handle, part)
+    return handle
+
+
+def lane_code(dut, lane):
+    """The lane's written code as its transfer applies it."""
+    return probe(dut, CHANNELS[f"pi_code{lane}"]).q
+
+
+def present_code(dut, lane):
+    """The code the lane's lines show, which steps toward the written code."""
+    return probe(dut, f"g_pi[{lane}].u_decode.present_code")
+
+
+def slew_step(present, written):
+    """The next code: one step toward the written code the shorter way round, a tie of 64 steps up."""
+    distance = (written - present) % pi_code.CODES
+    if distance == 0:
+        return present
+    return (present + (1 if distance <= pi_code.CODES // 2 else -1)) % pi_code.CODES
+
+
+def next_state(state, written):
+    """The lane state one clk_ctrl cycle on: held at the written code, otherwise the first state of the step."""
+    code = slew_step(state[0], written)
+    return state if code == state[0] else pi_code.step(state, code)[0]
+
+
+def state_lines(state):
+    """The even, odd and weight buses of a lane state as pi_code.levels gives them."""
+    return bus_values(pi_code.levels(state))
+
+
+def lane_state(code, lines):
+    """The lane state (code, even select, odd select) of a present code and its lines, None for a select that is
+    not one-hot."""
+    if any(value <= 0 or value & (value - 1) for value in lines[:2]):
+        return None
+    return (code, *(value.bit_length() - 1 for value in lines[:2]))
+
+
+def move_misses(before, after):
+    """Misses of one cycle's move of a lane's lines (even, odd, weight): none, a select pair alone on a bus carrying
+    no weight before or after, or a single weight line alone."""
+    weights = bin(before[2] ^ after[2]).count("1")
+    moved = [bus for bus, index in (("even", 0), ("odd", 1)) if before[index] != after[index]]
+    if weights and moved:
+        return [f"{' and '.join(moved)} select and {weights} weight line{'s' * (weights > 1)} moved in one cycle"]
+    if weights > 1:
+        return [f"{weights} weight lines moved"]
+    if len(moved) > 1:
+        return ["both selects moved in one cycle"]
+    misses = []
+    odd_units = bin(before[2]).count("1")
+    for bus in moved:
+        index, units = (0, pi_code.UNITS - odd_units) if bus == "even" else (1, odd_units)
+        falls, rises = before[index] & ~after[index], after[index] & ~before[index]
+        if bin(falls).count("1") != 1 or bin(rises).count("1") != 1:
+            misses.append(f"{bus} select moved from {before[index]:04b} to {after[index]:04b}")
+        if units:
+            misses.append(f"{bus} select moved with {units} of the {pi_code.UNITS} units on its bus")
+    return misses
+
+
+def lane_buses(dut, lane):
+    """Names and handles of the lane's even, odd and weight buses."""
+    return tuple((f"pi_{bus}{lane}", getattr(dut, f"pi_{bus}{lane}")) for bus in ("even", "odd", "weight"))
+
+
+def lane_levels(lines):
+    """The even, odd and weight buses of a lane as pi_code.lines gives them."""
+    levels = {}
+    for bus, value, width in zip(("even", "odd", "weight"), lines, (4, 4, pi_code.UNITS)):
+        levels.update({f"{bus}{index}": value >> index & 1 for index in range(width)})
+    return levels
+
+
 class Loop:
     """The model's Core stepped one clk_ctrl cycle at every falling edge, with the port rules checked.
 
     Each cycle drives the Core with the controller's outputs of that cycle, and the comparator and order outputs
-    it returns are what the next rising edge sees. With detail off, the transfer strobes, the interpolator codes
-    and the clk_ctrl edges are not watched, which saves time in long runs. With a trace, every cycle adds a row of
+    it returns are what the next rising edge sees. With detail off, the transfer strobes, the lane codes and lines
+    and the clk_ctrl edges are not watched, which saves time in long runs. With detail on, every cycle checks that
+    each lane's lines are the levels of a lane state, and that the state moved from that of the cycle before as
+    pi_code.step gives it toward the written code of the cycle before: held once there, a select pair alone on a bus
+    without weight, or one step of one code with a single weight line. With a trace, every cycle adds a row of
     (band, preset_up, preset_dn, lock, vctrl, temperature), and the Core's errors hold 16 entries a row.
     """
 
@@ -59,6 +156,9 @@ class Loop:
         self.lock_rises = 0
         self.applied = dict.fromkeys(CHANNELS, 0)
         self.codes = []
+        self.present_codes = []
+        self.lines = []
+        self.states = []
         self.errors_in_lock = []
         self.force_vctrl = None
         self.band_free = False
@@ -68,17 +168,10 @@ class Loop:
         self.lock_before = False
         self.last = None
         self.tasks = []
-        self.channels = {name: self._probe(path) for name, path in CHANNELS.items()} if detail else {}
-
-    def _probe(self, path):
-        handle = self.dut
-        for part in path.split("."):
-            if "[" in part:
-                name, index = part[:-1].split("[")
-                handle = getattr(handle, name)[int(index)]
-            else:
-                handle = getattr(handle, part)
-        return handle.applied
+        self.channels = {name: probe(dut, path).applied for name, path in CHANNELS.items()} if detail else {}
+        self.code_handles = [lane_code(dut, lane) for lane in range(4)] if detail else []
+        self.present_handles = [present_code(dut, lane) for lane in range(4)] if detail else []
+        self.line_handles = [lane_buses(dut, lane) for lane in range(4)] if detail else []
 
     def start(self):
         self.tasks = [cocotb.start_soon(self.run())]
@@ -96,8 +189,8 @@ class Loop:
         else:
             self.rule_misses.append(None)
 
-    def read(self, name):
-        value = getattr(self.dut, name).value
+    def read(self, name, handle=None):
+        value = (getattr(self.dut, name) if handle is None else handle).value
         if not value.is_resolvable:
             self.miss(f"{name} is {value}")
             return 0
@@ -156,7 +249,7 @@ class Loop:
                 for name, handle in self.channels.items():
                     if str(handle.value) == "1":
                         self.applied[name] += 1
-                self.codes.append(tuple(self.read(f"pi_code{lane}") for lane in range(4)))
+                self.check_lanes()
 
             # model for the cycle just begun
             if self.before_cycle is not None:
@@ -175,6 +268,43 @@ class Loop:
             dut.cmp_hi.value = int(bool(out.cmp_hi))
             dut.cmp_lo.value = int(bool(out.cmp_lo))
             dut.order_ok.value = int(bool(out.order_ok))
+
+    def check_lanes(self):
+        """Record the written codes and the states and lines of every lane, and check each lane's move."""
+        codes = tuple(self.read(f"lane {lane} code", handle) for lane, handle in enumerate(self.code_handles))
+        present = tuple(self.read(f"lane {lane} present code", handle)
+                        for lane, handle in enumerate(self.present_handles))
+        lines = tuple(tuple(self.read(name, handle) for name, handle in buses) for buses in self.line_handles)
+        states = tuple(lane_state(code, found) for code, found in zip(present, lines))
+
+        # check the lines against the levels of the state they show
+        for lane, (code, state, found) in enumerate(zip(present, states, lines)):
+            if state is None:
+                self.miss(f"lane {lane} selects {found[0]:04b} and {found[1]:04b} with present code {code}")
+            elif found != state_lines(state):
+                self.miss(f"lane {lane} lines {found} with present code {code}, {state_lines(state)} expected")
+
+        # check each lane's move against the step toward the code written the cycle before
+        if self.states:
+            rows = zip(self.states[-1], self.codes[-1], self.lines[-1], states, lines)
+            for lane, (before, written, old_lines, state, found) in enumerate(rows):
+                if before is None or state is None:
+                    continue
+                expected = next_state(before, written)
+                misses = move_misses(old_lines, found)
+                if state[0] != expected[0]:
+                    steps = min((state[0] - before[0]) % pi_code.CODES, (before[0] - state[0]) % pi_code.CODES)
+                    self.miss(f"lane {lane} present code {before[0]} to {state[0]} ({steps} steps) with code "
+                              f"{written} written, {expected[0]} expected")
+                elif misses:
+                    self.miss(f"lane {lane} at code {state[0]}: {misses[0]}")
+                elif state != expected:
+                    self.miss(f"lane {lane} state {before} to {state} with code {written} written, {expected} "
+                              "expected")
+        self.codes.append(codes)
+        self.present_codes.append(present)
+        self.lines.append(lines)
+        self.states.append(states)
 
     def check_rules(self):
         assert not self.rule_misses, f"{len(self.rule_misses)} port rule misses, first: " + "; ".join(
@@ -312,4 +442,10 @@ class Bench:
         return self.loop.edges
 
     def codes(self):
-        return tuple(int(getattr(self.dut, f"pi_code{lane}").value) for lane in range(4))
+        return tuple(int(lane_code(self.dut, lane).value) for lane in range(4))
+
+    def present_codes(self):
+        return tuple(int(present_code(self.dut, lane).value) for lane in range(4))
+
+    def lane_lines(self, lane):
+        return tuple(int(handle.value) for _, handle in lane_buses(self.dut, lane))

@@ -7,12 +7,13 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from closed_loop import (AUTO_RESTART, BAND, CAL_FAIL, CLOCK_LOST, CTRL, ENABLE, HARMONIC, LOCK, LOCK_COUNT, LOL,
-                         OVERRIDE, PI_CODES, RESTART, STATUS, STUCK, Bench, present_band, unknown_bits)
-from dll import model
+from closed_loop import (AUTO_RESTART, BAND, CAL_FAIL, CLOCK_LOST, CTRL, ENABLE, HARMONIC, LANE_LINES, LOCK,
+                         LOCK_COUNT, LOL, OVERRIDE, PI_CODES, RESTART, STATUS, STUCK, Bench, lane_buses, lane_levels,
+                         move_misses, next_state, present_band, state_lines, unknown_bits)
+from dll import model, pi_code
 
-OUTPUTS = ("band", "preset_up", "preset_dn", "pd_en", "pd_hold", "pi_code0", "pi_code1", "pi_code2", "pi_code3",
-           "lock", "lol", "cal_fail", "reg_rdata")
+LANES = tuple(f"pi_{bus}{lane}" for bus in ("even", "odd", "weight") for lane in range(4))
+OUTPUTS = ("band", "preset_up", "preset_dn", "pd_en", "pd_hold", *LANES, "lock", "lol", "cal_fail", "reg_rdata")
 
 # bounds, in clk_ctrl cycles
 START_CYCLES = 20
@@ -20,7 +21,11 @@ COLD_START_EDGE = 16
 RELOCK_CYCLES = 1200
 CAL_FAIL_CYCLES = 3000
 APPLY_CYCLES = 8
+SLEW_CYCLES = pi_code.CODES // 2 + 4
 HOLD_LIMIT_PS = 15.0
+
+# select moves of the lane sweep, one at each octant boundary left inward, seven each way
+SWEEP_SELECT_MOVES = 14
 
 OUT = Path(os.environ.get("LOGIC_OUT", "."))
 
@@ -54,9 +59,10 @@ async def reset_state(dut):
     dut.rst_n.value = 0
     await Timer(4 * bench.reg_period, unit="ps")
 
-    # count unknown output bits in reset and after release
+    # count unknown output bits in reset and after release, and check the lanes hold code 0
     unknown = {}
-    for _ in ("in reset", "after release"):
+    wrong = []
+    for phase in ("in reset", "after release"):
         for address in range(16):
             dut.reg_addr.value = address
             await Timer(1000, unit="ps")
@@ -64,6 +70,10 @@ async def reset_state(dut):
                 count = unknown_bits(getattr(dut, name))
                 key = name if name != "reg_rdata" else f"reg_rdata at {address}"
                 unknown[key] = max(unknown.get(key, 0), count)
+        for lane in range(4):
+            known = not any(unknown_bits(handle) for _, handle in lane_buses(dut, lane))
+            if known and lane_levels(bench.lane_lines(lane)) != pi_code.lines(0):
+                wrong.append(f"lane {lane} {phase}")
         dut.rst_n.value = 1
         await bench.ctrl_cycles(3)
     total = sum(count for key, count in unknown.items() if not key.startswith("reg_rdata"))
@@ -71,6 +81,7 @@ async def reset_state(dut):
     (OUT / "reset_unknowns.json").write_text(json.dumps({"reset_unknowns": total, "bits": unknown}))
     log(dut, f"unknown output bits after reset: {total}")
     assert total == 0, "unknown after reset: " + ", ".join(f"{key} {count}" for key, count in unknown.items() if count)
+    assert not wrong, "lane lines other than those of code 0: " + ", ".join(wrong)
 
 
 @cocotb.test()
@@ -510,4 +521,164 @@ async def unrelated_clocks(dut):
     assert not wrong, "; ".join(wrong[:4])
     assert [counts[f"pi_code{lane}"] for lane in range(4)] == [12] * 4, f"applied {counts}"
     assert [await bench.read(address) for address in (CTRL, LOCK_COUNT)] == others, "other registers moved"
+    loop.check_rules()
+
+
+# ---------------------------------------------------------------------------------------------------------------
+# Lane lines
+# ---------------------------------------------------------------------------------------------------------------
+
+@cocotb.test()
+async def lane_code_sweep(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9, reg_period_ps=20000)
+    loop = bench.loop
+    lane = 2
+    await bench.reg_cycles(3)
+
+    # every code up, across the end of the turn both ways, then every code down
+    codes = [*range(1, pi_code.CODES), 0, pi_code.CODES - 1, *range(pi_code.CODES - 2, -1, -1)]
+    wrong = []
+    moves = selects = 0
+    old, state = 0, pi_code.start(0)
+    for new in codes:
+        before = bench.lane_lines(lane)
+        start = len(loop.lines)
+        await bench.write(PI_CODES[lane], new)
+        await bench.ctrl_cycles(APPLY_CYCLES)
+        after = bench.lane_lines(lane)
+        states = pi_code.step(state, new)
+        expected = [state_lines(each) for each in states]
+
+        # check each move, then the lines passed in turn on successive edges
+        seen = [before, *(lines[lane] for lines in loop.lines[start:])]
+        changes = [(cycle, previous, lines) for cycle, (previous, lines) in enumerate(zip(seen, seen[1:]))
+                   if lines != previous]
+        for _, previous, lines in changes:
+            wrong += [f"code {old} to {new}: {miss}" for miss in move_misses(previous, lines)]
+        if [lines for _, _, lines in changes] != expected:
+            wrong.append(f"code {old} to {new}: {len(changes)} move{'s' * (len(changes) != 1)} to {after}, "
+                         f"{expected} expected")
+        elif changes[-1][0] - changes[0][0] != len(changes) - 1:
+            wrong.append(f"code {old} to {new}: lines moved on cycles {[cycle for cycle, _, _ in changes]}")
+
+        # check the decode of the code reached and the quiet lanes
+        if lane_levels(after) != pi_code.levels(states[-1]):
+            wrong.append(f"code {new}: lines {after}, {expected[-1]} expected")
+        if any(lines[other] != LANE_LINES[0] for lines in loop.lines[start:] for other in range(4) if other != lane):
+            wrong.append(f"code {new}: another lane moved")
+        moves += len(changes)
+        selects += len(states) - 1
+        old, state = new, states[-1]
+
+    log(dut, f"lane {lane}: {len(codes)} steps of one code written, lines moved in {moves} cycles, "
+             f"{selects} of them a select first, {len(wrong)} wrong")
+    assert not wrong, "; ".join(wrong[:4])
+    assert selects == SWEEP_SELECT_MOVES, f"{selects} select moves, {SWEEP_SELECT_MOVES} expected"
+    assert moves == len(codes) + SWEEP_SELECT_MOVES, f"lines moved in {moves} cycles"
+    assert await bench.read(PI_CODES[lane]) == 0, "PI_CODE does not read back the last code"
+    loop.check_rules()
+
+
+def walk(start, steps, direction):
+    """Codes from start, one step at a time up (1) or down (-1), round the turn."""
+    return [(start + direction * step) % pi_code.CODES for step in range(steps + 1)]
+
+
+def visited(codes):
+    """Codes in the order a path passes them, each once however many cycles it holds."""
+    return [code for index, code in enumerate(codes) if index == 0 or code != codes[index - 1]]
+
+
+def model_path(state, codes):
+    """Lane states, one a cycle, that pi_code gives from a state with the written code of each cycle."""
+    states = [state]
+    for written in codes[:-1]:
+        states.append(next_state(states[-1], written))
+    return states
+
+
+async def follow(bench, lane, start, first, written):
+    """Written codes, present codes and states of a lane, one a cycle, from the cycle that applies the first code
+    written since start to the arrival at the last code written, and the index of the cycle that applies the
+    last."""
+    loop = bench.loop
+    await bench.ctrl_cycles(APPLY_CYCLES)
+    arrived = await bench.until(lambda: bench.codes()[lane] == written and bench.present_codes()[lane] == written,
+                                SLEW_CYCLES)
+    assert arrived is not None, f"lane {lane} present code {bench.present_codes()[lane]}, {written} written"
+    await bench.ctrl_cycles(1)
+    codes = [row[lane] for row in loop.codes[start:]]
+    present = [row[lane] for row in loop.present_codes[start:]]
+    states = [row[lane] for row in loop.states[start:]]
+    begin = codes.index(first)
+    last = codes.index(written, begin)
+    end = present.index(written, last) + 1
+    return codes[begin:end], present[begin:end], states[begin:end], last - begin
+
+
+def slew_misses(loop, lane, start):
+    """Misses of each cycle's move in a slew, and of the other lanes' hold."""
+    misses = []
+    seen = [lines[lane] for lines in loop.lines[start - 1:]]
+    for before, after in zip(seen, seen[1:]):
+        misses += move_misses(before, after)
+    if any(lines[other] != LANE_LINES[0] for lines in loop.lines[start:] for other in range(4) if other != lane):
+        misses.append("another lane moved")
+    return misses
+
+
+@cocotb.test()
+async def lane_code_jump(dut):
+    bench = Bench(dut)
+    await bench.start(fclk=2.0e9, reg_period_ps=20000)
+    loop = bench.loop
+    lane = 1
+    await bench.reg_cycles(3)
+
+    # write the present code, then jump across the end of the turn both ways and by 64 codes both ways
+    # Each row gives the code written, the steps and their direction, and the cycles, one more than the steps for
+    # every octant boundary that the path leaves toward a select its idle bus does not show.
+    jumps = ((0, 0, 0, 0), (70, 58, -1, 62), (5, 63, 1, 67), (10, 5, 1, 5), (74, 64, 1, 68), (10, 64, 1, 68))
+    wrong = []
+    old, state = 0, pi_code.start(0)
+    for written, steps, direction, cycles in jumps:
+        start = len(loop.states)
+        count = loop.applied[f"pi_code{lane}"]
+        await bench.write(PI_CODES[lane], written)
+        codes, present, states, _ = await follow(bench, lane, start, written, written)
+        expected = model_path(state, codes)
+        log(dut, f"code {old} to {written}: {len(present) - 1} cycles, through {present[:3]} ... {present[-3:]}")
+        if loop.applied[f"pi_code{lane}"] != count + 1:
+            wrong.append(f"code {old} to {written}: write not applied once")
+        if len(present) - 1 != cycles or visited(present) != walk(old, steps, direction):
+            wrong.append(f"code {old} to {written}: {len(present) - 1} cycles through {visited(present)[:4]}, "
+                         f"{cycles} expected through {walk(old, steps, direction)[:4]}")
+        elif states != expected:
+            index = next(index for index, (found, model) in enumerate(zip(states, expected)) if found != model)
+            wrong.append(f"code {old} to {written}: state {states[index]} in cycle {index}, {expected[index]} "
+                         "expected")
+        wrong += [f"code {old} to {written}: {miss}" for miss in slew_misses(loop, lane, start)]
+        old, state = written, expected[-1]
+    assert not wrong, "; ".join(wrong[:4])
+
+    # turn back on the way from 10 down to 100
+    start = len(loop.states)
+    await bench.write(PI_CODES[lane], 100)
+    passed = await bench.until(lambda: bench.present_codes()[lane] == 118, APPLY_CYCLES + 21)
+    assert passed is not None, f"lane {lane} present code {bench.present_codes()[lane]}, 118 expected on the way"
+    await bench.write(PI_CODES[lane], 0)
+    codes, present, states, last = await follow(bench, lane, start, 100, 0)
+    turn = present[last]
+    expected = model_path(state, codes)
+    log(dut, f"code 10 to 100, turned at {turn} to 0: {len(present) - 1} cycles")
+    if states != expected or not 100 < turn < 118:
+        wrong.append(f"code 10 to 100 then 0: turned at {turn}, {len(present) - 1} cycles, {len(expected) - 1} "
+                     f"expected")
+    if visited(present) != walk(10, (10 - turn) % pi_code.CODES, -1) + walk(turn, -turn % pi_code.CODES, 1)[1:]:
+        wrong.append(f"code 10 to 100 then 0: through {visited(present)}")
+    wrong += [f"code 10 to 100 then 0: {miss}" for miss in slew_misses(loop, lane, start)]
+    log(dut, f"lane {lane}: {len(jumps) + 2} codes written, {len(wrong)} wrong")
+    assert not wrong, "; ".join(wrong[:4])
+    assert await bench.read(PI_CODES[lane]) == 0, "PI_CODE does not read back the last code"
     loop.check_rules()

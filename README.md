@@ -60,10 +60,26 @@ with an empty HOME), and is judged against the specification's limit or a row of
 | clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
 | clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
-| interpolator DNL at 1.5 / 2.0 GHz | 0.133 / 0.107 LSB | 0.124 / 0.234 LSB | 0.218 / 0.126 LSB | at most 0.5 LSB | pi |
 
 The loop bench runs the whole IP for power at the typical corner only, where the specification bounds it; the
 earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on commit 7c9e2dd.
+
+### Interpolators
+
+A lane code steps one code a `clk_ctrl` cycle, and each step moves one current unit of the lane, so a lane
+can be stepped while the clock runs. The figures below come from the schematic, from the `pi` and `pi_step`
+benches run by hand at each corner on the lane of the even and odd selectors, before the CI run of the commit
+that brought them.
+
+| figure | tt | slow | fast | limit | bench |
+|---|---|---|---|---|---|
+| DNL over a full turn, 1.5 / 2.0 GHz | 0.137 / 0.083 LSB | 0.114 / 0.167 LSB | 0.245 / 0.135 LSB | at most 0.5 LSB | pi |
+| INL over a full turn, 1.5 / 2.0 GHz | 0.49 / 0.32 LSB | 0.38 / 0.40 LSB | 0.73 / 0.48 LSB | printed | pi |
+| largest excursion from the new phase after a step of one code, 1.5 / 2.0 GHz | 1.10 / 1.47 LSB | 1.37 / 1.68 LSB | 1.13 / 1.13 LSB | at most 2 LSB (own row) | pi_step |
+| cycles until within half an LSB, 1.5 / 2.0 GHz | 1 / 1 | 1 / 2 | 1 / 1 | at most 2 (own row) | pi_step |
+| smallest lane swing from the step on, 1.5 / 2.0 GHz | 99.9 / 99.7 % | 99.3 / 97.9 % | 99.9 / 99.9 % | at least 80 % (own row) | pi_step |
+
+![One lane's phase through a step from code 16 to 15 at tt and 2.0 GHz, on the binary-weighted lane and on the even and odd selectors (schematic, tools/plot_pi_step.py)](doc/images/pi_step.png)
 
 ### Model and controller
 
@@ -122,7 +138,7 @@ The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with th
 |---|---|
 | `make` | closes the loop on transistors at the typical corner, at 1.5 and 2.0 GHz side by side, reports each simulation as it starts and ends, and prints the figures against the specification's limits |
 | `make check` | regenerates the sizing tables, runs the unit tests, runs `signoff run` on every configuration in `signoff/`, prints the open items and then the core-minutes and wall time of the whole run |
-| `make line`, `make hop`, `make start`, `make model` | one bench at one corner (`CORNER=slow`, say) |
+| `make line`, `make hop`, `make start`, `make model`, `make pi`, `make pi_step` | one bench at one corner (`CORNER=slow`, say) |
 | `make logic` | the controller's cocotb bench on Icarus, closed around the loop model |
 | `make lint` | Verilator lint (`-Wall`) and a Yosys read of the controller RTL; any warning fails |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI (`doc/crossings.rst`) |
@@ -151,7 +167,7 @@ connects them and is included by the benches.
 | tail_bias | vdd | band DAC on the Gray-coded band bus and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
 | div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
 | clk_monitor | vdd, vcml | missing-edge timer and amplitude squelch, `clock_lost` |
-| pi_input, pi | vcml, vdd | always-on interpolator input stage and the lane interpolator |
+| pi_input, pi | vcml, vdd | always-on interpolator input stage, and the lane interpolator: an even and an odd bus on 4:1 selectors and 16 thermometer units between them |
 | dll_ctrl | vdd | controller in SystemVerilog (`rtl/`): cold start, band search, lock, drift hops, loss of lock and the register port (`doc/controller.rst`) |
 
 | port | direction | description |
@@ -161,6 +177,7 @@ connects them and is included by the benches.
 | lane_ck_p/n[3:0] | out | lane clocks, CML |
 | iref | in | 50 uA bias current |
 | band[1:0], pd_en, pd_hold, preset_up, preset_dn | in | from the controller, 1.2 V CMOS; band Gray-coded (00, 01, 11, 10 for bands 0 to 3) |
+| pi_even, pi_odd[3:0], pi_weight[15:0] of each lane | in | from the controller, 1.2 V CMOS: the lane's one-hot selects and thermometer weights, one step of the lane code a `clk_ctrl` cycle (`doc/controller.rst`, lane lines) |
 | cmp_hi, cmp_lo, order_ok, clock_lost, clk_ctrl | out | to the controller, 1.2 V CMOS |
 | vcml, vdd, vss | supply | 2.5 V CML, 1.2 V core, ground |
 
@@ -181,7 +198,8 @@ to the full deck as initial conditions.
 | pd_pump | net charge per cycle against phase error (5 to 40 ps late and early) at three control voltages, `offset_ps` and `wrong_sign`, and `startup_failures`, the first pulse pairs after `pd_en` that pair the wrong edges (feedback at band 0's minimum delay, 40 ps early, 2 and 40 ps late, four phases of `pd_en`) |
 | monitor | `clock_lost` delay after the clock stops with `ck_p` = `ck_n` and at a level, and trips with the clock running |
 | pi_input | `cin_spread_ff`, the interpolator input load over the lane codes |
-| pi | `dnl_lsb` at 1.5 and 2.0 GHz |
+| pi | `dnl_lsb` and `inl_lsb` over a full turn at 1.5 and 2.0 GHz, four lanes walking a quarter turn each, one code every three cycles |
+| pi_step | `excursion_lsb`, `settle_cycles` and `swing_pct`, the worst of steps of one code up and down at the eight octant boundaries and two inside an octant, with the clock running |
 | model | the loop model on this corner's block figures: `bw_min_mhz`, `bw_max_mhz`, `phase_margin_deg`, `lock_time_us`, the drift figures and `cold_start_us` (`doc/model.rst`) |
 | logic | `failures`, `cases` and `reset_unknowns` of the controller closed around the model in cocotb, no corners |
 
