@@ -5,9 +5,9 @@
 
 .param SWSOA=1
 .option warn=1
-* Integrate with gear. With trap the receiver's npn13G2 stalled the time step
-* at tt once the line stage loaded it, at 45, 50 and 60 steps a cycle and with
-* xmu 0.45.
+* Integrate with gear. Once the line stage loads it, the receiver's npn13G2
+* stalls the time step on some step paths (trap at tt, gear at fast with 5, 9,
+* 12 or 25 steps a cycle). Three such runs passed with its self-heating off.
 .options method=gear chgtol=1e-16 abstol=1e-11
 .param fclk=1.5e9 stop_time=1 stop_level=0
 .csparam fclk=1.5e9
@@ -52,7 +52,7 @@ c_div_p div_p 0 10f
 c_div_n div_n 0 10f
 
 * tap 0 stage bias
-i_line_tail vdd line_tail 300u ; a line tail current; without the stage the trips move 2 ps at most
+i_line_tail vdd line_tail 300u ; a line tail current; without the stage the trips move 2 ps at most at tt
 xq_line_cascode line_tail vdd line_source 0 npn13G2 Nx=1 ; as the line's diode cascode
 xm_line_diode line_source line_tail 0 0 sg13_lv_nmos w=8.6u l=0.35u ng=2 ; the line's tail diode, 1:1 to the stage tail
 v_load_gate load_gate 0 {vcml-0.9} ; replica level at 300 uA and tt, 0.77 to 1.02 V below vcml over the corners
@@ -69,8 +69,9 @@ c_lost clock_lost 0 10f
 
 .control
 set num_threads=1
-* Bound the step at a tenth of a cycle. It binds only after a stop with ck_p
-* high; while the clock runs, the error control takes about 110 steps a cycle.
+* Bound the step at a tenth of a cycle, a path on which no corner stalls. It
+* binds only after a stop with ck_p high; while the clock runs, the error
+* control takes about 110 steps a cycle.
 let step = 1/fclk/10
 let settled = 20e-9
 let level_time = 100e-9

@@ -12,7 +12,10 @@ from dll import pi_code, pi_deck, sim  # noqa: E402
 # Four lanes walk a quarter turn each, one code at a time as the controller slews them, and each code is read in
 # the last cycle of its hold. A lane is within 0.1 LSB of its settled phase two cycles after a step. A select moves
 # eight cycles before its weight, against a whole clk_ctrl cycle in the controller: with two, the first unit on a
-# bus read up to 0.38 LSB long, with eight 0.08 LSB at most, at tt and 2.0 GHz.
+# bus read up to 0.38 LSB long, with eight 0.08 LSB at most, at tt and 2.0 GHz. The lines come from a PWL through
+# a drive-1 buffer's output resistance instead of the buffer, and the walk runs at 40 time steps a cycle, which
+# together take about 45 % less CPU (design notes, interpolator bench run time).
+STEPS = 40
 LANES = 4
 WARM_CYCLES = 6
 HOLD_CYCLES = 3
@@ -47,13 +50,14 @@ def settled_steps(waves, lane, period, steps, end):
     return pi_deck.wrapped(np.diff(phases), period)
 
 
-def one_clock(corner, fclk, folder, blocks):
+def one_clock(corner, fclk, folder, blocks, start=None):
     period = 1.0 / fclk
-    current, _ = pi_deck.tune(corner, fclk, folder, blocks, loads=LANES)
     walks = [lane_walk(lane, period) for lane in range(LANES)]
+    current, _ = pi_deck.tune(corner, fclk, folder, blocks, LANES, [schedule[0][1] for schedule, _, _ in walks],
+                              start, STEPS)
     stop = max(end for _, _, end in walks) + 1.5 * period
     waves = pi_deck.run(corner, fclk, current, [schedule for schedule, _, _ in walks], stop, folder,
-                        f"pi_{fclk / 1e9:.1f}ghz", blocks)
+                        f"pi_{fclk / 1e9:.1f}ghz", blocks, steps=STEPS, buffered=False)
     steps = np.concatenate([settled_steps(waves, lane, period, times, end)
                             for lane, (_, times, end) in enumerate(walks)])
     chain = pi_deck.chain_error(waves, period, (WARM_CYCLES - 1) * period)
@@ -66,18 +70,21 @@ def one_clock(corner, fclk, folder, blocks):
           flush=True)
     worst = int(np.argmax(np.abs(dnl)))
     print(f"pi: {fclk / 1e9:.1f} GHz, largest DNL {dnl[worst]:+.3f} LSB on the step from code {worst}", flush=True)
-    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))), current
 
 
 def main():
     corner, clocks, folder, blocks = pi_deck.bench_setup("pi", __doc__)
-    figures = []
+    figures, start = [], None
     try:
-        for fclk in clocks:
-            figures.append(one_clock(corner, fclk, folder, blocks))
+        for index, fclk in enumerate(clocks):
+            if index:
+                # Start from the last clock's current, scaled as the chain's current at tt
+                start = figures[-1][2] * pi_deck.start_current(fclk) / pi_deck.start_current(clocks[index - 1])
+            figures.append(one_clock(corner, fclk, folder, blocks, start))
     except (sim.SimulationError, OSError, ValueError) as error:
         sim.fail(str(error))
-    for dnl, inl in figures:
+    for dnl, inl, _ in figures:
         sim.figure("dnl_lsb", dnl)
         sim.figure("inl_lsb", inl)
 

@@ -48,7 +48,7 @@ def judge(waves, lane, schedule, end, period):
 
 def one_clock(corner, fclk, folder, blocks):
     period = 1.0 / fclk
-    current, _ = pi_deck.tune(corner, fclk, folder, blocks, loads=LANES)
+    current, _ = pi_deck.tune(corner, fclk, folder, blocks, loads=LANES, steps=STEPS)
     results = []
     for deck, codes in enumerate(LOCATIONS):
         plans = [lane_plan(code, lane, period) for lane, code in enumerate(codes)]

@@ -11,6 +11,8 @@ from . import decks, measure, pi_code, sim
 CODES = pi_code.CODES
 LANE_LOAD = 50e-15
 LINE_WIRE = 10e-15
+# Output resistance of a drive-1 kit buffer, for lines whose edge does not matter
+DRIVE_RESISTANCE = 3e3
 EDGE = 30e-12
 STEPS_PER_CYCLE = 50
 # Tuning of the chain's stage current to half a period over four stages
@@ -74,9 +76,10 @@ def line_points(schedule, levels, line, high):
     return points
 
 
-def line_sources(lane, schedule, lines, vdd):
-    """A lane's code lines. A still line is a DC source; a moving one comes from a kit buffer of drive 1, as
-    from a controller flip-flop's output stage."""
+def line_sources(lane, schedule, lines, vdd, buffered=True):
+    """A lane's code lines. A still line is a DC source. A moving one comes from a kit buffer of drive 1, as from
+    a controller flip-flop's output stage, fed from a PWL, or where the edge does not matter, from the PWL
+    through the buffer's output resistance."""
     out = []
     for line in lines.names:
         node = f"l{lane}_{line}"
@@ -84,14 +87,14 @@ def line_sources(lane, schedule, lines, vdd):
         if points is None:
             out.append(f"v_{node} {node} 0 {vdd * lines.levels(schedule[0][1])[line]}")
             continue
-        out += [f"v_{node}_d {node}_d 0 {decks.pwl(points)}",
-                f"x_{node}_drive {node} {node}_d vdd_lanes 0 sg13g2_buf_1",
-                f"c_{node} {node} 0 {LINE_WIRE:g}"]
+        drive = (f"x_{node}_drive {node} {node}_d vdd_lanes 0 sg13g2_buf_1" if buffered
+                 else f"r_{node} {node}_d {node} {DRIVE_RESISTANCE:g}")
+        out += [f"v_{node}_d {node}_d 0 {decks.pwl(points)}", drive, f"c_{node} {node} 0 {LINE_WIRE:g}"]
     return out
 
 
 def text(corner, fclk, current, schedules, stop, wave_file, saves, blocks=None, lines=LANE_LINES,
-         title="interpolator lanes", loads=4, steps=STEPS_PER_CYCLE):
+         title="interpolator lanes", loads=4, steps=None, buffered=True):
     """The phase chain at this stage current and a lane for each code schedule. Each tap carries the input
     stages of as many lanes as there are schedules, and of loads lanes at least."""
     period = 1.0 / fclk
@@ -126,13 +129,13 @@ def text(corner, fclk, current, schedules, stop, wave_file, saves, blocks=None, 
                        "vcml_lanes vdd_lanes 0 pi_input")
         if lane >= len(schedules):
             continue
-        out += line_sources(lane, schedules[lane], lines, vdd)
+        out += line_sources(lane, schedules[lane], lines, vdd, buffered)
         inputs = " ".join(f"l{lane}_{phase}_{side}" for phase in ("ev0", "ev1", "od0", "od1") for side in "pn")
         codes = " ".join(f"l{lane}_{line}" for line in lines.names)
         out += [f"x_lane{lane} {inputs}", f"+ {codes}",
                 f"+ lane{lane}_p lane{lane}_n nbias vcml_lanes vdd_lanes 0 pi",
                 f"c_load{lane}_p lane{lane}_p 0 {LANE_LOAD:g}", f"c_load{lane}_n lane{lane}_n 0 {LANE_LOAD:g}"]
-    step = period / steps
+    step = period / (steps or STEPS_PER_CYCLE)
     # The lanes' idle selector switches start with their base-emitter junction reversed, and the operating
     # point of a lane then needs the shunt to converge
     out += ["", ".options method=trap noopiter klu rshunt=1e15", "", ".control", "set wr_singlescale",
@@ -148,10 +151,10 @@ def saves(lanes, supplies=False):
 
 
 def run(corner, fclk, current, schedules, stop, folder, name, blocks=None, lines=LANE_LINES, supplies=False,
-        loads=4, steps=STEPS_PER_CYCLE):
+        loads=4, steps=None, buffered=True):
     """Run one lane deck; returns the waveforms by name, with time."""
     deck = text(corner, fclk, current, schedules, stop, f"{name}.txt", saves(len(schedules), supplies), blocks,
-                lines, f"interpolator lanes, {name}", loads, steps)
+                lines, f"interpolator lanes, {name}", loads, steps, buffered)
     sim.run(deck, name, folder)
     _, time, waves = measure.read_wrdata(folder / f"{name}.txt")
     return dict(waves, time=time)
@@ -175,15 +178,22 @@ def chain_error(waves, period, after):
     return far[far > reference[0]][0] - reference[0] - period / 2
 
 
-def tune(corner, fclk, folder, blocks=None, loads=4):
+def start_current(fclk):
+    """The chain's stage current for half a period at tt, or a guess in proportion to the clock."""
+    return START_CURRENT.get(fclk, START_CURRENT[2.0e9] * fclk / 2.0e9)
+
+
+def tune(corner, fclk, folder, blocks=None, loads=4, lanes=(), start=None, steps=None):
     """Stage current at which the four tap stages delay half a period, with every tap loaded by the input
-    stages of this many lanes: a power law first, then secant steps within a factor of 2."""
+    stages of this many lanes and the lanes held in the given states: a power law first, then secant steps
+    within a factor of 2. A lane's input stage loads its tap less when it drives no lane."""
     period = 1.0 / fclk
-    current = START_CURRENT.get(fclk, 144e-6 * fclk / 2.0e9)
+    current = start or start_current(fclk)
+    schedules = [[(0.0, state)] for state in lanes]
     previous = None
     for attempt in range(TUNE_RUNS):
-        waves = run(corner, fclk, current, [], (TUNE_CYCLES + 1.1) * period, folder,
-                    f"chain_{fclk / 1e9:.1f}ghz_{attempt}", blocks, loads=loads)
+        waves = run(corner, fclk, current, schedules, (TUNE_CYCLES + 1.1) * period, folder,
+                    f"chain_{fclk / 1e9:.1f}ghz_{attempt}", blocks, loads=loads, steps=steps)
         error = chain_error(waves, period, (TUNE_CYCLES - 1) * period)
         print(f"chain at {fclk / 1e9:.1f} GHz: stage current {current * 1e6:.2f} uA, four stages "
               f"{(error + period / 2) * 1e12:.2f} ps against {period / 2 * 1e12:.2f} ps", flush=True)

@@ -898,11 +898,45 @@ Lane deck operating point
 
 Interpolator bench run time
    The DNL bench walks four lanes through a quarter turn each, one code every three cycles, instead of one run a
-   code group: 150 to 160 s a clock at tt. The code-step bench runs three decks of up to four lanes a clock, at 40
-   time steps a cycle, where the worst excursion at tt and 2.0 GHz moved by 0.001 LSB against 50. The DNL bench
-   keeps 50, because its largest DNL read 0.083, 0.106 and 0.169 LSB at 50, 40 and 30. Each code is read three
-   cycles after its step. Transistor self-heating settles over far longer, which the earlier per-run sweep
-   held settled. How much that moves the DNL has not been measured.
+   code group. The code-step bench runs three decks of up to four lanes a clock. Both run at 40 time steps a
+   cycle. Against 50, the worst excursion at tt and 2.0 GHz moved by 0.001 LSB. The DNL walk drives its lines from
+   a PWL through a drive-1 buffer's 3 kohm instead of the buffer itself, 35 % less CPU. Together the two changes
+   moved the largest DNL at tt from 0.138 and 0.087 LSB to 0.154 and 0.123 LSB (1.5 and 2.0 GHz). Each code is
+   read three cycles after its step, so the figure carries this much of the lane's settling and the numerics.
+   Transistor self-heating settles over far longer, which the earlier per-run sweep held settled. How much that
+   moves the DNL has not been measured. The chain is tuned in a deck with the lanes drawn, because a lane's input
+   stage loads its tap less when it drives no lane: tuned without them, the lane deck's chain was 0.75 to 1.0 ps
+   short of half a period, and the bench failed its 0.5 ps check in CI.
+
+Monitor clock inverter past its rating at fast
+   At the fast corner with 50 steps a cycle, the monitor deck failed on Vds 1.60 to 1.61 V at the clock inverter
+   (``xm_ck_n``) on the falling edges of ``ck``. No solution point reached 1.6 V: the highest stored point on
+   ``ck_bar`` was 1.304 V, and a run at 500 steps a cycle peaks at 1.3105 V. The excesses came from trial points
+   that the simulator rejected. ``ck_bar`` had under 1 fF and a time constant of about 1.3 ps against a 13.3 ps
+   step, so the trapezoidal rule overshot by about 0.35 V. Alone, the inverter rang with alternating signs from
+   point to point, and with 1 to 5 fF on the node, or with gear, it did not. The node now carries a 2 fF wire
+   estimate. The kit model's rating check prints on every evaluation, rejected trial points included, so the
+   benches' rating check can fail on a voltage that no solution had. It stays as it is, because it errs on the
+   safe side.
+
+Monitor deck load and run time
+   The monitor deck's receiver now drives a stage of the line's own design, biased by a copy of the line's tail
+   diode and cascode, instead of a 2 mA phase buffer, which moved the trips by +12.3 ps (level) and +33.6 ps
+   (balanced) at tt. The stopped-clock runs end once ``clock_lost`` passes half of vdd. The running-clock run
+   lasts the start-up plus the slower measured trip (47.3, 53.5 and 40.8 ns at tt, slow and fast), because from
+   40 ns on the monitor repeats each divided cycle within 0.1 mV and a false trip needs a whole trip delay. The
+   deck runs with gear at a tenth of a cycle. It is within 6 ps of trap at 150 steps a cycle at every corner, and
+   takes 3.9 core-minutes over three corners, against 5.7 to 6.4. With the line stage loading it, the receiver's
+   input npn13G2 stalls the time step on some step paths (trap at tt, gear at fast with 5, 9, 12 or 25 steps a
+   cycle). Three stalled runs passed with the receiver's self-heating off. The stall is not mended, and the step
+   now used is one on which no corner stalls.
+
+Hop figures from trap and gear
+   Two clean-clone CI runs on the same hop circuit gave different hop figures at tt and fast. In the run of
+   e553454 the hop up at tt stalled and ran again with gear. In the run of 9eb0c71 the hop down did. The
+   largest model difference moved from 11.8 to 14.4 % (hop up, tt) and from 17.9 to 20.2 % (hop up, fast). The
+   integration method that a stall chooses therefore moves hop_agreement by up to 3 points. Why the stall
+   moved between the two runs has not been found.
 
 Sign-off run time
 -----------------
