@@ -24,7 +24,7 @@ the same drive and load and the eight phases come out evenly spaced.
 ## Results
 
 Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
-models, junction areas and estimated wire loads, in the CI run of commit e553454 (`make check` on a clean clone
+models, junction areas and estimated wire loads, in the CI run of commit a862ee2 (`make check` on a clean clone
 with an empty HOME), and is judged against the specification's limit or a row of the project's own. Line runs hold
 `vctrl`, so they run on `benches/line_block.sp`, the core without detector, pump and divider chain.
 
@@ -35,18 +35,18 @@ with an empty HOME), and is judged against the specification's limit or a row of
 | smallest band overlap | 14.5 % | 13.0 % | 15.3 % | at least 10 % | line |
 | beta of bands 0 to 3 | 0.240 to 0.262 | 0.234 to 0.246 | 0.243 to 0.273 | 0.225 to 0.275 (own row) | line |
 | delay lag behind a vctrl step | 766 ps | 1241 ps (open) | 563 ps | at most 1061 ps (own row) | line |
-| first phase error of the loop run, 1.5 / 2.0 GHz | +47.0 / -48.1 ps | +48.6 / -48.3 ps | +40.5 / -48.0 ps | at least 40 ps (own row) | loop |
+| first phase error of the loop run, 1.5 / 2.0 GHz | +46.7 / -47.4 ps | +48.6 / -48.3 ps | +40.5 / -48.0 ps | at least 40 ps (own row) | loop |
 | held cycles, 1.5 / 2.0 GHz | 123 / 116 | 118 / 111 | 123 / 119 | at least 100 | loop |
-| static phase error, 1.5 / 2.0 GHz | 0.17 / 0.30 ps | 0.26 / 2.08 ps | 0.23 / 0.29 ps | at most 15 ps | loop |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 1.05 / 0.57 ps | 1.03 / 0.84 ps | 0.67 / 0.41 ps | | loop |
-| power at 2.0 GHz, both supplies, in lock | 131.6 mW | | | at most 160 mW at tt | loop |
-| phase shift through a hop up / down | 16.2 / 12.4 ps | 6.1 / 10.3 ps | 20.1 / 24.1 ps | at most 30 ps | hop |
-| phase shift through a null hop | 0.98 ps | 0.87 ps | 0.89 ps | at most 2 ps (own row) | hop |
+| static phase error, 1.5 / 2.0 GHz | 0.18 / 0.23 ps | 0.26 / 2.08 ps | 0.23 / 0.28 ps | at most 15 ps | loop |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.82 / 0.72 ps | 1.03 / 0.84 ps | 0.67 / 0.42 ps | | loop |
+| power at 2.0 GHz, both supplies, in lock | 130.9 mW | | | at most 160 mW at tt | loop |
+| phase shift through a hop up / down | 17.0 / 12.4 ps | 6.2 / 10.3 ps | 20.4 / 24.1 ps | at most 30 ps | hop |
+| phase shift through a null hop | 1.03 ps | 0.89 ps | 0.70 ps | at most 2 ps (own row) | hop |
 | glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop |
-| model against transistors through a hop up / down | 11.8 / 17.7 % | 9.3 / 17.3 % | 17.9 / 21.6 % (open) | at most 20 % (own row) | hop |
+| model against transistors through a hop up / down | 14.4 / 17.3 % | 9.3 / 17.3 % | 20.2 / 20.8 % (open) | at most 20 % (own row) | hop |
 | vctrl from V_lo when pd_en rises after the cold-start strobes, 1.5 / 2.0 GHz | 0.59 / 1.51 mV | 0.54 / 0.61 mV | 0.54 / 0.72 mV | at most 5 mV (own row) | start |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.036 / 1.052 | 0.994 / 1.019 | 1.128 / 1.135 | 0.75 to 1.25 (own row) | start |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +28.9 / +14.8 mV | +19.2 / +6.2 mV | +38.9 / +23.0 mV | above 0.5 mV (own row) | start |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.036 / 1.052 | 0.994 / 1.019 | 1.128 / 1.132 | 0.75 to 1.25 (own row) | start |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +28.9 / +14.8 mV | +19.2 / +6.2 mV | +38.9 / +22.9 mV | above 0.5 mV (own row) | start |
 | pump source current over the window | 175.5 to 178.3 uA | 171.2 to 176.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
 | pump sink current over the window | 177.4 uA | 175.8 to 176.0 uA | 178.9 uA | 157.5 to 192.5 uA (own row) | pump |
 | pump mismatch | 1.0 % | 2.6 % | 0.9 % | at most 5 % (own row) | pump |
@@ -57,7 +57,7 @@ with an empty HOME), and is judged against the specification's limit or a row of
 | detector and pump gain | 171 to 173 uA | 173 to 177 uA | 171 to 173 uA | | pd_pump |
 | errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump |
 | first pulse pairs after pd_en that pair the wrong edges | 0 | 0 | 0 | none (own row) | pd_pump |
-| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.2 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
+| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.3 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
 | clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
 
@@ -67,17 +67,15 @@ earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on co
 ### Interpolators
 
 A lane code steps one code a `clk_ctrl` cycle, and each step moves one current unit of the lane, so a lane
-can be stepped while the clock runs. The figures below come from the schematic, from the `pi` and `pi_step`
-benches run by hand at each corner on the lane of the even and odd selectors, before the CI run of the commit
-that brought them.
+can be stepped while the clock runs. The figures below come from the schematic, in the CI run of commit a862ee2.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| DNL over a full turn, 1.5 / 2.0 GHz | 0.137 / 0.083 LSB | 0.114 / 0.167 LSB | 0.245 / 0.135 LSB | at most 0.5 LSB | pi |
-| INL over a full turn, 1.5 / 2.0 GHz | 0.49 / 0.32 LSB | 0.38 / 0.40 LSB | 0.73 / 0.48 LSB | printed | pi |
-| largest excursion from the new phase after a step of one code, 1.5 / 2.0 GHz | 1.10 / 1.47 LSB | 1.37 / 1.68 LSB | 1.13 / 1.13 LSB | at most 2 LSB (own row) | pi_step |
+| DNL over a full turn, 1.5 / 2.0 GHz | 0.153 / 0.121 LSB | 0.129 / 0.186 LSB | 0.257 / 0.153 LSB | at most 0.5 LSB | pi |
+| INL over a full turn, 1.5 / 2.0 GHz | 0.43 / 0.29 LSB | 0.32 / 0.37 LSB | 0.63 / 0.42 LSB | printed | pi |
+| largest excursion from the new phase after a step of one code, 1.5 / 2.0 GHz | 1.09 / 1.47 LSB | 1.37 / 1.65 LSB | 1.08 / 1.11 LSB | at most 2 LSB (own row) | pi_step |
 | cycles until within half an LSB, 1.5 / 2.0 GHz | 1 / 1 | 1 / 2 | 1 / 1 | at most 2 (own row) | pi_step |
-| smallest lane swing from the step on, 1.5 / 2.0 GHz | 99.9 / 99.7 % | 99.3 / 97.9 % | 99.9 / 99.9 % | at least 80 % (own row) | pi_step |
+| smallest lane swing from the step on, 1.5 / 2.0 GHz | 99.9 / 99.7 % | 99.2 / 98.0 % | 99.9 / 99.9 % | at least 80 % (own row) | pi_step |
 
 ![One lane's phase through a step from code 16 to 15 at tt and 2.0 GHz, on the binary-weighted lane and on the even and odd selectors (schematic, tools/plot_pi_step.py)](doc/images/pi_step.png)
 
@@ -99,29 +97,31 @@ on the same RTL in Icarus, closed around the model as the logic bench closes it.
 | static offset under drift (stretch) | 1.07 ps | 0.99 ps | 0.30 ps | printed | model bench, model |
 | control ripple under drift, peak to peak (stretch) | 0.30 mV | 0.69 mV | 0.13 mV | printed | model bench, model |
 | cold start through the band search (stretch) | 0.54 us | 0.54 us | 0.64 us | printed | model bench, model |
-| model against transistors, step response, 1.5 / 2.0 GHz | 7.1 / 9.0 % | 7.4 / 4.3 % | 9.0 / 7.6 % | at most 20 % | loop bench, model and schematic |
-| controller cases failed / run, outputs unknown after reset | 0 / 18, 0 | | | none, at least 8, none | logic bench, RTL |
+| model against transistors, step response, 1.5 / 2.0 GHz | 7.1 / 9.0 % | 7.4 / 4.3 % | 8.1 / 7.4 % | at most 20 % | loop bench, model and schematic |
+| controller cases failed / run, outputs unknown after reset | 0 / 20, 0 | | | none, at least 8, none | logic bench, RTL |
 
-Every figure in this table comes from the CI run of commit e553454 (`make check` on a clean clone with an
+Every figure in this table comes from the CI run of commit a862ee2 (`make check` on a clean clone with an
 empty HOME). The model's block figures come from the schematic at the same corner. The lock time is set by the
 controller's LOCK_COUNT of 32 controller cycles (512 reference cycles), which the loop's settling does not
 exceed at any corner.
 
-The logic bench (`logic`, RTL in Icarus Verilog 13 with cocotb, no corners) runs 18 cases, from cold starts
+The logic bench (`logic`, RTL in Icarus Verilog 13 with cocotb, no corners) runs 20 cases, from cold starts
 at 1.5 and 2.0 GHz, a drift ramp with a hop up and a hop down, harmonic, stuck and window losses and a
 calibration that can't succeed (the model's bands 15 % narrower) to clock gaps after odd and even numbers of
 register writes, back-to-back writes, writes with no forwarded clock, a loss pulse shorter than a 25 MHz
-`reg_clk` period and writes at swept phase between unrelated clocks. Every case also checks the port rules on
-every cycle (`pd_hold` exactly with a preset strobe, strobes of one cycle, a band step only with its preset).
+`reg_clk` period and writes at swept phase between unrelated clocks, and two lane cases: every lane code in turn,
+and jumps that the controller must slew one code a cycle. Every case also checks the port rules on every cycle
+(`pd_hold` exactly with a preset strobe, strobes of one cycle, a band step only with its preset, and each lane
+line the decode of its lane's state, moving one weight line or one idle select a cycle).
 The cases and what each expects are listed in `doc/controller.rst`.
 
-The CI run of commit e553454 ended SIGNOFF OPEN with exit status 0: 39 of the 47 items of the specification met,
-every failing row held in `signoff/pending`, and all four planted faults caught. It took 117.1 core-minutes and
-18.2 minutes of wall time on 8 cores, within the 220 core-minutes and 45 minutes that CI must keep to. By bench:
-loop 38.2 core-minutes (budget 80), hop 28.8 (22), the interpolator deck 13.9 (22), model 11.4 (12) and its fault
-run 0.4 (4), monitor deck 6.7 (5), detector and pump 5.5 (10), line 5.2 (10), start 4.8 (5). The hop and monitor
-benches still exceed their own budgets, which `signoff/pending` holds as `ci-budget`; what was cut and what was
-tried is in `doc/design_notes.rst` (sign-off run time).
+The CI run of commit a862ee2 ended SIGNOFF OPEN with exit status 0: 42 of the 50 items of the specification met,
+every failing row held in `signoff/pending`, and all four planted faults caught. It took 130.4 core-minutes and
+18.6 minutes of wall time on 8 cores, within the 220 core-minutes and 45 minutes that CI must keep to. By bench:
+loop 45.0 core-minutes (budget 80), hop 28.8 (22), the interpolator benches 20.4 (22), model 12.0 (12) and its
+fault run 0.4 (4), line 5.8 (10), detector and pump 5.5 (10), start 4.9 (5), monitor deck 3.7 (5). The hop bench
+still exceeds its own budget, which `signoff/pending` holds as `ci-budget`; what was cut and what was tried is in
+`doc/design_notes.rst` (sign-off run time).
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
 `signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
