@@ -34,8 +34,8 @@ def lane_plan(code, lane, period):
 def judge(waves, lane, schedule, end, period):
     """Figures of every change of a lane's lines, each from its own cycle to the next change."""
     results = []
-    for (time, state), (stop, _) in zip(schedule[1:], schedule[2:] + [(end, None)]):
-        before = schedule[schedule.index((time, state)) - 1][1]
+    stops = [time for time, _ in schedule[2:]] + [end]
+    for (_, before), (time, state), stop in zip(schedule, schedule[1:], stops):
         kind = "select" if before[0] == state[0] else "code"
         phases, swings = pi_deck.lane_cycles(waves, lane, period, time, stop)
         excursion, settle, swing = pi_deck.step_figures(phases, swings, period)

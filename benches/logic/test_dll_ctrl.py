@@ -528,13 +528,18 @@ async def unrelated_clocks(dut):
 # Lane lines
 # ---------------------------------------------------------------------------------------------------------------
 
-@cocotb.test()
-async def lane_code_sweep(dut):
+async def lane_bench(dut):
+    """A bench started at 2.0 GHz with a 50 MHz reg_clk, three reg_clk cycles on."""
     bench = Bench(dut)
     await bench.start(fclk=2.0e9, reg_period_ps=20000)
-    loop = bench.loop
-    lane = 2
     await bench.reg_cycles(3)
+    return bench, bench.loop
+
+
+@cocotb.test()
+async def lane_code_sweep(dut):
+    bench, loop = await lane_bench(dut)
+    lane = 2
 
     # every code up, across the end of the turn both ways, then every code down
     codes = [*range(1, pi_code.CODES), 0, pi_code.CODES - 1, *range(pi_code.CODES - 2, -1, -1)]
@@ -630,11 +635,8 @@ def slew_misses(loop, lane, start):
 
 @cocotb.test()
 async def lane_code_jump(dut):
-    bench = Bench(dut)
-    await bench.start(fclk=2.0e9, reg_period_ps=20000)
-    loop = bench.loop
+    bench, loop = await lane_bench(dut)
     lane = 1
-    await bench.reg_cycles(3)
 
     # write the present code, then jump across the end of the turn both ways and by 64 codes both ways
     # Each row gives the code written, the steps and their direction, and the cycles, one more than the steps for
