@@ -896,6 +896,13 @@ Lane deck operating point
    location of the code-step bench, also failed its operating point at tt and 1.5 GHz, and loaded each tap with ten
    input stages. The bench now runs four lanes a deck, as a phase buffer drives four.
 
+Whole IP operating point with the new lanes
+   The loop bench's in-lock run for power solved the core and the four lanes in one operating point. With the new
+   lanes, dynamic gmin stepping ended at tt in a state with every block's supply near 0.04 V, and the run failed
+   on the output cascodes' Vce of 1.96 V at time zero. Leaving the lanes out of that operating point left their
+   outputs floating, and it then failed outright. The lanes now join the core for the transient only, whose own
+   operating point solves them around the held core (130.9 mW at tt, every lane toggling).
+
 Interpolator bench run time
    The DNL bench walks four lanes through a quarter turn each, one code every three cycles, instead of one run a
    code group. The code-step bench runs three decks of up to four lanes a clock. Both run at 40 time steps a
