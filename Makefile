@@ -8,14 +8,17 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+GDS := build/gds/delay_line.gds
+EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line hop start model pi pi_step logic lint tables test check check-steps signoff bringup crossings clean
+.PHONY: all loop line line_alone hop start model pi pi_step logic lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
 
 all: loop
 
-# closed loop at one corner, both ends of the clock range side by side
-loop:
+# closed loop at one corner, both ends of the clock range side by side, on the extracted line
+loop: $(EXTRACTED)
 	@mkdir -p build
 	@echo "make: closing the loop on transistors at corner $(CORNER), 1.5 and 2.0 GHz side by side;"
 	@echo "make: each run measures its band, settles for about 100 ns and runs the whole IP for power (about 20 minutes)"
@@ -28,17 +31,35 @@ loop:
 	echo; $(PYTHON) tools/results.py $(LOOP_RUNS) || status=1; \
 	exit $$status
 
-line:
+line: $(EXTRACTED)
 	$(PYTHON) benches/line.py --corner $(CORNER)
 
-hop:
+line_alone: $(EXTRACTED)
+	$(PYTHON) benches/line_alone.py --corner $(CORNER)
+
+hop: $(EXTRACTED)
 	$(PYTHON) benches/hop.py --corner $(CORNER)
 
-start:
+start: $(EXTRACTED)
 	$(PYTHON) benches/start.py --corner $(CORNER) --fclk 2.0e9
 
-model:
+model: $(EXTRACTED)
 	$(PYTHON) benches/model.py --corner $(CORNER)
+
+# drawn delay line: GDS from the layout script, its extraction, and the picture in the README
+layout: $(GDS)
+
+$(GDS): layout/delay_line.py
+	@mkdir -p $(dir $@)
+	$(KLAYOUT) -rd out=$@ -r layout/delay_line.py
+
+extract: $(EXTRACTED)
+
+$(EXTRACTED): $(GDS) spice/delay_line.sp
+	signoff extract signoff/delay_line.toml delay_line
+
+layout-image: $(GDS)
+	$(KLAYOUT) -rd gds=$(GDS) -rd png=doc/images/delay_line_layout.png -r tools/plot_layout.py
 
 pi:
 	$(PYTHON) benches/pi.py --corner $(CORNER)
@@ -79,7 +100,7 @@ crossings:
 check:
 	@$(PYTHON) tools/usage.py $(MAKE) --no-print-directory check-steps
 
-check-steps: tables lint test signoff
+check-steps: tables lint layout test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -1,7 +1,6 @@
 * Clock loss monitor bench
 
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include ../spice/delay_line.sp
 
 .param SWSOA=1
 .option warn=1
@@ -37,6 +36,21 @@ i_ref vdd nbias 50u
 xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 .nodeset v(nbias)=0.5
 
+* tap 0 stage of the line, a copy of the schematic's
+* The drawn line is flat in its extraction, so the stage is copied here.
+.subckt monitor_load_stage in_p in_n out_p out_n itail_in load_gate vcml vdd vss
+xq_a out_n in_p emitter vss npn13G2 Nx=1
+xq_b out_p in_n emitter vss npn13G2 Nx=1
+xq_cascode emitter vdd source vss npn13G2 Nx=1
+xn_tail source itail_in vss vss sg13_lv_nmos w=8.6u l=0.35u ng=2
+xp_a out_n load_gate vcml vcml sg13_lv_pmos w=3u l=0.13u ng=2
+xp_b out_p load_gate vcml vcml sg13_lv_pmos w=3u l=0.13u ng=2
+xr_a vcml out_n vss rppd w=1u l=8.5u
+xr_b vcml out_p vss rppd w=1u l=8.5u
+xc_a out_n vcml cap_cmim w=6.9u l=6.9u
+xc_b out_p vcml cap_cmim w=6.9u l=6.9u
+.ends monitor_load_stage
+
 * receiver and its two loads
 * The receiver drives the line's tap 0 stage and the divider buffer bd, as in
 * the product. The stage takes its tail current and load gate from sources, not
@@ -44,10 +58,10 @@ xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 * trip times within 0.1 ps at tt.
 x_source ck_p ck_n vcml clock_source freq={fclk} stop={stop_time} level={stop_level}
 x_rx ck_p ck_n rx_p rx_n nbias vcml vdd 0 clk_rx
-x_stage rx_p rx_n tap0_p tap0_n line_tail load_gate vcml vdd 0 line_stage
+x_stage rx_p rx_n tap0_p tap0_n line_tail load_gate vcml vdd 0 monitor_load_stage
 x_bd rx_p rx_n div_p div_n nbias vcml vdd 0 phase_buf
-c_tap0_p tap0_p 0 10f ; tap 0 wire, as in the line
-c_tap0_n tap0_n 0 10f
+c_tap0_p tap0_p 0 5f ; tap 0 wire, as drawn
+c_tap0_n tap0_n 0 5f
 c_div_p div_p 0 10f
 c_div_n div_n 0 10f
 

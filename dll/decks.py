@@ -147,7 +147,9 @@ RETRY_GMIN = "gmin=1e-9"
 # Operating points of other decks tried in turn as nodesets
 RETRY_STARTS = 3
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
-OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + CORE_GMIN
+# The drawn line's extraction holds nets of capacitors alone (its resistor bodies), so a 1 pS shunt gives each
+# node a path for the operating point
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 rshunt=1e12 " + CORE_GMIN
 NODESET_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN)
 RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 # Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin

@@ -15,6 +15,7 @@ from . import soa
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "dll.limits.toml"
 STDCELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 
 # Blocks in the order the top netlist needs them
 BLOCKS = ["clk_rx", "delay_line", "phase_buf", "pd", "charge_pump", "vc_window", "tail_bias",
@@ -92,11 +93,19 @@ def header_lines(corner):
 
 
 def netlist_lines(folder=None):
-    """The block netlists: signoff's own copy in a sign-off run, else spice/ (or another folder for bring-up)."""
+    """The block netlists: signoff's own copy in a sign-off run, else spice/ with the drawn blocks' extractions
+    from build/extracted (or another folder for bring-up)."""
     if "SIGNOFF_NETLIST" in os.environ and folder is None:
         return [f'.include "{os.environ["SIGNOFF_NETLIST"]}"']
     base = Path(folder).resolve() if folder else ROOT / "spice"
-    return [f'.include "{base / (name + ".sp")}"' for name in BLOCKS if (base / (name + ".sp")).exists()]
+    lines = []
+    for name in BLOCKS:
+        drawn = EXTRACTED / f"{name}.spice"
+        if folder is None and drawn.exists():
+            lines.append(f'.include "{drawn}"')
+        elif (base / (name + ".sp")).exists():
+            lines.append(f'.include "{base / (name + ".sp")}"')
+    return lines
 
 
 def run_folder():

@@ -455,6 +455,42 @@ Hop fired too late at the slow corner
    and stops once that has timed one clock period and the 14 ns judged; the null run lasts as long as the hop
    run.
 
+Drawn delay line
+----------------
+
+Mirror symmetry against equal tap wires
+   With each pair drawn left and right of a vertical axis, the wire from one stage's collector to the next
+   stage's base came out 2.8 um longer on one side than the other, whatever the via positions, because the
+   mirror reverses the direction in which the signal travels. The pair was turned so that the two sides lie
+   above and below a horizontal axis, and the odd stages take both sides exchanged in the schematic, so every
+   tap wire runs straight along its own side. The drawn tap nets carry 5.27 to 5.37 fF of wire each.
+
+Gate contacts wider than the finger
+   The first gate bar of the load PMOS ended at the outer edges of its 0.13 um fingers, so the 0.16 um
+   contacts stuck out of the poly and the Metal1 (Cnt.g, Cnt.h, M1.c). The bar now reaches 0.15 um past the
+   outer contact centres.
+
+Emitter strap beside the npn emitter
+   The Metal2 strap from the cascode collector ran 0.105 um from the pair transistor's emitter plate along
+   0.6 um of its side (M2.b). The strap now joins the plate along its whole height, and it is 0.2 um wide at
+   the cascode, where a square via pad would also crowd the cascode's emitter plate.
+
+Top plate joint narrower than TopMetal1 allows
+   Where the TopMetal1 joint from the output's via stack met the load capacitor's plate, the union left a
+   ledge under 1.64 um (TM1.a). The joint is now aligned with the plate's edge.
+
+Replica load shorted to its gate
+   LVS found vcml and load_gate shorted in the replica. Its single-finger load has its gate via 0.25 um from
+   the source strip, where the two-finger stage load has 0.5 um, and the source's Metal2 strap overlapped the
+   gate's via pad. The strap now steps 0.6 um left before it rises to vcml.
+
+Extracted line faster than the schematic
+   The schematic carried an estimated 10 fF of wire on every tap, and the drawn tap nets have 5.3 fF, so the
+   extracted line ran 7 % faster: at tt the bands reached down to 1.202 GHz against 1.122 GHz on the schematic,
+   which would have taken the fast corner's lowest locking frequency, 1.413 GHz on the schematic, close to the
+   1.5 GHz limit. The load capacitors went from 6.35 to 6.6 um a side (61 to 66 fF), which put the extracted
+   line at 1.137 to 3.242 GHz at tt, with overlap 14.5 % and beta 0.239 to 0.263 (line bench, tt).
+
 Loop model
 ----------
 

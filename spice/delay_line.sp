@@ -20,8 +20,8 @@ xp_b out_p load_gate vcml vcml sg13_lv_pmos w=3u l=0.13u ng=2
 * least current of every corner, where the replica still needs some PMOS to regulate.
 xr_a vcml out_n vss rppd w=1u l=8.5u
 xr_b vcml out_p vss rppd w=1u l=8.5u
-xc_a out_n vcml cap_cmim w=6.35u l=6.35u ; 61 fF, centres 1.5 to 2.0 GHz in the bands at every corner
-xc_b out_p vcml cap_cmim w=6.35u l=6.35u
+xc_a out_n vcml cap_cmim w=6.9u l=6.9u ; 72 fF, centres 1.5 to 2.0 GHz in the bands at every corner with the drawn wires
+xc_b out_p vcml cap_cmim w=6.9u l=6.9u
 .ends line_stage
 
 .subckt delay_line in_p in_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n
@@ -38,15 +38,17 @@ xn_tail_diode diode_source itail_in vss vss sg13_lv_nmos w=8.6u l=0.35u ng=2 ; s
 xstage0 in_p in_n tap0_p tap0_n itail_in load_gate vcml vdd vss line_stage
 
 * line
-xstage1 tap0_p tap0_n tap1_p tap1_n itail_in load_gate vcml vdd vss line_stage
+* Odd stages take both sides exchanged, as drawn, so every tap wire runs straight along its
+* own side of the row. A stage is symmetric, so the taps are those of the plain chain.
+xstage1 tap0_n tap0_p tap1_n tap1_p itail_in load_gate vcml vdd vss line_stage
 xstage2 tap1_p tap1_n tap2_p tap2_n itail_in load_gate vcml vdd vss line_stage
-xstage3 tap2_p tap2_n tap3_p tap3_n itail_in load_gate vcml vdd vss line_stage
+xstage3 tap2_n tap2_p tap3_n tap3_p itail_in load_gate vcml vdd vss line_stage
 xstage4 tap3_p tap3_n tap4_p tap4_n itail_in load_gate vcml vdd vss line_stage
 
 * tap 4 load, a dummy fifth stage
 * Load its outputs as a tap is loaded (next stage, phase buffer input and wire), so that they
 * swing as a tap does and its input capacitance, Miller part included, is a stage's.
-xstage5 tap4_p tap4_n dummy_p dummy_n itail_in load_gate vcml vdd vss line_stage
+xstage5 tap4_n tap4_p dummy_n dummy_p itail_in load_gate vcml vdd vss line_stage
 xc_dummy_p dummy_p vss cap_cmim w=2.8u l=2.8u ; 13 fF, its delay equals a stage's within 0.1 ps
 xc_dummy_n dummy_n vss cap_cmim w=2.8u l=2.8u
 
@@ -113,20 +115,5 @@ xp_mirror_out load_gate mirror_gate vcml vcml sg13_lv_pmos w=2u l=0.5u
 * loop compensation
 xr_compensation load_gate compensation vss rppd w=1u l=5u
 xc_compensation compensation vcml cap_cmim w=5u l=5u ; 37 fF, the smaller PMOS loads allow it, replica step 0.5 ns at slow
-
-* wire
-c_wire_tap0_p tap0_p vss 10f
-c_wire_tap0_n tap0_n vss 10f
-c_wire_tap1_p tap1_p vss 10f
-c_wire_tap1_n tap1_n vss 10f
-c_wire_tap2_p tap2_p vss 10f
-c_wire_tap2_n tap2_n vss 10f
-c_wire_tap3_p tap3_p vss 10f
-c_wire_tap3_n tap3_n vss 10f
-c_wire_tap4_p tap4_p vss 10f
-c_wire_tap4_n tap4_n vss 10f
-c_wire_dummy_p dummy_p vss 10f
-c_wire_dummy_n dummy_n vss 10f
-c_wire_itail itail_in vss 10f
 
 .ends delay_line

@@ -186,7 +186,7 @@ def test_line_op_starts_from_the_newest_other_point(tmp_path, monkeypatch):
 def test_line_op_from_a_nearby_point_that_fails_is_solved_on_its_own(tmp_path, monkeypatch):
     runs = line_op_runs(tmp_path, monkeypatch, near_fails=True)
     assert [name for name, _ in runs] == ["core_op_near", "core_op"]
-    assert ".nodeset" not in runs[1][1] and "rshunt" not in runs[1][1]
+    assert ".nodeset" not in runs[1][1] and "rshunt=1e15" not in runs[1][1]
 
 
 def test_first_line_op_of_a_run_has_no_nodesets(tmp_path, monkeypatch):

@@ -141,6 +141,8 @@ The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with th
 | `make line`, `make hop`, `make start`, `make model`, `make pi`, `make pi_step` | one bench at one corner (`CORNER=slow`, say) |
 | `make logic` | the controller's cocotb bench on Icarus, closed around the loop model |
 | `make lint` | Verilator lint (`-Wall`) and a Yosys read of the controller RTL; any warning fails |
+| `make layout`, `make extract`, `make layout-image` | the delay line's GDS from `layout/delay_line.py` (`build/gds/`), its extraction (`build/extracted/`), and the picture in `doc/images/` |
+| `make line_alone` | the drawn line's own bench at one corner |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI (`doc/crossings.rst`) |
 | `make bringup` | the loop closed on the behavioural blocks of `spice/behavioural/` |
 | `make tables` | the gm/ID, fT and CML delay tables in `tables/` |
@@ -155,6 +157,17 @@ that everything that failed stands in `signoff/pending`, which is not a release.
 
 Each block is one subcircuit in `spice/`, with the reason for each size beside the device. `spice/dll_top.sp` only
 connects them and is included by the benches.
+
+The delay line is drawn. `layout/delay_line.py` places the kit's PCells (KLayout, library SG13_dev) and draws
+their wires by coordinates. The six stages stand in one row at a 12 um pitch, each with its pair above and below
+the axis, so every tap wire runs straight along its side of the row to the next stage. The tail transistors
+form a row under the stages with the mirror's diode in the middle, the replica stands beside the dummy stage,
+and the swing ladder and the replica amplifier lie to the right. `signoff/delay_line.toml` judges the drawn line
+alone (DRC in the kit's deck, LVS, and `line_alone` on the extraction), and in `signoff/dll.toml` every bench
+simulates the extracted line. Outside a sign-off run, the benches take the extraction from `build/extracted/`
+when it exists. The picture below is drawn by `tools/plot_layout.py` (`make layout-image`) from the GDS.
+
+![Drawn delay line](doc/images/delay_line_layout.png)
 
 | block | supply | function |
 |---|---|---|
@@ -198,6 +211,7 @@ to the full deck as initial conditions.
 | pd_pump | net charge per cycle against phase error (5 to 40 ps late and early) at three control voltages, `offset_ps` and `wrong_sign`, and `startup_failures`, the first pulse pairs after `pd_en` that pair the wrong edges (feedback at band 0's minimum delay, 40 ps early, 2 and 40 ps late, four phases of `pd_en`) |
 | monitor | `clock_lost` delay after the clock stops with `ck_p` = `ck_n` and at a level, and trips with the clock running |
 | pi_input | `cin_spread_ff`, the interpolator input load over the lane codes |
+| line_alone | `delay_short_ps`, tap 0 to tap 4 of the extracted line in the core's own deck at band 0, x = 0 and 2.0 GHz, the worse of rising and falling (`signoff/delay_line.toml`) |
 | pi | `dnl_lsb` and `inl_lsb` over a full turn at 1.5 and 2.0 GHz, four lanes walking a quarter turn each, one code every three cycles |
 | pi_step | `excursion_lsb`, `settle_cycles` and `swing_pct`, the worst of steps of one code up and down at the eight octant boundaries and two inside an octant, with the clock running |
 | model | the loop model on this corner's block figures: `bw_min_mhz`, `bw_max_mhz`, `phase_margin_deg`, `lock_time_us`, the drift figures and `cold_start_us` (`doc/model.rst`) |
