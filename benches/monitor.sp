@@ -60,8 +60,8 @@ x_source ck_p ck_n vcml clock_source freq={fclk} stop={stop_time} level={stop_le
 x_rx ck_p ck_n rx_p rx_n nbias vcml vdd 0 clk_rx
 x_stage rx_p rx_n tap0_p tap0_n line_tail load_gate vcml vdd 0 monitor_load_stage
 x_bd rx_p rx_n div_p div_n nbias vcml vdd 0 phase_buf
-c_tap0_p tap0_p 0 5f ; tap 0 wire, as drawn
-c_tap0_n tap0_n 0 5f
+c_tap0_p tap0_p 0 10f ; tap 0 wire and the receiver's route to it
+c_tap0_n tap0_n 0 10f
 c_div_p div_p 0 10f
 c_div_n div_n 0 10f
 
@@ -83,10 +83,10 @@ c_lost clock_lost 0 10f
 
 .control
 set num_threads=1
-* Bound the step at a tenth of a cycle, a path on which no corner stalls. It
+* Bound the step at a sixteenth of a cycle, a path on which no corner stalls. It
 * binds only after a stop with ck_p high; while the clock runs, the error
 * control takes about 110 steps a cycle.
-let step = 1/fclk/10
+let step = 1/fclk/16
 let settled = 20e-9
 let level_time = 100e-9
 let balanced_time = 100e-9

@@ -157,6 +157,7 @@ RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 # only on a node with a diagonal element, which a node between two kit resistors lacks, so a 1 fS shunt gives
 # every node one.
 CLAMPED = ".options klu rshunt=1e15"
+HOT = 100
 TOP = sim.ROOT / "spice" / "dll_top.sp"
 # The core without detector, pump and divider chain, for line measurements with vctrl held
 LINE_TOP = sim.ROOT / "benches" / "line_block.sp"
@@ -221,7 +222,14 @@ def operating_point(deck, name, folder):
     out = OP_FILES[deck.top]
     # The line block's operating point outside the window at the fast corner spent 3 minutes failing at
     # gmin 0.1 nS and then passed with KLU at 1 nS in 10 s, so it starts there
-    first = RETRY_OPTIONS if deck.top == "line" else OPTIONS
+    # With the extracted line, the core's operating point at 125 C spent 140 to 170 s failing with the default
+    # solver and passed with KLU at 0.1 nS in 3 s, which fails at tt and fast
+    if deck.top == "line":
+        first = RETRY_OPTIONS
+    elif deck.corner.temp > HOT:
+        first = OPTIONS + "\n.options klu"
+    else:
+        first = OPTIONS
     try:
         if not (deck.top == "line" and near_start(lines, folder, parts, out)):
             sim.run("\n".join([first if line == OPTIONS else line for line in lines] + op_control(out)), "core_op",

@@ -491,6 +491,31 @@ Extracted line faster than the schematic
    1.5 GHz limit. The load capacitors went from 6.35 to 6.6 um a side (61 to 66 fF), which put the extracted
    line at 1.137 to 3.242 GHz at tt, with overlap 14.5 % and beta 0.239 to 0.263 (line bench, tt).
 
+   At fast, the loop bench at 1.5 GHz then locked in band 3 at x = 0.904, so close to the band's end that its
+   start, preset for a first error of +48 ps, gave only +38.7 ps, under the 40 ps that makes a step response.
+   The capacitors went on to 6.9 um a side (72 fF). The extracted line then spans 1.354 to 3.991 GHz at fast and
+   0.862 to 2.328 GHz at slow, with overlap 14.9 and 12.0 % and beta 0.233 to 0.274 (line bench, fast and slow).
+
+No operating point with the extracted line
+   At fast, the line bench's first operating point of the core failed in gmin stepping, and its two retries
+   failed too, with singular matrices at resistor nodes. The extraction holds a net of capacitors alone for the
+   body of every poly resistor, which leaves the operating point a node without a DC path. Every core deck now
+   carries a 1 pS shunt on each node (``rshunt=1e12``). The deck of the failed point, run by hand with the
+   shunt, solved by source stepping, and the line bench at fast then ran through.
+
+   In the first CI run with the extracted line, every operating point of the whole core at slow (loop, start
+   and hop benches) then spent 140 to 170 s failing with the default solver, and its retries failed as well.
+   The six first decks of the whole core at slow, run by hand with KLU at 0.1 nS, all solved, one of them in
+   3 s, while the same change solved 0 of 7 such decks at tt and 2 of 5 at fast. The core's first operating
+   point therefore takes KLU only above 100 C. The drawn line's own bench solves its operating point with KLU from the first attempt.
+
+Monitor deck without the line's stage
+   The clock monitor deck loaded the receiver with the schematic's ``line_stage``, which the extracted line,
+   flat, no longer defines. The deck now holds its own copy of the stage, with the 6.9 um load capacitors. With
+   them, its run at fast stalled the time step at 23.6 ns in the receiver's npn13G2 on the path bounded at a
+   tenth of a cycle, and again at an eighth, and at a twelfth it reported a rating excess in the divider. At a
+   sixteenth of a cycle it ran at tt, slow and fast.
+
 Loop model
 ----------
 

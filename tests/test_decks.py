@@ -79,6 +79,22 @@ def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, fa
     assert ".nodeset" not in runs[1][1]
 
 
+@pytest.mark.parametrize("temp, solver", [(125.0, True), (27.0, False), (-40.0, False)])
+def test_core_op_takes_klu_first_only_when_hot(tmp_path, monkeypatch, temp, solver):
+    runs = []
+
+    def fake_run(text, name, folder, **keys):
+        runs.append(text)
+        raise Stop
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    corner = sim.Corner("slow", "ss", 1.14, 2.375, temp)
+    with pytest.raises(Stop):
+        decks.operating_point(decks.Deck(corner, 2.0e9, 1e-9), "trial", tmp_path)
+    assert ("\n.options klu" in runs[0]) is solver
+    assert "gmin=1e-10" in runs[0] and "rshunt=1e12" in runs[0]
+
+
 def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatch):
     other = tmp_path / "line_band2_x0_parts"
     other.mkdir()
