@@ -149,7 +149,8 @@ RETRY_STARTS = 3
 OP_FAILURES = ("operating point could not be simulated", "Transient op failed")
 # The drawn line's extraction holds nets of capacitors alone (its resistor bodies), so a 1 pS shunt gives each
 # node a path for the operating point
-OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 rshunt=1e12 " + CORE_GMIN
+SHUNT = "rshunt=1e12 "
+OPTIONS = ".options method=trap reltol=1e-3 abstol=1e-11 chgtol=1e-16 vntol=1e-5 " + SHUNT + CORE_GMIN
 NODESET_OPTIONS = OPTIONS.replace(CORE_GMIN, RETRY_GMIN)
 RETRY_OPTIONS = NODESET_OPTIONS + "\n.options klu"
 # Options of a deck started from clamped nodes. At 125 C every npn13G2 fails the direct Newton start, and the gmin
@@ -197,6 +198,11 @@ def op_control(out):
     return [".control", "op", "set wr_vecnames", f"wrdata {out} all", "quit", ".endc", ".end", ""]
 
 
+def turned_over(options):
+    """The options with the 1 pS shunt taken out, or put in."""
+    return options.replace(SHUNT, "") if SHUNT in options else options + "\n.options " + SHUNT.strip()
+
+
 def operating_point(deck, name, folder):
     """Initial conditions for the whole deck from three smaller operating points.
 
@@ -225,7 +231,7 @@ def operating_point(deck, name, folder):
     # With the extracted line, the core's operating point at 125 C spent 140 to 170 s failing with the default
     # solver and passed with KLU at 0.1 nS in 3 s, which fails at tt and fast
     if deck.top == "line":
-        first = RETRY_OPTIONS
+        first = RETRY_OPTIONS.replace(SHUNT, "")
     elif deck.corner.temp > HOT:
         first = OPTIONS + "\n.options klu"
     else:
@@ -238,14 +244,18 @@ def operating_point(deck, name, folder):
         if not op_failed(error):
             raise
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
-        # or from the operating point of another point of the same run
-        print("core_op: no operating point, solve it again with KLU at gmin 1 nS", flush=True)
+        # or from the operating point of another point of the same run. With the extracted line, some pass only
+        # with the 1 pS shunt and others only without it, so the first retry turns it over.
+        print("core_op: no operating point, solve it again with the shunt turned over, then with KLU at gmin 1 nS",
+              flush=True)
         hints = band_hints(deck)
-        starts = [None] + (["band decode"] if hints else []) + others(folder, parts, out)[:RETRY_STARTS]
+        starts = ["shunt", None] + (["band decode"] if hints else []) + others(folder, parts, out)[:RETRY_STARTS]
         for index, start in enumerate(starts):
             # KLU takes a nodeset only on a node with a diagonal element, so nodesets go with the default solver
             # unless a 1 fS shunt gives every node one
-            if start == "band decode":
+            if start == "shunt":
+                options, hinted = turned_over(first), []
+            elif start == "band decode":
                 print("core_op: starting from the band decoder's logic levels", flush=True)
                 options, hinted = RETRY_OPTIONS + "\n.options rshunt=1e15", hints
             else:

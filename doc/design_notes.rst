@@ -507,7 +507,15 @@ No operating point with the extracted line
    and hop benches) then spent 140 to 170 s failing with the default solver, and its retries failed as well.
    The six first decks of the whole core at slow, run by hand with KLU at 0.1 nS, all solved, one of them in
    3 s, while the same change solved 0 of 7 such decks at tt and 2 of 5 at fast. The core's first operating
-   point therefore takes KLU only above 100 C. The drawn line's own bench solves its operating point with KLU from the first attempt.
+   point therefore takes KLU only above 100 C. The drawn line's own bench solves its operating point with KLU
+   from the first attempt.
+
+   The second CI run then lost the loop run at fast and 1.5 GHz: the line block's first operating point, with
+   KLU at 1 nS and the shunt, failed, and so did both retries. The same deck run by hand solved without the
+   shunt, with KLU at 1 nS, and also with the shunt and the default solver at 0.1 nS. The line block's first
+   operating point now goes without the shunt, as before the line was drawn, and the first retry of any
+   operating point turns the shunt over, in or out, before the retries at 1 nS. The loop bench at fast then ran
+   both clocks, with a first error of 44.0 ps at 1.5 GHz.
 
 Monitor deck without the line's stage
    The clock monitor deck loaded the receiver with the schematic's ``line_stage``, which the extracted line,

@@ -69,14 +69,15 @@ def core_op_runs(tmp_path, monkeypatch, failure, retries_fail=0):
 
 @pytest.mark.parametrize("failure", ["Error: The operating point could not be simulated successfully.",
                                      "Error: Transient op failed, timestep too small"])
-def test_failed_core_op_is_solved_again_at_higher_gmin(tmp_path, monkeypatch, failure):
-    runs, _ = core_op_runs(tmp_path, monkeypatch, failure)
-    assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
-    assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1]
-    assert "gmin=1e-9" in runs[1][1] and "gmin=1e-10" not in runs[1][1]
-    assert ".options klu" in runs[1][1] and "klu" not in runs[0][1]
-    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[1][1]
-    assert ".nodeset" not in runs[1][1]
+def test_failed_core_op_is_solved_again_without_the_shunt_then_at_higher_gmin(tmp_path, monkeypatch, failure):
+    runs, _ = core_op_runs(tmp_path, monkeypatch, failure, retries_fail=1)
+    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry"]
+    assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1] and "rshunt=1e12" in runs[0][1]
+    assert runs[0][1].replace("rshunt=1e12 ", "") == runs[1][1]
+    assert "gmin=1e-9" in runs[2][1] and "gmin=1e-10" not in runs[2][1]
+    assert ".options klu" in runs[2][1] and "klu" not in runs[0][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[2][1]
+    assert ".nodeset" not in runs[1][1] and ".nodeset" not in runs[2][1]
 
 
 @pytest.mark.parametrize("temp, solver", [(125.0, True), (27.0, False), (-40.0, False)])
@@ -100,16 +101,16 @@ def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatc
     other.mkdir()
     (other / "core.txt").write_text(" vcml vctrl vcml xdll.tap0_p vcml xdll.xrx.xq_p.t\n 2.5 0.6 2.5 2.35 2.5 8.9\n")
     runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small",
-                           retries_fail=2)
-    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry", "core_op_retry"]
-    assert ".nodeset" not in runs[1][1]
+                           retries_fail=3)
+    assert [name for name, _ in runs] == ["core_op"] + ["core_op_retry"] * 4
+    assert ".nodeset" not in runs[1][1] and ".nodeset" not in runs[2][1]
     # band 0's decoder levels first, with KLU and a shunt on every node
-    decode = [line for line in runs[2][1].split("\n") if line.startswith(".nodeset")]
+    decode = [line for line in runs[3][1].split("\n") if line.startswith(".nodeset")]
     assert decode == [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"]
-    assert "klu" in runs[2][1] and "rshunt=1e15" in runs[2][1]
-    nodesets = [line for line in runs[3][1].split("\n") if line.startswith(".nodeset")]
+    assert "klu" in runs[3][1] and "rshunt=1e15" in runs[3][1]
+    nodesets = [line for line in runs[4][1].split("\n") if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
-    assert "gmin=1e-9" in runs[3][1] and "klu" not in runs[3][1]
+    assert "gmin=1e-9" in runs[4][1] and "klu" not in runs[4][1]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
@@ -167,7 +168,7 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimulationError):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
-    assert runs == [[], [], [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"],
+    assert runs == [[], [], [], [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"],
                     [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
 
@@ -202,7 +203,7 @@ def test_line_op_starts_from_the_newest_other_point(tmp_path, monkeypatch):
 def test_line_op_from_a_nearby_point_that_fails_is_solved_on_its_own(tmp_path, monkeypatch):
     runs = line_op_runs(tmp_path, monkeypatch, near_fails=True)
     assert [name for name, _ in runs] == ["core_op_near", "core_op"]
-    assert ".nodeset" not in runs[1][1] and "rshunt=1e15" not in runs[1][1]
+    assert ".nodeset" not in runs[1][1] and "rshunt" not in runs[1][1] and ".options klu" in runs[1][1]
 
 
 def test_first_line_op_of_a_run_has_no_nodesets(tmp_path, monkeypatch):
@@ -244,3 +245,20 @@ def test_band_hints_leave_a_band_driven_by_logic():
     deck = decks.Deck(corner, 2.0e9, 1e-9, sources={"band0": None, "band1": None},
                       extra=["vband0 band0 0 1.2", "xband1 band1 hop_n vdd 0 sg13g2_buf_1"])
     assert decks.band_hints(deck) == []
+
+
+def test_failed_first_line_op_is_solved_again_with_the_shunt(tmp_path, monkeypatch):
+    runs = []
+
+    def fake_run(text, name, folder, analysis="tran"):
+        runs.append((name, text))
+        if name == "core_op":
+            raise sim.SimulationError(f"{name}: Error: Transient op failed, timestep too small; see {name}.log")
+        raise Stop
+
+    monkeypatch.setattr(sim, "run", fake_run)
+    with pytest.raises(Stop):
+        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
+    assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
+    assert "rshunt" not in runs[0][1] and "\n.options rshunt=1e12" in runs[1][1]
+    assert runs[1][1].replace("\n.options rshunt=1e12", "") == runs[0][1]

@@ -23,30 +23,34 @@ the same drive and load and the eight phases come out evenly spaced.
 
 ## Results
 
-Every figure below comes from the schematic (no layout has been drawn yet), simulated in ngspice 45 with the kit's
-models, junction areas and estimated wire loads, in the CI run of commit a862ee2 (`make check` on a clean clone
-with an empty HOME), and is judged against the specification's limit or a row of the project's own. Line runs hold
+Every figure below that a bench of the delay line, loop, hop, start, detector and pump or monitor gives comes
+from the extracted delay line and the other blocks' schematics, simulated in ngspice 45 with the kit's models,
+junction areas and estimated wire loads, in the CI run of commit 205f686 (`make check` on a clean clone with an
+empty HOME). The loop figures at fast and 1.5 GHz come from a run of the loop bench alone on the next commit,
+because the CI run's first operating point at that corner failed (design notes, no operating point with the
+extracted line). The pump and interpolator figures come from schematics alone. Each figure is judged against the
+specification's limit or a row of the project's own. Line runs hold
 `vctrl`, so they run on `benches/line_block.sp`, the core without detector, pump and divider chain.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| lowest locking frequency | 1.122 GHz | 0.916 GHz | 1.413 GHz | at most 1.5 GHz | line |
-| highest locking frequency | 3.200 GHz | 2.468 GHz | 4.153 GHz | at least 2.0 GHz | line |
-| smallest band overlap | 14.5 % | 13.0 % | 15.3 % | at least 10 % | line |
-| beta of bands 0 to 3 | 0.240 to 0.262 | 0.234 to 0.246 | 0.243 to 0.273 | 0.225 to 0.275 (own row) | line |
-| delay lag behind a vctrl step | 766 ps | 1241 ps (open) | 563 ps | at most 1061 ps (own row) | line |
-| first phase error of the loop run, 1.5 / 2.0 GHz | +46.7 / -47.4 ps | +48.6 / -48.3 ps | +40.5 / -48.0 ps | at least 40 ps (own row) | loop |
-| held cycles, 1.5 / 2.0 GHz | 123 / 116 | 118 / 111 | 123 / 119 | at least 100 | loop |
-| static phase error, 1.5 / 2.0 GHz | 0.18 / 0.23 ps | 0.26 / 2.08 ps | 0.23 / 0.28 ps | at most 15 ps | loop |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 0.82 / 0.72 ps | 1.03 / 0.84 ps | 0.67 / 0.42 ps | | loop |
-| power at 2.0 GHz, both supplies, in lock | 130.9 mW | | | at most 160 mW at tt | loop |
-| phase shift through a hop up / down | 17.0 / 12.4 ps | 6.2 / 10.3 ps | 20.4 / 24.1 ps | at most 30 ps | hop |
-| phase shift through a null hop | 1.03 ps | 0.89 ps | 0.70 ps | at most 2 ps (own row) | hop |
+| lowest locking frequency | 1.064 GHz | 0.862 GHz | 1.354 GHz | at most 1.5 GHz | line |
+| highest locking frequency | 3.041 GHz | 2.328 GHz | 3.991 GHz | at least 2.0 GHz | line |
+| smallest band overlap | 14.6 % | 12.0 % | 14.9 % | at least 10 % | line |
+| beta of bands 0 to 3 | 0.240 to 0.263 | 0.233 to 0.246 | 0.243 to 0.274 | 0.225 to 0.275 (own row) | line |
+| delay lag behind a vctrl step | 789 ps | 1277 ps (open) | 578 ps | at most 1061 ps (own row) | line |
+| size of the first phase error of the loop run, 1.5 / 2.0 GHz | 47.9 / 48.4 ps | 47.5 / 49.3 ps | 44.0 / 48.0 ps | at least 40 ps (own row) | loop |
+| held cycles, 1.5 / 2.0 GHz | 123 / 115 | 119 / 106 | 123 / 117 | at least 100 | loop |
+| static phase error, 1.5 / 2.0 GHz | 0.16 / 0.40 ps | 1.14 / 2.48 ps | 0.36 / 0.27 ps | at most 15 ps | loop |
+| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 1.41 / 0.64 ps | 2.08 / 1.11 ps | 1.21 / 0.64 ps | | loop |
+| power at 2.0 GHz, both supplies, in lock | 131.2 mW | | | at most 160 mW at tt | loop |
+| phase shift through a hop up / down | 13.7 / 13.6 ps | 9.5 / 11.0 ps | 21.4 / 25.4 ps | at most 30 ps | hop |
+| phase shift through a null hop | 0.43 ps | 0.26 ps | 0.72 ps | at most 2 ps (own row) | hop |
 | glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop |
-| model against transistors through a hop up / down | 14.4 / 17.3 % | 9.3 / 17.3 % | 20.2 / 20.8 % (open) | at most 20 % (own row) | hop |
-| vctrl from V_lo when pd_en rises after the cold-start strobes, 1.5 / 2.0 GHz | 0.59 / 1.51 mV | 0.54 / 0.61 mV | 0.54 / 0.72 mV | at most 5 mV (own row) | start |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.036 / 1.052 | 0.994 / 1.019 | 1.128 / 1.132 | 0.75 to 1.25 (own row) | start |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +28.9 / +14.8 mV | +19.2 / +6.2 mV | +38.9 / +22.9 mV | above 0.5 mV (own row) | start |
+| model against transistors through a hop up / down | 20.3 / 20.1 % (open) | 11.3 / 18.7 % | 19.8 / 20.6 % (open) | at most 20 % (own row) | hop |
+| vctrl from V_lo when pd_en rises after the cold-start strobes, 1.5 / 2.0 GHz | 0.59 / 1.50 mV | 0.54 / 0.61 mV | 0.54 / 0.72 mV | at most 5 mV (own row) | start |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.042 / 1.062 | 1.013 / 1.065 | 1.131 / 1.136 | 0.75 to 1.25 (own row) | start |
+| first pump step after a cold start, 1.5 / 2.0 GHz | +27.5 / +13.2 mV | +17.4 / +4.5 mV | +37.8 / +21.8 mV | above 0.5 mV (own row) | start |
 | pump source current over the window | 175.5 to 178.3 uA | 171.2 to 176.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
 | pump sink current over the window | 177.4 uA | 175.8 to 176.0 uA | 178.9 uA | 157.5 to 192.5 uA (own row) | pump |
 | pump mismatch | 1.0 % | 2.6 % | 0.9 % | at most 5 % (own row) | pump |
@@ -60,6 +64,7 @@ with an empty HOME), and is judged against the specification's limit or a row of
 | clock_lost after the clock stops with ck_p = ck_n / at a level | 22.3 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
 | clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
+| delay of the drawn line alone, tap 0 to tap 4, band 0 at x = 0 | 177.8 ps | 222.8 ps | 139.8 ps | at most 250 ps | line_alone |
 
 The loop bench runs the whole IP for power at the typical corner only, where the specification bounds it; the
 earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on commit 7c9e2dd.
@@ -67,7 +72,7 @@ earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on co
 ### Interpolators
 
 A lane code steps one code a `clk_ctrl` cycle, and each step moves one current unit of the lane, so a lane
-can be stepped while the clock runs. The figures below come from the schematic, in the CI run of commit a862ee2.
+can be stepped while the clock runs. The figures below come from the schematic, in the CI run of commit 205f686.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
@@ -88,20 +93,22 @@ on the same RTL in Icarus, closed around the model as the logic bench closes it.
 
 | figure | tt | slow | fast | limit | source |
 |---|---|---|---|---|---|
-| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 16.2 / 18.4 MHz | 15.5 / 17.5 MHz | 16.8 / 18.7 MHz | 10 to 40 MHz | model bench, model |
-| phase margin, lowest | 83.6 deg | 79.8 deg | 86.7 deg | | model bench, model |
+| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 16.1 / 17.8 MHz | 15.2 / 17.0 MHz | 16.9 / 18.5 MHz | 10 to 40 MHz | model bench, model |
+| phase margin, lowest | 83.7 deg | 79.9 deg | 86.6 deg | | model bench, model |
 | lock from preset codes, longest | 0.34 us | 0.34 us | 0.36 us | at most 2 us | model bench, model |
-| largest phase error through -40 to 125 C in 100 us and back | 7.6 ps | 10.0 ps | 22.6 ps | at most 30 ps | model bench, model |
-| band hops in each ramp direction, fewest | 2 | 2 | 1 | at least 1 | model bench, model |
+| largest phase error through -40 to 125 C in 100 us and back | 6.9 ps | 10.7 ps | 22.4 ps | at most 30 ps | model bench, model |
+| band hops in each ramp direction, fewest | 1 | 2 | 1 | at least 1 | model bench, model |
 | loss-of-lock events in the ramps | 0 | 0 | 0 | none | model bench, model |
-| static offset under drift (stretch) | 1.07 ps | 0.99 ps | 0.30 ps | printed | model bench, model |
+| static offset under drift (stretch) | 1.06 ps | 0.93 ps | 0.30 ps | printed | model bench, model |
 | control ripple under drift, peak to peak (stretch) | 0.30 mV | 0.69 mV | 0.13 mV | printed | model bench, model |
-| cold start through the band search (stretch) | 0.54 us | 0.54 us | 0.64 us | printed | model bench, model |
-| model against transistors, step response, 1.5 / 2.0 GHz | 7.1 / 9.0 % | 7.4 / 4.3 % | 8.1 / 7.4 % | at most 20 % | loop bench, model and schematic |
+| cold start through the band search (stretch) | 0.54 us | 0.45 us | 0.64 us | printed | model bench, model |
+| model against transistors, step response, 1.5 / 2.0 GHz | 9.0 / 9.3 % | 3.5 / 4.9 % | 6.5 / 7.5 % | at most 20 % | loop bench, model and extracted line |
 | controller cases failed / run, outputs unknown after reset | 0 / 20, 0 | | | none, at least 8, none | logic bench, RTL |
 
-Every figure in this table comes from the CI run of commit a862ee2 (`make check` on a clean clone with an
-empty HOME). The model's block figures come from the schematic at the same corner. The lock time is set by the
+Every figure in this table comes from the CI run of commit 205f686 (`make check` on a clean clone with an
+empty HOME), but for the step response at fast and 1.5 GHz, which comes from the loop bench's own run on the next
+commit. The model's block figures come from the extracted line and the other blocks' schematics at the same
+corner. The lock time is set by the
 controller's LOCK_COUNT of 32 controller cycles (512 reference cycles), which the loop's settling does not
 exceed at any corner.
 
@@ -115,13 +122,15 @@ and jumps that the controller must slew one code a cycle. Every case also checks
 line the decode of its lane's state, moving one weight line or one idle select a cycle).
 The cases and what each expects are listed in `doc/controller.rst`.
 
-The CI run of commit a862ee2 ended SIGNOFF OPEN with exit status 0: 42 of the 50 items of the specification met,
-every failing row held in `signoff/pending`, and all four planted faults caught. It took 130.4 core-minutes and
-18.6 minutes of wall time on 8 cores, within the 220 core-minutes and 45 minutes that CI must keep to. By bench:
-loop 45.0 core-minutes (budget 80), hop 28.8 (22), the interpolator benches 20.4 (22), model 12.0 (12) and its
-fault run 0.4 (4), line 5.8 (10), detector and pump 5.5 (10), start 4.9 (5), monitor deck 3.7 (5). The hop bench
-still exceeds its own budget, which `signoff/pending` holds as `ci-budget`; what was cut and what was tried is in
-`doc/design_notes.rst` (sign-off run time).
+The CI run of commit 205f686 ended SIGNOFF FAIL: its first operating point of the loop run at fast and 1.5 GHz
+failed, which the next commit mends. Every other failing row was held in `signoff/pending`, all five planted
+faults were caught, and `signoff/delay_line.toml` ended SIGNOFF PASS (DRC, LVS and `line_alone` on the extracted
+line). It took 136.5 core-minutes and 19.7 minutes of wall time on 8 cores, within the 220 core-minutes and 45
+minutes that CI must keep to. By bench: loop 39.6 core-minutes (budget 80), hop 33.2 (22), the interpolator
+benches 21.0 (22), model 14.3 (12) and its fault run 0.4 (4), line 6.4 (10), start 5.8 (5), detector and pump 5.7
+(10), monitor deck 3.7 (5), drawn line 1.6 (5). The hop, model and start benches exceed their own budgets, which
+`signoff/pending` holds as `ci-budget`; what was cut and what was tried is in `doc/design_notes.rst` (sign-off run
+time).
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
 `signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
