@@ -24,7 +24,7 @@ WINDOW = line.Window(tail=1)
 SOLVERS = [("klu", "KLU", [".options klu"]), ("default", "the default solver", [])]
 # Every other block as the core has it; the line under test comes from the netlist that signoff gives
 OTHER_BLOCKS = [name for name in sim.BLOCKS if name != "delay_line"]
-EXTRACTED = sim.ROOT / "build" / "extracted" / "delay_line.spice"
+EXTRACTED = sim.EXTRACTED / "delay_line.spice"
 
 
 def options():

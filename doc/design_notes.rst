@@ -484,6 +484,14 @@ Replica load shorted to its gate
    the source strip, where the two-finger stage load has 0.5 um, and the source's Metal2 strap overlapped the
    gate's via pad. The strap now steps 0.6 um left before it rises to vcml.
 
+Smaller drawing slips
+   DRC found four more: two Via1 cuts overlapping where the output's drop and the capacitor's via stack met
+   (V1.a), so the drop now uses the stack's own cut; half-nanometre edges from the centre of an npn13G2
+   emitter plate (off grid), so every coordinate is snapped to the 5 nm grid; implant regions of neighbouring
+   npn13G2 in the amplifier row 0.30 um apart against 0.31 um (pSD.b), so the row's pitch grew by 0.2 um; and
+   the TopMetal1 joint under a 6.9 um capacitor, whose PCell insets its plate 0.3 um where the 6.6 um one
+   insets it 0.15 um (TM1.a), so the joint now runs the plate's whole height.
+
 Extracted line faster than the schematic
    The schematic carried an estimated 10 fF of wire on every tap, and the drawn tap nets have 5.3 fF, so the
    extracted line ran 7 % faster: at tt the bands reached down to 1.202 GHz against 1.122 GHz on the schematic,

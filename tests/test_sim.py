@@ -98,3 +98,23 @@ def test_unknown_corner_by_hand_fails(monkeypatch):
         monkeypatch.delenv(name, raising=False)
     with pytest.raises(sim.SimulationError, match="no_such_corner"):
         sim.from_environment("no_such_corner")
+
+
+def test_netlist_lines_take_a_drawn_block_from_its_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    (tmp_path / "delay_line.spice").write_text("* extracted\n")
+    lines = sim.netlist_lines()
+    assert f'.include "{tmp_path / "delay_line.spice"}"' in lines
+    assert not any("spice/delay_line.sp" in line for line in lines)
+    assert any("spice/clk_rx.sp" in line for line in lines)
+
+
+def test_netlist_lines_of_another_folder_ignore_the_extraction(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    monkeypatch.setattr(sim, "EXTRACTED", tmp_path)
+    (tmp_path / "delay_line.spice").write_text("* extracted\n")
+    blocks = tmp_path / "blocks"
+    blocks.mkdir()
+    (blocks / "delay_line.sp").write_text("* behavioural\n")
+    assert sim.netlist_lines(blocks) == [f'.include "{blocks / "delay_line.sp"}"']
