@@ -21,7 +21,8 @@ all: loop
 loop: $(EXTRACTED)
 	@mkdir -p build
 	@echo "make: closing the loop on transistors at corner $(CORNER), 1.5 and 2.0 GHz side by side;"
-	@echo "make: each run measures its band, settles for about 100 ns and runs the whole IP for power (about 20 minutes)"
+	@echo "make: each run measures its band and settles for about 100 ns, and the 2.0 GHz run then runs the whole IP for power;"
+	@echo "make: the two runs take about 9 minutes side by side on a clean clone, most of it the settling runs"
 	@status=0; \
 	$(PYTHON) benches/loop.py --corner $(CORNER) --fclk 1.5e9 2>&1 | tee build/loop_$(CORNER)_1.5GHz.txt \
 	  | sed -u 's/^/[1.5 GHz] /' & first=$$!; \

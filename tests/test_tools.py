@@ -160,7 +160,7 @@ def test_results_table(tmp_path, monkeypatch, capsys):
     assert judged[("static_phase_error", "loop tt 2.0 GHz")] == "missing"
     assert judged[("power", "loop tt 2.0 GHz")] == "not met"
     assert ("power", "loop tt 1.5 GHz") not in judged
-    assert lines[-1].startswith("Schematic figures from")
+    assert lines[-1].startswith("Figures of the extracted delay line and the other blocks' schematics, from")
 
 
 def test_results_name_rows_held_open(tmp_path, monkeypatch, capsys):

@@ -122,7 +122,7 @@ def main():
                     text += ", open in signoff/pending"
             shown = "" if value is None else f"{value:.4g}"
             print(f"| {row['name']} | {bench} {corner} {fclk / 1e9:.1f} GHz | {shown} | {limit_text(row)} | {text} |")
-    print(f"\nSchematic figures from {', '.join(str(path) for path, *_ in runs)}, {commit()}. "
+    print(f"\nFigures of the extracted delay line and the other blocks' schematics, from {', '.join(str(path) for path, *_ in runs)}, {commit()}. "
           f"{missed} row(s) not met or missing. This is a summary; only 'signoff run' signs off.")
 
 
