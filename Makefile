@@ -13,7 +13,7 @@ GDS := build/gds/delay_line.gds
 EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line line_alone hop start model pi pi_step logic lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
+.PHONY: all loop line line_alone hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -69,6 +69,10 @@ pi_step:
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# controller from rtl/ to a routed block in build/flow, timed at slow and fast, its netlist through the logic cases
+flow:
+	$(PYTHON) benches/flow.py
 
 # controller RTL: Verilator lint and a Yosys read, any warning fails
 lint:
