@@ -453,3 +453,140 @@ not reflect the units in odd octants must fail the lane sweep, a present code th
 code must fail ``lane_code_jump`` and, through the per-cycle check, ``unrelated_clocks``, a decode that gives every
 code the selects of the table and moves them on the edge of the weight step must fail the lane sweep, and RTL that
 does not build must end the bench with a non-zero exit and no counts.
+
+Layout flow
+-----------
+
+``flow/`` takes ``dll_ctrl`` from ``rtl/*.sv`` to a routed block on the OpenROAD flow scripts in ``$FLOW_HOME`` and
+their stock ihp-sg13g2 platform. ``flow/run.sh`` runs the flow from synthesis (Yosys with ``read_slang``) to the
+final report in a work folder, ``build/flow`` unless you name another, and then times the routed block at each
+corner in an OpenROAD session of its own. ``make flow`` runs it through the flow bench, which prints the figures,
+and ``signoff sim signoff/dll.toml flow --corner tt`` does the same in a sign-off folder. The flow writes nothing
+into ``$FLOW_HOME`` or the source tree.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - contents
+   * - ``config.mk``
+     - design, sources, corners, floorplan, clock tree, tracks, fill and timing repair
+   * - ``dll_ctrl.sdc``
+     - clocks, derates, port budgets and the bounds on the clock-domain crossings
+   * - ``post_cts.tcl``
+     - reads the SDC again on the built tree and repairs timing
+   * - ``tracks.tcl``, ``fastroute.tcl``
+     - routing tracks on the cells' grid, and the global router's layer adjustment
+   * - ``timing.tcl``
+     - extraction and timing of the routed block at one corner
+   * - ``run.sh``
+     - the flow's stages, then ``timing.tcl`` at slow and at fast
+
+Constraints
+~~~~~~~~~~~
+
+``clk_ctrl`` is closed at 7.0 ns, below its 8 ns at 2.0 GHz, and ``reg_clk`` at 20 ns (50 MHz), the fastest
+``reg_clk`` that the logic bench drives. Both take 0.5 ns of uncertainty for setup and 0.1 ns for hold. Every cell
+and net delay is derated by 5 % (0.95 early, 1.05 late). Inputs are driven by an ``sg13g2_buf_4``, outputs carry
+10 fF, and the fanout is held to 8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ports
+     - clock
+     - budget (ns)
+   * - ``cmp_hi``, ``cmp_lo``
+     - ``clk_ctrl``
+     - input delay 0.2 to 2.0
+   * - ``band``, ``preset_up``, ``preset_dn``, ``pd_en``, ``pd_hold``, lane lines, ``lock``, ``cal_fail``
+     - ``clk_ctrl``
+     - output delay 0 to 2.0
+   * - ``reg_addr``, ``reg_wdata``, ``reg_we``
+     - ``reg_clk``
+     - input delay 1.0 to 8.0
+   * - ``reg_rdata``, ``lol``
+     - ``reg_clk``
+     - output delay 0 to 8.0
+   * - ``rst_n``, ``clock_lost``, ``order_ok``
+     - none
+     - at most 7.0 to the first flip-flop, no hold check
+
+Once the tree is built, the port budgets count from the mean clock arrival at the registers (``at_mean_arrival``
+of the sign-off tool's ``sdc.tcl``), so the SDC is read again after clock tree synthesis, and timing is repaired
+only then.
+
+Every path between the two clocks ends at one of these, and each is bounded to 7.0 ns with clock latency ignored
+and no hold check:
+
+- the first stage of a request synchronizer (``u_request_sync.stage``)
+- a transfer's ``q``, which loads the held word only once its request has passed both stages
+- the first stage of an acknowledge, status or band synchronizer
+- the asynchronous set of a loss catcher's flag
+
+A path between the clocks that ends anywhere else would be timed as a synchronous one between 7 and 20 ns clocks
+and fail by nanoseconds, so a new crossing can't pass unseen.
+
+Flow settings
+~~~~~~~~~~~~~
+
+The flow repairs at both corners (``CORNERS = slow fast``) with a hold margin of 0.1 ns. With 0.05 ns, the fast
+corner's hold slack was 0.042 ns in a trial run before commit b32a3ca. The core is 280.32 by 279.72 um, 20 um
+inside the die on every side for the power ring, at a placement density of 0.6. The clock tree has leaves of
+8 (``CTS_CLUSTER_SIZE``) and root buffers every 100 um (``CTS_BUF_DISTANCE``), for the cells' fanout limit of 8.
+Metal1 to Metal5 have tracks of 0.48 um in x and 0.42 um in y, the global router takes 30 % off every layer, and
+the fill uses ``sg13g2_fill_1`` and ``sg13g2_fill_2`` without decap cells.
+
+``timing.tcl`` reads the routed database with one corner's library alone, the slow one (1.08 V, 125 C) with
+its extracted RC raised by 11 % or the fast one (1.32 V, -40 C) with its RC lowered by 11 %. It reads the SDC with
+its derates and writes ``reports/ihp-sg13g2/dll_ctrl/base/6_timing_slow.rpt`` and ``6_timing_fast.rpt``.
+
+Flow bench
+~~~~~~~~~~
+
+``benches/flow.py`` runs ``flow/run.sh`` in ``$SIGNOFF_DIR`` (or ``build/flow``), reads the worst setup and hold
+slack of each corner from its timing report and the detailed router's last count of violations from its log, and
+runs every case of the logic bench on the synthesised netlist. A missing report or an unread line ends the bench
+with a non-zero exit. ``--parse`` reads the last run's reports without running the flow again.
+
+The netlist run takes ``1_2_yosys.v``, the synthesised netlist, with the kit's cell models and no delays. In the
+routed netlist the clock reaches the flip-flops through the tree's buffers, which race the data in a simulation
+without delays, and in the synthesised one every flip-flop sits on its clock port. The bench renames the netlist's
+module and wraps it in a ``dll_ctrl`` that carries the transfers and lane decoders under the names the logic bench
+probes, each bit taken from its flip-flop (inverted where a register that resets to 1 was mapped to a flip-flop that
+resets to 0). Synthesis removes the unused ``applied`` strobes, so the wrapper rebuilds each from its transfer's
+acknowledge flip-flop, which toggles on exactly the edges where ``applied`` is set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - result
+     - limit
+   * - ``setup_slack_slow_ns``
+     - 0.654 ns
+     - at least 0
+   * - ``hold_slack_slow_ns``
+     - 0.167 ns
+     - at least 0
+   * - ``setup_slack_fast_ns``
+     - 2.629 ns
+     - at least 0
+   * - ``hold_slack_fast_ns``
+     - 0.087 ns
+     - at least 0
+   * - ``route_violations``
+     - 0
+     - none
+   * - ``gate_failures``, ``gate_cases``
+     - 0 of 20
+     - none, at least 20 (own rows)
+   * - ``gate_reset_unknowns``
+     - 0
+     - none (own row)
+
+These come from the flow bench on commit b32a3ca, run by ``make flow`` and again by ``signoff sim signoff/dll.toml
+flow --corner tt``, which gave the same figures and met every row. The block has 2,688 standard cells with
+48,163 um2 of cell area (61 % of the core), 414 of them flip-flops. The worst setup path at the slow corner runs
+through a lane decoder, from its present code to a weight line. The bench took 385 s of CPU time and 240 s on 2
+cores under ``signoff sim``, 255 s of it in the detailed router.

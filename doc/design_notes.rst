@@ -1222,3 +1222,36 @@ CI over its time budget
      the lane edges were up to 144 ps from the per-run sweep two periods later, and the other groups drifted by
      up to 1.8 ps as the transistors' self-heating followed the code, which the per-run sweep's operating point
      holds settled.
+
+Controller flow
+---------------
+
+Both libraries of a corner read
+   The first timing session named each corner's library by a pattern, ``sg13g2_stdcell_slow_*.lib``, which
+   matched the 1.08 V and the 1.35 V views. The later one replaced the first, so the slow corner was timed at
+   1.35 V and the fast one at 1.65 V. On a trial layout before commit b32a3ca this gave a worst setup slack of
+   2.232 ns at slow and a worst hold slack of 0.004 ns at fast, where the 1.08 V and 1.32 V views give 0.430 and
+   0.042 ns on the same layout. ``flow/run.sh`` now names each library file.
+
+Synchronizer input left unconstrained
+   With ``set_max_delay`` from the unclocked ports ``rst_n``, ``clock_lost`` and ``order_ok``, ``check_setup``
+   still listed ``u_order_sync.stage`` as an unconstrained endpoint, since the bound reached the reset pins but no
+   data pin (same trial layout). The three inputs now carry an input delay of 0 on ``clk_ctrl``, and the bound and
+   the dropped hold check then apply to all three.
+
+Crossing bound that matched no path
+   The first SDC also bounded the loss catcher's flag into its synchronizer as a ``clk_ctrl`` path. OpenSTA carries
+   no launch through the asynchronous set, so the exception matched nothing. It was removed, and the set itself
+   keeps its bound.
+
+Gate-level run without the probed registers
+   On the synthesised netlist of the trial layout, ``successive_writes`` and ``writes_without_clock`` failed with
+   "LOCK_COUNT not applied", because the first wrapper gave the LOCK_COUNT transfer no ``q``. Given one, the bench
+   refused ``u_transfer_lock_count.q[5]``: LOCK_COUNT resets to 32, and synthesis mapped that bit to a flip-flop
+   that resets to 0 between inverters. The wrapper now reads such a bit inverted, and refuses a register that resets
+   to 1 in any other cell. All 20 cases then passed (flow bench, commit b32a3ca).
+
+Detailed routing dominates the run time
+   The detailed router takes 255 to 258 s of the flow bench's 385 to 407 s of CPU time (commit b32a3ca, by hand
+   and under ``signoff sim``), four iterations from about 650 violations to none. In two trial runs before that
+   commit, a placement density of 0.45 took 286 s in the router against 280 s at 0.6, so the density stays at 0.6.
