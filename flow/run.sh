@@ -13,6 +13,7 @@ export TMPDIR=/tmp
 
 # start from an empty work folder
 rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results"
+: > "$work/flow.log"
 
 # run the stock flow stage by stage
 for stage in synth floorplan place cts route finish; do
