@@ -486,7 +486,7 @@ Constraints
 ~~~~~~~~~~~
 
 ``clk_ctrl`` is closed at 7.0 ns, below its 8 ns at 2.0 GHz, and ``reg_clk`` at 20 ns (50 MHz), the fastest
-``reg_clk`` that the logic bench drives. Both take 0.5 ns of uncertainty for setup and 0.1 ns for hold. Every cell
+``reg_clk`` that the logic bench drives. Both take 0.5 ns of uncertainty for setup and 0.1 ns for hold. A hold check compares launch and capture on one clock edge, where the reference clock's cycle-to-cycle jitter does not act, so only the tree's skew uncertainty is kept there. Every cell
 and net delay is derated by 5 % (0.95 early, 1.05 late). Inputs are driven by an ``sg13g2_buf_4``, outputs carry
 10 fF, and the fanout is held to 8.
 
