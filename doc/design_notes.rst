@@ -1015,6 +1015,16 @@ Monitor deck load and run time
    cycle). Three stalled runs passed with the receiver's self-heating off. The stall is not mended, and the step
    now used is one on which no corner stalls.
 
+Monitor deck operating point at fast_wcs
+   At the fast_wcs crossing (ff, 1.26 V, -40 C, wcs passives, bcs npn13G2) the monitor deck found no operating
+   point in any of its three cases, after dynamic gmin, true gmin and source stepping (crossings run on commit
+   8793352). The deck of commit 138986f, whose receiver drove a phase buffer in place of the line stage, had
+   solved there. The operating point solves with the resistors at bcs or the npn13G2 at wcs, and fails with the
+   capacitors alone at bcs. Nodesets on the 105 circuit nodes of the bcs-resistor solution let it solve at
+   fast_wcs, and the deck then gave 26.6 ns (balanced), 49.2 ns (level) and no running trip, with no rating
+   line. A solution exists, so the stepping loses it and the circuit is not at fault. The deck is not mended
+   yet. Nodesets on the few nodes that decide it, or a retry from the bcs-resistor solution, should mend it.
+
 Hop figures from trap and gear
    Two clean-clone CI runs on the same hop circuit gave different hop figures at tt and fast. In the run of
    e553454 the hop up at tt stalled and ran again with gear. In the run of 9eb0c71 the hop down did. The
