@@ -38,8 +38,9 @@ shortest bench of each block once at each crossing below, outside CI, through ``
      - wcs passives, bcs npn13G2
 
 The line is simulated from its extraction, as in the sign-off configuration, and every other block from its
-schematic. Each bench runs with the kit's rating check on (``.option warn=1`` and ``.param SWSOA=1`` after the
-models), and fails on a 'has exceeded' line in any transient. A short deck at fast_wcs, under the header that
+schematic. Every bench with a transient runs with the kit's rating check on (``.option warn=1`` and
+``.param SWSOA=1`` after the models), and fails on a 'has exceeded' line in any transient. The pump deck and
+the interpolator input deck hold no transient. A short deck at fast_wcs, under the header that
 ``signoff sim`` writes for that crossing, printed the line for an npn13G2 at Vce 1.7 V and for an lv MOS at
 1.7 V, so the check holds at the crossings' supplies.
 
