@@ -13,7 +13,7 @@ GDS := build/gds/delay_line.gds
 EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line line_alone hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
+.PHONY: all loop duty line line_alone hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -31,6 +31,11 @@ loop: $(EXTRACTED)
 	wait $$first || status=1; \
 	echo; $(PYTHON) tools/results.py $(LOOP_RUNS) || status=1; \
 	exit $$status
+
+# closed loop at 2.0 GHz with the forwarded clock at 45 to 55 % duty, two runs side by side, outside CI
+duty: $(EXTRACTED)
+	@echo "make: five loop runs at corner $(CORNER) and 2.0 GHz, two side by side, about 25 minutes at tt"
+	$(PYTHON) tools/duty_sweep.py --corner $(CORNER) --fclk 2.0e9
 
 line: $(EXTRACTED)
 	$(PYTHON) benches/line.py --corner $(CORNER)

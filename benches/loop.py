@@ -37,7 +37,16 @@ def options():
                         help="sign of the first phase error; by default late at 1.5 GHz and early at 2.0 GHz")
     # The loop came within the hold limit after 6 to 14 ns at every corner (slowest at slow, 2.0 GHz)
     parser.add_argument("--settle-ns", type=float, default=16.0)
+    parser.add_argument("--duty", type=duty_cycle, default=0.5,
+                        help="share of the period for which ck_p is above ck_n, as a fraction (0.55, not 55)")
     return parser.parse_args()
+
+
+def duty_cycle(text):
+    value = float(text)
+    if not 0.0 < value < 1.0:
+        raise argparse.ArgumentTypeError(f"duty cycle {text} is not a fraction between 0 and 1")
+    return value
 
 
 def eight_phases(waves):
@@ -64,19 +73,21 @@ def x_for_delay(ends, delay):
     return float((1.0 / delay - inverse[0]) / (inverse[1] - inverse[0]))
 
 
-def start_point(corner, fclk, sign, folder, blocks):
+def start_point(corner, fclk, sign, folder, blocks, duty=0.5):
     """A band that locks at fclk, and a preset x in it for a first phase error of the given sign, or else of the
     other sign.
 
     Only the bands it needs are measured, at their window ends. A band whose lock point lies outside the window
-    hands over to its neighbour.
+    hands over to its neighbour. The detector pairs tap 0's rising edge with tap 4's falling edge, so the line
+    locks at (1 - duty) T, taking the duty at tap 0 as the one at the pins.
     """
     period = 1.0 / fclk
+    lock = (1 - duty) * period
     band = FIRST_BAND.get(fclk, 1)
     seen = {}
     for _ in range(line.BANDS):
         seen[band] = window_ends(corner, fclk, band, folder, blocks)
-        x_lock = x_for_delay(seen[band], period / 2)
+        x_lock = x_for_delay(seen[band], lock)
         print(f"loop: band {band} {seen[band][0] * 1e12:.1f} to {seen[band][1] * 1e12:.1f} ps, "
               f"lock at x {x_lock:.3f}", flush=True)
         if 0.0 <= x_lock <= 1.0:
@@ -87,7 +98,7 @@ def start_point(corner, fclk, sign, folder, blocks):
     else:
         raise sim.SimulationError(f"no band locks at {fclk / 1e9:.3f} GHz")
     for first_sign in (sign, -sign):
-        x_start = x_for_delay(seen[band], period / 2 + first_sign * START_ERROR)
+        x_start = x_for_delay(seen[band], lock + first_sign * START_ERROR)
         if START_RANGE[0] <= x_start <= START_RANGE[1]:
             return band, x_lock, x_start, first_sign, seen[band]
         print(f"loop: a first error of {first_sign * START_ERROR * 1e12:+.0f} ps needs x {x_start:.2f} in band "
@@ -102,7 +113,7 @@ def settle(corner, fclk, band, x_start, folder, args):
     enable = decks.pwl([(0, 0), (ENABLE_AT - 0.05e-9, 0), (ENABLE_AT + 0.05e-9, corner.vdd)])
     # 60 steps a cycle at most, above the 50 that frequency needs
     deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=line.band_sources(corner, band) | {"pd_en": enable},
-                      step=period / 60, initial={"vctrl": decks.window(corner.vdd, x_start)})
+                      step=period / 60, initial={"vctrl": decks.window(corner.vdd, x_start)}, duty=args.duty)
     return deck.run("loop settling run", "loop_settle", folder)
 
 
@@ -206,10 +217,16 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     sign = args.sign or (1 if fclk < 1.75e9 else -1)
     folder = sim.bench_folder("loop", corner, fclk)
+    if args.duty != 0.5:
+        # Each duty gets its own folder, so that runs side by side keep their decks and waves apart
+        folder = folder / f"duty_{args.duty * 100:g}pct"
+        folder.mkdir(exist_ok=True)
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
+        if args.duty != 0.5:
+            print(f"loop: ck_p high for {args.duty * 100:g} % of each period, no power run", flush=True)
         print("loop: measuring the line at the ends of the bands it needs", flush=True)
-        band, x_lock, x_start, sign, ends = start_point(corner, fclk, sign, folder, args.blocks)
+        band, x_lock, x_start, sign, ends = start_point(corner, fclk, sign, folder, args.blocks, args.duty)
         print(f"loop: band {band}, lock expected at x {x_lock:.3f}, start at x {x_start:.3f} "
               f"for a first error near {sign * START_ERROR * 1e12:+.0f} ps", flush=True)
         waves = settle(corner, fclk, band, x_start, folder, args)
@@ -221,7 +238,7 @@ def main():
         print("loop: measuring the blocks for the model at this corner and clock", flush=True)
         agreement = model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder, args)
         power = None
-        if abs(fclk - POWER_FCLK) < 1e6 and corner.name == POWER_CORNER:
+        if abs(fclk - POWER_FCLK) < 1e6 and corner.name == POWER_CORNER and args.duty == 0.5:
             power, toggling = in_lock(corner, fclk, band, float(waves["v(vctrl)"][-1]), folder, args)
             print(f"loop: lane clock edges {toggling}", flush=True)
             if min(toggling) < 10:

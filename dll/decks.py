@@ -50,6 +50,8 @@ class Deck:
     segments: list = None
     # Instances of the transient only, which its own operating point solves around the held core
     late: list = field(default_factory=list)
+    # Share of each period for which ck_p is above ck_n
+    duty: float = 0.5
 
     def clock(self, corner, period, edge):
         """The forwarded clock sources, a PWL whose period may change from one segment to the next.
@@ -58,14 +60,17 @@ class Deck:
         starts with one side on heats that transistor, and npn13G2 self-heating then settles over far more
         cycles than a run holds.
         """
+        segments = self.segments or [(self.stop, period)]
+        shortest = min(segment_period for _, segment_period in segments)
+        if not edge < min(self.duty, 1 - self.duty) * shortest:
+            raise ValueError(f"a duty cycle of {self.duty!r} leaves no flat top between {edge * 1e12:.1f} ps edges")
         high, low = corner.vcml, corner.vcml - 0.6
         middle = (high + low) / 2
-        segments = self.segments or [(self.stop, period)]
         points, time, level = [(0.0, middle), (edge / 2, high)], 0.0, high
         for duration, segment_period in segments:
             end = time + duration
             while time + segment_period <= end + 1e-15:
-                for half in (0.5, 1.0):
+                for half in (self.duty, 1.0):
                     level = low if level == high else high
                     edge_at = time + half * segment_period
                     points += [(edge_at - edge, points[-1][1]), (edge_at, level)]
