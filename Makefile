@@ -34,7 +34,7 @@ loop: $(EXTRACTED)
 
 # closed loop at 2.0 GHz with the forwarded clock at 45 to 55 % duty, two runs side by side, outside CI
 duty: $(EXTRACTED)
-	@echo "make: five loop runs at corner $(CORNER) and 2.0 GHz, two side by side, about 25 minutes at tt"
+	@echo "make: five loop runs at corner $(CORNER) and 2.0 GHz, two side by side, about 17 minutes and 30 core-minutes at tt"
 	$(PYTHON) tools/duty_sweep.py --corner $(CORNER) --fclk 2.0e9
 
 line: $(EXTRACTED)

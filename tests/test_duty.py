@@ -115,3 +115,44 @@ def test_sweep_records_a_point_without_waves(tmp_path, monkeypatch):
     assert sweep.logged_status(tmp_path / "missing.txt") == 1
     point = sweep.collect("tt", FCLK, 0.55, 1)
     assert point["waves"].endswith("names no run folder")
+
+
+def write_loop_waves(folder, feedback_late, cycles=130, lost=0):
+    """A settling run's wave file: eight ideal phases at 50 % duty and b4 late by feedback_late, its last lost
+    pulses missing."""
+    origin = 100 * PS + PERIOD * np.arange(cycles)
+    time = np.arange(0.0, origin[-1] + 15 * PERIOD / 16, 2 * PS)
+    columns = {}
+    for k in range(4):
+        rises = origin + k * PERIOD / 8
+        columns[f"v(ph{k}_p)"], columns[f"v(ph{k}_n)"] = waves.pair(time, rises, rises + PERIOD / 2, 10 * PS)
+    kept = origin[:cycles - lost] if lost else origin
+    columns["v(xdll.ph4_p)"], columns["v(xdll.ph4_n)"] = waves.pair(
+        time, kept + PERIOD / 2 + feedback_late, kept + PERIOD + feedback_late, 10 * PS)
+    columns["v(vctrl)"] = np.full_like(time, 0.6)
+    rows = np.column_stack([time, *columns.values()])
+    np.savetxt(folder / "loop_settle.txt", rows, header=" ".join(["time", *columns]), comments="", fmt="%.9g")
+
+
+def test_sweep_reads_a_held_loop(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "OUT", tmp_path)
+    write_loop_waves(tmp_path, 3 * PS)
+    (tmp_path / sweep.log_name("tt", FCLK, 0.5)).write_text(f"loop: corner tt, 2.000 GHz, runs in {tmp_path}\n")
+    point = sweep.collect("tt", FCLK, 0.5, 0)
+    print(f"held {point['held_detector']}, static {point['static'] / PS:.2f} ps")
+    assert point["waves"] is None and point["unpaired"] == 0
+    assert point["static"] == pytest.approx(3 * PS, abs=0.01 * PS)
+    assert point["held_detector"] == point["held"] > 100
+    assert point["spacing"] == pytest.approx(0.0, abs=0.01 * PS)
+    assert all(point[f"duty_{name}"] == pytest.approx(0.5, abs=1e-5) for name, _ in sweep.BUFFERS)
+    assert point["x_end"] == pytest.approx(0.5)
+
+
+def test_sweep_reads_a_loop_whose_feedback_stops(tmp_path, monkeypatch):
+    monkeypatch.setattr(sweep, "OUT", tmp_path)
+    write_loop_waves(tmp_path, 3 * PS, lost=5)
+    (tmp_path / sweep.log_name("tt", FCLK, 0.45)).write_text(f"loop: corner tt, 2.000 GHz, runs in {tmp_path}\n")
+    point = sweep.collect("tt", FCLK, 0.45, 1)
+    assert point["unpaired"] == 4 and point["held_detector"] == 0
+    assert "held" not in point and "judge" in point["waves"]
+    assert "| 45 % |" in sweep.table([point], FCLK)[0]

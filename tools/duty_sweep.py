@@ -21,9 +21,11 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$", re.M)
 FOLDER = re.compile(r"^loop: corner \w+, [0-9.]+ GHz, runs in (\S+)$", re.M)
 BAND = re.compile(r"^loop: band (\d), lock expected at x", re.M)
 TIME = re.compile(r"^\S+: cpu time ([0-9.]+) s", re.M)
+COMMIT = re.compile(r"^duty: loop bench at (.+)$", re.M)
 GEAR = "run again with gear integration"
 # Cycles at the end of the settling run over which duty, gaps and vctrl are read, as the bench reads its gaps
 LAST = 100
+BUFFERS = (("ph0", "ph0"), ("ph1", "ph1"), ("ph2", "ph2"), ("ph3", "ph3"), ("b4", "xdll.ph4"))
 
 
 def load_loop():
@@ -58,6 +60,8 @@ def run(corner, fclk, duty):
     log = OUT / log_name(corner, fclk, duty)
     print(f"duty: {duty * 100:g} % started, log in {log}", flush=True)
     with open(log, "w") as stream:
+        stream.write(f"duty: loop bench at {commit()}\n")
+        stream.flush()
         done = subprocess.run([sys.executable, str(ROOT / "benches" / "loop.py"), "--corner", corner,
                                "--fclk", f"{fclk:g}", "--duty", f"{duty:g}"],
                               cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT)
@@ -80,6 +84,8 @@ def collect(corner, fclk, duty, status):
     text = log.read_text(errors="replace") if log.exists() else ""
     point = {"duty": duty, "status": status, "figures": {name: float(value) for name, value in FIGURE.findall(text)},
              "cpu_min": sum(float(cpu) for cpu in TIME.findall(text)) / 60, "gear": GEAR in text}
+    commits = COMMIT.findall(text)
+    point["commit"] = commits[0] if commits else "a commit not recorded in its log"
     bands = BAND.findall(text)
     point["band"] = int(bands[-1]) if bands else None
     failed = [line for line in text.splitlines() if line.startswith("failed: ")]
@@ -98,51 +104,75 @@ def collect(corner, fclk, duty, status):
         return point
     waves = dict(signals, time=time)
     begin = time[-1] - (LAST + 0.5) * period
-    point["duty_ph0"] = duty_at(time, waves["v(ph0_p)"], waves["v(ph0_n)"], begin)
-    point["duty_ph4"] = duty_at(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], begin)
-    vctrl = waves["v(vctrl)"][time >= begin]
+    notes = []
+
+    # duty at each buffered tap
+    for name, node in BUFFERS:
+        try:
+            point[f"duty_{name}"] = duty_at(time, waves[f"v({node}_p)"], waves[f"v({node}_n)"], begin)
+        except ValueError as error:
+            notes.append(f"duty at {name}: {error}")
+
+    # vctrl in the window
     vdd = sim.corners()[corner].vdd
-    point["x_end"] = (vctrl[-1] / vdd - decks.X_LO) / (decks.X_HI - decks.X_LO)
-    point["x_span"] = (np.ptp(vctrl) / vdd) / (decks.X_HI - decks.X_LO)
+    x = (waves["v(vctrl)"] / vdd - decks.X_LO) / (decks.X_HI - decks.X_LO)
+    point |= {"x_end": x[-1], "x_low": x[time >= begin].min(), "x_high": x[time >= begin].max()}
+
+    # detector error, b4's falling edge against ph0's rising edge, as the loop bench pairs them
+    reference = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
+    feedback = measure.diff_edges(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], "fall")
+    reference = reference[(reference > 2e-9) & (reference < time[-1] - period / 2)]
+    errors = measure.cycle_errors(reference, feedback, period)
+    last = errors[-LAST:]
+    point |= {"held_detector": measure.held_cycles(errors, loop.HOLD_LIMIT), "first": errors[0],
+              "unpaired": int(np.count_nonzero(np.isnan(last)))}
+    if np.any(np.isfinite(last)):
+        point |= {"error_low": float(np.nanmin(last)), "error_high": float(np.nanmax(last))}
+
+    # the bench's own judgement
     try:
-        held, static, gaps, spacing, loop_error = loop.judge(waves, fclk)
+        held, static, gaps, spacing, _ = loop.judge(waves, fclk)
+        point |= {"held": held, "static": static, "gaps": gaps, "spacing": spacing}
     except ValueError as error:
-        point["waves"] = f"judge: {error}"
-        return point
-    point |= {"held": held, "held_detector": measure.held_cycles(loop_error, loop.HOLD_LIMIT), "static": static,
-              "first": loop_error[0], "gaps": gaps, "spacing": spacing, "waves": None}
+        notes.append(f"judge: {error}")
+    point["waves"] = "; ".join(notes) or None
     return point
 
 
-def ps(value, digits=1):
-    return "" if value is None else f"{value * 1e12:.{digits}f}"
+def cell(value, text="{:.1f}", scale=1e12):
+    return "" if value is None else text.format(value * scale)
 
 
 def table(points, fclk):
     """The sweep's figures as a Markdown table, one column per duty cycle."""
     period = 1.0 / fclk
     rows = [("bench exit status", lambda p: str(p["status"])),
-            ("band", lambda p: "" if p["band"] is None else str(p["band"])),
-            ("first error (ps)", lambda p: ps(p.get("first"))),
-            ("held cycles, eight phases and detector within 15 ps", lambda p: str(p.get("held", ""))),
-            ("held cycles, detector alone within 15 ps", lambda p: str(p.get("held_detector", ""))),
-            ("static phase error (ps)", lambda p: ps(p.get("static"), 2)),
+            ("band, held by the bench", lambda p: cell(p["band"], "{:.0f}", 1)),
+            ("first error (ps)", lambda p: cell(p.get("first"))),
+            ("held cycles, eight phases and detector within 15 ps", lambda p: cell(p.get("held"), "{:.0f}", 1)),
+            ("held cycles, detector alone within 15 ps", lambda p: cell(p.get("held_detector"), "{:.0f}", 1)),
+            ("static phase error (ps)", lambda p: cell(p.get("static"), "{:.2f}")),
+            ("detector error over the last 100 cycles, lowest and highest (ps)",
+             lambda p: f"{cell(p.get('error_low'))} to {cell(p.get('error_high'))}" if "error_low" in p else ""),
+            ("cycles of the last 100 without a feedback edge", lambda p: cell(p.get("unpaired"), "{:.0f}", 1)),
             *((f"gap {45 * index} to {45 * index + 45} deg (ps)",
-               lambda p, index=index: ps(p["gaps"][index]) if "gaps" in p else "") for index in range(8)),
-            ("spacing error (ps)", lambda p: ps(p.get("spacing"), 2)),
-            ("gap formula T (1.75 d - 0.75) at ph0's duty (ps)",
-             lambda p: ps(period * (1.75 * p["duty_ph0"] - 0.75)) if "duty_ph0" in p else ""),
-            ("duty at ph0, b0 on tap 0 (%)", lambda p: f"{p['duty_ph0'] * 100:.2f}" if "duty_ph0" in p else ""),
-            ("duty at b4, on tap 4 (%)", lambda p: f"{p['duty_ph4'] * 100:.2f}" if "duty_ph4" in p else ""),
-            ("vctrl at the end, x in the window", lambda p: f"{p['x_end']:.3f}" if "x_end" in p else ""),
-            ("vctrl span over the last 100 cycles, in x", lambda p: f"{p['x_span']:.4f}" if "x_span" in p else ""),
-            ("model against transistors (%)",
-             lambda p: f"{p['figures']['step_agreement_pct']:.1f}" if "step_agreement_pct" in p["figures"] else ""),
+               lambda p, index=index: cell(p["gaps"][index]) if "gaps" in p else "") for index in range(8)),
+            ("spacing error (ps)", lambda p: cell(p.get("spacing"), "{:.2f}")),
+            ("T (1.75 d - 0.75) with d the duty at the pins (ps)", lambda p: cell(period * (1.75 * p["duty"] - 0.75))),
+            ("T (d0 - 0.75 (1 - d4)) with the duty at ph0 and b4 (ps)",
+             lambda p: cell(period * (p["duty_ph0"] - 0.75 * (1 - p["duty_b4"])))
+             if "duty_ph0" in p and "duty_b4" in p else ""),
+            *((f"duty at {name} (%)", lambda p, name=name: cell(p.get(f"duty_{name}"), "{:.2f}", 100))
+              for name, _ in BUFFERS),
+            ("vctrl over the last 100 cycles, lowest and highest x",
+             lambda p: f"{p['x_low']:.3f} to {p['x_high']:.3f}" if "x_low" in p else ""),
+            ("vctrl at the end, x", lambda p: cell(p.get("x_end"), "{:.3f}", 1)),
+            ("model against transistors (%)", lambda p: cell(p["figures"].get("step_agreement_pct"), scale=1)),
             ("settling run restarted with gear", lambda p: "yes" if p["gear"] else "no"),
-            ("CPU (core-minutes)", lambda p: f"{p['cpu_min']:.1f}")]
+            ("CPU (core-minutes)", lambda p: cell(p["cpu_min"], scale=1))]
     lines = ["| figure | " + " | ".join(f"{p['duty'] * 100:g} %" for p in points) + " |",
              "|---|" + "---|" * len(points)]
-    lines += [f"| {name} | " + " | ".join(cell(p) for p in points) + " |" for name, cell in rows]
+    lines += [f"| {name} | " + " | ".join(shown(p) for p in points) + " |" for name, shown in rows]
     return lines
 
 
@@ -175,8 +205,9 @@ def main():
 
     # summary, failures included
     points = [collect(args.corner, args.fclk, duty, status) for duty, status in zip(duties, statuses)]
-    lines = [f"Loop bench at {args.corner} and {args.fclk / 1e9:.1f} GHz, {commit()}, extracted delay line and the "
-             "other blocks' schematics, by forwarded clock duty at the pins", "", *table(points, args.fclk), ""]
+    runs = ", ".join(sorted({point["commit"] for point in points}))
+    lines = [f"Loop bench at {args.corner} and {args.fclk / 1e9:.1f} GHz, {runs}, extracted delay line and the other "
+             "blocks' schematics, by forwarded clock duty at the pins", "", *table(points, args.fclk), ""]
     for point in points:
         if point["failure"] or point["waves"]:
             lines.append(f"{point['duty'] * 100:g} %: {point['failure'] or ''} {point['waves'] or ''}".rstrip())
