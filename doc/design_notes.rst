@@ -1255,3 +1255,28 @@ Detailed routing dominates the run time
    The detailed router takes 255 to 258 s of the flow bench's 385 to 407 s of CPU time (commit b32a3ca, by hand
    and under ``signoff sim``), four iterations from about 650 violations to none. In two trial runs before that
    commit, a placement density of 0.45 took 286 s in the router against 280 s at 0.6, so the density stays at 0.6.
+
+Forwarded clock duty cycle
+--------------------------
+
+No lock at 45 % duty
+   With ``ck_p`` high for 45 % of the period (loop bench, ``--duty 0.45``, tt, 2.0 GHz, commit d5e621e, extracted
+   line), the loop never held. The lock point asks for 275 ps of line delay, in band 2, where the tail current is
+   low and a stage's output does not settle within the short high half cycle. That half cycle lost swing and width
+   at every stage: 60 ns into the run the differential peaks of the high half cycle were +280 mV at ``ph0``,
+   +156 mV at ``ph3`` and +24 mV at ``b4``, against about -293 mV for the low half cycle at every tap, and the
+   mean duty over the last 100 cycles fell from 43.4 % at ``ph0`` to 29.9 % at ``b4``. As ``vctrl`` rose the pulse
+   at ``b4`` shrank faster than the line slowed, so its falling edge came earlier and the detector's error never
+   rose above -33 ps. Every 20 ns the pulse at ``b4`` vanished for three cycles, ``vctrl`` fell by about 0.35 V,
+   and the cycle began again, with ``vctrl`` between x = -0.50 and 1.30 over the last 100 cycles. Not fixed. A
+   duty-cycle corrector in front of the line is planned and not built, so the forwarded clock must be held near
+   50 % (``doc/duty_cycle.rst``). The settling runs at 45 and 48 % stalled their trap time step after 40 and 13 s
+   and ran again with gear (319 and 314 s of CPU), while those at 50, 52 and 55 % ran on trap alone.
+
+Duty error grows along the line
+   At 48 and 52 % the loop locked, but the duty at ``b4`` was 44.0 and 53.9 % against 47.4 and 52.3 % at ``ph0``,
+   so the 135 to 180 degree gap came out at 27.4 and 87.6 ps, where a line that passed the duty unchanged would give
+   40 and 83 ps from the duty at ``ph0`` (same runs as above). The loop bench's held count, which asks all eight
+   phases to be within 15 ps of their ideal place, read 0 at 48 and 55 % with the detector's error within 15 ps
+   for the last 114 and 122 cycles, so the sweep reports the detector's own count beside it. Not fixed, for the
+   same reason.
