@@ -4,6 +4,7 @@ PYTHON ?= python3
 SHELL := bash
 .SHELLFLAGS := -eo pipefail -c
 CORNER ?= tt
+SAMPLES ?= 30
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 
@@ -13,7 +14,7 @@ GDS := build/gds/delay_line.gds
 EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line line_alone hop start model pi pi_step logic lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
+.PHONY: all loop line line_alone line_spacing line_spacing_extras hop start model pi pi_step logic lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -36,6 +37,14 @@ line: $(EXTRACTED)
 
 line_alone: $(EXTRACTED)
 	$(PYTHON) benches/line_alone.py --corner $(CORNER)
+
+# phase spacing under mismatch: the row's samples at tt as signoff runs them, two at a time
+line_spacing: $(EXTRACTED)
+	signoff sim signoff/dll.toml line_spacing --corner tt --samples $(SAMPLES) -j 2 --out build/line_spacing
+
+# seeds 1 and 2 again with the four lane interpolators and the detector and pump's own offset, outside CI
+line_spacing_extras: $(EXTRACTED)
+	signoff sim signoff/dll.toml line_spacing_extras --corner tt --samples 2 -j 2 --out build/line_spacing_extras
 
 hop: $(EXTRACTED)
 	$(PYTHON) benches/hop.py --corner $(CORNER)
