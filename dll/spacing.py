@@ -11,15 +11,16 @@ from . import decks, line, measure, sim
 PHASES = measure.PHASES
 # Search: windows of delay readings, at most STEPS moves of vctrl between them, and the residual that ends it
 CYCLES = 3
-STEPS = 3
+STEPS = 4
 TOLERANCE = 0.2e-12
 # Wait after a move before the next window. The delay follows a vctrl move with the line's lag (789 ps at tt), then
 # overshoots by 20 % of the move at 2.0 GHz and 38 % at 1.5 GHz (band 2), and recovers with 1.3 ns and then about
 # 4 ns (seeds 3 and 4, moves of 14 to 15 ps, whether vctrl steps or ramps over 2.5 ns). A window that starts w
 # after a move of m reads less than OVERSHOOT m exp(-w / RECOVERY) of it still to come, and the wait keeps that
 # under BIAS, within three lags and LONG_WAIT. The long moves come at 2.0 GHz, where 0.7 % of a 14 ps move was
-# left 6 ns after it.
-OVERSHOOT = 0.4
+# left 6 ns after it. In seed 23 a window 3.2 ns after a 1.7 ps move at 1.5 GHz still read 0.6 ps of overshoot,
+# so OVERSHOOT is half as large again as the mean of the step responses.
+OVERSHOOT = 0.6
 RECOVERY = 2.6e-9
 BIAS = 0.2e-12
 SHORT_WAIT = 3 * 789e-12
@@ -416,12 +417,20 @@ def powered_initial(deck, name, folder):
         raise ValueError(f"a power-up is made for the line block, not for the deck top {deck.top!r}")
     parts = Path(folder) / f"{name}_parts"
     parts.mkdir(exist_ok=True)
-    lines = ramped(deck.body(f"{name} power-up", decks.LINE_TOP))
-    lines = [text.replace("method=trap", "method=gear") if text == decks.OPTIONS else text for text in lines]
-    lines += [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
-              f"tran {POWER_STEP:.4g} {POWERED:.4g} {POWERED - 3 * POWER_STEP:.4g} {POWER_STEP:.4g} uic",
-              "wrdata powered.txt all", "quit", ".endc", ".end", ""]
-    sim.run("\n".join(lines), "power_up", parts, analysis="op")
+    body = deck.body(f"{name} power-up", decks.LINE_TOP)
+    body = [text.replace("method=trap", "method=gear") if text == decks.OPTIONS else text for text in body]
+    # A power-up whose time step stalls is run once more with a ramp twice as slow and a quarter of the step
+    for attempt, (ramp, step) in enumerate(((RAMP, POWER_STEP), (2 * RAMP, POWER_STEP / 4))):
+        lines = ramped(body, ramp) + [".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+                                      f"tran {step:.4g} {POWERED:.4g} {POWERED - 3 * step:.4g} {step:.4g} uic",
+                                      "wrdata powered.txt all", "quit", ".endc", ".end", ""]
+        try:
+            sim.run("\n".join(lines), "power_up" if attempt == 0 else "power_up_slower", parts, analysis="op")
+            break
+        except sim.SimulationError as error:
+            if "Timestep too small" not in str(error) or attempt == 1:
+                raise
+            print("power_up: time step stalled, power up again with a slower ramp and a shorter step", flush=True)
     state = decks.final_state(parts / "powered.txt")
     groups = pairs(subcircuits(netlist_files(deck.blocks) + [decks.LINE_TOP]), decks.SUBCIRCUITS["line"],
                    (decks.PORTS_CORE.rsplit(" ", 1)[0] + " 0").split())

@@ -152,7 +152,7 @@ def test_wait_grows_with_the_residual_within_its_bounds():
     assert waits[0] == waits[1] == spacing.SHORT_WAIT
     assert waits == sorted(waits)
     assert waits[-1] == spacing.LONG_WAIT
-    assert search.wait(3 * PS) == pytest.approx(spacing.RECOVERY * np.log(6))
+    assert search.wait(3 * PS) == pytest.approx(spacing.RECOVERY * np.log(9))
     assert search.wait(-3 * PS) == search.wait(3 * PS)
 
 
@@ -160,7 +160,7 @@ def test_schedule_of_windows():
     search = spacing.Search(T2G, 0.6, 0.3e-9)
     assert search.first() == pytest.approx(1e-9)
     assert search.end(1e-9) == pytest.approx(1e-9 + 4 * T2G + spacing.TAIL)
-    longest = 1e-9 + 4 * (4 * T2G + spacing.TAIL) + 3 * spacing.LONG_WAIT
+    longest = 1e-9 + 5 * (4 * T2G + spacing.TAIL) + 4 * spacing.LONG_WAIT
     assert search.stop() == pytest.approx(longest)
     with pytest.raises(ValueError):
         spacing.Search(T2G, 0.6, 0.0)
