@@ -70,9 +70,10 @@ class Search:
         """Start of the first window, once the line has settled from its operating point."""
         return line.settle_time(self.period)
 
-    def end(self, start):
-        """Where the run stops to read the window that starts at start."""
-        return start + (self.cycles + 1) * self.period + TAIL
+    def end(self, start, aligned=True):
+        """Where the run stops to read the window that starts at start. A later window starts a quarter period
+        before a b0 rising edge, so it ends a period sooner than the first, which starts anywhere in a cycle."""
+        return start + (self.cycles + (0.25 if aligned else 1)) * self.period + TAIL
 
     def wait(self, residual):
         """Time from a move to the next window, by the size of the residual that the move corrects."""
@@ -80,12 +81,18 @@ class Search:
             return SHORT_WAIT
         return float(np.clip(RECOVERY * np.log(OVERSHOOT * abs(residual) / BIAS), SHORT_WAIT, LONG_WAIT))
 
+    def next_start(self, first, end, residual):
+        """Start of the window after a move: a quarter period before the first b0 rising edge that falls a
+        quarter period or more after the wait, counted in whole periods from the last window's first edge."""
+        count = np.ceil((end + self.wait(residual) - first + self.period / 4) / self.period)
+        return first + count * self.period - self.period / 4
+
     def stop(self):
         """End of the run's longest schedule, every move waiting long."""
-        start = self.first()
+        end = self.end(self.first(), aligned=False)
         for _ in range(self.steps):
-            start = self.end(start) + LONG_WAIT
-        return self.end(start)
+            end = self.end(end + LONG_WAIT + self.period)
+        return end
 
 
 def first_slope(slope, delay, target):
@@ -128,7 +135,7 @@ def control(search, source="vforce", feedback="xdll.ph4"):
     lines = ["* search for the vctrl that sets tap 4 half a period after tap 0",
              f"let spacing_half = {search.target:.9g}", f"let spacing_vctrl = {search.vctrl:.6f}",
              f"let spacing_slope = {search.slope:.9g}", "let spacing_before = 0", "let spacing_delay_before = 0",
-             f"let spacing_start = {first:.9g}", f"let spacing_end = {search.end(first):.9g}",
+             f"let spacing_start = {first:.9g}", f"let spacing_end = {search.end(first, aligned=False):.9g}",
              "let spacing_window = 0", "let spacing_done = 0",
              f"while spacing_window < {windows}",
              "  * read the window",
@@ -154,6 +161,7 @@ def control(search, source="vforce", feedback="xdll.ph4"):
              "  echo \"spacing search: window $&spacing_window start $&spacing_start first $&spacing_first "
              "vctrl $&spacing_vctrl delay $&spacing_ps ps\"",
              "  let spacing_reading = $&spacing_ps * 1e-12",
+             "  let spacing_first = $&spacing_first",
              f"  if abs(spacing_reading - spacing_half) < {search.tolerance:.6g}",
              "    let spacing_done = 1",
              "    break",
@@ -172,12 +180,12 @@ def control(search, source="vforce", feedback="xdll.ph4"):
              "else",
              "  echo \"spacing search: not converged after $&spacing_window steps\"",
              "end"]
-    return [f"stop when time = {search.end(first):.9g}"], lines
+    return [f"stop when time = {search.end(first, aligned=False):.9g}"], lines
 
 
 def _move_lines(search):
     """next_vctrl and Search.wait in ngspice's control language, on the readings as echoed (six digits)."""
-    span = (search.cycles + 1) * search.period + TAIL
+    span = search.end(0.0)
     return ["  * move vctrl: the first slope scaled with the delay, then the secant",
             "  let spacing_read = $&spacing_vctrl",
             "  if spacing_window = 0",
@@ -208,7 +216,10 @@ def _move_lines(search):
             f"  if spacing_wait > {LONG_WAIT:.9g}",
             f"    let spacing_wait = {LONG_WAIT:.9g}",
             "  end",
-            "  let spacing_start = spacing_end + spacing_wait",
+            "  * next window a quarter period before a b0 rising edge",
+            f"  let spacing_count = ceil((spacing_end + spacing_wait - spacing_first + {search.period / 4:.9g}) / "
+            f"{search.period:.9g})",
+            f"  let spacing_start = spacing_first + spacing_count * {search.period:.9g} - {search.period / 4:.9g}",
             f"  let spacing_end = spacing_start + {span:.9g}"]
 
 
@@ -258,7 +269,8 @@ def check_moves(search, readings):
         if abs(expected - readings[index].vctrl) > 2e-6:
             raise SearchError(f"move {index} set vctrl to {readings[index].vctrl:.6f} V, the rule gives {expected:.6f} V")
         last = readings[index - 1]
-        start = search.end(last.start) + search.wait(last.delay - search.target)
+        end = search.end(last.start, aligned=index > 1)
+        start = search.next_start(last.first, end, last.delay - search.target)
         if abs(start - readings[index].start) > 1e-13:
             raise SearchError(f"window {index} starts at {readings[index].start * 1e9:.4f} ns, the schedule says "
                               f"{start * 1e9:.4f} ns")

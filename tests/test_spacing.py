@@ -159,8 +159,10 @@ def test_wait_grows_with_the_residual_within_its_bounds():
 def test_schedule_of_windows():
     search = spacing.Search(T2G, 0.6, 0.3e-9)
     assert search.first() == pytest.approx(1e-9)
-    assert search.end(1e-9) == pytest.approx(1e-9 + 4 * T2G + spacing.TAIL)
-    longest = 1e-9 + 5 * (4 * T2G + spacing.TAIL) + 4 * spacing.LONG_WAIT
+    assert search.end(1e-9, aligned=False) == pytest.approx(1e-9 + 4 * T2G + spacing.TAIL)
+    assert search.end(1e-9) == pytest.approx(1e-9 + 3.25 * T2G + spacing.TAIL)
+    assert search.next_start(1.1e-9, 3.15e-9, 0.0) == pytest.approx(1.1e-9 + 10 * T2G - T2G / 4)
+    longest = 1e-9 + 4 * T2G + spacing.TAIL + 4 * (spacing.LONG_WAIT + 4.25 * T2G + spacing.TAIL)
     assert search.stop() == pytest.approx(longest)
     with pytest.raises(ValueError):
         spacing.Search(T2G, 0.6, 0.0)
@@ -171,8 +173,8 @@ def test_schedule_of_windows():
 def test_read_search_and_check_its_moves():
     readings, converged = spacing.read_search((CASES / "spacing_search.txt").read_text())
     assert converged and len(readings) == 2
-    assert readings[1].delay / PS == pytest.approx(249.975)
-    assert readings[1].begin(T2G) == pytest.approx(9.05395e-9 - T2G / 4)
+    assert readings[1].delay / PS == pytest.approx(250.004)
+    assert readings[1].begin(T2G) == pytest.approx(9.5545e-9 - T2G / 4)
     spacing.check_moves(spacing.Search(T2G, 0.6364, 2.71e-10), readings)
 
     # a move the rule would not make
