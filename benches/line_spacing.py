@@ -17,7 +17,8 @@ from dll import decks, line, pi_code, sim, spacing  # noqa: E402
 # 2.0 GHz first: its band settles faster after the large first move, and 1.5 GHz then starts near its lock
 CLOCKS = (2.0e9, 1.5e9)
 # Typical lock point of each clock's band as a window fraction x, and the slope of the line delay against vctrl
-# there (s/V), from this bench without mismatch at tt
+# there (s/V), from the band's window ends at tt with 1/D linear in x. Without mismatch the delay there lies
+# 0.43 ps from half a period at 2.0 GHz.
 TYPICAL = {1.5e9: (0.775, 3.97e-10), 2.0e9: (0.682, 2.71e-10)}
 # Largest time step, as a share of the period
 STEPS_A_CYCLE = 50

@@ -1222,3 +1222,141 @@ CI over its time budget
      the lane edges were up to 144 ps from the per-run sweep two periods later, and the other groups drifted by
      up to 1.8 ps as the transistors' self-heating followed the code, which the per-run sweep's operating point
      holds settled.
+
+Phase spacing
+-------------
+
+The spacing bench (``benches/line_spacing.py``, row ``phase_spacing``) runs once for each mismatch sample at tt,
+with signoff's header, which loads the kit's ``_mismatch`` model sections and sets ``.option seed``. Each run holds
+the line block of ``benches/line_block.sp`` (receiver, extracted line, buffers b0 to b4 with their interpolator
+input stages, the stand-ins of the detector's inputs and the divider input) with ``vctrl`` on a bench source, in
+the typical band plan: band 1 at 2.0 GHz and band 2 at 1.5 GHz, the loop bench's ``FIRST_BAND``. Line runs at tt on
+commit 7226bad put the lock points inside those bands at x = 0.68 and 0.78, and the search starts there. Within one
+transient the control block reads the detector's delay (b0 rising to b4 falling, less half a period, as
+``dll/line.py`` ``cycle_delays`` defines it) over three cycles, moves ``vctrl`` with ``alter`` and ``resume``, and
+reads again, until the delay lies within 0.2 ps of half a period, after four moves at most. A search that does not
+get there fails the run. The figures come from the last window's three cycles:
+
+==========================  ======================================================================================
+figure                      meaning
+==========================  ======================================================================================
+``error_ps``                the row: largest deviation of the eight phases (ph0 to ph3 rising, then falling)
+                            from ph0's rising edge plus k T/8
+``gap0_ps`` to ``gap7_ps``  mean gaps between adjacent phases, 0 to 45 degrees first
+``gap_error_ps``            largest distance of a gap from T/8, the loop bench's ``spacing_error_ps``
+``residual_ps``             delay less half a period in the last window
+``steps``                   moves of ``vctrl`` that the search made
+``offset_ps``               with ``--offset``: the delay less half a period at which the same seed's detector and
+                            pump put no net charge into ``vctrl``, not a row
+``error_offset_ps``         with ``--offset``: ``error_ps`` with the line moved to that delay, not a row
+``lanes_change_ps``         with ``--lanes``: the largest change of a deviation with the four lane interpolators
+                            added, every lane on code 0
+==========================  ======================================================================================
+
+The bench also prints the high time less T/2 of taps 0 to 4 and of the buffer outputs, which tells which stage or
+buffer skews the phases. ``make line_spacing`` runs the thirty samples as signoff does, two at a time, and ``make
+line_spacing_extras`` runs seeds 1 and 2 with ``--lanes --offset``.
+
+No operating point with mismatch
+   ngspice found no operating point of the line block with the mismatch models in three samples of four (seeds 2 to
+   4 at 1.5 GHz): every retry of ``dll/decks.py`` failed, and a single attempt without KLU took 75 s before it
+   failed at the replica's emitter. The bench now powers the line up instead: every source rises from zero over 5
+   ns, with vdd ahead, and the state is read after 1 us (gear, 20 ns steps), since ``nbias`` settles through its
+   filter and the gates of every tail with about 80 ns. It takes about 4 s. In seed 1, whose operating point the
+   retries did find, the two agree within 0.25 mV on every node but the unclocked window comparators and the
+   isolated nets of the drawn line. In seed 22 the power-up's time step stalled at the divider input's cascode, so
+   a stalled power-up runs again with a ramp twice as slow and a quarter of the step.
+
+Pairs started hot on one side
+   At the clock's crossing, offsets add up along the line until pairs sit fully on one side, and the device left on
+   runs up to 16 K hotter than its partner. Started from that state (runs by hand with seed 1's header at 2.0 GHz,
+   ``vctrl`` held at 0.5907 V), the delay fell by 6.6 ps over 36 ns as the pairs' temperatures met, and the
+   deviations moved by up to 5.7 ps. A switching pair carries the tail current in each device half the time, so the
+   bench starts each pair (two npn13G2 on one emitter node, found in the netlists) at the mean of its two
+   temperatures. The delay then fell by 0.4 ps over the same 36 ns and the deviations moved by 0.65 ps at most.
+
+A power-up from the other clock's state
+   Starting the second clock's power-up from the first clock's state, with ``uic`` and an ``.ic`` line for every
+   node, read seed 3's delay at 1.5 GHz 8 ps short (326.2 against 334.1 ps from a full power-up): under ``uic`` the
+   kit's capacitors and the npn13G2 thermal nodes start empty whatever the ``.ic`` lines say, so ``nbias`` and the
+   temperatures started again from zero. Each clock has its full power-up.
+
+meas misplaced the first edge of a window
+   A ``meas ... when`` whose crossing lay within a time step of its ``td`` returned a time 0.65 ps early (seed 3,
+   2.0 GHz), so the search read 250.02 ps where the waveforms held 249.80 ps. Each window's first edge is now found
+   again from a quarter period before it, every later window starts a quarter period before a b0 edge, and the
+   search's own readings must agree with ``cycle_delays`` on the written waveforms within 0.02 ps.
+
+The delay overshoots after a vctrl move
+   The delay follows a ``vctrl`` move with the line's lag (789 ps), then overshoots by about 20 % of the move at
+   2.0 GHz and 38 % at 1.5 GHz, and recovers over 1.3 ns and then about 4 ns (seeds 3 and 4, moves of 14 to 15 ps).
+   Ramping ``vctrl`` over 1 or 2.5 ns left the same overshoot. Windows three lags after each move read the
+   overshoot as a slope, and the searches of seeds 3 and 4 did not converge in three moves. The wait after a move
+   of m now keeps 0.6 m exp(-w / 2.6 ns) under 0.2 ps, between three lags and 6 ns, and a fourth move is allowed.
+   Mismatch moves the delay at the typical ``vctrl`` by -23 to +19 ps at 2.0 GHz (11.6 ps sigma over the thirty
+   samples), so the first clock's first move is large. 2.0 GHz, whose band recovers faster, runs first, and 1.5 GHz
+   starts from its typical point moved by the delay excess and slope that 2.0 GHz found, which put its first
+   reading -5.3 to +4.9 ps (2.4 ps sigma) from half a period. The bands' own mismatch leaves that much.
+
+Spacing without mismatch
+   Run without mismatch (commit 3224517, tt), the bench reads an error of 0.33 ps at 2.0 GHz and 0.21 ps at 1.5
+   GHz, and high times within 0.3 ps of T/2 at every tap and buffer. The typical start lay 0.43 ps from half a
+   period at 2.0 GHz.
+
+Spacing under mismatch
+   The thirty samples (signoff sim at tt, commit 3224517, extracted line and the other blocks' schematics) give:
+
+   ===========================  =====================  =====================
+   figure                       1.5 GHz                2.0 GHz
+   ===========================  =====================  =====================
+   ``error_ps``, worst          31.80 ps (seed 19)     26.37 ps (seed 19)
+   ``error_ps``, mean / sigma   14.93 / 6.26 ps        11.52 / 5.19 ps
+   ``error_ps``, least          2.99 ps                3.19 ps
+   samples over 8 ps            27 of 30               21 of 30
+   ``gap_error_ps``, worst      43.57 ps               35.12 ps
+   moves, least / most          0 / 4                  1 / 3
+   ``residual_ps``, largest     0.190 ps               0.199 ps
+   ===========================  =====================  =====================
+
+   Seed 19 at 1.5 GHz has gaps of 87.50, 96.21, 98.08, 39.77, 96.10, 84.89, 82.68 and 81.45 ps against 83.33 ps,
+   and ph3's rising edge 31.8 ps late. Its taps' high times, less T/2, are -7.3, -8.7, -19.0, -36.9 and -45.1 ps:
+   stage 2 takes 10.2 ps off the high time, stage 3 17.9 ps and stage 4 8.2 ps. Over the thirty samples each stage
+   changes the high time by 4.6 to 5.4 ps rms (2.5 ps for the stage that drives tap 0) and each buffer by 6.5 to
+   9.1 ps rms. The eight phases are the two edges of four taps, so every skew of a high time moves a tap's rising
+   and falling phases apart, and the line's skews add up from tap to tap. The skews come from the devices' offsets
+   (npn13G2 area mismatch and the loads) over the slope of the taps' edges.
+
+   The row is not met. Seed 19 would meet it with every stage's and buffer's skew four times smaller, and the mean
+   sample with half. That needs more device area in the pairs and loads of the stages and buffers (the kit's
+   npn13G2 mismatch is 10 % of area per device at any Nx, so only devices in parallel average it), steeper tap
+   edges at the buffers' inputs, or a duty-cycle correction of each phase. None of these was tried.
+
+Detector and pump offset under mismatch
+   The same seed's detector and pump, run in the detector and pump bench's deck at the lock ``vctrl`` with feedback
+   10 ps early, on time and 10 ps late (30 cycles of warm-up), put +13.2 fC a cycle into ``vctrl`` at zero error in
+   seed 1 (``make line_spacing_extras`` on commit 3224517) and -29.0 fC in seed 3 (the same runs by hand at 2.0 GHz
+   and x = 0.5), against -0.2 fC without mismatch. Seed 2's run stopped at the bench's own check that the feedback
+   lies within 1 ps of the intended error (-8.54 ps for -10 ps), since the bench's clock buffers carry mismatch
+   too. The charge follows the error with 0.26 fC/ps on the early side and 0.03 fC/ps on the late side in seed 1,
+   and the fit through the three errors puts the loop's lock about 93 ps late (``offset_ps`` 93.3 and 94.1 ps,
+   ``error_offset_ps`` 76.6 and 75.3 ps, extrapolated along the edges' slopes far beyond the delays the search
+   read). 400 cycles of warm-up gave seed 3 -29.03 fC, so it is no warm-up. The pump's DC currents with the same
+   seeds are 167 to 181 uA with under 3 uA of idle leakage and the detector's pulses are equal within 2 ps, so the
+   charge comes from the pump's switching (the level shifts and their servos). This bears on the static phase error
+   row and the pump, not on this row, which holds the line at half a period. The offset runs take about 26 s of CPU
+   for each clock and sample, so the thirty samples do without them.
+
+Lanes on one phase pair
+   With the four lane interpolators on code 0 (ph0's even input stage carrying all 16 units, 7.330 against 7.352 fF
+   unselected in ``benches/pi_input.sp``), seed 1 at 2.0 GHz read an error of 12.69 ps against 12.26 ps, its
+   deviations moved by -0.43 ps at most (ph3), of which about 0.11 ps is the two runs' residuals (+0.002 and -0.148
+   ps). At 1.5 GHz the error was 17.73 against 17.74 ps and no deviation moved by more than 0.011 ps (``make
+   line_spacing_extras`` on commit 3224517). A lane run costs about 95 s of CPU for each clock.
+
+Run time
+   The thirty samples took 24.0 core-minutes (31 to 73 s a sample, 48 s on average) against the 20 of the budget,
+   while other simulations loaded the machine (load average 3.5 to 4 on 8 cores, two of them this run's); the run
+   of commit fb2ea56, before the windows were aligned to the b0 edges, took 21.4 core-minutes. A sample spends 4 to 8 s on each
+   power-up and 6 to 35 s on each search (21 s at 2.0 GHz and 16 s at 1.5 GHz on average), most of it in the waits
+   after the moves that the overshoot asks for. A 5 ps maximum step (T/100 at 2.0 GHz) instead of T/50 moved seed
+   3's errors by 0.24 and 0.15 ps for 35 % more CPU.
