@@ -13,7 +13,7 @@ GDS := build/gds/delay_line.gds
 EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop line line_alone hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
+.PHONY: all loop line line_alone hop start model pi pi_step jitter logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean
 
 all: loop
 
@@ -67,6 +67,10 @@ pi:
 
 pi_step:
 	$(PYTHON) benches/pi_step.py --corner $(CORNER)
+
+# random jitter estimate from kicks and .noise at one corner, results in build/benches/jitter_$(CORNER)
+jitter: $(EXTRACTED)
+	$(PYTHON) benches/jitter.py --corner $(CORNER)
 
 logic:
 	$(PYTHON) benches/logic.py
