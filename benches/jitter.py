@@ -53,7 +53,7 @@ def chain_sites():
     of the other.
     """
     return [jitter.Site("rx", "xdll.rx_p", "xdll.rx_n", pair("xdll.rx"), (pair("ck"),), pair("xdll.tap0"),
-                        jitter.offsets(40e-12, 70e-12, 20), 0.1e-15, group=0),
+                        jitter.offsets(40e-12, 70e-12, 20), 0.2e-15, group=0),
             jitter.Site("stage", f"xdll.tap{STAGE}_p", f"xdll.tap{STAGE}_n", pair(f"xdll.tap{STAGE}"),
                         (pair(f"xdll.tap{STAGE - 1}"),), pair(f"xdll.tap{STAGE + 1}"),
                         jitter.offsets(230e-12, 80e-12, KICKS), 0.2e-15, group=1),
@@ -70,7 +70,7 @@ def lane_sites():
     return [jitter.Site("sum", "x_lane0.sum_p", "x_lane0.sum_n", pair("x_lane0.sum"), (pair("l0_ev0"), pair("l0_od0")),
                         pair("lane0"), jitter.offsets(240e-12, 40e-12, 16), 0.5e-15, group=0),
             jitter.Site("lane", "lane0_p", "lane0_n", pair("lane0"), (pair("x_lane0.sum"),), pair("lane0"),
-                        jitter.offsets(40e-12, 3e-12, 16), 0.2e-15, group=1)]
+                        jitter.offsets(40e-12, 3e-12, 16), 0.05e-15, group=1)]
 
 
 def saves(sites, extra=()):

@@ -11,7 +11,7 @@ import numpy as np
 from . import measure, sim
 
 # Kick shape: a triangle this wide, its corners on the time step's breakpoints
-KICK_WIDTH = 1e-12
+KICK_WIDTH = 2e-12
 # Largest share of the peak sensitivity allowed at the late end of a kick window, and at its early end, which
 # stops near half a period before the crossing where a slow stage still holds a quarter of its peak (the part
 # left out is a few per cent of its variance)
