@@ -1265,3 +1265,56 @@ Detailed routing dominates the run time
    The detailed router takes 255 to 258 s of the flow bench's 385 to 407 s of CPU time (commit b32a3ca, by hand
    and under ``signoff sim``), four iterations from about 650 violations to none. In two trial runs before that
    commit, a placement density of 0.45 took 286 s in the router against 280 s at 0.6, so the density stays at 0.6.
+
+Jitter estimate
+---------------
+
+Kicks read at the node they hit
+   The first kicks were read at the crossing of the node they hit. A kick of 0.5 fC just before the interpolator's
+   summing node crossed moved that crossing by 1.2 ps but the lane output by 0.75 ps, since the output stage
+   follows a smoothed summing node (trial lane run at tt before commit 9ba9917). Each kick is now read one block
+   downstream, where its step has become a shifted edge.
+
+Kicks of one site reached another
+   With line stage 2 and phase buffer b3 kicked in the same cycles, b3's sensitivity read 0.48 ps/fC 60 ps before
+   its crossing, a sixth of its peak, where it has none of its own, because stage 2's kicks had reshaped tap3. With
+   the receiver and b1 in the same cycles, b1's samples at twice the charge were 25 % of its peak away from the
+   single ones (trial runs at tt before commit 9ba9917). A kick that moves a rising edge alone changes the pulse
+   width that every later stage sees, and the line stages, which do not settle within half a period, pass that on
+   as a change of their delay. The receiver now has cycles of its own, and the stage kicked is stage 3, which
+   reaches tap1 only through two stages' base-collector capacitance.
+
+No clean cycle for the buffer
+   The first baseline took as clean every cycle with no kick within half a period of its output crossing. The
+   sites lie at different times after the clock, so another site's kicks of the next cycle fell within that
+   distance, and the buffer found no clean cycle at all. The clean cycles now come from the kick schedule, by clock
+   cycle.
+
+Operating points of the noise runs
+   The first noise deck was the whole line block with a DC drive, and every ``.noise`` run solved its operating
+   point afresh by gmin stepping, about 5 s each, since KLU can't be used with ``.noise``: 19 runs took 147 s at
+   tt, more than the bench's share of the budget for a corner, and the kit's rating report filled the log with
+   2.5 million lines from the operating point's search (before commit 9ba9917). Each block now has a small deck of
+   its own without the rating report, line stage 0 stands for the kicked stage, and the noise runs of a corner take
+   about 15 s.
+
+Noise input without an AC value
+   ngspice aborted the bias path's and the pump's ``.noise`` runs ("noise simulation(s) aborted"), because their
+   input sources, ``vforce`` and the pump's ``vctrl`` source, had no AC value. Both now carry ``ac 1``.
+
+Kicks too large or too short
+   In the sign-off run of commit 9ba9917 at slow, the lane output's kicks of 0.2 and 0.4 fC differed by 12 % of
+   the peak: a shift of 1.3 ps is a good part of that node's own time constant, so the larger kick pulls the
+   crossing onto itself. The receiver's samples, with 1 ps kicks, scattered by about 10 fs a kick, twenty times
+   the clean cycles' scatter, and its two sizes differed by 9.2 %. The lane output now takes 0.05 fC and every kick
+   is a 2 ps triangle, after which the largest difference at slow was 5.7 % (commit d8a8764).
+
+Random jitter three times the stretch row
+   The estimate gives 902.7, 899.7 and 1063.2 fs at phase 3 at tt, slow and fast against the stretch row's
+   300 fs (sign-off runs of commit d8a8764, extracted line and block schematics). The tail bias and the line's
+   replica loop take 46 to 77 % of the variance: the bias path's noise moves every stage's delay at once up to the
+   replica loop's bandwidth, and the loop takes out only what lies below its 15 to 20 MHz. The line stages follow
+   with 13 to 27 %, each adding 181 to 220 fs to an edge against a budget of 60 fs, since their edges cross at
+   2.8 mV/ps and their short PMOS loads and tails are noisy, and the interpolator lane with 8 to 24 %. Nothing was
+   changed for it, as the row gates nothing. A filter on the tail bias's reference mirrors, outside the path from
+   ``vctrl``, would take out the largest share; ``doc/jitter.rst`` gives every source by corner.

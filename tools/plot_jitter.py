@@ -45,7 +45,6 @@ def main():
     figure, axes = plt.subplots(1, len(runs), figsize=(3.1 * len(runs) + 1.2, 3.4), sharey=True, squeeze=False)
     for axis, results in zip(axes[0], runs):
         found = bars(results)
-        total = sum(sum(entry.values()) for entry in found.values())
         for row, source in enumerate(SOURCES):
             entry = found.get(source, {})
             variance = sum(entry.values())
@@ -61,7 +60,7 @@ def main():
                 left += length * share
         worst = results["phases"][results["worst_phase"]] * 1e15
         axis.set_title(f"{results['corner']}, phase {results['worst_phase']}: {worst:.0f} fs\n"
-                       f"(rss {np.sqrt(total) * 1e15:.0f} fs, {results['commit']})", fontsize=8)
+                       f"run of {results['commit']}", fontsize=8)
         axis.set_xlabel("rms of the source at that phase (fs)", fontsize=8)
         axis.tick_params(labelsize=8)
         axis.grid(axis="x", linewidth=0.3)
@@ -70,7 +69,7 @@ def main():
     handles = [plt.Rectangle((0, 0), 1, 1, color=COLOURS[kind]) for kind in KINDS[:3]]
     handles.append(plt.Rectangle((0, 0), 1, 1, facecolor="white", edgecolor="black", hatch="///", linewidth=0.5))
     figure.legend(handles, [*KINDS[:3], "flicker"], loc="lower center", ncol=4, fontsize=8, frameon=False)
-    figure.suptitle("Estimated random jitter by source, from kicks and .noise (2.0 GHz, worst phase)", fontsize=9)
+    figure.suptitle("Random jitter by source at the worst phase, 2.0 GHz: an estimate from kicks and .noise", fontsize=9)
     figure.tight_layout(rect=(0, 0.07, 1, 0.95))
     figure.savefig(args.out, dpi=90)
     print(f"plot_jitter: wrote {args.out}")
