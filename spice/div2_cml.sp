@@ -31,6 +31,12 @@ xr_slave_n vcml q_n vss rppd w=0.5u l=1.18u ; 750 ohm for 300 mV at 0.4 mA
 xm_slave_tail slave_tail nbias vss vss sg13_lv_nmos w=34u l=1u ng=4 ; 0.4 mA, drain near 0.8 V, tables/mos_lv_nmos.csv
 
 * wire
+* Each latch's switched emitters meet only transistor terminals. With their junctions alone, a clock edge
+* sent the trapezoidal rule's Newton steps on the tails to -40 V and the npn13G2 temperatures to NaN.
+cwire_master_sense master_sense vss 5f ; local net of the data pair's emitters and the clock collector
+cwire_master_hold master_hold vss 5f
+cwire_slave_sense slave_sense vss 5f
+cwire_slave_hold slave_hold vss 5f
 cwire_p q_p vss 5f
 cwire_n q_n vss 5f
 .ends div2_cml
