@@ -303,6 +303,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("hop", corner)
+    decks.count_fallbacks(folder, "hop")
     print(f"hop: corner {corner.name}, runs in {folder}", flush=True)
     try:
         delays, clocks = line_points(corner, folder, args.blocks)

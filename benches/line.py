@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from dll import line, sim  # noqa: E402
+from dll import decks, line, sim  # noqa: E402
 
 LAG_BAND = 1
 LAG_STEP = (0.3, 0.7)
@@ -49,6 +49,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("line", corner)
+    decks.count_fallbacks(folder, "line")
     print(f"line: corner {corner.name}, runs in {folder}", flush=True)
     try:
         sweep = line.sweep(corner, folder, args.blocks)

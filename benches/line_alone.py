@@ -138,6 +138,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("line_alone", corner)
+    decks.count_fallbacks(folder, "line_alone")
     netlist = line_netlist(args.netlist)
     print(f"line_alone: corner {corner.name}, {netlist.name} at band {BAND}, x {X:g}, "
           f"{FCLK / 1e9:.1f} GHz clock, runs in {folder}", flush=True)

@@ -206,6 +206,7 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     sign = args.sign or (1 if fclk < 1.75e9 else -1)
     folder = sim.bench_folder("loop", corner, fclk)
+    decks.count_fallbacks(folder, "loop")
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
         print("loop: measuring the line at the ends of the bands it needs", flush=True)

@@ -11,7 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import pd_pump  # noqa: E402
-from dll import blocks, model, rtl_loop, sim  # noqa: E402
+from dll import blocks, decks, model, rtl_loop, sim  # noqa: E402
 
 # Clocks of the bandwidth search, and of the lock, cold start and drift runs
 FCLKS = np.linspace(1.5e9, 2.0e9, 11)
@@ -143,6 +143,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("model", corner)
+    decks.count_fallbacks(folder, "model")
     print(f"model: corner {corner.name}, runs in {folder}", flush=True)
     try:
         params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks)

@@ -536,6 +536,7 @@ def main():
     corner = sim.from_environment(args.corner)
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     folder = sim.bench_folder("pd_startup" if args.startup else "pd_pump", corner, fclk)
+    decks.count_fallbacks(folder, "pd_pump")
     try:
         detector = detector_point(corner, 1.0 / fclk, folder)
         if not args.startup:

@@ -155,6 +155,7 @@ def main():
     fclk = float(os.environ.get("SIGNOFF_FCLK") or args.fclk)
     period = 1.0 / fclk
     folder = sim.bench_folder("start", corner, fclk)
+    decks.count_fallbacks(folder, "start")
     print(f"start: corner {corner.name}, {fclk / 1e9:.3f} GHz, band 0 preset from V_hi to V_lo", flush=True)
     # Fifty steps a cycle: at tt, 2.0 GHz the delay before pd_en read 0.5 ps more than with a hundred, in 27 % less
     # CPU time

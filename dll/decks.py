@@ -1,5 +1,7 @@
 """Decks around the DLL core, shared by the line, loop and hop benches."""
 
+import atexit
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -121,25 +123,69 @@ class Deck:
 
 
 def run_with_retries(text, step, name, folder, minutes=60):
-    """Run a transient deck whose tran line and options use this step and trap, retrying a stalled time step.
-
-    The npn13G2 model can stall the time step at one edge. A 30 % finer trap step failed again in every stall of
-    the clock monitor's reference npn13G2 and cost as much as gear, so gear comes first, then gear with the finer
-    step.
+    """Run a transient deck whose tran line and options use this step and trap, falling back where the time step
+    stalls: to gear, then to gear with a 30 % finer step. Each fallback is printed and kept in the run folder.
     """
-    attempts = [(1.0, "trap", None), (1.0, "gear", "time step stalled, run again with gear integration"),
-                (0.7, "gear", "time step stalled again, run with gear and a 30 % finer maximum step")]
-    for index, (scale, method, message) in enumerate(attempts):
-        if message:
-            print(f"{name}: {message}", flush=True)
+    attempts = [(1.0, "trap"), (1.0, "gear"), (0.7, "gear")]
+    reason = None
+    for index, (scale, method) in enumerate(attempts):
+        if reason:
+            record_fallback(folder, name, method + (" with a 30 % finer maximum step" if scale < 1 else ""), reason)
         retry = text.replace(f"tran {step:.4g} ", f"tran {scale * step:.4g} ").replace(
             f" 0 {step:.4g}\n", f" 0 {scale * step:.4g}\n").replace(OPTIONS, OPTIONS.replace("method=trap", f"method={method}"))
         try:
-            # Each attempt keeps its own deck and log; all write the same waveform file
+            # Each attempt keeps its own deck, log and time line; all write the same waveform file
             return sim.run(retry, name if index == 0 else f"{name}_{method}{index}", folder, minutes=minutes)
         except sim.SimulationError as error:
             if "Timestep too small" not in str(error) or index == len(attempts) - 1:
                 raise
+            reason = f"{method} stalled, " + stall(str(error))
+
+
+# Fallbacks of one bench, a line each in its run folder, so that runs in other processes count too
+FALLBACK_LOG = "fallbacks.txt"
+STALL = re.compile(r"time = ([-+0-9.eE]+).*?trouble with ([^:\s]+)")
+
+
+def stall(message):
+    """Where a time step stalled, from ngspice's 'Timestep too small' line."""
+    found = STALL.search(message)
+    if not found:
+        return "time step too small"
+    return f"time step too small at {float(found[1]) * 1e9:.3f} ns, trouble with {found[2]}"
+
+
+def record_fallback(folder, name, method, reason):
+    """Print a fallback from trap and add it to the run folder's record."""
+    print(f"fallback: {name} runs again with {method} integration ({reason})", flush=True)
+    with open(Path(folder) / FALLBACK_LOG, "a") as stream:
+        stream.write(f"{name}\t{method}\t{reason}\n")
+
+
+def fallbacks(folder):
+    """The fallbacks recorded in a run folder, as (run, method, reason)."""
+    path = Path(folder) / FALLBACK_LOG
+    if not path.exists():
+        return []
+    rows = [line.split("\t") for line in path.read_text().splitlines() if line.strip()]
+    if any(len(row) != 3 for row in rows):
+        raise sim.SimulationError(f"{path}: unreadable fallback record")
+    return [tuple(row) for row in rows]
+
+
+def fallback_summary(folder):
+    """One line giving how many runs fell back from trap, and which."""
+    found = fallbacks(folder)
+    if not found:
+        return "runs that fell back from trap integration: 0"
+    runs = ", ".join(f"{name} to {method}" for name, method, _ in found)
+    return f"runs that fell back from trap integration: {len({name for name, _, _ in found})} ({runs})"
+
+
+def count_fallbacks(folder, bench):
+    """Clear the run folder's fallback record and print its summary when the bench ends, whether it passes or not."""
+    (Path(folder) / FALLBACK_LOG).unlink(missing_ok=True)
+    atexit.register(lambda: print(f"{bench}: {fallback_summary(folder)}", flush=True))
 
 
 CORE_GMIN = "gmin=1e-10"

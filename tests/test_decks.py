@@ -1,10 +1,18 @@
 """Clamps and options of the whole-core decks."""
 
+import importlib.util
 import os
+import subprocess
+from pathlib import Path
 
 import pytest
 
 from dll import band_bus, decks, sim
+
+TOOLS = Path(__file__).resolve().parents[1] / "tools"
+_SPEC = importlib.util.spec_from_file_location("cpu_times_tool", TOOLS / "cpu_times.py")
+cpu_times = importlib.util.module_from_spec(_SPEC)
+_SPEC.loader.exec_module(cpu_times)
 
 CORNER = sim.Corner("tt", "tt", 1.2, 2.5, 27.0)
 
@@ -119,14 +127,18 @@ def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
     assert raised.type is sim.SimulationError
 
 
+STALL_LINE = ("doAnalyses: TRAN:  Timestep too small; time = 3.02318e-09, timestep = 1.38875e-23: trouble with "
+              "xdll.xd3.xq_master_cp:npn13g2_nx_vbic-instance q.xdll.xd3.xq_master_cp.qnpn13g2")
+
+
 def transient_runs(tmp_path, monkeypatch, stalls):
-    """Integration methods and steps of the transient runs when the first stalls runs stall."""
+    """Names and texts of the transient runs when the first stalls runs stall."""
     runs = []
 
     def fake_run(text, name, folder, analysis="tran", minutes=60):
-        runs.append(text)
+        runs.append((name, text))
         if len(runs) <= stalls:
-            raise sim.SimulationError(f"{name}: doAnalyses: TRAN:  Timestep too small; time = 2e-08")
+            raise sim.SimulationError(f"{name}: {STALL_LINE}; see {name}.log")
         # Every attempt writes the waveform file that the deck names, whatever the attempt's own name
         wave = next(line.split()[1] for line in text.split("\n") if line.startswith("wrdata "))
         (folder / wave).write_text(" time v(vctrl)\n 0 0.6\n 1e-9 0.6\n")
@@ -138,9 +150,7 @@ def transient_runs(tmp_path, monkeypatch, stalls):
         deck.run("trial", "trial", tmp_path)
     except sim.SimulationError:
         pass
-    methods = ["gear" if "method=gear" in text else "trap" for text in runs]
-    steps = [line.split()[1] for text in runs for line in text.split("\n") if line.startswith("tran ")]
-    return methods, steps
+    return runs
 
 
 @pytest.mark.parametrize("stalls, methods, steps", [
@@ -148,9 +158,79 @@ def transient_runs(tmp_path, monkeypatch, stalls):
     (2, ["trap", "gear", "gear"], ["5e-12", "5e-12", "3.5e-12"]),
     (3, ["trap", "gear", "gear"], ["5e-12", "5e-12", "3.5e-12"])])
 def test_stalled_transient_runs_with_gear_then_finer(tmp_path, monkeypatch, stalls, methods, steps):
-    found, used = transient_runs(tmp_path, monkeypatch, stalls)
-    assert found == methods
-    assert used == steps
+    runs = transient_runs(tmp_path, monkeypatch, stalls)
+    assert ["gear" if "method=gear" in text else "trap" for _, text in runs] == methods
+    assert [line.split()[1] for _, text in runs for line in text.split("\n") if line.startswith("tran ")] == steps
+
+
+def fallback_runs(tmp_path, monkeypatch, capsys, stalls):
+    """The attempts, the fallback record and the printed lines of a deck whose first stalls attempts stall."""
+    runs = transient_runs(tmp_path, monkeypatch, stalls)
+    return [name for name, _ in runs], decks.fallbacks(tmp_path), capsys.readouterr().out
+
+
+def test_trap_run_records_no_fallback(tmp_path, monkeypatch, capsys):
+    attempts, found, printed = fallback_runs(tmp_path, monkeypatch, capsys, 0)
+    assert attempts == ["trial"] and found == [] and "fallback" not in printed
+    assert decks.fallback_summary(tmp_path) == "runs that fell back from trap integration: 0"
+
+
+def test_each_fallback_is_printed_with_its_method_and_stall(tmp_path, monkeypatch, capsys):
+    attempts, found, printed = fallback_runs(tmp_path, monkeypatch, capsys, 2)
+    assert attempts == ["trial", "trial_gear1", "trial_gear2"]
+    stall = "time step too small at 3.023 ns, trouble with xdll.xd3.xq_master_cp"
+    assert found == [("trial", "gear", f"trap stalled, {stall}"),
+                     ("trial", "gear with a 30 % finer maximum step", f"gear stalled, {stall}")]
+    assert printed.count("fallback: trial runs again with gear") == 2
+    assert decks.fallback_summary(tmp_path) == ("runs that fell back from trap integration: 1 "
+                                                "(trial to gear, trial to gear with a 30 % finer maximum step)")
+
+
+def test_fallbacks_of_two_runs_count_two(tmp_path):
+    decks.record_fallback(tmp_path, "hop_up", "gear", "trap stalled")
+    decks.record_fallback(tmp_path, "hop_down", "gear", "trap stalled")
+    assert decks.fallback_summary(tmp_path).startswith("runs that fell back from trap integration: 2 (hop_up")
+
+
+def test_garbled_fallback_record_fails(tmp_path):
+    (tmp_path / decks.FALLBACK_LOG).write_text("hop_up gear\n")
+    with pytest.raises(sim.SimulationError, match="unreadable fallback record"):
+        decks.fallbacks(tmp_path)
+
+
+def test_stall_without_a_time_still_reads(tmp_path):
+    assert decks.stall("doAnalyses: TRAN:  Timestep too small") == "time step too small"
+    assert decks.stall(STALL_LINE).startswith("time step too small at 3.023 ns")
+
+
+def test_count_fallbacks_starts_a_fresh_record(tmp_path, monkeypatch):
+    decks.record_fallback(tmp_path, "old", "gear", "trap stalled")
+    registered = []
+    monkeypatch.setattr(decks.atexit, "register", registered.append)
+    decks.count_fallbacks(tmp_path, "hop")
+    assert decks.fallbacks(tmp_path) == [] and len(registered) == 1
+
+
+def test_every_attempt_keeps_a_time_line_that_cpu_times_counts(tmp_path, monkeypatch, capsys):
+    """A stalled trap attempt and its gear rerun each print a time line, and both count against the bench."""
+    calls = []
+
+    def fake_ngspice(command, cwd, env, stdout, stderr, timeout):
+        calls.append(command[-1])
+        if len(calls) == 1:
+            stdout.write(f"Initial Transient Solution\n{STALL_LINE}\n")
+        else:
+            stdout.write("Initial Transient Solution\nNo. of Data Rows : 10\n")
+            (Path(cwd) / "trial.txt").write_text(" time v(vctrl)\n 0 0.6\n 1e-9 0.6\n")
+        return subprocess.CompletedProcess(command, 0)
+
+    monkeypatch.setattr(decks, "operating_point", lambda deck, name, folder: None)
+    monkeypatch.setattr(sim.subprocess, "run", fake_ngspice)
+    decks.Deck(CORNER, 2.0e9, 1e-9, step=5e-12).run("trial", "trial", tmp_path)
+    printed = capsys.readouterr().out
+    assert calls == ["trial.sp", "trial_gear1.sp"]
+    counted = [name for name, _, _ in cpu_times.SIMULATION.findall(printed)]
+    assert counted == ["trial", "trial_gear1"]
 
 
 def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
