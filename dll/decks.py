@@ -282,8 +282,11 @@ def operating_point(deck, name, folder):
         first = OPTIONS + "\n.options klu"
     else:
         first = OPTIONS
+    # At 125 C a point started from the newest one's nodesets took 3.6 to 4.0 s against 2.0 s on its own (line block,
+    # slow corner), since the hot npn13G2 fails the first Newton start either way
+    nearby = deck.top == "line" and deck.corner.temp <= HOT
     try:
-        if not (deck.top == "line" and near_start(lines, folder, parts, out)):
+        if not (nearby and near_start(lines, folder, parts, out)):
             sim.run("\n".join([first if line == OPTIONS else line for line in lines] + op_control(out)), "core_op",
                     parts, analysis="op")
     except sim.SimulationError as error:

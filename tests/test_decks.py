@@ -253,7 +253,7 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
 
 
-def line_op_runs(tmp_path, monkeypatch, near_fails):
+def line_op_runs(tmp_path, monkeypatch, near_fails, corner=CORNER):
     """Names and texts of the line block's operating point decks, with another point's operating point beside."""
     other = tmp_path / "line_band1_x0_parts"
     other.mkdir()
@@ -268,8 +268,16 @@ def line_op_runs(tmp_path, monkeypatch, near_fails):
 
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(Stop):
-        decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
+        decks.operating_point(decks.Deck(corner, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
     return runs
+
+
+@pytest.mark.parametrize("temp, names", [(125.0, ["core_op"]), (100.0, ["core_op_near"]), (-40.0, ["core_op_near"])])
+def test_hot_line_op_is_solved_on_its_own(tmp_path, monkeypatch, temp, names):
+    corner = sim.Corner("slow", "ss", 1.14, 2.375, temp)
+    runs = line_op_runs(tmp_path, monkeypatch, near_fails=False, corner=corner)
+    assert [name for name, _ in runs] == names
+    assert (".nodeset" in runs[0][1]) is (names == ["core_op_near"])
 
 
 def test_line_op_starts_from_the_newest_other_point(tmp_path, monkeypatch):
