@@ -238,4 +238,39 @@ c_wire_early_n early_n vss 10f
 c_wire_order_ok order_ok vss 5f
 c_wire_reset reset_shift vss 10f
 c_wire_hold hold_shift vss 10f
+* Each latch's switched emitters meet only transistor terminals, as in div2_cml. With their junctions alone
+* the first pulses after pd_en sent trap's Newton iterates past the supplies and an npn13G2's temperature to
+* NaN, so each carries the 2 fF wire estimate of a local net.
+c_wire_ref_master_track ref_master_track vss 2f
+c_wire_ref_master_hold ref_master_hold vss 2f
+c_wire_ref_master_clear ref_master_clear vss 2f
+c_wire_ref_slave_track ref_slave_track vss 2f
+c_wire_ref_slave_hold ref_slave_hold vss 2f
+c_wire_ref_slave_clear ref_slave_clear vss 2f
+c_wire_fb_master_track fb_master_track vss 2f
+c_wire_fb_master_hold fb_master_hold vss 2f
+c_wire_fb_master_clear fb_master_clear vss 2f
+c_wire_fb_slave_track fb_slave_track vss 2f
+c_wire_fb_slave_hold fb_slave_hold vss 2f
+c_wire_fb_slave_clear fb_slave_clear vss 2f
+c_wire_mask_master_track mask_master_track vss 2f
+c_wire_mask_master_hold mask_master_hold vss 2f
+c_wire_mask_master_clear mask_master_clear vss 2f
+c_wire_mask_slave_track mask_slave_track vss 2f
+c_wire_mask_slave_hold mask_slave_hold vss 2f
+c_wire_mask_slave_clear mask_slave_clear vss 2f
+c_wire_fb_sample_master_track fb_sample_master_track vss 2f
+c_wire_fb_sample_master_hold fb_sample_master_hold vss 2f
+c_wire_fb_sample_slave_track fb_sample_slave_track vss 2f
+c_wire_fb_sample_slave_hold fb_sample_slave_hold vss 2f
+c_wire_fb_mask_master_track fb_mask_master_track vss 2f
+c_wire_fb_mask_master_hold fb_mask_master_hold vss 2f
+c_wire_fb_mask_master_clear fb_mask_master_clear vss 2f
+c_wire_fb_mask_slave_track fb_mask_slave_track vss 2f
+c_wire_fb_mask_slave_hold fb_mask_slave_hold vss 2f
+c_wire_fb_mask_slave_clear fb_mask_slave_clear vss 2f
+c_wire_order_master_track order_master_track vss 2f
+c_wire_order_master_hold order_master_hold vss 2f
+c_wire_order_slave_track order_slave_track vss 2f
+c_wire_order_slave_hold order_slave_hold vss 2f
 .ends pd
