@@ -1022,8 +1022,152 @@ Hop figures from trap and gear
    integration method that a stall chooses therefore moves hop_agreement by up to 3 points. Why the stall
    moved between the two runs has not been found.
 
+Trapezoidal integration in the whole core
+-----------------------------------------
+
+Divider latches diverged under trap
+   In the clean-clone CI run of commit 7226bad the loop bench's settling run at tt and 1.5 GHz stopped 3.02 ns
+   into its transient with node voltages of 3.9 to 6.1 V, 'The temperature limiting function received NaN', a
+   singular matrix at ``xpd.xr_fb_follower_p``'s internal node and 'Timestep too small' at
+   ``xmon.xq_reference``, and ran again with gear. The hop bench's hop down at tt did the same 18.03 ns into
+   its run (this work, before the fix). The settling deck stopped at 3.1 ns repeats the stall in 10 s. Every
+   accepted point up to the last one, 3.0232 ns, lies within the supplies. The kit's MOS rating check prints on
+   every evaluation, so its lines trace the rejected Newton iterates. In the first iterate that left the
+   supplies, the tails of ``xd3``'s clock pairs (``master_tail`` and ``slave_tail``, the NMOS tail drains)
+   stood at -3.5 V while every other MOS terminal was in range, and the next iterates swung them and ``xd2``'s
+   tails to between -40 and 3500 V. With ngspice's debug output, KLU first lost its pivot at the intrinsic
+   base of ``xd2.xq_slave_dp`` and then of ``xd2.xq_master_hn`` (equations 1683 and 1704, numbered in
+   ngspice's setup order, which the singular node it names at the end confirms). Then an npn13G2's temperature
+   became NaN, every retry started from it, and the device and node that ngspice names are simply the first in
+   its lists.
+
+   The stall needs the npn13G2 self-heating. With it off in the three dividers (a test only), 20 runs of the
+   same deck with the maximum step scaled from 0.90 to 1.09 all passed, against 4 stalls at 3.023 ns with it
+   on. A divider alone, clocked from an ideal source, stalled in 29 to 33 of 40 such runs with all of its
+   npn13G2 self-heating or any one of the four tried alone, and in none without, although its Newton iterates
+   left the supplies in both cases. A diverging iterate is rejected harmlessly until a self-heating device
+   turns it into a NaN temperature.
+
+   Each latch's switched emitters (``master_sense``, ``master_hold``, ``slave_sense``, ``slave_hold``) meet two
+   emitters and a collector and nothing else. When the clock pair switches, one of them goes from a conducting
+   junction to a few fF of junction capacitance, and the trapezoidal step's Newton iterate on it and on the
+   tail below diverges. ``div2_cml`` now carries the 5 fF wire estimate of a local net on each of them. Then
+   none of the 20 scaled runs stalled at 3.3 ns, none of 8 runs to 40 ns (the four that had stalled among them),
+   and no rejected iterate printed a rating line. Tried and not kept, as stalls in the 20 scaled runs to
+   3.3 ns: 5 fF on the level-shift followers' emitters (11, at 1.69 to 3.05 ns), 20 fF there (12), 5 fF on the
+   master outputs (9), 20 fF on the tails (4, at 0.38 ns), trap with ``xmu`` 0.49 (6), ``itl4`` 5 (4, the same
+   runs) and a 1 pS shunt in the transient (2). The divider alone from an ideal clock source still stalls in
+   16 of 40 runs with the estimate, so a deck that drives a divider from an ideal source needs more.
+
+   The detector's flip-flops are latches of the same kind. With the divider mended, the hop bench's hop up at tt
+   stalled 1.578 ns into its run, as the first pulses after ``pd_en`` switched the detector and the pump, and
+   20 runs of that deck with the maximum step scaled from 0.90 to 1.09 stalled in 6, with the first iterates
+   out of range at the feedback flip-flop's slave tail or the pump's replica taps. With 2 fF on each of the
+   detector's 32 switched emitter nodes none of the 20 stalled, and with 5 fF none either, but 5 fF widened the
+   detector's pulses by 3 ps and moved the loop's static error at tt and 1.5 GHz from 0.16 to 0.77 ps. ``pd``
+   now carries 2 fF on each, the smaller estimate of a local net, and ``div2_cml``, whose timing no figure
+   reads, 5 fF.
+
+   With both estimates (extracted line, this work, commit 1268ec7) the settling run at tt and 1.5 GHz
+   integrates with trap to the end in 230 s, against 377 s for its gear rerun before, and the hop bench
+   at tt runs both hops with trap. The table gives the loop's figures before (gear, after the stall) and after,
+   and with the divider's estimate alone.
+
+   ====================================  ==============  ==============  ==============
+   loop at tt, 1.5 GHz                   before          divider alone   both
+   ====================================  ==============  ==============  ==============
+   first error                           47.87 ps        47.50 ps        47.51 ps
+   model difference                      8.99 %          8.60 %          7.45 %
+   held cycles                           123             123             123
+   static phase error                    0.162 ps        0.186 ps        0.456 ps
+   spacing error                         1.41 ps         1.31 ps         1.60 ps
+   ====================================  ==============  ==============  ==============
+
+   The divider's estimate moves the loop no more than the integration method does (gear gives every phase edge
+   within 0.35 ps of trap, line notes, time step stalled in the slow line sweep). The detector's estimate is
+   a design change: its pulses widen by 1 ps and the static error rises by 0.27 ps, far inside its 15 ps. In the
+   first 10 ns of the settling run at slow and fast, both before and after integrate with trap, and the
+   per-cycle phase errors differ by 0.44 and 0.36 ps at most, ``vctrl`` by 1.2 and 0.9 mV at 10 ns. The hop
+   bench at tt moved from 13.72 / 13.58 ps (up / down, the hop down on gear) to 14.24 / 12.86 ps, its null hop
+   from 0.43 to 0.38 ps and the model difference from 20.3 / 19.4 % to 21.9 / 18.7 %, within the 3 points that
+   the integration method moves it (hop figures from trap and gear). The hop up also fired 4.6 ns later, since
+   the divider now comes up in the other half of its ``clk_ctrl`` period.
+
+Stalls left at the slow corner
+   The hop bench at slow (this work, after both estimates) still fell back twice. Its hop up stalled 1.255 ns
+   into the run, at ``pd_en``, with the detector's latch tails (``order``, ``mask``, ``ref``) the first
+   iterates out of range and an npn13G2 temperature NaN as above, so the detector's other switched emitters
+   (``hold_pair``, ``late_pair``, ``early_pair``, ``reset_gate``) or a larger estimate are the next to try. Its
+   hop down stalled at 7.735 ns in the receiver's input npn13G2 with no iterate out of range and no NaN, the
+   stall of the receiver's input that the line and monitor notes describe. Both ran again with gear, which
+   the bench printed.
+
+   ============================  ==============  ==============  ==============  ==============
+   hop bench                     slow, before    slow, after     fast, before    fast, after
+   ============================  ==============  ==============  ==============  ==============
+   phase shift, up               9.57 ps         9.11 ps         21.36 ps        21.89 ps
+   phase shift, down             11.00 ps        10.76 ps        25.42 ps        25.03 ps
+   null hop                      0.24 ps         0.91 ps         0.72 ps         0.95 ps
+   model difference, up          10.9 %          16.2 %          19.8 %          20.1 %
+   model difference, down        19.1 %          21.8 %          20.6 %          20.3 %
+   ============================  ==============  ==============  ==============  ==============
+
+   At fast both runs integrate with trap before and after, and the figures move by 0.5 ps and 0.5 points at
+   most, the null hop by 0.23 ps. At slow the after runs are gear's, and the hop up's model difference moved by
+   5.3 points and the null hop by 0.67 ps, past what the method moved them before. Whether the method or the detector's estimate
+   moves them has not been separated.
+
+Fallbacks from trap
+   A whole-core transient still falls back to gear, then to gear with a 30 % finer step, when its time step
+   stalls. Each fallback prints a line with the run, the method and where it stalled, and each bench ends with
+   the number of runs that fell back (``runs that fell back from trap integration``). The record is a file in
+   the bench's run folder, so the hop runs that run in their own processes count too. Every attempt prints its
+   own time line, and ``tools/cpu_times.py`` counts the CPU of all of them.
+
 Sign-off run time
 -----------------
+
+Hop, model and start benches against their budgets
+   In the clean-clone CI run of commit 7226bad the hop bench took 31.9 core-minutes over tt, slow and fast
+   against 22, the model bench 13.8 against 12 and the start bench 5.7 against 5. Each bench was run here one
+   corner at a time (``tools/usage.py``, every simulation and the Python around it), on commit 7226bad with
+   the fallback record (before) and on commit 1268ec7 (after), with other work on the machine (extracted
+   line).
+
+   ==============================  ==================  ==================  ==================
+   core-minutes, before / after    tt                  slow                fast
+   ==============================  ==================  ==================  ==================
+   hop                             12.1 / 8.0          8.6 / 9.9           14.2 / 12.1
+   model                           3.6 / 5.0           4.7 / 6.1           5.0 / 5.9
+   start, 1.5 and 2.0 GHz          1.7 / 2.0           1.4 / 1.7           2.2 / 2.5
+   ==============================  ==================  ==================  ==================
+
+   The hop bench at tt lost its gear rerun (5.2 core-minutes with the stalled attempt). At slow the hop runs
+   gained two, since the slow corner still stalls (see above), 5.4 core-minutes of the 9.9. The model and
+   start benches simulate the same time as before, and their rise follows the machine's load: the model
+   bench's controller runs in Icarus, which no change touched, took 20.1 s against 12.3 s at tt. Judged on the
+   runs of one session, the hop bench needs about 29 core-minutes without stalls, the model bench 13 and the
+   start bench 5.2.
+
+   Cut: at 125 C a line block point started from the newest point's nodesets took 3.6 to 4.0 s against 2.0 s
+   for its own operating point (model bench, slow), since the hot npn13G2 fails the first Newton start either
+   way, so hot line block points now solve on their own. The model bench's 14 line block operating points at
+   slow took 40 s against 49 s, in the after run on a busier machine.
+
+   Examined and not cut, since a figure needs the time:
+
+   - the hop runs' judged 14.6 ns: at tt and fast every hop figure is reached within 6 ns of the strobe, but at
+     slow (before runs) the hop up's largest shift still grows, 8.40 ps within 10 ns, 9.29 ps within 12 ns and 9.57 ps within
+     14 ns, and the hop down's largest model difference comes 13.1 ns after its strobe;
+   - the null window, as long as the judged time: at fast the null hop reads 0.47 ps over 6 ns and 0.72 ps over
+     14 ns, the loop still settling, so a shorter window would lower the figure it bounds;
+   - the wait from the arm to the ``clk_ctrl`` edge that fires the hop, 3.7 to 9.4 ns a run: the divider's
+     phase comes from the operating point, and arming earlier would hop before the loop has settled;
+   - the start bench's 18 clock periods: the strobes last one ``clk_ctrl`` period as in the controller's cold
+     start, and the first pump step is read up to 1.04 ns after ``pd_en`` against a run that ends 1.33 ns after
+     it at 1.5 GHz and 1.00 ns at 2.0 GHz;
+   - the model bench's staircase holds, detector and pump table and band reruns, whose cuts the model bench
+     notes below weigh.
 
 Model bench run time
 --------------------
