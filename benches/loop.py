@@ -221,6 +221,7 @@ def main():
         # Each duty gets its own folder, so that runs side by side keep their decks and waves apart
         folder = folder / f"duty_{args.duty * 100:g}pct"
         folder.mkdir(exist_ok=True)
+    decks.count_fallbacks(folder, "loop")
     print(f"loop: corner {corner.name}, {fclk / 1e9:.3f} GHz, runs in {folder}", flush=True)
     try:
         if args.duty != 0.5:
