@@ -321,13 +321,31 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     """
     if after is None:
         after = fixed_point(corner, folder, band, step[1], period, blocks, f"{name}_after", top)
+    waves, step_at = step_run(corner, folder, band, step, period, blocks, name, top)
+    return delay_lag(waves, period, step_at, after, name)
+
+
+def step_run(corner, folder, band, step, period, blocks=None, name="line_lag", top=POINT_DECK, saves=(),
+             length=None):
+    """A run that holds vctrl at step[0] from its operating point and steps it to step[1] in 20 ps.
+
+    The run lasts length after the step, by default long enough for a lag of LAG_REACH times the limit, and keeps
+    the phases, vctrl and the given saves (node voltages or device parameters). Returns the waves and the step time.
+    """
     step_at = held_time(period, settle_time(period))
-    stop = step_at + LAG_REACH * 1061e-12 * 2 + 2 * period
+    stop = step_at + (length or LAG_REACH * 1061e-12 * 2) + 2 * period
     low, high = (decks.window(corner.vdd, x) for x in step)
     deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP,
-                      sources=band_sources(corner, band), initial={"vctrl": low})
+                      sources=band_sources(corner, band), initial={"vctrl": low}, saves=decks.PHASES + list(saves))
+    # A device parameter is kept only when it is saved before the run
+    if any(save.startswith("@") for save in saves):
+        deck.before_tran.append("save all " + " ".join(save for save in saves if save.startswith("@")))
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
-    waves = deck.run("line lag", name, folder)
+    return deck.run("line lag", name, folder), step_at
+
+
+def delay_lag(waves, period, step_at, after, name="line_lag"):
+    """The lag of the line delay in a step run, against the delay settled after the step."""
     before = settled_delay(waves, period, settle_time(period), step_at - 2 * period)
     end = waves["time"][-1] - 2 * period
     times = cycle_times(waves, settle_time(period), end)

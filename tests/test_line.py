@@ -517,3 +517,42 @@ def test_point_with_a_given_slope_takes_one_clock(monkeypatch):
 def test_point_that_never_locks_fails(monkeypatch):
     with pytest.raises(sim.SimulationError, match="slope|no period"):
         settle_on(monkeypatch, lambda period: 0.6 * period, 245 * PS)
+
+
+# step_run and step_lag
+
+def step_runs(monkeypatch, tau, saves=()):
+    """The decks that step_lag or step_run hand to ngspice, on a line lagging with tau after the vctrl step."""
+    decks = []
+
+    def fake_run(deck, title, name, folder):
+        decks.append(deck)
+        step_at = line.held_time(PERIOD, line.settle_time(PERIOD))
+        return lagging_line(220 * PS, 250 * PS, tau, stop=deck.stop, step_at=step_at)
+
+    monkeypatch.setattr(line.decks.Deck, "run", fake_run)
+    return decks
+
+
+@pytest.mark.parametrize("tau", [0.5e-9, 1.5e-9])
+def test_step_lag_reads_the_lag_of_its_run(monkeypatch, tau):
+    step_runs(monkeypatch, tau)
+    found = line.step_lag(CORNER, None, 1, (0.3, 0.7), PERIOD, after=250 * PS)
+    # the synthetic line takes each edge's delay from its launch, so its lag reads half a line long
+    assert found == pytest.approx(tau + (220 + 250) / 4 * PS, rel=0.1)
+
+
+def test_step_run_keeps_device_parameters_and_its_length(monkeypatch):
+    decks = step_runs(monkeypatch, 0.5e-9)
+    saves = ["v(xdll.xbias.z)", "@n.xdll.xbias.xmg34_cas.nsg13_lv_pmos[ids]"]
+    _, step_at = line.step_run(CORNER, None, 1, (0.3, 0.7), PERIOD, saves=saves, length=10e-9)
+    deck = decks[0]
+    assert deck.saves[-2:] == saves
+    assert deck.before_tran == ["save all @n.xdll.xbias.xmg34_cas.nsg13_lv_pmos[ids]"]
+    assert deck.stop == pytest.approx(step_at + 10e-9 + 2 * PERIOD)
+
+
+def test_step_run_with_node_voltages_alone_saves_everything(monkeypatch):
+    decks = step_runs(monkeypatch, 0.5e-9)
+    line.step_run(CORNER, None, 1, (0.3, 0.7), PERIOD, saves=["v(xdll.xbias.p)"])
+    assert decks[0].before_tran == []
