@@ -71,7 +71,13 @@ XMf_v vdd vctrl vf vss sg13_lv_nmos w=20u l=0.3u ng=2
 XMf_v_sink vf nbias vss vss sg13_lv_nmos w=8u l=1u ng=2
 
 * control amplifier, PMOS input
-XMb_tail b_tail k1 vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
+* Bias the tail from iref, not from the unit branch. The output current settles through a pole-zero pair at p,
+* the loop's pole against the zero of Rg and the capacitance on p, which cancel when the pair's gm times Rg holds.
+* A tail that followed 1/R made that product fall with temperature, so itail kept 9 % of its step 2 ns after
+* a vctrl step at the slow corner, and 1/D overshot by 30 % at fast. With a fixed tail, R rises where gm/ID falls.
+XMb_ref b_ref nbias vss vss sg13_lv_nmos w=4u l=1u ; 40 uA, 10 uA/um at L=1u like every nbias unit
+XMb_ref_dio b_ref b_ref vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6 ; the tail's own diode, 1:1
+XMb_tail b_tail b_ref vdd vdd sg13_lv_pmos w=15u l=0.3u ng=6
 XMb_in1 b_dio pf b_tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMb_in2 b_out vf b_tail vdd sg13_lv_pmos w=20u l=0.5u ng=2
 XMb_ld1 b_dio b_dio vss vss sg13_lv_nmos w=4u l=0.5u
@@ -80,27 +86,32 @@ XCc b_out cz cap_cmim w=18u l=18u
 XRz cz p vss rppd w=2u l=8u
 
 * signal sink on p and its copy
-XMsig q b_out vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+* Keep both sinks at 20 um, about 9 uA/um at tt, since their gates load the amplifier's output: at 60 um the
+* itail step took 0.13 ns longer at the slow corner.
+XMsig q b_out vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 XMsig_cas p vcasn q vss sg13_lv_nmos w=40u l=0.5u ng=8
-XMcopy zq b_out vss vss sg13_lv_nmos w=60u l=0.5u ng=12
+XMcopy zq b_out vss vss sg13_lv_nmos w=20u l=0.5u ng=4
 XMcopy_cas z vcasn zq vss sg13_lv_nmos w=40u l=0.5u ng=8
 
 * output mirror diode, 32 units
-* Keep z bare, with units of 1.25 um, because its gate area is a pole of the delay lag.
-XMo_dio z_src z vdd vdd sg13_lv_pmos w=40u l=0.3u ng=32
+* Keep z bare, with units of 1.25 um at L = 0.18 um, because its gate area is a pole of the delay lag. The diode
+* runs at 4.3 uA/um at tt, where the table gives fT 7.1 GHz at L = 0.13 um and 0.44 GHz at L = 1 um, and units
+* at 0.18 um took 0.16 ns off itail's step at the slow corner against 0.3 um. At 0.13 um the line block found no
+* operating point at tt. The cascodes hold the drains, so the short units keep the band ratios.
+XMo_dio z_src z vdd vdd sg13_lv_pmos w=40u l=0.18u ng=32
 XMo_dcas z vcasp z_src vdd sg13_lv_pmos w=40u l=0.13u ng=32
 
 * band groups, 34 + 10 + 13 + 17 units
 * Step the bands by r = 0.7692, so that I(k+1)(1 - beta x_up) = I(k)(1 - beta) at beta 0.261 and
 * x_up 0.15, within 0.5 %. beta sits above 0.25 because the line's delay spans less than its
 * current at high current (npn, buffer inputs and load), which the delay rows measure.
-XMg34 g34_src z vdd vdd sg13_lv_pmos w=42.5u l=0.3u ng=34
+XMg34 g34_src z vdd vdd sg13_lv_pmos w=42.5u l=0.18u ng=34
 XMg34_cas itail_out vcasp g34_src vdd sg13_lv_pmos w=42.5u l=0.13u ng=34
-XMg10 g10_src z vdd vdd sg13_lv_pmos w=12.5u l=0.3u ng=10
+XMg10 g10_src z vdd vdd sg13_lv_pmos w=12.5u l=0.18u ng=10
 XMg10_cas itail_out cg10 g10_src vdd sg13_lv_pmos w=12.5u l=0.13u ng=10
-XMg13 g13_src z vdd vdd sg13_lv_pmos w=16.25u l=0.3u ng=13
+XMg13 g13_src z vdd vdd sg13_lv_pmos w=16.25u l=0.18u ng=13
 XMg13_cas itail_out cg13 g13_src vdd sg13_lv_pmos w=16.25u l=0.13u ng=13
-XMg17 g17_src z vdd vdd sg13_lv_pmos w=21.25u l=0.3u ng=17
+XMg17 g17_src z vdd vdd sg13_lv_pmos w=21.25u l=0.18u ng=17
 XMg17_cas itail_out cg17 g17_src vdd sg13_lv_pmos w=21.25u l=0.13u ng=17
 
 * band decode, Gray code 00 01 11 10 for bands 0 to 3
