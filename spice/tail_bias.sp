@@ -127,26 +127,27 @@ XCen17 en17 vss cap_cmim w=2.6u l=2.6u
 
 * cascode gate drivers, low rail at vcasp_sw
 XMd10p off10 en10 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff10 off10 sw10 vss rppd w=2u l=43u ; 6 kohm on the turn-off path alone, so a hop up's group leaves with the preset
+XRoff10 off10 sw10 vss rppd w=2u l=57.5u ; 8 kohm on the turn-off path alone, so a hop up's group leaves with the preset
 XMd10n sw10 en10 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 XMd13p off13 en13 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff13 off13 sw13 vss rppd w=2u l=43u
+XRoff13 off13 sw13 vss rppd w=2u l=57.5u
 XMd13n sw13 en13 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 XMd17p off17 en17 vdd vdd sg13_lv_pmos w=1u l=0.13u
-XRoff17 off17 sw17 vss rppd w=2u l=43u
+XRoff17 off17 sw17 vss rppd w=2u l=57.5u
 XMd17n sw17 en17 vcasp_sw vss sg13_lv_nmos w=4u l=0.13u
 
 * shape band steps
-* Turn a group on through about 8 kohm and off through 14 kohm into its 0.2 pF gate cap. The line's current must
-* follow the vctrl preset (1.3 ns to 63 % at tt for a hop up, 1.7 ns for a hop down) through the V-to-I, which
-* answers a vctrl step after about 0.3 ns and overshoots by up to 11 %. A cascode stops early in its gate's rise
-* and starts late in its fall, so the turn-off needs the larger resistor: the line's 1/D then makes 63 % of a
-* band step in 1.8 ns going up and 3.2 ns going down at tt.
-XRs10 sw10 cg10 vss rppd w=2u l=57.5u
+* Turn a group on through about 6 kohm and off through 14 kohm into its 0.2 pF gate cap. The line's current must
+* follow the vctrl preset (1.3 ns to 63 % at tt for a hop up, 1.7 ns for a hop down) through the V-to-I, whose
+* itail makes 63 % of a vctrl step in about 0.55 ns at tt. A cascode stops early in its gate's rise and starts
+* late in its fall, so the turn-off needs the larger resistor: the line's 1/D then makes 63 % of a band step in
+* 1.9 ns going up and 2.6 ns going down at tt. With 8 kohm on, the hop down ran 15 ps late at tt once the V-to-I
+* was made faster.
+XRs10 sw10 cg10 vss rppd w=2u l=43u
 XCs10 cg10 vdd cap_cmim w=12u l=12u
-XRs13 sw13 cg13 vss rppd w=2u l=57.5u
+XRs13 sw13 cg13 vss rppd w=2u l=43u
 XCs13 cg13 vdd cap_cmim w=12u l=12u
-XRs17 sw17 cg17 vss rppd w=2u l=57.5u
+XRs17 sw17 cg17 vss rppd w=2u l=43u
 XCs17 cg17 vdd cap_cmim w=12u l=12u
 
 * wire
