@@ -315,10 +315,120 @@ Line lag
    control amplifier's tail current doubled                    0.82 ns    1.21 ns
    ==========================================================  =========  ========
 
-   The last one rings, with 10 ps of overshoot on an 18 ps step at tt against 2.5 ps, so it was dropped. The
-   line bench, which steps vctrl on the whole core, gives 0.76 ns at tt and 1.24 ns at slow for the kept design
-   (line bench on commit 91768fa, schematic), so line_lag stays open at the slow corner. Cutting it further needs a faster V-to-I
-   amplifier with its compensation set again for the same damping.
+   The last one, the second attempt, rang with 10 ps of overshoot on an 18 ps step at tt against 2.5 ps, so it
+   was dropped. The line bench, which steps vctrl on the whole core, gave 0.76 ns at tt and 1.24 ns at slow for
+   the kept design (line bench on commit 91768fa, schematic), and 789, 1277 and 578 ps at tt, slow and fast on
+   the extracted line (CI run of 205f686), so line_lag stayed open at the slow corner.
+
+   The third attempt measured the lag node by node. ``benches/line_nodes.py`` steps x from 0.3 to 0.7 in band 1
+   on the line block, as the line bench does, holds it 10 ns and gives each node's time to 63 % of its own step
+   and the line delay's lag. With ``--overshoot`` it also steps x from 0 to 1 (rise) and back (fall), each held
+   10 ns as the model bench holds them, and gives the peak of 1/D against each step. On the extracted line with
+   the tail bias of commit 3681545 (slow clocked at 1.7 GHz, tt and fast at band 1's lock clock at x = 0.5):
+
+   ==========================  =========  =========  =========
+   node                        slow       tt         fast
+   ==========================  =========  =========  =========
+   amplifier output b_out      615 ps     375 ps     280 ps
+   output mirror gate z        1090 ps    706 ps     542 ps
+   itail                       1149 ps    755 ps     584 ps
+   replica load gate           1641 ps    1068 ps    796 ps
+   regulated node p            3939 ps    2555 ps    1720 ps
+   line delay                  1271 ps    788 ps     579 ps
+   itail's share at 2 ns       0.914      1.151      1.252
+   1/D peak, rise / fall       1.004 /    1.055 /    1.188 /
+                               1.008      1.109      1.296
+   ==========================  =========  =========  =========
+
+   The V-to-I's output is the sink current at p, the current in Rg less the current that charges p through the
+   compensation capacitor and the drains on it. The regulation loop settles p with its own dominant pole (unity
+   gain at 36, 61 and 93 MHz at slow, tt and fast with 85 degrees of margin, AC run of the tail bias alone), and
+   Rg with the capacitance on p puts a zero beside that pole. The two cancel only while the input pair's gm
+   times Rg keeps its value, and the pair's tail came from the unit branch (1/R) while its gm/ID falls with
+   temperature. The zero sat below the pole at slow, where itail's response held at 0.92 of its low-frequency
+   value from 40 to 160 MHz and kept 9 % of its step 2 ns after it, and above the pole at fast, where itail
+   overshot by 37 % on the tail bias alone and 1/D by 30 %. This pair, not a slow node of its own, is the slow
+   tail at p: p
+   settles with the loop's pole by design and reached 0.35 of its step 2 ns after it. It also explains the
+   second attempt, whose doubled tail current moved the zero further above the pole. The changes below were
+   measured one after the other on a deck of the tail bias alone with its output held at 0.6 V (run by hand,
+   not kept): itail's 63 % time for x from 0.3 to 0.7 at slow, and its peak on the rise and fall at fast.
+
+   ============================================================  =========  ===============
+   change                                                        slow       fast, rise / fall
+   ============================================================  =========  ===============
+   none                                                          1150 ps    1.18 / 1.26
+   amplifier tail at a fixed 40 uA from iref                     1063 ps    1.09 / 1.16
+   signal sink and its copy at 20 um, not 60 um                  932 ps     1.11 / 1.16
+   output mirror diode and band groups at L = 0.18 um, not 0.3   774 ps     1.11 / 1.17
+   ============================================================  =========  ===============
+
+   With a fixed tail, R rises at slow where gm/ID falls, so gm times Rg moves less across the corners. The
+   sinks' gates and z's gate area are the two poles that the pair leaves in the step. Three other changes were
+   tried on the same deck and dropped: a compensation capacitor of 9 um a side sped p up but put the zero far
+   above the pole (itail overshot by 31 % at slow and 85 % at fast); degenerating the input pair with rppd
+   segments like Rg did not bring the corners together, since the followers' gain and the sink's gain spread
+   too; and cascodes on p at L = 0.13 um cut the loop's unity gain at fast from 93 to 64 MHz. On the extracted
+   line with the kept change (commit cb1072c):
+
+   ==========================  =========  =========  =========
+   node                        slow       tt         fast
+   ==========================  =========  =========  =========
+   amplifier output b_out      457 ps     311 ps     249 ps
+   output mirror gate z        734 ps     518 ps     418 ps
+   itail                       777 ps     553 ps     447 ps
+   replica load gate           1273 ps    870 ps     664 ps
+   regulated node p            3608 ps    2529 ps    1857 ps
+   line delay                  942 ps     570 ps     430 ps
+   itail's share at 2 ns       1.023      1.140      1.181
+   1/D peak, rise / fall       1.004 /    1.119 /    1.167 /
+                               1.015      1.105      1.200
+   ==========================  =========  =========  =========
+
+   The line bench (``python3 benches/line.py``, commit cb1072c, extracted line) gives a lag of 936 ps at slow,
+   569 ps at tt and 431 ps at fast, so line_lag is met at every corner. The peaks at fast fell from 1.188 and
+   1.296 to 1.167 and 1.200, and the rise at tt went from 1.055 to 1.119. What remains is the line's own: the
+   replica's load gate follows itail about 0.5 ns later at slow, and the delay reaches 63 % about 165 ps after
+   itail.
+
+   The faster V-to-I upset the balance of the hop down, in which the preset raises vctrl while a band group turns
+   on. The hop bench at tt on commit cb1072c gave 13.5 ps up and 18.7 ps down (13.7 and 13.6 ps in the CI run of
+   205f686), with the detector's error 14.7 ps late 2.5 ns after the strobe, since vctrl's share of the current
+   now arrived ahead of the group's. A turn-on resistor of 6 kohm in place of 8 kohm, the turn-off path kept at 14
+   kohm, gives (hop bench at tt, extracted line):
+
+   =========================================  ==================  ==================  ==================
+   figure                                     CI run of 205f686   commit cb1072c      6 kohm turn-on
+   =========================================  ==================  ==================  ==================
+   phase shift through a hop up / down        13.7 / 13.6 ps      13.5 / 18.7 ps      13.7 / 11.6 ps
+   phase shift through a null hop             0.43 ps             0.46 ps             0.50 ps
+   glitches, up / down                        0 / 0               0 / 0               0 / 0
+   model against transistors, up / down       20.3 / 20.1 %       19.8 / 20.2 %       19.9 / 18.1 %
+   =========================================  ==================  ==================  ==================
+
+   At fast the hop bench gave 17.9 / 26.9 ps on commit cb1072c and 18.0 / 17.4 ps with the 6 kohm turn-on
+   (21.4 / 25.4 ps in the CI run of 205f686), null hops of 0.68 and 0.70 ps and no glitch, but the model's
+   difference rose to 28.5 / 21.9 % and 27.4 / 28.0 % (19.8 / 20.6 % before): the transistors' shift now leads
+   the model's by about 0.4 ns in the first 2 ns after the strobe, as much with either turn-on in the hop up, so
+   the faster V-to-I and not the ramp opened it. At slow the 6 kohm turn-on gave 16.5 ps through the hop down
+   (11.0 ps before), now early by 13.4 ps 3 ns after the strobe, no glitch and 14.0 % against the model. The 6
+   kohm turn-on is kept.
+
+Hop up past the end of its run at the slow corner
+   The hop bench at slow (6 kohm turn-on) stopped with one preset strobe risen and none fallen in the hop up.
+   Its run, armed at 26.74 ns, fired at 47.1 ns on the fourth clk_ctrl edge of the run (10.91, 22.79, 34.67 and
+   46.55 ns at 1.347 GHz), because the hop up's free-running flip-flops had seen only two edges by the arm, and
+   the run ends at the arm plus 18 clock periods, one period and 14 ns (54.85 ns), before the 10.8 ns strobe
+   fell. The divider's first edge comes from the operating point, which the new bias moved. The hop up at slow
+   has no figure until the hop bench's run covers a hop on the second clk_ctrl edge after its arm.
+
+Line block without an operating point after the mirror change
+   With the output mirror and band groups at L = 0.13 um, the line bench stopped at tt on its first point
+   (band 0, x = 0): KLU at 1 nS with and without the 1 pS shunt, and from the band decoder's levels, all ended
+   in a stalled time step at the line's replica, while slow and fast solved. The default solver at 0.1 nS
+   solved the same deck, but the line block's first point never tries it. At L = 0.18 um every one of fifteen
+   fresh first points (bands 0 to 3, three corners) solved on its first try, where the tail bias before the change
+   needed a retry at three of them. The search stays sensitive to small changes of the bias.
 
 Uneven end taps
    Tap 0 was driven by the receiver and tap 4 carried no next stage, so the first and last gaps differed from
