@@ -264,7 +264,9 @@ def one_hop(corner, folder, args, direction, fclk, params, null):
     period = 1.0 / fclk
     mark = ENABLE_AT + SETTLE + REFERENCE
     arm_at = mark + (JUDGED + period if null else 0.0)
-    latest = arm_at + (CTRL_DIVIDE + 2) * period + JUDGED + period
+    # The flag passes two flip-flops before the hop fires, and the divider's first clk_ctrl edge after the arm can
+    # come up to a clk_ctrl period late, so the run may need three edges; the timer stops it once the hop is judged
+    latest = arm_at + (3 * CTRL_DIVIDE + 2) * period + JUDGED + period
     print(f"hop {direction}: {fclk / 1e9:.3f} GHz locks band {old} at x {x_lock:g}, hop to band {new}, armed at "
           f"{arm_at * 1e9:.2f} ns", flush=True)
     waves = hop_run(corner, fclk, direction, decks.window(corner.vdd, x_lock), arm_at, latest, folder, args,
