@@ -111,7 +111,7 @@ def offset_figures(corner, folder, figures, vctrl):
     """The detector and pump's own offset for this sample, and the phase deviations with the line where that
     offset would set it."""
     x = (vctrl - decks.window(corner.vdd, 0.0)) / (decks.window(corner.vdd, 1.0) - decks.window(corner.vdd, 0.0))
-    found = pd_pump.charge_runs(corner, OFFSET_FCLK, folder, levels=(x,), errors_ps=OFFSET_ERRORS_PS)[x]
+    found = pd_pump.charge_runs(corner, OFFSET_FCLK, folder, levels=(x,), errors_ps=OFFSET_ERRORS_PS, settle=True)[x]
     errors = np.array([applied for applied, *_ in found]) * 1e-12
     charges = np.array([charge for _, charge, *_ in found]) * 1e-15
     zero = list(OFFSET_ERRORS_PS).index(0)

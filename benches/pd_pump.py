@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -48,6 +49,11 @@ ENABLE_PHASES = (0.1, 0.3, 0.45, 0.7)
 STARTUP_LEAD = 4
 STARTUP_CYCLES = 3
 DISABLE_AT = 2.4
+# Under mismatch each deck draws its device offsets in its own netlist order, so the pump's operating point, found
+# alone, is not the state of the pump in the detector and pump deck, and the pump's servos follow over about 1 us.
+# A settling run of that deck itself, clocks held and pd_en low, then gives the state to start from.
+SETTLE_TIME = 6e-6
+SETTLE_STEP = 20e-9
 
 
 def options():
@@ -336,6 +342,33 @@ def pump_point(corner, found, folder, level=0.5):
     return found | decks.read_op(folder / f"{name}.txt")
 
 
+def held_sources(lines):
+    """The deck's lines with every pulse source held at its first value."""
+    held = []
+    for line in lines:
+        if " pulse(" in line:
+            match = re.match(r"^(v\S+ \S+ \S+) pulse\(\s*([-+0-9.eE]+)\s+[-+0-9.eE]+\s", line)
+            if not match:
+                raise ValueError(f"unreadable pulse source: {line}")
+            line = f"{match.group(1)} {match.group(2)}"
+        held.append(line)
+    return held
+
+
+def settled_point(corner, period, part, folder, level=0.5):
+    """The state of the detector and pump deck after SETTLE_TIME with its clocks held and pd_en low, from the parts'
+    operating point."""
+    name = f"settle_{level * 100:03.0f}"
+    lines = [*head(corner, "detector and pump, settling"), *clock_lines(period), CLOCKS, "ven pd_en 0 0", DETECTOR,
+             PUMP, vctrl_source(level), decks.OPTIONS.replace("method=trap", "method=gear"), *initial_lines(part)]
+    lines = [*held_sources(lines), ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
+             f"tran {SETTLE_STEP:.4g} {SETTLE_TIME:.4g} {SETTLE_TIME - 5 * SETTLE_STEP:.4g} {SETTLE_STEP:.4g}",
+             f"wrdata {name}.txt all", "quit", ".endc", ".end", ""]
+    sim.run("\n".join(lines), name, folder, analysis="tran")
+    state = decks.final_state(folder / f"{name}.txt")
+    return part | {node: value for node, value in state.items() if node in part}
+
+
 def initial_lines(part):
     """.ic lines that clamp every node at the parts' values for the operating point.
 
@@ -408,12 +441,15 @@ def differential(waves, node):
 
 # runs
 
-def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS, detector=None):
+def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS, detector=None, settle=False):
     """(applied error, charge, late width, early width) of every error at each control level.
 
     The detector and pump run together at the level nearest mid-window, and the pump runs alone at the others.
-    detector is the clocks' and detector's state at time zero, found here unless given.
+    detector is the clocks' and detector's state at time zero, found here unless given. settle starts the run from
+    settled_point, for one level only, since a replay deck draws other offsets again.
     """
+    if settle and len(levels) != 1:
+        raise ValueError("a settled start serves one level only")
     period = 1.0 / fclk
     cycles, _ = schedule(errors_ps)
     middle = min(levels, key=lambda level: abs(level - MIDDLE))
@@ -424,6 +460,8 @@ def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS, detect
 
     # detector and pump
     part = pump_point(corner, detector, folder, middle)
+    if settle:
+        part = settled_point(corner, period, part, folder, middle)
     time, waves = simulate(corner, period, part, stop, folder, f"pd_pump_{middle * 100:03.0f}",
                            feedback=feedback_pwl(period, cycles), level=middle)
     edges = [differential(waves, node) for node in ("ref", "fb", "late", "early")]

@@ -459,6 +459,30 @@ def test_final_state_garbled_or_missing_fails(name):
         decks.final_state(CASES / name)
 
 
+# settled start under mismatch
+
+def test_held_sources_keep_each_pulse_at_its_first_value():
+    lines = pd_pump.clock_lines(PERIOD)
+    held = pd_pump.held_sources(lines)
+    assert "vref_p ref_source_p vcml -0.3" in held
+    assert "vref_n ref_source_n vcml 0" in held
+    assert "vfb_p fb_source_p vcml -0.3" in held
+    assert not any("pulse(" in line for line in held)
+    assert len(held) == len(lines)
+    assert [line for line in held if not line.startswith("v")] == [line for line in lines if not line.startswith("v")]
+
+
+@pytest.mark.parametrize("line", ["vx a b pulse(oops)", "vx a b pulse()", "vx a pulse(0 1 0 1p 1p 1n 2n)"])
+def test_held_sources_garbled_pulse_fails(line):
+    with pytest.raises(ValueError):
+        pd_pump.held_sources([line])
+
+
+def test_settled_start_at_several_levels_fails(tmp_path):
+    with pytest.raises(ValueError):
+        pd_pump.charge_runs(sim.corners()["tt"], 2.0e9, tmp_path, levels=(0.0, 0.5), settle=True)
+
+
 # capacitance on vctrl in the pump deck
 
 def pump_deck(capacitance, extra="", drop=None, tempco=0.0):
