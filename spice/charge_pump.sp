@@ -2,10 +2,24 @@
 .subckt charge_pump late_p late_n early_p early_n pd_hold vctrl nbias vcml vdd vss
 
 * input followers on vcml
-xq_late_follower_p vcml late_p late_emitter_p vss npn13G2 Nx=1 ; 2.5 V collector keeps Vce near 0.9 V
-xq_late_follower_n vcml late_n late_emitter_n vss npn13G2 Nx=1
-xq_early_follower_p vcml early_p early_emitter_p vss npn13G2 Nx=1
-xq_early_follower_n vcml early_n early_emitter_n vss npn13G2 Nx=1
+* Each follower is four Nx=1 devices in parallel. The kit draws npn13G2 mismatch per instance whatever Nx, so
+* only separate instances average the offset that a follower passes to its switch gate.
+xq_late_follower_p1 vcml late_p late_emitter_p vss npn13G2 Nx=1 ; 2.5 V collector keeps Vce near 0.9 V
+xq_late_follower_p2 vcml late_p late_emitter_p vss npn13G2 Nx=1
+xq_late_follower_p3 vcml late_p late_emitter_p vss npn13G2 Nx=1
+xq_late_follower_p4 vcml late_p late_emitter_p vss npn13G2 Nx=1
+xq_late_follower_n1 vcml late_n late_emitter_n vss npn13G2 Nx=1
+xq_late_follower_n2 vcml late_n late_emitter_n vss npn13G2 Nx=1
+xq_late_follower_n3 vcml late_n late_emitter_n vss npn13G2 Nx=1
+xq_late_follower_n4 vcml late_n late_emitter_n vss npn13G2 Nx=1
+xq_early_follower_p1 vcml early_p early_emitter_p vss npn13G2 Nx=1
+xq_early_follower_p2 vcml early_p early_emitter_p vss npn13G2 Nx=1
+xq_early_follower_p3 vcml early_p early_emitter_p vss npn13G2 Nx=1
+xq_early_follower_p4 vcml early_p early_emitter_p vss npn13G2 Nx=1
+xq_early_follower_n1 vcml early_n early_emitter_n vss npn13G2 Nx=1
+xq_early_follower_n2 vcml early_n early_emitter_n vss npn13G2 Nx=1
+xq_early_follower_n3 vcml early_n early_emitter_n vss npn13G2 Nx=1
+xq_early_follower_n4 vcml early_n early_emitter_n vss npn13G2 Nx=1
 
 * Pull the follower emitters down hard. The shift current alone slews the bypass capacitors too slowly for
 * the 70 ps pulses of lock. The cascodes keep the sources under their rating.
@@ -27,9 +41,9 @@ xr_late_shift_p late_emitter_p late_gate_p vss rppd w=1u l=18u ; about 5.5 kohm,
 xr_late_shift_n late_emitter_n late_gate_n vss rppd w=1u l=18u
 xc_late_bypass_p late_emitter_p late_gate_p cap_cmim w=15u l=15u ; 11 fF for every um of switch gate on the node
 xc_late_bypass_n late_emitter_n late_gate_n cap_cmim w=15u l=15u
-xq_late_sink_p late_gate_p late_sink_bias vss vss npn13G2 Nx=4 ; twice the diode
-xq_late_sink_n late_gate_n late_sink_bias vss vss npn13G2 Nx=4
-xq_late_sink_diode late_sink_bias late_sink_bias vss vss npn13G2 Nx=2
+xq_late_sink_p late_gate_p late_base_p vss vss npn13G2 Nx=4 ; twice the diode, its base fed through its own resistor
+xq_late_sink_n late_gate_n late_base_n vss vss npn13G2 Nx=4
+xq_late_sink_diode late_sink_bias late_base_diode vss vss npn13G2 Nx=2 ; base fed like the sinks', so their base currents' drops cancel
 
 * late sink bias
 xm_late_floor late_sink_bias servo_pbias vdd vdd sg13_lv_pmos w=20u l=1u ng=5 ; 100 uA a sink keeps the gate below 1.2 V before the servo settles
@@ -40,15 +54,15 @@ xm_late_mirror late_sink_bias late_mirror vdd vdd sg13_lv_pmos w=8u l=1u ng=2
 * Shift the early pair further, to the source switches
 xr_early_shift_p early_emitter_p early_gate_p vss rppd w=1u l=27u ; about 8.2 kohm, 1.25 V at 150 uA
 xr_early_shift_n early_emitter_n early_gate_n vss rppd w=1u l=27u
-xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=28u l=28u ; 20 fF a um of switch gate, against 11 on the late side, to centre the zero-error charge
-xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=28u l=28u
-xq_early_sink_p early_gate_p early_sink_bias vss vss npn13G2 Nx=4 ; twice the diode
-xq_early_sink_n early_gate_n early_sink_bias vss vss npn13G2 Nx=4
+xc_early_bypass_p early_emitter_p early_gate_p cap_cmim w=35u l=35u ; 31 fF a um of switch gate, against 11 on the late side, to centre the zero-error charge with the drops balanced
+xc_early_bypass_n early_emitter_n early_gate_n cap_cmim w=35u l=35u
+xq_early_sink_p early_gate_p early_base_p vss vss npn13G2 Nx=4 ; twice the diode
+xq_early_sink_n early_gate_n early_base_n vss vss npn13G2 Nx=4
 
 * Mirror the servo's trim and a floor into both shift nodes
 * The NPN sinks keep their current with the low gate down to 0.23 V at slow_cold, where the MOS sinks
 * before them lost a quarter of the swing.
-xq_early_sink_diode early_sink_bias early_sink_bias vss vss npn13G2 Nx=2
+xq_early_sink_diode early_sink_bias early_base_diode vss vss npn13G2 Nx=2 ; base fed like the sinks'
 xm_early_floor early_sink_bias servo_pbias vdd vdd sg13_lv_pmos w=16u l=1u ng=4 ; 80 uA a sink keeps the gate below 1.2 V with no trim
 xm_early_trim_source early_sink_bias early_servo vdd vdd sg13_lv_pmos w=64u l=1u ng=16 ; wide, so the servo output stays above its 1 uA pair at every corner
 
@@ -176,6 +190,62 @@ xm_dump_servo_b dump_servo vctrl dump_servo_tail dump_servo_tail sg13_lv_pmos w=
 xm_dump_servo_mirror dump_servo_mirror dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
 xm_dump_servo_load dump_servo dump_servo_mirror vss vss sg13_lv_nmos w=2u l=2u
 xc_dump_servo dump_servo vss cap_cmim w=8u l=8u ; with the sink gate, a loop near 50 MHz
+
+* Balance the late shift drops
+* Mismatch of the two shift resistors and their sinks moved one gate's idle level against the other's by up
+* to 0.2 V, and the steering crossover with it. A slow servo lifts the p sink's base until both resistors
+* drop the same voltage. Each sense node takes one emitter and the opposite gate, so the pulses cancel in it and
+* only the difference of the two drops remains.
+xr_late_base_p late_sink_bias late_base_p vss rppd w=1u l=52u ; about 16 kohm, so 1 uA of lift raises a base 16 mV
+xr_late_base_n late_sink_bias late_base_n vss rppd w=1u l=52u
+xr_late_base_diode late_sink_bias late_base_diode vss rppd w=1u l=52u
+xm_late_lift_p late_base_p late_balance vdd vdd sg13_lv_pmos w=16u l=4u ng=2 ; eight times the fixed lifts, so the servo reaches 0 to several uA
+xm_late_lift_n late_base_n servo_pbias vdd vdd sg13_lv_pmos w=2u l=4u ; about 1 uA, the p lift's middle
+xm_late_lift_diode late_base_diode servo_pbias vdd vdd sg13_lv_pmos w=2u l=4u ; the n lift, so the diode sets the sinks' current
+xc_late_base_pair late_base_p late_base_n cap_cmim w=26u l=26u ; 1 pF across the bases takes the gates' opposite edges through the collector-base capacitance
+xc_late_base_diode late_base_diode vss cap_cmim w=11.5u l=11.5u ; 0.2 pF holds the diode's base against the same edges
+xr_late_sense_1 late_emitter_p late_sense_1 vss rppd w=0.5u l=50u ; each arm 500 um, about 0.3 Mohm and 2 uA, 1 % of the shift current
+xr_late_sense_1_far late_sense_1 late_sense_a vss rppd w=0.5u l=450u
+xr_late_sense_2 late_gate_n late_sense_2 vss rppd w=0.5u l=50u
+xr_late_sense_2_far late_sense_2 late_sense_a vss rppd w=0.5u l=450u
+xr_late_sense_3 late_sense_a vss vss rppd w=0.5u l=500u ; a third of the two nodes' sum, inside the pair's input range
+xr_late_sense_4 late_emitter_n late_sense_4 vss rppd w=0.5u l=50u
+xr_late_sense_4_far late_sense_4 late_sense_b vss rppd w=0.5u l=450u
+xr_late_sense_5 late_gate_p late_sense_5 vss rppd w=0.5u l=50u
+xr_late_sense_5_far late_sense_5 late_sense_b vss rppd w=0.5u l=450u
+xr_late_sense_6 late_sense_b vss vss rppd w=0.5u l=500u
+xm_late_balance_tail late_balance_bottom nbias vss vss sg13_lv_nmos w=1u l=80u ; about 0.12 uA into the 2 pF below, since at 0.5 uA the early servo rang at 1.6 MHz at fast
+xm_late_balance_a late_balance_mirror late_sense_a late_balance_bottom vss sg13_lv_nmos w=12u l=12u ng=2 ; 144 um2 a device, so its own offset is about 1 mV of drop
+xm_late_balance_b late_balance late_sense_b late_balance_bottom vss sg13_lv_nmos w=12u l=12u ng=2
+xm_late_balance_mirror late_balance_mirror late_balance_mirror vdd vdd sg13_lv_pmos w=12u l=12u ng=2 ; the pair's area, for the same reason
+xm_late_balance_load late_balance late_balance_mirror vdd vdd sg13_lv_pmos w=12u l=12u ng=2
+xc_late_balance late_balance vss cap_cmim w=36u l=36u ; 2 pF, so the servo follows the drops' mean and not the pulses
+
+* Balance the early shift drops
+xr_early_base_p early_sink_bias early_base_p vss rppd w=1u l=52u ; as on the late side
+xr_early_base_n early_sink_bias early_base_n vss rppd w=1u l=52u
+xr_early_base_diode early_sink_bias early_base_diode vss rppd w=1u l=52u
+xm_early_lift_p early_base_p early_balance vdd vdd sg13_lv_pmos w=16u l=4u ng=2
+xm_early_lift_n early_base_n servo_pbias vdd vdd sg13_lv_pmos w=2u l=4u
+xm_early_lift_diode early_base_diode servo_pbias vdd vdd sg13_lv_pmos w=2u l=4u
+xc_early_base_pair early_base_p early_base_n cap_cmim w=26u l=26u
+xc_early_base_diode early_base_diode vss cap_cmim w=11.5u l=11.5u
+xr_early_sense_1 early_emitter_p early_sense_1 vss rppd w=0.5u l=50u ; each arm 750 um, about 1.6 uA
+xr_early_sense_1_far early_sense_1 early_sense_a vss rppd w=0.5u l=700u
+xr_early_sense_2 early_gate_n early_sense_2 vss rppd w=0.5u l=50u
+xr_early_sense_2_far early_sense_2 early_sense_a vss rppd w=0.5u l=700u
+xr_early_sense_3 early_sense_a vss vss rppd w=0.5u l=750u
+xr_early_sense_4 early_emitter_n early_sense_4 vss rppd w=0.5u l=50u
+xr_early_sense_4_far early_sense_4 early_sense_b vss rppd w=0.5u l=700u
+xr_early_sense_5 early_gate_p early_sense_5 vss rppd w=0.5u l=50u
+xr_early_sense_5_far early_sense_5 early_sense_b vss rppd w=0.5u l=700u
+xr_early_sense_6 early_sense_b vss vss rppd w=0.5u l=750u
+xm_early_balance_tail early_balance_bottom nbias vss vss sg13_lv_nmos w=1u l=80u
+xm_early_balance_a early_balance_mirror early_sense_a early_balance_bottom vss sg13_lv_nmos w=12u l=12u ng=2
+xm_early_balance_b early_balance early_sense_b early_balance_bottom vss sg13_lv_nmos w=12u l=12u ng=2
+xm_early_balance_mirror early_balance_mirror early_balance_mirror vdd vdd sg13_lv_pmos w=12u l=12u ng=2
+xm_early_balance_load early_balance early_balance_mirror vdd vdd sg13_lv_pmos w=12u l=12u ng=2
+xc_early_balance early_balance vss cap_cmim w=36u l=36u
 
 * integrator
 xc_integrator vctrl vss cap_cmim w=23.2u l=23.2u ; 0.81 pF, the switch drains and the gates on vctrl add 0.07 pF at tt
