@@ -134,6 +134,84 @@ Pulse balance at the crossings
    capacitors centre the zero-error charge. The offset is now 0.02 to 2.6 ps at tt, slow, fast and all four
    crossings, with no wrong sign (pd_pump bench, schematic).
 
+Pulse balance under device mismatch
+   With the kit's mismatch models the detector and pump put far more charge into vctrl at zero phase error than
+   without. Over seeds 1 to 12 (tt, 2.0 GHz, mid-window, feedback 10 ps early, on time and 10 ps late, the clock
+   buffers matched) the zero-error charge ranged from -29.1 to +20.0 fC a cycle against -0.17 fC without
+   mismatch, and the slope of the charge against the error from 0.074 to 0.22 fC/ps, so one seed's loop gain
+   fell to 0.45 of nominal on one side. Runs with groups of devices matched in turn put the cause in the pump's
+   input followers and its level shifts. The kit draws npn13G2 mismatch per instance whatever Nx, so a single
+   follower passes its whole offset into the gate pair, and each shift sink, an npn13G2 mirror, its whole
+   current error. Through the 5.5 and 8.2 kohm shift resistors the sinks' errors moved one gate's idle level
+   against the other's by up to 194 mV in those seeds.
+
+   Each follower is now four Nx=1 devices in parallel, and each shift has a slow servo that balances its two
+   resistor drops. The sink bases are fed from the mirror's diode through 16 kohm each, and a PMOS lifts the p
+   sink's base until two dividers, each on one emitter and the opposite gate, agree. The drops then match
+   within 10 mV in every seed. Over the same twelve seeds the zero-error charge is -1.77 to +1.30 fC (0.89 fC
+   sigma), which puts the loop's lock between 10.2 ps early and 7.6 ps late, and the slopes are 0.159 to 0.178
+   fC/ps on both sides. Seed 1 gives -1.32 fC at slow and -0.47 fC at fast, against +17.4 and +13.9 fC before.
+   These runs (a script outside the benches, on commits fefbd3a and 5827912, the detector and pump
+   schematics) start from a settling run of the detector and pump deck itself (next note).
+
+   Without mismatch the servos first moved the zero-error charge to -0.52, -0.85 and -0.23 fC (tt, slow, fast),
+   with an offset of 4.3 to 5.0 ps and two charges of the wrong sign at slow. The sinks' collectors sit 0.3 V
+   apart while the pump idles, so their drops had differed by 4 mV (late) and 7 mV (early), and the pump had
+   been centred against that difference. At slow the four followers gave -0.17 fC of the shift, the base feeds
+   -0.13 fC and the servos -0.36 fC. Early bypass capacitors of 35 um instead of 28 um (31 fF a um of switch
+   gate) centre it again.
+
+   At fast the early servo then rang with the early common-node servo at 1.6 MHz, 229 mV peak to peak on the
+   source switch gate, with and without mismatch, in 20 us runs of the settled deck with the clocks held. The
+   pump before was steady in the same run, and so was the new one with the balance servos taken out and the
+   lifts fixed. A balance tail of 0.12 uA (L = 80 um) in place of 0.5 uA damps it within 3 us at fast, and the
+   deck is steady at tt and slow with and without seed 1's mismatch.
+
+   The detector and pump bench without mismatch, before (commit fefbd3a) and after (commit 5827912), both on
+   the schematic, reads:
+
+   ============================================  ===================  ===================  ===================
+   figure                                        tt                   slow                 fast
+   ============================================  ===================  ===================  ===================
+   offset at V_lo, mid-window, V_hi, before      1.00, 0.96, 0.81 ps  0.86, 1.08, 0.78 ps  0.19, 0.21, 0.13 ps
+   the same, after                               0.65, 0.46, 0.08 ps  1.90, 1.82, 1.32 ps  0.69, 0.79, 1.04 ps
+   gain, before                                  175.7 to 173.3 uA    178.3 to 174.8 uA    175.9 to 173.9 uA
+   gain, after                                   174.2 to 171.6 uA    184.1 to 180.4 uA    164.7 to 162.7 uA
+   charges of the wrong sign, before / after     0 / 0                0 / 0                0 / 0
+   start-up pairs failed, before / after         0 / 0                1 / 1                0 / 0
+   ============================================  ===================  ===================  ===================
+
+   The failed start-up pair at slow (feedback 40 ps early, ``pd_en`` at 0.1 of a period, first early pulse 41 to
+   43 ps shorter than the late one) is the same before and after, and comes from the detector. The pump deck's
+   rows move by at most 0.5 uA, and its hot idle leakage at fast is 279 nA against 244 nA. The bench takes 5.8
+   core-minutes over the three corners against 5.3 before.
+
+   The loop bench on commit 5827912 (extracted line, the other blocks' schematics) locks at every corner it was
+   run at. The settling column counts the cycles until every later cycle stays within the 15 ps hold limit.
+
+   ===========================  ========  ==========  ============  ==================  ===================
+   corner and clock             held      settling    static error  spacing error       model difference
+   ===========================  ========  ==========  ============  ==================  ===================
+   tt, 1.5 GHz                  121       12 cycles   0.96 ps       1.98 ps             4.1 %
+   tt, 2.0 GHz                  115       25 cycles   0.30 ps       0.65 ps             8.1 %
+   slow, 1.5 GHz                118       15 cycles   0.25 ps       1.33 ps             2.6 %
+   fast, 2.0 GHz                117       23 cycles   0.52 ps       1.37 ps             7.9 %
+   limit                        100                   15 ps                             20 %
+   ===========================  ========  ==========  ============  ==================  ===================
+
+   The CI run of commit 205f686 gave 123, 115, 119 and 117 held cycles, 0.16, 0.40, 1.14 and 0.27 ps of static
+   error, 1.41, 0.64, 2.08 and 0.64 ps of spacing error and 9.0, 9.3, 3.5 and 7.5 % in the same order. The
+   power at tt and 2.0 GHz is 131.3 mW (131.2 mW before). The loop was not run at slow 2.0 GHz or fast 1.5 GHz,
+   and the start and hop benches, which also hold the pump, were not run again.
+
+Pump state under mismatch
+   Each deck draws its device offsets in its own netlist order, so the pump's operating point, found with the
+   pump alone, holds other offsets than the detector and pump deck that starts from it, and the pump's servos
+   follow over about 1 us, far longer than the run. Seed 1 read -0.22 fC a cycle at zero error from that start
+   and +15.39 fC from the state that a 6 us run of the deck itself reaches with its clocks held and ``pd_en``
+   low. The spacing bench's detector and pump run under mismatch now starts from such a run
+   (``pd_pump.charge_runs`` with ``settle``), at a cost of about 5 s of CPU.
+
 Cold start
 ----------
 
@@ -1667,6 +1745,21 @@ Detector and pump offset under mismatch
    charge comes from the pump's switching (the level shifts and their servos). This bears on the static phase error
    row and the pump, not on this row, which holds the line at half a period. The offset runs take about 26 s of CPU
    for each clock and sample, so the thirty samples do without them.
+
+   With the balanced pump (charge pump notes, pulse balance under device mismatch) and the settled start,
+   ``make line_spacing_extras`` with three samples on commit 5827912 gives:
+
+   ========================  ====================  ====================  ====================  ====================
+   seed                      1, 2.0 GHz            1, 1.5 GHz            3, 2.0 GHz            3, 1.5 GHz
+   ========================  ====================  ====================  ====================  ====================
+   ``offset_ps``             -5.12 ps              -5.06 ps              -2.83 ps              -2.81 ps
+   ``error_offset_ps``       15.40 ps              21.42 ps              20.41 ps              26.37 ps
+   ``error_ps`` (the row)    12.30 ps              17.69 ps              19.07 ps              25.24 ps
+   ========================  ====================  ====================  ====================  ====================
+
+   Seed 1's 1.5 GHz error with the offset is extrapolated beyond the delays that its search read. Seed 2 read an
+   ``error_ps`` of 3.15 ps at 2.0 GHz, and its offset run still stops at the feedback check (-8.54 ps for
+   -10 ps), so the sample fails.
 
 Lanes on one phase pair
    With the four lane interpolators on code 0 (ph0's even input stage carrying all 16 units, 7.330 against 7.352 fF
