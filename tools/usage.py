@@ -16,7 +16,7 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     wall = time.monotonic() - start
-    print(f"usage: {' '.join(sys.argv[1:])} took {cpu / 60:.1f} core-minutes ({cpu:.1f} s) of CPU and "
+    print(f"run time: {' '.join(sys.argv[1:])} took {cpu / 60:.1f} core-minutes ({cpu:.1f} s) of CPU and "
           f"{wall / 60:.1f} minutes ({wall:.1f} s) of wall time, exit status {status}", flush=True)
     sys.exit(status)
 
