@@ -1682,7 +1682,7 @@ Run time
    power-up and 6 to 35 s on each search (21 s at 2.0 GHz and 16 s at 1.5 GHz on average), most of it in the waits
    after the moves that the overshoot asks for. A 5 ps maximum step (T/100 at 2.0 GHz) instead of T/50 moved seed
    3's errors by 0.24 and 0.15 ps for 35 % more CPU.
-=======
+
 Jitter estimate
 ---------------
 
