@@ -1559,7 +1559,7 @@ transient the control block reads the detector's delay (b0 rising to b4 falling,
 reads again, until the delay lies within 0.2 ps of half a period, after four moves at most. A search that does not
 get there fails the run. The figures come from the last window's three cycles:
 
-==========================  ===============================================================================
+==========================  ======================================================================================
 figure                      meaning
 ==========================  ======================================================================================
 ``error_ps``                the row: largest deviation of the eight phases (ph0 to ph3 rising, then falling)
