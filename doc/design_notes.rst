@@ -192,6 +192,74 @@ Detector power-up stalled its time step
    emitters carried only two high-ohm resistors. Each now carries a small cap_cmim, as the clock path's
    followers do, and a power-up that stalls is run once more with a slower ramp.
 
+Start-up pair from a mask still set
+   On commit fefbd3a the start-up pairs at slow and 2.0 GHz failed one case (-40 ps, ``pd_en`` at 0.10 T). An
+   early pulse of 60 ps began as ``pd_en`` rose and no late pulse came with it. The case before had left
+   ``pd_en`` low for 0.70 periods (350 ps). Probes of the detector's nodes in a rerun of the bench showed that
+   the disabled state came too late. The disable stack ran at 50 uA behind 12 kohm, so the disable node rose at
+   about 1.4 mV/ps once ``pd_en`` fell. ``disable_shift`` beat the reference clock in the mask latches only 351
+   to 354 ps after ``pd_en`` fell, and ``hold_shift`` was up after 371 to 375 ps (every case of the run). Until
+   then the mask stayed set from the case before and the flip-flops ran on. The feedback edge 40 ps ahead of
+   the reference set the feedback flip-flop just before ``pd_en`` rose, and the hold cleared it 60 ps later.
+   The 30 ps early glitch while ``pd_en`` was low in the case before came from the same free run. Once up,
+   each clear branch carried 98 to 99 % of its latch's tail, so the clear did not lose to the clock pair. The
+   2 fF emitter estimates had only moved the feedback slave's set across the rise of ``pd_en``.
+
+   The disable stack and its follower now run at 200 uA, the stack behind 3 kohm for the same 0.6 V swing.
+   The table gives the time from the fall of ``pd_en`` until ``hold_shift`` is within 0.1 V of its high level,
+   read from probes of the start-up run at 2.0 GHz (schematic detector, extracted line). The detector draws
+   300 uA more from vcml, 0.75 mW at tt.
+
+   ======  ===============  ===============
+   corner  fefbd3a          49a5c5c
+   ======  ===============  ===============
+   tt      309 to 312 ps    123 to 124 ps
+   slow    371 to 375 ps    151 to 155 ps
+   fast    264 to 266 ps    102 to 103 ps
+   ======  ===============  ===============
+
+   At slow and 1.5 GHz, where the shortest gap is 467 ps, the times are 379 to 382 ps before and 162 to 165 ps
+   after.
+
+   In a probe run at slow with ``pd_en`` falling 2.7 periods into each case (low for 0.4 to 1.0 periods), the
+   old stack gave the same case a first early pulse 2.0 ps after ``pd_en``, left over from the case before,
+   which the width check passed by chance. The new stack gave the designed pair 503.2 ps after ``pd_en``. The
+   faster release also lets the mask set on the first falling reference edge when ``pd_en`` rises at 0.30 T,
+   so that case's first pair comes a period earlier (417.7 against 918.4 ps after ``pd_en`` at slow), which the
+   bench's schedule allows for.
+
+   The controller holds ``pd_en`` low for at least one ``clk_ctrl`` cycle (16 reference periods, in a cold
+   start), and ``pd_en`` moves at a fixed phase of the reference because ``clk_ctrl`` is divided from it. The
+   bench's gaps of 0.7 to 1.3 periods are kept as a margin test.
+
+   The table compares the whole ``pd_pump.py`` bench before (fefbd3a) and after (49a5c5c), run by hand one
+   corner at a time at 2.0 GHz, and its start-up pairs alone at 1.5 GHz (schematic detector and pump, extracted
+   line).
+
+   ==============================================  =================  =================
+   figure                                          fefbd3a            49a5c5c
+   ==============================================  =================  =================
+   offset, tt                                      0.81 to 1.00 ps    0.70 to 0.91 ps
+   offset, slow                                    0.78 to 1.08 ps    0.48 to 0.81 ps
+   offset, fast                                    0.13 to 0.21 ps    0.06 to 0.16 ps
+   gain, tt                                        173.3 to 175.7 uA  174.3 to 176.7 uA
+   gain, slow                                      174.8 to 178.3 uA  175.9 to 179.5 uA
+   gain, fast                                      173.9 to 175.9 uA  174.8 to 176.8 uA
+   wrong sign, every corner                        0                  0
+   start-up failures at 2.0 GHz, tt / slow / fast  0 / 1 / 0          0 / 0 / 0
+   start-up failures at 1.5 GHz, tt / slow / fast  0 / 0 / 0          0 / 0 / 0
+   CPU time at 2.0 GHz, three corners              4.9 core-minutes   5.1 core-minutes
+   ==============================================  =================  =================
+
+   Every charge moved by at most 0.067 fC (slow). In this bench the detector's tails and the pump's sink share
+   ``nbias``, which at tt sat 0.52 mV higher with 2.01 against 2.19 mV of ripple peak to peak. At a gm/I of about
+   10 per volt that is worth 0.5 % of the pump's currents, close to the 0.6 % that the gains moved.
+
+   The loop bench at tt and 2.0 GHz on 49a5c5c (extracted line) gives a static phase error of 0.22 ps, a
+   spacing error of 0.72 ps, a model difference of 8.5 %, 114 held cycles and 132.2 mW. The CI run of 205f686,
+   before the 2 fF estimates, gave 0.40 ps, 0.64 ps, 115 cycles and 131.2 mW. The loop was not run before
+   this change on fefbd3a.
+
 Operating point of the whole core
 -----------------------------------
 
