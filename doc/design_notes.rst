@@ -260,6 +260,10 @@ Start-up pair from a mask still set
    before the 2 fF estimates, gave 0.40 ps, 0.64 ps, 115 cycles and 131.2 mW. The loop was not run before
    this change on fefbd3a.
 
+   The start bench at 2.0 GHz, run on both commits at each corner, gives a first step of 1.055, 1.023 and
+   1.139 of one early pulse at tt, slow and fast (1.055, 1.020 and 1.141 before), with the preset error within
+   0.004 mV of its value before.
+
 Operating point of the whole core
 -----------------------------------
 
