@@ -207,8 +207,8 @@ Start-up pair from a mask still set
 
    The disable stack and its follower now run at 200 uA, the stack behind 3 kohm for the same 0.6 V swing.
    The table gives the time from the fall of ``pd_en`` until ``hold_shift`` is within 0.1 V of its high level,
-   read from probes of the start-up run at 2.0 GHz (schematic detector, extracted line). The detector draws
-   300 uA more from vcml, 0.75 mW at tt.
+   read from probes of the start-up run at 2.0 GHz (schematic detector, extracted line). By its sizes the
+   detector draws 300 uA more from vcml with ``pd_en`` high, 0.75 mW at tt.
 
    ======  ===============  ===============
    corner  fefbd3a          49a5c5c

@@ -159,11 +159,11 @@ xq_hold_follower_cascode hold_shift vdd hold_follower_tail vss npn13G2 Nx=1
 xm_hold_follower hold_follower_tail nbias vss vss sg13_lv_nmos w=30u l=1u ng=6 ; 300 uA pulls the four clear bases down fast enough to release ahead of a feedback edge 150 ps after the falling reference edge
 xq_disable_follower vcml disable disable_shift vss npn13G2 Nx=4
 xq_disable_follower_cascode disable_shift vdd disable_follower_tail vss npn13G2 Nx=1
-xm_disable_follower disable_follower_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 200 uA pulls the four clear bases down within 60 ps of pd_en rising
+xm_disable_follower disable_follower_tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=4 ; 200 uA, so the four clear bases fall within 50 ps of pd_en rising at slow
 
 * clear the mask while pd_en is low
-* Run the stack at 200 uA behind a 3 kohm load, because at 50 uA and 12 kohm the disable node took 330 ps at
-* slow to clear the mask, and the flip-flops ran free from the mask set before that.
+* The stack runs at 200 uA behind 3 kohm so that the mask clears within about 150 ps of pd_en falling at slow.
+* Until it clears, the flip-flops run free on the mask of the last enable.
 xr_disable vcml disable vss rppd w=1u l=10.5u ; 0.6 V at 200 uA
 xq_disable_upper disable vcml disable_middle vss npn13G2 Nx=1
 xq_disable_cascode disable_middle vdd disable_switch vss npn13G2 Nx=1
