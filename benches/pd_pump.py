@@ -237,6 +237,19 @@ def pairing_error(error, pair, tolerance):
     return None
 
 
+def release_error(pair, enabled, period):
+    """Why a first pair starts before the mask can have released the flip-flops, or None.
+
+    The mask sets on a falling reference edge after pd_en and releases half a period ahead of the next rising one,
+    so no pulse of the designed pair starts within a quarter period of pd_en's rise. A pulse there is state left
+    from before pd_en fell, whose widths can match the error by chance.
+    """
+    start = min(pair[0], pair[2])
+    if start - enabled < period / 4:
+        return f"first pulse {1e12 * (start - enabled):.1f} ps after pd_en, before the mask can release"
+    return None
+
+
 def startup_schedule(period, errors, phases=ENABLE_PHASES):
     """Feedback error of every cycle and the cases of the start-up run, each (error, phase, pd_en rise, pd_en fall).
 
@@ -495,7 +508,7 @@ def shortest_delay(corner, period, folder):
     return delay
 
 
-def startup_pairs(time, waves, cases, vdd):
+def startup_pairs(time, waves, cases, vdd, period):
     """Start-up cases whose first pair after pd_en rises pairs the wrong edges, each case reported as it is read."""
     late, early = differential(waves, "late"), differential(waves, "early")
     rises = measure.crossings(time, waves["v(pd_en)"], vdd / 2, "rise")
@@ -505,7 +518,8 @@ def startup_pairs(time, waves, cases, vdd):
     for (error, phase, _, fall), enabled in zip(cases, rises):
         try:
             pair = first_pair(time, late, early, enabled, fall)
-            problem = pairing_error(error, pair, max(5e-12, 0.2 * abs(error)))
+            problem = (release_error(pair, enabled, period)
+                       or pairing_error(error, pair, max(5e-12, 0.2 * abs(error))))
         except ValueError as fault:
             pair, problem = None, str(fault)
         failures += problem is not None
@@ -526,7 +540,7 @@ def run_startup(corner, fclk, folder, detector=None):
     part = pump_point(corner, detector or detector_point(corner, period, folder), folder)
     time, waves = simulate(corner, period, part, cases[-1][3] + 100e-12, folder, "startup",
                            enable=enable_pwl(cases, corner.vdd), feedback=feedback_pwl(period, cycle_errors))
-    failures = startup_pairs(time, waves, cases, corner.vdd)
+    failures = startup_pairs(time, waves, cases, corner.vdd, period)
     sim.figure("startup_failures", failures)
     return failures
 

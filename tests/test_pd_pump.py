@@ -346,6 +346,16 @@ def test_pairing_with_the_wrong_reference_edge_fails():
     assert pd_pump.pairing_error(-100 * PS, pair, 20 * PS) is not None
 
 
+def test_pair_from_state_left_before_pd_en_fails():
+    # the designed pair starts 0.9 T after pd_en, and a pulse 2 ps after it is state left from before pd_en fell
+    enabled = 0.5e-9
+    designed = (enabled + 0.9 * PERIOD, 110 * PS, enabled + 0.9 * PERIOD + 40 * PS, 70 * PS)
+    left = (enabled + 0.9 * PERIOD, 110 * PS, enabled + 2 * PS, 70 * PS)
+    assert pd_pump.release_error(designed, enabled, PERIOD) is None
+    assert "before the mask" in pd_pump.release_error(left, enabled, PERIOD)
+    assert "before the mask" in pd_pump.release_error(left[2:] + left[:2], enabled, PERIOD)
+
+
 def test_first_pair_without_a_pulse_fails():
     time = np.arange(0.0, 3e-9, STEP)
     late = differential(time, [1.0e-9], [1.11e-9])
@@ -418,24 +428,24 @@ def startup_waves(cases, swap=(), drop=()):
 
 def test_startup_pairs_of_an_ideal_detector():
     _, cases = pd_pump.startup_schedule(PERIOD, (-130e-12, -40e-12, 2e-12, 40e-12))
-    assert pd_pump.startup_pairs(*startup_waves(cases), cases, VDD) == 0
+    assert pd_pump.startup_pairs(*startup_waves(cases), cases, VDD, PERIOD) == 0
 
 
 def test_startup_pairs_count_each_wrong_case_once():
     _, cases = pd_pump.startup_schedule(PERIOD, (-130e-12, -40e-12, 2e-12, 40e-12))
     # a swapped pair of 2 ps stays within the tolerance
-    assert pd_pump.startup_pairs(*startup_waves(cases, swap=(0, 5, 9, 15)), cases, VDD) == 3
-    assert pd_pump.startup_pairs(*startup_waves(cases, drop=(6, 15)), cases, VDD) == 2
+    assert pd_pump.startup_pairs(*startup_waves(cases, swap=(0, 5, 9, 15)), cases, VDD, PERIOD) == 3
+    assert pd_pump.startup_pairs(*startup_waves(cases, drop=(6, 15)), cases, VDD, PERIOD) == 2
 
 
 def test_startup_pairs_need_a_rise_of_pd_en_for_every_case():
     _, cases = pd_pump.startup_schedule(PERIOD, (-40e-12, 40e-12))
     time, found = startup_waves(cases)
     with pytest.raises(ValueError, match="pd_en rose"):
-        pd_pump.startup_pairs(time, found, cases[:-1], VDD)
+        pd_pump.startup_pairs(time, found, cases[:-1], VDD, PERIOD)
     found["v(pd_en)"][time > cases[-1][2] - PERIOD] = 0.0
     with pytest.raises(ValueError, match="pd_en rose"):
-        pd_pump.startup_pairs(time, found, cases, VDD)
+        pd_pump.startup_pairs(time, found, cases, VDD, PERIOD)
 
 
 # operating point clamps
