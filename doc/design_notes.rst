@@ -1305,7 +1305,7 @@ transient the control block reads the detector's delay (b0 rising to b4 falling,
 reads again, until the delay lies within 0.2 ps of half a period, after four moves at most. A search that does not
 get there fails the run. The figures come from the last window's three cycles:
 
-==========================  ===============================================================================
+==========================  ======================================================================================
 figure                      meaning
 ==========================  ======================================================================================
 ``error_ps``                the row: largest deviation of the eight phases (ph0 to ph3 rising, then falling)
@@ -1397,7 +1397,150 @@ Spacing under mismatch
    The row is not met. Seed 19 would meet it with every stage's and buffer's skew four times smaller, and the mean
    sample with half. That needs more device area in the pairs and loads of the stages and buffers (the kit's
    npn13G2 mismatch is 10 % of area per device at any Nx, so only devices in parallel average it), steeper tap
-   edges at the buffers' inputs, or a duty-cycle correction of each phase. None of these was tried.
+   edges at the buffers' inputs, or a duty-cycle correction of each phase. Larger pairs were tried on netlist
+   variants (below), and the other two were not.
+
+Mismatch by device group
+   To see which devices skew the phases, the bench was run with the mismatch of one group of devices alone. Every
+   other kit device gets ``mm_ok=0`` in a copy of the kit's models in which such a device still takes its random
+   draws, so the devices left on keep the draws of the full run. These are runs by hand at tt on the product
+   netlist (extracted line and the other blocks' schematics, as in commit 3224517), not in CI. The errors are in
+   ps at 1.5 / 2.0 GHz:
+
+   =========================  ===============  ===============  ===============
+   mismatch on                seed 19          seed 5           seed 10
+   =========================  ===============  ===============  ===============
+   every device               31.80 / 26.37    15.69 / 12.35    12.81 / 9.11
+   line stages' pairs         25.64 / 20.44    14.19 / 11.01    3.21 / 2.54
+   phase buffers' pairs       4.65 / 3.29      13.77 / 10.12    10.93 / 8.23
+   line loads                 5.83 / 3.92      1.29 / 1.25      2.35 / 2.76
+   receiver                   2.01 / 1.86      1.89 / 1.85      0.19 / 0.15
+   each other group           under 0.9        under 0.9        under 0.9
+   =========================  ===============  ===============  ===============
+
+   The line loads are the PMOS loads, the rppd resistors and the tap capacitors of every stage. Seed 1's line
+   loads alone give 11.06 / 7.77 ps in the same setup. The npn13G2 area mismatch (``qarea``, 10 % sigma per
+   instance in the kit's ``sg13g2_hbt_mod_mismatch.lib``) scales the whole device at any Nx, so a pair side
+   averages it only over devices in parallel.
+
+Larger pairs on netlist variants
+   Three variants put npn13G2 devices with Nx=1 in parallel on each pair side. Each replaces whole subcircuits of
+   the extracted line's netlist and of the phase buffer's schematic in the bench's netlist. Nothing was drawn, and
+   the product's netlists, layout and benches are unchanged. The tail currents are those of the product. The tap
+   capacitors (MIM to ``vcml``, square, side given) were cut until the run without mismatch locked at about the
+   product's ``vctrl``, and the dummy stage's capacitors to vss were set to even out the last gap. All runs are by
+   hand at tt with fixed seeds, on the product netlist with the variants swapped in:
+
+   ========  ============================  ==========  ==========  =================  =================
+   variant   npn13G2 a side                tap caps    dummy to    ``vctrl`` at lock  no mismatch,
+             (line / buffers)                          vss         (V)                seed 19 (ps)
+   ========  ============================  ==========  ==========  =================  =================
+   product   1 / 1                         6.9 um      2.8 um      0.653 / 0.634      0.12 / 0.15
+   A         1 / 4                         5.68 um     4.3 um      0.650 / 0.634      0.47 / 0.23
+   B         4 / 4                         4.4 um      6.05 um     0.647 / 0.634      0.41 / 0.18
+   C         8 / 4                         none        5.6 um      0.648 / 0.635      0.52 / 0.28
+   ========  ============================  ==========  ==========  =================  =================
+
+   Each pair of figures is for 1.5 / 2.0 GHz. For C, the trims of the tap and dummy capacitors that were tried
+   left 0.52 to 1.10 ps at 1.5 GHz without mismatch, so C runs 0.02 ps over the 0.5 ps aimed for. Under mismatch
+   the variants read (errors in ps at 1.5 / 2.0 GHz):
+
+   ====================  ================  ================  ====================  ================
+   figure                product           A                 B                     C
+   ====================  ================  ================  ====================  ================
+   seeds run             1 to 30           1 to 30           1 to 14, 19           19, 9, 1, 5
+   worst                 31.80 / 26.37     33.10 / 27.86     10.78 / 9.41          11.28 / 10.63
+   seed of the worst     19 / 19           19 / 19           19 / 19               5 / 5
+   mean                  14.93 / 11.52     9.80 / 8.00       6.18 / 5.05           8.32 / 6.75
+   over 8 ps             27 / 21 of 30     13 / 10 of 30     3 of 12 / 2 of 14     2 of 3 / 1 of 4
+   no figure             none              none              seeds 1, 11, 14 /     seed 19 / none
+                                                             seed 11
+   ====================  ================  ================  ====================  ================
+
+   The product column is the signoff run of the table above. A seed without a figure stopped at the bench's own
+   check, no ``vctrl`` within 0.2 ps after four moves, with the delay still drifting by about 0.1 ps a window
+   (+0.60, +0.41, +0.32 and +0.23 ps in C's seed 19 at 1.5 GHz). B's samples over 8 ps are seeds 19, 9 (8.87 ps)
+   and 4 (8.66 ps) at 1.5 GHz and seeds 19 and 1 (8.07 ps) at 2.0 GHz. C gave 3.72 / 1.73 ps in seed 9,
+   9.95 / 6.98 ps in seed 1 and 11.28 / 10.63 ps in seed 5, and 7.66 ps in seed 19 at 2.0 GHz. Since C missed
+   8 ps in seeds 1 and 5, its other 26 seeds were not run. Note that the added devices take draws of their own
+   and shift the draws of the devices after them in the netlist, so a seed of a variant is another sample than
+   the same seed of the product, and the variants compare as sets of samples only.
+
+   Run by group, C's worst samples show where the rest comes from (errors in ps at 1.5 / 2.0 GHz, same setup as
+   above):
+
+   =========================  ===============  ===============
+   mismatch on                seed 5           seed 1
+   =========================  ===============  ===============
+   every device               11.28 / 10.63    9.95 / 6.98
+   line stages' pairs         6.99 / 5.35      3.31 / 2.69
+   line loads                 1.44 / 2.53      13.66 / 9.20
+   line loads, PMOS only      not run          14.05 / 9.41
+   line loads, rppd only      not run          1.42 / 1.02
+   phase buffers' pairs       2.67 / 2.00      2.88 / 2.21
+   phase buffers' loads       0.91 / 0.53      1.21 / 0.76
+   receiver                   2.01 / 1.87      no figure / 1.21
+   line tails                 1.45 / 0.75      0.52 / 0.27
+   all but the line's PMOS    7.98 / 7.09      3.19 / 3.27
+   =========================  ===============  ===============
+
+   In B's seed 19 the line's pairs alone give 5.97 / 5.16 ps, its loads 5.94 / 4.26 ps and the buffers' pairs
+   2.05 / 1.45 ps. Without the PMOS loads' mismatch C's seed 19 reads 1.94 ps at 2.0 GHz (1.5 GHz stopped at
+   the same check). The line's PMOS loads (``xp_a`` and ``xp_b``, W = 3 um at the minimum L of 0.13 um) are
+   therefore the second source of skew once the pairs are four or more a side, and in some samples the first.
+   The groups' errors add neither in quadrature nor in line, since the row takes the largest deviation of eight
+   phases that each group shifts in its own way (seed 1 reads less with every device on than with its line loads
+   alone).
+
+Cost of the variants
+   These are estimates for the product, taken from the variants' netlists where they can be read and by
+   arithmetic elsewhere. No line bench, other corner or layout was run with the variants.
+
+   ======================================  ===========================================================
+   item                                    estimate
+   ======================================  ===========================================================
+   tap capacitance added, per tap node     23.2 fF for the buffers at four (A), 19.6 fF more for the
+                                           line at four (B), 29.7 fF more for the line at eight (C)
+   added, per stage (two tap nodes)        39 fF (B) and 99 fF (C) from the line's devices, 46 fF from
+                                           the buffers' devices
+   MIM left on each tap                    29.7 fF (B), none (C), against 72.5 fF in the product
+   ``vctrl`` at lock at tt                 within 6 mV of the product's (table above)
+   line's f_max at slow                    about 2.23 to 2.30 GHz for C against 2.308 GHz, not run
+   power                                   none, the tail currents are unchanged
+   line area                               +1390 um2 (+18 %) for B, +3280 um2 (+43 %) for C, before
+                                           routing, against 7700 um2 (148.0 by 52.0 um)
+   phase buffers' area                     +1430 um2 for the five buffers at four a side
+   ======================================  ===========================================================
+
+   The added capacitance is the MIM that was taken off to hold the lock, so it is the devices' load at the tt
+   lock point. It comes to about 7 fF for each line device added to a tap node (a collector and the next stage's
+   base) and 7.7 fF for each buffer device. For f_max at slow, the tap load at the 2.0 GHz lock is about 140 fF
+   (B's netlist with 4.0 and 4.5 um tap capacitors moved the delay by 0.45 ps per fF per stage, against 62.5 ps a
+   stage). At slow the kit scales the npn13G2 junction capacitances by 1.11 to 1.17 and the MIM by 1.1, so C's
+   72.5 fF moved from MIM to junctions adds 0.7 to 5 fF per tap node there, up to 3.3 % of the delay. With the
+   delay at the top of the band in proportion to the tap load, f_max at slow stays above 2.0 GHz. The diffusion
+   charge of a pair side does not grow with its device count, since the tail current is shared. The area counts
+   each added npn13G2 at its cell of 6.70 by 7.11 um and the MIM cells at their drawn size (8.1 um square for
+   the 6.9 um capacitor). The drawn stage pitch of 12 um holds one device a side, so B and C need a redrawn line.
+
+What 8 ps would take
+   Over B's samples the error at 1.5 GHz has a mean of 6.18 ps and a sigma of 2.27 ps, and seed 19's 10.78 ps
+   lies 2.0 sigma out, about where the worst of thirty falls. The worst of thirty comes under 8 ps when every
+   group that matters is about 0.74 times its B value, which is about 1.8 times B's device area in the line's
+   pairs, the line's PMOS loads, the buffers' pairs and the receiver together. C put that area into the line's
+   pairs alone, and its four samples were no better than B's while the PMOS loads, the buffers and the receiver
+   stayed as they were.
+   With the PMOS loads free of mismatch, C's seeds 1, 5 and 19 read 3.19, 7.98 and 1.94 ps at their worse clock
+   (seed 19 at 2.0 GHz only).
+
+   That area does not fit in the present line. C already takes every MIM off the taps, so further devices on a
+   tap (buffers at eight add about 31 fF, and larger PMOS loads add drain capacitance) must be driven by more
+   tail current. For the same swing the delay scales as the tap load over the current, so 31 fF more on the
+   140 fF tap asks about 22 % more tail current in the line, and the band plan must be centred again at every
+   corner without the MIM that centred it. This is a redrawn line (longer stage pitch, eight pair devices a side,
+   PMOS loads of about 1.8 times the gate area), larger buffers and receiver, and a new line bench and loop run
+   at every corner. It was not put into the product, because none of the variants meets the row yet and the
+   redrawn line has not been designed.
 
 Detector and pump offset under mismatch
    The same seed's detector and pump, run in the detector and pump bench's deck at the lock ``vctrl`` with feedback
@@ -1428,7 +1571,7 @@ Run time
    power-up and 6 to 35 s on each search (21 s at 2.0 GHz and 16 s at 1.5 GHz on average), most of it in the waits
    after the moves that the overshoot asks for. A 5 ps maximum step (T/100 at 2.0 GHz) instead of T/50 moved seed
    3's errors by 0.24 and 0.15 ps for 35 % more CPU.
-=======
+
 Jitter estimate
 ---------------
 
