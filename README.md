@@ -129,7 +129,7 @@ line). It took 136.5 core-minutes and 19.7 minutes of wall time on 8 cores, with
 minutes that CI must keep to. By bench: loop 39.6 core-minutes (budget 80), hop 33.2 (22), the interpolator
 benches 21.0 (22), model 14.3 (12) and its fault run 0.4 (4), line 6.4 (10), start 5.8 (5), detector and pump 5.7
 (10), monitor deck 3.7 (5), drawn line 1.6 (5). The hop, model and start benches exceed their own budgets, which
-`signoff/pending` holds as `ci-budget`; what was cut and what was tried is in `doc/design_notes.rst` (sign-off run
+`signoff/pending` holds as `project:ci-budget`; what was cut and what was tried is in `doc/design_notes.rst` (sign-off run
 time).
 
 Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
