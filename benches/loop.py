@@ -117,8 +117,8 @@ def settle(corner, fclk, band, x_start, folder, args):
     return deck.run("loop settling run", "loop_settle", folder)
 
 
-def judge(waves, fclk):
-    """Held cycles, static error and gaps of the settling run."""
+def detector_errors(waves, fclk):
+    """Reference edges of the measured cycles, and the detector's phase error in each."""
     period = 1.0 / fclk
     time = waves["time"]
     ref = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
@@ -126,7 +126,14 @@ def judge(waves, fclk):
     feedback = measure.diff_edges(time, waves["v(xdll.ph4_p)"], waves["v(xdll.ph4_n)"], "fall")
     # Drop reference edges whose feedback edge may fall after the end of the run
     ref = ref[(ref > 2e-9) & (ref < time[-1] - period / 2)]
-    loop_error = measure.cycle_errors(ref, feedback, period)
+    return ref, measure.cycle_errors(ref, feedback, period)
+
+
+def judge(waves, fclk):
+    """Held cycles, static error and gaps of the settling run."""
+    period = 1.0 / fclk
+    time = waves["time"]
+    _, loop_error = detector_errors(waves, fclk)
     phase_error = measure.phase_errors(eight_phases(waves), period)
     cycles = min(len(loop_error), len(phase_error))
     worst = np.maximum(np.abs(loop_error[-cycles:]), np.max(np.abs(phase_error[-cycles:]), axis=1))
