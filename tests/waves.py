@@ -24,7 +24,16 @@ def pair(time, rises, falls, ramp):
 
 def bench(name):
     """A bench script loaded as a module."""
-    spec = importlib.util.spec_from_file_location(f"{name}_bench", ROOT / "benches" / f"{name}.py")
+    return script(ROOT / "benches" / f"{name}.py", f"{name}_bench")
+
+
+def tool(name):
+    """A script of tools/ loaded as a module."""
+    return script(ROOT / "tools" / f"{name}.py", f"{name}_tool")
+
+
+def script(path, module_name):
+    spec = importlib.util.spec_from_file_location(module_name, path)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
