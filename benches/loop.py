@@ -25,6 +25,10 @@ FIRST_BAND = {1.5e9: 2, 2.0e9: 1}
 # The whole IP with its interpolators runs at the power row's frequency and corner only
 POWER_FCLK = 2.0e9
 POWER_CORNER = "tt"
+IN_LOCK_CYCLES = 24
+POWER_CYCLES = 10
+# Spread the lanes over the turn, with unequal weights
+LANE_CODES = (5, 37, 70, 103)
 PUMP_FCLK = 2.0e9
 
 
@@ -189,6 +193,25 @@ def first_error(loop_error):
     return float(loop_error[0])
 
 
+def lane_instances(vdd, supplies=lambda lane: ("vcml", "vdd")):
+    """The four lane interpolators with their code sources, on the supply nets that supplies gives each lane."""
+    found = []
+    for lane, code in enumerate(LANE_CODES):
+        lines = pi_code.lines(code)
+        found += [f"vp{lane}_{name} p{lane}_{name} 0 {vdd * level}" for name, level in lines.items()]
+        inputs = " ".join(f"l{lane}{phase}_{side}" for phase in ("e0", "e1", "o0", "o1") for side in "pn")
+        found += [f"xpi{lane} {inputs} " + " ".join(f"p{lane}_{name}" for name in lines)
+                  + f" lane{lane}_p lane{lane}_n nbias {' '.join(supplies(lane))} 0 pi"]
+    return found
+
+
+def supply_power(waves, corner, fclk):
+    """Mean power from vcml and vdd over the last cycles of an in-lock run (W)."""
+    time = waves["time"]
+    late = time > time[-1] - POWER_CYCLES / fclk
+    return -(np.mean(waves["i(vcml)"][late]) * corner.vcml + np.mean(waves["i(vdd)"][late]) * corner.vdd)
+
+
 def in_lock(corner, fclk, band, vctrl, folder, args):
     """A short run of the whole IP with four interpolators, for power and the lane clocks.
 
@@ -196,26 +219,16 @@ def in_lock(corner, fclk, band, vctrl, folder, args):
     tt in a state with the core's supply near 0.04 V inside every block.
     """
     period = 1.0 / fclk
-    stop = 24 * period
+    stop = IN_LOCK_CYCLES * period
     bits = line.band_sources(corner, band) | {"pd_en": corner.vdd}
-    # Spread the lanes over the turn, with unequal weights
-    codes = [5, 37, 70, 103]
-    lanes = []
-    for lane, code in enumerate(codes):
-        lines = pi_code.lines(code)
-        lanes += [f"vp{lane}_{name} p{lane}_{name} 0 {corner.vdd * level}" for name, level in lines.items()]
-        inputs = " ".join(f"l{lane}{phase}_{side}" for phase in ("e0", "e1", "o0", "o1") for side in "pn")
-        lanes += [f"xpi{lane} {inputs} " + " ".join(f"p{lane}_{name}" for name in lines)
-                  + f" lane{lane}_p lane{lane}_n nbias vcml vdd 0 pi"]
-    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits, initial={"vctrl": vctrl}, late=lanes)
+    deck = decks.Deck(corner, fclk, stop, blocks=args.blocks, sources=bits, initial={"vctrl": vctrl},
+                      late=lane_instances(corner.vdd))
     deck.saves = ["i(vcml)", "i(vdd)"] + [f"v(lane{lane}_{side})" for lane in range(4) for side in "pn"]
     waves = deck.run("loop in-lock run", "loop_lock", folder)
     time = waves["time"]
-    late = time > stop - 10 * period
-    power = -(np.mean(waves["i(vcml)"][late]) * corner.vcml + np.mean(waves["i(vdd)"][late]) * corner.vdd)
     toggling = [len(measure.diff_edges(time, waves[f"v(lane{lane}_p)"], waves[f"v(lane{lane}_n)"], "rise"))
                 for lane in range(4)]
-    return power, toggling
+    return supply_power(waves, corner, fclk), toggling
 
 
 def main():

@@ -17,10 +17,9 @@ import loop  # noqa: E402
 from dll import decks, line, measure, pi_code, sim  # noqa: E402
 from tools.results import commit  # noqa: E402
 
-LANE_CODES = (5, 37, 70, 103)
-RUN_CYCLES = 24
-MEAN_CYCLES = 10
 HOLD_LIMIT = 15e-12
+# The sum of the blocks must give the loop bench's power row of the run it starts from
+AGREEMENT = 0.5e-3
 # Current left over on a supply once every block is counted: vdd keeps the bench's 50 uA iref source
 IREF = 50e-6
 LEFT_OVER = 0.5e-6
@@ -113,19 +112,31 @@ def block_folders(folder):
 
 
 def lanes(vdd):
-    """The four lane interpolators with their own supply sources, codes spread over the turn."""
-    found, supplies = [], []
-    for lane, code in enumerate(LANE_CODES):
-        name = f"xpi{lane}"
-        lines = pi_code.lines(code)
-        found += [f"vp{lane}_{line_name} p{lane}_{line_name} 0 {vdd * level}" for line_name, level in lines.items()]
-        inputs = " ".join(f"l{lane}{phase}_{side}" for phase in ("e0", "e1", "o0", "o1") for side in "pn")
-        found += [f"{name} {inputs} " + " ".join(f"p{lane}_{line_name}" for line_name in lines)
-                  + f" lane{lane}_p lane{lane}_n nbias vcml_{name} vdd_{name} 0 pi"]
+    """The loop bench's four lane interpolators, each with supply sources of its own."""
+    found = loop.lane_instances(vdd, lambda lane: (f"vcml_xpi{lane}", f"vdd_xpi{lane}"))
+    supplies = []
+    for lane in range(len(loop.LANE_CODES)):
         for supply in ("vcml", "vdd"):
-            found.append(f"vs_{name}_{supply} {supply} {supply}_{name} 0")
-            supplies.append((name, supply))
+            found.append(f"vs_xpi{lane}_{supply} {supply} {supply}_xpi{lane} 0")
+            supplies.append((f"xpi{lane}", supply))
     return found, supplies
+
+
+def loop_power(folder, corner, fclk):
+    """The loop bench's power row (W), read from its in-lock run as the bench reads it."""
+    waves_file = Path(folder) / "loop_lock.txt"
+    if not waves_file.exists():
+        raise sim.SimulationError(f"no in-lock run in {folder}; run python3 benches/loop.py --corner {corner.name} "
+                                  f"--fclk {fclk:g} first")
+    return loop.supply_power(line.load(waves_file), corner, fclk)
+
+
+def agreement(total, loop_row):
+    """Check the sum over the blocks against the loop bench's power row (W), and give the difference."""
+    if not abs(total - loop_row) <= AGREEMENT:
+        raise sim.SimulationError(f"the blocks add up to {total * 1e3:.2f} mW, the loop bench's run to "
+                                  f"{loop_row * 1e3:.2f} mW, more than {AGREEMENT * 1e3:g} mW apart")
+    return total - loop_row
 
 
 def current_name(name, supply):
@@ -204,7 +215,7 @@ def main():
         # on the project's top: with a source on every supply pin, the core's first operating point ran over
         # two minutes into source stepping at tt.
         sources = line.band_sources(corner, band) | {"pd_en": corner.vdd}
-        deck = decks.Deck(corner, fclk, RUN_CYCLES * period, blocks=str(plain), sources=sources,
+        deck = decks.Deck(corner, fclk, loop.IN_LOCK_CYCLES * period, blocks=str(plain), sources=sources,
                           initial={"vctrl": vctrl}, late=late)
         initial = decks.operating_point(deck, "power_lock", folder)
         deck.blocks = str(split)
@@ -218,10 +229,10 @@ def main():
 
         # Read each source over the last cycles
         time = waves["time"]
-        late_part = time > time[-1] - MEAN_CYCLES * period
+        late_part = time > time[-1] - loop.POWER_CYCLES * period
         _, errors = loop.detector_errors(waves, fclk)
-        if not np.all(np.abs(errors[-MEAN_CYCLES:]) <= HOLD_LIMIT):
-            raise sim.SimulationError(f"the run left lock: errors {errors[-MEAN_CYCLES:] * 1e12} ps")
+        if not np.all(np.abs(errors[-loop.POWER_CYCLES:]) <= HOLD_LIMIT):
+            raise sim.SimulationError(f"the run left lock: errors {errors[-loop.POWER_CYCLES:] * 1e12} ps")
         for lane in range(4):
             edges = measure.diff_edges(time, waves[f"v(lane{lane}_p)"], waves[f"v(lane{lane}_n)"], "rise")
             if len(edges) < 10:
@@ -244,14 +255,20 @@ def main():
         print(f"power: {termination * 1e3:.3f} mA from vcml through the receiver's termination into the clock source",
               flush=True)
         groups = grouped(current, level, left["vdd"], termination)
+
+        # Check the blocks against the loop bench's power row
+        total = sum(group["vcml_mw"] + group["vdd_mw"] for group in groups)
+        loop_row = loop_power(args.loop, corner, fclk)
+        difference = agreement(total * 1e-3, loop_row)
+        print(f"power: the blocks add up to {total:.2f} mW, the loop bench's run gives {loop_row * 1e3:.2f} mW, "
+              f"{difference * 1e3:+.3f} mW apart (at most {AGREEMENT * 1e3:g} mW)", flush=True)
     except (sim.SimulationError, ValueError, OSError) as error:
         sim.fail(str(error))
 
-    total = sum(group["vcml_mw"] + group["vdd_mw"] for group in groups)
     whole = sum(totals[supply] * level[supply] for supply in level) * 1e3
     result = {"corner": corner.name, "fclk_ghz": fclk / 1e9, "commit": commit(), "line": source,
               "loop_run": str(args.loop), "band": band, "vctrl_v": vctrl, "termination_ma": termination * 1e3,
-              "groups": groups, "total_mw": whole,
+              "groups": groups, "total_mw": whole, "loop_power_mw": loop_row * 1e3, "agreement_mw": AGREEMENT * 1e3,
               "budget_total_mw": BUDGET_TOTAL, "specified_mw": SPECIFIED,
               "blocks": [{"block": name, "supply": supply, "ma": value * 1e3, "mw": value * level[supply] * 1e3}
                          for (name, supply), value in sorted(current.items())]}

@@ -60,12 +60,13 @@ def test_power_pin_outside_every_group_fails():
         power.grouped(current, {"vcml": 2.5, "vdd": 1.2}, 50e-6, 2e-3)
 
 
-def power_result(tmp_path, total):
+def power_result(tmp_path, total, loop_power=4.56):
     groups = [{"group": "clk_rx", "budget_mw": 5.0, "blocks": ["xrx"], "vcml_mw": 4.0, "vdd_mw": 0.5},
               {"group": "iref source", "budget_mw": None, "blocks": [], "vcml_mw": 0.0, "vdd_mw": 0.06}]
     path = tmp_path / "power.json"
     path.write_text(json.dumps({"commit": "commit 1234567", "line": "extracted", "groups": groups, "total_mw": total,
-                                "budget_total_mw": 119.5, "specified_mw": 160.0, "band": 1, "vctrl_v": 0.63}))
+                                "budget_total_mw": 119.5, "specified_mw": 160.0, "band": 1, "vctrl_v": 0.63,
+                                "loop_power_mw": loop_power, "agreement_mw": 0.5}))
     return path
 
 
@@ -77,12 +78,53 @@ def test_power_table_known_answer(tmp_path):
     assert found["clk_rx"] == ["``xrx``", "4.00", "0.50", "4.50", "5"]
     assert found["iref source"] == ["bench source", "0.00", "0.06", "0.06", "none"]
     assert found["total"][-2:] == ["4.56", "119.5 (specification 160)"]
+    assert "the loop bench's in-lock run that the power run starts from gives 4.56 mW" in (tmp_path / "power.rst"
+                                                                                          ).read_text()
 
 
 def test_power_groups_that_miss_the_total_fail(tmp_path):
     with pytest.raises(SystemExit, match="add up to 4.560 mW"):
         plot_power.read(power_result(tmp_path, 5.0))
 
+
+def test_power_run_off_the_loop_row_fails(tmp_path):
+    assert plot_power.read(power_result(tmp_path, 4.56, 4.2))["loop_power_mw"] == 4.2
+    for loop_power in (4.0, 5.1):
+        with pytest.raises(SystemExit, match="the loop bench's run"):
+            plot_power.read(power_result(tmp_path, 4.56, loop_power))
+
+
+def test_power_agreement_with_the_loop_row():
+    assert power.agreement(131.2e-3, 131.0e-3) == pytest.approx(0.2e-3)
+    assert power.agreement(131.0e-3, 131.2e-3) == pytest.approx(-0.2e-3)
+    for total, loop_row in ((131.2e-3, 65.6e-3), (65.6e-3, 131.2e-3), (131.2e-3, 130.6e-3), (131.2e-3, float("nan"))):
+        with pytest.raises(sim.SimulationError, match="apart"):
+            power.agreement(total, loop_row)
+
+
+def test_loop_power_reads_the_last_cycles():
+    corner = sim.corners()["tt"]
+    time = np.linspace(0.0, 12e-9, 2401)
+    # 40 mA from vcml and 10 mA from vdd over the last 10 cycles at 2.0 GHz, twice that before
+    late = time > 7e-9
+    waves_by_name = {"time": time, "i(vcml)": np.where(late, -40e-3, -80e-3), "i(vdd)": np.where(late, -10e-3, -20e-3)}
+    assert power.loop.supply_power(waves_by_name, corner, 2.0e9) == pytest.approx(0.112, rel=2e-3)
+
+
+def test_loop_power_without_a_run_fails(tmp_path):
+    with pytest.raises(sim.SimulationError, match="no in-lock run"):
+        power.loop_power(tmp_path, sim.corners()["tt"], 2.0e9)
+
+
+def test_power_lanes_are_the_loop_lanes_on_their_own_supplies():
+    shared = power.loop.lane_instances(1.2)
+    own, supplies = power.lanes(1.2)
+    assert len(supplies) == 8 and ("xpi3", "vdd") in supplies
+    assert [row for row in own if row.startswith("vp")] == [row for row in shared if row.startswith("vp")]
+    assert shared[-1].endswith(" lane3_p lane3_n nbias vcml vdd 0 pi")
+    lane3 = next(row for row in own if row.startswith("xpi3 "))
+    assert lane3.endswith(" lane3_p lane3_n nbias vcml_xpi3 vdd_xpi3 0 pi")
+    assert "vs_xpi3_vcml vcml vcml_xpi3 0" in own
 
 
 plot_lock = waves.tool("plot_lock")
