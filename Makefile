@@ -14,7 +14,10 @@ GDS := build/gds/delay_line.gds
 EXTRACTED := build/extracted/delay_line.spice
 LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 
-.PHONY: all loop duty line line_alone line_spacing line_spacing_extras hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean jitter
+LOOP_RUN := build/benches/loop_tt_2.00GHz
+
+.PHONY: all loop duty line line_alone line_spacing line_spacing_extras hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean jitter \
+        tuning power lock-plot datasheet-results
 
 all: loop
 
@@ -88,6 +91,33 @@ jitter: $(EXTRACTED)
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# datasheet plots and tables from bench runs, outside CI
+tuning: $(EXTRACTED)
+	@echo "make: tuning curves at tt, slow and fast, one corner after the other, about 20 core-minutes; logs in build/"
+	@mkdir -p build
+	for corner in tt slow fast; do \
+	  echo "make: tuning at $$corner started"; \
+	  $(PYTHON) benches/tuning.py --corner $$corner > build/tuning_$$corner.txt 2>&1 \
+	    || { echo "make: tuning at $$corner failed, see build/tuning_$$corner.txt"; exit 1; }; \
+	  echo "make: tuning at $$corner done"; \
+	done
+	$(PYTHON) tools/plot_tuning.py
+
+$(LOOP_RUN)/loop_lock.txt: | $(EXTRACTED)
+	$(PYTHON) benches/loop.py --corner tt --fclk 2.0e9
+
+power: $(LOOP_RUN)/loop_lock.txt
+	$(PYTHON) benches/power.py --loop $(LOOP_RUN)
+	$(PYTHON) tools/plot_power.py
+
+lock-plot: $(LOOP_RUN)/loop_lock.txt
+	$(PYTHON) tools/plot_lock.py --folder $(LOOP_RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+# results table from a sign-off run's spec folder, named by RUN_NAME; PARTIAL=1 writes it with rows missing
+datasheet-results:
+	$(PYTHON) tools/datasheet_results.py $(or $(SPEC),build/signoff/dll/spec) $(if $(RUN_NAME),--run-name "$(RUN_NAME)") \
+	  $(if $(PARTIAL),--partial) $(if $(OUT),--out "$(OUT)")
 
 # controller from rtl/ to a routed block in build/flow, timed at slow and fast, its netlist through the logic cases
 flow:
