@@ -17,7 +17,7 @@ LOOP_RUNS := build/loop_$(CORNER)_1.5GHz.txt build/loop_$(CORNER)_2.0GHz.txt
 LOOP_RUN := build/benches/loop_tt_2.00GHz
 
 .PHONY: all loop duty line line_alone line_spacing line_spacing_extras hop start model pi pi_step logic flow lint tables layout extract layout-image test check check-steps signoff bringup crossings clean jitter \
-        tuning power lock-plot datasheet-results
+        tuning power lock-plot pi-plot datasheet-results
 
 all: loop
 
@@ -113,6 +113,10 @@ power: $(LOOP_RUN)/loop_lock.txt
 
 lock-plot: $(LOOP_RUN)/loop_lock.txt
 	$(PYTHON) tools/plot_lock.py --folder $(LOOP_RUN) $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
+pi-plot:
+	$(PYTHON) tools/plot_pi_linearity.py --corner $(CORNER) --folder build/benches/pi_$(CORNER) \
+	  $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
 # results table from a sign-off run's spec folder, named by RUN_NAME; PARTIAL=1 writes it with rows missing
 datasheet-results:

@@ -50,6 +50,13 @@ def settled_steps(waves, lane, period, steps, end):
     return pi_deck.wrapped(np.diff(phases), period)
 
 
+def turn_steps(waves, period):
+    """Phase steps of the four lanes' walks over a turn in one run (s)."""
+    walks = [lane_walk(lane, period) for lane in range(LANES)]
+    return np.concatenate([settled_steps(waves, lane, period, times, end)
+                           for lane, (_, times, end) in enumerate(walks)])
+
+
 def one_clock(corner, fclk, folder, blocks, start=None):
     period = 1.0 / fclk
     walks = [lane_walk(lane, period) for lane in range(LANES)]
@@ -58,8 +65,7 @@ def one_clock(corner, fclk, folder, blocks, start=None):
     stop = max(end for _, _, end in walks) + 1.5 * period
     waves = pi_deck.run(corner, fclk, current, [schedule for schedule, _, _ in walks], stop, folder,
                         f"pi_{fclk / 1e9:.1f}ghz", blocks, steps=STEPS, buffered=False)
-    steps = np.concatenate([settled_steps(waves, lane, period, times, end)
-                            for lane, (_, times, end) in enumerate(walks)])
+    steps = turn_steps(waves, period)
     chain = pi_deck.chain_error(waves, period, (WARM_CYCLES - 1) * period)
     if abs(chain) > pi_deck.CHAIN_LIMIT:
         raise sim.SimulationError(f"the phase chain is {chain * 1e12:+.3f} ps from half a period in the lane deck")

@@ -1,6 +1,7 @@
-"""Power bench, power plot and lock plot tests."""
+"""Power bench and datasheet plot tests."""
 
 import json
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -142,3 +143,14 @@ def test_lock_cycles_must_match_the_bench(tmp_path):
     assert plot_lock.cycle_times(waves_by_name, 2.0e9, measured.size) == pytest.approx(measured, abs=1e-13)
     with pytest.raises(SystemExit, match="in loop_error.txt"):
         plot_lock.cycle_times(waves_by_name, 2.0e9, measured.size + 1)
+
+
+plot_pi_linearity = waves.tool("plot_pi_linearity")
+
+
+def test_pi_linearity_without_a_run_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(sys, "argv", ["plot_pi_linearity.py", "--folder", str(tmp_path), "--out",
+                                      str(tmp_path / "pi.png")])
+    with pytest.raises(SystemExit, match="run python3 benches/pi.py --corner tt first"):
+        plot_pi_linearity.main()
+    assert not (tmp_path / "pi.png").exists()
