@@ -146,3 +146,12 @@ def test_make_target_refuses_a_partial_run(tmp_path):
     assert done.returncode != 0
     assert "cells missing, table not written" in done.stderr
     assert not out.exists()
+
+
+def test_sections_sit_under_the_results_heading(monkeypatch, tmp_path):
+    out = tmp_path / "results.rst"
+    assert generate(monkeypatch, run_folder(tmp_path), out, "--partial") == 0
+    text = out.read_text().splitlines()
+    title = text.index("Range and bands")
+    assert text[title + 1] == "~" * len("Range and bands")
+    assert not any(line and set(line) == {"-"} for line in text)

@@ -194,7 +194,7 @@ def table(rows, corners, values, status, held_open):
         if not chosen:
             continue
         title = titles.get(bench, bench)
-        text += [title, "-" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
+        text += [title, "~" * len(title), "", ".. list-table::", "   :header-rows: 1", "",
                  "   * - Row", *(f"     - {corner}" for corner in columns), "     - Limit", "     - Netlist",
                  "     - Status"]
         for row in chosen:

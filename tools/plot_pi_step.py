@@ -20,6 +20,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from dll import measure, pi_code, pi_deck, sim  # noqa: E402
+from tools.results import commit  # noqa: E402
 
 BINARY_LINES = pi_deck.Lines(tuple(f"code{bit}" for bit in range(7)),
                              lambda code: {f"code{bit}": (code >> bit) & 1 for bit in range(7)})
@@ -87,7 +88,7 @@ def main():
 
     figure, axes = plt.subplots(figsize=(6.0, 3.2), dpi=100)
     for values, label, marker in ((before, f"binary weights, commit {args.before}", "o"),
-                                  (after, "even and odd selectors", "s")):
+                                  (after, f"even and odd selectors, {commit()}", "s")):
         axes.plot(np.arange(len(values)) + SHOWN[0], values, marker=marker, label=label)
     axes.axhspan(-0.5, 0.5, color="0.9", zorder=0)
     axes.set_xlabel("lane cycle from the code step")
