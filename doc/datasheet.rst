@@ -538,14 +538,25 @@ the line and the loop does not lock.
 Interpolators
 -------------
 
-The DNL, INL and code-step rows of the results table come from the interpolator decks on the schematic, four lanes
-walking a quarter turn each at one code every three cycles, and steps of one code at every octant boundary with
-the clock running.
+The DNL, INL and code-step rows of the results table come from the interpolator decks on the schematic. For the
+DNL and INL, four lanes each walk a quarter turn at one code every three cycles. For the code steps, a lane steps
+one code up and down at every octant boundary and at two codes inside an octant, with the clock running. In the
+interpolator bench's run at tt on commit c2c5b1f the largest DNL over a turn is 0.153 LSB at 1.5 GHz and
+0.121 LSB at 2.0 GHz, and the largest INL 0.429 and 0.288 LSB.
+
+.. figure:: images/pi_linearity.png
+
+   DNL and INL of every code step over a turn at tt, from the interpolator bench's run on commit c2c5b1f on the
+   schematic (``make pi pi-plot``, ``tools/plot_pi_linearity.py``). The grey lines mark the octant boundaries.
+
+A step of one code moves one current unit. In the plot below the lane lies within half an LSB of its new phase
+from the first cycle after the step, while the binary-weighted lane that it replaced, which moved many units at
+once at an octant boundary, took five cycles.
 
 .. figure:: images/pi_step.png
 
-   One lane's phase through a step from code 16 to 15 at tt and 2.0 GHz, on the schematic
-   (``tools/plot_pi_step.py``).
+   One lane's phase through a step from code 16 to 15 at tt and 2.0 GHz on the schematic, for the binary-weighted
+   lane of commit e553454 and the even and odd selectors of commit c2c5b1f (``tools/plot_pi_step.py``).
 
 Random jitter
 -------------
