@@ -201,6 +201,8 @@ def main():
     fclk = 2.0e9
     period = 1.0 / fclk
     folder = sim.bench_folder("power", corner, fclk)
+    # Take the commit before the runs, since a commit made while they run must not name them
+    run_commit = commit()
     decks.count_fallbacks(folder, "power")
     try:
         band, vctrl = lock_point(args.loop, corner, fclk)
@@ -266,7 +268,7 @@ def main():
         sim.fail(str(error))
 
     whole = sum(totals[supply] * level[supply] for supply in level) * 1e3
-    result = {"corner": corner.name, "fclk_ghz": fclk / 1e9, "commit": commit(), "line": source,
+    result = {"corner": corner.name, "fclk_ghz": fclk / 1e9, "commit": run_commit, "line": source,
               "loop_run": str(args.loop), "band": band, "vctrl_v": vctrl, "termination_ma": termination * 1e3,
               "groups": groups, "total_mw": whole, "loop_power_mw": loop_row * 1e3, "agreement_mw": AGREEMENT * 1e3,
               "budget_total_mw": BUDGET_TOTAL, "specified_mw": SPECIFIED,

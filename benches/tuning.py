@@ -54,6 +54,8 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("tuning", corner)
+    # Take the commit before the runs, since a commit made while they run must not name them
+    run_commit = commit()
     decks.count_fallbacks(folder, "tuning")
     source = line_source(args.blocks)
     print(f"tuning: corner {corner.name}, {source} delay line, runs in {folder}", flush=True)
@@ -78,7 +80,7 @@ def main():
         sim.fail(str(error))
 
     points.sort()
-    result = {"corner": corner.name, "commit": commit(), "line": source, "vdd": corner.vdd,
+    result = {"corner": corner.name, "commit": run_commit, "line": source, "vdd": corner.vdd,
               "points": [{"band": band, "x": x, "vctrl_v": decks.window(corner.vdd, x), "delay_ps": delay * 1e12}
                          for band, x, delay in points],
               "plan": plan}
