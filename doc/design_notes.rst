@@ -1338,7 +1338,7 @@ Hop, model and start benches against their budgets
    gained two, since the slow corner still stalls (see above), 5.4 core-minutes of the 9.9. The model and
    start benches simulate the same time as before, and their rise follows the machine's load: the model
    bench's controller runs in Icarus, which no change touched, took 20.1 s against 12.3 s at tt. Judged on the
-   runs of one session, the hop bench needs about 29 core-minutes without stalls, the model bench 13 and the
+   runs made together, the hop bench needs about 29 core-minutes without stalls, the model bench 13 and the
    start bench 5.2.
 
    Cut: at 125 C a line block point started from the newest point's nodesets took 3.6 to 4.0 s against 2.0 s
@@ -1563,7 +1563,7 @@ Controller flow
 ---------------
 
 Both libraries of a corner read
-   The first timing session named each corner's library by a pattern, ``sg13g2_stdcell_slow_*.lib``, which
+   The first timing script named each corner's library by a pattern, ``sg13g2_stdcell_slow_*.lib``, which
    matched the 1.08 V and the 1.35 V views. The later one replaced the first, so the slow corner was timed at
    1.35 V and the fast one at 1.65 V. On a trial layout before commit b32a3ca this gave a worst setup slack of
    2.232 ns at slow and a worst hold slack of 0.004 ns at fast, where the 1.08 V and 1.32 V views give 0.430 and
