@@ -177,14 +177,17 @@ Pulse balance under device mismatch
    the same, after                               0.65, 0.46, 0.08 ps  1.90, 1.82, 1.32 ps  0.69, 0.79, 1.04 ps
    gain, before                                  175.7 to 173.3 uA    178.3 to 174.8 uA    175.9 to 173.9 uA
    gain, after                                   174.2 to 171.6 uA    184.1 to 180.4 uA    164.7 to 162.7 uA
+   offset, after, with the detector of 520d94a   0.67, 0.49, 0.10 ps  1.77, 1.70, 1.18 ps  0.61, 0.71, 0.96 ps
+   gain, the same                                175.3 to 172.8 uA    185.2 to 181.4 uA    166.3 to 164.3 uA
    charges of the wrong sign, before / after     0 / 0                0 / 0                0 / 0
    start-up pairs failed, before / after         0 / 0                1 / 1                0 / 0
    ============================================  ===================  ===================  ===================
 
-   The failed start-up pair at slow (feedback 40 ps early, ``pd_en`` at 0.1 of a period, first early pulse 41 to
-   43 ps shorter than the late one) is the same before and after, and comes from the detector. The pump deck's
+   The failed start-up pair at slow (feedback 40 ps early, ``pd_en`` at 0.1 of a period) is the same before and
+   after and comes from the detector. The detector's faster disable stack, merged in commit 520d94a, mends it,
+   and with it no start-up pair fails at any of the three corners and no charge has the wrong sign. The pump deck's
    rows move by at most 0.5 uA, and its hot idle leakage at fast is 279 nA against 244 nA. The bench takes 5.8
-   core-minutes over the three corners against 5.3 before.
+   core-minutes over the three corners against 5.3 before (6.2 on 520d94a).
 
    The loop bench on commit 5827912 (extracted line, the other blocks' schematics) locks at every corner it was
    run at. The settling column counts the cycles until every later cycle stays within the 15 ps hold limit.
