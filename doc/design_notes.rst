@@ -204,8 +204,11 @@ Pulse balance under device mismatch
 
    The CI run of commit 205f686 gave 123, 115, 119 and 117 held cycles, 0.16, 0.40, 1.14 and 0.27 ps of static
    error, 1.41, 0.64, 2.08 and 0.64 ps of spacing error and 9.0, 9.3, 3.5 and 7.5 % in the same order. The
-   power at tt and 2.0 GHz is 131.3 mW (131.2 mW before). The loop was not run at slow 2.0 GHz or fast 1.5 GHz,
-   and the start and hop benches, which also hold the pump, were not run again.
+   power at tt and 2.0 GHz is 131.3 mW (131.2 mW before). With the detector of commit 520d94a (loop bench on
+   f5ad397) tt at 2.0 GHz holds 115 cycles after 25, with 0.24 ps of static error, 0.70 ps of spacing error,
+   7.99 % and 132.3 mW, and slow at 1.5 GHz 118 cycles after 15, with 0.35 ps, 1.41 ps and 2.58 %. The loop was
+   not run at slow 2.0 GHz or fast 1.5 GHz, and the start and hop benches, which also hold the pump, were not
+   run again.
 
 Pump state under mismatch
    Each deck draws its device offsets in its own netlist order, so the pump's operating point, found with the
