@@ -21,6 +21,13 @@ hop presets the control voltage so that the tail current, and every phase, stays
 Tap 0 is driven by a stage of the line's own design, and tap 4 carries a dummy fifth stage, so every tap sees
 the same drive and load and the eight phases come out evenly spaced.
 
+The datasheet (`doc/datasheet.rst`) is written for the integrator: ports and registers, operating conditions, the
+results by corner, power by block, the band plan, the spacing against the forwarded clock's duty cycle, the jitter
+estimate and the plots. The loop model is described in `doc/model.rst`, the controller in `doc/controller.rst`,
+the random-jitter estimate in `doc/jitter.rst`, the duty-cycle sweep in `doc/duty_cycle.rst`, the corner crossings
+in `doc/crossings.rst`, every design failure met so far with its cause and fix in `doc/design_notes.rst`, and the
+review findings with the test that covers each in `doc/design_review.rst`.
+
 ## Results
 
 Every figure below that a bench of the delay line, loop, hop, start, detector and pump or monitor gives comes
@@ -152,6 +159,13 @@ The project needs the tools of the IHP SG13G2 design machine: ngspice 45 with th
 | `make lint` | Verilator lint (`-Wall`) and a Yosys read of the controller RTL; any warning fails |
 | `make layout`, `make extract`, `make layout-image` | the delay line's GDS from `layout/delay_line.py` (`build/gds/`), its extraction (`build/extracted/`), and the picture in `doc/images/` |
 | `make line_alone` | the drawn line's own bench at one corner |
+| `make line_spacing` | the thirty mismatch samples of the phase spacing row at tt, two at a time (`SAMPLES=30`) |
+| `make line_spacing_extras` | seeds 1 and 2 of the spacing bench again with the four lanes on one phase pair and with the detector and pump's own offset, outside CI |
+| `make jitter` | the random-jitter estimate at one corner |
+| `make flow` | the controller through the kit's OpenROAD flow to a routed block, and its timing and route figures |
+| `make duty` | the loop at tt and 2.0 GHz with the forwarded clock at 45 to 55 % duty, outside CI |
+| `make tuning`, `make power`, `make lock-plot`, `make pi-plot` | the datasheet's tuning curves, power by block, lock transient and interpolator linearity plots from bench runs, outside CI |
+| `make datasheet-results SPEC=build/signoff/dll/spec RUN_NAME="..."` | the datasheet's results table from a sign-off run's values |
 | `make crossings` | the shortest bench of each block at the crossings of the corners, outside CI (`doc/crossings.rst`) |
 | `make bringup` | the loop closed on the behavioural blocks of `spice/behavioural/` |
 | `make tables` | the gm/ID, fT and CML delay tables in `tables/` |
@@ -184,7 +198,7 @@ when it exists. The picture below is drawn by `tools/plot_layout.py` (`make layo
 | delay_line | vcml | four CML stages, a like stage driving tap 0 and a dummy on tap 4, replica-biased loads, tails mirrored from `itail_in` |
 | phase_buf | vcml | CML buffer, on every tap (b0 to b4) and on the receiver for the divider (bd) |
 | pd | vcml, vdd | tri-state CML phase detector with start-up mask and phase-order sampler |
-| charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifters, 1 pF integrator |
+| charge_pump | vdd, vcml | current-steering pump driven from the CML detector through level shifts whose two drops a slow servo balances, each input follower four devices, 1 pF integrator |
 | vc_window | vdd | preset ladder and a switch-free reference ladder, clocked window comparators, vctrl preset driver with three taps (V_lo on both strobes, V_up on `preset_up`, V_dn on `preset_dn`) |
 | tail_bias | vdd | band DAC on the Gray-coded band bus and V-to-I with a ratio-set beta, `nbias` for every fixed tail |
 | div2_cml, cml2cmos, div2_cmos | vcml, vdd | divider chain to `clk_ctrl` at f/16 |
@@ -225,6 +239,9 @@ to the full deck as initial conditions.
 | pi_step | `excursion_lsb`, `settle_cycles` and `swing_pct`, the worst of steps of one code up and down at the eight octant boundaries and two inside an octant, with the clock running |
 | model | the loop model on this corner's block figures: `bw_min_mhz`, `bw_max_mhz`, `phase_margin_deg`, `lock_time_us`, the drift figures and `cold_start_us` (`doc/model.rst`) |
 | logic | `failures`, `cases` and `reset_unknowns` of the controller closed around the model in cocotb, no corners |
+| line_spacing | `error_ps`, the worst deviation of the eight buffered phases from k T/8 in one mismatch sample of the locked line (extracted line, receiver, phase buffers and their real loads, `vctrl` searched inside the run), with the eight gaps, at 1.5 and 2.0 GHz |
+| jitter | `rj_fs` of each phase, an estimate from simulated impulse sensitivities and device noise (`.noise`) integrated over the band the loop does not track, with each source's share (`doc/jitter.rst`) |
+| flow | `setup_slack_slow_ns`, `hold_slack_slow_ns`, `setup_slack_fast_ns`, `hold_slack_fast_ns` and `route_violations` from the flow's own reports, and the gate-level netlist's logic cases and reset test in Icarus |
 
 The loop bench also measures the model's block figures for its own band and clock, runs the model from the
 transistor run's band, `vctrl` and first error, and prints `step_agreement_pct`. The model bench measures the
