@@ -19,6 +19,8 @@ AC_FREQUENCY = 20e6
 LINE_DECK = line.POINT_DECK
 # How the band sweep, temperature and period runs read a point (see line.SHORT_WINDOW)
 POINT_WINDOW = line.SHORT_WINDOW
+# The period slope's run, band LAG_BAND mid-window at two clocks, whose last cycles lie 5 % above its lock period
+PERIOD_RUN = "model_period"
 # Largest distance of a band's mean delay from half its clock before it runs again there, and the first guess
 RERUN_SHARE = 0.10
 FIRST_ESTIMATE = 180e-12
@@ -40,6 +42,17 @@ OPENING = 1.5e-9
 # fast corner a window switch then read Vgb 1.77 V against its 1.6 V rating in the preset down run
 PRESET_STEP = 10e-12
 WAVE_STEP = 20e-12
+# The band groups' cascodes in the tail bias of the line block, whose drain currents add up to the tail current
+# where the band share and the V-to-I share join
+JOIN_DEVICES = tuple(f"@n.xdll.xbias.xmg{units}_cas.nsg13_lv_pmos[ids]" for units in (34, 10, 13, 17))
+# Mean of the join current over this long before a step and at the end of its hold
+JOIN_FINAL = 2e-9
+# Knots of the lag after the join, a step response fitted to the band steps. The line's 1/D is read once a cycle
+# and stamped half way along the line, so it may lead the tail current, and the knots start before the step.
+JOIN_KNOTS = (-0.4e-9, -0.2e-9, -0.1e-9, 0.0, 0.1e-9, 0.2e-9, 0.35e-9, 0.5e-9, 0.75e-9, 1.0e-9, 1.5e-9, 2.0e-9,
+              3.0e-9, 4.0e-9)
+# Weight of the fit's curvature penalty on the lag's impulse response (per ns), against the squared errors of shares
+JOIN_SMOOTHING = 1e-3
 
 
 def head(corner, title):
@@ -260,7 +273,7 @@ def period_slope(corner, folder, delays, blocks=None, window=line.WINDOW):
     inverse = 1.0 / delays[LAG_BAND]
     lock = 2.0 / (inverse[0] + 0.5 * (inverse[1] - inverse[0]))
     periods = [0.95 * lock, 1.05 * lock]
-    found = line.point_run(corner, folder, LAG_BAND, 0.5, periods, blocks, "model_period", top=LINE_DECK,
+    found = line.point_run(corner, folder, LAG_BAND, 0.5, periods, blocks, PERIOD_RUN, top=LINE_DECK,
                            window=window)
     slope = float((found[1] - found[0]) / (periods[1] - periods[0]))
     print(f"model: band {LAG_BAND} x 0.5: {found[0] * 1e12:.2f} ps at {periods[0] * 1e12:.1f} ps, "
@@ -325,18 +338,100 @@ def step_waves(corner, folder, band, period, blocks=None, directions=("rise", "f
             names.append(("lag", "fall"))
     if bands and (up, down) != (1, 2):
         print(f"model: band steps between bands {up} and {down}", flush=True)
-    responses, start_delay = line.step_responses(corner, folder, steps, period, blocks, "model_steps", top=LINE_DECK,
-                                                 start=start)
-    lags, band_waves = {}, ({} if bands else None)
-    for (kind, name), (times, shares, drift) in zip(names, responses):
+    responses, start_delay, waves = line.step_responses(corner, folder, steps, period, blocks, "model_steps",
+                                                        top=LINE_DECK, start=start,
+                                                        saves=JOIN_DEVICES if bands else ())
+    lags, band_waves, join = {}, ({} if bands else None), ({} if bands else None)
+    current = sum(waves[device] for device in JOIN_DEVICES) if bands else None
+    starts, holds = line.staircase_times(steps, period)
+    for index, ((kind, name), (times, shares, drift)) in enumerate(zip(names, responses), start=1):
         wave = {"time": times.tolist(), "share": shares.tolist()}
         (lags if kind == "lag" else band_waves)[name] = wave
         what = f"a vctrl step ({name})" if kind == "lag" else f"a band step {name}"
         print(f"model: 1/D after {what}: 63 % after {model.rise_time(wave) * 1e12:.0f} ps, peak "
               f"{max(shares):.3f} of the step, {drift * 100:+.2f} % still moving over the last 2 ns", flush=True)
+        if bands:
+            join[name] = join_share(waves["time"], current, starts[index], holds[index])
+            print(f"model: tail current after {what}: 63 % after {model.rise_time(join[name]) * 1e12:.0f} ps, "
+                  f"peak {max(join[name]['share']):.3f} of the step", flush=True)
     for name in ("rise", "fall"):
         lags.setdefault(name, lags[directions[0]])
-    return lags, band_waves, start_delay
+    return lags, band_waves, start_delay, join
+
+
+def join_lag(pairs, checks=(), knots=JOIN_KNOTS, smoothing=JOIN_SMOOTHING):
+    """The line's 1/D after a step of the tail current, from steps whose tail current and 1/D were both read.
+
+    Each pair holds the tail current's share of a step (a wave on a fine grid) and the line's 1/D share of the same
+    step (a wave at the line's own stamps). The lag is a step response that rises linearly between the knots, from
+    zero at the first to one at the last, and each 1/D share is the tail current's share seen through it: a sum of
+    the current's mean over each knot interval, weighted by the lag's rise there. The rises come from least squares
+    over the pairs, with their sum held at one and a small penalty on the impulse response's curvature. Returns
+    the lag on a 20 ps grid from the first knot (it may start before the step), and the rms misfit of each pair
+    and then of each pair in checks, which the fit does not use.
+    """
+    knots = np.asarray(knots, dtype=float)
+    if knots.ndim != 1 or knots.size < 3 or np.any(np.diff(knots) <= 0):
+        raise sim.SimulationError("the lag's knots must rise")
+    rows, targets = lag_rows(pairs, knots)
+    if rows.shape[0] < knots.size:
+        raise sim.SimulationError(f"{rows.shape[0]} line delays for a lag of {knots.size - 1} rises")
+    count = knots.size - 1
+    curvature = np.diff(np.eye(count) / (np.diff(knots)[:, None] / 1e-9), 2, axis=0)
+    system = np.block([[2 * rows.T @ rows + 2 * smoothing * curvature.T @ curvature, np.ones((count, 1))],
+                       [np.ones((1, count)), np.zeros((1, 1))]])
+    rises = np.linalg.solve(system, np.concatenate([2 * rows.T @ targets, [1.0]]))[:count]
+    misfits = []
+    for pair in [*pairs, *checks]:
+        pair_rows, pair_targets = lag_rows([pair], knots)
+        misfits.append(float(np.sqrt(np.mean((pair_rows @ rises - pair_targets) ** 2))))
+    grid = np.arange(knots[0], knots[-1] + WAVE_STEP / 2, WAVE_STEP)
+    share = np.interp(grid, knots, np.concatenate([[0.0], np.cumsum(rises)]))
+    return {"time": grid.tolist(), "share": share.tolist()}, misfits
+
+
+def lag_rows(pairs, knots):
+    """For every 1/D share of the pairs after its step, the tail current's mean share over each knot interval
+    before it, and that 1/D share."""
+    rows, targets = [], []
+    for index, (current, delay) in enumerate(pairs):
+        times, shares = (np.asarray(current[key], dtype=float) for key in ("time", "share"))
+        stamps, found = (np.asarray(delay[key], dtype=float) for key in ("time", "share"))
+        if times.size < 3 or shares.shape != times.shape or stamps.size < 3 or found.shape != stamps.shape \
+                or not np.all(np.isfinite(shares)) or not np.all(np.isfinite(found)) or np.any(np.diff(times) <= 0) \
+                or np.any(np.diff(stamps) <= 0):
+            raise sim.SimulationError(f"step {index} of the lag fit is empty, unordered or holds a non-number")
+        # the current's integral, zero before its step and growing at its last share after its wave
+        area = np.concatenate([[0.0], np.cumsum(0.5 * (shares[1:] + shares[:-1]) * np.diff(times))])
+        for stamp, share in zip(stamps[1:], found[1:]):
+            at = stamp - knots
+            inside = np.interp(np.clip(at, times[0], times[-1]), times, area)
+            integral = np.where(at < times[0], 0.0, inside + np.maximum(at - times[-1], 0.0) * shares[-1])
+            rows.append((integral[:-1] - integral[1:]) / np.diff(knots))
+            targets.append(share)
+    return np.array(rows), np.array(targets)
+
+
+def join_share(time, current, step_at, hold, final=JOIN_FINAL):
+    """Share of a step of the tail current made by time from the step, on a 20 ps grid to the end of its hold.
+
+    The old current is the mean over the final 2 ns before the step and the new one that over the last 2 ns of
+    the hold.
+    """
+    time, current = np.asarray(time, dtype=float), np.asarray(current, dtype=float)
+    if time.size < 3 or time.shape != current.shape or not np.all(np.isfinite(current)) \
+            or np.any(np.diff(time) <= 0):
+        raise sim.SimulationError("the tail current waveform is empty, unordered or holds a non-number")
+    end = step_at + hold
+    if step_at - final < time[0] or end > time[-1] + 1e-15 or hold <= final:
+        raise sim.SimulationError("the tail current step lies outside its waveform")
+    grid = np.arange(0.0, hold, WAVE_STEP)
+    before = float(np.mean(np.interp(np.linspace(step_at - final, step_at, 101), time, current)))
+    after = float(np.mean(np.interp(np.linspace(end - final, end, 101), time, current)))
+    if abs(after - before) < 0.01 * abs(before):
+        raise sim.SimulationError(f"the tail current moved only from {before * 1e6:.1f} to {after * 1e6:.1f} uA")
+    shares = (np.interp(step_at + grid, time, current) - before) / (after - before)
+    return {"time": grid.tolist(), "share": shares.tolist()}
 
 
 def staircase_start(corner, folder, blocks, directions, hops, window, found):
@@ -347,8 +442,8 @@ def staircase_start(corner, folder, blocks, directions, hops, window, found):
     segment is that point's run and the sweep needs no run of its own there.
     """
     def run(period):
-        lags, bands, delay = step_waves(corner, folder, LAG_BAND, period, blocks, directions, hops, window)
-        found.update(waves=(lags, bands), period=period)
+        lags, bands, delay, join = step_waves(corner, folder, LAG_BAND, period, blocks, directions, hops, window)
+        found.update(waves=(lags, bands, join), period=period)
         if delay is not None:
             print(f"model: band {LAG_BAND} x 0 from the step responses' start: {delay * 1e12:.2f} ps", flush=True)
         return delay
@@ -359,7 +454,8 @@ def staircase_start(corner, folder, blocks, directions, hops, window, found):
 
 def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, levels=LEVELS, hops=True, slope=0.0,
             directions=("rise", "fall")):
-    """Every block figure of the model at one corner. pump_bench runs the detector and pump charge table.
+    """Every block figure of the model at one corner. pump_bench runs the detector and pump charge table once the
+    line has run, and may give the clock it ran at (period), else fclk's.
 
     With line_bands, a dict of band: (delays at x = 0 and 1, clock period) that the loop or hop bench measured,
     only those bands are known (the others hold NaN), the band sweep and the temperature runs are skipped, the
@@ -372,7 +468,6 @@ def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, leve
     print(f"model: measuring the blocks at corner {corner.name}", flush=True)
     loads, taps = vctrl_loads(corner, folder, levels)
     i_src, i_snk = pump_currents(corner, folder, levels)
-    charges = pump_bench(corner, fclk, folder, tuple(levels))
     staircase, slopes = {}, {}
     if line_bands is None:
         # Run the period slope while the newest operating point is the band's own, a cheaper start than another band's
@@ -397,21 +492,30 @@ def measure(corner, fclk, folder, pump_bench, blocks=None, line_bands=None, leve
         band = next(iter(line_bands))
         period = clocks[band]
         coefficients = (0.0, 0.0)
+    charges = pump_bench(corner, fclk, folder, tuple(levels))
     presets = None
     if hops:
         presets = preset_waves(corner, folder, taps, float(np.mean(loads["c_pump"])))
     if staircase.get("waves") and staircase["period"] == period:
-        responses, bands = staircase["waves"]
+        responses, bands, join = staircase["waves"]
     else:
-        responses, bands, _ = step_waves(corner, folder, band, period, blocks, directions, bands=hops)
+        responses, bands, _, join = step_waves(corner, folder, band, period, blocks, directions, bands=hops)
+    lag = None
+    if hops:
+        lag, misfits = join_lag([(join["up"], bands["up"]), (join["down"], bands["down"])],
+                                [(join["rise"], responses["rise"]), (join["fall"], responses["fall"])])
+        print(f"model: lag after the join: 63 % after {model.rise_time(lag) * 1e12:+.0f} ps, rms misfit "
+              f"{misfits[0]:.4f} and {misfits[1]:.4f} of the band steps up and down it is fitted to, and "
+              f"{misfits[2]:.4f} and {misfits[3]:.4f} of the vctrl steps through it", flush=True)
     print(f"model: temperature coefficients {coefficients[0] * 1e6:+.1f} ppm/K, {coefficients[1] * 1e6:+.3f} ppm/K^2",
           flush=True)
-    return model.Params(vdd=corner.vdd, period_measured=1.0 / fclk, delay=delays, clocks=clocks,
-                        period_slope=slope, temp_ref=corner.temp, temp_coeff=coefficients, lag_waves=responses,
+    return model.Params(vdd=corner.vdd, period_measured=charges.get("period", 1.0 / fclk), delay=delays,
+                        clocks=clocks, period_slope=slope, temp_ref=corner.temp, temp_coeff=coefficients,
+                        lag_waves=responses,
                         levels=list(levels), gain=charges["gain"], charge_zero=charges["charge_zero"],
                         reset_width=charges["reset_width"], i_src=i_src, i_snk=i_snk,
                         i_leak_pump=loads["i_leak_pump"], i_leak=loads["i_leak"], c_int=loads["c_int"],
-                        preset_waves=presets, preset_strobe=STROBE, band_waves=bands,
+                        preset_waves=presets, preset_strobe=STROBE, band_waves=bands, join_waves=join, join_lag=lag,
                         source={"corner": corner.name}, **taps)
 
 

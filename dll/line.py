@@ -337,29 +337,39 @@ def step_lag(corner, folder, band, step, period, blocks=None, name="line_lag", a
     return lag(times, delays, step_at, before, after)
 
 
-def step_responses(corner, folder, steps, period, blocks=None, name="line_steps", top=POINT_DECK, start=None):
+def step_responses(corner, folder, steps, period, blocks=None, name="line_steps", top=POINT_DECK, start=None,
+                   saves=()):
     """1/D after each step of a staircase of (band, x, hold) in one run, as its share of the step by time from it.
 
     The first step is where the run starts and settles. The delay before each later step is the mean over the
     last 2 ns of the one before it, and the delay after it that over its own last 2 ns. Each delay is stamped half
     way along its edge's path through the line, as in the lag. Returns (times, shares, drift) for each later step,
-    the drift being that of the delay over its last 2 ns against the whole step, and the settled delay of the first
-    step read with the window start as a point run would read it (None without start).
+    the drift being that of the delay over its last 2 ns against the whole step, the settled delay of the first
+    step read with the window start as a point run would read it (None without start), and the waveforms, which
+    hold the vectors named in saves as well (device quantities among them).
     """
-    first = held_time(period, settle_time(period))
-    holds = [first] + [hold for _, _, hold in steps[1:]]
-    starts = np.concatenate([[0.0], np.cumsum(holds)[:-1]])
+    starts, holds = staircase_times(steps, period)
+    first = holds[0]
     bits = [band_sources(corner, band) for band, _, _ in steps]
     vctrl = [decks.window(corner.vdd, x) for _, x, _ in steps]
     deck = decks.Deck(corner, 1.0 / period, float(np.sum(holds)), top=top, blocks=blocks, step=POINT_STEP,
                       sources={pin: decks.pwl(staircase([level[pin] for level in bits], starts, edge=30e-12))
                                for pin in ("band0", "band1")}, initial={"vctrl": vctrl[0]})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl(staircase(vctrl, starts, edge=20e-12))}")
+    if saves:
+        deck.saves = deck.saves + list(saves)
+        deck.before_tran = [f"save all {' '.join(saves)}"]
     waves = deck.run("line step responses", name, folder)
     end = waves["time"][-1] - 2 * period
     times = cycle_times(waves, settle_time(period), end)
     delays = cycle_delays(waves, period, settle_time(period), end)
-    return staircase_shares(times, delays, starts, holds), start_delay(waves, period, first, start)
+    return staircase_shares(times, delays, starts, holds), start_delay(waves, period, first, start), waves
+
+
+def staircase_times(steps, period):
+    """Start and length of each held step of a staircase, the first long enough to settle from the operating point."""
+    holds = [held_time(period, settle_time(period))] + [hold for _, _, hold in steps[1:]]
+    return np.concatenate([[0.0], np.cumsum(holds)[:-1]]), holds
 
 
 def start_delay(waves, period, first, window):

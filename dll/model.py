@@ -25,16 +25,18 @@ class ParameterError(ValueError):
     pass
 
 
-def check_wave(name, wave):
-    """A step wave: rising times from zero and a finite share at each."""
+def check_wave(name, wave, early=False):
+    """A step wave: rising times from zero (or, if early, from zero or before) and a finite share at each."""
     try:
         times = np.asarray(wave["time"], dtype=float)
         shares = np.asarray(wave["share"], dtype=float)
     except (KeyError, TypeError, ValueError):
         raise ParameterError(f"{name} must hold time and share lists, got {wave!r}") from None
-    if times.ndim != 1 or times.size < 2 or shares.shape != times.shape or times[0] != 0 \
-            or np.any(np.diff(times) <= 0) or not np.all(np.isfinite(shares)):
-        raise ParameterError(f"{name} must rise in time from zero with a finite share at each time")
+    if times.ndim != 1 or times.size < 2 or shares.shape != times.shape or not np.all(np.isfinite(times)) \
+            or (times[0] > 0 if early else times[0] != 0) or np.any(np.diff(times) <= 0) \
+            or not np.all(np.isfinite(shares)):
+        raise ParameterError(f"{name} must rise in time from zero{' or before' if early else ''} with a finite "
+                             "share at each time")
 
 
 def share_at(wave, time):
@@ -47,6 +49,16 @@ def share_at(wave, time):
     index = bisect.bisect_right(times, time)
     before, after = times[index - 1], times[index]
     return float(shares[index - 1] + (time - before) / (after - before) * (shares[index] - shares[index - 1]))
+
+
+def lag_steps(wave):
+    """Times and increments of a step wave: its share at zero, then each rise between two points at their midpoint,
+    the last increment taking what is left of one."""
+    times = np.asarray(wave["time"], dtype=float)
+    shares = np.asarray(wave["share"], dtype=float)
+    steps = np.concatenate([[shares[0]], np.diff(shares)])
+    steps[-1] += 1.0 - shares[-1]
+    return np.concatenate([[times[0]], 0.5 * (times[1:] + times[:-1])]), steps
 
 
 def rise_time(wave):
@@ -92,6 +104,8 @@ class Params:
     preset_waves: dict           # vc_window: vctrl through each strobe (up, dn, lo), share of its step by time
     preset_strobe: float         # vc_window: strobe length of the preset waves (s)
     band_waves: dict             # line: 1/D after a band step at held vctrl (up, down), share of its step by time
+    join_waves: dict = None      # tail bias: tail current after a vctrl step (rise, fall) and a band step (up, down)
+    join_lag: dict = None        # line: 1/D after a step of the tail current at held vctrl, share by time
     source: dict = field(default_factory=dict)
 
     def __post_init__(self):
@@ -105,12 +119,15 @@ class Params:
         self._rows = [[float(getattr(self, name)[index]) for name in PUMP_FIGURES] for index in range(len(self.levels))]
         self._inverse = [(1.0 / row[0], 1.0 / row[1]) for row in self.delay]
         self._clocks = [float(value) for value in self.clocks]
-        for name in ("lag_waves", "preset_waves", "band_waves"):
+        for name in ("lag_waves", "preset_waves", "band_waves", "join_waves"):
             waves = getattr(self, name)
             if waves is not None:
                 setattr(self, name, {key: {"time": [float(value) for value in wave["time"]],
                                            "share": [float(value) for value in wave["share"]]}
                                      for key, wave in waves.items()})
+        if self.join_lag is not None:
+            self.join_lag = {key: [float(value) for value in self.join_lag[key]] for key in ("time", "share")}
+            self._lag_steps = lag_steps(self.join_lag)
 
     def check(self):
         """Every figure present, a number and of the right sign; raise ParameterError otherwise.
@@ -148,7 +165,7 @@ class Params:
             if scalars[name] <= 0:
                 raise ParameterError(f"{name} must be positive, got {scalars[name]!r}")
         for name, keys in (("lag_waves", ("rise", "fall")), ("preset_waves", tuple(PRESET_TAPS)),
-                           ("band_waves", ("up", "down"))):
+                           ("band_waves", ("up", "down")), ("join_waves", ("rise", "fall", "up", "down"))):
             waves = getattr(self, name)
             if waves is None and name != "lag_waves":
                 continue
@@ -156,6 +173,10 @@ class Params:
                 raise ParameterError(f"{name} must hold the waves {', '.join(keys)}, got {waves!r}")
             for key, wave in waves.items():
                 check_wave(f"{name} {key}", wave)
+        if len({self.band_waves is None, self.join_waves is None, self.join_lag is None}) > 1:
+            raise ParameterError("band step waves, join waves and the lag after the join come together or not at all")
+        if self.join_lag is not None:
+            check_wave("join_lag", self.join_lag, early=True)
         if len(self.temp_coeff) != 2 or not all(math.isfinite(value) for value in self.temp_coeff):
             raise ParameterError(f"temp_coeff must be two numbers, got {self.temp_coeff!r}")
         if not 0 < self.v_lo < self.v_up < self.v_dn < self.v_hi < self.vdd:
@@ -181,12 +202,13 @@ class Params:
         """Window fraction of a control voltage, on the nominal window the line was measured on."""
         return (vctrl / self.vdd - X_LO) / (X_HI - X_LO)
 
-    def settled_delay(self, band, vctrl, temp, period, old_band=None, weight=1.0):
+    def settled_delay(self, band, vctrl, temp, period, old_band=None, weight=1.0, cross=0.0):
         """D(k, x, theta, T): 1/D is linear in x, because the tail current is, it scales with temperature, and
         it follows the clock period with the measured slope about the band's own clock.
 
         Through a band change the band current moves from the old band's to the new one's, weight being the
-        share it has moved.
+        share it has moved, and cross (V) is the product term of the two shares that the line's lag after their
+        join gives (see Core.cross_term).
         """
         x = self.x_of(vctrl)
         reciprocal = self._reciprocal(band, x)
@@ -194,9 +216,15 @@ class Params:
         if old_band is not None and weight < 1.0:
             reciprocal = weight * reciprocal + (1.0 - weight) * self._reciprocal(old_band, x)
             clock = weight * clock + (1.0 - weight) * self._clocks[old_band]
+        if cross and old_band is not None:
+            reciprocal += cross / (self.vdd * (X_HI - X_LO)) * (self._slope(band) - self._slope(old_band))
         rise = temp - self.temp_ref
         scale = 1.0 + self.temp_coeff[0] * rise + self.temp_coeff[1] * rise ** 2
         return scale / reciprocal + self.period_slope * (period - clock)
+
+    def _slope(self, band):
+        inverse = self._inverse[band]
+        return inverse[1] - inverse[0]
 
     def _reciprocal(self, band, x):
         inverse = self._inverse[band]
@@ -279,7 +307,8 @@ def design(beta_scale=1.0, temp_coeff=(1.0e-3, 0.0)):
 
     The x = 0 delays follow the band ratio (1 - beta) / (1 - beta x_up) from 158 ps, and a band spans
     1 / (1 - beta). A beta_scale below one narrows every band about its x = 0 end and opens gaps between them.
-    Presets and band steps settle as single poles of 1 ns, and the line follows vctrl with one of 0.76 ns.
+    Presets and band steps settle as single poles of 1 ns, and the line follows vctrl with one of 0.76 ns. Each lag
+    lies on its own path ahead of the join, so the line follows the tail current at once.
     """
     beta = 0.25
     ratio = (1 - beta) / (1 - beta * X_UP)
@@ -296,7 +325,9 @@ def design(beta_scale=1.0, temp_coeff=(1.0e-3, 0.0)):
                   i_src=current, i_snk=current, i_leak_pump=np.zeros(3), i_leak=np.zeros(3), c_int=np.full(3, 1.0e-12),
                   v_lo=vdd * X_LO, v_hi=vdd * X_HI, v_up=vdd * (X_LO + X_UP * (X_HI - X_LO)),
                   v_dn=vdd * (X_LO + X_DN * (X_HI - X_LO)), preset_waves={name: pole for name in PRESET_TAPS},
-                  preset_strobe=16 / 1.5e9, band_waves={"up": pole, "down": pole}, source={"all": "design values"})
+                  preset_strobe=16 / 1.5e9, band_waves={"up": pole, "down": pole},
+                  join_waves={"rise": lag, "fall": lag, "up": pole, "down": pole},
+                  join_lag={"time": [0.0, 1e-9], "share": [1.0, 1.0]}, source={"all": "design values"})
 
 
 # closed loop
@@ -315,7 +346,8 @@ class Core:
 
     vctrl reaches the line through the V-to-I and the line's replica loops, each change of vctrl along the measured
     step response of its direction. A strobe moves vctrl along the measured preset wave. A band step switches
-    current at the output mirror, after the V-to-I, so it moves the line along its own measured wave.
+    current at the output mirror, after the V-to-I, so it moves the line along its own measured wave. The two
+    shares multiply in the tail current, and the line's lag after that join acts once on their product.
     """
 
     def __init__(self, params, fclk, temp=None, band=0, vctrl=None, delay=None):
@@ -339,6 +371,7 @@ class Core:
         self.old_band = band
         self.band_wave = None
         self.band_time = 0.0
+        self.join_wave = None
 
     def error(self):
         """Phase error e = D - T/2 + offset, as the detector pairs its edges (wrapped into one period)."""
@@ -373,16 +406,42 @@ class Core:
 
         # vctrl along its step responses, and the band step along its wave
         self.follow()
-        weight = 1.0
+        weight, cross = 1.0, 0.0
+        self.band_time += self.period
         if self.band_wave is not None:
-            self.band_time += self.period
             if self.band_time < self.band_wave["time"][-1]:
                 weight = share_at(self.band_wave, self.band_time)
             else:
                 self.band_wave = None
-        self.delay = p.settled_delay(self.band, self.drive, self.temp, self.period, self.old_band, weight)
+        if self.join_wave is not None:
+            if self.band_time < self.join_wave["time"][-1] + p._lag_steps[0][-1]:
+                cross = self.cross_term()
+            else:
+                self.join_wave = None
+        self.delay = p.settled_delay(self.band, self.drive, self.temp, self.period, self.old_band, weight, cross)
         self.errors.append(error)
         return error
+
+    def cross_term(self):
+        """L(w u) - L(w) L(u) (V): the product of the band share w and the V-to-I share u at the tail current, after
+        the lag L that follows their join, less the product of each share after L alone.
+
+        The line's 1/D takes L once on the product of the two shares, while the measured band step wave and vctrl
+        step responses each carry L on their own. u is vctrl through the V-to-I alone, each change along the
+        tail current's measured response of its direction, and w the tail current's share of the band step.
+        """
+        p = self.params
+        taus, steps = p._lag_steps
+        band = self.join_wave
+        share = np.interp(self.band_time - taus, band["time"], band["share"], left=0.0)
+        ages = (np.arange(self.changes.size) + 0.25) * self.period
+        drive = np.full(taus.size, self.base)
+        for direction, chosen in (("rise", self.rising), ("fall", ~self.rising)):
+            if np.any(chosen):
+                wave = p.join_waves[direction]
+                response = np.interp(ages[chosen, None] - taus[None, :], wave["time"], wave["share"], left=0.0)
+                drive += self.changes[chosen] @ response
+        return float(steps @ (share * drive) - (steps @ share) * (steps @ drive))
 
     def follow(self):
         """Take this cycle's change of vctrl into the drive that the line sees."""
@@ -416,7 +475,9 @@ class Core:
         p = self.params
         if p.band_waves is None:
             raise ParameterError("a band step in a run whose parameters hold no band step waves")
-        self.band_wave = p.band_waves["up" if band > self.band else "down"]
+        direction = "up" if band > self.band else "down"
+        self.band_wave = p.band_waves[direction]
+        self.join_wave = p.join_waves[direction]
         self.old_band, self.band, self.band_time = self.band, int(band), elapsed
 
     def clock_cycle(self, band, preset_up=False, preset_dn=False, pd_en=True, pd_hold=False):

@@ -118,10 +118,16 @@ def fake_blocks(monkeypatch, shortest=TYPICAL):
         low = shortest[band]
         return np.array([low * (1 + SPAN * x) + SLOPE * (period - low * (1 + SPAN)) for period in periods])
 
-    def step_responses(corner, folder, steps, period, blocks=None, name="", top="line", start=None):
+    def step_responses(corner, folder, steps, period, blocks=None, name="", top="line", start=None, saves=()):
         order.append(("steps", steps[0][0], steps[0][1], period))
-        shares = (np.array(WAVE["time"]), np.array(WAVE["share"]), 0.0)
-        return [shares] * (len(steps) - 1), None if start is None else 204.0 * PS
+        stamps = np.arange(0.0, 8e-9, 0.5e-9)
+        shares = (stamps, 1 - np.exp(-stamps / 0.8e-9), 0.0)
+        starts, holds = line.staircase_times(steps, period)
+        time = np.arange(0.0, starts[-1] + holds[-1] + 10 * PS, 10 * PS)
+        # a tail current that steps at once at each step
+        current = 1e-3 * (1 + 0.1 * np.searchsorted(starts, time, side="right"))
+        waves = {"time": time} | {device: current / len(saves) for device in saves}
+        return [shares] * (len(steps) - 1), None if start is None else 204.0 * PS, waves
 
     monkeypatch.setattr(blocks.line, "point_run", point_run)
     monkeypatch.setattr(blocks.line, "step_responses", step_responses)

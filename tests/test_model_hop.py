@@ -57,7 +57,7 @@ def test_band_step_reads_its_wave_from_the_given_time():
 
 
 def test_band_step_without_waves_fails():
-    params = dataclasses.replace(model.design(), band_waves=None)
+    params = dataclasses.replace(model.design(), band_waves=None, join_waves=None, join_lag=None)
     core = model.Core(params, 2.0e9, band=1)
     with pytest.raises(model.ParameterError):
         core.clock_cycle(band=2)
@@ -250,3 +250,131 @@ def test_overshoot_of_the_step_response_reaches_the_line():
         drives.append(core.drive)
     assert max(drives) == pytest.approx(0.55 + 0.1 * 1.1, abs=2e-3)
     assert drives[-1] == pytest.approx(0.65, abs=1e-6)
+
+
+# the two shares at their join
+
+def pole_from(start, tau, times):
+    return np.where(times >= start, 1 - np.exp(-(times - start) / tau), 0.0)
+
+
+def seen_through(lag_start, lag_tau, current_tau, stamps):
+    """1/D shares at the stamps of a current share along a pole, through a lag that is a pole starting at lag_start."""
+    fine = np.arange(-2 * NS, 20 * NS, 1 * PS)
+    impulse = np.diff(pole_from(lag_start, lag_tau, fine), prepend=0.0)
+    return np.array([np.sum(impulse * pole_from(0.0, current_tau, stamp - fine)) for stamp in stamps])
+
+
+@pytest.mark.parametrize("lag_start, lag_tau", [(-0.1 * NS, 0.2 * NS), (0.1 * NS, 0.4 * NS)])
+def test_lag_after_the_join_from_two_steps(lag_start, lag_tau):
+    # two band steps, one fast and one slow, read once a cycle at unequal phases
+    grid = np.arange(0.0, 12 * NS, 20 * PS)
+    pairs = []
+    for current_tau, phase in ((1.8 * NS, 0.13 * NS), (3.2 * NS, 0.41 * NS)):
+        stamps = np.concatenate([[0.0], phase + np.arange(22) * 0.55 * NS])
+        current = {"time": grid.tolist(), "share": pole_from(0.0, current_tau, grid).tolist()}
+        delay = {"time": stamps.tolist(), "share": seen_through(lag_start, lag_tau, current_tau, stamps).tolist()}
+        pairs.append((current, delay))
+    lag, misfits = blocks.join_lag(pairs)
+    assert max(misfits) < 4e-3
+    # 63 % of the lag where the pole makes it, within a tenth of its time constant
+    assert model.rise_time(lag) == pytest.approx(lag_start + lag_tau, abs=0.1 * NS)
+    assert lag["share"][-1] == pytest.approx(1.0) and lag["time"][0] < 0
+
+
+def test_lag_fit_reports_a_step_it_was_not_fitted_to():
+    grid = np.arange(0.0, 12 * NS, 20 * PS)
+    stamps = np.concatenate([[0.0], 0.2 * NS + np.arange(22) * 0.55 * NS])
+    current = {"time": grid.tolist(), "share": pole_from(0.0, 1.8 * NS, grid).tolist()}
+    fitted = {"time": stamps.tolist(), "share": seen_through(0.0, 0.2 * NS, 1.8 * NS, stamps).tolist()}
+    # the same current seen through a lag four times longer
+    other = {"time": stamps.tolist(), "share": seen_through(0.0, 0.8 * NS, 1.8 * NS, stamps).tolist()}
+    _, misfits = blocks.join_lag([(current, fitted)], [(current, other)])
+    assert misfits[0] < 4e-3 < 0.02 < misfits[1]
+
+
+@pytest.mark.parametrize("broken", ["nan", "unordered", "short"])
+def test_lag_fit_of_garbled_steps_fails(broken):
+    grid = np.arange(0.0, 12 * NS, 20 * PS)
+    stamps = np.concatenate([[0.0], 0.2 * NS + np.arange(22) * 0.55 * NS])
+    shares = pole_from(0.0, 1.8 * NS, stamps)
+    if broken == "nan":
+        shares[5] = np.nan
+    elif broken == "unordered":
+        stamps[[4, 5]] = stamps[[5, 4]]
+    else:
+        stamps, shares = stamps[:4], shares[:4]
+    current = {"time": grid.tolist(), "share": pole_from(0.0, 1.8 * NS, grid).tolist()}
+    with pytest.raises(sim.SimulationError):
+        blocks.join_lag([(current, {"time": stamps.tolist(), "share": shares.tolist()})])
+
+
+@pytest.mark.parametrize("before, after", [(1.0e-3, 0.8e-3), (0.8e-3, 1.0e-3)])
+def test_tail_current_share_of_a_step(before, after):
+    time = np.arange(0.0, 24 * NS, 10 * PS)
+    current = before + (after - before) * pole_from(8 * NS, 1.5 * NS, time)
+    wave = blocks.join_share(time, current, 8 * NS, 16 * NS)
+    assert wave["time"][0] == 0 and wave["share"][0] == pytest.approx(0.0, abs=1e-9)
+    assert blocks.share_at(wave, 1.5 * NS) == pytest.approx((1 - math.exp(-1)) / (1 - math.exp(-16 / 1.5)), rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["flat", "outside", "nan"])
+def test_tail_current_share_of_a_garbled_step_fails(case):
+    time = np.arange(0.0, 24 * NS, 10 * PS)
+    current = 1e-3 + 0.2e-3 * pole_from(8 * NS, 1.5 * NS, time)
+    step_at, hold = 8 * NS, 16 * NS
+    if case == "flat":
+        current = np.full_like(time, 1e-3)
+    elif case == "outside":
+        hold = 20 * NS
+    else:
+        current[100] = np.nan
+    with pytest.raises(sim.SimulationError):
+        blocks.join_share(time, current, step_at, hold)
+
+
+def two_point_lag(late):
+    """Half of the tail current's move reaches the line at once and half a given time later."""
+    return {"time": [0.0, late - 1 * PS, late], "share": [0.5, 0.5, 1.0]}
+
+
+def joined(late):
+    """Design parameters whose band step and vctrl reach the tail current at once, with the lag after the join."""
+    return held(model.design(), band_waves={"up": INSTANT, "down": INSTANT},
+                join_waves={name: INSTANT for name in ("rise", "fall", "up", "down")}, join_lag=two_point_lag(late))
+
+
+def test_cross_term_of_a_lag_after_the_join():
+    # the band steps with vctrl 40 mV lower at once; a lag of two halves, 2 ns apart, sees both moves half-way for
+    # 2 ns: L(w u) - L(w) L(u) = (w0 - w1)(u0 - u1) / 4
+    params = joined(2 * NS)
+    core = model.Core(params, 2.0e9, band=1, vctrl=0.66)
+    core.change_band(2)
+    core.vctrl = 0.62
+    core.step(pd_en=False)
+    assert core.cross_term() == pytest.approx(0.25 * (1 - 0) * (0.62 - 0.66), rel=1e-6)
+    span = model.X_HI - model.X_LO
+    slopes = [1 / params.delay[band, 1] - 1 / params.delay[band, 0] for band in (1, 2)]
+    plain = params.settled_delay(2, core.drive, core.temp, core.period, 1, 1.0)
+    shift = 0.25 * -0.04 / (params.vdd * span) * (slopes[1] - slopes[0])
+    assert 1 / core.delay == pytest.approx(1 / plain + shift, rel=1e-9)
+    # once the later half has passed, the product and the products of each share agree again
+    for _ in range(4):
+        core.step(pd_en=False)
+    assert core.cross_term() == pytest.approx(0.0, abs=1e-12)
+
+
+def test_no_cross_term_without_a_lag_after_the_join():
+    params = joined(2 * NS)
+    params = dataclasses.replace(params, join_lag=INSTANT)
+    core = model.Core(params, 2.0e9, band=1, vctrl=0.66)
+    core.change_band(2)
+    core.vctrl = 0.62
+    core.step(pd_en=False)
+    assert core.cross_term() == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("missing", ["join_waves", "join_lag"])
+def test_band_waves_without_the_join_fail(missing):
+    with pytest.raises(model.ParameterError):
+        dataclasses.replace(model.design(), **{missing: None})
