@@ -11,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pd_pump  # noqa: E402
+import pd_edges  # noqa: E402
 from dll import band_bus, blocks, decks, line, measure, model, sim  # noqa: E402
 
 STROBES = ("band0", "band1", "preset_up", "preset_dn", "pd_hold")
@@ -35,7 +35,6 @@ AGREEMENT_FLOOR = 15e-12
 # The pump's charge per cycle comes from one level, mid-window: the hops sit at both window ends, and a shift through
 # a hop does not depend on the static offset that the level moves
 PUMP_LEVELS = (0.5,)
-PUMP_FCLK = 2.0e9
 MODEL_SETTLE_CYCLES = 800
 # The line's delay follows the clock period by about 0.12 ps a ps (tt, band 1), so a band measured off its lock
 # clock is measured again at the clock that this slope predicts rather than at the lock clock it gave
@@ -309,7 +308,7 @@ def main():
         delays, clocks = line_points(corner, folder, args.blocks)
         fclks = lock_clocks(delays)
         slope = blocks.period_slope(corner, folder, delays, args.blocks)
-        params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks,
+        params = blocks.measure(corner, fclks["up"], folder, pd_edges.period_run_figures, args.blocks,
                                 line_bands={band: (delays[band], clocks[band]) for band in BANDS},
                                 levels=PUMP_LEVELS, slope=slope)
         blocks.report(params)

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import pickle
 import sys
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pd_pump  # noqa: E402
+import pd_edges  # noqa: E402
 from dll import blocks, decks, line, measure, model, pi_code, sim  # noqa: E402
 
 HOLD_LIMIT = 15e-12
@@ -25,7 +26,8 @@ FIRST_BAND = {1.5e9: 2, 2.0e9: 1}
 # The whole IP with its interpolators runs at the power row's frequency and corner only
 POWER_FCLK = 2.0e9
 POWER_CORNER = "tt"
-PUMP_FCLK = 2.0e9
+# Cycles at the end of the run whose mean error is the settled error of the transistors and of the model
+OFFSET_CYCLES = 20
 
 
 def options():
@@ -139,21 +141,29 @@ def judge(waves, fclk):
 
 def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder, args):
     """The model, on block figures measured here, from this run's band, vctrl and first error; the largest
-    difference of the two error trajectories as a share of the first error (%).
+    difference of the two error trajectories as a share of the first error (%), and the difference of their
+    settled errors (s).
 
     Model cycle m is the pair of reference edge m + 1 with the feedback of the edge before it, and the pump
     starts with the pair of the first reference edge after pd_en, which the detector swallows.
     """
-    # The pump gain moves by about 2 % over the window, so one level near the lock point serves. The detector and
-    # pump run at the pump bench's clock: their charge per cycle does not depend on it, and at the slow corner
-    # the detector's time step stalls at 1.5 GHz whatever the step and method.
-    level = min((0.0, 0.5, 1.0), key=lambda each: abs(each - x_lock))
+    # The detector and pump run on the b0, b4 and b2 of the line held at the lock point, clocked as the loop, since
+    # their offset and gain follow the edges that drive them: on the pump bench's ideal edges the offset at tt and
+    # 2.0 GHz came 1.3 ps early of the one on the line's own, and the gain 13 % low
+    period = 1.0 / fclk
+    name = f"line_band{band}_lock"
+    line.fixed_point(corner, folder, band, x_lock, period, args.blocks, name)
+    point = line.load(folder / f"{name}.txt")
+
+    def pump_bench(corner, fclk, folder, levels):
+        return pd_edges.model_figures(corner, folder, point, levels)
+
     # vctrl moves one way from the start, so the line's step response is measured in that direction alone
     direction = "rise" if x_lock > x_start else "fall"
-    params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks,
-                            line_bands={band: (ends, 1.0 / fclk)}, levels=(level,), hops=False,
-                            directions=(direction,))
+    params = blocks.measure(corner, fclk, folder, pump_bench, args.blocks, line_bands={band: (ends, period)},
+                            levels=(x_lock,), hops=False, directions=(direction,))
     blocks.report(params)
+    (folder / "params.pickle").write_bytes(pickle.dumps(params))
     time = waves["time"]
     edges = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
     swallowed = int(np.flatnonzero(edges > ENABLE_AT)[0])
@@ -169,7 +179,23 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
     worst = int(np.argmax(np.abs(errors - loop_error)))
     print(f"loop: model against transistors: largest difference {abs(errors[worst] - loop_error[worst]) * 1e12:.2f} ps "
           f"at cycle {worst}, {share:.1f} % of the first error", flush=True)
-    return share
+    offset = offset_difference(loop_error, errors)
+    settled = [np.mean(trajectory[-OFFSET_CYCLES:]) * 1e12 for trajectory in (loop_error, errors)]
+    print(f"loop: settled error over the last {OFFSET_CYCLES} cycles: transistors {settled[0]:+.3f} ps, model "
+          f"{settled[1]:+.3f} ps", flush=True)
+    return share, offset
+
+
+def offset_difference(measured, modelled, cycles=OFFSET_CYCLES):
+    """Magnitude of the difference of two error trajectories' means over their last cycles (s)."""
+    measured = np.asarray(measured, dtype=float)
+    modelled = np.asarray(modelled, dtype=float)
+    if measured.ndim != 1 or measured.shape != modelled.shape or measured.size < cycles:
+        raise sim.SimulationError(f"the settled errors need two trajectories of one length and at least {cycles} "
+                                  "cycles")
+    if not np.all(np.isfinite(measured[-cycles:])) or not np.all(np.isfinite(modelled[-cycles:])):
+        raise sim.SimulationError("a settled error holds a non-number")
+    return abs(float(np.mean(modelled[-cycles:]) - np.mean(measured[-cycles:])))
 
 
 def first_error(loop_error):
@@ -237,7 +263,8 @@ def main():
               f"held {held} cycles", flush=True)
         np.savetxt(folder / "loop_error.txt", loop_error * 1e12, fmt="%.4f", header="phase error per cycle (ps)")
         print("loop: measuring the blocks for the model at this corner and clock", flush=True)
-        agreement = model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder, args)
+        agreement, offset = model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_error, folder,
+                                             args)
         power = None
         if abs(fclk - POWER_FCLK) < 1e6 and corner.name == POWER_CORNER and args.duty == 0.5:
             power, toggling = in_lock(corner, fclk, band, float(waves["v(vctrl)"][-1]), folder, args)
@@ -248,6 +275,7 @@ def main():
         sim.fail(str(error))
     sim.figure("first_error_ps", abs(first) * 1e12)
     sim.figure("step_agreement_pct", agreement)
+    sim.figure("offset_difference_ps", offset * 1e12)
     sim.figure("held_cycles", held)
     sim.figure("static_phase_error_ps", abs(static) * 1e12)
     if power is not None:

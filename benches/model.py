@@ -10,13 +10,12 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import pd_pump  # noqa: E402
+import pd_edges  # noqa: E402
 from dll import blocks, decks, model, rtl_loop, sim  # noqa: E402
 
 # Clocks of the bandwidth search, and of the lock, cold start and drift runs
 FCLKS = np.linspace(1.5e9, 2.0e9, 11)
 RUN_FCLKS = (1.5e9, 1.75e9, 2.0e9)
-PUMP_FCLK = 2.0e9
 RAMP = (-40.0, 125.0)
 RAMP_TIME = 100e-6
 
@@ -146,7 +145,7 @@ def main():
     decks.count_fallbacks(folder, "model")
     print(f"model: corner {corner.name}, runs in {folder}", flush=True)
     try:
-        params = blocks.measure(corner, PUMP_FCLK, folder, pd_pump.model_figures, args.blocks)
+        params = blocks.measure(corner, FCLKS[-1], folder, pd_edges.period_run_figures, args.blocks)
         blocks.report(params)
         bw_min, bw_max, margin = bandwidth_figures(params)
         runs = controller_runs(params)

@@ -166,3 +166,31 @@ def test_stopped_phase_fails():
     waves["v(ph2_p)"], waves["v(ph2_n)"] = pair(waves["time"], [], [])
     with pytest.raises(ValueError, match="no edge"):
         loop.judge(waves, FCLK)
+
+
+# settled error of the model against the transistors
+
+@pytest.mark.parametrize("measured, modelled", [pytest.param(0.4, -1.2, id="model_early"),
+                                                pytest.param(-1.2, 0.4, id="model_late")])
+def test_offset_difference_of_the_last_cycles(measured, modelled):
+    # a decay that has not quite settled, then 20 cycles at the settled errors
+    transistors = np.concatenate([decaying_error(120), np.full(20, measured * PS)])
+    model = np.concatenate([np.full(120, 40 * PS), np.full(20, modelled * PS)])
+    assert loop.offset_difference(transistors, model) / PS == pytest.approx(1.6, abs=1e-9)
+
+
+def test_offset_difference_takes_the_mean_over_20_cycles():
+    transistors = np.zeros(40)
+    model = np.concatenate([np.full(20, 5 * PS), np.full(10, 1 * PS), np.full(10, 3 * PS)])
+    assert loop.offset_difference(transistors, model) / PS == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("measured, modelled", [
+    pytest.param(np.zeros(19), np.zeros(19), id="short"),
+    pytest.param(np.zeros(40), np.zeros(39), id="unequal"),
+    pytest.param(np.zeros(40), np.concatenate([np.zeros(39), [np.nan]]), id="not_a_number"),
+    pytest.param(np.zeros((2, 20)), np.zeros((2, 20)), id="two_dimensions"),
+])
+def test_offset_difference_of_garbled_trajectories_fails(measured, modelled):
+    with pytest.raises(loop.sim.SimulationError):
+        loop.offset_difference(measured, modelled)
