@@ -336,12 +336,20 @@ def step_run(corner, folder, band, step, period, blocks=None, name="line_lag", t
     stop = step_at + (length or LAG_REACH * 1061e-12 * 2) + 2 * period
     low, high = (decks.window(corner.vdd, x) for x in step)
     deck = decks.Deck(corner, 1.0 / period, stop, top=top, blocks=blocks, step=POINT_STEP,
-                      sources=band_sources(corner, band), initial={"vctrl": low}, saves=decks.PHASES + list(saves))
-    # A device parameter is kept only when it is saved before the run
-    if any(save.startswith("@") for save in saves):
-        deck.before_tran.append("save all " + " ".join(save for save in saves if save.startswith("@")))
+                      sources=band_sources(corner, band), initial={"vctrl": low})
+    keep(deck, saves)
     deck.extra.append(f"vforce vctrl 0 {decks.pwl([(0, low), (step_at, low), (step_at + 20e-12, high)])}")
     return deck.run("line lag", name, folder), step_at
+
+
+def keep(deck, saves):
+    """Add node voltages or device parameters to the vectors that a deck writes."""
+    deck.saves = deck.saves + list(saves)
+
+    # Keep a device parameter only when it is saved before the run
+    devices = [save for save in saves if save.startswith("@")]
+    if devices:
+        deck.before_tran.append("save all " + " ".join(devices))
 
 
 def delay_lag(waves, period, step_at, after, name="line_lag"):
@@ -374,9 +382,7 @@ def step_responses(corner, folder, steps, period, blocks=None, name="line_steps"
                       sources={pin: decks.pwl(staircase([level[pin] for level in bits], starts, edge=30e-12))
                                for pin in ("band0", "band1")}, initial={"vctrl": vctrl[0]})
     deck.extra.append(f"vforce vctrl 0 {decks.pwl(staircase(vctrl, starts, edge=20e-12))}")
-    if saves:
-        deck.saves = deck.saves + list(saves)
-        deck.before_tran = [f"save all {' '.join(saves)}"]
+    keep(deck, saves)
     waves = deck.run("line step responses", name, folder)
     end = waves["time"][-1] - 2 * period
     times = cycle_times(waves, settle_time(period), end)

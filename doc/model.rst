@@ -54,13 +54,26 @@ pump pulse to the moment the next feedback edge is half way along the line.
 A band hop moves the line on two paths, each with its own measured response:
 
 - The band groups switch at the output mirror, after the V-to-I. ``1/D_s`` moves from the old band's value to the
-  new one's as the measured band step wave, the share of 1/D's step by time after a band step with ``v`` held,
-  which already holds the line's own lag.
+  new one's as the measured band step wave ``w_D``, the share of 1/D's step by time after a band step with ``v``
+  held, which already holds the line's own lag.
 - The strobe moves ``v`` along the measured preset wave of its tap (``V_up``, ``V_dn`` or ``V_lo`` for a cold
   start), as the share of the way from where ``v`` stood to the tap by time after the strobe. Charge that the pump
   delivers while the strobe is high fades with the preset's own time constant. When the strobe ends, ``v`` takes the
   step that the preset switch gave on opening in the measured wave. The new ``v`` then reaches the line through
   ``h_+`` or ``h_-``.
+
+The two paths join in the tail current, the band share ``w`` times the V-to-I share ``u``, and the line's lag after
+the join, ``L``, acts once on that product. ``w_D`` and the drive ``x_d`` each carry ``L`` on their own, so the
+product of the two carries it twice, and the model adds the difference:
+
+.. math::
+
+   \frac{1}{D_s} = (1 - w_D)\, R_{old}(x_d) + w_D\, R_{new}(x_d)
+                  + (b_{new} - b_{old}) \left( L(w u) - L(w)\, L(u) \right),
+
+where ``R_k(x)`` is band ``k``'s settled 1/D and ``b_k`` its slope against ``x``. ``w`` is the tail current's share
+of the band step, ``u`` is ``v`` through the tail current's measured response to each change of ``v``, and
+``L`` is applied on a 20 ps grid. The term vanishes once the band step has passed through ``L``.
 
 The comparators read ``v`` against the ladder's ``V_lo`` and ``V_hi`` once per controller cycle (16 reference
 cycles), and ``order_ok`` is high while ``D`` modulo ``2T`` lies between 0 and ``T``. The lock, cold-start and ramp
@@ -101,12 +114,22 @@ figures of its own band and clock, and the hop bench those of its two bands and 
      - the line block in band 1 at its clock after a step of ``vctrl`` from x = 0 to 1 and from x = 1 to 0
    * - band step waves
      - the line block after a band step from 1 to 2 at x = 1 and from 2 to 1 at x = 0, ``vctrl`` held, 12 ns
+   * - tail current waves ``w``, ``u``
+     - the drain currents of the band groups' cascodes in the same steps of the same run
+   * - ``L``
+     - fitted to the two band steps, read both at the tail current and at the line's 1/D: a step response with
+       linear rises between knots from -0.4 to 4 ns (1/D is stamped half way along the line, so it may lead the
+       tail current)
    * - preset waves
      - the window block and the tail bias, with the pump stood in for by its capacitance on ``vctrl``: ``preset_up``
        from x = 1.1, ``preset_dn`` from x = -0.1 and both from x = 1, each strobe as long as a ``clk_ctrl`` period
        at 1.5 GHz and read 1.5 ns past its end
    * - ``g``, ``Q(0)``, ``t_rst``
-     - the detector and pump with a feedback clock late and early by 10 and 20 ps, at x = 0, 0.5 and 1
+     - the detector and pump driven by the line's own b0, b4 and b2, one settled cycle of a held line point
+       repeated and b4 moved late and early by 10 and 20 ps, at x = 0, 0.5 and 1. The loop bench holds the line at
+       its lock point and clock, and the model and hop benches take band 1 mid-window from the period slope's run
+       (5 % above its lock period). On the pump bench's ideal 30 ps edges through unloaded buffers the detector's
+       offset and gain differ (see the design notes, loop model)
    * - ``I_src``, ``I_snk``
      - the pump with one side switched on, DC at x = 0, 0.5 and 1
    * - ``I_leak``, ``C``
@@ -150,7 +173,8 @@ Figures
 
 In the loop bench the model starts from the transistor run's band, ``vctrl`` and first error, with the pump
 switched on at the reference edge that the detector swallows after ``pd_en``. ``step_agreement_pct`` is the
-largest difference of the two phase-error trajectories over the run, as a share of the first error.
+largest difference of the two phase-error trajectories over the run, as a share of the first error, and
+``offset_difference_ps`` the difference of their mean errors over the last 20 cycles.
 
 In the hop bench the model settles at its own lock point in the old band, at the hop's clock, and hops on the cycle
 of the transistors' strobe. Its shift of the detector error from the mean over the 3 ns before the strobe is
