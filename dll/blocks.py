@@ -422,9 +422,10 @@ def join_share(time, current, step_at, hold, final=JOIN_FINAL):
     if time.size < 3 or time.shape != current.shape or not np.all(np.isfinite(current)) \
             or np.any(np.diff(time) <= 0):
         raise sim.SimulationError("the tail current waveform is empty, unordered or holds a non-number")
-    end = step_at + hold
-    if step_at - final < time[0] or end > time[-1] + 1e-15 or hold <= final:
+    # Let the last hold end a little past the waveform, since the deck gives its stop time to six digits
+    if step_at - final < time[0] or step_at + hold > time[-1] * (1 + 1e-5) or hold <= final:
         raise sim.SimulationError("the tail current step lies outside its waveform")
+    end = min(step_at + hold, float(time[-1]))
     grid = np.arange(0.0, hold, WAVE_STEP)
     before = float(np.mean(np.interp(np.linspace(step_at - final, step_at, 101), time, current)))
     after = float(np.mean(np.interp(np.linspace(end - final, end, 101), time, current)))

@@ -318,7 +318,14 @@ def test_tail_current_share_of_a_step(before, after):
     assert blocks.share_at(wave, 1.5 * NS) == pytest.approx((1 - math.exp(-1)) / (1 - math.exp(-16 / 1.5)), rel=1e-3)
 
 
-@pytest.mark.parametrize("case", ["flat", "outside", "nan"])
+def test_tail_current_share_of_a_hold_that_ends_just_past_its_waveform():
+    time = np.linspace(0.0, 24 * NS - 20 * 1e-15, 2401)
+    current = 1e-3 - 0.2e-3 * pole_from(8 * NS, 1.5 * NS, time)
+    wave = blocks.join_share(time, current, 8 * NS, 16 * NS)
+    assert blocks.share_at(wave, 1.5 * NS) == pytest.approx((1 - math.exp(-1)) / (1 - math.exp(-16 / 1.5)), rel=1e-3)
+
+
+@pytest.mark.parametrize("case", ["flat", "outside", "short", "nan"])
 def test_tail_current_share_of_a_garbled_step_fails(case):
     time = np.arange(0.0, 24 * NS, 10 * PS)
     current = 1e-3 + 0.2e-3 * pole_from(8 * NS, 1.5 * NS, time)
@@ -327,6 +334,8 @@ def test_tail_current_share_of_a_garbled_step_fails(case):
         current = np.full_like(time, 1e-3)
     elif case == "outside":
         hold = 20 * NS
+    elif case == "short":
+        time, current = time[:-10], current[:-10]
     else:
         current[100] = np.nan
     with pytest.raises(sim.SimulationError):
