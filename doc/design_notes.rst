@@ -689,6 +689,42 @@ Line block operating point spent 3 minutes failing at the fast corner
    Outside the window (x = -0.1 and 1.1) at the fast corner, the line block's operating point failed at gmin
    0.1 nS after 3 minutes and then passed with KLU at 1 nS in 10 s. The line block now starts with KLU at 1 nS.
 
+Model's static offset from ideal edges
+   In the clean-clone CI run of commit 7226bad the loop bench's model settled 1.56 ps early of the transistors at
+   tt and 2.0 GHz, and 0.03 to 1.45 ps apart at the other corners and clocks, while the step agreement row
+   read 9.25 %. The detector and pump figures came from the pump bench, whose feedback and reference are ideal
+   30 ps edges through unloaded buffers. The model now takes them from the line's own b0, b4 and b2: one
+   settled period of a line block run, held at the loop's lock point and clock, is played back with b4 moved
+   late and early (``benches/pd_edges.py``). At slow and mid-window the gain then reads 214.8 uA against
+   178.1 uA on the pump bench's edges, and the zero-error charge +0.069 fC against -0.191 fC (hop bench at slow,
+   commits 4506856 and fefbd3a). The loop bench prints the difference of the two settled errors, each the mean
+   over the last 20 cycles, as ``offset_difference_ps``.
+
+   Loop bench on commit 4506856 (extracted line), one corner and clock a run:
+
+   =============  ===================  ===================  ================  ================
+   corner, clock  transistors (ps)     model (ps)           difference (ps)   step agreement
+   =============  ===================  ===================  ================  ================
+   tt, 1.5 GHz    +0.418               +0.315               0.103             5.3 %
+   tt, 2.0 GHz    +0.647               +0.326               0.321             1.8 %
+   slow, 1.5 GHz  +1.193               +0.095               1.097             6.6 %
+   slow, 2.0 GHz  +0.090               -1.770               1.860             9.1 %
+   fast, 1.5 GHz  +0.484               +0.628               0.144             9.9 %
+   fast, 2.0 GHz  +0.470               +0.299               0.172             4.2 %
+   =============  ===================  ===================  ================  ================
+
+   The slow corner misses 0.5 ps. The detector and pump run starts with 30 cycles at zero error and reads the
+   zero-error charge in the last of them, 15 ns after the pulses start at 2.0 GHz. The pump's level-shift bypass
+   capacitors and common-node servos are still settling then at slow, and the loop's last 20 cycles come 60 to
+   89 ns after its pulses start. Played back on the same line run (slow, 2.0 GHz), a warm-up of 30, 90 and 180
+   cycles gives a zero-error charge of -0.370, -0.168 and -0.105 fC and a model offset of -1.77, -0.79 and
+   -0.49 ps, against +0.09 ps on transistors. Played back after the loop's own 140 errors instead, from +47 ps
+   down, it gives -0.110 fC and -0.52 ps, still 0.61 ps apart. The likely cause is the pump's common-node
+   servos, which settle over about 1 us from their operating point, solved at the loop's start point in the loop
+   and at its lock point in the playback. This was not run. At 1.5 GHz the 30 cycles last 20 ns, and the model is
+   1.10 ps early. Not fixed yet. Each longer playback also costs about 1.4 core-minutes more a level (105 s
+   against 23 s for the run above).
+
 Cold start through the preset
 -----------------------------
 
@@ -824,6 +860,53 @@ Hop down against the model after the pump mend
    is a likely cause, which the model, taking 1/D as linear in x between a band's ends, does not carry. Not
    measured yet. The hop bench's CPU fell to 10.3, 7.2 and 11.1 core-minutes (tt, slow, fast), of which 7.2 at tt
    are gear reruns after time-step stalls.
+
+Hop against the model with the two paths joined
+   The third attempt on hop_agreement followed the guess that the model filters each hop path apart and
+   multiplies them. A band step and a change of ``vctrl`` join in the tail current (the band groups' cascode
+   drains), and the line's lag after that join acts once on the product of the band share and the V-to-I share,
+   while the band step wave and the ``vctrl`` responses each carry it. The model now reads the tail current in the
+   staircase of step responses, fits the lag after the join to the two band steps, and adds the difference of the
+   product filtered once and the two filtered shares multiplied (``doc/model.rst``). With it came the detector
+   and pump figures from the line's own edges (see Model's static offset from ideal edges).
+
+   The measured lag after the join is short. It makes 63 % in 16 to 30 ps (hop bench, 4506856), since the tail
+   current reaches 63 % of a band step in 1.48 to 2.85 ns and the line's 1/D within 0.12 ns of it. Nearly all of
+   the line's lag lies ahead of the join, in the V-to-I and in the band groups' gate ramps. The product of the
+   two measured waves is therefore nearly exact, and the join term moves the model's shift by 0.12 to 0.29 ps.
+   The estimate of 4.7 ps took the lag of z, the tail current and the replica as lying after the join.
+
+   The transistors' hops were bit for bit those of the run on main (slow, largest difference of the transistor
+   shifts 0.000 ps), so every change below is the model's. The model with the join term off comes from the same
+   runs, their saved shifts and block figures played through the model again.
+
+   ==========================================  ===============  ===============  ===============
+   hop_agreement up / down (%)                 tt               slow             fast
+   ==========================================  ===============  ===============  ===============
+   pump bench's detector, paths apart (main)   19.9 / 18.1      15.6 / 16.0      27.4 / 28.0
+   own edges, paths apart                      20.6 / 21.4      9.9 / 14.2       25.4 / 27.3
+   own edges, joined (4506856)                 21.1 / 21.7      9.7 / 14.1       25.9 / 26.5
+   ==========================================  ===============  ===============  ===============
+
+   The first row is from the hop bench on fefbd3a, the last from the hop bench on 4506856, and the middle one
+   from the runs of the last row (extracted line). The worst figure falls from 28.0 to 26.5 %, of which the
+   detector's own edges give 0.7 points and the join 0.8 points at fast, while the join costs 0.3 to 0.5 points
+   at tt. The joined model is kept.
+
+   The largest differences now lie 1.4 to 2.5 ns after the strobe at tt and fast, on the front of the shift,
+   where the band step and the preset race. At fast the transistors' error leads the model's by about 0.3 ns
+   there (hop up: -9.21 ps against -5.33 ps 1.42 ns after the strobe, -11.87 against -9.89 ps a cycle later),
+   and at tt the model dips by 3 ps for two cycles of the hop down where the transistors hold. Past 3 ns the
+   two stay within 2.5 ps. The limit, 20 % of a 13 to 15 ps shift at fast, asks for the race of the band step
+   (1.4 to 2.3 ns to 63 % at fast) and the preset to be modelled within about 0.2 ns, which waves measured apart,
+   one at held ``vctrl`` and one at a held band, do not give.
+
+   The guess that 1/D is not linear in x within a band was measured with ``benches/line_curve.py`` at fast, each
+   hop's new band at its own clock (extracted line, 4506856). 1/D lies on its chord between x = 0 and 1 within
+   0.17 ps (band 2 at 2.248 GHz: +0.07 ps at x = 0.15, +0.17 ps at 0.5, +0.09 ps at 0.883; band 1 at 2.480 GHz:
+   0.00, +0.17 and +0.11 ps), and its slope between the points stays within 0.980 to 1.012 of the chord's. The
+   landing points of the hops are off by 0.07 and 0.11 ps, and a loop gain 2 % off moves the recovery by under
+   0.2 ps, far below the 3.9 to 4.0 ps open at fast. The guess is dropped.
 
 Band override written during the register reset
    The first lock run from preset codes (design parameters, 1.5 GHz, band 2)
