@@ -73,7 +73,9 @@ product of the two carries it twice, and the model adds the difference:
 
 where ``R_k(x)`` is band ``k``'s settled 1/D and ``b_k`` its slope against ``x``. ``w`` is the tail current's share
 of the band step, ``u`` is ``v`` through the tail current's measured response to each change of ``v``, and
-``L`` is applied on a 20 ps grid. The term vanishes once the band step has passed through ``L``.
+``L`` is applied on a 20 ps grid. The term vanishes once the band step has passed through ``L``. Nearly all of the
+line's lag lies ahead of the join, so the measured ``L`` is short (63 % in 16 to 78 ps at tt, slow and fast, hop
+and model benches on commit 4506856, extracted line), and the term moves a hop by 0.3 ps at most.
 
 The comparators read ``v`` against the ladder's ``V_lo`` and ``V_hi`` once per controller cycle (16 reference
 cycles), and ``order_ok`` is high while ``D`` modulo ``2T`` lies between 0 and ``T``. The lock, cold-start and ramp
