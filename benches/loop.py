@@ -155,8 +155,17 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
     line.fixed_point(corner, folder, band, x_lock, period, args.blocks, name)
     point = line.load(folder / f"{name}.txt")
 
+    # Play the loop's own errors and vctrl ahead of the table, since at slow the pump's servos still carried the
+    # start point: after 30 cycles at zero error the model settled 1.86 ps early at 2.0 GHz, and after the history
+    # 0.14 ps late
+    time = waves["time"]
+    first = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
+    first = float(first[first > 2e-9][0])
+    history = (loop_error * 1e12, pd_edges.loop_path(time, waves["v(vctrl)"], first, len(loop_error), period,
+                                                       decks.window(corner.vdd, x_lock)))
+
     def pump_bench(corner, fclk, folder, levels):
-        return pd_edges.model_figures(corner, folder, point, levels)
+        return pd_edges.model_figures(corner, folder, point, levels, history)
 
     # vctrl moves one way from the start, so the line's step response is measured in that direction alone
     direction = "rise" if x_lock > x_start else "fall"

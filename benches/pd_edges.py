@@ -68,14 +68,19 @@ def playback(grid, inputs, error, period, cycle_errors_ps, stop):
     return time, found
 
 
-def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.MODEL_ERRORS_PS):
+def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.MODEL_ERRORS_PS, history=None):
     """(applied error, charge, late width, early width) of every error at each control level, with the detector
     driven by one settled period of a line point run's b0, b4 and b2, tiled.
 
     The detector and pump run together at the level nearest mid-window and the pump alone at the others, as in
-    the detector and pump bench. nbias comes from the bench's own bias.
+    the detector and pump bench. nbias comes from the bench's own bias. A history, the errors (ps) and vctrl path
+    of a loop run (see loop_path), is played first, from the pump's operating point at the path's start, and then
+    serves one level alone.
     """
-    cycles, _ = pd_pump.schedule(errors_ps)
+    errors_before, path = history if history is not None else ((), None)
+    if history is not None and len(levels) != 1:
+        raise ValueError(f"a loop's history serves one level, not {len(levels)}")
+    cycles, _ = pd_pump.schedule(errors_ps, errors_before)
     middle = min(levels, key=lambda level: abs(level - pd_pump.MIDDLE))
     grid, inputs, error = tile(time, waves, period)
     print(f"pd_edges: corner {corner.name}, {1 / period / 1e9:.3f} GHz, the line's own b0, b4 and b2 "
@@ -93,11 +98,11 @@ def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.M
     detector = decks.detector_state(corner, models, levels_at_zero, folder) | {"nbias": nbias}
 
     # detector and pump on the played inputs
-    part = pd_pump.pump_point(corner, detector, folder, middle)
+    part = pd_pump.pump_point(corner, detector, folder, middle, path)
     lines = [*pd_pump.head(corner, "detector and pump on the line's own edges"),
              *pd_pump.recorded_sources(played_time, played, tuple(INPUTS)),
              f"ven pd_en 0 pwl(0 0 {pd_pump.ENABLE:.6g} 0 {pd_pump.ENABLE + 50e-12:.6g} {{vdd}})", pd_pump.DETECTOR,
-             pd_pump.PUMP, pd_pump.vctrl_source(middle), decks.OPTIONS, *pd_pump.initial_lines(part)]
+             pd_pump.PUMP, pd_pump.vctrl_source(middle, path), decks.OPTIONS, *pd_pump.initial_lines(part)]
     run_time, run = pd_pump.transient(lines, stop, period, f"pd_edges_{middle * 100:03.0f}", folder, pd_pump.SAVES)
     edges = [pd_pump.differential(run, node) for node in ("ref", "fb", "late", "early")]
 
@@ -110,7 +115,7 @@ def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.M
             pump_time, pump = pd_pump.replay(corner, period, part, stop, folder, f"pd_edges_{level * 100:03.0f}",
                                              level, run_time, run)
         found[level] = pd_pump.segment_figures(run_time, *edges, pump["i(vctrl)"], pump["v(vctrl)"], period,
-                                               decks.window(corner.vdd, level), errors_ps, pump_time)
+                                               decks.window(corner.vdd, level), errors_ps, pump_time, errors_before)
         for (applied, charge, late_width, early_width), nominal in zip(found[level], errors_ps):
             print(f"pd_edges: x = {level:.3f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
                   f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
@@ -119,11 +124,33 @@ def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.M
     return found
 
 
-def model_figures(corner, folder, point, levels):
+def loop_path(time, vctrl, first_edge, cycles, period, target, spacing=50e-12):
+    """(time, V) points of a loop run's vctrl through its cycles, and then to the target level in 0.5 ns, on the
+    playback's time: the reference edge of the loop's first cycle falls on the playback's second reference edge,
+    which meets the first cycle's feedback. The path starts where the loop's vctrl stood one period before it.
+
+    The pump's common-node servos settle over about 1 us from their operating point, so its zero-error charge at
+    the end of a loop run depends on where vctrl started and how it moved.
+    """
+    time, vctrl = np.asarray(time, dtype=float), np.asarray(vctrl, dtype=float)
+    shift = first_edge - (pd_pump.START + period)
+    end = pd_pump.START + cycles * period
+    if time.ndim != 1 or time.size < 2 or vctrl.shape != time.shape or not np.all(np.isfinite(vctrl)) \
+            or np.any(np.diff(time) <= 0):
+        raise sim.SimulationError("the loop's vctrl is empty, unordered or holds a non-number")
+    if shift < time[0] or shift + end > time[-1] + period:
+        raise sim.SimulationError(f"the loop run does not hold vctrl over its {cycles} cycles")
+    grid = np.append(np.arange(0.0, end, spacing), end)
+    values = np.interp(grid + shift, time, vctrl)
+    return [(float(at), float(value)) for at, value in zip(grid, values)] + [(end + 0.5e-9, float(target))]
+
+
+def model_figures(corner, folder, point, levels, history=None):
     """Gain (A), charge at zero error (C) at each level, the mean reset width (s) and the clock period (s), for the
-    loop model, of the detector and pump on the edges of a line point run, clocked as its last cycles."""
+    loop model, of the detector and pump on the edges of a line point run, clocked as its last cycles, and after
+    a loop's history if given (see charge_runs)."""
     period = clock_period(point)
-    found = charge_runs(corner, folder, point["time"], point, period, levels)
+    found = charge_runs(corner, folder, point["time"], point, period, levels, history=history)
     errors = list(pd_pump.MODEL_ERRORS_PS)
     gains, zeros, widths = [], [], []
     for level in levels:

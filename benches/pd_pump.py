@@ -122,11 +122,11 @@ def wrong_sign(errors_ps, charges_fc):
     return int(np.count_nonzero(np.sign(charges[nonzero]) != -np.sign(errors[nonzero])))
 
 
-def schedule(errors_ps=ERRORS_PS):
+def schedule(errors_ps=ERRORS_PS, history=()):
     """The error of every cycle of the run, and for each error the cycles whose charge is measured.
 
-    Zero comes first and lasts WARM_CYCLES, then the early errors in rising size, zero again, and the late
-    errors in rising size.
+    The errors of history come first, then zero for WARM_CYCLES, the early errors in rising size, zero again,
+    and the late errors in rising size.
     """
     if list(errors_ps).count(0) != 1:
         raise ValueError("exactly one error must be zero")
@@ -134,7 +134,7 @@ def schedule(errors_ps=ERRORS_PS):
     late = sorted(e for e in errors_ps if e > 0)
     segments = [(0, WARM_CYCLES)] + [(e, SETTLE_CYCLES + MEASURE_CYCLES) for e in early]
     segments += [(0, REWARM_CYCLES)] + [(e, SETTLE_CYCLES + MEASURE_CYCLES) for e in late]
-    cycles, measured = [], {}
+    cycles, measured = [float(error) for error in history], {}
     for error, count in segments:
         first = len(cycles)
         cycles += [error] * count
@@ -168,16 +168,18 @@ def cycle_windows(time, ref, period, count):
     return falls
 
 
-def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, errors_ps=ERRORS_PS, pump_time=None):
+def segment_figures(time, ref, fb, late, early, current, vctrl, period, target, errors_ps=ERRORS_PS, pump_time=None,
+                    history=()):
     """Applied error (ps), charge per cycle (fC) and pulse widths (ps) of each error, in the order given.
 
     current and vctrl may come from a run of the pump alone, on its own time axis pump_time. vctrl must sit
-    within VCTRL_TOLERANCE of the target voltage through every measured cycle.
+    within VCTRL_TOLERANCE of the target voltage through every measured cycle. The run's schedule starts with the
+    errors of history.
     """
     pump_time = time if pump_time is None else np.asarray(pump_time, dtype=float)
     if np.shape(current) != pump_time.shape or np.shape(vctrl) != pump_time.shape:
         raise ValueError("the pump's current or vctrl differs in length from its time axis")
-    cycles, measured = schedule(errors_ps)
+    cycles, measured = schedule(errors_ps, history)
     falls = cycle_windows(time, ref, period, len(cycles))
     ref_edges = measure.crossings(time, ref, 0.0, "rise")
     fb_edges = measure.crossings(time, fb, 0.0, "rise")
@@ -305,8 +307,10 @@ SAVES = [f"v({node})" for node in ("ref_p", "ref_n", "fb_p", "fb_n", "late_p", "
                                    "pd_en", "vctrl", "nbias")] + ["i(vctrl)"]
 
 
-def vctrl_source(level=0.5):
-    """The vctrl source at a point x of the window, as a fraction of vdd."""
+def vctrl_source(level=0.5, path=None):
+    """The vctrl source at a point x of the window, as a fraction of vdd, or along a path of (time, V) points."""
+    if path is not None:
+        return f"vctrl vctrl 0 {decks.pwl(path)}"
     return f"vctrl vctrl 0 {{{decks.window(1.0, level):.6g}*vdd}}"
 
 
@@ -326,12 +330,13 @@ def detector_point(corner, period, folder):
     return found | decks.detector_state(corner, models, {node: found[node] for node in inputs}, folder)
 
 
-def pump_point(corner, found, folder, level=0.5):
-    """Node voltages at time zero of the pump, driven by the detector's outputs, with vctrl at a level."""
+def pump_point(corner, found, folder, level=0.5, path=None):
+    """Node voltages at time zero of the pump, driven by the detector's outputs, with vctrl at a level (or at the
+    start of a path)."""
     outputs = ("late_p", "late_n", "early_p", "early_n")
     name = f"pump_op_{level * 100:03.0f}"
     pump = [*head(corner, "pump operating point"), *(f"v{node} {node} 0 {found[node]:.9g}" for node in outputs),
-            PUMP, vctrl_source(level), decks.OPTIONS]
+            PUMP, vctrl_source(level, path), decks.OPTIONS]
     sim.run("\n".join(pump + decks.op_control(f"{name}.txt")), name, folder, analysis="op")
     return found | decks.read_op(folder / f"{name}.txt")
 

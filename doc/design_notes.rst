@@ -1372,6 +1372,10 @@ Hop, model and start benches against their budgets
    - the model bench's staircase holds, detector and pump table and band reruns, whose cuts the model bench
      notes below weigh.
 
+   On commit 4506856, one bench and corner at a time, the hop bench took 7.5, 8.1 and 10.4 core-minutes at tt,
+   slow and fast (26.0 against 22, no gear rerun), and the model bench's ngspice runs 3.5, 5.5 and 4.5 (13.5
+   against 12, without its controller runs in Icarus, which print no time).
+
 Model bench run time
 --------------------
 

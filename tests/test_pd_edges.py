@@ -90,3 +90,48 @@ def test_tile_without_a_trace_fails():
     del point["v(ph2_n)"]
     with pytest.raises(KeyError):
         edges.tile(point["time"], point, PERIOD)
+
+
+# the loop's vctrl ahead of the table
+
+def loop_vctrl(stop=60e-9, step=10 * PS):
+    """A loop's vctrl falling from 0.74 V to 0.59 V with a 10 ns time constant."""
+    time = np.arange(0.0, stop, step)
+    return time, 0.59 + 0.15 * np.exp(-time / 10e-9)
+
+
+@pytest.mark.parametrize("first_edge", [2.1e-9, 3.3e-9])
+def test_loop_path_follows_the_loop_from_its_first_cycle(first_edge):
+    time, vctrl = loop_vctrl()
+    path = edges.loop_path(time, vctrl, first_edge, 100, PERIOD, 0.585)
+    times = np.array([at for at, _ in path])
+    values = np.array([value for _, value in path])
+    assert np.all(np.diff(times) > 0) and times[0] == 0.0
+    shift = first_edge - (pd_pump.START + PERIOD)
+    inside = times <= pd_pump.START + 100 * PERIOD
+    assert values[inside] == pytest.approx(0.59 + 0.15 * np.exp(-(times[inside] + shift) / 10e-9), abs=1e-4)
+    assert times[-1] == pytest.approx(pd_pump.START + 100 * PERIOD + 0.5e-9) and values[-1] == 0.585
+    # the later first edge starts the path lower
+    assert values[0] == pytest.approx(0.59 + 0.15 * np.exp(-shift / 10e-9), abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["short", "nan", "unordered", "early"])
+def test_loop_path_of_a_garbled_or_short_loop_fails(case):
+    time, vctrl = loop_vctrl()
+    first_edge, cycles = 2.1e-9, 100
+    if case == "short":
+        cycles = 200
+    elif case == "nan":
+        vctrl[500] = np.nan
+    elif case == "unordered":
+        time[[10, 11]] = time[[11, 10]]
+    else:
+        first_edge = 0.2e-9
+    with pytest.raises(edges.sim.SimulationError):
+        edges.loop_path(time, vctrl, first_edge, cycles, PERIOD, 0.585)
+
+
+def test_a_history_serves_one_level():
+    point = line_point(0.0)
+    with pytest.raises(ValueError):
+        edges.charge_runs(None, None, point["time"], point, PERIOD, (0.0, 0.5), history=([1.0], [(0.0, 0.6)]))

@@ -178,6 +178,15 @@ def test_schedule_measures_each_error_in_its_own_cycles():
         pd_pump.schedule([-5, 0, 0, 5])
 
 
+def test_schedule_plays_a_history_first():
+    history = [47.5, 20.25, -3.0]
+    cycles, measured = pd_pump.schedule(pd_pump.MODEL_ERRORS_PS, history)
+    plain, plain_measured = pd_pump.schedule(pd_pump.MODEL_ERRORS_PS)
+    assert cycles[:3] == history and cycles[3:] == plain
+    assert all(indices == [index + 3 for index in plain_measured[error]] for error, indices in measured.items())
+    assert measured[0][-1] == len(history) + pd_pump.WARM_CYCLES - 1
+
+
 def test_feedback_edges_follow_the_errors():
     plus, minus = pd_pump.feedback_pwl(PERIOD, [0, -40, 40])
     times = [at for at, _ in plus]
