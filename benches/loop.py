@@ -157,7 +157,7 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
 
     # Play the loop's own errors and vctrl ahead of the table, since at slow the pump's servos still carried the
     # start point: after 30 cycles at zero error the model settled 1.86 ps early at 2.0 GHz, and after the history
-    # 0.14 ps late
+    # 0.15 ps late
     time = waves["time"]
     first = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
     first = float(first[first > 2e-9][0])

@@ -700,30 +700,36 @@ Model's static offset from ideal edges
    commits 4506856 and fefbd3a). The loop bench prints the difference of the two settled errors, each the mean
    over the last 20 cycles, as ``offset_difference_ps``.
 
-   Loop bench on commit 4506856 (extracted line), one corner and clock a run:
+   With those figures the model still missed at slow (loop bench on commit 4506856, extracted line): it settled
+   1.10 ps early of the transistors at 1.5 GHz (+0.095 against +1.193 ps) and 1.86 ps early at 2.0 GHz (-1.770
+   against +0.090 ps), while tt and fast came within 0.10 to 0.32 ps. The playback starts with 30 cycles at zero
+   error and reads the zero-error charge in the last of them, 15 to 20 ns after the pulses start, where the
+   loop's last 20 cycles come 60 to 89 ns after its own. Played back on the same line run (slow, 2.0 GHz), a
+   warm-up of 30, 90 and 180 cycles gives a zero-error charge of -0.370, -0.168 and -0.105 fC and a model offset
+   of -1.77, -0.79 and -0.49 ps. The loop's own 140 errors ahead of the table give -0.52 ps, and the same errors
+   with the loop's own ``vctrl``, from the pump's operating point at the loop's start point (0.742 V) down to its
+   lock point, give +0.23 ps. The pump's common-node servos settle over about 1 us from their operating point,
+   so they still carry the start point at the end of the loop run. The loop bench now plays the loop's own
+   errors and ``vctrl`` to the detector and pump ahead of the charge table (``pd_edges.loop_path``). The hop
+   and model benches keep the 30-cycle warm-up, since a hop's shift does not depend on the static offset and the
+   model bench has no loop run to play.
+
+   Loop bench on commit 563f5d4 (extracted line), one corner and clock a run:
 
    =============  ===================  ===================  ================  ================
    corner, clock  transistors (ps)     model (ps)           difference (ps)   step agreement
    =============  ===================  ===================  ================  ================
-   tt, 1.5 GHz    +0.418               +0.315               0.103             5.3 %
-   tt, 2.0 GHz    +0.647               +0.326               0.321             1.8 %
-   slow, 1.5 GHz  +1.193               +0.095               1.097             6.6 %
-   slow, 2.0 GHz  +0.090               -1.770               1.860             9.1 %
-   fast, 1.5 GHz  +0.484               +0.628               0.144             9.9 %
-   fast, 2.0 GHz  +0.470               +0.299               0.172             4.2 %
+   tt, 1.5 GHz    +0.418               +0.745               0.327             5.3 %
+   tt, 2.0 GHz    +0.647               +1.109               0.462             2.6 %
+   slow, 1.5 GHz  +1.193               +1.409               0.217             6.0 %
+   slow, 2.0 GHz  +0.090               +0.236               0.146             7.5 %
+   fast, 1.5 GHz  +0.484               +0.762               0.278             10.0 %
+   fast, 2.0 GHz  +0.470               +0.624               0.153             4.2 %
    =============  ===================  ===================  ================  ================
 
-   The slow corner misses 0.5 ps. The detector and pump run starts with 30 cycles at zero error and reads the
-   zero-error charge in the last of them, 15 ns after the pulses start at 2.0 GHz. The pump's level-shift bypass
-   capacitors and common-node servos are still settling then at slow, and the loop's last 20 cycles come 60 to
-   89 ns after its pulses start. Played back on the same line run (slow, 2.0 GHz), a warm-up of 30, 90 and 180
-   cycles gives a zero-error charge of -0.370, -0.168 and -0.105 fC and a model offset of -1.77, -0.79 and
-   -0.49 ps, against +0.09 ps on transistors. Played back after the loop's own 140 errors instead, from +47 ps
-   down, it gives -0.110 fC and -0.52 ps, still 0.61 ps apart. The likely cause is the pump's common-node
-   servos, which settle over about 1 us from their operating point, solved at the loop's start point in the loop
-   and at its lock point in the playback. This was not run. At 1.5 GHz the 30 cycles last 20 ns, and the model is
-   1.10 ps early. Not fixed yet. Each longer playback also costs about 1.4 core-minutes more a level (105 s
-   against 23 s for the run above).
+   At tt the model now settles 0.33 and 0.46 ps late of the transistors, where it was 0.10 and 0.32 ps early, so
+   the row holds there with little margin. Each loop run took 1.4 to 2.8 core-minutes more than before (6.7 to
+   9.7 against 4.8 to 8.1 a run).
 
 Cold start through the preset
 -----------------------------

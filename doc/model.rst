@@ -129,7 +129,9 @@ figures of its own band and clock, and the hop bench those of its two bands and 
    * - ``g``, ``Q(0)``, ``t_rst``
      - the detector and pump driven by the line's own b0, b4 and b2, one settled cycle of a held line point
        repeated and b4 moved late and early by 10 and 20 ps, at x = 0, 0.5 and 1. The loop bench holds the line at
-       its lock point and clock, and the model and hop benches take band 1 mid-window from the period slope's run
+       its lock point and clock, and plays the transistor run's own errors and ``vctrl`` to the detector and pump
+       first, from the pump's operating point at the run's start, because the pump's servos settle over about
+       1 us. The model and hop benches take band 1 mid-window from the period slope's run
        (5 % above its lock period). On the pump bench's ideal 30 ps edges through unloaded buffers the detector's
        offset and gain differ (see the design notes, loop model)
    * - ``I_src``, ``I_snk``
