@@ -882,9 +882,9 @@ Hop against the model with the two paths joined
    two measured waves is therefore nearly exact, and the join term moves the model's shift by 0.12 to 0.29 ps.
    The estimate of 4.7 ps took the lag of z, the tail current and the replica as lying after the join.
 
-   The transistors' hops were bit for bit those of the run on main (slow, largest difference of the transistor
-   shifts 0.000 ps), so every change below is the model's. The model with the join term off comes from the same
-   runs, their saved shifts and block figures played through the model again.
+   At slow the transistors' shifts matched those of the run on main to the last digit, so every change below is
+   the model's. The model with the join term off comes from the same runs, their saved shifts and block figures
+   played through the model again with that term held at zero.
 
    ==========================================  ===============  ===============  ===============
    hop_agreement up / down (%)                 tt               slow             fast
