@@ -845,6 +845,48 @@ Line block operating point spent 3 minutes failing at the fast corner
    Outside the window (x = -0.1 and 1.1) at the fast corner, the line block's operating point failed at gmin
    0.1 nS after 3 minutes and then passed with KLU at 1 nS in 10 s. The line block now starts with KLU at 1 nS.
 
+Model's static offset from ideal edges
+   In the clean-clone CI run of commit 7226bad the loop bench's model settled 1.56 ps early of the transistors at
+   tt and 2.0 GHz, and 0.03 to 1.45 ps apart at the other corners and clocks, while the step agreement row
+   read 9.25 %. The detector and pump figures came from the pump bench, whose feedback and reference are ideal
+   30 ps edges through unloaded buffers. The model now takes them from the line's own b0, b4 and b2: one
+   settled period of a line block run, held at the loop's lock point and clock, is played back with b4 moved
+   late and early (``benches/pd_edges.py``). At slow and mid-window the gain then reads 214.8 uA against
+   178.1 uA on the pump bench's edges, and the zero-error charge +0.069 fC against -0.191 fC (hop bench at slow,
+   commits 4506856 and fefbd3a). The loop bench prints the difference of the two settled errors, each the mean
+   over the last 20 cycles, as ``offset_difference_ps``.
+
+   With those figures the model still missed at slow (loop bench on commit 4506856, extracted line): it settled
+   1.10 ps early of the transistors at 1.5 GHz (+0.095 against +1.193 ps) and 1.86 ps early at 2.0 GHz (-1.770
+   against +0.090 ps), while tt and fast came within 0.10 to 0.32 ps. The playback starts with 30 cycles at zero
+   error and reads the zero-error charge in the last of them, 15 to 20 ns after the pulses start, where the
+   loop's last 20 cycles come 60 to 89 ns after its own. Played back on the same line run (slow, 2.0 GHz), a
+   warm-up of 30, 90 and 180 cycles gives a zero-error charge of -0.370, -0.168 and -0.105 fC and a model offset
+   of -1.77, -0.79 and -0.49 ps. The loop's own 140 errors ahead of the table give -0.52 ps, and the same errors
+   with the loop's own ``vctrl``, from the pump's operating point at the loop's start point (0.742 V) down to its
+   lock point, give +0.23 ps. The pump's common-node servos settle over about 1 us from their operating point,
+   so they still carry the start point at the end of the loop run. The loop bench now plays the loop's own
+   errors and ``vctrl`` to the detector and pump ahead of the charge table (``pd_edges.loop_path``). The hop
+   and model benches keep the 30-cycle warm-up, since a hop's shift does not depend on the static offset and the
+   model bench has no loop run to play.
+
+   Loop bench on commit 563f5d4 (extracted line), one corner and clock a run:
+
+   =============  ===================  ===================  ================  ================
+   corner, clock  transistors (ps)     model (ps)           difference (ps)   step agreement
+   =============  ===================  ===================  ================  ================
+   tt, 1.5 GHz    +0.418               +0.745               0.327             5.3 %
+   tt, 2.0 GHz    +0.647               +1.109               0.462             2.6 %
+   slow, 1.5 GHz  +1.193               +1.409               0.217             6.0 %
+   slow, 2.0 GHz  +0.090               +0.236               0.146             7.5 %
+   fast, 1.5 GHz  +0.484               +0.762               0.278             10.0 %
+   fast, 2.0 GHz  +0.470               +0.624               0.153             4.2 %
+   =============  ===================  ===================  ================  ================
+
+   At tt the model now settles 0.33 and 0.46 ps late of the transistors, where it was 0.10 and 0.32 ps early, so
+   the row holds there with little margin. Each loop run took 1.4 to 2.8 core-minutes more than before (6.7 to
+   9.7 against 4.8 to 8.1 a run).
+
 Cold start through the preset
 -----------------------------
 
@@ -980,6 +1022,53 @@ Hop down against the model after the pump mend
    is a likely cause, which the model, taking 1/D as linear in x between a band's ends, does not carry. Not
    measured yet. The hop bench's CPU fell to 10.3, 7.2 and 11.1 core-minutes (tt, slow, fast), of which 7.2 at tt
    are gear reruns after time-step stalls.
+
+Hop against the model with the two paths joined
+   The third attempt on hop_agreement followed the guess that the model filters each hop path apart and
+   multiplies them. A band step and a change of ``vctrl`` join in the tail current (the band groups' cascode
+   drains), and the line's lag after that join acts once on the product of the band share and the V-to-I share,
+   while the band step wave and the ``vctrl`` responses each carry it. The model now reads the tail current in the
+   staircase of step responses, fits the lag after the join to the two band steps, and adds the difference of the
+   product filtered once and the two filtered shares multiplied (``doc/model.rst``). With it came the detector
+   and pump figures from the line's own edges (see Model's static offset from ideal edges).
+
+   The measured lag after the join is short. It makes 63 % in 16 to 30 ps (hop bench, 4506856), since the tail
+   current reaches 63 % of a band step in 1.48 to 2.85 ns and the line's 1/D within 0.12 ns of it. Nearly all of
+   the line's lag lies ahead of the join, in the V-to-I and in the band groups' gate ramps. The product of the
+   two measured waves is therefore nearly exact, and the join term moves the model's shift by 0.12 to 0.29 ps.
+   The estimate of 4.7 ps took the lag of z, the tail current and the replica as lying after the join.
+
+   At slow the transistors' shifts matched those of the run on main to the last digit, so every change below is
+   the model's. The model with the join term off comes from the same runs, their saved shifts and block figures
+   played through the model again with that term held at zero.
+
+   ==========================================  ===============  ===============  ===============
+   hop_agreement up / down (%)                 tt               slow             fast
+   ==========================================  ===============  ===============  ===============
+   pump bench's detector, paths apart (main)   19.9 / 18.1      15.6 / 16.0      27.4 / 28.0
+   own edges, paths apart                      20.6 / 21.4      9.9 / 14.2       25.4 / 27.3
+   own edges, joined (4506856)                 21.1 / 21.7      9.7 / 14.1       25.9 / 26.5
+   ==========================================  ===============  ===============  ===============
+
+   The first row is from the hop bench on fefbd3a, the last from the hop bench on 4506856, and the middle one
+   from the runs of the last row (extracted line). The worst figure falls from 28.0 to 26.5 %, of which the
+   detector's own edges give 0.7 points and the join 0.8 points at fast, while the join costs 0.3 to 0.5 points
+   at tt. The joined model is kept.
+
+   The largest differences now lie 1.4 to 2.5 ns after the strobe at tt and fast, on the front of the shift,
+   where the band step and the preset race. At fast the transistors' error leads the model's by about 0.3 ns
+   there (hop up: -9.21 ps against -5.33 ps 1.42 ns after the strobe, -11.87 against -9.89 ps a cycle later),
+   and at tt the model dips by 3 ps for two cycles of the hop down where the transistors hold. Past 3 ns the
+   two stay within 2.5 ps. The limit, 20 % of a 13 to 15 ps shift at fast, asks for the race of the band step
+   (1.4 to 2.3 ns to 63 % at fast) and the preset to be modelled within about 0.2 ns, which waves measured apart,
+   one at held ``vctrl`` and one at a held band, do not give.
+
+   The guess that 1/D is not linear in x within a band was measured with ``benches/line_curve.py`` at fast, each
+   hop's new band at its own clock (extracted line, 4506856). 1/D lies on its chord between x = 0 and 1 within
+   0.17 ps (band 2 at 2.248 GHz: +0.07 ps at x = 0.15, +0.17 ps at 0.5, +0.09 ps at 0.883; band 1 at 2.480 GHz:
+   0.00, +0.17 and +0.11 ps), and its slope between the points stays within 0.980 to 1.012 of the chord's. The
+   landing points of the hops are off by 0.07 and 0.11 ps, and a loop gain 2 % off moves the recovery by under
+   0.2 ps, far below the 3.9 to 4.0 ps open at fast. The guess is dropped.
 
 Band override written during the register reset
    The first lock run from preset codes (design parameters, 1.5 GHz, band 2)
@@ -1444,6 +1533,10 @@ Hop, model and start benches against their budgets
      it at 1.5 GHz and 1.00 ns at 2.0 GHz;
    - the model bench's staircase holds, detector and pump table and band reruns, whose cuts the model bench
      notes below weigh.
+
+   On commit 4506856, one bench and corner at a time, the hop bench took 7.5, 8.1 and 10.4 core-minutes at tt,
+   slow and fast (26.0 against 22, no gear rerun), and the model bench's ngspice runs 3.5, 5.5 and 4.5 (13.5
+   against 12, without its controller runs in Icarus, which print no time).
 
 Model bench run time
 --------------------
