@@ -87,8 +87,8 @@ Review of the plan
      - A slow replica loop between tail current and delay broke the model agreement.
      - moderate
      - Replica loops at 150 MHz or more at the slow corner.
-     - ``line`` bench prints the lag behind a ``vctrl`` step at every corner, row ``line_lag``: 762 ps at tt and
-       559 ps at fast, 1238 ps at slow against 1061 ps, open (design notes, line lag).
+     - ``line`` bench prints the lag behind a ``vctrl`` step at every corner, row ``line_lag``: 936, 569 and
+       431 ps at slow, tt and fast against 1061 ps (line bench of commit cb1072c, extracted line; R5.2).
    * - DR10
      - The plan quoted wrong device ratings, and an hv cascode would exceed its drain-to-bulk rating.
      - moderate
@@ -145,7 +145,8 @@ A second reading of the plan raised five more cases. Each was worked through the
      - An always-conducting input stage (``pi_input``) sits between each phase and the selectors, and b4
        carries the same stages.
      - ``pi_input`` bench, the input capacitance over the lane codes at every corner, row ``pi_input_load``.
-       The spacing bench with every lane on one phase pair waits for the spacing bench.
+       The spacing bench's ``--lanes`` run (``make line_spacing_extras``, commit 3224517): four lanes on code
+       0 moved seed 1's deviations by at most 0.43 ps at 2.0 GHz and 0.011 ps at 1.5 GHz.
 
 Review of the first loop
 ------------------------
@@ -298,3 +299,67 @@ against each other, with short decks at tt. Each finding below names the test or
        logic bench closes it, and the copy is gone.
      - ``tests/test_rtl_loop.py``: a copy of the RTL with a longer hop wait moves ``cold_start_us``, and the
        hop-without-hold slip fails the model runs on the port rule.
+
+Review of the drawn line and the interpolator
+---------------------------------------------
+
+The drawn line with its extraction, the redesigned interpolator, the hop path and the model's hop were read again,
+with DC points and line transients at tt, slow, slow_cold and fast_wcs. No serious fault was found. R5.5 came from
+the loop bench's per-cycle error records of a clean-clone CI run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5.1
+     - The crossings page gave the DNL of the binary lane that the even and odd selectors replaced. At
+       slow_cold, code 0, the unit drains sat about 50 mV above their knee, and at fast_wcs an idle selector saw
+       Vce 1.44 V statically, where no step bench had run.
+     - moderate
+     - ``pi`` and ``pi_step`` run at the four crossings with the rating check on, and the page gives their
+       figures from that run.
+     - Crossings run of commit 8793352 (``tools/crossings.py``): every interpolator row met, DNL 0.205 LSB at
+       most, no rating line. ``benches/pi_margins.py`` gives the unit drain at slow_cold 41.5 mV above its
+       saturation voltage and the idle selector's Vce at fast_wcs 1.429 V.
+   * - R5.2
+     - Half of the line's lag at slow came after the V-to-I amplifier (mirror gate 1091 ps, itail 1385 ps,
+       replica gate 1633 ps), and the regulated node p held a slow pole-zero pair (3636 ps).
+     - moderate
+     - The amplifier's tail is biased from iref, its sinks shrunk, the output mirror's units shortened from
+       0.3 to 0.18 um, and the band groups turn on through 6 kohm. The pair at p cancels at every corner.
+     - Row ``line_lag`` at every corner: 936, 569 and 431 ps at slow, tt and fast against 1061 ps (line bench
+       of commit cb1072c, extracted line). ``benches/line_nodes.py`` gives the node-by-node figures, which
+       the design notes keep (Line lag).
+   * - R5.3
+     - The model filtered the band wave and the ``vctrl`` response apart and multiplied the two lagged waves,
+       while in the circuit the two moves join at the output mirror and the cross term is filtered once.
+     - moderate
+     - The model joins the band share and the V-to-I share in the tail current and takes the lag after the
+       join once, fitted to the band steps of a staircase that reads the tail current. The guess of a bowed
+       1/D was measured (``benches/line_curve.py``): at fast 1/D lies within 0.17 ps of its chord over the
+       band, so it is not the cause.
+     - Row ``hop_agreement`` at every corner, up and down: open after its third attempt, 21.1 and 21.7 % at
+       tt and 25.9 and 26.5 % at fast (hop bench on commit 4506856, extracted line). The lag after the join
+       reaches 63 % in 16 to 30 ps, so the join moved the model by 0.12 to 0.29 ps, and the open error lies
+       1.4 to 2.5 ns after the strobe, where the band step and the preset race (design notes, hop against
+       the model with the two paths joined).
+   * - R5.4
+     - The hop bench's model takes the pump's mid-window level while the hops sit at the window ends, about
+       0.2 ps of offset on a hop at tt.
+     - minor
+     - None needed. A hop's shift does not depend on the static offset, as the bench's comment says.
+     - None.
+   * - R5.5
+     - The model settled up to 1.56 ps away from the transistors in the loop bench's own runs (tt, 2.0 GHz),
+       which the step agreement row cannot see.
+     - moderate
+     - The model takes the detector and pump on the line's own buffered taps (``benches/pd_edges.py``), and
+       the loop bench plays the loop's own errors and ``vctrl`` to that pump ahead of the model's charge
+       table, since the pump's servos carry the loop's start point for about 1 us.
+     - Row ``model_offset`` of the loop bench at every corner and both clocks (0.5 ps): 0.15 to 0.46 ps in
+       the runs by hand on commit 563f5d4 (extracted line).
