@@ -207,8 +207,24 @@ Pulse balance under device mismatch
    power at tt and 2.0 GHz is 131.3 mW (131.2 mW before). With the detector of commit 520d94a (loop bench on
    f5ad397) tt at 2.0 GHz holds 115 cycles after 25, with 0.24 ps of static error, 0.70 ps of spacing error,
    7.99 % and 132.3 mW, and slow at 1.5 GHz 118 cycles after 15, with 0.35 ps, 1.41 ps and 2.58 %. The loop was
-   not run at slow 2.0 GHz or fast 1.5 GHz, and the start and hop benches, which also hold the pump, were not
-   run again.
+   not run at slow 2.0 GHz or fast 1.5 GHz on that commit.
+
+   On the merged tree of commit ab42d17 (the pump, the faster disable stack and the model's own-tap detector
+   figures) the loop bench ran at every corner and both clocks, and the start bench at the five points below,
+   one run each by hand. The loop holds 115 to 122 cycles with 0.24 to 1.48 ps of static error, and the model
+   settles within 0.13 to 0.36 ps of the transistors. The first pump step after a cold start grew with the new
+   pump, from 1.02 to 1.14 of one early pulse (start bench at 2.0 GHz on commit 49a5c5c, the pump before) to 1.09
+   to 1.23.
+   Every one stays inside the 0.75 to 1.25 row, but slow at 2.0 GHz keeps only 0.023 of margin. The cause was
+   not probed. The larger early bypass capacitors and the balance servos' state after the long idle of a cold
+   start are the likely candidates.
+
+   ======================  =====================  =====================  =====================
+   first_move_ratio        tt                     slow                   fast
+   ======================  =====================  =====================  =====================
+   1.5 GHz                 not run                1.086                  1.164
+   2.0 GHz                 1.148                  1.227                  1.193
+   ======================  =====================  =====================  =====================
 
 Pump state under mismatch
    Each deck draws its device offsets in its own netlist order, so the pump's operating point, found with the
