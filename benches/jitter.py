@@ -513,7 +513,7 @@ def main():
     args = options()
     corner = sim.from_environment(args.corner)
     folder = sim.bench_folder("jitter", corner)
-    source = commit()
+    run_commit = commit()
     print(f"jitter: corner {corner.name}, {FCLK / 1e9:.1f} GHz, runs in {folder}", flush=True)
     print("jitter: an estimate from simulated sensitivities and device noise, since ngspice has no periodic noise "
           "analysis and its devices are silent in transient", flush=True)
@@ -531,7 +531,7 @@ def main():
                          float(loads["c_int"][0]))
     except (sim.SimulationError, ValueError) as error:
         sim.fail(str(error))
-    report(corner, found, folder, source)
+    report(corner, found, folder, run_commit)
 
 
 def estimate(corner, lock, sensitivities, spectra, times, bias, pump, capacitance):
@@ -575,7 +575,7 @@ def by_source(parts):
     return found
 
 
-def report(corner, found, folder, source):
+def report(corner, found, folder, run_commit):
     """Print the figures and write the results file that tools/plot_jitter.py reads."""
     phases, kinds, sensitivities = found["phases"], found["kinds"], found["sensitivities"]
     band, x, _ = found["lock"]
@@ -604,7 +604,7 @@ def report(corner, found, folder, source):
         sim.figure(f"share_{name}_pct", 100 * sum(sources.get(name, (0.0, 0.0))) / worst_variance)
     sim.figure("share_flicker_pct", 100 * sum(flicker for _, flicker in sources.values()) / worst_variance)
 
-    results = {"corner": corner.name, "commit": source, "fclk": FCLK, "band": band, "x": x,
+    results = {"corner": corner.name, "commit": run_commit, "fclk": FCLK, "band": band, "x": x,
                "bandwidth_hz": found["bandwidth"], "band_low_hz": BAND_LOW, "reset_width_s": RESET_WIDTH,
                "phases": [float(np.sqrt(total)) for total in totals], "worst_phase": worst_phase,
                "sources": [{name: values for name, values in by_source(parts).items()} for parts in phases],
