@@ -279,20 +279,23 @@ The figures are those of the runs named, and the results table above gives the f
      - Limit
      - Run
    * - phase spacing under mismatch (``phase_spacing``)
-     - 31.8 ps at 1.5 GHz and 26.4 ps at 2.0 GHz (sample 19), with 27 and 21 of the 30 samples over the limit
+     - 31.7 ps at 1.5 GHz and 26.4 ps at 2.0 GHz (sample 19), with 48 of the 60 figures over the limit
      - at most 8 ps, untrimmed
-     - ``signoff sim`` of the line_spacing bench at tt on commit 3224517, extracted line
+     - clean-clone CI run of commit 6b4ce8d, extracted line
    * - model against transistors through a hop (``hop_agreement``)
-     - 20.3 % up and 20.1 % down at tt, 19.8 and 20.6 % at fast
+     - 21.9 % up and 18.9 % down at tt, 25.1 and 23.9 % at fast
      - at most 20 % (own row)
-     - CI run of commit 205f686, extracted line
+     - clean-clone CI run of commit 6b4ce8d, extracted line
    * - random jitter (``random_jitter``, stretch)
-     - 457 to 903 fs at tt, 536 to 900 fs at slow, 438 to 1063 fs at fast, an estimate
+     - 462 to 943 fs at tt, 540 to 935 fs at slow, 444 to 1101 fs at fast, an estimate
      - at most 300 fs (stretch, gates nothing)
-     - ``signoff sim`` of the jitter bench on commit d8a8764, extracted line
+     - clean-clone CI run of commit 6b4ce8d, extracted line
 
 The spacing error under mismatch comes from the duty skew of each line stage and phase buffer (4.6 to 5.4 ps rms
-a stage, 6.5 to 9.1 ps rms a buffer), which moves each tap's rising and falling phases apart. Outside sign-off,
+a stage, 6.5 to 9.1 ps rms a buffer), which moves each tap's rising and falling phases apart. The kit draws
+npn13G2 mismatch per device instance whatever its size, so only more devices in parallel average it. Four devices
+a side in every line and buffer pair, on netlist variants of the extracted line, brought the worst sample to
+10.8 ps, and 8 ps needs a redrawn line (design notes, phase spacing). Outside sign-off,
 the line's beta at two crossings of the corners (0.223 at fast and hot with low supply, 0.277 at fast transistors
 with slow passives) lies just outside its own row of 0.225 to 0.275, and the monitor deck finds no operating
 point at one crossing. The crossings page gives those runs (Crossings of the corners).
@@ -324,14 +327,14 @@ Lock
 
 The loop bench closes the loop on transistors at every corner and at 1.5 and 2.0 GHz. Each run starts in the band
 that the bench picks, with ``vctrl`` preset for a first phase error of at least 40 ps, and runs until the error
-has stayed within 15 ps for at least 100 reference cycles. In the run below, at tt and 2.0 GHz on commit 7748ec0
+has stayed within 15 ps for at least 100 reference cycles. In the run below, at tt and 2.0 GHz on commit ab42d17
 with the extracted line and the other blocks' schematics, the loop starts in band 1 at -48.4 ps and settles to a
-static phase error of 0.24 ps, and the last 114 of its 140 measured cycles lie within 15 ps.
+static phase error of 0.24 ps, and the last 115 of its 140 measured cycles lie within 15 ps.
 
 .. figure:: images/lock_transient.png
 
    Phase error at the detector and ``vctrl`` against time in the loop bench's settling run at tt and 2.0 GHz on
-   commit 7748ec0, with the extracted line and the other blocks' schematics (``make lock-plot``,
+   commit ab42d17, with the extracted line and the other blocks' schematics (``make lock-plot``,
    ``tools/plot_lock.py``). The shaded band is the 15 ps within which the run must hold.
 
 Power
@@ -343,19 +346,19 @@ on supply sources of its own. Each block's power is its mean current over the la
 supply. The lanes sit at codes 5, 37, 70 and 103. The controller is RTL and is not in the run, and the bench's
 50 uA ``iref`` source is counted apart.
 
-The table and the plot come from the power bench's run on commit c2c5b1f, started from the loop bench's run on
-commit 7748ec0 shown above, with the extracted line and the other blocks' schematics. The two commits differ in
+The table and the plot come from the power bench's run on commit 6b4ce8d, started from the loop bench's run on
+commit ab42d17 shown above, with the extracted line and the other blocks' schematics. The two commits differ in
 no circuit and in neither bench's measurement. The power bench checks the sum over the blocks against the
 loop bench's power row of the same in-lock point, as the paragraph above the table gives. The total lies within
-the specification's 160 mW but above the 119.5 mW that the budget lines add up to. The detector (12.2 mW against
-10 mW) and the pump, window and bias (11.0 mW against 2.5 mW) exceed their lines, and 14.95 mW of the
+the specification's 160 mW but above the 119.5 mW that the budget lines add up to. The detector (12.9 mW against
+10 mW) and the pump, window and bias (11.2 mW against 2.5 mW) exceed their lines, and 14.95 mW of the
 total is the current that vcml sends through the receiver's termination into the clock source.
 
 .. include:: datasheet_power.rst
 
 .. figure:: images/power_by_block.png
 
-   Power by block against the budget at tt and 2.0 GHz in lock, from the power bench's run on commit c2c5b1f with
+   Power by block against the budget at tt and 2.0 GHz in lock, from the power bench's run on commit 6b4ce8d with
    the extracted line and the other blocks' schematics (``make power``, ``tools/plot_power.py``).
 
 Phase spacing and the input duty cycle
@@ -438,16 +441,16 @@ Random jitter
 ngspice has no periodic noise analysis and its devices are silent in transient, so the jitter bench estimates
 the random jitter from simulated sensitivities (charge kicks at the receiver, a line stage, a phase buffer and
 the lane) and from each block's ``.noise`` at the lock point, at 2.0 GHz. Every jitter figure is such an
-estimate. The worst phase is phase 3, at 903 fs rms at tt, 900 fs at slow and 1063 fs at fast, against the
-stretch row's 300 fs, and the tail bias and the line's replica loop give 46 to 77 % of its variance. These runs
-were made on commit d8a8764, before the V-to-I amplifier of the tail bias was biased from ``iref`` (commit
-cb1072c), so they do not yet show the present tail bias. The method, its results by phase and what it leaves out
+estimate. The worst phase is phase 3, at 943 fs rms at tt, 935 fs at slow and 1101 fs at fast in the clean-clone
+CI run of commit 6b4ce8d, against the stretch row's 300 fs, and the tail bias and the line's replica loop give 49
+to 78 % of its variance. The method, its results by phase and what it leaves out
 are on the jitter page (Random jitter).
 
 .. figure:: images/jitter_by_source.png
 
    Estimated jitter of each source at phase 3, split by device kind and flicker noise, from the jitter bench's
-   runs at tt, slow and fast on commit d8a8764 with the extracted line (``tools/plot_jitter.py``).
+   runs at tt, slow and fast on commit 129bff6 with the extracted line, which gave the CI run's figures to the
+   last digit (``tools/plot_jitter.py``).
 
 Layout
 ------

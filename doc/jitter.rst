@@ -159,9 +159,9 @@ Loop and phases
 Results
 -------
 
-Every figure in this section comes from the sign-off runs of the bench at tt, slow and fast on commit d8a8764
-(``signoff sim signoff/dll.toml jitter --corner tt`` and so on, with a working tree that differed from the commit
-in ``doc/`` only), on the extracted line and the other blocks' schematics. Every jitter figure is an estimate from
+Every figure in this section comes from the bench's runs at tt, slow and fast in the clean-clone CI run of commit
+6b4ce8d, on the extracted line and the other blocks' schematics. The runs by hand on commit 129bff6, which the plot
+below is made from, gave the same figures to the last digit. Every jitter figure is an estimate from
 simulated sensitivities and device noise.
 
 .. list-table:: Estimated random jitter at a lane clock, fs rms
@@ -174,24 +174,24 @@ simulated sensitivities and device noise.
      - fast
    * - 0 (0 and 180 degrees)
      - 1
-     - 457.2
-     - 536.2
-     - 438.4
+     - 462.2
+     - 540.0
+     - 444.2
    * - 1 (45 and 225 degrees)
      - 2
-     - 588.6
-     - 642.1
-     - 627.3
+     - 604.0
+     - 654.5
+     - 643.4
    * - 2 (90 and 270 degrees)
      - 3
-     - 740.5
-     - 765.7
-     - 840.4
+     - 768.1
+     - 788.9
+     - 867.4
    * - 3 (135 and 315 degrees)
      - 4
-     - 902.7
-     - 899.7
-     - 1063.2
+     - 942.8
+     - 934.6
+     - 1101.0
 
 Every phase is over the stretch row's 300 fs at every corner. The worst phase is phase 3 at every corner, and
 its variance splits by source as below (rms of each source in fs, its share of the variance in parentheses).
@@ -205,38 +205,38 @@ its variance splits by source as below (rms of each source in fs, its share of t
      - fast
      - Budget
    * - receiver
-     - 33 (0.13 %)
-     - 39 (0.19 %)
+     - 33 (0.12 %)
+     - 39 (0.17 %)
      - 34 (0.10 %)
      - 80
    * - line stages, four
-     - 416 (21.2 %)
-     - 465 (26.8 %)
-     - 382 (12.9 %)
+     - 415 (19.4 %)
+     - 465 (24.8 %)
+     - 382 (12.0 %)
      - 120 (60 a stage)
    * - tail bias and replica loop
-     - 707 (61.3 %)
-     - 612 (46.3 %)
-     - 936 (77.4 %)
+     - 753 (63.7 %)
+     - 652 (48.6 %)
+     - 973 (78.2 %)
      - none
    * - phase buffer
-     - 121 (1.8 %)
-     - 142 (2.5 %)
+     - 121 (1.6 %)
+     - 142 (2.3 %)
      - 97 (0.8 %)
      - 80
    * - interpolator lane
-     - 347 (14.8 %)
-     - 436 (23.5 %)
-     - 303 (8.1 %)
+     - 347 (13.6 %)
+     - 436 (21.8 %)
+     - 303 (7.6 %)
      - 100
    * - charge pump
-     - 80 (0.78 %)
-     - 78 (0.76 %)
-     - 83 (0.61 %)
+     - 117 (1.5 %)
+     - 142 (2.3 %)
+     - 129 (1.4 %)
      - 50
    * - flicker, all sources
-     - 3.9 %
-     - 4.4 %
+     - 3.8 %
+     - 4.2 %
      - 2.6 %
      -
 
@@ -246,7 +246,9 @@ its variance splits by source as below (rms of each source in fs, its share of t
    (``tools/plot_jitter.py``). A bar's length is the source's rms, and each part's length its share of the
    source's variance.
 
-The tail bias and the line's replica loop set most of the jitter. At fast, their noise at the stages' load gate
+The tail bias and the line's replica loop set most of the jitter. The densities and per-block figures from here on
+come from the bench's runs on commit d8a8764, before the V-to-I amplifier of the tail bias was biased from ``iref``
+(commit cb1072c), and were not read again from the later runs. At fast, their noise at the stages' load gate
 is 110 to 190 nV/Hz^0.5 referred to ``vctrl`` from 10 to 300 MHz, highest near 300 MHz, and it moves the delay of
 every stage at once by the line's gain of 282 ps/V. The loop takes out only what lies below its 20 MHz. At
 30 MHz the reference mirrors of ``tail_bias`` (``xmk1``, ``xmk2`` and their copies) give half of it, and its other
