@@ -343,8 +343,8 @@ the loop bench's per-cycle error records of a clean-clone CI run.
        join once, fitted to the band steps of a staircase that reads the tail current. The guess of a bowed
        1/D was measured (``benches/line_curve.py``): at fast 1/D lies within 0.17 ps of its chord over the
        band, so it is not the cause.
-     - Row ``hop_agreement`` at every corner, up and down: open after its third attempt, 21.1 and 21.7 % at
-       tt and 25.9 and 26.5 % at fast (hop bench on commit 4506856, extracted line). The lag after the join
+     - Row ``hop_agreement`` at every corner, up and down: open after its third attempt, 21.9 and 18.9 % at
+       tt and 25.1 and 23.9 % at fast (clean-clone CI run of commit 6b4ce8d, extracted line). The lag after the join
        reaches 63 % in 16 to 30 ps, so the join moved the model by 0.12 to 0.29 ps, and the open error lies
        1.4 to 2.5 ns after the strobe, where the band step and the preset race (design notes, hop against
        the model with the two paths joined).
@@ -361,5 +361,5 @@ the loop bench's per-cycle error records of a clean-clone CI run.
      - The model takes the detector and pump on the line's own buffered taps (``benches/pd_edges.py``), and
        the loop bench plays the loop's own errors and ``vctrl`` to that pump ahead of the model's charge
        table, since the pump's servos carry the loop's start point for about 1 us.
-     - Row ``model_offset`` of the loop bench at every corner and both clocks (0.5 ps): 0.15 to 0.46 ps in
-       the runs by hand on commit 563f5d4 (extracted line).
+     - Row ``model_offset`` of the loop bench at every corner and both clocks (0.5 ps): 0.13 to 0.36 ps in
+       the clean-clone CI run of commit 6b4ce8d (extracted line).

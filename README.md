@@ -30,119 +30,75 @@ review findings with the test that covers each in `doc/design_review.rst`.
 
 ## Results
 
-Every figure below that a bench of the delay line, loop, hop, start, detector and pump or monitor gives comes
-from the extracted delay line and the other blocks' schematics, simulated in ngspice 45 with the kit's models,
-junction areas and estimated wire loads, in the CI run of commit 205f686 (`make check` on a clean clone with an
-empty HOME). The loop figures at fast and 1.5 GHz come from a run of the loop bench alone on the next commit,
-because the CI run's first operating point at that corner failed (design notes, no operating point with the
-extracted line). The pump and interpolator figures come from schematics alone. Each figure is judged against the
-specification's limit or a row of the project's own. Line runs hold
-`vctrl`, so they run on `benches/line_block.sp`, the core without detector, pump and divider chain.
+The figures below come from the clean-clone CI run of commit 6b4ce8d (`make check` with an empty HOME): the
+extracted delay line and the other blocks' schematics, simulated in ngspice 45 with the kit's models, junction
+areas and estimated wire loads, and the model and controller rows from their own benches. Each figure is judged
+against the specification's limit or a row of the project's own. The datasheet's results table
+(`doc/datasheet.rst`, Results) gives every row at every corner and clock from the same run.
 
 | figure | tt | slow | fast | limit | bench |
 |---|---|---|---|---|---|
-| lowest locking frequency | 1.064 GHz | 0.862 GHz | 1.354 GHz | at most 1.5 GHz | line |
-| highest locking frequency | 3.041 GHz | 2.328 GHz | 3.991 GHz | at least 2.0 GHz | line |
-| smallest band overlap | 14.6 % | 12.0 % | 14.9 % | at least 10 % | line |
-| beta of bands 0 to 3 | 0.240 to 0.263 | 0.233 to 0.246 | 0.243 to 0.274 | 0.225 to 0.275 (own row) | line |
-| delay lag behind a vctrl step | 789 ps | 1277 ps (open) | 578 ps | at most 1061 ps (own row) | line |
-| size of the first phase error of the loop run, 1.5 / 2.0 GHz | 47.9 / 48.4 ps | 47.5 / 49.3 ps | 44.0 / 48.0 ps | at least 40 ps (own row) | loop |
-| held cycles, 1.5 / 2.0 GHz | 123 / 115 | 119 / 106 | 123 / 117 | at least 100 | loop |
-| static phase error, 1.5 / 2.0 GHz | 0.16 / 0.40 ps | 1.14 / 2.48 ps | 0.36 / 0.27 ps | at most 15 ps | loop |
-| spacing error of the eight phases, 1.5 / 2.0 GHz (no mismatch) | 1.41 / 0.64 ps | 2.08 / 1.11 ps | 1.21 / 0.64 ps | | loop |
-| power at 2.0 GHz, both supplies, in lock | 131.2 mW | | | at most 160 mW at tt | loop |
-| phase shift through a hop up / down | 13.7 / 13.6 ps | 9.5 / 11.0 ps | 21.4 / 25.4 ps | at most 30 ps | hop |
-| phase shift through a null hop | 0.43 ps | 0.26 ps | 0.72 ps | at most 2 ps (own row) | hop |
+| lowest locking frequency | 1.058 GHz | 0.856 GHz | 1.347 GHz | at most 1.5 GHz | line |
+| highest locking frequency | 3.023 GHz | 2.308 GHz | 3.971 GHz | at least 2.0 GHz | line |
+| smallest band overlap | 13.8 % | 11.2 % | 14.5 % | at least 10 % | line |
+| beta of bands 0 to 3 | 0.238 to 0.262 | 0.231 to 0.244 | 0.242 to 0.274 | 0.225 to 0.275 (own row) | line |
+| delay lag behind a vctrl step | 569 ps | 936 ps | 431 ps | at most 1061 ps (own row) | line |
+| delay of the drawn line alone, tap 0 to tap 4, band 0 at x = 0 | 178.8 ps | 224.4 ps | 140.5 ps | at most 250 ps | line_alone |
+| phase spacing under mismatch, worst of 30 samples, 1.5 / 2.0 GHz | 31.7 / 26.4 ps (open) | | | at most 8 ps | line_spacing |
+| first phase error of the loop run, 1.5 / 2.0 GHz | 47.6 / 48.4 ps | 48.1 / 47.3 ps | 44.3 / 48.1 ps | at least 40 ps (own row) | loop |
+| held cycles, 1.5 / 2.0 GHz | 121 / 115 | 118 / 120 | 122 / 117 | at least 100 | loop |
+| static phase error, 1.5 / 2.0 GHz | 1.03 / 0.24 ps | 0.35 / 1.48 ps | 1.48 / 0.59 ps | at most 15 ps | loop |
+| spacing error of the eight phases without mismatch, 1.5 / 2.0 GHz | 1.98 / 0.70 ps | 1.41 / 0.57 ps | 2.02 / 1.47 ps | printed | loop |
+| model against transistors, step response, 1.5 / 2.0 GHz | 5.9 / 2.9 % | 9.5 / 12.9 % | 8.0 / 5.0 % | at most 20 % | loop |
+| model's settled error against the transistors', 1.5 / 2.0 GHz | 0.21 / 0.36 ps | 0.13 / 0.23 ps | 0.23 / 0.13 ps | at most 0.5 ps (own row) | loop |
+| power at 2.0 GHz, both supplies, in lock | 132.3 mW | | | at most 160 mW at tt | loop |
+| phase shift through a hop up / down | 14.4 / 10.4 ps | 13.3 / 17.0 ps | 18.8 / 16.2 ps | at most 30 ps | hop |
+| phase shift through a null hop | 1.38 ps | 1.32 ps | 0.62 ps | at most 2 ps (own row) | hop |
 | glitches through a hop up / down | 0 / 0 | 0 / 0 | 0 / 0 | none | hop |
-| model against transistors through a hop up / down | 20.3 / 20.1 % (open) | 11.3 / 18.7 % | 19.8 / 20.6 % (open) | at most 20 % (own row) | hop |
-| vctrl from V_lo when pd_en rises after the cold-start strobes, 1.5 / 2.0 GHz | 0.59 / 1.50 mV | 0.54 / 0.61 mV | 0.54 / 0.72 mV | at most 5 mV (own row) | start |
-| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.042 / 1.062 | 1.013 / 1.065 | 1.131 / 1.136 | 0.75 to 1.25 (own row) | start |
-| first pump step after a cold start, 1.5 / 2.0 GHz | +27.5 / +13.2 mV | +17.4 / +4.5 mV | +37.8 / +21.8 mV | above 0.5 mV (own row) | start |
-| pump source current over the window | 175.5 to 178.3 uA | 171.2 to 176.3 uA | 178.0 to 180.5 uA | 157.5 to 192.5 uA (own row) | pump |
-| pump sink current over the window | 177.4 uA | 175.8 to 176.0 uA | 178.9 uA | 157.5 to 192.5 uA (own row) | pump |
-| pump mismatch | 1.0 % | 2.6 % | 0.9 % | at most 5 % (own row) | pump |
+| model against transistors through a hop up / down | 21.9 / 18.9 % (open) | 9.7 / 13.5 % | 25.1 / 23.9 % (open) | at most 20 % (own row) | hop |
+| vctrl from V_lo when pd_en rises after a cold start, 1.5 / 2.0 GHz | 0.58 / 1.50 mV | 0.53 / 0.62 mV | 0.55 / 0.71 mV | at most 5 mV (own row) | start |
+| first pump step after a cold start over one early pulse, 1.5 / 2.0 GHz | 1.098 / 1.148 | 1.086 / 1.227 | 1.164 / 1.193 | 0.75 to 1.25 (own row) | start |
+| detector and pump offset at V_lo, mid-window, V_hi | 0.10 to 0.67 ps | 1.18 to 1.77 ps | 0.61 to 0.96 ps | at most 5 ps (own row) | pd_pump |
+| errors with the wrong charge sign, wrong start-up pairs | 0, 0 | 0, 0 | 0, 0 | none (own rows) | pd_pump |
+| pump source and sink current over the window | 175.7 to 178.4 uA | 171.7 to 176.6 uA | 178.1 to 180.5 uA | 157.5 to 192.5 uA (own rows) | pump |
+| pump mismatch | 1.1 % | 2.7 % | 0.8 % | at most 5 % (own row) | pump |
 | capacitance of the idle pump on vctrl | 0.876 pF | 0.962 to 0.967 pF | 0.794 pF | 0.75 to 1.05 pF (own row) | pump |
-| pump current from -40 to 125 C, largest change (stretch) | 4.1 % | 8.0 % | 6.2 % | printed | pump |
-| idle pump leakage at -40 and 125 C, largest (stretch) | 181 nA | 256 nA | 244 nA | printed | pump |
-| detector and pump offset at V_lo, mid-window, V_hi | 0.92 to 1.15 ps | 0.82 to 1.15 ps | 0.24 to 0.34 ps | at most 5 ps (own row) | pd_pump |
-| detector and pump gain | 171 to 173 uA | 173 to 177 uA | 171 to 173 uA | | pd_pump |
-| errors with the wrong charge sign | 0 | 0 | 0 | none (own row) | pd_pump |
-| first pulse pairs after pd_en that pair the wrong edges | 0 | 0 | 0 | none (own row) | pd_pump |
-| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.3 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.8 ns | at most 100 ns (own rows) | monitor |
-| clock_lost trips with the clock running | 0 | 0 | 0 | none (own row) | monitor |
+| clock_lost after the clock stops with ck_p = ck_n / at a level | 22.3 / 47.3 ns | 24.3 / 53.5 ns | 20.7 / 40.4 ns | at most 100 ns (own rows) | monitor |
+| random jitter of the worst phase (stretch, an estimate) | 943 fs | 935 fs | 1101 fs | 300 fs, printed | jitter |
+| interpolator DNL over a full turn, 1.5 / 2.0 GHz | 0.153 / 0.121 LSB | 0.129 / 0.186 LSB | 0.257 / 0.153 LSB | at most 0.5 LSB | pi |
+| largest excursion after a step of one code, 1.5 / 2.0 GHz | 1.09 / 1.47 LSB | 1.37 / 1.65 LSB | 1.08 / 1.12 LSB | at most 2 LSB (own row) | pi_step |
 | interpolator input load spread over the lane codes | 0.022 fF | 0.010 fF | 0.029 fF | at most 0.5 fF (own row) | pi_input |
-| delay of the drawn line alone, tap 0 to tap 4, band 0 at x = 0 | 177.8 ps | 222.8 ps | 139.8 ps | at most 250 ps | line_alone |
+| loop bandwidth over the lock points, lowest / highest | 18.0 / 19.9 MHz | 18.0 / 20.2 MHz | 16.5 / 18.2 MHz | 10 to 40 MHz | model |
+| lock from preset codes, longest | 0.34 us | 0.34 us | 0.36 us | at most 2 us | model |
+| largest phase error through -40 to 125 C in 100 us and back | 5.2 ps | 14.6 ps | 12.5 ps | at most 30 ps | model |
+| controller cases failed / run, outputs unknown after reset | 0 / 20, 0 | | | none, at least 8, none | logic |
+| setup / hold slack of the routed controller, slow and fast libraries | | 0.654 / 0.167 ns | 2.629 / 0.087 ns | at least 0 | flow |
+| route violations, gate-level cases failed / run, unknowns after reset | 0, 0 / 20, 0 | | | none | flow |
 
-The loop bench runs the whole IP for power at the typical corner only, where the specification bounds it; the
-earlier runs at the other corners gave 120.8 mW (slow) and 143.0 mW (fast) on commit 7c9e2dd.
+The pump, monitor and interpolator decks simulate schematics alone, and the flow rows come from the kit's
+OpenROAD flow with its slow and fast libraries and a 5 % derate (`doc/controller.rst`, Layout flow). The jitter
+figures are estimates from simulated sensitivities and device noise, since ngspice has no periodic noise
+analysis (`doc/jitter.rst`).
 
-### Interpolators
+Two rows are open. The phase spacing under mismatch misses 8 ps because the kit draws npn13G2 mismatch per
+device instance whatever its size, and the duty skew of the line's pairs and loads and of the phase buffers adds
+up along the line; three attempts and what 8 ps would take are in `doc/design_notes.rst` (phase spacing). The
+model's agreement with the transistors through a hop misses 20 % at tt and fast after three attempts, because
+the band step and the preset race in the first 2.5 ns after the strobe (design notes, hop against the model with
+the two paths joined). Both stand in `signoff/pending` with their figures, beside the project's own open checks.
 
-A lane code steps one code a `clk_ctrl` cycle, and each step moves one current unit of the lane, so a lane
-can be stepped while the clock runs. The figures below come from the schematic, in the CI run of commit 205f686.
+The CI run of commit 6b4ce8d ended `SIGNOFF OPEN` for `signoff/dll.toml` (every failing row held in
+`signoff/pending`, every planted fault caught) and `SIGNOFF PASS` for `signoff/delay_line.toml` (DRC, LVS and
+`line_alone` on the extracted line). It took 201.4 core-minutes and 27.8 minutes of wall time on 8 cores, within
+the 220 core-minutes and 45 minutes that CI must keep to. By bench: loop 59.5 core-minutes (budget 80), hop 30.9
+(22), line_spacing 23.4 (20), the interpolator benches 23.3 (22), model 14.7 (12), jitter 9.9 (10), detector and
+pump 7.5 (10), flow 7.4 (10), line 6.8 (10), start 5.5 (5), monitor deck 4.0 (5), drawn line 1.2 (5). The five
+benches over their own budgets are held in `signoff/pending` as `project:ci-budget`, with their causes.
 
-| figure | tt | slow | fast | limit | bench |
-|---|---|---|---|---|---|
-| DNL over a full turn, 1.5 / 2.0 GHz | 0.153 / 0.121 LSB | 0.129 / 0.186 LSB | 0.257 / 0.153 LSB | at most 0.5 LSB | pi |
-| INL over a full turn, 1.5 / 2.0 GHz | 0.43 / 0.29 LSB | 0.32 / 0.37 LSB | 0.63 / 0.42 LSB | printed | pi |
-| largest excursion from the new phase after a step of one code, 1.5 / 2.0 GHz | 1.09 / 1.47 LSB | 1.37 / 1.65 LSB | 1.08 / 1.11 LSB | at most 2 LSB (own row) | pi_step |
-| cycles until within half an LSB, 1.5 / 2.0 GHz | 1 / 1 | 1 / 2 | 1 / 1 | at most 2 (own row) | pi_step |
-| smallest lane swing from the step on, 1.5 / 2.0 GHz | 99.9 / 99.7 % | 99.2 / 98.0 % | 99.9 / 99.9 % | at least 80 % (own row) | pi_step |
+The same blocks at the crossings of the corners (slow and cold, fast and hot at low supply, slow transistors
+with fast passives and the reverse) are in `doc/crossings.rst`.
 
 ![One lane's phase through a step from code 16 to 15 at tt and 2.0 GHz, on the binary-weighted lane and on the even and odd selectors (schematic, tools/plot_pi_step.py)](doc/images/pi_step.png)
-
-### Model and controller
-
-The loop model (`doc/model.rst`) runs on block figures that the model bench measures at each corner, and the
-loop and hop benches compare it with each transistor run. The controller is RTL in `rtl/`, closed around the model
-by a cocotb bench on Icarus Verilog (`doc/controller.rst`). The model bench runs its lock, cold-start and ramp runs
-on the same RTL in Icarus, closed around the model as the logic bench closes it.
-
-| figure | tt | slow | fast | limit | source |
-|---|---|---|---|---|---|
-| loop bandwidth over every lock point from 1.5 to 2.0 GHz, lowest / highest | 16.1 / 17.8 MHz | 15.2 / 17.0 MHz | 16.9 / 18.5 MHz | 10 to 40 MHz | model bench, model |
-| phase margin, lowest | 83.7 deg | 79.9 deg | 86.6 deg | | model bench, model |
-| lock from preset codes, longest | 0.34 us | 0.34 us | 0.36 us | at most 2 us | model bench, model |
-| largest phase error through -40 to 125 C in 100 us and back | 6.9 ps | 10.7 ps | 22.4 ps | at most 30 ps | model bench, model |
-| band hops in each ramp direction, fewest | 1 | 2 | 1 | at least 1 | model bench, model |
-| loss-of-lock events in the ramps | 0 | 0 | 0 | none | model bench, model |
-| static offset under drift (stretch) | 1.06 ps | 0.93 ps | 0.30 ps | printed | model bench, model |
-| control ripple under drift, peak to peak (stretch) | 0.30 mV | 0.69 mV | 0.13 mV | printed | model bench, model |
-| cold start through the band search (stretch) | 0.54 us | 0.45 us | 0.64 us | printed | model bench, model |
-| model against transistors, step response, 1.5 / 2.0 GHz | 9.0 / 9.3 % | 3.5 / 4.9 % | 6.5 / 7.5 % | at most 20 % | loop bench, model and extracted line |
-| controller cases failed / run, outputs unknown after reset | 0 / 20, 0 | | | none, at least 8, none | logic bench, RTL |
-
-Every figure in this table comes from the CI run of commit 205f686 (`make check` on a clean clone with an
-empty HOME), but for the step response at fast and 1.5 GHz, which comes from the loop bench's own run on the next
-commit. The model's block figures come from the extracted line and the other blocks' schematics at the same
-corner. The lock time is set by the
-controller's LOCK_COUNT of 32 controller cycles (512 reference cycles), which the loop's settling does not
-exceed at any corner.
-
-The logic bench (`logic`, RTL in Icarus Verilog 13 with cocotb, no corners) runs 20 cases, from cold starts
-at 1.5 and 2.0 GHz, a drift ramp with a hop up and a hop down, harmonic, stuck and window losses and a
-calibration that can't succeed (the model's bands 15 % narrower) to clock gaps after odd and even numbers of
-register writes, back-to-back writes, writes with no forwarded clock, a loss pulse shorter than a 25 MHz
-`reg_clk` period and writes at swept phase between unrelated clocks, and two lane cases: every lane code in turn,
-and jumps that the controller must slew one code a cycle. Every case also checks the port rules on every cycle
-(`pd_hold` exactly with a preset strobe, strobes of one cycle, a band step only with its preset, and each lane
-line the decode of its lane's state, moving one weight line or one idle select a cycle).
-The cases and what each expects are listed in `doc/controller.rst`.
-
-The CI run of commit 205f686 ended SIGNOFF FAIL: its first operating point of the loop run at fast and 1.5 GHz
-failed, which the next commit mends. Every other failing row was held in `signoff/pending`, all five planted
-faults were caught, and `signoff/delay_line.toml` ended SIGNOFF PASS (DRC, LVS and `line_alone` on the extracted
-line). It took 136.5 core-minutes and 19.7 minutes of wall time on 8 cores, within the 220 core-minutes and 45
-minutes that CI must keep to. By bench: loop 39.6 core-minutes (budget 80), hop 33.2 (22), the interpolator
-benches 21.0 (22), model 14.3 (12) and its fault run 0.4 (4), line 6.4 (10), start 5.8 (5), detector and pump 5.7
-(10), monitor deck 3.7 (5), drawn line 1.6 (5). The hop, model and start benches exceed their own budgets, which
-`signoff/pending` holds as `project:ci-budget`; what was cut and what was tried is in `doc/design_notes.rst` (sign-off run
-time).
-
-Rows that are not met yet, and parts not built yet, are listed with their figures and causes in
-`signoff/pending`, which CI prints at the end of every run. The same blocks at the crossings of the corners
-(slow and cold, fast and hot at low supply, slow transistors with fast passives and the reverse) are in
-`doc/crossings.rst`.
 
 ## Set-up
 
@@ -227,7 +183,7 @@ to the full deck as initial conditions.
 | bench | prints |
 |---|---|
 | line | `f_min_ghz`, `f_max_ghz`, `overlap_min_pct`, `beta` of every band, `lag_ps` |
-| loop | `first_error_ps`, `held_cycles`, `static_phase_error_ps`, the eight gaps, `spacing_error_ps`, and `power_mw` at 2.0 GHz |
+| loop | `first_error_ps`, `held_cycles`, `static_phase_error_ps`, the eight gaps, `spacing_error_ps`, `step_agreement_pct` and `offset_difference_ps` against the model, and `power_mw` at 2.0 GHz |
 | hop | `phase_error_ps` and `glitches` for a hop up and a hop down, `null_error_ps` over the hop-up run's stretch before its logic is armed, and `model_difference_pct`, the largest difference of the model's phase through each hop from the transistors' |
 | start | `preset_error_mv`, the distance of `vctrl` from V_lo when `pd_en` rises after both preset strobes and `pd_hold` for one `clk_ctrl` period from V_hi, then `first_move_mv` and `first_move_ratio`, the first pump step against one early pulse at the line's delay just before `pd_en` |
 | pump | source and sink current over the window and their mismatch, and `c_vctrl_pf`, the capacitance of the idle pump on `vctrl` at 20 MHz |
