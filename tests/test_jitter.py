@@ -107,21 +107,45 @@ def test_resistor_noise_is_referred_to_the_test_current(tmp_path):
     assert np.all(spectra.flicker["r1"] == 0)
 
 
-@pytest.mark.parametrize("case, message", [("jitter_noise_garbled.raw", "not a number"),
-                                           ("jitter_noise_truncated.raw", "numbers"),
-                                           ("missing.raw", "not found")])
-def test_garbled_or_missing_noise_output_fails(case, message):
-    with pytest.raises(jitter.JitterError, match=message):
-        jitter.read_raw(CASES / case)
+def noise_raw(folder, devices, points, cut=None):
+    """An ASCII .noise output of ngspice with the given device densities, each row (r1, r2, ..., total)."""
+    names = ["inoise_spectrum", *[f"onoise_{name}" for name in devices], "onoise_spectrum"]
+    lines = ["Title: * noise output", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names) + 1}", f"No. Points: {len(points)}", "Variables:",
+             "\t0\tfrequency\tfrequency grid=3"]
+    lines += [f"\t{index}\t{name}\t{'current' if index == 1 else 'voltage'}-density"
+              for index, name in enumerate(names, 1)]
+    lines.append("Values:")
+    for index, (frequency, values) in enumerate(zip((1e3, 1e4), points)):
+        lines += [f" {index}\t{frequency:.15e}", "\t4.0e-12", *[f"\t{value}" for value in values], ""]
+    text = "\n".join(lines)
+    path = folder / "noise.raw"
+    path.write_text(text[:cut] if cut else text)
+    return path
 
 
-@pytest.mark.parametrize("case, message", [("jitter_noise_negative.raw", "negative or non-number"),
-                                           ("jitter_noise_nan.raw", "negative or non-number"),
-                                           ("jitter_noise_short_total.raw", "add up")])
-def test_negative_or_inconsistent_densities_fail(case, message):
-    plots = jitter.noise_plots(CASES / case)
+def test_garbled_noise_output_fails(tmp_path):
+    path = noise_raw(tmp_path, [], [["4.0e-09"], ["four"]])
+    with pytest.raises(jitter.JitterError, match="not a number"):
+        jitter.read_raw(path)
+
+
+def test_truncated_or_missing_noise_output_fails(tmp_path):
+    whole = noise_raw(tmp_path, [], [["4.0e-09"], ["4.0e-09"]]).read_text()
+    path = noise_raw(tmp_path, [], [["4.0e-09"], ["4.0e-09"]], cut=whole.rindex("\t4.0e-09"))
+    with pytest.raises(jitter.JitterError, match="numbers"):
+        jitter.read_raw(path)
+    with pytest.raises(jitter.JitterError, match="not found"):
+        jitter.read_raw(tmp_path / "missing.raw")
+
+
+@pytest.mark.parametrize("row, message", [(["4.0e-09", "-1.0e-09", "3.9e-09"], "negative or non-number"),
+                                          (["4.0e-09", "nan", "3.9e-09"], "negative or non-number"),
+                                          (["3.0e-09", "3.0e-09", "3.0e-09"], "add up")])
+def test_negative_or_inconsistent_densities_fail(tmp_path, row, message):
+    plots = jitter.noise_plots(noise_raw(tmp_path, ["r1", "r2"], [row, row]))
     with pytest.raises(jitter.JitterError, match=message):
-        jitter.referred(plots[0], lambda name: True, case)
+        jitter.referred(plots[0], lambda name: True, "written case")
 
 
 def test_white_density_over_a_band():
