@@ -106,22 +106,8 @@ def charge_runs(corner, folder, time, waves, period, levels, errors_ps=pd_pump.M
     run_time, run = pd_pump.transient(lines, stop, period, f"pd_edges_{middle * 100:03.0f}", folder, pd_pump.SAVES)
     edges = [pd_pump.differential(run, node) for node in ("ref", "fb", "late", "early")]
 
-    # each level, the pump alone away from mid-window
-    found = {}
-    for level in levels:
-        pump_time, pump = run_time, run
-        if level != middle:
-            part = pd_pump.pump_point(corner, detector, folder, level)
-            pump_time, pump = pd_pump.replay(corner, period, part, stop, folder, f"pd_edges_{level * 100:03.0f}",
-                                             level, run_time, run)
-        found[level] = pd_pump.segment_figures(run_time, *edges, pump["i(vctrl)"], pump["v(vctrl)"], period,
-                                               decks.window(corner.vdd, level), errors_ps, pump_time, errors_before)
-        for (applied, charge, late_width, early_width), nominal in zip(found[level], errors_ps):
-            print(f"pd_edges: x = {level:.3f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
-                  f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
-            if abs(applied - nominal) > 1.0:
-                raise ValueError(f"feedback {applied:.2f} ps late at the detector, {nominal} ps intended")
-    return found
+    return pd_pump.level_figures(corner, period, detector, folder, "pd_edges", (levels, middle), (run_time, run),
+                                 edges, errors_ps, stop, errors_before, digits=3)
 
 
 def loop_path(time, vctrl, first_edge, cycles, period, target, spacing=50e-12):

@@ -484,18 +484,25 @@ def charge_runs(corner, fclk, folder, levels=LEVELS, errors_ps=ERRORS_PS, detect
                            feedback=feedback_pwl(period, cycles), level=middle)
     edges = [differential(waves, node) for node in ("ref", "fb", "late", "early")]
 
-    # each level, the pump alone away from mid-window
+    return level_figures(corner, period, detector, folder, "pd_pump", (levels, middle), (time, waves), edges,
+                         errors_ps, stop)
+
+
+def level_figures(corner, period, detector, folder, name, levels, run, edges, errors_ps, stop, history=(), digits=1):
+    """Figures of each level from one detector run at the middle level, the pump alone replayed at the others."""
+    levels, middle = levels
+    time, waves = run
     found = {}
     for level in levels:
         pump_time, pump = time, waves
         if level != middle:
             part = pump_point(corner, detector, folder, level)
-            pump_time, pump = replay(corner, period, part, stop, folder, f"pd_pump_{level * 100:03.0f}", level,
+            pump_time, pump = replay(corner, period, part, stop, folder, f"{name}_{level * 100:03.0f}", level,
                                      time, waves)
         found[level] = segment_figures(time, *edges, pump["i(vctrl)"], pump["v(vctrl)"], period,
-                                       decks.window(corner.vdd, level), errors_ps, pump_time)
+                                       decks.window(corner.vdd, level), errors_ps, pump_time, history)
         for (applied, charge, late_width, early_width), nominal in zip(found[level], errors_ps):
-            print(f"pd_pump: x = {level:.1f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
+            print(f"{name}: x = {level:.{digits}f}, error {applied:+7.2f} ps, late {late_width:6.1f} ps, "
                   f"early {early_width:6.1f} ps, charge {charge:+8.3f} fC a cycle", flush=True)
             if abs(applied - nominal) > 1.0:
                 raise ValueError(f"feedback {applied:.2f} ps late at the detector, {nominal} ps intended")
