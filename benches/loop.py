@@ -30,7 +30,6 @@ IN_LOCK_CYCLES = 24
 POWER_CYCLES = 10
 # Spread the lanes over the turn, with unequal weights
 LANE_CODES = (5, 37, 70, 103)
-PUMP_FCLK = 2.0e9
 
 # Cycles at the end of the run whose mean error is the settled error of the transistors and of the model
 OFFSET_CYCLES = 20
@@ -172,8 +171,8 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
     # start point: after 30 cycles at zero error the model settled 1.86 ps early at 2.0 GHz, and after the history
     # 0.15 ps late
     time = waves["time"]
-    first = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
-    first = float(first[first > 2e-9][0])
+    edges = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
+    first = float(edges[edges > 2e-9][0])
     history = (loop_error * 1e12, pd_edges.loop_path(time, waves["v(vctrl)"], first, len(loop_error), period,
                                                        decks.window(corner.vdd, x_lock)))
 
@@ -186,8 +185,6 @@ def model_comparison(corner, fclk, band, ends, x_lock, x_start, waves, loop_erro
                             levels=(x_lock,), hops=False, directions=(direction,))
     blocks.report(params)
     (folder / "params.pickle").write_bytes(pickle.dumps(params))
-    time = waves["time"]
-    edges = measure.diff_edges(time, waves["v(ph0_p)"], waves["v(ph0_n)"], "rise")
     swallowed = int(np.flatnonzero(edges > ENABLE_AT)[0])
     measured = np.flatnonzero((edges > 2e-9) & (edges < time[-1] - 0.5 / fclk))
     if measured.size != loop_error.size:
