@@ -2158,3 +2158,12 @@ Random jitter three times the stretch row
    2.8 mV/ps and their short PMOS loads and tails are noisy, and the interpolator lane with 8 to 24 %. Nothing was
    changed for it, as the row gates nothing. A filter on the tail bias's reference mirrors, outside the path from
    ``vctrl``, would take out the largest share; ``doc/jitter.rst`` gives every source by corner.
+
+   On the present tail bias and pump the clean-clone CI run of commit 6b4ce8d gives 942.8, 934.6 and 1101.0 fs
+   at phase 3, the bias taking 49 to 78 % and the new pump's balance servos 117 to 142 fs against 80 before.
+
+Run commit named after a source
+   The jitter results of the CI run of commit 6b4ce8d named their commit "pump". The bench read the commit into
+   a name that the report's loop over the sources then reused, so the last source's name was written in its
+   place. The commit is now read into a name of its own before the runs start, and the runs by hand on commit
+   129bff6 gave the CI run's figures to the last digit with the right commit.
