@@ -39,6 +39,10 @@ MODEL_SETTLE_CYCLES = 800
 # The line's delay follows the clock period by about 0.12 ps a ps (tt, band 1), so a band measured off its lock
 # clock is measured again at the clock that this slope predicts rather than at the lock clock it gave
 PRIOR_SLOPE = 0.12
+# Largest distance of a hop's clock from the clock its band was measured at. The lock point taken from a band held
+# 3 % off its clock started the loop 3 ps off at slow, and the loop's 12 ns settling then ran through the null window
+CLOCK_TOLERANCE = 0.01
+CLOCK_ATTEMPTS = 4
 
 
 def options():
@@ -215,7 +219,7 @@ def line_points(corner, folder, blocks_folder=None):
     """The old band of each hop at both window ends, clocked at its hop's own clock, and that clock's period.
 
     A band is measured at the clock that the design plan (or the band before) gives, and again where its hop's clock
-    lies more than 3 % away, at the clock that the delay's slope against the period predicts. The bands are held at
+    lies more than 1 % away, at the clock that the delay's slope against the period predicts. The bands are held at
     the hop's clock because the line's delay follows the clock period too.
     """
     known = {}
@@ -228,14 +232,14 @@ def line_points(corner, folder, blocks_folder=None):
             ends = np.array([blocks.FIRST_ESTIMATE * (1 - line.BETA / 2) / (line.RATIO ** old * (1 - line.BETA * end))
                              for end in (0.0, 1.0)])
         period = 1.0 / lock_clock(ends, x)
-        for attempt in range(3):
+        for attempt in range(CLOCK_ATTEMPTS):
             ends = np.array([line.fixed_point(corner, folder, old, end, period, blocks_folder,
                                               f"hop_band{old}_x{end:g}" + ("_again" * attempt), blocks.LINE_DECK)
                              for end in (0.0, 1.0)])
             lock = 1.0 / lock_clock(ends, x)
             print(f"hop {direction}: band {old} {ends[0] * 1e12:.2f} to {ends[1] * 1e12:.2f} ps with a "
                   f"{period * 1e12:.1f} ps clock, x {x:g} locks at {lock * 1e12:.1f} ps", flush=True)
-            if abs(lock - period) <= line.PERIOD_TOLERANCE * period:
+            if abs(lock - period) <= CLOCK_TOLERANCE * period:
                 break
             period = line.extrapolate(period, lock / 2, PRIOR_SLOPE)[1]
         else:

@@ -321,9 +321,9 @@ def chain_noise(corner, band, vctrl, sensitivities, waves, folder):
                  f"vband0 band0 0 {bits['band0']}", f"vband1 band1 0 {bits['band1']}", "vpreset_up preset_up 0 0",
                  "vpreset_dn preset_dn 0 0", f"vforce vctrl 0 dc {vctrl:.6g} ac 1",
                  "xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window",
-                 "xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias",
+                 "xbias iref band0 band1 vctrl v_lo v_ref itail iswing nbias vcml vdd 0 tail_bias",
                  *driven("in", (corner.vcml, corner.vcml), RX_LOAD, ("in_p", "in_n")),
-                 "xline in_p in_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail vcml vdd 0 "
+                 "xline in_p in_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail iswing vcml vdd 0 "
                  "delay_line", *[f"xb{tap} tap{tap}_p tap{tap}_n ph{tap}_p ph{tap}_n nbias vcml vdd 0 phase_buf"
                                  for tap in range(5)],
                  "itest_stage tap0_n tap0_p dc 0 ac 1", decks.OPTIONS]

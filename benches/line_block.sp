@@ -10,7 +10,7 @@
 
 * receiver and line
 xrx ck_p ck_n rx_p rx_n nbias vcml vdd vss clk_rx
-xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail vcml vdd vss delay_line
+xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail iswing vcml vdd vss delay_line
 
 * phase buffers
 xb0 tap0_p tap0_n ph0_p ph0_n nbias vcml vdd vss phase_buf
@@ -57,7 +57,7 @@ xpl3 ph3_p ph3_n dl3_p dl3_n nbias vcml vdd vss pi_input
 
 * window ladder and bias; vctrl is held by the bench
 xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd vss vc_window
-xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd vss tail_bias
+xbias iref band0 band1 vctrl v_lo v_ref itail iswing nbias vcml vdd vss tail_bias
 
 * divider input in place of the chain, controller inputs held
 xdl div_p div_n dd_p dd_n nbias vcml vdd vss pi_input

@@ -36,7 +36,7 @@ i_ref vdd nbias 50u
 xm_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 .nodeset v(nbias)=0.5
 
-* tap 0 stage of the line, a copy of the schematic's
+* tap 0 stage of the line, a copy of the schematic's with its cascode base on vdd
 * The drawn line is flat in its extraction, so the stage is copied here.
 .subckt monitor_load_stage in_p in_n out_p out_n itail_in load_gate vcml vdd vss
 xq_a out_n in_p emitter vss npn13G2 Nx=1
@@ -67,8 +67,7 @@ c_div_n div_n 0 10f
 
 * tap 0 stage bias
 i_line_tail vdd line_tail 300u ; a line tail current; without the stage the trips move 2 ps at most at tt
-xq_line_cascode line_tail vdd line_source 0 npn13G2 Nx=1 ; as the line's diode cascode
-xm_line_diode line_source line_tail 0 0 sg13_lv_nmos w=8.6u l=0.35u ng=2 ; the line's tail diode, 1:1 to the stage tail
+xm_line_diode line_tail line_tail 0 0 sg13_lv_nmos w=8.6u l=0.35u ng=2 ; the line's tail diode, 1:1 to the stage tail
 v_load_gate load_gate 0 {vcml-0.9} ; replica level at 300 uA and tt, 0.77 to 1.02 V below vcml over the corners
 
 * divider chain, controller clock and monitor
@@ -83,10 +82,11 @@ c_lost clock_lost 0 10f
 
 .control
 set num_threads=1
-* Bound the step at a sixteenth of a cycle, a path on which no corner stalls. It
-* binds only after a stop with ck_p high; while the clock runs, the error
-* control takes about 110 steps a cycle.
-let step = 1/fclk/16
+* Bound the step at a 24th of a cycle, a path on which no corner or crossing
+* stalls (at a 16th and a 20th the receiver stalled at fast_wcs). It binds only
+* after a stop with ck_p high; while the clock runs, the error control takes
+* about 110 steps a cycle.
+let step = 1/fclk/24
 let settled = 20e-9
 let level_time = 100e-9
 let balanced_time = 100e-9

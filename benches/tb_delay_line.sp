@@ -24,6 +24,7 @@ vdd_load vdd 0 {vdd}
 iref vdd nbias 50u
 xn_bias nbias nbias 0 0 sg13_lv_nmos w=5u l=1u
 iitail vdd itail_in {itail_value}
+iiswing vdd iswing_in 54u
 .nodeset v(itail_in)=0.6 v(nbias)=0.48 v(xline.load_gate)=1.7 v(xline.mirror_gate)=1.7
 
 * clock from its crossing, 50 ohm each side, 30 ps edges
@@ -36,8 +37,8 @@ rsource_n source_n clock_n 50
 
 * receiver and line under test
 xrx clock_p clock_n rx_p rx_n nbias vcml vdd 0 clk_rx
-xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in vcml_line vdd_line 0
-+ delay_line
+xline rx_p rx_n tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in iswing_in vcml_line
++ vdd_line 0 delay_line
 
 * phase buffers, each with four lane inputs and one detector input
 xb0 tap0_p tap0_n b0_p b0_n nbias vcml vdd 0 phase_buf

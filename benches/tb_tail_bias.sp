@@ -27,14 +27,14 @@ Vb0 band0 0 pwl(0 0 300n 0 300.03n {vdd} 900n {vdd} 900.03n 0)
 Vb1 band1 0 pwl(0 0 600n 0 600.03n {vdd})
 
 * bias and the delay line it feeds, clock held at its crossing
-Xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias
+Xbias iref band0 band1 vctrl v_lo v_ref itail iswing nbias vcml vdd 0 tail_bias
 Vitail itail itail_load 0
 Vline_p line_p 0 {vcml-0.15}
 Vline_n line_n 0 {vcml-0.15}
-Xline line_p line_n t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n itail_load vcml vdd 0 delay_line
+Xline line_p line_n t0p t0n t1p t1n t2p t2n t3p t3n t4p t4n itail_load iswing vcml vdd 0 delay_line
 * The control part retries from other replica gate levels when the operating point fails.
 .param gate_seed=1.7
-.nodeset v(itail_load)=0.6 v(xline.diode_source)=0.4 v(xline.load_gate)={gate_seed} v(xline.mirror_gate)={gate_seed}
+.nodeset v(itail_load)=0.6 v(xline.cascode_base)=1.1 v(xline.load_gate)={gate_seed} v(xline.mirror_gate)={gate_seed}
 
 .control
 set num_threads=1

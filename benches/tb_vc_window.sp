@@ -18,7 +18,8 @@ Vvcml vcml 0 2.5
 Iiref vdd iref 50u
 
 * nbias and loads from the real bias block
-Xbias iref 0 0 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias
+Xbias iref 0 0 vctrl v_lo v_ref itail iswing nbias vcml vdd 0 tail_bias
+Xswing_load iswing iswing 0 0 sg13_lv_nmos w=10u l=1u ng=2
 Xload itail itail 0 0 sg13_lv_nmos w=40u l=1u
 
 * integrator stand-in and test drive

@@ -82,8 +82,8 @@ def vctrl_lines(corner, band=0):
     return ["iiref vdd iref 50u", "vclk clk_ctrl 0 0", f"vband0 band0 0 {bits['band0']}",
             f"vband1 band1 0 {bits['band1']}",
             "xwin vctrl clk_ctrl preset_up preset_dn cmp_hi cmp_lo v_lo v_ref nbias vdd 0 vc_window",
-            "xbias iref band0 band1 vctrl v_lo v_ref itail nbias vcml vdd 0 tail_bias",
-            f"vtail itail 0 {TAIL_LEVEL}", decks.OPTIONS]
+            "xbias iref band0 band1 vctrl v_lo v_ref itail iswing nbias vcml vdd 0 tail_bias",
+            f"vtail itail 0 {TAIL_LEVEL}", f"vswing iswing 0 {TAIL_LEVEL}", decks.OPTIONS]
 
 
 def pump_lines(nbias):

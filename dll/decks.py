@@ -216,6 +216,10 @@ LINE_TOP = sim.ROOT / "benches" / "line_block.sp"
 SUBCIRCUITS = {"core": "dll_core", "top": "dll_top", "line": "line_block"}
 OP_FILES = {"core": "core.txt", "top": "core.txt", "line": "line_op.txt"}
 
+# Line bias guesses: the tail mirror's gate, and an npn13G2's Vbe at 27 C and its fall with temperature
+TAIL_GATE = 0.55
+VBE_27 = 0.85
+VBE_SLOPE = 1.7e-3
 # Blocks whose latches and servos keep ngspice from an operating point of the whole core
 SEPARATE = ("xpd", "xcp")
 # Detector power-up: supply ramp, and the time after which its state is read, several time constants of its
@@ -300,14 +304,19 @@ def operating_point(deck, name, folder):
         # Some points of the core end in NaN or a stalled time step at gmin 0.1 nS, and pass with KLU at 1 nS,
         # or from the operating point of another point of the same run. With the extracted line, some pass only
         # with the 1 pS shunt and others only without it, so the first retry turns it over.
-        print("core_op: no operating point, solve it again with the shunt turned over, then with KLU at gmin 1 nS",
-              flush=True)
+        print("core_op: no operating point, solve it again from the line's bias, with the shunt turned over, then "
+              "with KLU at gmin 1 nS", flush=True)
         hints = band_hints(deck)
-        starts = ["shunt", None] + (["band decode"] if hints else []) + others(folder, parts, out)[:RETRY_STARTS]
+        starts = ["line bias", "shunt", None] + (["band decode"] if hints else [])
+        starts += others(folder, parts, out)[:RETRY_STARTS]
         for index, start in enumerate(starts):
             # KLU takes a nodeset only on a node with a diagonal element, so nodesets go with the default solver
-            # unless a 1 fS shunt gives every node one
-            if start == "shunt":
+            # unless a shunt gives every node one
+            if start == "line bias":
+                print("core_op: starting from the line's bias levels", flush=True)
+                options = (first if SHUNT in first else turned_over(first)).replace("\n.options klu", "")
+                options, hinted = options + "\n.options klu", line_bias_hints(deck)
+            elif start == "shunt":
                 options, hinted = turned_over(first), []
             elif start == "band decode":
                 print("core_op: starting from the band decoder's logic levels", flush=True)
@@ -375,6 +384,19 @@ def band_hints(deck):
     items = [(f"{prefix}en{group}", high if on else 0.0) for group, on in enables.items()]
     items += [(f"{prefix}cg{group}", high) for group, on in enables.items() if not on]
     return cards(".nodeset", items)
+
+
+def line_bias_hints(deck):
+    """Nodesets at the drawn line's cascode and swing bias, one Vbe over the mirror gates, with KLU.
+
+    At the slow corner the extracted line's core found no operating point from any other start. These levels
+    solved it with KLU and the 1 pS shunt, but not with the default solver or the 1 fS shunt.
+    """
+    core = "xdll.xcore." if deck.top == "top" else "xdll."
+    vbe = VBE_27 - VBE_SLOPE * (deck.corner.temp - 27)
+    levels = {"xline.cascode_base": TAIL_GATE + vbe, "xline.bias_emitter": TAIL_GATE, "xline.swing_sink": TAIL_GATE,
+              "iswing": TAIL_GATE, "xline.bias_mirror": deck.corner.vcml - 1.1}
+    return cards(".nodeset", [(core + node, value) for node, value in levels.items()])
 
 
 def near_start(lines, folder, parts, out):

@@ -23,7 +23,7 @@ EMITTER_X = -1.13
 SOURCE_X = 4.5
 RESISTOR_X = -4.5
 LOAD_Y = 12.3
-VDD_Y = 0.75
+BASE_Y = 0.75
 CAP_ORIGIN = (-3.95, 9.9)
 
 # Tap-0 driver, four stages and the dummy; odd stages are wired with both sides exchanged,
@@ -47,13 +47,33 @@ COMPENSATION_ORIGIN = (120.0, -22.5)
 RHIGH_Y = -29.5
 LADDER_X = 85.5
 LADDER_PITCH = 1.9
+LADDER_UNITS = 8
 LADDER_Y = 9.5
 ROW_Y = -7.0
+
+# Swing sink, right of the ladder's last unit, on a vss rail of its own
+SWING_CASCODE = (104.0, 4.5)
+SINK_X = (108.0, 119.5)
+SINK_Y = 2.0
+SINK_TAP_X = 129.5
+ISWING_X = 118.3
+SWING_VSS_Y = 0.0
+VSS_STRAP_X = 131.6
 
 # Tail row, below the stages
 TAIL_BOTTOM = -24.0
 VSS_Y = -26.5
-CASCODE_Y = -30.5
+
+# Cascode bias under the tail row: the copy of a tail finger with its cascode, the thick-oxide PMOS
+# mirror and the cascode's diode pair, each NMOS in the tail row above its npn
+BIAS_NPN_Y = -30.5
+COPY_X = 46.3
+CASCODE_BIAS_X = 71.7
+MIRROR_X = (50.67, 60.39)
+MIRROR_Y = -33.0
+VCML_DROP_X = 59.0
+BASE_CAP_ORIGIN = (63.5, -33.23)
+BASE_TIE_Y = -28.5
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -265,7 +285,7 @@ def half(cell, side):
     # rails
     box(cell, "Metal3", -PITCH / 2, gate.y - 0.15, PITCH / 2, gate.y + 0.15)
     box(cell, "Metal3", -PITCH / 2, vcml_y - 0.2, PITCH / 2, vcml_y + 0.2)
-    box(cell, "Metal3", -PITCH / 2, at(VDD_Y) - 0.15, PITCH / 2, at(VDD_Y) + 0.15)
+    box(cell, "Metal3", -PITCH / 2, at(BASE_Y) - 0.15, PITCH / 2, at(BASE_Y) + 0.15)
     return {"load_gate": gate.y, "vcml": vcml_y, "track": at(TRACK_Y)}
 
 
@@ -277,9 +297,9 @@ def stage_cell():
     cascode = place(cell, "npn13G2", 0, 0, rotation=90, Nx=1)
     collector, base, emitter = npn_pins(cascode)
     for side in (1, -1):
-        narrow_via1(cell, 1.14, side * VDD_Y, 0.72)
-        pad(cell, "Via2", 1.14, side * VDD_Y, (0.19, 0.19))
-        pad(cell, "Metal3", 1.14, side * VDD_Y, (0.39, 0.39))
+        narrow_via1(cell, 1.14, side * BASE_Y, 0.72)
+        pad(cell, "Via2", 1.14, side * BASE_Y, (0.19, 0.19))
+        pad(cell, "Metal3", 1.14, side * BASE_Y, (0.39, 0.39))
 
     # source to the tail
     box(cell, "Metal2", emitter.right - 0.1, -0.12, SOURCE_X + 0.12, 0.12)
@@ -316,9 +336,9 @@ def replica_column(cell, x0, rails):
     narrow_via1(cell, x0 + EMITTER_X, 0.45, 0.5)
     cascode = place(cell, "npn13G2", x0, 0, rotation=90, Nx=1)
     _, _, cascode_emitter = npn_pins(cascode)
-    narrow_via1(cell, x0 + 1.14, VDD_Y, 0.72)
-    pad(cell, "Via2", x0 + 1.14, VDD_Y, (0.19, 0.19))
-    pad(cell, "Metal3", x0 + 1.14, VDD_Y, (0.39, 0.39))
+    narrow_via1(cell, x0 + 1.14, BASE_Y, 0.72)
+    pad(cell, "Via2", x0 + 1.14, BASE_Y, (0.19, 0.19))
+    pad(cell, "Metal3", x0 + 1.14, BASE_Y, (0.39, 0.39))
     box(cell, "Metal2", cascode_emitter.right - 0.1, -0.12, x0 + SOURCE_X + 0.12, 0.12)
 
     # resistors, collector to the middle on the left, middle to vcml on the right
@@ -364,31 +384,110 @@ def replica_column(cell, x0, rails):
     return collector_y
 
 
-def tail_diode(cell, x0, vdd_low):
-    """Diode of the tail mirror, in the tail row, with its cascode below the row."""
+def tail_diode(cell, x0):
+    """Diode of the tail mirror, in the tail row."""
     diode = place(cell, "nmos", x0 - 0.88, TAIL_BOTTOM, w="8.6u", l="0.35u", ng="2")
     source_a, drain, source_b = strips(diode)
     gate = gate_bar(cell, diode, below=True)
     via(cell, gate.x, gate.y, "Metal1", "Metal3")
+    box(cell, "Metal1", drain.left, gate.y, drain.right, drain.bottom + 0.1)
     sources_to_vss(cell, (source_a, source_b))
 
-    # cascode: collector up to itail_in, base on vdd, emitter back to the drain on Metal4
-    cascode = place(cell, "npn13G2", x0, CASCODE_Y, Nx=1)
-    collector, base, emitter = npn_pins(cascode)
-    collector_y = collector.center().y
-    pad(cell, "Via1", x0, collector_y, (0.19, 0.19))
-    pad(cell, "Metal1", x0, collector_y, (0.31, 0.31))
-    box(cell, "Metal2", x0 - 0.15, collector_y - 0.1, x0 + 0.15, gate.y)
-    for x in (x0 - 1.6, x0 + 1.6):
-        box(cell, "Metal1", min(x, base.left) - 0.155, base.bottom, max(x, base.right) + 0.155, base.top)
-        via(cell, x, base.center().y, "Metal1", "Metal3")
-    drain_top = drain.top - 0.3
-    via(cell, x0, drain_top, "Metal1", "Metal2")
-    wire(cell, "Metal2", [(x0, drain_top), (x0 + 1.3, drain_top)], 0.3)
-    via(cell, x0 + 1.3, drain_top, "Metal2", "Metal4")
-    wire(cell, "Metal4", [(x0 + 1.3, drain_top), (x0 + 1.3, emitter.center().y), (x0 + 0.6, emitter.center().y)], 0.3)
-    via(cell, x0 + 0.6, emitter.center().y, "Metal2", "Metal4")
-    return base.center().y
+
+def tail_finger(cell, x):
+    """One tail finger in the tail row, drain strip at x, drain taken down on Metal2 from its foot."""
+    finger = place(cell, "nmos", x - 0.88, TAIL_BOTTOM, w="4.3u", l="0.35u", ng="1")
+    source, drain = strips(finger)
+    sources_to_vss(cell, (source,))
+    via(cell, x, drain.bottom + 0.3, "Metal1", "Metal2")
+    return finger, source, drain
+
+
+def bias_copy(cell):
+    """Copy of one tail finger and its cascode on vdd, which feed the mirror's diode."""
+    finger, source, drain = tail_finger(cell, COPY_X)
+
+    # gate on itail_in, its via clear of the two Metal2 straps
+    gate = gate_bar(cell, finger, below=True)
+    gate_x = source.center().x - 0.55
+    box(cell, "Metal1", gate_x - 0.155, gate.y - 0.155, gate.x, gate.y + 0.155)
+    via(cell, gate_x, gate.y, "Metal1", "Metal3")
+
+    # cascode: emitter up to the drain, base on the vdd rail, collector out to the mirror
+    cascode = place(cell, "npn13G2", COPY_X, BIAS_NPN_Y, Nx=1)
+    collector, base, _ = npn_pins(cascode)
+    wire(cell, "Metal2", [(COPY_X, drain.bottom + 0.3), (COPY_X, BIAS_NPN_Y)], 0.2)
+    base_y = base.center().y
+    box(cell, "Metal1", COPY_X - 1.755, base.bottom, base.left + 0.05, base.top)
+    via(cell, COPY_X - 1.6, base_y, "Metal1", "Metal3")
+    link_x = COPY_X + 2.1
+    box(cell, "Metal1", collector.right - 0.05, collector.bottom, link_x + 0.155, collector.top)
+    via(cell, link_x, collector.center().y, "Metal1", "Metal2")
+    return base_y, (link_x, collector.center().y)
+
+
+def mirror(cell, rails, link):
+    """Thick-oxide PMOS mirror on vcml, diode on the left, one well with its tap between the two."""
+    diode = place(cell, "pmosHV", MIRROR_X[0], MIRROR_Y, w="40u", l="0.45u", ng="8")
+    copy = place(cell, "pmosHV", MIRROR_X[1], MIRROR_Y, w="40u", l="0.45u", ng="8")
+    diode_strips, copy_strips = strips(diode), strips(copy)
+    drain_y, source_y = MIRROR_Y + 0.4, MIRROR_Y + 4.6
+
+    # gates joined, the diode's first drain down to them
+    left = gate_bar(cell, diode, below=True)
+    right = gate_bar(cell, copy, below=True)
+    box(cell, "Metal1", left.x, left.y - 0.155, right.x, left.y + 0.155)
+    first = diode_strips[1]
+    box(cell, "Metal1", first.left, left.y, first.right, first.bottom + 0.1)
+
+    # drains on Metal2, the diode's back to the copy's cascode collector
+    for strip in diode_strips[1::2] + copy_strips[1::2]:
+        via(cell, strip.center().x, drain_y, "Metal1", "Metal2")
+    link_x, link_y = link
+    wire(cell, "Metal2", [(link_x, link_y), (link_x, drain_y), (diode_strips[-2].center().x, drain_y)], 0.2)
+    copy_end = (CASCODE_BIAS_X + 1.6, drain_y)
+    wire(cell, "Metal2", [(copy_strips[1].center().x, drain_y), copy_end], 0.2)
+
+    # sources and well tap on Metal2, up to the stages' vcml rail on Metal4
+    for strip in diode_strips[0::2] + copy_strips[0::2]:
+        via(cell, strip.center().x, source_y, "Metal1", "Metal2")
+    wire(cell, "Metal2", [(diode_strips[0].center().x, source_y), (copy_strips[-1].center().x, source_y)], 0.2)
+    place(cell, "ntap1", VCML_DROP_X - 0.5, source_y - 0.5, w="1u", l="1u")
+    via(cell, VCML_DROP_X, source_y, "Metal1", "Metal4")
+    vcml_y = rails[-1]["vcml"]
+    wire(cell, "Metal4", [(VCML_DROP_X, source_y), (VCML_DROP_X, vcml_y)], 0.3)
+    via(cell, VCML_DROP_X, vcml_y, "Metal3", "Metal4")
+    box(cell, "NWell", MIRROR_X[0] - 0.62, MIRROR_Y - 0.62, MIRROR_X[1] + 7.56, MIRROR_Y + 5.62)
+    return copy_end
+
+
+def cascode_bias(cell, copy_end, strap_x):
+    """Diode pair that sets cascode_base, its capacitor, and their ties to the base strap."""
+    finger, _, drain = tail_finger(cell, CASCODE_BIAS_X)
+    gate = gate_bar(cell, finger, below=True)
+    box(cell, "Metal1", gate.x, gate.y - 0.155, drain.right, gate.y + 0.155)
+    box(cell, "Metal1", drain.left, gate.y, drain.right, drain.bottom + 0.1)
+
+    # npn diode: emitter up to the NMOS, base and collector joined on the right
+    npn = place(cell, "npn13G2", CASCODE_BIAS_X, BIAS_NPN_Y, Nx=1)
+    collector, base, _ = npn_pins(npn)
+    wire(cell, "Metal2", [(CASCODE_BIAS_X, drain.bottom + 0.3), (CASCODE_BIAS_X, BIAS_NPN_Y)], 0.2)
+    joint_x = CASCODE_BIAS_X + 1.6
+    base_y, collector_y = base.center().y, collector.center().y
+    box(cell, "Metal1", base.right - 0.05, base.bottom, joint_x + 0.155, base.top)
+    box(cell, "Metal1", collector.right - 0.05, collector.bottom, strap_x + 0.155, collector.top)
+    box(cell, "Metal1", joint_x - 0.155, base_y, joint_x + 0.155, collector_y)
+    via(cell, joint_x, base_y, "Metal1", "Metal2")
+    wire(cell, "Metal2", [copy_end, (joint_x, base_y)], 0.2)
+    via(cell, strap_x, collector_y, "Metal1", "Metal4")
+
+    # capacitor over the mirror's copy, bottom plate down to the vss rail beside the MIM
+    x0, y0 = BASE_CAP_ORIGIN
+    place(cell, "cmim", x0, y0, w="10u", l="10u")
+    via(cell, x0 + 10.25, VSS_Y, "Metal3", "Metal5")
+    box(cell, "TopMetal1", x0 + 9.9, BASE_TIE_Y - 0.82, strap_x + 0.82, BASE_TIE_Y + 0.82)
+    via(cell, strap_x, BASE_TIE_Y, "Metal4", "TopMetal1")
+    return collector_y
 
 
 def line_cell():
@@ -398,26 +497,30 @@ def line_cell():
         cell.insert(pya.DCellInstArray(stage.cell_index(), pya.DTrans(index * PITCH, 0)))
     replica_x = STAGES * PITCH
     replica_column(cell, replica_x, rails)
-    diode_x = (STAGES - 1) * PITCH / 2 + SOURCE_X
-    vdd_low = tail_diode(cell, diode_x, None)
+    tail_diode(cell, (STAGES - 1) * PITCH / 2 + SOURCE_X)
+
+    # cascode bias under the tail row
+    start, end = STAGES * PITCH - PITCH / 2, STAGES * PITCH + PITCH / 2 + 0.2
+    vdd_y, link = bias_copy(cell)
+    copy_end = mirror(cell, rails, link)
+    base_low = cascode_bias(cell, copy_end, end - 2.1)
 
     # rails past the last stage, joined across the axis on Metal4 beside the replica
-    start, end = STAGES * PITCH - PITCH / 2, STAGES * PITCH + PITCH / 2 + 0.2
     for key, width in (("vcml", 0.4), ("load_gate", 0.3)):
         box(cell, "Metal3", start, rails[-1][key] - width / 2, end, rails[-1][key] + width / 2)
     box(cell, "Metal3", start, rails[1]["vcml"] - 0.2, REFERENCE_RIGHT, rails[1]["vcml"] + 0.2)
     box(cell, "Metal3", start, rails[1]["load_gate"] - 0.15, STRAPS["load_gate"] + 0.2, rails[1]["load_gate"] + 0.15)
-    for y in (VDD_Y, -VDD_Y):
+    for y in (BASE_Y, -BASE_Y):
         box(cell, "Metal3", start, y - 0.15, end, y + 0.15)
     box(cell, "Metal3", start, rails["itail"] - 0.15, end, rails["itail"] + 0.15)
     box(cell, "Metal3", start, VSS_Y - 0.3, BIAS_RIGHT, VSS_Y + 0.3)
-    box(cell, "Metal3", diode_x - 3.0, vdd_low - 0.15, BIAS_RIGHT, vdd_low + 0.15)
     for x, ys in ((end - 0.5, (rails[1]["load_gate"], rails[-1]["load_gate"])),
                   (end - 1.3, (rails[1]["vcml"], rails[-1]["vcml"])),
-                  (end - 2.1, (VDD_Y, -VDD_Y, vdd_low))):
+                  (end - 2.1, (BASE_Y, -BASE_Y))):
         wire(cell, "Metal4", [(x, max(ys)), (x, min(ys))], 0.3)
         for y in ys:
             via(cell, x, y, "Metal3", "Metal4")
+    wire(cell, "Metal4", [(end - 2.1, -BASE_Y), (end - 2.1, base_low)], 0.3)
 
     # dummy loads on the last stage's wires, to vss
     end_x = STAGES * PITCH + RISE_X
@@ -433,6 +536,8 @@ def line_cell():
     for side in (1, -1):
         wire(cell, "Metal3", [(-PITCH + DROP_X, side * TRACK_Y), (RISE_X, side * TRACK_Y)], 0.3)
 
+    iswing = bias(cell, rails, vdd_y, end)
+
     # labels
     middle = (DROP_X + PITCH + RISE_X) / 2
     label(cell, "Metal3", "in_p", -PITCH + DROP_X + 0.3, TRACK_Y)
@@ -442,11 +547,10 @@ def line_cell():
         label(cell, "Metal3", names[0], index * PITCH + middle, TRACK_Y)
         label(cell, "Metal3", names[1], index * PITCH + middle, -TRACK_Y)
     label(cell, "Metal3", "vcml", -PITCH / 2 + 0.5, rails[1]["vcml"])
-    label(cell, "Metal3", "vdd", -PITCH / 2 + 0.5, VDD_Y)
+    label(cell, "Metal3", "vdd", COPY_X - 1.6, vdd_y)
     label(cell, "Metal3", "vss", -PITCH / 2 + 0.5, VSS_Y)
     label(cell, "Metal3", "itail_in", -PITCH / 2 + 0.5, rails["itail"])
-
-    bias(cell, rails, vdd_low)
+    label(cell, "Metal3", "iswing_in", *iswing)
     return cell
 
 
@@ -502,7 +606,55 @@ def row_resistor(cell, tracks, x, y, length, bottom_net, top_net):
     tracks.drop(top_net, x + 0.8, top.center().y)
 
 
-def bias(cell, rails, vdd_low):
+def swing_sink(cell, top, rail_end):
+    """Cascode and NMOS sink of the swing current, right of the ladder's last unit."""
+    x0, y0 = SWING_CASCODE
+    cascode = place(cell, "npn13G2", x0, y0, Nx=1)
+    collector, base, emitter = npn_pins(cascode)
+
+    # collector up to the ladder's last unit
+    link_x = x0 - 2.8
+    top_y = top.center().y
+    box(cell, "Metal1", top.left, top.bottom, link_x + 0.155, top.top)
+    via(cell, link_x, top_y, "Metal1", "Metal2")
+    box(cell, "Metal1", link_x - 0.155, collector.bottom, collector.left + 0.05, collector.top)
+    via(cell, link_x, collector.center().y, "Metal1", "Metal2")
+    wire(cell, "Metal2", [(link_x, collector.center().y), (link_x, top_y)], 0.2)
+
+    # base down to the upper cascode base rail, carried on from the replica
+    base_x = x0 - 1.6
+    box(cell, "Metal1", base_x - 0.155, base.bottom, base.left + 0.05, base.top)
+    to_rail(cell, base_x, base.center().y, BASE_Y)
+    box(cell, "Metal3", rail_end, BASE_Y - 0.15, base_x + 0.2, BASE_Y + 0.15)
+
+    # sink and diode, gates joined below the channels
+    sink = place(cell, "nmos", SINK_X[0], SINK_Y, w="10u", l="4u", ng="2")
+    diode = place(cell, "nmos", SINK_X[1], SINK_Y, w="10u", l="4u", ng="2")
+    sink_a, sink_drain, sink_b = strips(sink)
+    diode_a, diode_drain, diode_b = strips(diode)
+    left = gate_bar(cell, sink, below=True)
+    right = gate_bar(cell, diode, below=True)
+    box(cell, "Metal1", left.x, left.y - 0.155, right.x, left.y + 0.155)
+    box(cell, "Metal1", diode_drain.left, right.y, diode_drain.right, diode_drain.bottom + 0.1)
+    via(cell, ISWING_X, left.y, "Metal1", "Metal3")
+
+    # emitter across to the sink's drain
+    wire(cell, "Metal2", [(emitter.right - 0.1, y0), (sink_drain.center().x, y0)], 0.2)
+    via(cell, sink_drain.center().x, y0, "Metal1", "Metal2")
+
+    # sources and substrate tap to a local vss rail, down to the main one on Metal4
+    for strip in (sink_a, sink_b, diode_a, diode_b):
+        to_rail(cell, strip.center().x, strip.bottom + 0.3, SWING_VSS_Y)
+    place(cell, "ptap1", SINK_TAP_X, SINK_Y + 0.5, w="1u", l="1u")
+    to_rail(cell, SINK_TAP_X + 0.5, SINK_Y + 1.0, SWING_VSS_Y)
+    box(cell, "Metal3", sink_a.center().x - 0.2, SWING_VSS_Y - 0.15, VSS_STRAP_X + 0.2, SWING_VSS_Y + 0.15)
+    wire(cell, "Metal4", [(VSS_STRAP_X, SWING_VSS_Y), (VSS_STRAP_X, VSS_Y)], 0.3)
+    via(cell, VSS_STRAP_X, SWING_VSS_Y, "Metal3", "Metal4")
+    via(cell, VSS_STRAP_X, VSS_Y, "Metal3", "Metal4")
+    return ISWING_X, left.y
+
+
+def bias(cell, rails, vdd_y, rail_end):
     tracks = Tracks(cell)
     vcml_y, load_gate_y = rails[1]["vcml"], rails[1]["load_gate"]
 
@@ -522,22 +674,19 @@ def bias(cell, rails, vdd_low):
     via(cell, x, tracks.y("replica_drain"), "Metal3", "Metal4")
     tracks.mark("replica_drain", x)
 
-    # swing ladder, 3 of 25 units from vcml, in a serpentine
+    # swing ladder, 8 units from vcml in a serpentine, its last unit's top to the sink
     ends = []
-    for index in range(25):
+    for index in range(LADDER_UNITS):
         resistor = place(cell, "rppd", LADDER_X + LADDER_PITCH * index, LADDER_Y, w="1u", l="7u")
         ends.append(sorted((resistor.parent(one) for one in resistor.local["Metal1"]), key=lambda one: one.center().y))
-    for index in range(24):
+    for index in range(LADDER_UNITS - 1):
         which = 0 if index % 2 == 0 else 1
         left, right = ends[index][which], ends[index + 1][which]
         box(cell, "Metal1", left.left, left.bottom, right.right, right.top)
     first_top = ends[0][1]
     box(cell, "Metal1", first_top.left, first_top.bottom, first_top.right, vcml_y + 0.155)
     via(cell, first_top.center().x, vcml_y, "Metal1", "Metal3")
-    last_bottom = ends[24][0]
-    via(cell, last_bottom.center().x, last_bottom.center().y, "Metal1", "Metal4")
-    wire(cell, "Metal4", [(last_bottom.center().x, last_bottom.center().y), (last_bottom.center().x, VSS_Y)], 0.3)
-    via(cell, last_bottom.center().x, VSS_Y, "Metal3", "Metal4")
+    iswing = swing_sink(cell, ends[-1][1], rail_end)
 
     # swing reference: the bottom joint of units 3 and 4, to the reference capacitor and down on Metal4
     joint = (ends[2][0].center().x + ends[3][0].center().x) / 2
@@ -621,9 +770,12 @@ def bias(cell, rails, vdd_low):
         resistor = place(cell, "rhigh", right_x, RHIGH_Y, rotation=90, w=width, l=length)
         near, far = sorted((resistor.parent(one) for one in resistor.local["Metal1"]), key=lambda one: -one.center().x)
         tracks.drop(inner_net, near.center().x, near.center().y)
-        to_rail(cell, far.center().x, far.center().y, vdd_low if outer == "vdd" else VSS_Y)
+        to_rail(cell, far.center().x, far.center().y, vdd_y if outer == "vdd" else VSS_Y)
+        if outer == "vdd":
+            box(cell, "Metal3", COPY_X - 1.9, vdd_y - 0.15, far.center().x + 0.2, vdd_y + 0.15)
 
     tracks.draw()
+    return iswing
 
 
 if "out" in globals():

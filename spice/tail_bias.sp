@@ -1,6 +1,6 @@
 * Tail current bias
 
-.subckt tail_bias iref band0 band1 vctrl v_lo v_ref itail_out nbias vcml vdd vss
+.subckt tail_bias iref band0 band1 vctrl v_lo v_ref itail_out iswing_out nbias vcml vdd vss
 
 * bias diode, 10 uA/um at L=1u like every nbias unit
 XMiref iref iref vss vss sg13_lv_nmos w=5u l=1u
@@ -40,6 +40,12 @@ XMk1 k1_src k1 vdd vdd sg13_lv_pmos w=20u l=0.3u ng=8
 XMk1_cas s_ref vcasp k1_src vdd sg13_lv_pmos w=20u l=0.3u ng=8
 XRu1 s_ref ru_mid vss rppd w=2u l=31.8u ; beta = (V_hi - V_lo) R_u / (4 V_ref R_g), R_u both units
 XRu2 ru_mid vss vss rppd w=2u l=31.8u
+
+* swing current for the line, 1.06 times the unit branch's
+* Set 0.285 V of swing at tt across the line's three 1.88 kohm units, so that band 0 spans 2.0 GHz at slow
+* with room for the cold start's first early pulse.
+XMk1_swing swing_src k1 vdd vdd sg13_lv_pmos w=21.15u l=0.3u ng=9
+XMk1_swing_cas iswing_out vcasp swing_src vdd sg13_lv_pmos w=21.15u l=0.3u ng=9
 
 * reference amplifier on v_lo
 XMa2_tail a2_tail nbias vss vss sg13_lv_nmos w=2u l=1u
@@ -152,6 +158,7 @@ XCs17 cg17 vdd cap_cmim w=12u l=12u
 
 * wire
 Cw_itail itail_out vss 20f
+Cw_iswing iswing_out vss 20f
 Cw_nbias nbias vss 100f
 Cw_vctrl vctrl vss 5f
 Cw_band0 band0 vss 5f

@@ -77,15 +77,33 @@ def core_op_runs(tmp_path, monkeypatch, failure, retries_fail=0):
 
 @pytest.mark.parametrize("failure", ["Error: The operating point could not be simulated successfully.",
                                      "Error: Transient op failed, timestep too small"])
-def test_failed_core_op_is_solved_again_without_the_shunt_then_at_higher_gmin(tmp_path, monkeypatch, failure):
-    runs, _ = core_op_runs(tmp_path, monkeypatch, failure, retries_fail=1)
-    assert [name for name, _ in runs] == ["core_op", "core_op_retry", "core_op_retry"]
+def test_failed_core_op_is_solved_again_from_the_line_bias_then_without_the_shunt_then_at_higher_gmin(
+        tmp_path, monkeypatch, failure):
+    runs, _ = core_op_runs(tmp_path, monkeypatch, failure, retries_fail=2)
+    assert [name for name, _ in runs] == ["core_op"] + ["core_op_retry"] * 3
     assert "gmin=1e-10" in runs[0][1] and "gmin=1e-9" not in runs[0][1] and "rshunt=1e12" in runs[0][1]
-    assert runs[0][1].replace("rshunt=1e12 ", "") == runs[1][1]
-    assert "gmin=1e-9" in runs[2][1] and "gmin=1e-10" not in runs[2][1]
-    assert ".options klu" in runs[2][1] and "klu" not in runs[0][1]
-    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[2][1]
-    assert ".nodeset" not in runs[1][1] and ".nodeset" not in runs[2][1]
+
+    # the line's bias levels, with KLU and the 1 pS shunt
+    hinted = [line for line in runs[1][1].split("\n") if line.startswith(".nodeset")]
+    assert hinted == decks.line_bias_hints(decks.Deck(CORNER, 2.0e9, 1e-9))
+    assert "rshunt=1e12" in runs[1][1] and runs[1][1].count(".options klu") == 1 and "gmin=1e-10" in runs[1][1]
+
+    assert runs[0][1].replace("rshunt=1e12 ", "") == runs[2][1]
+    assert "gmin=1e-9" in runs[3][1] and "gmin=1e-10" not in runs[3][1]
+    assert ".options klu" in runs[3][1] and "klu" not in runs[0][1]
+    assert runs[0][1].replace("gmin=1e-10", "gmin=1e-9\n.options klu") == runs[3][1]
+    assert ".nodeset" not in runs[2][1] and ".nodeset" not in runs[3][1]
+
+
+@pytest.mark.parametrize("top, temp, base", [("core", 27.0, 1.40), ("top", 125.0, 1.2334), ("line", -40.0, 1.5139)])
+def test_line_bias_hints_put_the_cascode_base_a_vbe_over_the_tail_gate(top, temp, base):
+    corner = sim.Corner("trial", "tt", 1.2, 2.5, temp)
+    text = " ".join(decks.line_bias_hints(decks.Deck(corner, 2.0e9, 1e-9, top=top)))
+    prefix = "xdll.xcore." if top == "top" else "xdll."
+    assert f"v({prefix}xline.cascode_base)={base:g}" in text
+    assert f"v({prefix}xline.bias_emitter)=0.55" in text and f"v({prefix}iswing)=0.55" in text
+    assert f"v({prefix}xline.bias_mirror)=1.4" in text
+    assert text.count("v(") == 5
 
 
 @pytest.mark.parametrize("temp, solver", [(125.0, True), (27.0, False), (-40.0, False)])
@@ -109,16 +127,16 @@ def test_core_op_retry_starts_from_another_point_of_the_run(tmp_path, monkeypatc
     other.mkdir()
     (other / "core.txt").write_text(" vcml vctrl vcml xdll.tap0_p vcml xdll.xrx.xq_p.t\n 2.5 0.6 2.5 2.35 2.5 8.9\n")
     runs, _ = core_op_runs(tmp_path, monkeypatch, "Error: Transient op failed, timestep too small",
-                           retries_fail=3)
-    assert [name for name, _ in runs] == ["core_op"] + ["core_op_retry"] * 4
-    assert ".nodeset" not in runs[1][1] and ".nodeset" not in runs[2][1]
-    # band 0's decoder levels first, with KLU and a shunt on every node
-    decode = [line for line in runs[3][1].split("\n") if line.startswith(".nodeset")]
+                           retries_fail=4)
+    assert [name for name, _ in runs] == ["core_op"] + ["core_op_retry"] * 5
+    assert ".nodeset" not in runs[2][1] and ".nodeset" not in runs[3][1]
+    # band 0's decoder levels next, with KLU and a shunt on every node
+    decode = [line for line in runs[4][1].split("\n") if line.startswith(".nodeset")]
     assert decode == [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"]
-    assert "klu" in runs[3][1] and "rshunt=1e15" in runs[3][1]
-    nodesets = [line for line in runs[4][1].split("\n") if line.startswith(".nodeset")]
+    assert "klu" in runs[4][1] and "rshunt=1e15" in runs[4][1]
+    nodesets = [line for line in runs[5][1].split("\n") if line.startswith(".nodeset")]
     assert nodesets == [".nodeset v(vctrl)=0.6 v(xdll.tap0_p)=2.35"]
-    assert "gmin=1e-9" in runs[4][1] and "klu" not in runs[4][1]
+    assert "gmin=1e-9" in runs[5][1] and "klu" not in runs[5][1]
 
 
 def test_other_core_op_errors_are_not_retried(tmp_path, monkeypatch):
@@ -248,7 +266,8 @@ def test_core_op_retry_tries_the_newest_points_in_turn(tmp_path, monkeypatch):
     monkeypatch.setattr(sim, "run", fake_run)
     with pytest.raises(sim.SimulationError):
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9), "trial", tmp_path)
-    assert runs == [[], [], [], [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"],
+    hints = decks.line_bias_hints(decks.Deck(CORNER, 2.0e9, 1e-9))
+    assert runs == [[], hints, [], [], [".nodeset v(xdll.xbias.en10)=1.2 v(xdll.xbias.en13)=1.2 v(xdll.xbias.en17)=1.2"],
                     [".nodeset v(vctrl)=0.8 v(band0)=0"], [".nodeset v(vctrl)=0.7 v(band0)=0"],
                     [".nodeset v(vctrl)=0.6 v(band0)=0"]]
 
@@ -335,7 +354,7 @@ def test_band_hints_leave_a_band_driven_by_logic():
     assert decks.band_hints(deck) == []
 
 
-def test_failed_first_line_op_is_solved_again_with_the_shunt(tmp_path, monkeypatch):
+def test_failed_first_line_op_is_solved_again_with_the_shunt_from_the_line_bias(tmp_path, monkeypatch):
     runs = []
 
     def fake_run(text, name, folder, analysis="tran"):
@@ -349,4 +368,9 @@ def test_failed_first_line_op_is_solved_again_with_the_shunt(tmp_path, monkeypat
         decks.operating_point(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"), "trial", tmp_path)
     assert [name for name, _ in runs] == ["core_op", "core_op_retry"]
     assert "rshunt" not in runs[0][1] and "\n.options rshunt=1e12" in runs[1][1]
-    assert runs[1][1].replace("\n.options rshunt=1e12", "") == runs[0][1]
+
+    # the retry is the first deck with the shunt and the line's bias levels as nodesets
+    hints = decks.line_bias_hints(decks.Deck(CORNER, 2.0e9, 1e-9, top="line"))
+    retry = [line for line in runs[1][1].split("\n") if line not in hints]
+    assert [line for line in runs[1][1].split("\n") if line.startswith(".nodeset")] == hints
+    assert "\n".join(retry).replace("\n.options rshunt=1e12", "") == runs[0][1]

@@ -1,7 +1,8 @@
 * Delay line, behavioural
-.subckt delay_line tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in vcml vdd vss
+.subckt delay_line tap0_p tap0_n tap1_p tap1_n tap2_p tap2_n tap3_p tap3_n tap4_p tap4_n itail_in iswing_in vcml vdd vss
 * sense the tail current
 rsense itail_in vss 1.5k
+rswing iswing_in vss 10k
 xs1 tap0_p tap0_n tap1_p tap1_n itail_in vcml vss stage
 xs2 tap1_p tap1_n tap2_p tap2_n itail_in vcml vss stage
 xs3 tap2_p tap2_n tap3_p tap3_n itail_in vcml vss stage
