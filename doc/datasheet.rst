@@ -295,10 +295,11 @@ The spacing error under mismatch comes from the duty skew of each line stage and
 a stage, 6.5 to 9.1 ps rms a buffer), which moves each tap's rising and falling phases apart. The kit draws
 npn13G2 mismatch per device instance whatever its size, so only more devices in parallel average it. Four devices
 a side in every line and buffer pair, on netlist variants of the extracted line, brought the worst sample to
-10.8 ps, and 8 ps needs a redrawn line (design notes, phase spacing). Outside sign-off,
-the line's beta at two crossings of the corners (0.223 at fast and hot with low supply, 0.277 at fast transistors
-with slow passives) lies just outside its own row of 0.225 to 0.275, and the monitor deck finds no operating
-point at one crossing. The crossings page gives those runs (Crossings of the corners).
+10.8 ps, and 8 ps needs a redrawn line (design notes, phase spacing). Outside sign-off, the crossings run finds
+the line's beta just under its own row at one crossing (0.221 at slow transistors with fast passives), and
+failures of the detector's start-up at two crossings with vcml at 2.625 V, of the monitor's divider chain and the
+interpolator at slow and hot with vdd at 1.14 V and vcml at 2.625 V, and of the pump's source current, 0.47 uA
+over its row at fast and hot with both supplies high. The crossings page gives those runs (Crossings of the corners).
 
 Band plan
 ---------
@@ -307,7 +308,7 @@ The tuning bench (``benches/tuning.py``) measures the line's delay at seven cont
 point with the clock at twice its delay as in lock. The points lie at the two ends of the window, at a quarter, a
 half and three quarters of it, and a fifth of the window beyond each end. The band plan below comes from the
 same runs, from the delays at the window's ends, as the line bench reads it. Every figure here comes from the
-tuning bench's runs at tt, slow and fast on commit f327770, with the extracted line and the other blocks'
+tuning bench's runs at tt, slow and fast on commit 1c82206, with the extracted line and the other blocks'
 schematics.
 
 Every corner covers 1.5 to 2.0 GHz. The smallest overlap of two adjacent bands is 11.2 % (bands 0 and 1 at slow),
@@ -319,7 +320,7 @@ rows can differ from this plan by the change of the circuits between the two com
 .. figure:: images/tuning_curves.png
 
    Line delay in lock against ``vctrl`` in each band at tt, slow and fast, from the tuning bench's runs on commit
-   f327770 with the extracted line (``make tuning``, ``tools/plot_tuning.py``). The right axis gives the clock at
+   1c82206 with the extracted line (``make tuning``, ``tools/plot_tuning.py``). The right axis gives the clock at
    which the line locks at that delay.
 
 Lock
@@ -334,7 +335,7 @@ static phase error of 0.24 ps, and the last 115 of its 140 measured cycles lie w
 .. figure:: images/lock_transient.png
 
    Phase error at the detector and ``vctrl`` against time in the loop bench's settling run at tt and 2.0 GHz on
-   commit ab42d17, with the extracted line and the other blocks' schematics (``make lock-plot``,
+   commit 1c82206, with the extracted line and the other blocks' schematics (``make lock-plot``,
    ``tools/plot_lock.py``). The shaded band is the 15 ps within which the run must hold.
 
 Power
@@ -346,19 +347,18 @@ on supply sources of its own. Each block's power is its mean current over the la
 supply. The lanes sit at codes 5, 37, 70 and 103. The controller is RTL and is not in the run, and the bench's
 50 uA ``iref`` source is counted apart.
 
-The table and the plot come from the power bench's run on commit 6b4ce8d, started from the loop bench's run on
-commit ab42d17 shown above, with the extracted line and the other blocks' schematics. The two commits differ in
-no circuit and in neither bench's measurement. The power bench checks the sum over the blocks against the
+The table and the plot come from the power bench's run on commit 1c82206, started from the loop bench's run on
+the same commit shown above, with the extracted line and the other blocks' schematics. The power bench checks the sum over the blocks against the
 loop bench's power row of the same in-lock point, as the paragraph above the table gives. The total lies within
-the specification's 160 mW but above the 119.5 mW that the budget lines add up to. The detector (12.9 mW against
-10 mW) and the pump, window and bias (11.2 mW against 2.5 mW) exceed their lines, and 14.95 mW of the
+the specification's 160 mW but above the 119.5 mW that the budget lines add up to. The detector (12.95 mW against
+10 mW) and the pump, window and bias (11.25 mW against 2.5 mW) exceed their lines, and 14.95 mW of the
 total is the current that vcml sends through the receiver's termination into the clock source.
 
 .. include:: datasheet_power.rst
 
 .. figure:: images/power_by_block.png
 
-   Power by block against the budget at tt and 2.0 GHz in lock, from the power bench's run on commit 6b4ce8d with
+   Power by block against the budget at tt and 2.0 GHz in lock, from the power bench's run on commit 1c82206 with
    the extracted line and the other blocks' schematics (``make power``, ``tools/plot_power.py``).
 
 Phase spacing and the input duty cycle
@@ -456,14 +456,14 @@ Layout
 ------
 
 The delay line is drawn from the kit's PCells by ``layout/delay_line.py``. The six stages stand in one row at a
-12 um pitch, the tail transistors in a row under them with the mirror's diode in the middle, and the replica
-beside the dummy stage. ``signoff/delay_line.toml`` judges the drawn line alone (DRC in the kit's deck, LVS, and
+12 um pitch, the tail transistors in a row under them with the mirror's diode in the middle and the cascode
+bias below it, and the replica beside the dummy stage. ``signoff/delay_line.toml`` judges the drawn line alone (DRC in the kit's deck, LVS, and
 its delay on the extraction). The other blocks are not drawn yet.
 
 .. figure:: images/delay_line_layout.png
 
    The drawn delay line, from the GDS that ``layout/delay_line.py`` writes (``make layout``), as drawn since commit
-   5c063a7 (``make layout-image``, ``tools/plot_layout.py``).
+   1c82206 (``make layout-image``, ``tools/plot_layout.py``).
 
 Making this datasheet again
 ---------------------------

@@ -737,6 +737,66 @@ Hop fired too late at the slow corner
    and stops once that has timed one clock period and the 14 ns judged; the null run lasts as long as the hop
    run.
 
+Band 3 short of 1.5 GHz at fast and hot
+   With fast transistors at 125 C and vdd 1.26 V, band 3 locked down to only 1.615 GHz with vcml at 2.375 V
+   and 1.505 GHz with vcml at 2.625 V, and beta fell to 0.179 to 0.228 (line bench at the crossings
+   fast_hot_high and fast_hot_both_high, commit eaf265b). The sign-off corners pair fast transistors with
+   -40 C, and the crossings run paired them with heat only at vdd 1.14 V, so no run had seen this.
+
+   The bias block's output hardly moved with heat (180 uA cold, 178 uA hot at band 3, x = 1), so the tail
+   current was held by an ideal source at 154 uA and the line's own currents were read with ammeters in its
+   extraction (fast, 125 C, band 3, x = 1, 1.5 GHz clock). The mirror diode's branch carried 158.0 uA at vdd
+   1.14 V and 185.0 uA at 1.26 V, and a stage tail 161.3 and 193.6 uA. The diode's npn cascode had its base
+   on vdd and its collector at the diode's gate, 0.44 V, so it saturated when hot and its base current
+   joined the diode's. The offset added about a fifth to every tail at vdd 1.26 V, so the delay followed vdd
+   and heat and each band's delay spanned less than its current. A cascode with its base on vdd cannot
+   serve the diode at all, since the gate lies 0.4 to 0.8 V under vdd while the npn needs its collector
+   above its base.
+
+   The fix was chosen from line bench sweeps on netlist variants of the extraction (tail bias from its
+   schematic), each at the limiting crossings:
+
+   ===========================================================  ================  ================
+   variant                                                      fast_hot_high     slow, highest
+   ===========================================================  ================  ================
+   as drawn                                                     1.615 GHz         2.308 GHz
+   swing held at 0.25 vdd by a source, diode cascode kept       1.501 GHz         2.313 GHz
+   tail current held at its tt values, diode cascode kept       1.500 GHz         2.705 GHz
+   diode cascode removed                                        1.445 GHz         2.102 GHz
+   diode cascode removed, swing at 0.25 vdd                     1.340 GHz         2.107 GHz
+   cascode bases one Vbe over the tail gate, swing at 0.25 vdd  1.287 GHz         2.249 GHz
+   ===========================================================  ================  ================
+
+   With the current held, fast and hot still ran 19 % faster at vdd 1.26 V than at 1.14 V (1.500 against
+   1.259 GHz), which is how the saturated cascode showed apart from the bias. Without the cascode, the tails
+   sat at vdd less a Vbe and the diode at its gate voltage, so the mirror followed vdd by 5.5 % at fast and
+   hot, beta fell to 0.218 at slow, and slow with vcml at 2.625 V reached only 1.970 GHz. Biasing every
+   cascode one Vbe over the tail gate puts each tail at the diode's drain voltage, and drawing the swing from
+   a copy of the unit current (V_ref / 2 R_u) through like resistors takes both supplies out of the
+   swing to current ratio. The bias for the cascode bases needs a source on vcml, since it reaches 1.5 V at
+   slow and cold, and its PMOS mirror is thick oxide for its 1.1 V Vsg, which keeps the copy's cascode under
+   its rating at vcml 2.625 V.
+
+   The swing current's own mirror, at L = 1 um with its sink's cascode on vdd, moved the swing by -8 to +6 %
+   over the corners through its drain offset. At L = 4 um with the cascode on the new base rail the swing is
+   within 2 % of its ratio. At 0.30 V of swing at tt the drawn line reached 1.043 to 2.929 GHz at tt, 0.844
+   to 2.229 GHz at slow and 1.321 to 3.846 GHz at fast, but band 0's shortest delay at slow rose to 230.2 ps,
+   and the cold start's first early pulse at 2.0 GHz shrank to 19 ps, against which the pump's fixed extra
+   charge of about 1 fC gave a first step of 1.298 pulses (start bench, limit 1.25). At 0.285 V of swing
+   (1.06 unit currents) the shortest delay is 223.4 ps and the first step 1.220 pulses.
+
+   The core's operating point at slow then failed from every start with the new bias nodes. The same decks
+   solved with the cascode base, the bias emitter and the swing nodes given as nodesets near their levels,
+   with KLU and the 1 pS shunt, and not with the default solver or the 1 fS shunt. That start is now the
+   first retry of every core and line block operating point. The monitor deck's copy of the tap 0 stage lost
+   its diode cascode too, and its stopped-clock run then stalled at fast_wcs with the step bounded at a 16th
+   and a 20th of a cycle, but not at a 24th, at every corner and crossing.
+
+   The hop bench then read a null hop of 2.42 ps at slow (limit 2 ps). Its bands had been measured at a clock
+   2.9 % off the hop's, within the bench's 3 %, and the lock point taken from them started the loop 3 ps off,
+   which settled with a time constant of about 12 ns through the null window. Measuring within 1 % of the
+   hop's clock gave 1.44 ps.
+
 Drawn delay line
 ----------------
 

@@ -363,3 +363,8 @@ the loop bench's per-cycle error records of a clean-clone CI run.
        table, since the pump's servos carry the loop's start point for about 1 us.
      - Row ``model_offset`` of the loop bench at every corner and both clocks (0.5 ps): 0.13 to 0.36 ps in
        the clean-clone CI run of commit 6b4ce8d (extracted line).
+   * - R5.6
+     - Band 3 missed 1.5 GHz at fast and hot with vdd high: a saturated diode cascode fed the tails.
+     - serious
+     - Cascode bases one Vbe over the tail gate, swing from the unit current.
+     - Line bench at the crossings (Crossings).

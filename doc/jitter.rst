@@ -174,24 +174,24 @@ simulated sensitivities and device noise.
      - fast
    * - 0 (0 and 180 degrees)
      - 1
-     - 462.2
-     - 540.0
-     - 444.2
+     - 465.5
+     - 544.0
+     - 447.5
    * - 1 (45 and 225 degrees)
      - 2
-     - 604.0
-     - 654.5
-     - 643.4
+     - 607.5
+     - 658.8
+     - 648.9
    * - 2 (90 and 270 degrees)
      - 3
-     - 768.1
-     - 788.9
-     - 867.4
+     - 770.9
+     - 792.0
+     - 874.6
    * - 3 (135 and 315 degrees)
      - 4
-     - 942.8
-     - 934.6
-     - 1101.0
+     - 944.6
+     - 935.9
+     - 1109.9
 
 Every phase is over the stretch row's 300 fs at every corner. The worst phase is phase 3 at every corner, and
 its variance splits by source as below (rms of each source in fs, its share of the variance in parentheses).
@@ -205,39 +205,39 @@ its variance splits by source as below (rms of each source in fs, its share of t
      - fast
      - Budget
    * - receiver
-     - 33 (0.12 %)
-     - 39 (0.17 %)
-     - 34 (0.10 %)
+     - 32 (0.12 %)
+     - 40 (0.18 %)
+     - 33 (0.09 %)
      - 80
    * - line stages, four
-     - 415 (19.4 %)
-     - 465 (24.8 %)
-     - 382 (12.0 %)
+     - 428 (20.5 %)
+     - 483 (26.6 %)
+     - 392 (12.5 %)
      - 120 (60 a stage)
    * - tail bias and replica loop
-     - 753 (63.7 %)
-     - 652 (48.6 %)
-     - 973 (78.2 %)
+     - 747 (62.6 %)
+     - 640 (46.8 %)
+     - 979 (77.8 %)
      - none
    * - phase buffer
-     - 121 (1.6 %)
-     - 142 (2.3 %)
-     - 97 (0.8 %)
+     - 125 (1.7 %)
+     - 146 (2.4 %)
+     - 98 (0.8 %)
      - 80
    * - interpolator lane
-     - 347 (13.6 %)
-     - 436 (21.8 %)
-     - 303 (7.6 %)
+     - 347 (13.5 %)
+     - 436 (21.7 %)
+     - 303 (7.4 %)
      - 100
    * - charge pump
-     - 117 (1.5 %)
-     - 142 (2.3 %)
+     - 116 (1.5 %)
+     - 141 (2.3 %)
      - 129 (1.4 %)
      - 50
    * - flicker, all sources
-     - 3.8 %
+     - 3.7 %
      - 4.2 %
-     - 2.6 %
+     - 2.5 %
      -
 
 .. figure:: images/jitter_by_source.png

@@ -140,8 +140,9 @@ connects them and is included by the benches.
 The delay line is drawn. `layout/delay_line.py` places the kit's PCells (KLayout, library SG13_dev) and draws
 their wires by coordinates. The six stages stand in one row at a 12 um pitch, each with its pair above and below
 the axis, so every tap wire runs straight along its side of the row to the next stage. The tail transistors
-form a row under the stages with the mirror's diode in the middle, the replica stands beside the dummy stage,
-and the swing ladder and the replica amplifier lie to the right. `signoff/delay_line.toml` judges the drawn line
+form a row under the stages with the mirror's diode in the middle and the cascode bias below it, the replica
+stands beside the dummy stage, and the swing resistors with their current sink and the replica amplifier lie to
+the right. `signoff/delay_line.toml` judges the drawn line
 alone (DRC in the kit's deck, LVS, and `line_alone` on the extraction), and in `signoff/dll.toml` every bench
 simulates the extracted line. Outside a sign-off run, the benches take the extraction from `build/extracted/`
 when it exists. The picture below is drawn by `tools/plot_layout.py` (`make layout-image`) from the GDS.
