@@ -74,10 +74,11 @@ Ports
 Start-up and band search
 ------------------------
 
-On the 16th ``clk_ctrl`` edge after ``rst_n`` rises, the controller makes a cold start. It sets band 0, strobes
-``preset_up`` and ``preset_dn`` together for one cycle to preset ``vctrl`` to V_lo (minimum delay), and raises
-``pd_hold`` in that cycle with ``pd_en`` low. ``pd_en`` rises on the next edge and stays high while the controller
-runs. From band 0 the loop raises ``vctrl`` until ``cmp_hi`` is set.
+On the 16th ``clk_ctrl`` edge after ``rst_n`` rises (at least 12 us after power-up, see the datasheet's Operation),
+the controller makes a cold start. It sets band 0, strobes ``preset_up`` and ``preset_dn`` together for one cycle
+to preset ``vctrl`` to V_lo (minimum delay), and raises ``pd_hold`` in that cycle with ``pd_en`` low. ``pd_en``
+rises on the next edge and stays high while the controller runs. From band 0 the loop raises ``vctrl`` until
+``cmp_hi`` is set.
 
 ``cmp_hi`` and ``cmp_lo`` are captured in flip-flops of the controller on every edge, and every decision uses the
 captured values. When ``cmp_hi`` has been captured on two successive edges, the controller hops up one band, strobes

@@ -46,6 +46,12 @@ Within a band the tail current is I_band (1 - beta x) with beta near 0.25, so a 
 Operation
 ---------
 
+Hold ``rst_n`` low for at least 12 us after power-up, because the pump's balance servos settle over that time. A
+cold start before then does not correct its phase error, and lock can be declared with the phase off. After a 2 ns
+supply ramp the pump's steering gates come within 5 mV of their settled levels 7.2 to 7.7 us later at tt, slow
+and fast (a power-up run of the pump, window and bias with the detector idle, on commit 1c82206), and 12 us
+leaves half again as much.
+
 After ``rst_n`` is released, ``dll_ctrl`` makes a cold start on the 16th ``clk_ctrl`` edge. It selects band 0 (the
 least delay), presets ``vctrl`` to V_lo and enables the detector. The loop raises ``vctrl``, and each time it
 reaches V_hi the controller hops up one band. Lock is declared, and ``lock`` rises, once ``vctrl`` has stayed
@@ -98,7 +104,8 @@ Ports
        one-hot selects and thermometer weights
    * - ``rst_n``
      - in
-     - reset of the divider chain, active low, 1.2 V CMOS, on the same net as the ``rst_n`` of ``dll_ctrl``
+     - reset of the divider chain, active low, 1.2 V CMOS, on the same net as the ``rst_n`` of ``dll_ctrl``, held
+       low for at least 12 us after power-up (Operation)
    * - ``cmp_hi``, ``cmp_lo``, ``order_ok``, ``clock_lost``, ``clk_ctrl``
      - out
      - to ``dll_ctrl``, 1.2 V CMOS
@@ -120,7 +127,8 @@ Ports
      - Description
    * - ``rst_n``
      - in
-     - reset, active low, asserted asynchronously and released synchronously in both clock domains
+     - reset, active low, asserted asynchronously and released synchronously in both clock domains, held low for
+       at least 12 us after power-up (Operation)
    * - ``reg_clk``
      - in
      - register port clock, which you supply and which runs while the forwarded clock is absent (at most
@@ -206,6 +214,8 @@ Operating conditions
      - -40 to 125 C
    * - bias current into ``iref``
      - 50 uA
+   * - release of ``rst_n``
+     - at least 12 us after vcml, vdd and ``iref`` are within range (Operation)
    * - forwarded clock frequency
      - 1.5 to 2.0 GHz
    * - forwarded clock level

@@ -368,3 +368,8 @@ the loop bench's per-cycle error records of a clean-clone CI run.
      - serious
      - Cascode bases one Vbe over the tail gate, swing from the unit current.
      - Line bench at the crossings (Crossings).
+   * - R5.7
+     - An early ``rst_n`` started the loop on an unsettled pump, which kept its phase error while lock was declared.
+     - moderate
+     - ``rst_n`` held low 12 us after power-up (datasheet).
+     - Power-up run of the pump, window and bias.
