@@ -260,10 +260,12 @@ def point_run(corner, folder, band, x, periods, blocks=None, name="line_point", 
     except Unsettled as error:
         if longer:
             raise
-        # A clock far from the point's lock period takes the line a few cycles more to settle
+        # A clock far from the point's lock period takes the line a few cycles more to settle. A window shorter
+        # than the line bench's reads again with the line bench's: its 0.1 ps between two cycles took an
+        # alternation of 0.15 ps from cycle to cycle for drift (slow, band 2, x = 1).
         print(f"{name}: {error}, run again with twice the settling time", flush=True)
         return point_run(corner, folder, band, x, periods, blocks, f"{name}_longer", longer=True, top=top,
-                         window=window)
+                         window=window if window.cycles >= WINDOW.cycles else WINDOW)
     return np.array(found)
 
 

@@ -421,11 +421,32 @@ def test_short_window_reads_two_cycles_and_stops_one_later(monkeypatch):
 
 
 def test_short_window_wants_its_two_cycles_within_0p1_ps(monkeypatch):
-    # 0.24 ps apart in cycles 3 and 4 (0.29 and 0.05 ps short), settled once the settling doubles
+    # 0.24 ps apart in cycles 3 and 4 (0.29 and 0.05 ps short), settled in the line bench's window of twice the
+    # settling: four cycles of it, four measured and two for their last edges
     runs, found = short_point_runs(monkeypatch, 0.3e-9)
     assert [name for name, _ in runs] == ["point", "point_longer"]
-    assert runs[1][1] == pytest.approx(9 * PERIOD)
-    np.testing.assert_allclose(found / PS, [260.0], atol=0.01)
+    assert runs[1][1] == pytest.approx(10 * PERIOD)
+    np.testing.assert_allclose(found / PS, [260.0], atol=0.05)
+
+
+def test_short_window_reads_an_alternation_again_in_the_line_benchs_window(monkeypatch):
+    runs = []
+
+    def fake_run(deck, title, name, folder):
+        runs.append(name)
+        taps = {"time": np.arange(0.0, deck.stop, STEP)}
+        origins = START + PERIOD * np.arange(int(deck.stop / PERIOD) + 2)
+        # every other cycle 0.15 ps longer
+        total = 260 * PS + 0.15 * PS * (np.arange(origins.size) % 2)
+        for tap, tap_name in enumerate(TAPS):
+            rises = origins + total * tap / 4
+            taps[f"v({tap_name}_p)"], taps[f"v({tap_name}_n)"] = pair(taps["time"], rises, rises + PERIOD / 2)
+        return taps
+
+    monkeypatch.setattr(line.decks.Deck, "run", fake_run)
+    found = line.point_run(CORNER, None, 0, 0.5, [PERIOD], name="point", window=line.SHORT_WINDOW)
+    assert runs == ["point", "point_longer"]
+    np.testing.assert_allclose(found / PS, [260.075], atol=0.01)
 
 
 def test_short_window_unsettled_twice_fails(monkeypatch):
