@@ -231,6 +231,8 @@ Operating conditions
    * - controller clock ``clk_ctrl``
      - f/16 of the forwarded clock, 94 to 125 MHz, made inside ``dll_top``
 
+The loop does not start with slow transistors at 125 C, vdd 1.14 V and vcml 2.625 V (Rows not met).
+
 Sign-off judges every row at three corners, each with the kit's models of that corner.
 
 .. list-table::
@@ -278,7 +280,8 @@ netlist.
 Rows not met
 ~~~~~~~~~~~~
 
-The first two rows below are open in ``signoff/pending``, and the third is a stretch row that gates nothing.
+The first three rows below are open in ``signoff/pending``, the third under ``project:crossing-monitor``, and the
+last is a stretch row that gates nothing.
 The figures are those of the runs named, and the results table above gives the figures of its own run.
 
 .. list-table::
@@ -296,20 +299,26 @@ The figures are those of the runs named, and the results table above gives the f
      - 21.9 % up and 18.9 % down at tt, 25.1 and 23.9 % at fast
      - at most 20 % (own row)
      - clean-clone CI run of commit 6b4ce8d, extracted line
+   * - loop start at slow transistors, 125 C, vdd 1.14 V, vcml 2.625 V
+     - fails: the divider chain gives no ``clk_ctrl``, so the loop does not start; the detector's start-up and the
+       interpolator fail there too
+     - the specification's main function at every crossing of supply and temperature
+     - crossings run of commit 1c82206
    * - random jitter (``random_jitter``, stretch)
      - 462 to 943 fs at tt, 540 to 935 fs at slow, 444 to 1101 fs at fast, an estimate
      - at most 300 fs (stretch, gates nothing)
      - clean-clone CI run of commit 6b4ce8d, extracted line
 
-The spacing error under mismatch comes from the duty skew of each line stage and phase buffer (4.6 to 5.4 ps rms
-a stage, 6.5 to 9.1 ps rms a buffer), which moves each tap's rising and falling phases apart. The kit draws
-npn13G2 mismatch per device instance whatever its size, so only more devices in parallel average it. Four devices
-a side in every line and buffer pair, on netlist variants of the extracted line, brought the worst sample to
-10.8 ps, and 8 ps needs a redrawn line (design notes, phase spacing). Outside sign-off, the crossings run finds
-the line's beta just under its own row at one crossing (0.221 at slow transistors with fast passives), and
-failures of the detector's start-up at two crossings with vcml at 2.625 V, of the monitor's divider chain and the
-interpolator at slow and hot with vdd at 1.14 V and vcml at 2.625 V, and of the pump's source current, 0.47 uA
-over its row at fast and hot with both supplies high. The crossings page gives those runs (Crossings of the corners).
+The spacing error under mismatch comes from the duty skew of each line stage and phase buffer (4.6 to 5.4 ps rms a
+stage, 6.5 to 9.1 ps rms a buffer), which moves each tap's rising and falling phases apart. The kit draws npn13G2
+mismatch per device instance whatever its size, so only more devices in parallel average it. Four devices a side in
+every line and buffer pair, on netlist variants of the extracted line, brought the worst sample to 10.8 ps, and 8
+ps needs a redrawn line (design notes, phase spacing). Outside sign-off, the crossings run finds the line's beta
+just under its own row at one crossing (0.221 at slow transistors with fast passives), and failures of the
+detector's start-up at two crossings with vcml at 2.625 V, of the divider chain that makes ``clk_ctrl`` and the
+interpolator at slow and hot with vdd at 1.14 V and vcml at 2.625 V, where the loop does not start, and of the
+pump's source current, 0.47 uA over its row at fast and hot with both supplies high. The crossings page gives those
+runs (Crossings of the corners).
 
 Band plan
 ---------

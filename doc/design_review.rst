@@ -373,3 +373,9 @@ the loop bench's per-cycle error records of a clean-clone CI run.
      - moderate
      - ``rst_n`` held low 12 us after power-up (datasheet).
      - Power-up run of the pump, window and bias.
+   * - R5.8
+     - The datasheet left out that the loop cannot start at slow transistors, 125 C, vdd 1.14 V, vcml 2.625 V
+       (no ``clk_ctrl``).
+     - serious
+     - A Rows not met row and an Operating conditions sentence.
+     - Crossings run (Crossings).
