@@ -94,6 +94,9 @@ the 220 core-minutes and 45 minutes that CI must keep to. By bench: loop 59.5 co
 (22), line_spacing 23.4 (20), the interpolator benches 23.3 (22), model 14.7 (12), jitter 9.9 (10), detector and
 pump 7.5 (10), flow 7.4 (10), line 6.8 (10), start 5.5 (5), monitor deck 4.0 (5), drawn line 1.2 (5). The five
 benches over their own budgets are held in `signoff/pending` as `project:ci-budget`, with their causes.
+The later clean-clone CI runs, with the line's cascode bias, took 232.0 core-minutes (commit fa75aac) and
+390.3 (commit e5ec364, on a host where nearly every bench took 1.7 to 2.0 times the CPU time), over the 220; `project:ci-budget`
+gives them by bench.
 
 The same blocks at the crossings of the corners (slow and cold, fast and hot at low supply, slow transistors
 with fast passives and the reverse) are in `doc/crossings.rst`.
